@@ -3,7 +3,7 @@
 + dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7
 + div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4
 + icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3
-+ en preset ref_d clk_div clk_out vdd vss
++ en preset clk_gate ref_d clk_div clk_out vdd vss
 
 * bias
 xbias en iref vbias_ring vmid vbias_buf vdd vss bias
@@ -20,7 +20,7 @@ xfilter vc preset vmid vdd vss loop_filter
 
 * oscillator
 xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss ring_vco
-xout ring_p clk_vco clk_out vdd vss output_buffer
+xout ring_p en clk_gate clk_vco clk_out vdd vss output_buffer
 
 * feedback divider
 xdivider clk_vco div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4 clk_div vdd vss divider

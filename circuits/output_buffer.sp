@@ -1,5 +1,5 @@
 * Output buffer
-.subckt output_buffer ring_p clk_vco clk_out vdd vss
+.subckt output_buffer ring_p en clk_gate clk_vco clk_out vdd vss
 
 * self-biased input
 * Couple the ring's reduced swing onto an inverter held at its own threshold, so that the duty cycle

@@ -51,7 +51,7 @@ Bbar ring_n vss V = vdd - v(ring_p)
 Rvbias vbias_ring vss 10k
 .ends ring_vco
 
-.subckt output_buffer ring_p clk_vco clk_out vdd vss
+.subckt output_buffer ring_p en clk_gate clk_vco clk_out vdd vss
 Rvco ring_p clk_vco 200
 Cout clk_out vss 20f
 Rout ring_p clk_out 200

@@ -39,7 +39,7 @@ Rdiv4 ratio_high div_ctrl4 1k
 * oscillator, buffer and divider
 xbias en iref vbias_ring vmid vbias_buf vdd vss bias
 xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss ring_vco
-xout ring_p clk_vco clk_out vdd vss output_buffer
+xout ring_p en en clk_vco clk_out vdd vss output_buffer
 xdivider clk_vco div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4 clk_div vdd vss divider
 Cload clk_out vss {20f*cscale}
 Riref iref vss 40k

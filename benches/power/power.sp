@@ -20,6 +20,7 @@ Vhigh register_high 0 {vdd}
 Vlow register_low 0 0
 Ren register_high en 1k
 Rpreset register_low preset 1k
+Rclk_gate register_high clk_gate 1k
 Vicp0 icp0_register 0 {icp0*vdd}
 Ricp0 icp0_register icp0 1k
 Vicp1 icp1_register 0 {icp1*vdd}
@@ -75,7 +76,7 @@ Rcode7 code7_register dtc_code7 1k
 xdut ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7
 + div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4
 + icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3
-+ en preset ref_d clk_div clk_out vdd vss duffel_clock_analog
++ en preset clk_gate ref_d clk_div clk_out vdd vss duffel_clock_analog
 
 * tile clock root
 Cload clk_out vss {20f*cscale}

@@ -32,7 +32,7 @@ Ccontrol vc 0 {4p*cscale}
 
 * ring and buffer
 Xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd_ring 0 ring_vco
-Xbuffer ring_p clk_vco clk_out vdd 0 output_buffer
+Xbuffer ring_p en en clk_vco clk_out vdd 0 output_buffer
 
 * loads
 * clk_vco drives the divider's first 2/3 cell, about four TSPC clock inputs, taken as 3 fF.
