@@ -21,9 +21,11 @@ sim:
 test: lint unit pending signoff
 
 lint:
-	@echo "== lint: modulator RTL in Verilator and Icarus"
-	verilator --lint-only -Wall rtl/modulator.sv
+	@echo "== lint: logic in Verilator, Icarus and Yosys"
+	verilator --lint-only -Wall --top-module duffel_clock_logic rtl/*.sv
+	iverilog -g2012 -Wall -s duffel_clock_logic -o /dev/null rtl/*.sv
 	iverilog -g2012 -o /dev/null rtl/modulator.sv benches/loop/modulator_cosim.sv
+	cd /tmp && TMPDIR=/tmp yosys -q -p "read_slang $(abspath $(wildcard rtl/*.sv)) --top duffel_clock_logic; synth -top duffel_clock_logic" > /dev/null
 
 unit:
 	@echo "== unit tests"

@@ -12,7 +12,8 @@ module modulator #(
     input  logic [FRACTION_BITS-1:0] fraction_word,
     input  logic [CODE_BITS-1:0]     gain,
     output logic [4:0]               div_ctrl,
-    output logic [CODE_BITS-1:0]     dtc_code
+    output logic [CODE_BITS-1:0]     dtc_code,
+    output logic [FRACTION_BITS-1:0] residue
 );
 
     localparam int PRODUCT_BITS = FRACTION_BITS + CODE_BITS + 1;
@@ -20,6 +21,7 @@ module modulator #(
     logic [FRACTION_BITS-1:0] accumulator;
     logic [FRACTION_BITS-1:0] history [DIVIDER_LATENCY+1];
     logic [FRACTION_BITS:0]   sum;
+    logic                     carry;
     logic [PRODUCT_BITS-1:0]  lateness;
     // The low bits of the product are the rounding remainder
     /* verilator lint_off UNUSEDSIGNAL */
@@ -32,12 +34,17 @@ module modulator #(
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             accumulator <= '0;
-            div_ctrl    <= integer_word;
+            carry       <= 1'b0;
         end else begin
             accumulator <= sum[FRACTION_BITS-1:0];
-            div_ctrl    <= integer_word + {4'd0, sum[FRACTION_BITS]};
+            carry       <= sum[FRACTION_BITS];
         end
     end
+
+    // Add the carry to the integer word
+    // The word is static while the accumulator runs, so the ratio changes only with the
+    // carry register, and a held accumulator divides by the integer word.
+    assign div_ctrl = integer_word + {4'd0, carry};
 
     // Keep the residues of past edges
     // The ratio set after edge k fixes the period that ends DIVIDER_LATENCY edges later, so
@@ -53,10 +60,12 @@ module modulator #(
 
     always_comb history[0] = accumulator;
 
+    assign residue = history[DIVIDER_LATENCY];
+
     // Scale the lateness by the gain
     // The lateness is one minus the residue, so a zero residue asks for a whole VCO period
     // and the code stays continuous across the wrap.
-    assign lateness = (PRODUCT_BITS'(1) << FRACTION_BITS) - PRODUCT_BITS'(history[DIVIDER_LATENCY]);
+    assign lateness = (PRODUCT_BITS'(1) << FRACTION_BITS) - PRODUCT_BITS'(residue);
     assign product  = lateness * PRODUCT_BITS'(gain) + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1));
 
     // Register the code after the edge leaves the DTC

@@ -1,0 +1,248 @@
+"""Logic bench around the model"""
+
+import os
+import sys
+from pathlib import Path
+
+from spice import BenchError, cpu_minutes, figure, main, say
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import runner  # noqa: E402
+from runner import (CAL_FAIL, CTRL, DTC, EN, FCW, HOP, LMS_EN, LOCK_LIMIT, LOCKED, LOL,  # noqa: E402
+                    SEARCH_FAIL, STATUS, ModelError)
+
+SYNTHETIC = ROOT / "tests/cases/model_params_synthetic.txt"
+PUMP_OFFSET = 8e-12
+DWELL_CYCLES = 25000           # 100 us
+LEARN_CYCLES = 20000
+HOP_LIMIT_US = 4.0
+GAIN_TOLERANCE = 0.02
+SMALL_DTC_SCALE = 0.45         # true gain about 285, past the 8-bit gain
+PENDING = {"finding_7_offset_monitor": "waits for the transistor sampler and the offset monitor"}
+
+
+class CaseFailure(Exception):
+    """A check of the logic that did not hold."""
+
+
+def check(condition, message):
+    if not condition:
+        raise CaseFailure(message)
+
+
+def fcw(n, f):
+    return f"write {FCW} {(n << 16) | f}"
+
+
+def variant(folder, name, pump_offset=0.0, dtc_scale=1.0):
+    """The synthetic block set with the pump's offset moved or the DTC step scaled."""
+    rows = [line.split() for line in SYNTHETIC.read_text().splitlines()]
+    pump = sorted((float(fields[2]), float(fields[3])) for fields in rows if fields[:1] == ["pump"])
+    intrinsic = {fields[1]: float(fields[3]) for fields in rows if fields[:1] == ["dtc"] and fields[2] == "0"}
+    lines = []
+    for fields in rows:
+        if fields[:1] == ["pump"]:
+            fields[3] = f"{shifted(pump, float(fields[2]) - pump_offset):.6e}"
+        elif fields[:1] == ["dtc"]:
+            start = intrinsic[fields[1]]
+            fields[3] = f"{start + (float(fields[3]) - start) * dtc_scale:.6e}"
+        lines.append(" ".join(fields))
+    path = folder / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def shifted(points, skew):
+    """Charge of the table at a skew, straight beyond its ends."""
+    for (s0, q0), (s1, q1) in zip(points, points[1:]):
+        if skew <= s1 or (s1, q1) == points[-1]:
+            if skew >= s0 or (s0, q0) == points[0]:
+                return q0 + (q1 - q0) * (skew - s0) / (s1 - s0)
+    raise CaseFailure("pump table has fewer than two points")
+
+
+def status(run, index):
+    """One STATUS read of a run."""
+    values = [value for address, value, _, _ in run.reads if address == STATUS]
+    return values[index]
+
+
+def gains(run):
+    return [value & 0xFF for address, value, _, _ in run.reads if address == DTC]
+
+
+def hop_settle_us(run, target, written):
+    """Settling to 100 ppm after a HOP write, from the run's record."""
+    table = runner.records(run)
+    n, f = target
+    return runner.settle_time(table[:, 1], table[:, 3], (n + f / 65536) * runner.REFERENCE_HZ, written) * 1e6
+
+
+# cases
+
+def finding_1(folder):
+    """Pump offset of +8 and -8 ps at 18.0 and 16.2: LOCKED rises and LOL stays low."""
+    for offset in (PUMP_OFFSET, -PUMP_OFFSET):
+        params = variant(folder, f"pump_{offset * 1e12:+.0f}ps", pump_offset=offset)
+        script = runner.start(18, 0) + ["run 5000", f"read {STATUS}", fcw(16, 13107),
+                                        f"write {CTRL} {EN | HOP | LMS_EN}", *runner.relock(),
+                                        "run 5000", f"read {STATUS}", "finish"]
+        run = runner.simulate(folder, params, script, f"finding_1_{offset * 1e12:+.0f}ps")
+        for index, word in ((0, "18.0"), (2, "16.2")):
+            check(run.waits[index][0] == "until", f"offset {offset * 1e12:+.0f} ps, {word}: LOCKED never rose")
+            value = status(run, index // 2)
+            check(value & LOCKED and not value & LOL,
+                  f"offset {offset * 1e12:+.0f} ps, {word}: STATUS {value:#x} after 20 us")
+
+
+def finding_2(folder):
+    """A 100 us dwell at 18.0 keeps G and CAL_FAIL, and the hop to 16.2 meets 4 us."""
+    script = runner.start(18, 0) + [f"read {DTC}", f"run {DWELL_CYCLES}", f"read {DTC}", f"read {STATUS}",
+                                    "record RECORD", fcw(16, 13107), f"write {CTRL} {EN | HOP | LMS_EN}",
+                                    *runner.relock(), f"read {STATUS}", "run 2000",
+                                    "record off", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "finding_2")
+    run.waited(0)
+    before, after = gains(run)
+    check(abs(after - before) <= 1, f"G moved from {before} to {after} in the dwell")
+    for index in range(2):
+        check(not status(run, index) & CAL_FAIL, f"CAL_FAIL set, STATUS {status(run, index):#x}")
+    written = [time for address, value, time in run.writes if address == CTRL and value & HOP]
+    settle = hop_settle_us(run, (16, 13107), written[0])
+    say(f"  G {before} then {after}, hop settles in {settle:.3f} us")
+    check(settle <= HOP_LIMIT_US, f"hop took {settle:.3f} us")
+
+
+def finding_3(folder):
+    """At F = 0.5 and 0.2 G converges within 2% of the model's true gain."""
+    for n, f in ((16, 32768), (16, 13107)):
+        script = runner.start(n, f) + [f"run {LEARN_CYCLES}", f"read {DTC}", "probe", f"read {STATUS}", "finish"]
+        run = runner.simulate(folder, SYNTHETIC, script, f"finding_3_{f}")
+        run.waited(0)
+        gain, true_gain = gains(run)[0], run.probes[0]["true_gain"]
+        say(f"  F = {f / 65536:.3f}: G {gain} against {true_gain:.2f}, STATUS {status(run, 0):#x}")
+        check(abs(gain / true_gain - 1) <= GAIN_TOLERANCE, f"F = {f / 65536:.3f}: G {gain}, true {true_gain:.2f}")
+
+
+def clock_gate(folder):
+    """clk_gate falls before the first band change, locked stays low through it, both return at lock."""
+    script = runner.start(16, 13107) + ["run 2000", fcw(10, 0), f"write {CTRL} {EN | HOP | LMS_EN}",
+                                        *runner.relock(), "run 100", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "clock_gate")
+    run.waited(0)
+    written = [time for address, value, time in run.writes if address == CTRL and value & HOP][0]
+    run.waited(1)
+    relock = run.waited(2)
+    bands = [time for time, pin, _ in run.traces if pin == "band" and written <= time <= relock]
+    check(bands, "the hop changed no band")
+    gate_low = run.first("clk_gate", 0, written)
+    check(gate_low is not None and gate_low < bands[0], "clk_gate did not fall before the first band change")
+    check(not [time for time, pin, level in run.traces
+               if pin == "locked" and level == 1 and bands[0] - 4e-9 <= time <= bands[-1]],
+          "locked rose during the band search")
+    locked_low = run.first("locked", 0, written)
+    check(locked_low is not None and locked_low < bands[0], "locked did not fall before the first band change")
+    gate_high = run.first("clk_gate", 1, written)
+    check(gate_high is not None and abs(gate_high - relock) <= 4.1e-9,
+          "clk_gate did not rise again with locked")
+
+
+def calibration_failure(folder):
+    """A DTC too short for the VCO period sets CAL_FAIL and G keeps its last good value."""
+    params = variant(folder, "short_dtc", dtc_scale=SMALL_DTC_SCALE)
+    script = runner.start(16, 32768)
+    for _ in range(300):
+        script += ["run 60", f"read {DTC}", f"read {STATUS}"]
+    script += ["run 20000", f"read {DTC}", f"read {STATUS}", "probe", "finish"]
+    run = runner.simulate(folder, params, script, "calibration_failure")
+    run.waited(0)
+    values, states = gains(run), [value for address, value, _, _ in run.reads if address == STATUS]
+    failed = [index for index, value in enumerate(states) if value & CAL_FAIL]
+    say(f"  true gain {run.probes[0]['true_gain']:.1f}, G {values[0]} to {values[-1]}, "
+        f"CAL_FAIL from read {failed[0] if failed else 'none'}")
+    check(failed, "CAL_FAIL never set")
+    check(states[-1] & CAL_FAIL, "CAL_FAIL did not stay set")
+    # Read G after the STATUS read that first shows CAL_FAIL, since each G read comes before its STATUS read
+    kept = values[failed[0] + 1]
+    check(all(value == kept for value in values[failed[0] + 1:]), "G moved after CAL_FAIL")
+    # Reads come about every 68 cycles, and the good value is taken every 1024 updates
+    check(kept in values[max(0, failed[0] - 17):failed[0] + 1],
+          f"G {kept} after CAL_FAIL was not a value of the last window")
+    check(kept < 255, "G was left at the rail")
+
+
+def refused_word(folder):
+    """Words outside 10.0 to 18.0 set SEARCH_FAIL and change nothing else."""
+    script = runner.start(16, 13107) + ["run 2000", "probe"]
+    for n, f in ((18, 1), (9, 65535), (19, 0)):
+        script += [fcw(n, f), f"write {CTRL} {EN | HOP | LMS_EN}", "run 2000", f"read {STATUS}", "probe"]
+    script.append("finish")
+    run = runner.simulate(folder, SYNTHETIC, script, "refused_word")
+    run.waited(0)
+    written = [time for address, value, time in run.writes if address == FCW][1]
+    moved = [(pin, time) for time, pin, _ in run.traces if time >= written]
+    check(not moved, f"pins changed after the refused words: {moved[:3]}")
+    exact = 16.2 * runner.REFERENCE_HZ
+    for index, (early, late) in enumerate(zip(run.probes, run.probes[1:])):
+        value = status(run, index)
+        check(value & SEARCH_FAIL and value & LOCKED, f"STATUS {value:#x} after a refused word")
+        mean = (late["phase"] - early["phase"]) / (late["time"] - early["time"])
+        check(abs(mean / exact - 1) < 1e-6, f"the output moved to {mean / 1e9:.6f} GHz")
+
+
+def reset_in_hop(folder):
+    """A reset in the middle of a hop returns every output and register, and a new start locks."""
+    script = runner.start(16, 13107)
+    script = script[:2] + [f"read {address}" for address in (CTRL, FCW, DTC, STATUS)] + script[2:]
+    script += ["run 2000", fcw(10, 0), f"write {CTRL} {EN | HOP | LMS_EN}", "run 150", "reset 4"]
+    script += [f"read {address}" for address in (CTRL, FCW, DTC, STATUS)]
+    script += [f"until locked 1 {LOCK_LIMIT}", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "reset_in_hop")
+    first, second = run.pins[0], run.pins[1]
+    for name in ("en", "preset", "clk_gate", "locked", "band", "icp", "div_ctrl", "dtc_code", "trim"):
+        check(first[name] == second[name], f"{name} is {second[name]} after the reset in a hop, {first[name]} after the first")
+    before, after = run.reads[:4], run.reads[4:8]
+    for (address, value, _, _), (_, again, _, _) in zip(before, after):
+        check(value == again, f"register {address:#04x} reads {again:#x} after the reset, {value:#x} at start")
+    check(run.waits[-1][0] == "until", "the new start did not lock")
+
+
+def stopped_divider(folder):
+    """A stopped clk_div raises loss of lock."""
+    script = runner.start(16, 13107) + ["run 2000", f"read {STATUS}", "stop 1", "run 2000", f"read {STATUS}",
+                                        "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "stopped_divider")
+    run.waited(0)
+    check(status(run, 0) & LOCKED and not status(run, 0) & LOL, f"STATUS {status(run, 0):#x} before the stop")
+    check(status(run, 1) & LOL and not status(run, 1) & LOCKED, f"STATUS {status(run, 1):#x} after the stop")
+
+
+CASES = [finding_1, finding_2, finding_3, clock_gate, calibration_failure, refused_word, reset_in_hop,
+         stopped_divider]
+
+
+def bench():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic")) / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        runner.compile_model(folder)
+    except ModelError as exc:
+        raise BenchError(str(exc)) from exc
+    failures = 0
+    for case in CASES:
+        say(f"{case.__name__}: {case.__doc__}")
+        try:
+            case(folder)
+            say(f"{case.__name__}: pass")
+        except (CaseFailure, ModelError) as exc:
+            failures += 1
+            say(f"{case.__name__}: FAIL: {exc}")
+    for name, reason in PENDING.items():
+        say(f"{name}: pending, not run: {reason}")
+    figure("failures", failures)
+    figure("cpu_minutes", cpu_minutes())
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -1,0 +1,66 @@
+"""Logic reset test in Icarus"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from spice import BenchError, cpu_minutes, figure, main, say
+
+ROOT = Path(__file__).resolve().parents[1]
+OUTPUT_BITS = 66
+SAMPLES = 4
+SUMMARY = re.compile(r"^reset_tb: output_bits (\d+) samples (\d+) unknown_outputs (\d+)$", re.MULTILINE)
+
+
+def sources(root=ROOT):
+    """The logic's source files and the reset testbench."""
+    rtl = sorted((root / "rtl").glob("*.sv"))
+    if not rtl:
+        raise BenchError(f"no logic sources in {root / 'rtl'}")
+    return rtl + [root / "tests/reset_tb.sv"]
+
+
+def unknown_outputs(stdout):
+    """Output bits left unknown, from the testbench's summary line."""
+    found = SUMMARY.findall(stdout)
+    if len(found) != 1:
+        raise BenchError("the reset testbench printed no single summary")
+    bits, samples, unknown = (int(value) for value in found[0])
+    if bits != OUTPUT_BITS or samples != SAMPLES:
+        raise BenchError(f"the testbench checked {bits} bits in {samples} samples, "
+                         f"expected {OUTPUT_BITS} in {SAMPLES}")
+    return unknown
+
+
+def simulate(run):
+    """Compile and run the reset testbench; return its output."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise BenchError(f"{tool} is not installed")
+    binary = run / "reset_tb"
+    say("compiling the logic in Icarus")
+    result = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(binary)]
+                            + [str(path) for path in sources()], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+    say("running reset with every input driven")
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+    (run / "reset_tb.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"vvp failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def bench():
+    run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/reset"))
+    run.mkdir(parents=True, exist_ok=True)
+    unknown = unknown_outputs(simulate(run))
+    say(f"{unknown} output bits unknown after reset")
+    figure("unknown_outputs", unknown)
+    figure("cpu_minutes", cpu_minutes())
+
+
+if __name__ == "__main__":
+    main(bench)

@@ -1,0 +1,86 @@
+// Detector and charge pump model
+
+`timescale 1ps/1fs
+
+module charge_pump_model
+    import model_parameters::*;
+(
+    input  logic       ref_d,
+    input  logic       clk_div,
+    input  logic       en,
+    input  logic [5:0] icp,
+    input  real        filter_start_time,
+    input  real        filter_start_vc,
+    input  real        filter_mean_vc,
+    input  real        filter_tau,
+    output int         kicks,
+    output int         beyond_table,
+    output real        charge,
+    output real        skew
+);
+
+    typedef enum {IDLE, UP, DOWN} detector_state;
+
+    detector_state state = IDLE;
+    real first_edge;
+
+    // Interpolate the charge table in skew and Vc
+    // Past the table's ends the charge grows along its outer segments, as a pump held on does.
+    function automatic real table_charge(real vc, real delay);
+        int low = 0, high = 0;
+        real weight;
+        foreach (pump_vc[v]) begin
+            if (pump_vc[v] <= vc && (pump_vc[low] > vc || pump_vc[v] > pump_vc[low])) low = v;
+            if (pump_vc[v] >= vc && (pump_vc[high] < vc || pump_vc[v] < pump_vc[high])) high = v;
+        end
+        if (pump_vc[low] > vc) low = high;
+        if (pump_vc[high] < vc) high = low;
+        weight = (low == high) ? 0.0 : (vc - pump_vc[low]) / (pump_vc[high] - pump_vc[low]);
+        return (1.0 - weight) * pump_point(low, delay) + weight * pump_point(high, delay);
+    endfunction
+
+    // Count skews that only the outer segments reach
+    function automatic bit covered(real delay);
+        foreach (pump_vc[v]) if (delay < pump_skew[v][0] || delay > pump_skew[v][$]) return 0;
+        return 1;
+    endfunction
+
+    // Release the pulse's charge at reset
+    function automatic void reset_detector(real delay);
+        real now_s = now();
+        real vc = filter_mean_vc + (filter_start_vc - filter_mean_vc) * $exp(-(now_s - filter_start_time) / filter_tau);
+        state = IDLE;
+        if (!en) return;
+        skew = delay;
+        charge = table_charge(vc, delay) * real'(icp) / real'(PUMP_TABLE_CODE);
+        if (!covered(delay)) beyond_table++;
+        assert (charge == charge && charge < 1e-9 && charge > -1e-9)
+            else $fatal(1, "pump charge %g C at skew %g s", charge, delay);
+        kicks++;
+    endfunction
+
+    // Pair each reference edge with a divider edge
+    always @(posedge ref_d) begin
+        case (state)
+            IDLE: begin state = UP; first_edge = now(); end
+            DOWN: reset_detector(first_edge - now());
+            UP:   ;
+        endcase
+    end
+
+    always @(posedge clk_div) begin
+        case (state)
+            IDLE: begin state = DOWN; first_edge = now(); end
+            UP:   reset_detector(now() - first_edge);
+            DOWN: ;
+        endcase
+    end
+
+    initial begin
+        kicks = 0;
+        beyond_table = 0;
+        charge = 0.0;
+        skew = 0.0;
+    end
+
+endmodule

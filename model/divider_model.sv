@@ -1,0 +1,100 @@
+// Divider model
+
+`timescale 1ps/1fs
+
+module divider_model
+    import model_parameters::*;
+(
+    input  logic [4:0] div_ctrl,
+    input  logic       stop,
+    input  int         vco_revision,
+    input  real        vco_start_time,
+    input  real        vco_start_phase,
+    input  real        vco_final_frequency,
+    input  real        vco_frequency_swing,
+    input  real        vco_tau,
+    output logic       clk_div
+);
+
+    localparam real NEVER = 1e30;
+
+    int   ratio = 16;
+    real  period_start = 0.0;     // VCO phase at the edge that began this period
+    real  target;                 // VCO phase of the next output edge
+    real  crossing = NEVER;       // time of that VCO edge
+    int   generation = 0;
+
+    // Solve φ(t) = target by Newton steps
+    // φ is monotonic and has no inflection inside a segment, so the steps approach the root
+    // from one side.
+    function automatic real edge_time(real phase);
+        real elapsed, gap, slope, step;
+        real rate = vco_final_frequency + vco_frequency_swing;
+        if (vco_final_frequency <= 0.0) return NEVER;
+        elapsed = (phase - vco_start_phase) / rate;
+        for (int i = 0; i < 40; i++) begin
+            real decay = $exp(-elapsed / vco_tau);
+            gap = vco_start_phase + vco_final_frequency * elapsed
+                  + vco_frequency_swing * vco_tau * (1.0 - decay) - phase;
+            slope = vco_final_frequency + vco_frequency_swing * decay;
+            step = gap / slope;
+            elapsed -= step;
+            if (step < 1e-19 && step > -1e-19) break;
+        end
+        assert (elapsed >= -1e-15) else $fatal(1, "divider edge solved %g s in the past", elapsed);
+        return vco_start_time + elapsed;
+    endfunction
+
+    // Schedule the output edge of the next target
+    task automatic schedule();
+        real now_s = now();
+        generation++;
+
+        // Keep a VCO edge that has passed, since only the divider's delay is left of it
+        if (crossing == NEVER || crossing > now_s) crossing = edge_time(target);
+        if (crossing == NEVER || stop) return;
+        fork
+            automatic int mine = generation;
+            automatic real wait_ps = (crossing + divider_delay - now_s) * 1e12;
+            begin
+                #(wait_ps);
+                if (mine == generation) fire();
+            end
+        join_none
+    endtask
+
+    // Count the ratio, high for its first half
+    task automatic fire();
+        crossing = NEVER;
+        if (!clk_div) begin
+            ratio = int'(div_ctrl);
+            assert (ratio >= 8 && ratio <= 31) else $fatal(1, "divide ratio %0d outside 8 to 31", ratio);
+            period_start = target;
+            target = period_start + real'(ratio / 2);
+            clk_div = 1'b1;
+        end else begin
+            target = period_start + real'(ratio);
+            clk_div = 1'b0;
+        end
+        schedule();
+    endtask
+
+    initial begin
+        clk_div = 1'b0;
+        target = real'(ratio);
+    end
+
+    always @(vco_revision or stop) schedule();
+
+    // Restart the count after a stop
+    always @(negedge stop) begin
+        automatic real elapsed = now() - vco_start_time;
+        automatic real phase = vco_start_phase + vco_final_frequency * elapsed
+                     + vco_frequency_swing * vco_tau * (1.0 - $exp(-elapsed / vco_tau));
+        clk_div = 1'b0;
+        target = $ceil(phase) + 1.0;
+        crossing = NEVER;
+        schedule();
+    end
+
+endmodule

@@ -1,0 +1,265 @@
+// Block parameters of the model
+
+`timescale 1ps/1fs
+
+package model_parameters;
+
+    // Single figures
+    real vdd, corner_temperature, fref, icp_step, vmid, sampler_offset, divider_delay;
+    real r1, c1, c2;
+
+    // Tuning table, indexed by temperature, band and point
+    real ring_temperatures[$];
+    real ring_vc[int][int][$];
+    real ring_frequency[int][int][$];
+
+    // Charge table at code 18, indexed by Vc and point
+    real pump_vc[$];
+    real pump_skew[int][$];
+    real pump_charge[int][$];
+
+    // Delay table, indexed by temperature and point
+    real dtc_temperatures[$];
+    real dtc_code[int][$];
+    real dtc_delay[int][$];
+
+    localparam real WINDOW_LOW = 0.25;
+    localparam real WINDOW_HIGH = 0.45;
+    localparam int PUMP_TABLE_CODE = 18;
+
+    int seen[string];
+    bit loaded = 0;
+
+    // Read the time in seconds
+    // Copy $realtime to a variable first: Verilator truncates it to whole time units when it
+    // is scaled in the same expression.
+    function automatic real now();
+        real time_ps;
+        time_ps = $realtime;
+        return time_ps * 1e-12;
+    endfunction
+
+    function automatic void fail(string message);
+        $display("MODEL ERROR: %s", message);
+        $fatal(1, "%s", message);
+    endfunction
+
+    // Find or add a key
+    function automatic int key_index(ref real keys[$], input real key);
+        foreach (keys[i]) if (keys[i] == key) return i;
+        keys.push_back(key);
+        return keys.size() - 1;
+    endfunction
+
+    // Find where a point goes in x order
+    function automatic int position(real xs[$], real x, string what);
+        int place = xs.size();
+        foreach (xs[i]) begin
+            if (xs[i] == x) fail($sformatf("%s: point %g given twice", what, x));
+            if (xs[i] > x && place == xs.size()) place = i;
+        end
+        return place;
+    endfunction
+
+    // Interpolate the tables, straight beyond their ends
+    function automatic real ring_point(int t, int band, real vc);
+        int last = ring_vc[t][band].size() - 1;
+        int i = 0;
+        while (i < last - 1 && vc > ring_vc[t][band][i+1]) i++;
+        return ring_frequency[t][band][i] + (ring_frequency[t][band][i+1] - ring_frequency[t][band][i])
+               * (vc - ring_vc[t][band][i]) / (ring_vc[t][band][i+1] - ring_vc[t][band][i]);
+    endfunction
+
+    function automatic real pump_point(int v, real skew);
+        int last = pump_skew[v].size() - 1;
+        int i = 0;
+        while (i < last - 1 && skew > pump_skew[v][i+1]) i++;
+        return pump_charge[v][i] + (pump_charge[v][i+1] - pump_charge[v][i])
+               * (skew - pump_skew[v][i]) / (pump_skew[v][i+1] - pump_skew[v][i]);
+    endfunction
+
+    // Halve the search, since a measured DTC table may hold all 256 codes
+    function automatic real dtc_point(int t, real code);
+        int i = 0, j = dtc_code[t].size() - 1;
+        while (j - i > 1) begin
+            int middle = (i + j) / 2;
+            if (code > dtc_code[t][middle]) i = middle;
+            else j = middle;
+        end
+        return dtc_delay[t][i] + (dtc_delay[t][i+1] - dtc_delay[t][i])
+               * (code - dtc_code[t][i]) / (dtc_code[t][i+1] - dtc_code[t][i]);
+    endfunction
+
+    // Bracket a temperature
+    function automatic void bracket(const ref real temperatures[$], input real temperature,
+                                    output int low, output int high, output real weight,
+                                    input string what);
+        real coolest = temperatures[0], hottest = temperatures[0];
+        low = 0;
+        high = 0;
+        foreach (temperatures[i]) begin
+            if (temperatures[i] < coolest) begin coolest = temperatures[i]; end
+            if (temperatures[i] > hottest) begin hottest = temperatures[i]; end
+        end
+        if (temperature < coolest - 1e-9 || temperature > hottest + 1e-9)
+            fail($sformatf("%s table has no temperature near %g C", what, temperature));
+        foreach (temperatures[i]) begin
+            if (temperatures[i] <= temperature && (temperatures[low] > temperature || temperatures[i] > temperatures[low])) low = i;
+            if (temperatures[i] >= temperature && (temperatures[high] < temperature || temperatures[i] < temperatures[high])) high = i;
+        end
+        weight = (low == high) ? 0.0
+               : (temperature - temperatures[low]) / (temperatures[high] - temperatures[low]);
+    endfunction
+
+    // Count the fields of a line
+    function automatic int field_count(string line);
+        int count = 0;
+        bit in_field = 0;
+        for (int i = 0; i < line.len(); i++) begin
+            bit blank = line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == "\r";
+            if (!blank && !in_field) count++;
+            in_field = !blank;
+        end
+        return count;
+    endfunction
+
+    // Read one single figure
+    function automatic void single(string name, bit complete, real value, ref real target);
+        if (!complete) fail($sformatf("record %s needs one value", name));
+        if (seen.exists(name)) fail($sformatf("record %s given twice", name));
+        seen[name] = 1;
+        target = value;
+    endfunction
+
+    // Find a temperature
+    function automatic bit has_temperature(const ref real temperatures[$], input real temperature);
+        foreach (temperatures[i]) if (temperatures[i] == temperature) return 1;
+        return 0;
+    endfunction
+
+    function automatic void check_tables();
+        string required[] = '{"vdd", "temp", "fref", "icp_step", "filter", "vmid",
+                              "sampler_offset", "divider_delay", "ring", "pump", "dtc"};
+        foreach (required[i]) if (!seen.exists(required[i])) fail($sformatf("record %s missing", required[i]));
+
+        // Check the tuning table
+        foreach (ring_temperatures[t]) begin
+            for (int band = 0; band < 16; band++) begin
+                if (!ring_vc[t].exists(band) || ring_vc[t][band].size() < 5)
+                    fail($sformatf("ring table at %g C has fewer than 5 points on band %0d",
+                                   ring_temperatures[t], band));
+                if (ring_vc[t][band][0] > WINDOW_LOW + 1e-9 || ring_vc[t][band][$] < WINDOW_HIGH - 1e-9)
+                    fail($sformatf("ring table at %g C, band %0d does not span the Vc window",
+                                   ring_temperatures[t], band));
+                foreach (ring_frequency[t][band][i])
+                    if (!(ring_frequency[t][band][i] > 0.0))
+                        fail($sformatf("ring table at %g C, band %0d has a frequency that is not positive",
+                                       ring_temperatures[t], band));
+            end
+        end
+        if (!has_temperature(ring_temperatures, 40.0) || !has_temperature(ring_temperatures, 105.0)
+            || !has_temperature(ring_temperatures, corner_temperature))
+            fail("ring table needs 40 C, 105 C and the corner temperature");
+
+        // Check the charge table
+        foreach (pump_vc[v]) begin
+            int near_zero = 0;
+            real gain;
+            foreach (pump_skew[v][i]) if (pump_skew[v][i] >= -20.5e-12 && pump_skew[v][i] <= 20.5e-12) near_zero++;
+            if (near_zero < 9)
+                fail($sformatf("pump table at Vc %g V has %0d skews within +-20 ps, needs 9", pump_vc[v], near_zero));
+            if (pump_skew[v][0] > -99.9e-12 || pump_skew[v][$] < 99.9e-12)
+                fail($sformatf("pump table at Vc %g V does not cover +-100 ps", pump_vc[v]));
+
+            // Check the gain against the current step
+            // A table whose charge does not fall by about 18 steps of current per second of skew
+            // has the wrong sign or unit.
+            gain = -(pump_point(v, 20e-12) - pump_point(v, -20e-12)) / 40e-12 / (PUMP_TABLE_CODE * icp_step);
+            if (!(gain > 0.5 && gain < 2.0))
+                fail($sformatf("pump table at Vc %g V has %g times the current of icp_step", pump_vc[v], gain));
+        end
+
+        // Check the delay table
+        if (!has_temperature(dtc_temperatures, 40.0) || !has_temperature(dtc_temperatures, 105.0)
+            || !has_temperature(dtc_temperatures, corner_temperature))
+            fail("dtc table needs 40 C, 105 C and the corner temperature");
+        foreach (dtc_temperatures[t])
+            if (dtc_code[t][0] != 0.0 || dtc_code[t][$] != 255.0)
+                fail($sformatf("dtc table at %g C does not reach codes 0 and 255", dtc_temperatures[t]));
+
+        if (!(r1 > 0.0 && c1 > 0.0 && c2 > 0.0)) fail("filter values must be positive");
+        if (!(fref > 0.0 && vdd > 0.0 && icp_step > 0.0)) fail("fref, vdd and icp_step must be positive");
+        if (!(vmid > 0.0 && vmid < vdd)) fail("vmid must lie between the rails");
+    endfunction
+
+    // Read the parameter file
+    function automatic void load(string path);
+        int file = $fopen(path, "r");
+        string line, name;
+        real a, b, c, d;
+        int count, fields, place, number = 0;
+        if (file == 0) fail($sformatf("cannot open parameter file %s", path));
+        while ($fgets(line, file)) begin
+            number++;
+            count = $sscanf(line, "%s", name);
+            if (count < 1 || name.substr(0, 0) == "#") continue;
+            fields = field_count(line);
+            case (name)
+                "vdd":            begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, vdd); end
+                "temp":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, corner_temperature); end
+                "fref":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, fref); end
+                "icp_step":       begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, icp_step); end
+                "vmid":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, vmid); end
+                "sampler_offset": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_offset); end
+                "divider_delay":  begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, divider_delay); end
+                "filter": begin
+                    count = $sscanf(line, "%s %f %f %f", name, a, b, c);
+                    if (count != 4 || fields != 4) fail($sformatf("line %0d: filter needs R1 C1 C2", number));
+                    if (seen.exists(name)) fail("record filter given twice");
+                    seen[name] = 1;
+                    r1 = a;
+                    c1 = b;
+                    c2 = c;
+                end
+                "ring": begin
+                    int t, band;
+                    count = $sscanf(line, "%s %f %f %f %f", name, a, b, c, d);
+                    if (count != 5 || fields != 5) fail($sformatf("line %0d: ring needs temperature band vc frequency", number));
+                    band = int'(b);
+                    if (band < 0 || band > 15 || real'(band) != b) fail($sformatf("line %0d: band %g", number, b));
+                    seen[name] = 1;
+                    t = key_index(ring_temperatures, a);
+                    place = position(ring_vc[t][band], c, $sformatf("ring %g C band %0d", a, band));
+                    ring_vc[t][band].insert(place, c);
+                    ring_frequency[t][band].insert(place, d);
+                end
+                "pump": begin
+                    int v;
+                    count = $sscanf(line, "%s %f %f %f", name, a, b, c);
+                    if (count != 4 || fields != 4) fail($sformatf("line %0d: pump needs vc skew charge", number));
+                    seen[name] = 1;
+                    v = key_index(pump_vc, a);
+                    place = position(pump_skew[v], b, $sformatf("pump at %g V", a));
+                    pump_skew[v].insert(place, b);
+                    pump_charge[v].insert(place, c);
+                end
+                "dtc": begin
+                    int t;
+                    count = $sscanf(line, "%s %f %f %f", name, a, b, c);
+                    if (count != 4 || fields != 4) fail($sformatf("line %0d: dtc needs temperature code delay", number));
+                    if (b < 0.0 || b > 255.0 || real'(int'(b)) != b) fail($sformatf("line %0d: code %g", number, b));
+                    seen[name] = 1;
+                    t = key_index(dtc_temperatures, a);
+                    place = position(dtc_code[t], b, $sformatf("dtc %g C", a));
+                    dtc_code[t].insert(place, b);
+                    dtc_delay[t].insert(place, c);
+                end
+                default: fail($sformatf("line %0d: unknown record %s", number, name));
+            endcase
+        end
+        $fclose(file);
+        check_tables();
+        $display("parameters: %0d lines from %s", number, path);
+    endfunction
+
+endpackage

@@ -1,0 +1,35 @@
+// Sampler model
+
+`timescale 1ps/1fs
+
+module sampler_model
+    import model_parameters::*;
+#(
+    parameter real TRIM_STEP = 1e-12,
+    parameter int  TRIM_CENTRE = 16,
+    parameter real PATH_DELAY = 50e-12
+) (
+    input  logic       ref_d,
+    input  logic       clk_div,
+    input  logic [4:0] trim,
+    output logic       early
+);
+
+    real divider_edge = -1.0;
+
+    always @(posedge clk_div) divider_edge = now();
+
+    // Decide which edge came first
+    // Both inputs pass a matching path delay, so the trim and the offset may move the
+    // decision either way without a negative wait.
+    always @(posedge ref_d) begin
+        automatic real decision = PATH_DELAY + (real'(trim) - real'(TRIM_CENTRE)) * TRIM_STEP + sampler_offset;
+        assert (decision > 0.0) else $fatal(1, "sampler decision time %g s", decision);
+        #(decision * 1e12);
+        early = (divider_edge + PATH_DELAY <= now())
+                && (divider_edge + PATH_DELAY > now() - 0.5 / fref);
+    end
+
+    initial early = 1'b0;
+
+endmodule

@@ -1,0 +1,153 @@
+// DTC gain calibration
+
+module dtc_gain #(
+    parameter logic [7:0]  RESET_GAIN = 8'd124,
+    parameter logic [20:0] RESET_WORD = {5'd16, 16'd13107}
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        load,
+    input  logic [7:0]  load_value,
+    input  logic [20:0] word,
+    input  logic        clear,
+    input  logic        enable,
+    input  logic [3:0]  mu,
+    input  logic        early,
+    input  logic [15:0] residue,
+    output logic [7:0]  gain,
+    output logic        cal_fail
+);
+
+    localparam int FRACTION = 20;
+    localparam int GAIN_BITS = 8 + FRACTION;
+    localparam int UPDATES = 1024;
+    localparam logic [10:0] FEWEST_HIGH = 11'(UPDATES / 4);
+    localparam logic [10:0] MOST_HIGH = 11'(3 * UPDATES / 4);
+
+    logic [GAIN_BITS-1:0]        gain_value;
+    logic [GAIN_BITS-1:0]        gain_good;
+    logic [20:0]                 gain_word;
+    logic [20:0]                 scaling_word;
+    logic [GAIN_BITS+20:0]       gain_product;
+    logic                        rescale;
+    logic [GAIN_BITS+20:0]       scaled;
+    logic [GAIN_BITS-1:0]        scaled_gain;
+    logic                        scaled_done;
+    logic                        early_captured;
+    logic [15:0]                 residue_captured;
+    logic [15:0]                 residue_paired;
+    logic [23:0]                 mean;
+    logic signed [16:0]          regressor;
+    logic signed [20:0]          step;
+    logic signed [GAIN_BITS+1:0] next;
+    logic                        pinned;
+    logic signed [24:0]          mean_error;
+    logic [9:0]                  updates;
+    logic [10:0]                 highs;
+    logic [10:0]                 highs_next;
+    logic                        duty_bad;
+    logic [8:0]                  rounded;
+    logic                        divider_busy;
+
+    // Rescale by the old word over the new
+    // A new word starts the divider once it is idle, and the gain takes the word with the
+    // result, so a second hop during a division is followed by a second division. The
+    // product is registered on the falling edge, so the multiplier has a whole cycle.
+    assign rescale = !divider_busy && !scaled_done && word != gain_word;
+
+    serial_divider #(.NUMERATOR_BITS(GAIN_BITS + 21), .DENOMINATOR_BITS(21)) divider (
+        .clk(ref_clk), .rst_n(rst_n), .start(rescale),
+        .numerator(gain_product),
+        .denominator(word), .quotient(scaled), .busy(divider_busy), .done(scaled_done)
+    );
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)       scaling_word <= RESET_WORD;
+        else if (rescale) scaling_word <= word;
+    end
+
+    assign scaled_gain = (scaled[GAIN_BITS+20:GAIN_BITS] != '0) ? '1 : scaled[GAIN_BITS-1:0];
+
+    // Subtract the running mean from the residue
+    assign regressor  = $signed({1'b0, residue_paired}) - $signed({1'b0, mean[23:8]});
+    assign mean_error = $signed({1'b0, residue_paired, 8'd0}) - $signed({1'b0, mean});
+
+    // Step by the sign of early
+    assign step   = $signed({regressor, 4'd0}) >>> mu;
+    assign next   = early_captured ? $signed({2'b00, gain_value}) + (GAIN_BITS + 2)'(step)
+                                   : $signed({2'b00, gain_value}) - (GAIN_BITS + 2)'(step);
+
+    // Stop at either end of the code range
+    assign pinned = next[GAIN_BITS+1:GAIN_BITS] != 2'b00 || next[GAIN_BITS-1:FRACTION] == 8'd0
+                    || next[GAIN_BITS-1:FRACTION] == 8'd255;
+
+    // Judge early over 1024 updates
+    assign highs_next = highs + {10'd0, early_captured};
+    assign duty_bad   = highs_next < FEWEST_HIGH || highs_next > MOST_HIGH;
+
+    // Capture early and update on the falling edge
+    // At lock every edge arrives within 1 ns of the rising reference edge, so the falling edge
+    // sees a settled early and the residue of the next edge. The residue is held one more
+    // register so that each early meets the residue of its own edge.
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            early_captured   <= 1'b0;
+            residue_captured <= '0;
+            residue_paired   <= '0;
+            mean             <= 24'h800000;
+            gain_value       <= {RESET_GAIN, FRACTION'(0)};
+            gain_good        <= {RESET_GAIN, FRACTION'(0)};
+            gain_word        <= RESET_WORD;
+            gain_product     <= '0;
+            updates          <= '0;
+            highs            <= '0;
+            cal_fail         <= 1'b0;
+        end else begin
+            early_captured   <= early;
+            residue_captured <= residue;
+            residue_paired   <= residue_captured;
+            mean             <= mean + 24'(mean_error >>> 8);
+            gain_product     <= (GAIN_BITS + 21)'(gain_value) * (GAIN_BITS + 21)'(gain_word);
+
+            if (load) begin
+                gain_value <= {load_value, FRACTION'(0)};
+                gain_good  <= {load_value, FRACTION'(0)};
+                gain_word  <= word;
+            end else if (scaled_done) begin
+                gain_value <= scaled_gain;
+                gain_good  <= scaled_gain;
+                gain_word  <= scaling_word;
+            end else if (enable && !cal_fail) begin
+                updates <= updates + 1'b1;
+                highs   <= highs_next;
+                if (pinned || (updates == '1 && duty_bad)) begin
+                    // Keep the last good gain
+                    gain_value <= gain_good;
+                    cal_fail   <= 1'b1;
+                end else begin
+                    gain_value <= next[GAIN_BITS-1:0];
+                    if (updates == '1) begin
+                        gain_good <= next[GAIN_BITS-1:0];
+                        highs     <= '0;
+                    end
+                end
+            end
+
+            // Restart the window while held
+            if (!enable || cal_fail || load || scaled_done) begin
+                updates <= '0;
+                highs   <= '0;
+            end
+            if (clear) cal_fail <= 1'b0;
+        end
+    end
+
+    // Round the gain for the code
+    assign rounded = {1'b0, gain_value[GAIN_BITS-1:FRACTION]} + {8'd0, gain_value[FRACTION-1]};
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) gain <= RESET_GAIN;
+        else        gain <= rounded[8] ? 8'd255 : rounded[7:0];
+    end
+
+endmodule

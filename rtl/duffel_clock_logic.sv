@@ -1,0 +1,116 @@
+// Clock generator logic
+
+module duffel_clock_logic (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        psel, penable, pwrite,
+    input  logic [7:0]  paddr,
+    input  logic [31:0] pwdata,
+    output logic [31:0] prdata,
+    output logic        pready, pslverr,
+    input  logic        clk_div,
+    input  logic        ref_d,
+    input  logic        early,
+    output logic        en, preset, clk_gate,
+    output logic [3:0]  band,
+    output logic [5:0]  icp,
+    output logic [4:0]  div_ctrl,
+    output logic [7:0]  dtc_code,
+    output logic [4:0]  trim,
+    output logic        locked
+);
+
+    localparam int COUNT_BITS = 12;
+
+    // Start at 4.05 GHz
+    localparam logic [4:0]  RESET_N = 5'd16;
+    localparam logic [15:0] RESET_F = 16'd13107;
+    localparam logic [7:0]  RESET_GAIN = 8'd124;
+
+    // Hold the sampler trim at mid code
+    localparam logic [4:0] MID_TRIM = 5'd16;
+
+    logic                  rst_ref_n;
+    logic                  rst_div_n;
+    logic                  rst_accumulator_n;
+    logic                  enable;
+    logic                  hop;
+    logic                  lms_enable;
+    logic [4:0]            n_word;
+    logic [15:0]           f_word;
+    logic [7:0]            icp_k;
+    logic [5:0]            icp_override;
+    logic                  override;
+    logic                  gain_load;
+    logic [7:0]            gain_load_value;
+    logic [3:0]            mu;
+    logic [7:0]            kband;
+    logic                  busy;
+    logic                  hold;
+    logic                  search_start;
+    logic                  search_done;
+    logic                  lock_restart;
+    logic                  in_lock;
+    logic                  give_up;
+    logic                  cal_clear;
+    logic                  cal_fail;
+    logic                  lol_set;
+    logic                  search_fail;
+    logic [4:0]            n_active;
+    logic [15:0]           f_active;
+    logic [COUNT_BITS-1:0] count;
+    logic [7:0]            gain;
+    logic [15:0]           residue;
+
+    assign trim = MID_TRIM;
+
+    // Synchronise the resets
+    reset_sync reference_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
+    reset_sync divided_reset (.clk(clk_div), .rst_n(rst_n), .rst_sync_n(rst_div_n));
+    reset_sync accumulator_reset (.clk(clk_div), .rst_n(rst_n && !hold), .rst_sync_n(rst_accumulator_n));
+
+    regs #(.RESET_N(RESET_N), .RESET_F(RESET_F), .RESET_GAIN(RESET_GAIN)) registers (
+        .ref_clk, .rst_n(rst_ref_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
+        .pslverr, .locked, .lol_set, .cal_fail, .search_fail, .busy, .band, .gain, .enable, .hop,
+        .lms_enable, .n_word, .f_word, .icp_k, .icp_override, .override, .gain_load,
+        .gain_value(gain_load_value), .mu, .kband
+    );
+
+    sequencer #(.RESET_N(RESET_N), .RESET_F(RESET_F)) control (
+        .ref_clk, .rst_n(rst_ref_n), .enable, .hop, .n_word, .f_word, .search_done, .in_lock,
+        .give_up, .en, .preset, .clk_gate, .locked, .busy, .hold, .search_start, .lock_restart,
+        .cal_clear, .lol_set, .search_fail, .n_active, .f_active
+    );
+
+    // Count divided edges for search and lock
+    edge_counter #(.WIDTH(COUNT_BITS)) counter (
+        .clk_div, .rst_div_n, .ref_clk, .rst_n(rst_ref_n), .count
+    );
+
+    band_search #(.COUNT_BITS(COUNT_BITS)) search (
+        .ref_clk, .rst_n(rst_ref_n), .start(search_start), .count, .band, .done(search_done)
+    );
+
+    lock_detect #(.COUNT_BITS(COUNT_BITS)) lock (
+        .ref_clk, .rst_n(rst_ref_n), .restart(lock_restart), .count, .in_lock, .give_up
+    );
+
+    pump_law pump (
+        .ref_clk, .rst_n(rst_ref_n), .icp_k, .n_word(n_active), .kband, .override, .icp_override,
+        .icp
+    );
+
+    // Learn the DTC gain while locked on a fraction
+    dtc_gain #(.RESET_GAIN(RESET_GAIN), .RESET_WORD({RESET_N, RESET_F})) calibration (
+        .ref_clk, .rst_n(rst_ref_n), .load(gain_load), .load_value(gain_load_value),
+        .word({n_active, f_active}), .clear(cal_clear),
+        .enable(locked && lms_enable && f_active != '0), .mu, .early, .residue, .gain, .cal_fail
+    );
+
+    // Accumulate and code the delay
+    modulator modulation (
+        .clk_div, .ref_d, .rst_n(rst_accumulator_n), .integer_word(n_active),
+        .fraction_word(f_active), .gain, .div_ctrl, .dtc_code, .residue
+    );
+
+endmodule

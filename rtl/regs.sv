@@ -1,0 +1,146 @@
+// Register block
+
+module regs #(
+    parameter logic [4:0]  RESET_N = 5'd16,
+    parameter logic [15:0] RESET_F = 16'd13107,
+    parameter logic [7:0]  RESET_GAIN = 8'd124
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        psel,
+    input  logic        penable,
+    input  logic        pwrite,
+    input  logic [7:0]  paddr,
+    // No field uses the top write bits
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [31:0] pwdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [31:0] prdata,
+    output logic        pready,
+    output logic        pslverr,
+    input  logic        locked,
+    input  logic        lol_set,
+    input  logic        cal_fail,
+    input  logic        search_fail,
+    input  logic        busy,
+    input  logic [3:0]  band,
+    input  logic [7:0]  gain,
+    output logic        enable,
+    output logic        hop,
+    output logic        lms_enable,
+    output logic [4:0]  n_word,
+    output logic [15:0] f_word,
+    output logic [7:0]  icp_k,
+    output logic [5:0]  icp_override,
+    output logic        override,
+    output logic        gain_load,
+    output logic [7:0]  gain_value,
+    output logic [3:0]  mu,
+    output logic [7:0]  kband
+);
+
+    // Give code 18 at N = 16 on a 7 GHz/V band
+    localparam logic [7:0]  RESET_ICP_K = 8'd32;
+    localparam logic [7:0]  RESET_KBAND = 8'd28;
+    localparam logic [5:0]  RESET_ICP_OVERRIDE = 6'd18;
+    localparam logic [3:0]  RESET_MU = 4'd4;
+
+    localparam logic [5:0] CTRL = 6'h00;
+    localparam logic [5:0] FCW = 6'h01;
+    localparam logic [5:0] ICP = 6'h02;
+    localparam logic [5:0] DTC = 6'h03;
+    localparam logic [5:0] STATUS = 6'h04;
+    localparam logic [5:0] FMON = 6'h05;
+    localparam logic [5:0] OFFSET = 6'h06;
+    localparam logic [5:0] KBAND_FIRST = 6'h08;
+    localparam logic [5:0] KBAND_LAST = 6'h17;
+
+    logic [5:0] word;
+    logic       mapped;
+    logic       kband_word;
+    logic       write;
+    logic       monitor_enable;
+    logic       loss_of_lock;
+    logic [7:0] kband_table [16];
+    logic [3:0] kband_index;
+
+    // Decode the word address
+    assign word         = paddr[7:2];
+    assign kband_word   = word >= KBAND_FIRST && word <= KBAND_LAST;
+    assign kband_index  = 4'(word - KBAND_FIRST);
+    assign mapped       = paddr[1:0] == 2'b00 && (word <= OFFSET || kband_word);
+    assign write        = psel && penable && pwrite && mapped;
+    assign pready       = 1'b1;
+    assign pslverr      = psel && penable && !mapped;
+    assign kband        = kband_table[band];
+
+    // Write the fields
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable         <= 1'b1;
+            hop            <= 1'b0;
+            lms_enable     <= 1'b1;
+            monitor_enable <= 1'b0;
+            n_word         <= RESET_N;
+            f_word         <= RESET_F;
+            icp_k          <= RESET_ICP_K;
+            icp_override   <= RESET_ICP_OVERRIDE;
+            override       <= 1'b0;
+            gain_load      <= 1'b0;
+            gain_value     <= RESET_GAIN;
+            mu             <= RESET_MU;
+            loss_of_lock   <= 1'b0;
+            for (int index = 0; index < 16; index++) kband_table[index] <= RESET_KBAND;
+        end else begin
+            hop       <= 1'b0;
+            gain_load <= 1'b0;
+            if (lol_set) loss_of_lock <= 1'b1;
+            if (write) begin
+                case (word)
+                    CTRL: begin
+                        enable         <= pwdata[0];
+                        hop            <= pwdata[1];
+                        lms_enable     <= pwdata[2];
+                        monitor_enable <= pwdata[3];
+                    end
+                    FCW: begin
+                        f_word <= pwdata[15:0];
+                        n_word <= pwdata[20:16];
+                    end
+                    ICP: begin
+                        icp_k        <= pwdata[7:0];
+                        icp_override <= pwdata[13:8];
+                        override     <= pwdata[16];
+                    end
+                    DTC: begin
+                        gain_value <= pwdata[7:0];
+                        gain_load  <= 1'b1;
+                        mu         <= pwdata[11:8];
+                    end
+                    // Clear the sticky loss of lock by writing one
+                    STATUS: if (pwdata[1] && !lol_set) loss_of_lock <= 1'b0;
+                    default: if (kband_word) kband_table[kband_index] <= pwdata[7:0];
+                endcase
+            end
+        end
+    end
+
+    // Read the fields
+    // FMON and OFFSET read as zero until the monitors exist.
+    always_comb begin
+        prdata = '0;
+        if (psel && mapped) begin
+            case (word)
+                CTRL:    prdata = {28'd0, monitor_enable, lms_enable, 1'b0, enable};
+                FCW:     prdata = {11'd0, n_word, f_word};
+                ICP:     prdata = {15'd0, override, 2'd0, icp_override, icp_k};
+                DTC:     prdata = {20'd0, mu, gain};
+                STATUS:  prdata = {20'd0, band, 3'd0, busy, search_fail, cal_fail, loss_of_lock, locked};
+                FMON:    prdata = '0;
+                OFFSET:  prdata = '0;
+                default: prdata = kband_word ? {24'd0, kband_table[kband_index]} : '0;
+            endcase
+        end
+    end
+
+endmodule

@@ -1,0 +1,126 @@
+// Start-up sequencer
+
+module sequencer #(
+    parameter logic [4:0]  RESET_N = 5'd16,
+    parameter logic [15:0] RESET_F = 16'd13107
+) (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        hop,
+    input  logic [4:0]  n_word,
+    input  logic [15:0] f_word,
+    input  logic        search_done,
+    input  logic        in_lock,
+    input  logic        give_up,
+    output logic        en,
+    output logic        preset,
+    output logic        clk_gate,
+    output logic        locked,
+    output logic        busy,
+    output logic        hold,
+    output logic        search_start,
+    output logic        lock_restart,
+    output logic        cal_clear,
+    output logic        lol_set,
+    output logic        search_fail,
+    output logic [4:0]  n_active,
+    output logic [15:0] f_active
+);
+
+    localparam int BIAS_CYCLES = 256;
+    localparam int HOLD_CYCLES = 16;
+
+    typedef enum logic [2:0] {OFF, BIAS, HALT, SEARCH, CLOSE, LOCK_WAIT, LOCKED, LOST} state_t;
+
+    state_t     state;
+    state_t     state_next;
+    logic [7:0] timer;
+    logic       word_valid;
+    logic       start_search;
+    logic       retry_search;
+    logic       refuse;
+
+    // Accept words from 10.0 to 18.0
+    assign word_valid = n_word >= 5'd10 && (n_word < 5'd18 || (n_word == 5'd18 && f_word == '0));
+
+    // Choose the next state
+    always_comb begin
+        state_next   = state;
+        start_search = 1'b0;
+        retry_search = 1'b0;
+        refuse       = 1'b0;
+        case (state)
+            OFF:       state_next = BIAS;
+            BIAS:      if (timer == 8'(BIAS_CYCLES - 1)) begin
+                           start_search = word_valid;
+                           refuse       = !word_valid;
+                           state_next   = HALT;
+                       end
+            SEARCH:    if (search_done) state_next = CLOSE;
+            CLOSE:     state_next = LOCK_WAIT;
+            LOCK_WAIT: if (in_lock) state_next = LOCKED;
+                       else if (give_up) retry_search = 1'b1;
+            LOCKED:    if (!in_lock) state_next = LOST;
+            LOST:      if (in_lock) state_next = LOCKED;
+                       else if (give_up) retry_search = 1'b1;
+            default:   ;
+        endcase
+
+        // Hop on request
+        if (hop && state != OFF && state != BIAS) begin
+            start_search = word_valid;
+            refuse       = !word_valid;
+        end
+        if (start_search || retry_search) state_next = SEARCH;
+        if (!enable) state_next = OFF;
+    end
+
+    // Step the state and register the pins
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= OFF;
+            timer        <= '0;
+            en           <= 1'b0;
+            preset       <= 1'b1;
+            clk_gate     <= 1'b0;
+            locked       <= 1'b0;
+            busy         <= 1'b0;
+            hold         <= 1'b1;
+            search_start <= 1'b0;
+            lock_restart <= 1'b0;
+            cal_clear    <= 1'b0;
+            lol_set      <= 1'b0;
+            search_fail  <= 1'b0;
+            n_active     <= RESET_N;
+            f_active     <= RESET_F;
+        end else begin
+            state        <= state_next;
+            timer        <= (state_next != state || start_search || retry_search) ? '0
+                            : timer + {7'd0, timer != '1};
+            search_start <= start_search || retry_search;
+            lock_restart <= state_next == CLOSE;
+            cal_clear    <= start_search || retry_search;
+            lol_set      <= state == LOCKED && state_next == LOST;
+
+            // Take the new word
+            if (start_search) begin
+                n_active    <= n_word;
+                f_active    <= f_word;
+                search_fail <= 1'b0;
+            end
+            if (refuse) search_fail <= 1'b1;
+
+            en       <= state_next != OFF;
+            preset   <= state_next == OFF || state_next == BIAS || state_next == HALT || state_next == SEARCH;
+            clk_gate <= state_next == LOCKED || state_next == LOST;
+            locked   <= state_next == LOCKED;
+            busy     <= state_next == BIAS || state_next == SEARCH || state_next == CLOSE
+                        || state_next == LOCK_WAIT || state_next == LOST;
+            hold     <= state_next == OFF || state_next == BIAS || state_next == HALT
+                        || (state_next == SEARCH && (state != SEARCH || start_search || retry_search
+                                                     || timer < 8'(HOLD_CYCLES)));
+        end
+    end
+
+endmodule

@@ -1,0 +1,240 @@
+"""Model tests"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import runner  # noqa: E402
+
+SYNTHETIC = ROOT / "tests/cases/model_params_synthetic.txt"
+
+# Table points of band 5 at 0.30 V, and the mean of 40 and 105 C for 72.5 C
+RING_25C = 4.559684e9
+RING_40C = 4.587207e9
+RING_72C = (4.587207e9 + 4.706475e9) / 2
+
+# A 40 fC kick on R1 = 2.7 kOhm, C1 = 60 pF, C2 = 4 pF from 0.35 V: Vc jumps by Q / C2 = 10 mV,
+# then relaxes to 0.35 V + Q / (C1 + C2) = 0.350625 V with tau = R1 C1 C2 / (C1 + C2) = 10.125 ns.
+KICK = 40e-15
+FILTER_8NS = 0.3548792697
+FILTER_40NS = 0.3508054014
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model")
+    print("compiling the model once for the tests")
+    runner.compile_model(path)
+    return path
+
+
+def open_loop(vc):
+    """Lines that lock on band 5, turn the pump to code 0 and hold Vc."""
+    return runner.start(16, 13107, band=5, icp=18, gain=130, lms=False) + [
+        "run 100", f"write {runner.ICP} {(1 << 16) | 32}", "run 2", f"hold {vc}"]
+
+
+def mean_frequency(run, first, last):
+    early, late = run.probes[first], run.probes[last]
+    return (late["phase"] - early["phase"]) / (late["time"] - early["time"])
+
+
+def edited(tmp_path, drop=(), add=()):
+    """The synthetic set with some records dropped and some lines added."""
+    lines = [line for line in SYNTHETIC.read_text().splitlines() if not line.split()[:1] or line.split()[0] not in drop]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines + list(add)) + "\n")
+    return path
+
+
+def test_vco_gives_table_frequency(folder):
+    print("VCO at a held Vc against its table at the corner, 40 C and 72.5 C")
+    script = open_loop(0.30) + ["run 10", "probe", "run 200", "probe", "temperature 40", "run 10", "probe",
+                                "run 200", "probe", "temperature 72.5", "run 10", "probe", "run 200", "probe",
+                                "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "vco")
+    assert run.probes[0]["vc"] == pytest.approx(0.30, abs=1e-12)
+    assert mean_frequency(run, 0, 1) == pytest.approx(RING_25C, rel=1e-6)
+    assert mean_frequency(run, 2, 3) == pytest.approx(RING_40C, rel=1e-6)
+    assert mean_frequency(run, 4, 5) == pytest.approx(RING_72C, rel=1e-6)
+    assert run.probes[1]["frequency"] == pytest.approx(RING_25C, rel=1e-6)
+
+
+def test_filter_exact_solution(folder):
+    print("filter after a 40 fC kick against the hand-computed solution")
+    script = open_loop(0.35) + [f"kick {KICK}", "probe", "run 2", "probe", "run 8", "probe", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "filter")
+    start = run.probes[0]
+    assert start["vc"] == pytest.approx(0.36, abs=1e-9)
+    assert run.probes[1]["time"] - start["time"] == pytest.approx(8e-9, abs=1e-15)
+    assert run.probes[1]["vc"] == pytest.approx(FILTER_8NS, abs=1e-9)
+    assert run.probes[2]["vc"] == pytest.approx(FILTER_40NS, abs=1e-9)
+
+
+def test_filter_kick_sign(folder):
+    print("a negative kick lowers Vc and speeds the ring")
+    script = open_loop(0.35) + ["run 2", "probe", f"kick {-KICK}", "run 2", "probe", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "kick_sign")
+    assert run.probes[1]["vc"] < run.probes[0]["vc"] - 4e-3
+    assert run.probes[1]["frequency"] > run.probes[0]["frequency"]
+
+
+def test_step_sign_and_recovery(folder):
+    print("a 40 ps reference delay gives -40 ps of skew that the loop removes")
+    result = runner.run("step", SYNTHETIC, folder, n_int=16, n_frac=13107, band=5, icp=18, gain=130,
+                        step_s=40e-12, cycles=40)
+    skew = numpy.array(result["skew_s"])
+    assert len(skew) == 40
+    assert skew[0] == pytest.approx(-40e-12, abs=3e-12)
+    assert abs(skew[-1]) < 15e-12
+    assert numpy.all(numpy.diff(skew[:10]) > 0)
+
+
+def test_missing_record_fails(folder, tmp_path):
+    print("a parameter file without divider_delay")
+    with pytest.raises(runner.ModelError, match="divider_delay missing"):
+        runner.simulate(folder, edited(tmp_path, drop=("divider_delay",)), ["finish"], "missing")
+
+
+def test_unknown_record_fails(folder, tmp_path):
+    print("a parameter file with an unknown record")
+    with pytest.raises(runner.ModelError, match="unknown record pump_offset"):
+        runner.simulate(folder, edited(tmp_path, add=("pump_offset 1e-12",)), ["finish"], "unknown")
+
+
+def test_garbled_record_fails(folder, tmp_path):
+    print("a ring record with a field missing")
+    with pytest.raises(runner.ModelError, match="ring needs"):
+        runner.simulate(folder, edited(tmp_path, add=("ring 40 3 0.27",)), ["finish"], "garbled")
+
+
+def test_extra_field_fails(folder, tmp_path):
+    print("a vdd record with a second field")
+    with pytest.raises(runner.ModelError, match="vdd needs one value"):
+        runner.simulate(folder, edited(tmp_path, drop=("vdd",), add=("vdd 0.7 0.735",)), ["finish"], "extra")
+
+
+def test_short_charge_table_fails(folder, tmp_path):
+    print("a charge table that stops at 60 ps")
+    lines = [line for line in SYNTHETIC.read_text().splitlines() if not line.startswith("pump 0.35 100e-12")]
+    path = tmp_path / "short.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(runner.ModelError, match="does not cover"):
+        runner.simulate(folder, path, ["finish"], "short")
+
+
+def test_charge_table_in_wrong_unit_fails(folder, tmp_path):
+    print("icp_step a thousand times too large")
+    path = edited(tmp_path, drop=("icp_step",), add=("icp_step 1.25e-3",))
+    with pytest.raises(runner.ModelError, match="times the current"):
+        runner.simulate(folder, path, ["finish"], "unit")
+
+
+def test_missing_file_fails(folder, tmp_path):
+    print("no parameter file")
+    with pytest.raises(runner.ModelError, match="missing"):
+        runner.simulate(folder, tmp_path / "none.txt", ["finish"], "none")
+
+
+def test_unknown_command_fails(folder):
+    print("a script with an unknown command")
+    with pytest.raises(runner.ModelError, match="unknown command"):
+        runner.simulate(folder, SYNTHETIC, ["jump 3"], "command")
+
+
+def test_word():
+    print("frequency words of 4.05, 4.5 and 2.5 GHz")
+    assert runner.word(4.05e9) == (16, 13107)
+    assert runner.word(4.5e9) == (18, 0)
+    assert runner.word(2.5e9) == (10, 0)
+
+
+def test_settle_time_known_answer():
+    print("settling from a made-up frequency record, both directions")
+    times = numpy.arange(1000) * 4e-9
+    target = 4.5e9
+    for sign in (1, -1):
+        frequency = target * (1 + sign * 1e-3 * numpy.exp(-times / 200e-9))
+        # 1e-3 falls to 1e-4 at 200 ns x ln 10 = 460.5 ns, inside the cycle that ends at 464 ns
+        assert runner.settle_time(times, frequency, target, 0.0) == pytest.approx(460e-9, abs=1e-12)
+    with pytest.raises(runner.ModelError):
+        runner.settle_time(times, numpy.full(1000, target * 1.001), target, 0.0)
+
+
+def test_largest_spur_known_answer():
+    print("a 0.01 rad tone near 50 MHz reads -46.0 dBc, and 0.02 rad reads -40.0 dBc")
+    cycles = 65536
+    tone_hz = 13107 * runner.REFERENCE_HZ / cycles
+    times = numpy.arange(cycles + 1) / runner.REFERENCE_HZ
+    ratio = 16.2
+    for amplitude, expected in ((0.01, -46.02), (0.02, -40.0)):
+        tone = amplitude / (2 * math.pi) * numpy.sin(2 * math.pi * tone_hz * times)
+        phase = ratio * runner.REFERENCE_HZ * times + tone
+        spur, offset = runner.largest_spur(times, phase, ratio)
+        assert spur == pytest.approx(expected, abs=0.05)
+        assert offset == pytest.approx(tone_hz, rel=1e-9)
+    with pytest.raises(runner.ModelError):
+        runner.largest_spur(times[:8], times[:8], ratio)
+
+
+def test_margin_both_orders():
+    print("Vc margin to the window from either end")
+    assert runner.margin_mv(0.30, 0.40) == pytest.approx(50.0)
+    assert runner.margin_mv(0.26, 0.40) == pytest.approx(10.0)
+    assert runner.margin_mv(0.30, 0.44) == pytest.approx(10.0)
+    assert runner.margin_mv(0.24, 0.40) == pytest.approx(-10.0)
+
+
+
+def reference_step(step_s, cycles, icp=18):
+    """The same loop written out in Python for an integer word: 4.0 GHz on band 5 at 25 C.
+
+    Each detector pair puts -Icp x skew on Vc at its later edge, the filter relaxes as
+    mean + (Vc - mean) e^(-t / tau) and the ring runs at f(Vc) = a + b Vc, so its phase has the
+    closed form that the divider edges are solved from.
+    """
+    r1, c1, c2 = 2.7e3, 60e-12, 4e-12
+    tau, total = r1 * c1 * c2 / (c1 + c2), c1 + c2
+    current = icp * 1.25e-6
+    centre = 6.4e9 * 0.92 ** 5 * (1 - 0.0004 * 15)
+    a, b = centre * (1 + 1.75 * 0.35), -1.75 * centre
+    period, ratio = 4e-9, 16
+    vc = mean = (ratio / period - a) / b
+
+    def phase(elapsed, vc, mean):
+        return (a + b * mean) * elapsed + b * (vc - mean) * tau * (1 - math.exp(-elapsed / tau))
+
+    # Step from one detector reset to the next, with the VCO cycles counted since the last divider edge
+    skews, last, counted = [], 0.0, 0.0
+    for cycle in range(cycles):
+        reference = (cycle + 1) * period + step_s
+        low, high = last, last + 2 * period
+        for _ in range(200):
+            middle = (low + high) / 2
+            low, high = (middle, high) if phase(middle - last, vc, mean) < ratio - counted else (low, middle)
+        divider = (low + high) / 2
+        later = max(divider, reference)
+        counted = phase(later - last, vc, mean) - (ratio - counted)
+        vc = mean + (vc - mean) * math.exp(-(later - last) / tau)
+        charge = -current * (divider - reference)
+        vc, mean = vc + charge / c2, mean + charge / total
+        skews.append(divider - reference)
+        last = later
+    return skews
+
+
+def test_step_against_written_out_loop(folder):
+    print("40 ps step at 4.0 GHz against the loop written out in Python")
+    result = runner.run("step", SYNTHETIC, folder, n_int=16, n_frac=0, band=5, icp=18, gain=130,
+                        step_s=40e-12, cycles=120)
+    expected = reference_step(40e-12, 120)
+    offset = result["skew_s"][0] - expected[0]
+    print(f"first skew off by {offset * 1e12:.3f} ps")
+    assert abs(offset) < 0.5e-12
+    for cycle, (model, hand) in enumerate(zip(result["skew_s"], expected)):
+        assert model - offset == pytest.approx(hand, abs=0.05e-12), f"cycle {cycle}"
