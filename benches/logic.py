@@ -10,16 +10,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import runner  # noqa: E402
 from runner import (CAL_FAIL, CTRL, DTC, EN, FCW, HOP, LMS_EN, LOCK_LIMIT, LOCKED, LOL,  # noqa: E402
-                    SEARCH_FAIL, STATUS, ModelError)
+                    OFFSET, SEARCH_FAIL, STATUS, ModelError)
 
 SYNTHETIC = ROOT / "tests/cases/model_params_synthetic.txt"
 PUMP_OFFSET = 8e-12
+PLANTED_OFFSET = 6e-12
 DWELL_CYCLES = 25000           # 100 us
 LEARN_CYCLES = 20000
 HOP_LIMIT_US = 4.0
 GAIN_TOLERANCE = 0.02
 SMALL_DTC_SCALE = 0.45         # true gain about 285, past the 8-bit gain
-PENDING = {"finding_7_offset_monitor": "waits for the transistor sampler and the offset monitor"}
 
 
 class CaseFailure(Exception):
@@ -35,8 +35,8 @@ def fcw(n, f):
     return f"write {FCW} {(n << 16) | f}"
 
 
-def variant(folder, name, pump_offset=0.0, dtc_scale=1.0):
-    """The synthetic block set with the pump's offset moved or the DTC step scaled."""
+def variant(folder, name, pump_offset=0.0, dtc_scale=1.0, sampler_offset=None):
+    """The synthetic block set with the pump's or the sampler's offset moved or the DTC step scaled."""
     rows = [line.split() for line in SYNTHETIC.read_text().splitlines()]
     pump = sorted((float(fields[2]), float(fields[3])) for fields in rows if fields[:1] == ["pump"])
     intrinsic = {fields[1]: float(fields[3]) for fields in rows if fields[:1] == ["dtc"] and fields[2] == "0"}
@@ -47,6 +47,8 @@ def variant(folder, name, pump_offset=0.0, dtc_scale=1.0):
         elif fields[:1] == ["dtc"]:
             start = intrinsic[fields[1]]
             fields[3] = f"{start + (float(fields[3]) - start) * dtc_scale:.6e}"
+        elif fields[:1] == ["sampler_offset"] and sampler_offset is not None:
+            fields[1] = f"{sampler_offset:.6e}"
         lines.append(" ".join(fields))
     path = folder / f"{name}.txt"
     path.write_text("\n".join(lines) + "\n")
@@ -70,6 +72,12 @@ def status(run, index):
 
 def gains(run):
     return [value & 0xFF for address, value, _, _ in run.reads if address == DTC]
+
+
+def offset_field(value):
+    """TRIM, the signed offset in trim steps and VALID of an OFFSET read."""
+    steps = (value >> 8) & 0xFF
+    return value & 0x1F, steps - 256 if steps & 0x80 else steps, (value >> 16) & 1
 
 
 def hop_settle_us(run, target, written):
@@ -123,6 +131,37 @@ def finding_3(folder):
         gain, true_gain = gains(run)[0], run.probes[0]["true_gain"]
         say(f"  F = {f / 65536:.3f}: G {gain} against {true_gain:.2f}, STATUS {status(run, 0):#x}")
         check(abs(gain / true_gain - 1) <= GAIN_TOLERANCE, f"F = {f / 65536:.3f}: G {gain}, true {true_gain:.2f}")
+
+
+def finding_7(folder):
+    """A planted pump or sampler offset of +6 ps reads in OFFSET within one trim step, and G converges."""
+    step = trim_step(SYNTHETIC)
+    cases = (("pump", {"pump_offset": PLANTED_OFFSET}, PLANTED_OFFSET / step),
+             ("sampler", {"sampler_offset": PLANTED_OFFSET}, -PLANTED_OFFSET / step))
+    for (name, change, expected), (n, f) in zip(cases, ((16, 32768), (16, 13107))):
+        params = variant(folder, f"{name}_offset", **change)
+        script = runner.start(n, f) + [f"run {LEARN_CYCLES}", f"read {OFFSET}", f"read {DTC}", "probe",
+                                       f"read {STATUS}", "finish"]
+        run = runner.simulate(folder, params, script, f"finding_7_{name}")
+        run.waited(0)
+        trim, steps, valid = offset_field([value for address, value, _, _ in run.reads if address == OFFSET][0])
+        gain, true_gain = gains(run)[0], run.probes[0]["true_gain"]
+        say(f"  {name} +{PLANTED_OFFSET * 1e12:.0f} ps at F = {f / 65536:.3f}: OFFSET {steps:+d} against "
+            f"{expected:+.2f}, trim {trim}, VALID {valid}, G {gain} against {true_gain:.2f}, "
+            f"STATUS {status(run, 0):#x}")
+        check(valid, f"{name}: VALID is low")
+        check(abs(steps - expected) <= 1.0, f"{name}: OFFSET {steps:+d}, planted {expected:+.2f} steps")
+        check(not status(run, 0) & CAL_FAIL, f"{name}: CAL_FAIL set")
+        check(abs(gain / true_gain - 1) <= GAIN_TOLERANCE, f"{name}: G {gain}, true {true_gain:.2f}")
+
+
+def trim_step(path):
+    """The sampler's trim step of a parameter file."""
+    steps = [float(line.split()[1]) for line in path.read_text().splitlines()
+             if line.split()[:1] == ["sampler_trim_step"]]
+    if len(steps) != 1:
+        raise CaseFailure(f"{path.name} holds {len(steps)} sampler_trim_step records")
+    return steps[0]
 
 
 def clock_gate(folder):
@@ -218,7 +257,7 @@ def stopped_divider(folder):
     check(status(run, 1) & LOL and not status(run, 1) & LOCKED, f"STATUS {status(run, 1):#x} after the stop")
 
 
-CASES = [finding_1, finding_2, finding_3, clock_gate, calibration_failure, refused_word, reset_in_hop,
+CASES = [finding_1, finding_2, finding_3, finding_7, clock_gate, calibration_failure, refused_word, reset_in_hop,
          stopped_divider]
 
 
@@ -238,8 +277,6 @@ def bench():
         except (CaseFailure, ModelError) as exc:
             failures += 1
             say(f"{case.__name__}: FAIL: {exc}")
-    for name, reason in PENDING.items():
-        say(f"{name}: pending, not run: {reason}")
     figure("failures", failures)
     figure("cpu_minutes", cpu_minutes())
 

@@ -5,7 +5,7 @@
 package model_parameters;
 
     // Single figures
-    real vdd, corner_temperature, fref, icp_step, vmid, sampler_offset, divider_delay;
+    real vdd, corner_temperature, fref, icp_step, vmid, sampler_offset, sampler_trim_step, divider_delay;
     real r1, c1, c2;
 
     // Tuning table, indexed by temperature, band and point
@@ -139,7 +139,7 @@ package model_parameters;
 
     function automatic void check_tables();
         string required[] = '{"vdd", "temp", "fref", "icp_step", "filter", "vmid",
-                              "sampler_offset", "divider_delay", "ring", "pump", "dtc"};
+                              "sampler_offset", "sampler_trim_step", "divider_delay", "ring", "pump", "dtc"};
         foreach (required[i]) if (!seen.exists(required[i])) fail($sformatf("record %s missing", required[i]));
 
         // Check the tuning table
@@ -190,6 +190,7 @@ package model_parameters;
         if (!(r1 > 0.0 && c1 > 0.0 && c2 > 0.0)) fail("filter values must be positive");
         if (!(fref > 0.0 && vdd > 0.0 && icp_step > 0.0)) fail("fref, vdd and icp_step must be positive");
         if (!(vmid > 0.0 && vmid < vdd)) fail("vmid must lie between the rails");
+        if (!(sampler_trim_step > 0.0)) fail("sampler_trim_step must be positive");
     endfunction
 
     // Read the parameter file
@@ -211,6 +212,7 @@ package model_parameters;
                 "icp_step":       begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, icp_step); end
                 "vmid":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, vmid); end
                 "sampler_offset": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_offset); end
+                "sampler_trim_step": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_trim_step); end
                 "divider_delay":  begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, divider_delay); end
                 "filter": begin
                     count = $sscanf(line, "%s %f %f %f", name, a, b, c);

@@ -18,7 +18,7 @@ BLOCKS = ["model_parameters.sv", "dtc_model.sv", "charge_pump_model.sv", "loop_f
 BINARY = "scenario_bench"
 
 # Register map of rtl/regs.sv
-CTRL, FCW, ICP, DTC, STATUS = 0x00, 0x04, 0x08, 0x0C, 0x10
+CTRL, FCW, ICP, DTC, STATUS, OFFSET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x18
 EN, HOP, LMS_EN = 1 << 0, 1 << 1, 1 << 2
 LOCKED, LOL, CAL_FAIL, SEARCH_FAIL, BUSY = (1 << bit for bit in range(5))
 

@@ -5,7 +5,6 @@
 module sampler_model
     import model_parameters::*;
 #(
-    parameter real TRIM_STEP = 1e-12,
     parameter int  TRIM_CENTRE = 16,
     parameter real PATH_DELAY = 50e-12
 ) (
@@ -21,9 +20,11 @@ module sampler_model
 
     // Decide which edge came first
     // Both inputs pass a matching path delay, so the trim and the offset may move the
-    // decision either way without a negative wait.
+    // decision either way without a negative wait. The trim delays the sampler's clock,
+    // ref_d, outside the loop.
     always @(posedge ref_d) begin
-        automatic real decision = PATH_DELAY + (real'(trim) - real'(TRIM_CENTRE)) * TRIM_STEP + sampler_offset;
+        automatic real decision = PATH_DELAY + (real'(trim) - real'(TRIM_CENTRE)) * sampler_trim_step
+                                  + sampler_offset;
         assert (decision > 0.0) else $fatal(1, "sampler decision time %g s", decision);
         #(decision * 1e12);
         early = (divider_edge + PATH_DELAY <= now())

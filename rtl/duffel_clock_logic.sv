@@ -27,9 +27,6 @@ module duffel_clock_logic (
     localparam logic [15:0] RESET_F = 16'd13107;
     localparam logic [7:0]  RESET_GAIN = 8'd124;
 
-    // Hold the sampler trim at mid code
-    localparam logic [4:0] MID_TRIM = 5'd16;
-
     logic                  rst_ref_n;
     logic                  rst_div_n;
     logic                  rst_accumulator_n;
@@ -61,8 +58,11 @@ module duffel_clock_logic (
     logic [COUNT_BITS-1:0] count;
     logic [7:0]            gain;
     logic [15:0]           residue;
-
-    assign trim = MID_TRIM;
+    logic                  null_start;
+    logic                  null_run;
+    logic                  nulled;
+    logic signed [5:0]     offset;
+    logic                  offset_valid;
 
     // Synchronise the resets
     reset_sync reference_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
@@ -73,13 +73,14 @@ module duffel_clock_logic (
         .ref_clk, .rst_n(rst_ref_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .pslverr, .locked, .lol_set, .cal_fail, .search_fail, .busy, .band, .gain, .enable, .hop,
         .lms_enable, .n_word, .f_word, .icp_k, .icp_override, .override, .gain_load,
-        .gain_value(gain_load_value), .mu, .kband
+        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid
     );
 
     sequencer #(.RESET_N(RESET_N), .RESET_F(RESET_F)) control (
         .ref_clk, .rst_n(rst_ref_n), .enable, .hop, .n_word, .f_word, .search_done, .in_lock,
-        .give_up, .en, .preset, .clk_gate, .locked, .busy, .hold, .search_start, .lock_restart,
-        .cal_clear, .lol_set, .search_fail, .n_active, .f_active
+        .give_up, .nulled, .en, .preset, .clk_gate, .locked, .busy, .hold, .search_start,
+        .lock_restart, .cal_clear, .null_start, .null_run, .lol_set, .search_fail, .n_active,
+        .f_active
     );
 
     // Count divided edges for search and lock
@@ -98,6 +99,16 @@ module duffel_clock_logic (
     pump_law pump (
         .ref_clk, .rst_n(rst_ref_n), .icp_k, .n_word(n_active), .kband, .override, .icp_override,
         .icp
+    );
+
+    // Centre the sampler on the lock point
+    // Keep the monitor following while LMS learns. A trim frozen at the null's code can sit up
+    // to a step off the lock point, so once G is close a noiseless early stays constant, which
+    // stalls LMS and trips its duty check. One code a 64-cycle window keeps early high about
+    // half the time, and a dither that slow does not follow the residue pattern.
+    offset_monitor offset_null (
+        .ref_clk, .rst_n(rst_ref_n), .restart(null_start), .enable(null_run), .early, .trim,
+        .nulled, .offset, .valid(offset_valid)
     );
 
     // Learn the DTC gain while locked on a fraction

@@ -25,6 +25,9 @@ module regs #(
     input  logic        busy,
     input  logic [3:0]  band,
     input  logic [7:0]  gain,
+    input  logic [4:0]  trim,
+    input  logic signed [5:0] offset,
+    input  logic        offset_valid,
     output logic        enable,
     output logic        hop,
     output logic        lms_enable,
@@ -63,6 +66,7 @@ module regs #(
     logic       loss_of_lock;
     logic [7:0] kband_table [16];
     logic [3:0] kband_index;
+    logic [7:0] offset_field;
 
     // Decode the word address
     assign word         = paddr[7:2];
@@ -73,6 +77,7 @@ module regs #(
     assign pready       = 1'b1;
     assign pslverr      = psel && penable && !mapped;
     assign kband        = kband_table[band];
+    assign offset_field = {{2{offset[5]}}, offset};
 
     // Write the fields
     always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -126,7 +131,7 @@ module regs #(
     end
 
     // Read the fields
-    // FMON and OFFSET read as zero until the monitors exist.
+    // FMON reads as zero until the frequency monitor exists.
     always_comb begin
         prdata = '0;
         if (psel && mapped) begin
@@ -137,7 +142,7 @@ module regs #(
                 DTC:     prdata = {20'd0, mu, gain};
                 STATUS:  prdata = {20'd0, band, 3'd0, busy, search_fail, cal_fail, loss_of_lock, locked};
                 FMON:    prdata = '0;
-                OFFSET:  prdata = '0;
+                OFFSET:  prdata = {15'd0, offset_valid, offset_field, 3'd0, trim};
                 default: prdata = kband_word ? {24'd0, kband_table[kband_index]} : '0;
             endcase
         end

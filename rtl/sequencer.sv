@@ -13,6 +13,7 @@ module sequencer #(
     input  logic        search_done,
     input  logic        in_lock,
     input  logic        give_up,
+    input  logic        nulled,
     output logic        en,
     output logic        preset,
     output logic        clk_gate,
@@ -22,6 +23,8 @@ module sequencer #(
     output logic        search_start,
     output logic        lock_restart,
     output logic        cal_clear,
+    output logic        null_start,
+    output logic        null_run,
     output logic        lol_set,
     output logic        search_fail,
     output logic [4:0]  n_active,
@@ -31,7 +34,7 @@ module sequencer #(
     localparam int BIAS_CYCLES = 256;
     localparam int HOLD_CYCLES = 16;
 
-    typedef enum logic [2:0] {OFF, BIAS, HALT, SEARCH, CLOSE, LOCK_WAIT, LOCKED, LOST} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, HALT, SEARCH, CLOSE, LOCK_WAIT, OFFSET_NULL, LOCKED, LOST} state_t;
 
     state_t     state;
     state_t     state_next;
@@ -51,20 +54,22 @@ module sequencer #(
         retry_search = 1'b0;
         refuse       = 1'b0;
         case (state)
-            OFF:       state_next = BIAS;
-            BIAS:      if (timer == 8'(BIAS_CYCLES - 1)) begin
-                           start_search = word_valid;
-                           refuse       = !word_valid;
-                           state_next   = HALT;
-                       end
-            SEARCH:    if (search_done) state_next = CLOSE;
-            CLOSE:     state_next = LOCK_WAIT;
-            LOCK_WAIT: if (in_lock) state_next = LOCKED;
-                       else if (give_up) retry_search = 1'b1;
-            LOCKED:    if (!in_lock) state_next = LOST;
-            LOST:      if (in_lock) state_next = LOCKED;
-                       else if (give_up) retry_search = 1'b1;
-            default:   ;
+            OFF:         state_next = BIAS;
+            BIAS:        if (timer == 8'(BIAS_CYCLES - 1)) begin
+                             start_search = word_valid;
+                             refuse       = !word_valid;
+                             state_next   = HALT;
+                         end
+            SEARCH:      if (search_done) state_next = CLOSE;
+            CLOSE:       state_next = LOCK_WAIT;
+            LOCK_WAIT:   if (in_lock) state_next = OFFSET_NULL;
+                         else if (give_up) retry_search = 1'b1;
+            OFFSET_NULL: if (!in_lock) state_next = LOCK_WAIT;
+                         else if (nulled) state_next = LOCKED;
+            LOCKED:      if (!in_lock) state_next = LOST;
+            LOST:        if (in_lock) state_next = LOCKED;
+                         else if (give_up) retry_search = 1'b1;
+            default:     ;
         endcase
 
         // Hop on request
@@ -90,6 +95,8 @@ module sequencer #(
             search_start <= 1'b0;
             lock_restart <= 1'b0;
             cal_clear    <= 1'b0;
+            null_start   <= 1'b0;
+            null_run     <= 1'b0;
             lol_set      <= 1'b0;
             search_fail  <= 1'b0;
             n_active     <= RESET_N;
@@ -101,6 +108,8 @@ module sequencer #(
             search_start <= start_search || retry_search;
             lock_restart <= state_next == CLOSE;
             cal_clear    <= start_search || retry_search;
+            null_start   <= state_next == OFFSET_NULL && state != OFFSET_NULL;
+            null_run     <= state_next == OFFSET_NULL || state_next == LOCKED;
             lol_set      <= state == LOCKED && state_next == LOST;
 
             // Take the new word
@@ -116,7 +125,7 @@ module sequencer #(
             clk_gate <= state_next == LOCKED || state_next == LOST;
             locked   <= state_next == LOCKED;
             busy     <= state_next == BIAS || state_next == SEARCH || state_next == CLOSE
-                        || state_next == LOCK_WAIT || state_next == LOST;
+                        || state_next == LOCK_WAIT || state_next == OFFSET_NULL || state_next == LOST;
             hold     <= state_next == OFF || state_next == BIAS || state_next == HALT
                         || (state_next == SEARCH && (state != SEARCH || start_search || retry_search
                                                      || timer < 8'(HOLD_CYCLES)));

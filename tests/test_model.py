@@ -101,6 +101,28 @@ def test_missing_record_fails(folder, tmp_path):
         runner.simulate(folder, edited(tmp_path, drop=("divider_delay",)), ["finish"], "missing")
 
 
+def test_missing_trim_step_fails(folder, tmp_path):
+    print("a parameter file without sampler_trim_step")
+    with pytest.raises(runner.ModelError, match="sampler_trim_step missing"):
+        runner.simulate(folder, edited(tmp_path, drop=("sampler_trim_step",)), ["finish"], "missing_trim")
+
+
+@pytest.mark.parametrize("trim_step, expected", [(1e-12, -4), (2e-12, -2)])
+def test_trim_step_scales_the_offset(folder, tmp_path, trim_step, expected):
+    print(f"a 4.5 ps sampler offset at {trim_step * 1e12:g} ps a trim step reads {expected} steps at 18.0")
+    path = edited(tmp_path, drop=("sampler_offset", "sampler_trim_step"),
+                  add=("sampler_offset 4.5e-12", f"sampler_trim_step {trim_step}"))
+    script = runner.start(18, 0) + ["run 3000", f"read {runner.OFFSET}", "finish"]
+    run = runner.simulate(folder, path, script, f"trim_{expected}")
+    run.waited(0)
+    value = run.reads[0][1]
+    steps = ((value >> 8) & 0xFF) - (256 if value & 0x8000 else 0)
+    print(f"OFFSET {value:#x}: {steps} steps, trim {value & 0x1F}, VALID {(value >> 16) & 1}")
+    assert (value >> 16) & 1
+    assert steps == expected
+    assert value & 0x1F in (16 + expected, 15 + expected)
+
+
 def test_unknown_record_fails(folder, tmp_path):
     print("a parameter file with an unknown record")
     with pytest.raises(runner.ModelError, match="unknown record pump_offset"):

@@ -153,6 +153,63 @@ def test_reset_summary_is_read():
     assert reset.unknown_outputs("sampled\nreset_tb: output_bits 66 samples 4 unknown_outputs 3\n") == 3
 
 
+@pytest.mark.parametrize("flip, offset, valid", [(21, 5, 1), (6, -10, 1), (32, 15, 0), (0, -16, 0)])
+def test_offset_monitor_alone(tmp_path, flip, offset, valid):
+    print(f"early high from trim {flip} on: OFFSET {offset}, VALID {valid}")
+    need("iverilog")
+    need("vvp")
+    (tmp_path / "offset_tb.sv").write_text(OFFSET_TESTBENCH.replace("FLIP", str(flip)))
+    compiled = run(["iverilog", "-g2012", "-s", "offset_tb", "-o", tmp_path / "offset",
+                    tmp_path / "offset_tb.sv", ROOT / "rtl/offset_monitor.sv"])
+    assert compiled.returncode == 0
+    result = run(["vvp", "-n", tmp_path / "offset"], timeout=60)
+    found = re.search(r"^offset_tb: nulled (\d+) after (\d+) trim (\d+) offset (-?\d+) valid (\d+)$",
+                      result.stdout, re.MULTILINE)
+    assert found, "the testbench printed no summary"
+    nulled, after, trim, steps, flag = (int(group) for group in found.groups())
+    # Five windows of 65 edges, plus the restart edge and one edge to read the flag
+    assert nulled == 1 and after == 5 * 65 + 2
+    assert steps == offset and flag == valid
+    assert trim in (flip - 1, flip) if valid else trim == (31 if flip > 31 else 0)
+
+
+# Offset monitor against a sampler whose early is high from one trim code on
+OFFSET_TESTBENCH = r"""// Offset monitor testbench
+
+`timescale 1ns/1ps
+
+module offset_tb;
+
+    logic ref_clk = 0, rst_n = 0, restart = 0, enable = 0, early;
+    logic [4:0] trim;
+    logic nulled, valid;
+    logic signed [5:0] offset;
+    int cycles = 0, nulled_after = -1;
+
+    offset_monitor dut (.*);
+
+    always #2 ref_clk = !ref_clk;
+    assign early = int'(trim) >= FLIP;
+
+    always @(negedge ref_clk) if (enable) begin
+        cycles++;
+        if (nulled && nulled_after < 0) nulled_after = cycles;
+    end
+
+    initial begin
+        #5 rst_n = 1;
+        @(posedge ref_clk) begin restart <= 1; enable <= 1; end
+        @(posedge ref_clk) restart <= 0;
+        repeat (5 * 65 + 20 * 65) @(posedge ref_clk);
+        $display("offset_tb: nulled %0d after %0d trim %0d offset %0d valid %0d", nulled, nulled_after,
+                 trim, offset, valid);
+        $finish;
+    end
+
+endmodule
+"""
+
+
 def test_sequence(tmp_path):
     need("iverilog")
     need("vvp")
@@ -165,10 +222,10 @@ def test_sequence(tmp_path):
     summary = re.search(r"^sequence_tb: (\d+) failures$", result.stdout, re.MULTILINE)
     assert summary, "the testbench printed no summary"
     assert int(summary.group(1)) == 0
-    assert len(re.findall(r"^ok ", result.stdout, re.MULTILINE)) == 54
+    assert len(re.findall(r"^ok ", result.stdout, re.MULTILINE)) == 55
 
 
-# Register map, band search, lock, hop, pump law and LMS around a behavioural ring and sampler
+# Register map, band search, lock, offset null, hop, pump law and LMS around a behavioural ring and sampler
 SEQUENCE_TESTBENCH = r"""// Logic sequence testbench
 
 `timescale 1ps/1fs
@@ -192,7 +249,8 @@ module sequence_tb;
     int forced_early = -1;
     real true_gain = 1848.0 / 16.2;
     real skew_mean = 0.0;
-    real threshold = 0.0;
+    real trim_step = 1.0 / 2.1645;
+    real sampler_offset = 2.2;
     int clk_div_edges = 0;
 
     duffel_clock_logic dut (.*);
@@ -223,15 +281,14 @@ module sequence_tb;
 
     // Sample the skew left by the code as the sampler would
     // The skew in DTC steps is the applied code less the needed delay (1 - r) x G. The loop
-    // centres its mean, and the threshold moves until early is high half the time, as the
-    // offset monitor would steer the sampler trim.
+    // centres its mean, the sampler carries a planted offset, and each trim code moves its
+    // threshold by 1 ps, trim_step DTC steps.
     always @(posedge ref_d) begin
         real skew;
         logic sampled;
         skew = real'(dtc_code) - (1.0 - dut.modulation.residue / 65536.0) * true_gain;
         skew_mean = skew_mean + (skew - skew_mean) / 64.0;
-        sampled = skew - skew_mean > threshold;
-        threshold = threshold + (sampled ? 0.005 : -0.005);
+        sampled = skew - skew_mean + (real'(trim) - 16.0) * trim_step + sampler_offset > 0.0;
         early <= #40 (forced_early >= 0) ? forced_early[0] : sampled;
     end
 
@@ -315,7 +372,7 @@ module sequence_tb;
         expect_read(8'h08, 32'hffffffff, 32'h00001220, "ICP");
         expect_read(8'h0c, 32'hffffffff, 32'h0000047c, "DTC");
         expect_read(8'h14, 32'hffffffff, 32'h0, "FMON");
-        expect_read(8'h18, 32'hffffffff, 32'h0, "OFFSET");
+        expect_read(8'h18, 32'hffffffff, 32'h10, "OFFSET");
         expect_read(8'h20, 32'hffffffff, 32'd28, "KBAND 0");
         expect_read(8'h5c, 32'hffffffff, 32'd28, "KBAND 15");
         read(8'h1c, data, error);
@@ -324,7 +381,7 @@ module sequence_tb;
         check("0x60 answers with an error", error);
         read(8'h05, data, error);
         check("an unaligned address answers with an error", error);
-        check("trim holds mid code", trim == 5'd16);
+        check("trim starts at mid code", trim == 5'd16);
 
         // Start at 4.05 GHz from reset
         wait_lock("start at 16.2", 10.0);
@@ -337,6 +394,11 @@ module sequence_tb;
         check($sformatf("G %0d learnt within 2%% of %.0f at F = 0.2", data[7:0], true_gain),
               $abs(real'(data[7:0]) - true_gain) <= 0.02 * true_gain);
         expect_read(8'h10, 32'h0000000f, 32'h1, "STATUS locked, no LOL, no CAL_FAIL");
+        read(8'h18, data, error);
+        check($sformatf("OFFSET %0d steps, VALID %0d, trim %0d against %.2f planted", $signed(data[15:8]),
+                        data[16], data[4:0], -sampler_offset / trim_step),
+              data[16] && $abs(real'($signed(data[15:8])) + sampler_offset / trim_step) <= 1.0
+              && data[4:0] >= 5'd10 && data[4:0] <= 5'd13);
 
         // Learn again at F = 0.5
         hop_to(16, 32768);

@@ -1,0 +1,104 @@
+// Sampler offset monitor
+
+module offset_monitor (
+    input  logic              ref_clk,
+    input  logic              rst_n,
+    input  logic              restart,
+    input  logic              enable,
+    input  logic              early,
+    output logic [4:0]        trim,
+    output logic              nulled,
+    output logic signed [5:0] offset,
+    output logic              valid
+);
+
+    localparam int WINDOW = 64;
+    localparam int AVERAGE_WINDOWS = 16;
+    localparam logic [4:0] MID_TRIM = 5'd16;
+    localparam logic [6:0] HALF = 7'(WINDOW / 2);
+
+    logic [6:0] cycle;
+    logic [6:0] highs;
+    logic [6:0] highs_next;
+    logic       window_end;
+    logic       above;
+    logic       below;
+    logic [4:0] trial_bit;
+    logic [4:0] kept;
+    logic [8:0] trim_sum;
+    logic [8:0] trim_sum_next;
+    logic [3:0] averaged;
+    logic       railed;
+    logic       railed_next;
+    logic [4:0] mean;
+
+    // Count early over a window
+    // Skip the first sample after a trim change. The change meets the falling edge of ref_d
+    // inside the trim delay, which may disturb that one decision.
+    assign highs_next = highs + {6'd0, early};
+    assign window_end = cycle == 7'(WINDOW);
+    assign above      = highs_next > HALF;
+    assign below      = highs_next < HALF;
+
+    // Drop the trial bit when early wins
+    assign kept = above ? trim & ~trial_bit : trim;
+
+    // Average the trim while following
+    assign trim_sum_next = trim_sum + {4'd0, trim};
+    assign railed_next   = railed || (trim == 5'd0 && above) || (trim == 5'd31 && below);
+    assign mean          = 5'((trim_sum_next + 9'(AVERAGE_WINDOWS / 2)) >> $clog2(AVERAGE_WINDOWS));
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim      <= MID_TRIM;
+            trial_bit <= MID_TRIM;
+            cycle     <= '0;
+            highs     <= '0;
+            nulled    <= 1'b0;
+            trim_sum  <= '0;
+            averaged  <= '0;
+            railed    <= 1'b0;
+            offset    <= '0;
+            valid     <= 1'b0;
+        end else if (restart) begin
+            trim      <= MID_TRIM;
+            trial_bit <= MID_TRIM;
+            cycle     <= '0;
+            highs     <= '0;
+            nulled    <= 1'b0;
+            trim_sum  <= '0;
+            averaged  <= '0;
+            railed    <= 1'b0;
+            valid     <= 1'b0;
+        end else if (enable) begin
+            cycle <= window_end ? '0 : cycle + 1'b1;
+            highs <= (window_end || cycle == '0) ? '0 : highs_next;
+
+            if (window_end && trial_bit != '0) begin
+                // Search one bit a window, from mid code down
+                trial_bit <= trial_bit >> 1;
+                trim      <= kept | (trial_bit >> 1);
+                if (trial_bit == 5'd1) nulled <= 1'b1;
+            end else if (window_end) begin
+                // Step one code toward half
+                if (above && trim != 5'd0) trim <= trim - 1'b1;
+                else if (below && trim != 5'd31) trim <= trim + 1'b1;
+
+                // Report the mean of 16 windows
+                averaged <= averaged + 1'b1;
+                trim_sum <= trim_sum_next;
+                railed   <= railed_next;
+                if (averaged == 4'(AVERAGE_WINDOWS - 1)) begin
+                    offset   <= $signed({1'b0, mean}) - $signed({1'b0, MID_TRIM});
+                    valid    <= !railed_next;
+                    trim_sum <= '0;
+                    railed   <= 1'b0;
+                end
+            end
+        end else begin
+            cycle <= '0;
+            highs <= '0;
+        end
+    end
+
+endmodule

@@ -4,4 +4,4 @@
 
 **Cause.** At F = 0.5 the residues alternate between two values, and once G is right both edges leave the same skew. Without noise, `early` then stays high on every edge, so the duty check reads a converged gain as a failure.
 
-**Fix.** The sampler must sit on the lock point, which the offset monitor does by steering the trim until `early` is high half the time. The testbench now moves its sampler threshold the same way, and the check passes at F = 0.2 and 0.5. Until the offset monitor exists, the logic holds the trim at mid code, so a noiseless model bench with a fractional word of 0.5 can set CAL_FAIL once G has converged.
+**Fix.** The sampler must sit on the lock point, which the offset monitor does by steering the trim until `early` is high half the time. The testbench now moves its sampler threshold the same way, and the check passes at F = 0.2 and 0.5. The logic's offset monitor now steers the sampler trim in the same way, and keeps following while LMS runs, so the model's sampler is centred too.
