@@ -3,7 +3,6 @@
 import itertools
 import math
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,7 +22,7 @@ WARM_EDGE = 0.05e-9
 SKEW_WINDOW = 0.25e-9
 WINDOW = (-0.5e-9, 3.5e-9)
 VC_POINTS = (0.25, 0.30, 0.35, 0.40, 0.45)
-GAIN_VC_POINTS = (0.35,)
+GAIN_VC_POINTS = (0.25, 0.35, 0.45)
 SEEDS = tuple(range(1, 11))
 MISMATCH_CELLS = ("pfd", "charge_pump", "cp_buffer")
 PELGROM = 1.2e-3 * 1e-6  # V m
@@ -229,14 +228,14 @@ def reset_width(wave, edge):
 class Bench:
     """Runs of the charge deck at one corner."""
 
-    def __init__(self):
-        self.env = spice.corner()
-        self.base = self.env["dir"] / "pfd_cp"
+    def __init__(self, env, name="pfd_cp", seeds=SEEDS):
+        self.env = env
+        self.base = self.env["dir"] / name
         self.netlists = {}
         self.names = itertools.count(1)
         source = Path(self.env["netlist"]).read_text()
         self.netlists[0] = None
-        for seed in SEEDS:
+        for seed in seeds:
             self.netlists[seed] = mismatch_netlist(source, seed)
 
     def run(self, seed, vc, skews, reltol=SEARCH_RELTOL, step=SEARCH_STEP):
@@ -309,7 +308,7 @@ class Bench:
 
 def body():
     """Offsets over Vc and seeds, then gain, current and reset about the nominal lock point."""
-    bench = Bench()
+    bench = Bench(spice.corner())
     say(f"corner {bench.env['corner']}: code {CODE}, Vc {VC_POINTS[0]} to {VC_POINTS[-1]} V, "
         f"{len(SEEDS)} seeds")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
@@ -322,8 +321,8 @@ def body():
     figure("gain_error_pct", measure.worst([gain[0] for gain in gains], "max"))
     figure("icp_ua", gains[middle][1] * 1e6)
     figure("reset_ps", gains[middle][2] * 1e12)
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    say(f"{next(bench.names) - 1} runs, {sum(use.ru_utime + use.ru_stime for use in usage):.0f} s of CPU")
+    say(f"{next(bench.names) - 1} runs")
+    figure("cpu_minutes", spice.cpu_minutes())
 
 
 if __name__ == "__main__":

@@ -21,7 +21,7 @@ FATAL = re.compile(
     r"not found|unknown (sub)?circuit|failed!|\bnan\b|mismatched|below limit|too many iteration",
     re.IGNORECASE,
 )
-VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -62,6 +62,15 @@ def folder(base, name):
             raise BenchError(f"{key} names no file")
         shutil.copy(source, run / target)
     return run
+
+
+def subcircuits(text):
+    """Subcircuit definitions of a netlist, keyed by lower-case name."""
+    found = {}
+    pattern = r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*"
+    for match in re.finditer(pattern, text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        found[match.group(1).lower()] = match.group(0)
+    return found
 
 
 def spice_number(value):
@@ -111,6 +120,29 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def run_with_retry(deck, run_folder, params, steps, parents=()):
+    """Run a transient deck at the first maximum step, and once more at the second if ngspice
+    stops with 'timestep too small'."""
+    if not 1 <= len(steps) <= 2:
+        raise BenchError(f"run_with_retry: one or two steps, not {len(steps)}")
+    for step in steps:
+        try:
+            return run(deck, run_folder, params={**params, "max_step": step}, parents=parents)
+        except BenchError:
+            log = Path(run_folder) / (Path(deck).stem + ".log")
+            stuck = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not stuck or step == steps[-1]:
+                raise
+            say(f"{Path(deck).name}: no convergence with a {step} step, retrying")
+    raise BenchError("run_with_retry: no step given")
+
+
+def cpu_minutes():
+    """CPU minutes of this process and its finished children."""
+    usage = os.times()
+    return (usage.user + usage.system + usage.children_user + usage.children_system) / 60
 
 
 def need(values, *names):

@@ -11,35 +11,24 @@ Npd_off pd enbuf vdd vdd pmos_rvt nfin=1 l=20n $ holds the sources off while dis
 Nngate_off ngate enb vss vss nmos_rvt nfin=1 l=20n $ holds the sinks off while disabled
 
 * reference diode
-Niref iref iref vss vss nmos_rvt nfin=32 l=40n $ eight 1.25 uA units from the 10 uA reference
-
-* code inverters
-Nicp0_p icpb0 icp0 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
-Nicp0_n icpb0 icp0 vss vss nmos_rvt nfin=1 l=20n $ logic only
-Nicp1_p icpb1 icp1 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
-Nicp1_n icpb1 icp1 vss vss nmos_rvt nfin=1 l=20n $ logic only
-Nicp2_p icpb2 icp2 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
-Nicp2_n icpb2 icp2 vss vss nmos_rvt nfin=1 l=20n $ logic only
-Nicp3_p icpb3 icp3 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
-Nicp3_n icpb3 icp3 vss vss nmos_rvt nfin=1 l=20n $ logic only
-Nicp4_p icpb4 icp4 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
-Nicp4_n icpb4 icp4 vss vss nmos_rvt nfin=1 l=20n $ logic only
-Nicp5_p icpb5 icp5 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
-Nicp5_n icpb5 icp5 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Niref iref iref iref_foot vss nmos_rvt nfin=32 l=40n $ eight 1.25 uA units from the 10 uA reference
 
 * current DAC into the source diode
-Ndac0_sw pd icpb0 dac0 vdd pmos_lvt nfin=1 l=20n $ 1.25 uA, drop negligible
-Ndac0 dac0 iref vss vss nmos_rvt nfin=4 l=40n $ one unit
-Ndac1_sw pd icpb1 dac1 vdd pmos_lvt nfin=1 l=20n $ 2.5 uA, drop negligible
-Ndac1 dac1 iref vss vss nmos_rvt nfin=8 l=40n $ two units
-Ndac2_sw pd icpb2 dac2 vdd pmos_lvt nfin=2 l=20n $ scaled with the bit current
-Ndac2 dac2 iref vss vss nmos_rvt nfin=16 l=40n $ four units
-Ndac3_sw pd icpb3 dac3 vdd pmos_lvt nfin=4 l=20n $ scaled with the bit current
-Ndac3 dac3 iref vss vss nmos_rvt nfin=32 l=40n $ eight units
-Ndac4_sw pd icpb4 dac4 vdd pmos_lvt nfin=8 l=20n $ scaled with the bit current
-Ndac4 dac4 iref vss vss nmos_rvt nfin=64 l=40n $ sixteen units
-Ndac5_sw pd icpb5 dac5 vdd pmos_lvt nfin=16 l=20n $ scaled with the bit current
-Ndac5 dac5 iref vss vss nmos_rvt nfin=128 l=40n $ thirty-two units
+* Switch each bit below its mirror device, with the full supply on its gate.
+* A PMOS switch at pd had only pd to turn it on and starved the DAC at high codes.
+Nref_sw iref_foot enbuf vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, as the bit switches
+Ndac0 pd iref dac0 vss nmos_rvt nfin=4 l=40n $ one unit
+Ndac0_sw dac0 icp0 vss vss nmos_lvt nfin=1 l=20n $ one fin a unit, same drop as the reference
+Ndac1 pd iref dac1 vss nmos_rvt nfin=8 l=40n $ two units
+Ndac1_sw dac1 icp1 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit, same drop as the reference
+Ndac2 pd iref dac2 vss nmos_rvt nfin=16 l=40n $ four units
+Ndac2_sw dac2 icp2 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit, same drop as the reference
+Ndac3 pd iref dac3 vss nmos_rvt nfin=32 l=40n $ eight units
+Ndac3_sw dac3 icp3 vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, same drop as the reference
+Ndac4 pd iref dac4 vss nmos_rvt nfin=64 l=40n $ sixteen units
+Ndac4_sw dac4 icp4 vss vss nmos_lvt nfin=16 l=20n $ one fin a unit, same drop as the reference
+Ndac5 pd iref dac5 vss nmos_rvt nfin=128 l=40n $ thirty-two units
+Ndac5_sw dac5 icp5 vss vss nmos_lvt nfin=32 l=20n $ one fin a unit, same drop as the reference
 Npd_a pd_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
 Npd_b pd_2 pd pd_1 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
 Npd_c pd_3 pd pd_2 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
@@ -73,6 +62,18 @@ Nrep_sink_b rep_sink_2 ngate rep_sink_1 vss nmos_rvt nfin=64 l=40n $ four in ser
 Nrep_sink_c rep_sink_3 ngate rep_sink_2 vss nmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
 Nrep_sink_d rep_y ngate rep_sink_3 vss nmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
 
+* ngate pre-bias
+* Feed a diode-connected copy of the sink from a copy of the source, so that
+* ngate follows an enable or a code within about 3 ns and the amplifier only trims it.
+Nprebias_source_a prebias_source_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
+Nprebias_source_b prebias_source_2 pd prebias_source_1 vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
+Nprebias_source_c prebias_source_3 pd prebias_source_2 vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
+Nprebias_source_d ngate pd prebias_source_3 vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
+Nprebias_sink_a prebias_sink_1 ngate vss vss nmos_rvt nfin=64 l=40n $ same density as the sink
+Nprebias_sink_b prebias_sink_2 ngate prebias_sink_1 vss nmos_rvt nfin=64 l=40n $ same density as the sink
+Nprebias_sink_c prebias_sink_3 ngate prebias_sink_2 vss nmos_rvt nfin=64 l=40n $ same density as the sink
+Nprebias_sink_d ngate ngate prebias_sink_3 vss nmos_rvt nfin=64 l=40n $ same density as the sink
+
 * error amplifier
 Namp_ref amp_bias iref vss vss nmos_rvt nfin=8 l=40n $ 2.5 uA from the reference
 Namp_diode amp_bias amp_bias vdd vdd pmos_rvt nfin=8 l=40n $ tail mirror diode
@@ -81,19 +82,14 @@ Namp_mid amp_load mid tail vdd pmos_slvt nfin=16 l=40n $ PMOS input, tail fits a
 Namp_vc ngate vc tail vdd pmos_slvt nfin=16 l=40n $ PMOS input, tail fits above 0.45 V
 Namp_load amp_load amp_load vss vss nmos_rvt nfin=4 l=40n $ mirror load near the sink's Vgs
 Namp_out ngate amp_load vss vss nmos_rvt nfin=4 l=40n $ mirror load near the sink's Vgs
-Cngate ngate vss {0.5p*cscale} $ dominant pole of the replica loop
+Cmid mid vss {25f*cscale} $ dominant pole of the replica loop
 
 * wire loads
 Cw_enb enb vss {cwire*cscale}
 Cw_enbuf enbuf vss {cwire*cscale}
+Cw_iref_foot iref_foot vss {cwire*cscale}
 Cw_pd pd vss {cwire*cscale}
 Cw_ngate ngate vss {cwire*cscale}
-Cw_icpb0 icpb0 vss {cwire*cscale}
-Cw_icpb1 icpb1 vss {cwire*cscale}
-Cw_icpb2 icpb2 vss {cwire*cscale}
-Cw_icpb3 icpb3 vss {cwire*cscale}
-Cw_icpb4 icpb4 vss {cwire*cscale}
-Cw_icpb5 icpb5 vss {cwire*cscale}
 Cw_dac0 dac0 vss {cwire*cscale}
 Cw_dac1 dac1 vss {cwire*cscale}
 Cw_dac2 dac2 vss {cwire*cscale}
@@ -123,4 +119,10 @@ Cw_rep_sink_3 rep_sink_3 vss {cwire*cscale}
 Cw_amp_bias amp_bias vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
 Cw_amp_load amp_load vss {cwire*cscale}
+Cw_prebias_source_1 prebias_source_1 vss {cwire*cscale}
+Cw_prebias_source_2 prebias_source_2 vss {cwire*cscale}
+Cw_prebias_source_3 prebias_source_3 vss {cwire*cscale}
+Cw_prebias_sink_1 prebias_sink_1 vss {cwire*cscale}
+Cw_prebias_sink_2 prebias_sink_2 vss {cwire*cscale}
+Cw_prebias_sink_3 prebias_sink_3 vss {cwire*cscale}
 .ends charge_pump
