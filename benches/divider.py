@@ -15,26 +15,48 @@ from spice import BenchError  # noqa: E402
 DECK = "benches/divider/divider.sp"
 RATIOS = range(10, 20)
 DESIGN_LATENCY = 1
-START_PERIODS = 3
-FREQUENCIES = (2.5e9, 4.95e9)
+START_PERIODS = 2
+LOW_FREQUENCY = 2.5e9
+HIGH_FREQUENCY = 4.95e9
+# Highest clk_vco that band search can visit: the first ring's top (band 0 at Vc = 0.25 V) was
+# 7.28, 5.84 and 9.61 GHz at tt, ss and ff, and each figure here stands 3 to 4% above it.
+TOP_FREQUENCIES = {"tt": 7.5e9, "ss": 6.0e9, "ff": 10.0e9}
 POWER_FREQUENCY = 4.5e9
 POWER_RATIO = 18
 CTRL_DELAY = 200e-12
 MAX_STEPS = (4e-12, 3e-12, 2e-12)
+TAIL_CYCLES = 8         # clk_vco cycles past the last period, beyond one more of the longest
 PFD_PORTS = ["ref_d", "clk_div", "up", "upb", "dn", "dnb", "vdd", "vss"]
 
-# ratio sequence, one entry per clk_div period
+# ratio sequences, one entry per clk_div period
 START = [10] * START_PERIODS
 FIXED = list(RATIOS)
-ALTERNATING = [18, 19, 18, 17, 16, 17, 16, 15, 16, 15, 16, 11, 10, 11, 10] + [15, 15, 15, 15, 16] * 2
+# Change the ratio across the bypass of the fourth cell (15 and 16) both ways, after a run of
+# 15s (N.F = 15.2) and from 19 down to 11, and step down within each half, which the fixed
+# order never does.
+ALTERNATING = [10, 11, 12, 13, 14, 15, 16, 15, 16] + [15, 15, 15, 15, 16] * 2 + \
+    [17, 16, 17, 18, 19, 18, 19, 11, 10, 11]
+TOP = [19, 10, 19, 19, 10, 10, 19]
 
 
-def sequences():
-    """Runs of ratio sequences, one entry per clk_div period, with the section of each entry."""
-    out = []
-    for section, entries in (("fixed", FIXED), ("alternating", ALTERNATING)):
-        out.append((section, START + entries, ["start"] * len(START) + [section] * len(entries)))
-    return out
+def sequences(corner):
+    """Runs of the bench: name, clk_vco frequency, ratio sequence and the section of each entry.
+
+    At 4.95 GHz the first period of each ratio is its fixed period, and the rest alternate.
+    """
+    if corner not in TOP_FREQUENCIES:
+        raise BenchError(f"no top frequency for corner {corner}")
+    runs = [("ratios_2.5ghz", LOW_FREQUENCY, START + FIXED, ["start"] * len(START) + ["fixed"] * len(FIXED))]
+    labels, seen = ["start"] * len(START), set()
+    for ratio in ALTERNATING:
+        labels.append("alternating" if ratio in seen else "fixed")
+        seen.add(ratio)
+    if seen != set(RATIOS):
+        raise BenchError("the 4.95 GHz sequence misses a ratio")
+    runs.append(("ratios_4.95ghz", HIGH_FREQUENCY, START + ALTERNATING, labels))
+    top = TOP_FREQUENCIES[corner]
+    runs.append((f"top_{top / 1e9:g}ghz", top, START + TOP, ["start"] * len(START) + ["top"] * len(TOP)))
+    return runs
 
 
 def state_file(sequence):
@@ -50,21 +72,56 @@ def state_file(sequence):
     return "\n".join(lines) + "\n"
 
 
-def pfd_present(cells_text):
-    """True when the netlist holds the detector with its port list."""
+def pfd_cell(cells_text):
+    """Device lines of the detector, whose port list the netlist must hold, as word lists."""
+    inside, devices = False, []
     for line in cells_text.splitlines():
-        words = line.lower().split()
-        if len(words) >= 2 and words[0] == ".subckt" and words[1] == "pfd":
-            return words[2:] == PFD_PORTS
-    return False
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        lower = [word.lower() for word in words]
+        if lower[0] == ".subckt" and len(lower) > 1 and lower[1] == "pfd":
+            if lower[2:] != PFD_PORTS:
+                raise BenchError(f"the pfd cell's ports are {lower[2:]}, not {PFD_PORTS}")
+            inside = True
+        elif inside and lower[0] == ".ends":
+            return devices
+        elif inside and lower[0].startswith("n"):
+            devices.append(lower)
+    raise BenchError("the netlist has no pfd cell to load clk_div")
 
 
-def load_text(with_pfd):
-    """The clk_div load: the detector, which the netlist must hold."""
-    if not with_pfd:
-        raise BenchError("the netlist has no pfd with its port list to load clk_div")
-    return ("* load: the detector, reference input held low\n"
-            "xload 0 clk_div load_up load_upb load_dn load_dnb vdd_aux 0 pfd\n")
+def load_text(cells_text, whole):
+    """The clk_div load: the detector itself with its reference input held low, or a copy of its
+    clk_div input, the devices that clk_div drives and as inverters those that they drive.
+
+    The copy keeps the long runs at four fifths of the devices. It is read from the pfd cell
+    itself, so it follows any change of the detector's input.
+    """
+    devices = pfd_cell(cells_text)
+    if whole:
+        return ("* load: the detector, reference input held low\n"
+                "xload 0 clk_div load_up load_upb load_dn load_dnb vdd_aux 0 pfd\n")
+    rails = {"vdd": "vdd_aux", "vss": "0"}
+    first = [words for words in devices if words[2] == "clk_div"]
+    inner = {words[1] for words in first}
+    if len(first) != 2 or len(inner) != 1 or sorted(words[5][:4] for words in first) != ["nmos", "pmos"]:
+        raise BenchError("the pfd cell's clk_div input is not one inverter")
+    node = inner.pop()
+    second = [words for words in devices if words[2] == node]
+    if not second:
+        raise BenchError(f"the pfd cell's {node} drives no gate")
+    lines = ["* load: a copy of the detector's clk_div input"]
+    for words in first:
+        lines.append(" ".join([f"{words[0]}_load", "load_inner", "clk_div", rails[words[3]],
+                               rails[words[4]]] + words[5:]))
+    for index, words in enumerate(second):
+        rail = "vdd_aux" if words[5].startswith("pmos") else "0"
+        lines.append(" ".join([f"{words[0]}_load", f"load_gate{index}", "load_inner", rail, rail]
+                              + words[5:]))
+        lines.append(f"Cload_gate{index} load_gate{index} 0 {{cwire*cscale}}")
+    lines.append("Cload_inner load_inner 0 {cwire*cscale}")
+    return "\n".join(lines) + "\n"
 
 
 def cycle_counts(vco_edges, div_edges):
@@ -138,26 +195,27 @@ def latency_of(counts, applied, first, candidates=(0, 1, 2)):
 
 
 def score(counts, sequence, labels, first, latency=DESIGN_LATENCY):
-    """Ratios that miscount in the fixed section and wrong periods in the alternating section.
+    """Ratios that miscount in the fixed section, and wrong periods in each other section.
 
     The sequencer drives entry k + 1 after clk_div rise k, so period p takes entry
     p - latency + 1. Periods before 'first' are start-up. A period the run never reached
-    counts as wrong.
+    counts as wrong. Returns the set of wrong fixed ratios and a count for each other section.
     """
     if len(sequence) != len(labels):
         raise BenchError("score: sequence and labels differ in length")
-    wrong_ratios, wrong_alternating = set(), 0
+    wrong_ratios = set()
+    wrong_periods = {label: 0 for label in set(labels) - {"start", "fixed"}}
     for period in range(first, len(sequence) - 1 + latency):
         entry = period - latency + 1
         if entry < 0 or labels[entry] == "start":
             continue
         if period < len(counts) and counts[period] == sequence[entry]:
             continue
-        if labels[entry] == "alternating":
-            wrong_alternating += 1
-        else:
+        if labels[entry] == "fixed":
             wrong_ratios.add(int(sequence[entry]))
-    return wrong_ratios, wrong_alternating
+        else:
+            wrong_periods[labels[entry]] += 1
+    return wrong_ratios, wrong_periods
 
 
 def stimulus_delays(time, controls, div_edges, vdd):
@@ -192,12 +250,12 @@ def analyse(waves, vdd, sequence, labels):
     if delays.size == 0 or delays.max() > 0.35e-9 or delays.min() < 0.1e-9:
         raise BenchError("div_ctrl transitions outside 0.1 to 0.35 ns after clk_div")
     latency, misses = latency_of(counts, applied, START_PERIODS)
-    wrong_ratios, wrong_alternating = score(counts, sequence, labels, START_PERIODS)
+    wrong_ratios, wrong_periods = score(counts, sequence, labels, START_PERIODS)
     delay = numpy.array([edge - vco[vco < edge][-1] for edge in div[START_PERIODS:]])
     high = numpy.array([fall[fall > edge][0] - edge for edge in div[START_PERIODS:-1] if numpy.any(fall > edge)])
     return {
         "counts": counts, "applied": applied, "latency": latency, "misses": misses,
-        "wrong_ratios": wrong_ratios, "wrong_alternating": wrong_alternating,
+        "wrong_ratios": wrong_ratios, "wrong_periods": wrong_periods,
         "delay": delay, "high": high, "control_delay": delays,
     }
 
@@ -213,12 +271,13 @@ def power(waves, vdd):
     return vdd * measure.charge(time, supply, start, stop) / (stop - start)
 
 
-def run_one(env, cells_text, name, frequency, sequence):
-    """One transient of a ratio sequence at one VCO frequency."""
+def run_one(env, cells_text, name, frequency, sequence, whole=True):
+    """One transient of a ratio sequence at one VCO frequency, clk_div loaded by the whole
+    detector or a copy of its input."""
     run = spice.folder(env["dir"], name)
     (run / "sequence.in").write_text(state_file(sequence))
-    (run / "load.spice").write_text(load_text(pfd_present(cells_text)))
-    stop = 300e-12 + (sum(sequence) + 2 * max(sequence)) / frequency
+    (run / "load.spice").write_text(load_text(cells_text, whole))
+    stop = 300e-12 + (sum(sequence) + max(sequence) + TAIL_CYCLES) / frequency
     spice.say(f"{name}: {len(sequence)} periods at {frequency / 1e9:g} GHz, {stop * 1e9:.0f} ns")
     # Retry with a shorter step when ngspice gives up: ASAP7 stops converging at some
     # clock edges, and which edges depends on the corner and the step.
@@ -242,29 +301,32 @@ def body():
     env = spice.corner()
     vdd = env["vdd"]
     cells_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    load_text(pfd_present(cells_text))
-    spice.say(f"corner {env['corner']}, clk_div loaded by the pfd cell")
-    # Run the alternating sequences at the top frequency only
-    jobs = [(f"{section}_{frequency / 1e9:g}ghz", frequency, sequence, labels)
-            for frequency in FREQUENCIES for section, sequence, labels in sequences()
-            if section == "fixed" or frequency == max(FREQUENCIES)]
+    load_text(cells_text, False)
+    spice.say(f"corner {env['corner']}: clk_div loaded by the pfd cell at the top frequency and by a "
+              "copy of its input elsewhere")
+    jobs = sequences(env["corner"])
+    jobs.append(("power_4.5ghz", POWER_FREQUENCY, [POWER_RATIO] * 3, None))
     jobs.sort(key=lambda job: -sum(job[2]) / job[1])
-    jobs.append(("power_4.5ghz", POWER_FREQUENCY, [POWER_RATIO] * 5, None))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(run_one, env, cells_text, name, frequency, sequence)
+        futures = {name: pool.submit(run_one, env, cells_text, name, frequency, sequence,
+                                     name.startswith("top_"))
                    for name, frequency, sequence, _ in jobs}
         waves = {name: future.result() for name, future in futures.items()}
 
-    wrong_ratios, wrong_alternating, latencies = set(), 0, set()
-    for name, frequency, sequence, labels in jobs[:-1]:
+    # count each run
+    wrong_ratios, wrong_alternating, wrong_top, latencies = set(), 0, 0, set()
+    for name, frequency, sequence, labels in jobs:
+        if labels is None:
+            continue
         result = analyse(waves[name], vdd, sequence, labels)
         latencies.add(result["latency"])
         wrong_ratios |= result["wrong_ratios"]
-        wrong_alternating += result["wrong_alternating"]
+        wrong_alternating += result["wrong_periods"].get("alternating", 0)
+        wrong_top += result["wrong_periods"].get("top", 0)
         spice.say(f"{name}: counts {' '.join(str(c) for c in result['counts'])}")
         spice.say(f"{name}: latency {result['latency']} periods (mismatches for 0, 1, 2: "
                   f"{result['misses']}), fixed ratios wrong {sorted(result['wrong_ratios'])}, "
-                  f"alternating periods wrong {result['wrong_alternating']}")
+                  f"other periods wrong {result['wrong_periods']}")
         spice.say(f"{name}: clk_div rises {numpy.mean(result['delay']) * 1e12:.1f} ps after clk_vco "
                   f"(spread {numpy.ptp(result['delay']) * 1e12:.1f} ps), high "
                   f"{result['high'].min() * 1e12:.0f} to {result['high'].max() * 1e12:.0f} ps, div_ctrl "
@@ -279,8 +341,11 @@ def body():
     milliwatts = power(waves["power_4.5ghz"], vdd) * 1e3
     spice.figure("wrong_ratios", len(wrong_ratios) + wrong_alternating)
     spice.figure("wrong_periods_alternating", wrong_alternating)
+    spice.figure("wrong_ratios_top", wrong_top)
+    spice.figure("top_frequency_ghz", TOP_FREQUENCIES[env["corner"]] / 1e9)
     spice.figure("latency_periods", latency)
     spice.figure("divider_power_mw", milliwatts)
+    spice.figure("cpu_minutes", spice.cpu_minutes())
 
 
 if __name__ == "__main__":

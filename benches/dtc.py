@@ -15,29 +15,32 @@ from spice import BenchError, figure, say  # noqa: E402
 DECKS = Path(__file__).resolve().parent / "dtc"
 CODES = 256
 BITS = 8
-START = 1e-9            # first reference edge, after the uic start settles
 EDGE = 20e-12           # code and reference edges
+COPIES = 8              # DTC copies a sweep run, one code each; 32 cost a fifth more a code
+SWEEP_START = 20e-12    # reference edge after the operating point
+SWEEP_STEP = 3e-12      # the step sets the accuracy; longer steps can stop ASAP7
+RISE_RECORD = (150e-12, 2.3e-12)  # record after a rising edge before the line is known
+RECORD_MARGIN = 40e-12  # record past the delay that the line through the end codes predicts
+FALL_RECORD = 250e-12   # ref_d falls within 190 ps of ref_clk at ss
+START = 1e-9            # first reference edge of the timing run, after the uic start settles
 CLOCK_TO_OUTPUT = 50e-12
 REFERENCE_PERIOD = 4e-9
-SWEEP_PERIOD = 1.6e-9   # sweep only: the rising edge passes within 0.65 ns at ss
-SWEEP_UPDATE = 0.72e-9  # sweep only: code change after ref_clk rises, once ref_d has risen
-SWEEP_STEP = 3e-12      # the step sets the accuracy; longer steps can stop ASAP7
-TIMING_STEP = 2.5e-12   # 3 ps stopped the early update at ff with a step too small
+TIMING_STEP = 2.5e-12   # 3 ps stopped an update 50 ps after ref_clk fell at ff
 LEVELS = (0.3, 0.5, 0.7)  # fractions of vdd at which ref_d edges are counted
 SEED = 20261
 CWIRE = 0.15e-15        # wire load a local net; the wire-load study doubles it
 HISTORY_TOLERANCE = 1e-12  # timing run against sweep, same code
-OVERLAP_TOLERANCE = 0.2e-12  # the two sweep halves at their shared codes
 
 
 # code sources
 
-def code_sources(schedule, vdd):
+def code_sources(schedule, vdd, suffix=""):
     """Include text of the eight code drivers: for each bit a PWL source with 20 ps edges, at
     the inverse level, into a kit inverter as the logic's output stage, and 1 fF of route.
 
-    schedule is a list of (time, code), the first at time 0. A source through a resistor
-    straight into the pin stopped ngspice with a step too small at a code edge.
+    schedule is a list of (time, code), the first at time 0, and suffix ends every name. A
+    source through a resistor straight into the pin stopped ngspice with a step too small at a
+    code edge.
     """
     if not schedule or schedule[0][0] != 0:
         raise BenchError("code schedule must start at time 0")
@@ -58,39 +61,84 @@ def code_sources(schedule, vdd):
                 points.append((time + EDGE, new))
                 level = new
         text = " ".join(f"{time:.6g} {(1 - value) * vdd:.6g}" for time, value in points)
-        lines.append(f"Vcode{bit} code_source{bit} 0 pwl({text})")
-        lines.append(f"Ndrive{bit}_p code{bit} code_source{bit} vdd vdd pmos_rvt nfin=2 l=20n")
-        lines.append(f"Ndrive{bit}_n code{bit} code_source{bit} 0 0 nmos_rvt nfin=2 l=20n")
-        lines.append(f"Croute_code{bit} code{bit} 0 {{1f*cscale}}")
+        lines.append(f"Vcode{bit}{suffix} code_source{bit}{suffix} 0 pwl({text})")
+        lines.append(f"Ndrive{bit}_p{suffix} code{bit}{suffix} code_source{bit}{suffix} vdd vdd "
+                     "pmos_rvt nfin=2 l=20n")
+        lines.append(f"Ndrive{bit}_n{suffix} code{bit}{suffix} code_source{bit}{suffix} 0 0 "
+                     "nmos_rvt nfin=2 l=20n")
+        lines.append(f"Croute_code{bit}{suffix} code{bit}{suffix} 0 {{1f*cscale}}")
     return "\n".join(lines) + "\n"
 
 
-def sweep_codes():
-    """Every code within 16 of 0 and 255 and within 4 of 128, and both sides of every carry
-    into bit 3 and up."""
-    codes = set(range(0, 16)) | set(range(124, 132)) | set(range(240, CODES))
-    for carry in range(8, CODES, 8):
-        codes |= {carry - 1, carry}
-    return sorted(codes)
+def copies_text(codes, vdd, edge):
+    """Include text of one sweep run: a DTC copy for each code, each with its own 200 ohm
+    source, code drivers and detector input stand-in, node sets for the state before the edge,
+    and a .save of each copy's ref_clk and ref_d.
+
+    The stand-in is the pfd cell's ref_d input: an inverter of 6 fins into a nand2 gate of 6
+    and 9 fins, which keeps each copy at half the devices of the whole detector. The timing run
+    loads ref_d with the pfd cell itself and checks the sweep at the same codes, so resize this
+    copy whenever the pfd input changes.
+    """
+    if edge not in ("rise", "fall"):
+        raise BenchError(f"edge must be rise or fall, not {edge}")
+    if not codes:
+        raise BenchError("a sweep run needs one or more codes")
+    low = edge == "rise"  # ref_clk before the edge
+    lines, saves = [], []
+    for copy, code in enumerate(codes):
+        s = f"_{copy}"
+        lines += [f"* copy {copy}, code {code}",
+                  f"Rref{s} ref_source ref_clk{s} 200",
+                  f"Cw_ref_clk{s} ref_clk{s} 0 {{cwire*cscale}}",
+                  f"Xdtc{s} ref_clk{s} " + " ".join(f"code{bit}{s}" for bit in range(BITS))
+                  + f" ref_d{s} vdd_dtc 0 dtc",
+                  f"Cw_ref_d{s} ref_d{s} 0 {{cwire*cscale}}",
+                  f"Nload_p{s} ref_n{s} ref_d{s} vdd vdd pmos_rvt nfin=6 l=20n $ as the pfd input inverter",
+                  f"Nload_n{s} ref_n{s} ref_d{s} 0 0 nmos_rvt nfin=6 l=20n $ as the pfd input inverter",
+                  f"Nnand_p{s} nand{s} ref_n{s} vdd vdd pmos_rvt nfin=6 l=20n $ as the pfd nand2 gate",
+                  f"Nnand_n{s} nand{s} ref_n{s} 0 0 nmos_rvt nfin=9 l=20n $ as the pfd nand2 gate",
+                  f"Cw_ref_n{s} ref_n{s} 0 {{cwire*cscale}}",
+                  f"Cnand{s} nand{s} 0 {{1f*cscale}}"]
+        lines.append(code_sources([(0.0, code)], vdd, suffix=s).rstrip("\n"))
+        levels = {f"ref_clk{s}": not low, f"ref_d{s}": not low, f"ref_n{s}": low, f"nand{s}": not low}
+        for stage in range(1, 8):
+            levels[f"xdtc{s}.stage{stage}"] = low == (stage % 2 == 1)
+        for bit in range(BITS):
+            high = bool(int(code) >> bit & 1)
+            levels[f"code{bit}{s}"] = high
+            levels[f"xdtc{s}.select{bit}"] = not high
+            if bit >= 5:
+                levels[f"xdtc{s}.code{bit}_inverted"] = not high
+                levels[f"xdtc{s}.code{bit}_slow"] = high
+        lines.append(".nodeset " + " ".join(f"v({node})={vdd if high else 0:g}"
+                                             for node, high in levels.items()))
+        saves += [f"v(ref_clk{s})", f"v(ref_d{s})"]
+    lines.append(".save " + " ".join(saves))
+    return "\n".join(lines) + "\n"
 
 
-def sweep_schedule(codes, period=SWEEP_PERIOD, start=START, update=SWEEP_UPDATE):
-    """Schedule for a sweep: one code a reference cycle, changed a fixed time after ref_clk rises,
-    so that the select lines settle over the low half before the next rising edge."""
-    schedule = [(0.0, codes[0])]
-    for cycle, code in enumerate(codes[1:]):
-        schedule.append((start + cycle * period + update, code))
-    return schedule
+def record_length(codes, edge, line=None):
+    """Simulated time of a sweep run: the edge, then long enough for the slowest code's ref_d.
+
+    line is (delay at code 0, delay a code) from runs already made, or None.
+    """
+    if edge == "fall":
+        return SWEEP_START + EDGE + FALL_RECORD
+    if line is None:
+        return SWEEP_START + EDGE + RISE_RECORD[0] + RISE_RECORD[1] * max(codes)
+    intrinsic, step = line
+    if not (0 < intrinsic < 1e-9 and 0 < step < 10e-12):
+        raise BenchError(f"sweep: implausible delay line {intrinsic:g} s + {step:g} s a code")
+    return SWEEP_START + EDGE + intrinsic + step * max(codes) + RECORD_MARGIN
 
 
-def timing_schedule(codes, fall_delay, early, period=REFERENCE_PERIOD, start=START):
+def timing_schedule(codes, fall_delay, period=REFERENCE_PERIOD, start=START):
     """Schedule for the timing run: the change for cycle k+1 goes out 50 ps after ref_d falls
-    in cycle k (fall_delay of its code from the sweep), or 50 ps after ref_clk falls if early."""
+    in cycle k, from fall_delay of its code, a mapping from code to delay."""
     schedule = [(0.0, codes[0])]
     for cycle, (code, new) in enumerate(zip(codes, codes[1:])):
-        fall = start + cycle * period + period / 2 + EDGE / 2
-        if not early:
-            fall += fall_delay[code]
+        fall = start + cycle * period + period / 2 + EDGE / 2 + fall_delay[code]
         schedule.append((fall + CLOCK_TO_OUTPUT, new))
     return schedule
 
@@ -132,6 +180,33 @@ def edge_delays(time, ref_clk, ref_d, vdd):
     return numpy.array(rise_delay), numpy.array(fall_delay)
 
 
+def copy_delays(waves, count, vdd, edge):
+    """Delay of each copy's ref_d edge after its own ref_clk edge, 50% to 50%, in a sweep run.
+
+    Each copy's ref_clk and ref_d must cross once, in the edge's direction, and never back.
+    """
+    if edge not in ("rise", "fall"):
+        raise BenchError(f"edge must be rise or fall, not {edge}")
+    back = "fall" if edge == "rise" else "rise"
+    time, delays = waves["time"], []
+    for copy in range(count):
+        names = (f"ref_clk_{copy}", f"ref_d_{copy}")
+        if any(name not in waves for name in names):
+            raise BenchError(f"sweep run: no waveform of copy {copy}")
+        crossings = []
+        for name in names:
+            forward = measure.crossings(time, waves[name], vdd / 2, edge)
+            backward = measure.crossings(time, waves[name], vdd / 2, back)
+            if forward.size != 1 or backward.size != 0:
+                raise BenchError(f"copy {copy}: {name} crosses {forward.size} times {edge} and "
+                                 f"{backward.size} times {back}, once and never are expected")
+            crossings.append(forward[0])
+        if crossings[1] <= crossings[0]:
+            raise BenchError(f"copy {copy}: ref_d moves before ref_clk")
+        delays.append(crossings[1] - crossings[0])
+    return numpy.array(delays)
+
+
 def extra_edges(time, ref_clk, ref_d, vdd, levels=LEVELS):
     """Extra or missing ref_d edges in each whole reference cycle.
 
@@ -152,44 +227,40 @@ def extra_edges(time, ref_clk, ref_d, vdd, levels=LEVELS):
 
 
 def check_table(codes, delays):
-    """Codes and delays as arrays: codes rising from 0 to 255, every 8th code present."""
+    """Codes and delays as arrays, every code from 0 to 255 once and in order."""
     codes = numpy.asarray(codes)
     delays = numpy.asarray(delays, dtype=float)
-    if codes.ndim != 1 or codes.shape != delays.shape or codes.size < 2:
+    if codes.ndim != 1 or codes.shape != delays.shape:
         raise BenchError("delay table: codes and delays must be equal 1-D arrays")
+    if codes.size != CODES or not numpy.array_equal(codes, numpy.arange(CODES)):
+        raise BenchError(f"delay table: codes must be every code from 0 to {CODES - 1} in order")
     if not numpy.all(numpy.isfinite(delays)):
         raise BenchError("delay table: non-finite delay")
-    if codes[0] != 0 or codes[-1] != CODES - 1 or not numpy.all(numpy.diff(codes) > 0):
-        raise BenchError(f"delay table: codes must rise from 0 to {CODES - 1}")
-    missing = sorted(set(range(0, CODES, 8)) - set(codes.tolist()))
-    if missing:
-        raise BenchError(f"delay table: missing codes {missing[:4]}")
     return codes, delays
 
 
 def linearity(codes, delays):
-    """Mean LSB, span, and DNL in LSB of each single-code step of a delay table.
+    """LSB, span, DNL and INL of a full delay table, in LSB against the endpoint line.
 
-    Returns lsb, span and (lower codes, DNL) for the steps whose codes differ by one.
+    dnl[c] is the step from code c to c + 1 less one LSB, and inl[c] is code c's departure from
+    the line through codes 0 and 255.
     """
     codes, delays = check_table(codes, delays)
     span = delays[-1] - delays[0]
     if span <= 0:
         raise BenchError("delay at code 255 is not above code 0")
     lsb = span / (CODES - 1)
-    single = numpy.diff(codes) == 1
-    if not numpy.any(single):
-        raise BenchError("delay table has no single-code step")
-    dnl = numpy.diff(delays)[single] / lsb - 1
-    return lsb, span, (codes[:-1][single], dnl)
+    dnl = numpy.diff(delays) / lsb - 1
+    inl = (delays - delays[0]) / lsb - codes
+    return lsb, span, dnl, inl
 
 
-def worst_dnl(dnl):
-    """Largest DNL magnitude in LSB, of either sign."""
-    dnl = numpy.asarray(dnl, dtype=float)
-    if dnl.size == 0 or not numpy.all(numpy.isfinite(dnl)):
-        raise BenchError("DNL: empty or non-finite")
-    return float(numpy.abs(dnl).max())
+def largest(values):
+    """Largest magnitude in a list of DNL or INL values, of either sign."""
+    values = numpy.asarray(values, dtype=float)
+    if values.size == 0 or not numpy.all(numpy.isfinite(values)):
+        raise BenchError("linearity: empty or non-finite")
+    return float(numpy.abs(values).max())
 
 
 def write_table(path, codes, delays):
@@ -209,33 +280,81 @@ def mean_power(time, current, vdd, start, stop):
 
 # runs
 
-def run_sweep(base, name, codes, vdd):
-    """One sweep run: codes[0] is a lead-in cycle. Returns the rise and fall delays of codes[1:].
+def at_temperature(header, temperature):
+    """A corner header's text with its one .temp line set to another temperature."""
+    lines = header.splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise BenchError(f"corner header has {len(found)} .temp lines, one is expected")
+    lines[found[0]] = f".temp {temperature:g}"
+    return "\n".join(lines) + "\n"
 
-    The code changes while ref_clk is high, so each falling edge already carries the next code.
-    """
+
+def run_copies(base, name, codes, vdd, edge, temperature=None, line=None):
+    """One sweep run: a copy of the DTC for each code and one reference edge. Returns the
+    delays in the order of the codes."""
     folder = spice.folder(base, name)
-    schedule = sweep_schedule(codes)
-    (folder / "codes.spice").write_text(code_sources(schedule, vdd))
-    stop = START + (len(codes) + 0.5) * SWEEP_PERIOD
+    if temperature is not None:
+        header = folder / "header.spice"
+        header.write_text(at_temperature(header.read_text(), temperature))
+    (folder / "copies.spice").write_text(copies_text(codes, vdd, edge))
+    level_before, level_after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     spice.run(DECKS / "sweep.sp", folder, params={
-        "start": START, "period": SWEEP_PERIOD, "stop": stop, "max_step": SWEEP_STEP,
-        "cwire": CWIRE})
-    wave = spice.waveforms(folder / "sweep.txt")
-    rise, fall = edge_delays(wave["time"], wave["v(ref_clk)"], wave["v(ref_d)"], vdd)
-    if rise.size < len(codes):
-        raise BenchError(f"{name}: {rise.size} whole cycles for {len(codes)} codes")
-    # each update must leave after ref_d has risen in its cycle
-    if numpy.any(rise[:len(codes) - 1] + CLOCK_TO_OUTPUT > SWEEP_UPDATE):
-        raise BenchError(f"{name}: ref_d rises later than the sweep's code update")
-    return rise[1:len(codes)], fall[:len(codes) - 1]
+        "start": SWEEP_START, "stop": record_length(codes, edge, line), "max_step": SWEEP_STEP,
+        "cwire": CWIRE, "level_before": level_before, "level_after": level_after})
+    delays = copy_delays(spice.waveforms(folder / "sweep.txt"), len(codes), vdd, edge)
+    say(f"{name}: codes {codes[0]} to {codes[-1]}, {edge} delays "
+        f"{delays.min() * 1e12:.2f} to {delays.max() * 1e12:.2f} ps")
+    return delays
 
 
-def run_timing(base, name, codes, fall_delay, early, vdd):
+def sweep(env, folder, codes, edge="rise", temperature=None):
+    """Delays of ref_d after ref_clk for each code, at the corner's process and supply and at
+    the given temperature (the corner's own by default), in runs of COPIES codes, two at once.
+
+    Each code gets its own DTC copy that starts from its operating point, so a run pays for one
+    edge and no settling. The lowest and highest runs go first with a long record, and the line
+    through their end codes sets the record of the others. Run folders go under folder, named
+    after the edge, the codes and the temperature.
+    """
+    codes = sorted(int(code) for code in codes)
+    if not codes or len(set(codes)) != len(codes) or codes[0] < 0 or codes[-1] >= CODES:
+        raise BenchError(f"sweep: codes must be distinct and within 0 to {CODES - 1}")
+    suffix = "" if temperature is None else f"_t{temperature:g}"
+    groups = [codes[first:first + COPIES] for first in range(0, len(codes), COPIES)]
+    first = [groups[0]] + ([groups[-1]] if len(groups) > 1 else [])
+    delays = {}
+
+    def submit(pool, group, line):
+        return pool.submit(run_copies, folder, f"{edge}_{group[0]}-{group[-1]}{suffix}", group,
+                           env["vdd"], edge, temperature, line)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        for group, job in [(group, submit(pool, group, None)) for group in first]:
+            delays.update(zip(group, job.result()))
+        line = None
+        if edge == "rise" and len(groups) > 1:
+            low, high = codes[0], codes[-1]
+            step = (delays[high] - delays[low]) / (high - low)
+            line = (delays[low] - step * low, step)
+        jobs = [(group, submit(pool, group, line)) for group in groups[1:len(groups) - 1]]
+        for group, job in jobs:
+            delays.update(zip(group, job.result()))
+    return delays
+
+
+def table(env, folder, temperature=None, codes=range(CODES)):
+    """(code, delay_s) of the ref_clk to ref_d rising delay for each code, at the corner's
+    process and supply and at the given temperature (the corner's own by default)."""
+    delays = sweep(env, Path(folder), codes, "rise", temperature)
+    return [(code, float(delays[code])) for code in sorted(delays)]
+
+
+def run_timing(base, name, codes, fall_delay, vdd):
     """One timing run at 250 MHz with the pfd cell: extra edges a cycle, and the delays and the
     DTC's supply power at the design's timing."""
     folder = spice.folder(base, name)
-    schedule = timing_schedule(codes, fall_delay, early)
+    schedule = timing_schedule(codes, fall_delay)
     (folder / "codes.spice").write_text(code_sources(schedule, vdd))
     stop = START + (len(codes) + 0.5) * REFERENCE_PERIOD
     spice.run(DECKS / "timing.sp", folder, params={
@@ -246,20 +365,17 @@ def run_timing(base, name, codes, fall_delay, early, vdd):
     extras = extra_edges(time, ref_clk, ref_d, vdd)
     if extras.size < len(codes):
         raise BenchError(f"{name}: {extras.size} whole cycles for {len(codes)} codes")
-    result = {"extras": extras[:len(codes)]}
-    if not early:
-        rise, fall = edge_delays(time, ref_clk, ref_d, vdd)
-        pairs = cycle_edges(time, ref_clk, vdd)
-        # the design's update must leave after ref_d has fallen
-        for cycle, (update, _) in enumerate(schedule[1:]):
-            ref_d_fall = pairs[cycle][1] + fall[cycle]
-            if update < ref_d_fall + CLOCK_TO_OUTPUT / 2:
-                raise BenchError(f"{name}: code update at {update:g} s before ref_d fell "
-                                 f"at {ref_d_fall:g} s")
-        start, stop = pairs[0][0], pairs[len(codes) - 1][2]
-        result.update(rise=rise[:len(codes)], fall=fall[:len(codes)],
-                      power=mean_power(time, wave["i(vdtc)"], vdd, start, stop))
-    return result
+    rise, fall = edge_delays(time, ref_clk, ref_d, vdd)
+    pairs = cycle_edges(time, ref_clk, vdd)
+    # the design's update must leave after ref_d has fallen
+    for cycle, (update, _) in enumerate(schedule[1:]):
+        ref_d_fall = pairs[cycle][1] + fall[cycle]
+        if update < ref_d_fall + CLOCK_TO_OUTPUT / 2:
+            raise BenchError(f"{name}: code update at {update:g} s before ref_d fell "
+                             f"at {ref_d_fall:g} s")
+    start, stop = pairs[0][0], pairs[len(codes) - 1][2]
+    return {"extras": extras[:len(codes)], "rise": rise[:len(codes)], "fall": fall[:len(codes)],
+            "power": mean_power(time, wave["i(vdtc)"], vdd, start, stop)}
 
 
 def update_codes():
@@ -274,51 +390,35 @@ def body():
     vdd, base = env["vdd"], env["dir"]
     say(f"corner {env['corner']}: vdd {vdd:g} V, {env['temp']:g} C")
 
-    codes = sweep_codes()
-    middle = len(codes) // 2
-    halves = {"sweep_low": [codes[0]] + codes[:middle + 1],
-              "sweep_high": [codes[middle]] + codes[middle:]}
-    say(f"sweep of {len(codes)} codes in two runs at 625 MHz")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {name: pool.submit(run_sweep, base, name, part, vdd)
-                for name, part in halves.items()}
-        low_rise, low_fall = jobs["sweep_low"].result()
-        high_rise, high_fall = jobs["sweep_high"].result()
-    overlap = abs(low_rise[-1] - high_rise[0])
-    say(f"the two runs agree within {overlap * 1e12:.3f} ps at code {codes[middle]}")
-    if overlap > OVERLAP_TOLERANCE:
-        raise BenchError(f"sweep runs differ by {overlap * 1e12:.2f} ps at code {codes[middle]}")
-    rise = numpy.concatenate((low_rise[:-1], high_rise))
-    fall = numpy.concatenate((low_fall[:-1], high_fall))
-    lsb, span, (steps_from, dnl) = linearity(codes, rise)
-    worst = int(numpy.argmax(numpy.abs(dnl)))
+    # sweep every code
+    say(f"sweep of all {CODES} codes, {COPIES} copies a run, one rising edge each")
+    rises = sweep(env, base, range(CODES))
+    codes = numpy.arange(CODES)
+    rise = numpy.array([rises[code] for code in codes])
+    lsb, span, dnl, inl = linearity(codes, rise)
     say(f"sweep: code 0 {rise[0] * 1e12:.2f} ps, code 255 {rise[-1] * 1e12:.2f} ps, "
         f"step {lsb * 1e12:.3f} ps")
-    say(f"DNL over {dnl.size} single-code steps: worst {dnl[worst]:+.3f} LSB from code "
-        f"{steps_from[worst]}, smallest step {(1 + dnl.min()) * lsb * 1e12:.3f} ps")
-    gaps = numpy.diff(rise) / (numpy.diff(codes) * lsb) - 1
-    say(f"mean DNL over each gap of the sweep: {gaps.min():+.3f} to {gaps.max():+.3f} LSB")
-    say(f"ref_d falls {fall.min() * 1e12:.1f} to {fall.max() * 1e12:.1f} ps after ref_clk falls")
+    worst = int(numpy.argmax(numpy.abs(dnl)))
+    say(f"DNL over all {dnl.size} steps: worst {dnl[worst]:+.3f} LSB from code {worst}, "
+        f"smallest step {(1 + dnl.min()) * lsb * 1e12:.3f} ps")
+    worst = int(numpy.argmax(numpy.abs(inl)))
+    say(f"INL against the endpoint line: worst {inl[worst]:+.3f} LSB at code {worst}")
     write_table(base / "dtc_table.csv", codes, rise)
     say(f"wrote {base / 'dtc_table.csv'}")
 
+    # time the updates at 250 MHz
     sequence = update_codes()
-    fall_delay = numpy.interp(numpy.arange(CODES), codes, fall)
+    fall_delay = sweep(env, base, set(sequence), "fall")
+    say(f"ref_d falls {min(fall_delay.values()) * 1e12:.1f} to "
+        f"{max(fall_delay.values()) * 1e12:.1f} ps after ref_clk falls at the update codes")
     say(f"code updates at 250 MHz with the pfd cell: {sequence}")
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        design = pool.submit(run_timing, base, "timing_design", sequence, fall_delay, False, vdd)
-        early = pool.submit(run_timing, base, "timing_early", sequence, fall_delay, True, vdd)
-        design, early = design.result(), early.result()
-    measured = dict(zip(codes, rise))
+    design = run_timing(base, "timing_design", sequence, fall_delay, vdd)
     deviation = 0.0
     for cycle, code in enumerate(sequence):
         say(f"cycle {cycle}: code {code:3d}, rise {design['rise'][cycle] * 1e12:7.2f} ps, "
-            f"fall {design['fall'][cycle] * 1e12:6.2f} ps, extra edges "
-            f"{design['extras'][cycle]} at the design's update, "
-            f"{early['extras'][cycle]} at the early update")
-        if code in measured:
-            deviation = max(deviation, abs(design["rise"][cycle] - measured[code]))
-    say(f"timing run against the sweep at the sweep's codes: within {deviation * 1e12:.3f} ps")
+            f"fall {design['fall'][cycle] * 1e12:6.2f} ps, extra edges {design['extras'][cycle]}")
+        deviation = max(deviation, abs(design["rise"][cycle] - rise[code]))
+    say(f"timing run against the sweep at the same codes: within {deviation * 1e12:.3f} ps")
     if deviation > HISTORY_TOLERANCE:
         raise BenchError(f"timing run departs {deviation * 1e12:.2f} ps from the sweep at the "
                          "same code (load stand-in or select settling)")
@@ -331,9 +431,10 @@ def body():
     figure("range_ps", (full.mean() - intrinsic) * 1e12)
     figure("step_ps", lsb * 1e12)
     figure("intrinsic_ps", intrinsic * 1e12)
-    figure("dnl_max_lsb", worst_dnl(dnl))
+    figure("dnl_lsb", largest(dnl))
+    figure("inl_lsb", largest(inl))
     figure("extra_edges", int(design["extras"].sum()))
-    figure("extra_edges_early_update", int(early["extras"].sum()))
+    figure("cpu_minutes", spice.cpu_minutes())
 
 
 if __name__ == "__main__":

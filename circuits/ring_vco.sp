@@ -7,28 +7,49 @@ Nen_n enb en vss vss nmos_rvt nfin=1 l=20n $ logic
 Nenbuf_p enbuf enb vdd vdd pmos_rvt nfin=8 l=20n $ drives the stage 1 footer
 Nenbuf_n enbuf enb vss vss nmos_rvt nfin=8 l=20n $ drives the stage 1 footer
 
+* shift Vc down
+* Vc sees only this gate. The follower lowers Vc by about 0.17 V, so that the transconductor below
+* keeps 0.4 to 0.5 V from gate to source over the whole window instead of sitting near threshold.
+Nshift vdd vc shift vss nmos_slvt nfin=32 l=40n $ low density, so the shift stays near 0.17 V
+Rshift shift shift_off {20k*rscale}
+Nshift_off shift_off enbuf vss vss nmos_rvt nfin=2 l=20n $ opens the follower while stopped
+
+* convert Vc to current
+* Degenerate the transconductor, so that its gain stays within a few percent over the window.
+Rtune vdd degen {1.25k*rscale}
+Ntransconductor tune_n shift degen vdd pmos_rvt nfin=16 l=40n $ falls to a third over the window
+Ntune_n tune_n tune_n vss vss nmos_slvt nfin=16 l=40n $ mirror input
+Ntune_copy tune_p tune_n vss vss nmos_slvt nfin=16 l=40n $ 1:1 copy
+Ntune_p tune_p tune_p vdd vdd pmos_slvt nfin=64 l=40n $ header reference, settles the header gate within 0.3 ns
+Ntune_off tune_p enbuf vdd vdd pmos_rvt nfin=1 l=20n $ turns the tuned header off while stopped
+Ntune_n_off tune_n enb vss vss nmos_rvt nfin=1 l=20n $ turns the copy off while stopped
+
 * header
-Nfixed rail vbias_ring vdd vdd pmos_rvt nfin=900 l=40n $ fixed part, mirrors the PTAT reference, sets the span
-Ntune rail vc vdd vdd pmos_rvt nfin=1400 l=40n $ tuned part, sets Kvco
+* The fixed part mirrors the bias cell's falling current, which cancels the ring's own rise with
+* temperature at a fixed header current.
+Nfixed rail vbias_ring vdd vdd pmos_slvt nfin=990 l=40n $ 1.2 mA at tt, half the total at mid-window
+Ntune rail tune_p vdd vdd pmos_slvt nfin=1310 l=40n $ 1.9 to 0.7 mA over the window, a span near 45%
 
 * stages
 * Place each footer above its pull-down, so that no node floats while the ring is stopped.
-Np1 ring_n ring_p rail vdd pmos_rvt nfin=1200 l=40n $ pull-up, twice minimum length for flicker
-Nfoot1 ring_n enbuf foot1 vss nmos_rvt nfin=1600 l=20n $ footer, stops the ring
-Nn1 foot1 ring_p vss vss nmos_rvt nfin=800 l=40n $ pull-down, twice minimum length for flicker
-Np2 stage2 ring_n rail vdd pmos_rvt nfin=1200 l=40n $ pull-up, twice minimum length for flicker
-Nfoot2 stage2 vdd foot2 vss nmos_rvt nfin=1600 l=20n $ footer replica, keeps the stages equal
-Nn2 foot2 ring_n vss vss nmos_rvt nfin=800 l=40n $ pull-down, twice minimum length for flicker
-Np3 ring_p stage2 rail vdd pmos_rvt nfin=1200 l=40n $ pull-up, twice minimum length for flicker
-Nfoot3 ring_p vdd foot3 vss nmos_rvt nfin=1600 l=20n $ footer replica, keeps the stages equal
-Nn3 foot3 stage2 vss vss nmos_rvt nfin=800 l=40n $ pull-down, twice minimum length for flicker
+Np1 ring_n ring_p rail vdd pmos_slvt nfin=1200 l=40n $ low threshold, the rail sits near 0.33 V
+Nfoot1 ring_n enbuf foot1 vss nmos_slvt nfin=1600 l=20n $ footer, stops the ring
+Nn1 foot1 ring_p vss vss nmos_slvt nfin=800 l=40n $ low threshold, the rail sits near 0.33 V
+Np2 stage2 ring_n rail vdd pmos_slvt nfin=1200 l=40n $ low threshold, the rail sits near 0.33 V
+Nfoot2 stage2 vdd foot2 vss nmos_slvt nfin=1600 l=20n $ footer replica, keeps the stages equal
+Nn2 foot2 ring_n vss vss nmos_slvt nfin=800 l=40n $ low threshold, the rail sits near 0.33 V
+Np3 ring_p stage2 rail vdd pmos_slvt nfin=1200 l=40n $ low threshold, the rail sits near 0.33 V
+Nfoot3 ring_p vdd foot3 vss nmos_slvt nfin=1600 l=20n $ footer replica, keeps the stages equal
+Nn3 foot3 stage2 vss vss nmos_slvt nfin=800 l=40n $ low threshold, the rail sits near 0.33 V
 * Source the hold device from vdd, not the rail: the stopped operating point then converges at ff.
 Nhold ring_n enbuf vdd vdd pmos_rvt nfin=1 l=20n $ holds stage 1 high while stopped
 
 * base load
-Nbase1 vss ring_n vss vss nmos_rvt nfin=2600 l=40n $ sets the top of band 0
-Nbase2 vss stage2 vss vss nmos_rvt nfin=2600 l=40n $ sets the top of band 0
-Nbase3 vss ring_p vss vss nmos_rvt nfin=2600 l=40n $ sets the top of band 0
+* Tie the base load's gate to vdd like the bank's, so that both stay inverted over the swing and
+* their ratio, the band step, holds at every corner.
+Nbase1 ring_n vdd ring_n vss nmos_rvt nfin=1650 l=40n $ about 14 Cu, keeps the step from band 0 under 8%
+Nbase2 stage2 vdd stage2 vss nmos_rvt nfin=1650 l=40n $ about 14 Cu, keeps the step from band 0 under 8%
+Nbase3 ring_p vdd ring_p vss nmos_rvt nfin=1650 l=40n $ about 14 Cu, keeps the step from band 0 under 8%
 
 * band inputs
 Nband0_p bandb0 band0 vdd vdd pmos_rvt nfin=4 l=20n $ static input
@@ -42,46 +63,51 @@ Nband3_n bandb3 band3 vss vss nmos_rvt nfin=4 l=20n $ static input
 
 * band bank
 * Give each stage its own gate node, so that the bank adds no coupling between stages.
-Nswitch10_p gate10 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 3 ps
+Nswitch10_p gate10 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch10_n gate10 bandb0 vss vss nmos_rvt nfin=8 l=20n $ holds the unused bit off
-Ncap10 ring_n gate10 ring_n vss nmos_rvt nfin=850 l=40n $ 1 Cu, inverted over the swing
-Nswitch11_p gate11 bandb1 vdd vdd pmos_rvt nfin=400 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap10 ring_n gate10 ring_n vss nmos_rvt nfin=425 l=40n $ 1 Cu, inverted over the swing
+Nswitch11_p gate11 bandb1 vdd vdd pmos_rvt nfin=400 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch11_n gate11 bandb1 vss vss nmos_rvt nfin=16 l=20n $ holds the unused bit off
-Ncap11 ring_n gate11 ring_n vss nmos_rvt nfin=1700 l=40n $ 2 Cu, inverted over the swing
-Nswitch12_p gate12 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap11 ring_n gate11 ring_n vss nmos_rvt nfin=850 l=40n $ 2 Cu, inverted over the swing
+Nswitch12_p gate12 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch12_n gate12 bandb2 vss vss nmos_rvt nfin=32 l=20n $ holds the unused bit off
-Ncap12 ring_n gate12 ring_n vss nmos_rvt nfin=3400 l=40n $ 4 Cu, inverted over the swing
-Nswitch13_p gate13 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap12 ring_n gate12 ring_n vss nmos_rvt nfin=1700 l=40n $ 4 Cu, inverted over the swing
+Nswitch13_p gate13 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch13_n gate13 bandb3 vss vss nmos_rvt nfin=64 l=20n $ holds the unused bit off
-Ncap13 ring_n gate13 ring_n vss nmos_rvt nfin=6800 l=40n $ 8 Cu, inverted over the swing
-Nswitch20_p gate20 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap13 ring_n gate13 ring_n vss nmos_rvt nfin=3400 l=40n $ 8 Cu, inverted over the swing
+Nswitch20_p gate20 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch20_n gate20 bandb0 vss vss nmos_rvt nfin=8 l=20n $ holds the unused bit off
-Ncap20 stage2 gate20 stage2 vss nmos_rvt nfin=850 l=40n $ 1 Cu, inverted over the swing
-Nswitch21_p gate21 bandb1 vdd vdd pmos_rvt nfin=400 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap20 stage2 gate20 stage2 vss nmos_rvt nfin=425 l=40n $ 1 Cu, inverted over the swing
+Nswitch21_p gate21 bandb1 vdd vdd pmos_rvt nfin=400 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch21_n gate21 bandb1 vss vss nmos_rvt nfin=16 l=20n $ holds the unused bit off
-Ncap21 stage2 gate21 stage2 vss nmos_rvt nfin=1700 l=40n $ 2 Cu, inverted over the swing
-Nswitch22_p gate22 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap21 stage2 gate21 stage2 vss nmos_rvt nfin=850 l=40n $ 2 Cu, inverted over the swing
+Nswitch22_p gate22 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch22_n gate22 bandb2 vss vss nmos_rvt nfin=32 l=20n $ holds the unused bit off
-Ncap22 stage2 gate22 stage2 vss nmos_rvt nfin=3400 l=40n $ 4 Cu, inverted over the swing
-Nswitch23_p gate23 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap22 stage2 gate22 stage2 vss nmos_rvt nfin=1700 l=40n $ 4 Cu, inverted over the swing
+Nswitch23_p gate23 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch23_n gate23 bandb3 vss vss nmos_rvt nfin=64 l=20n $ holds the unused bit off
-Ncap23 stage2 gate23 stage2 vss nmos_rvt nfin=6800 l=40n $ 8 Cu, inverted over the swing
-Nswitch30_p gate30 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap23 stage2 gate23 stage2 vss nmos_rvt nfin=3400 l=40n $ 8 Cu, inverted over the swing
+Nswitch30_p gate30 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch30_n gate30 bandb0 vss vss nmos_rvt nfin=8 l=20n $ holds the unused bit off
-Ncap30 ring_p gate30 ring_p vss nmos_rvt nfin=850 l=40n $ 1 Cu, inverted over the swing
-Nswitch31_p gate31 bandb1 vdd vdd pmos_rvt nfin=400 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap30 ring_p gate30 ring_p vss nmos_rvt nfin=425 l=40n $ 1 Cu, inverted over the swing
+Nswitch31_p gate31 bandb1 vdd vdd pmos_rvt nfin=400 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch31_n gate31 bandb1 vss vss nmos_rvt nfin=16 l=20n $ holds the unused bit off
-Ncap31 ring_p gate31 ring_p vss nmos_rvt nfin=1700 l=40n $ 2 Cu, inverted over the swing
-Nswitch32_p gate32 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap31 ring_p gate31 ring_p vss nmos_rvt nfin=850 l=40n $ 2 Cu, inverted over the swing
+Nswitch32_p gate32 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch32_n gate32 bandb2 vss vss nmos_rvt nfin=32 l=20n $ holds the unused bit off
-Ncap32 ring_p gate32 ring_p vss nmos_rvt nfin=3400 l=40n $ 4 Cu, inverted over the swing
-Nswitch33_p gate33 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 3 ps
+Ncap32 ring_p gate32 ring_p vss nmos_rvt nfin=1700 l=40n $ 4 Cu, inverted over the swing
+Nswitch33_p gate33 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch33_n gate33 bandb3 vss vss nmos_rvt nfin=64 l=20n $ holds the unused bit off
-Ncap33 ring_p gate33 ring_p vss nmos_rvt nfin=6800 l=40n $ 8 Cu, inverted over the swing
+Ncap33 ring_p gate33 ring_p vss nmos_rvt nfin=3400 l=40n $ 8 Cu, inverted over the swing
 
 * wire loads
 Cw_enb enb vss {cwire*cscale}
 Cw_enbuf enbuf vss {cwire*cscale}
+Cw_shift shift vss {cwire*cscale}
+Cw_shift_off shift_off vss {cwire*cscale}
+Cw_degen degen vss {cwire*cscale}
+Cw_tune_n tune_n vss {cwire*cscale}
+Cw_tune_p tune_p vss {cwire*cscale}
 Cw_rail rail vss {cwire*cscale}
 Cw_stage2 stage2 vss {cwire*cscale}
 Cw_foot1 foot1 vss {cwire*cscale}

@@ -44,7 +44,12 @@ module regs #(
 
     // Give code 18 at N = 16 on a 7 GHz/V band
     localparam logic [7:0]  RESET_ICP_K = 8'd32;
-    localparam logic [7:0]  RESET_KBAND = 8'd28;
+    // Take each band's mean tuning gain at the typical corner, in 0.25 GHz/V, band 0 first
+    // Hold the table in one ascending vector: Icarus takes no array parameter.
+    /* verilator lint_off ASCRANGE */
+    localparam logic [0:127] RESET_KBAND = {8'd35, 8'd33, 8'd31, 8'd30, 8'd28, 8'd27, 8'd26, 8'd25,
+                                            8'd24, 8'd23, 8'd22, 8'd22, 8'd21, 8'd20, 8'd20, 8'd19};
+    /* verilator lint_on ASCRANGE */
     localparam logic [5:0]  RESET_ICP_OVERRIDE = 6'd18;
     localparam logic [3:0]  RESET_MU = 4'd4;
 
@@ -95,7 +100,7 @@ module regs #(
             gain_value     <= RESET_GAIN;
             mu             <= RESET_MU;
             loss_of_lock   <= 1'b0;
-            for (int index = 0; index < 16; index++) kband_table[index] <= RESET_KBAND;
+            for (int index = 0; index < 16; index++) kband_table[index] <= RESET_KBAND[8*index +: 8];
         end else begin
             hop       <= 1'b0;
             gain_load <= 1'b0;

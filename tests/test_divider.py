@@ -64,10 +64,49 @@ def test_state_file_refuses_ratio_out_of_range():
         divider.state_file([10, 40])
 
 
-def test_pfd_present_needs_the_port_list():
-    assert divider.pfd_present(".subckt pfd ref_d clk_div up upb dn dnb vdd vss\n.ends\n")
-    assert not divider.pfd_present(".subckt pfd a y vdd vss\n.ends\n")
-    assert not divider.pfd_present("* nothing\n")
+PFD = """.subckt pfd ref_d clk_div up upb dn dnb vdd vss
+Nref_p ref_n ref_d vdd vdd pmos_rvt nfin=6 l=20n $ reference input
+Nref_n ref_n ref_d vss vss nmos_rvt nfin=6 l=20n
+Ndiv_p div_n clk_div vdd vdd pmos_rvt nfin=6 l=20n $ divider input
+Ndiv_n div_n clk_div vss vss nmos_rvt nfin=5 l=20n
+Nd1_pa d1 div_n vdd vdd pmos_rvt nfin=7 l=20n
+Nd1_na d1 div_n d1_s vss nmos_rvt nfin=9 l=20n
+.ends pfd
+"""
+
+
+def test_load_text_copies_the_pfd_clk_div_input():
+    text = divider.load_text(PFD, False)
+    lines = text.splitlines()
+    assert "ndiv_p_load load_inner clk_div vdd_aux vdd_aux pmos_rvt nfin=6 l=20n" in lines
+    assert "ndiv_n_load load_inner clk_div 0 0 nmos_rvt nfin=5 l=20n" in lines
+    # the gates that the inner node drives, as inverters of the same fins
+    assert "nd1_pa_load load_gate0 load_inner vdd_aux vdd_aux pmos_rvt nfin=7 l=20n" in lines
+    assert "nd1_na_load load_gate1 load_inner 0 0 nmos_rvt nfin=9 l=20n" in lines
+    assert "ref_d" not in text and "xload" not in text
+
+
+def test_load_text_whole_detector():
+    assert "xload 0 clk_div load_up load_upb load_dn load_dnb vdd_aux 0 pfd" in divider.load_text(PFD, True)
+
+
+@pytest.mark.parametrize("cells", [
+    "* nothing\n",
+    PFD.replace("clk_div up upb", "clk_div up"),           # wrong port list
+])
+def test_load_text_refuses_a_missing_pfd(cells):
+    for whole in (False, True):
+        with pytest.raises(BenchError):
+            divider.load_text(cells, whole)
+
+
+@pytest.mark.parametrize("cells", [
+    PFD.replace("Ndiv_n div_n clk_div vss vss nmos_rvt nfin=5 l=20n\n", ""),  # half an inverter
+    PFD.replace("Nd1_pa d1 div_n", "Nd1_pa d1 other").replace("Nd1_na d1 div_n", "Nd1_na d1 other"),
+])
+def test_load_text_refuses_a_changed_pfd_input(cells):
+    with pytest.raises(BenchError):
+        divider.load_text(cells, False)
 
 
 def test_cycle_counts_known_answer():
@@ -137,17 +176,25 @@ def test_score_sorts_wrong_periods_by_section():
     sequence = [10, 10, 10, 12, 12, 15, 16]
     labels = ["start"] * 3 + ["fixed"] * 2 + ["alternating"] * 2
     right = list(sequence)
-    assert divider.score(right, sequence, labels, 3) == (set(), 0)
+    assert divider.score(right, sequence, labels, 3) == (set(), {"alternating": 0})
     fixed_wrong = right[:4] + [13] + right[5:]
-    assert divider.score(fixed_wrong, sequence, labels, 3) == ({12}, 0)
+    assert divider.score(fixed_wrong, sequence, labels, 3) == ({12}, {"alternating": 0})
     alternating_wrong = right[:6] + [8]
-    assert divider.score(alternating_wrong, sequence, labels, 3) == (set(), 1)
+    assert divider.score(alternating_wrong, sequence, labels, 3) == (set(), {"alternating": 1})
+
+
+def test_score_keeps_the_top_section_apart():
+    sequence = [10, 10, 19, 10, 19]
+    labels = ["start"] * 2 + ["top"] * 3
+    assert divider.score([16, 10, 19, 10, 19], sequence, labels, 2) == (set(), {"top": 0})
+    assert divider.score([16, 10, 19, 11, 19], sequence, labels, 2) == (set(), {"top": 1})
+    assert divider.score([16, 10, 18, 11, 19], sequence, labels, 2) == (set(), {"top": 2})
 
 
 def test_score_counts_periods_never_reached():
     sequence = [10, 10, 10, 12, 15, 16]
     labels = ["start"] * 3 + ["fixed"] + ["alternating"] * 2
-    assert divider.score([10, 10, 10, 12], sequence, labels, 3) == (set(), 2)
+    assert divider.score([10, 10, 10, 12], sequence, labels, 3) == (set(), {"alternating": 2})
 
 
 def test_analyse_ideal_divider():
@@ -156,7 +203,7 @@ def test_analyse_ideal_divider():
     result = divider.analyse(synthetic(sequence), VDD, sequence, labels)
     assert result["latency"] == 1
     assert result["wrong_ratios"] == set()
-    assert result["wrong_alternating"] == 0
+    assert result["wrong_periods"] == {"alternating": 0}
     assert numpy.allclose(result["delay"], 15e-12, atol=2e-12)
     assert numpy.allclose(result["high"], 2 * TVCO, atol=3e-12)
     assert numpy.allclose(result["control_delay"], 210e-12, atol=3e-12)
@@ -166,7 +213,7 @@ def test_analyse_counts_a_short_period_after_a_15_to_16_change():
     sequence = [10, 10, 10, 12, 13, 15, 16, 15, 16]
     labels = ["start"] * 3 + ["fixed"] * 2 + ["alternating"] * 4
     result = divider.analyse(synthetic(sequence, errors={6: 8}), VDD, sequence, labels)
-    assert result["wrong_alternating"] >= 1
+    assert result["wrong_periods"]["alternating"] >= 1
     assert result["wrong_ratios"] == set()
 
 
@@ -175,7 +222,7 @@ def test_analyse_reports_latency_zero_design():
     labels = ["start"] * 3 + ["fixed"] * 2 + ["alternating"] * 4
     result = divider.analyse(synthetic(sequence, latency=0), VDD, sequence, labels)
     assert result["latency"] == 0
-    assert result["wrong_ratios"] or result["wrong_alternating"]
+    assert result["wrong_ratios"] or result["wrong_periods"]["alternating"]
 
 
 def test_analyse_rejects_late_control_edges():
@@ -209,7 +256,33 @@ def test_power_needs_clk_div():
         divider.power(waves, VDD)
 
 
-def test_load_needs_the_detector():
-    assert "pfd" in divider.load_text(True)
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_sequences_cover_every_ratio_at_both_frequencies_and_the_top(corner):
+    runs = {name: (frequency, sequence, labels) for name, frequency, sequence, labels
+            in divider.sequences(corner)}
+    low = runs["ratios_2.5ghz"]
+    assert low[0] == 2.5e9
+    assert sorted(ratio for ratio, label in zip(low[1], low[2]) if label == "fixed") == list(range(10, 20))
+    high = runs["ratios_4.95ghz"]
+    assert high[0] == 4.95e9
+    fixed = [ratio for ratio, label in zip(high[1], high[2]) if label == "fixed"]
+    assert sorted(fixed) == list(range(10, 20))
+    # the alternating section keeps N.F = 15.2 and 15/16 steps both ways
+    text = " ".join(str(ratio) for ratio in high[1])
+    assert "15 15 15 15 16 15 15 15 15 16" in text and "15 16 15 16" in text and "19 11" in text
+    top = [run for name, run in runs.items() if name.startswith("top_")]
+    assert len(top) == 1
+    frequency, sequence, labels = top[0]
+    assert frequency == divider.TOP_FREQUENCIES[corner] >= 6e9
+    measured = [ratio for ratio, label in zip(sequence, labels) if label == "top"]
+    assert set(measured) == {10, 19}
+    pairs = set(zip(measured, measured[1:]))
+    assert {(10, 19), (19, 10), (10, 10), (19, 19)} <= pairs
+    for _, sequence, labels in runs.values():
+        assert labels[:divider.START_PERIODS] == ["start"] * divider.START_PERIODS
+        assert len(sequence) == len(labels)
+
+
+def test_sequences_refuse_an_unknown_corner():
     with pytest.raises(BenchError):
-        divider.load_text(False)
+        divider.sequences("nokit")

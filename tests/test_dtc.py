@@ -84,36 +84,145 @@ def test_code_sources_refuses_bad_schedules(schedule):
         dtc.code_sources(schedule, VDD)
 
 
+# sweep runs
+
+def test_copies_text_one_copy_a_code_with_its_state():
+    text = dtc.copies_text([0, 255], VDD, "rise")
+    assert "Xdtc_0 ref_clk_0 code0_0" in text and "ref_d_0 vdd_dtc 0 dtc" in text
+    assert "Rref_1 ref_source ref_clk_1 200" in text
+    assert "Nload_p_1 ref_n_1 ref_d_1 vdd vdd pmos_rvt nfin=6" in text
+    assert "Vcode7_1 code_source7_1 0 pwl(0 0)" in text  # bit 7 of 255 high, source inverted
+    assert "Vcode7_0 code_source7_0 0 pwl(0 0.7)" in text
+    sets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(sets) == 2
+    # ref_clk low before a rising edge: stage 1 high, stage 2 low, ref_d low
+    assert "v(xdtc_0.stage1)=0.7" in sets[0] and "v(xdtc_0.stage2)=0" in sets[0]
+    assert "v(ref_d_0)=0 " in sets[0] + " "
+    # code 255 selects every bank: select lines low, bit 7's slow inverter high
+    assert "v(xdtc_1.select0)=0" in sets[1] and "v(xdtc_1.code7_slow)=0.7" in sets[1]
+    assert "v(xdtc_0.select0)=0.7" in sets[0] and "v(xdtc_0.code7_slow)=0" in sets[0]
+    assert text.splitlines()[-1] == ".save v(ref_clk_0) v(ref_d_0) v(ref_clk_1) v(ref_d_1)"
+
+
+def test_copies_text_inverts_the_state_before_a_falling_edge():
+    text = dtc.copies_text([3], VDD, "fall")
+    state = [line for line in text.splitlines() if line.startswith(".nodeset")][0]
+    assert "v(xdtc_0.stage1)=0 " in state and "v(ref_d_0)=0.7" in state
+    assert "v(ref_clk_0)=0.7" in state and "v(ref_n_0)=0 " in state
+
+
+@pytest.mark.parametrize("codes, edge", [([], "rise"), ([256], "rise"), ([-1], "rise"),
+                                         ([3], "sideways")])
+def test_copies_text_refuses_bad_input(codes, edge):
+    with pytest.raises(BenchError):
+        dtc.copies_text(codes, VDD, edge)
+
+
+def test_record_length_covers_the_slowest_code():
+    assert dtc.record_length([0, 255], "rise") > 255 * 2.2e-12 + 100e-12
+    fitted = dtc.record_length([248, 255], "rise", line=(90e-12, 1.9e-12))
+    assert fitted == pytest.approx(20e-12 + 20e-12 + 90e-12 + 255 * 1.9e-12 + 40e-12)
+    assert dtc.record_length([0, 255], "fall") < 0.5e-9
+    with pytest.raises(BenchError):
+        dtc.record_length([255], "rise", line=(90e-12, -1.9e-12))
+
+
+def test_at_temperature_changes_only_the_temperature():
+    header = "* ss\n.include models\n.temp -40\n.param vdd=0.665\n"
+    assert dtc.at_temperature(header, 105) == "* ss\n.include models\n.temp 105\n.param vdd=0.665\n"
+    with pytest.raises(BenchError):
+        dtc.at_temperature("* no temperature\n", 40)
+    with pytest.raises(BenchError):
+        dtc.at_temperature(".temp 25\n.temp 40\n", 40)
+
+
+def fake_runs(monkeypatch, step=1.9e-12, intrinsic=90e-12):
+    """Replace ngspice by a straight delay line; records each run's arguments."""
+    calls = []
+
+    def run_copies(base, name, codes, vdd, edge, temperature=None, line=None):
+        calls.append({"name": name, "codes": list(codes), "temperature": temperature, "line": line})
+        return intrinsic + step * numpy.array(codes)
+    monkeypatch.setattr(dtc, "run_copies", run_copies)
+    return calls
+
+
+def test_table_returns_every_code_in_order(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    rows = dtc.table({"vdd": VDD}, tmp_path, temperature=105)
+    assert [code for code, _ in rows] == list(range(256))
+    assert rows[200][1] == pytest.approx(90e-12 + 200 * 1.9e-12)
+    assert len(calls) == 256 // dtc.COPIES
+    assert all(call["temperature"] == 105 and call["name"].endswith("_t105") for call in calls)
+    # the end runs go first, and their line sets the others' records
+    assert calls[0]["codes"][0] == 0 and calls[1]["codes"][-1] == 255
+    assert calls[0]["line"] is None and calls[1]["line"] is None
+    intrinsic, step = calls[2]["line"]
+    assert intrinsic == pytest.approx(90e-12) and step == pytest.approx(1.9e-12)
+
+
+def test_table_of_a_few_codes_at_the_corner_temperature(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch)
+    rows = dtc.table({"vdd": VDD}, tmp_path, codes=[128, 0, 255])
+    assert [code for code, _ in rows] == [0, 128, 255]
+    assert len(calls) == 1 and calls[0]["temperature"] is None
+    assert calls[0]["name"] == "rise_0-255"
+
+
+@pytest.mark.parametrize("codes", [[], [3, 3], [256], [-1]])
+def test_table_refuses_bad_codes(monkeypatch, tmp_path, codes):
+    fake_runs(monkeypatch)
+    with pytest.raises(BenchError):
+        dtc.table({"vdd": VDD}, tmp_path, codes=codes)
+
+
+def copy_waves(delays, edge="rise", step=STEP):
+    """Waveforms of a sweep run: each copy's ref_clk moves at 20 ps, its ref_d after a delay."""
+    time = numpy.arange(0, 0.8e-9, step)
+    low, high = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
+    waves = {"time": time}
+    for copy, delay in enumerate(delays):
+        waves[f"ref_clk_{copy}"] = ramps(time, [(30e-12, high)], low)
+        waves[f"ref_d_{copy}"] = ramps(time, [(30e-12 + delay, high)], low)
+    return waves
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_copy_delays_known_values(edge):
+    delays = [95e-12, 577e-12, 300e-12]
+    found = dtc.copy_delays(copy_waves(delays, edge), 3, VDD, edge)
+    assert found == pytest.approx(delays, abs=0.05e-12)
+
+
+def test_copy_delays_refuse_a_missing_or_inverted_copy():
+    waves = copy_waves([100e-12, 200e-12])
+    with pytest.raises(BenchError):
+        dtc.copy_delays(waves, 3, VDD, "rise")
+    with pytest.raises(BenchError):
+        dtc.copy_delays(waves, 2, VDD, "fall")
+
+
+def test_copy_delays_refuse_a_second_edge_and_a_late_record():
+    waves = copy_waves([100e-12, 200e-12])
+    glitch = (waves["time"] > 0.5e-9) & (waves["time"] < 0.55e-9)
+    waves["ref_d_1"] = numpy.where(glitch, 0.0, waves["ref_d_1"])
+    with pytest.raises(BenchError):
+        dtc.copy_delays(waves, 2, VDD, "rise")
+    waves = copy_waves([100e-12, 900e-12])  # ref_d of copy 1 never crosses within the record
+    with pytest.raises(BenchError):
+        dtc.copy_delays(waves, 2, VDD, "rise")
+
+
 # schedules
 
-def test_sweep_codes_cover_table_and_carries():
-    codes = dtc.sweep_codes()
-    assert codes[0] == 0 and codes[-1] == 255
-    assert set(range(0, 256, 8)) <= set(codes)
-    for carry in range(8, 256, 8):
-        assert carry - 1 in codes and carry in codes
-    assert set(range(124, 132)) <= set(codes)
-    assert set(range(0, 16)) | set(range(240, 256)) <= set(codes)
-    assert codes == sorted(set(codes))
-
-
-def test_sweep_schedule_changes_while_ref_clk_is_high():
-    schedule = dtc.sweep_schedule([5, 6, 7], period=1.6e-9, start=1e-9, update=0.72e-9)
-    assert schedule == [(0.0, 5), (pytest.approx(1.72e-9), 6), (pytest.approx(3.32e-9), 7)]
-
-
-def test_timing_schedule_design_after_ref_d_falls_and_early_after_ref_clk():
-    fall = numpy.full(256, 100e-12)
-    fall[255] = 250e-12
-    codes = [0, 255, 0]
-    design = dtc.timing_schedule(codes, fall, early=False, period=PERIOD, start=1e-9)
-    early = dtc.timing_schedule(codes, fall, early=True, period=PERIOD, start=1e-9)
+def test_timing_schedule_updates_after_ref_d_falls():
+    fall = {0: 100e-12, 255: 250e-12}
+    schedule = dtc.timing_schedule([0, 255, 0], fall, period=PERIOD, start=1e-9)
     # ref_clk falls at 3.01 ns in cycle 0 (50% of its 20 ps edge)
-    assert design[1] == (pytest.approx(3.01e-9 + 100e-12 + 50e-12), 255)
-    assert early[1] == (pytest.approx(3.01e-9 + 50e-12), 255)
+    assert schedule[0] == (0.0, 0)
+    assert schedule[1] == (pytest.approx(3.01e-9 + 100e-12 + 50e-12), 255)
     # the code in flight sets the wait: code 255 falls 250 ps after ref_clk
-    assert design[2] == (pytest.approx(7.01e-9 + 250e-12 + 50e-12), 0)
-    assert early[2] == (pytest.approx(7.01e-9 + 50e-12), 0)
+    assert schedule[2] == (pytest.approx(7.01e-9 + 250e-12 + 50e-12), 0)
 
 
 # delays
@@ -215,37 +324,56 @@ def test_extra_edges_counts_missing_edges():
 # linearity
 
 def linear_table(step=1.9e-12, intrinsic=90e-12):
-    codes = numpy.array(dtc.sweep_codes())
+    codes = numpy.arange(256)
     return codes, intrinsic + step * codes
 
 
 def test_linearity_of_a_straight_table():
     codes, delays = linear_table()
-    lsb, span, (steps_from, dnl) = dtc.linearity(codes, delays)
+    lsb, span, dnl, inl = dtc.linearity(codes, delays)
     assert lsb == pytest.approx(1.9e-12)
     assert span == pytest.approx(255 * 1.9e-12)
-    assert numpy.abs(dnl).max() < 1e-9
-    # only single-code steps count: 127 to 128 does, 16 to 23 does not
-    assert 127 in steps_from and 16 not in steps_from
+    assert dnl.size == 255 and inl.size == 256
+    assert numpy.abs(dnl).max() < 1e-9 and numpy.abs(inl).max() < 1e-9
 
 
-def test_linearity_finds_a_long_and_a_short_step():
+def test_linearity_of_a_doubled_step_at_the_major_carry():
     codes, delays = linear_table()
-    delays = delays + numpy.where(codes >= 128, 1.9e-12, 0.0)  # step 127 to 128 doubled
-    delays = delays - numpy.where(codes >= 4, 1.9e-12, 0.0)    # step 3 to 4 removed
-    lsb, _, (steps_from, dnl) = dtc.linearity(codes, delays)
-    assert lsb == pytest.approx(1.9e-12)  # the two errors cancel over the span
-    assert dnl[list(steps_from).index(127)] == pytest.approx(1.0, abs=1e-6)
-    assert dnl[list(steps_from).index(3)] == pytest.approx(-1.0, abs=1e-6)
+    delays = delays + numpy.where(codes >= 128, 1.9e-12, 0.0)
+    lsb, _, dnl, inl = dtc.linearity(codes, delays)
+    # the span grows by one step, so the line's LSB is 256/255 of the step
+    assert lsb == pytest.approx(1.9e-12 * 256 / 255)
+    assert dnl[127] == pytest.approx(2 * 255 / 256 - 1, abs=1e-9)
+    assert dnl[0] == pytest.approx(255 / 256 - 1, abs=1e-9)
+    # the endpoint line leaves code 127 half an LSB low and code 128 half high
+    assert inl[127] == pytest.approx(-127 / 256, abs=1e-9)
+    assert inl[128] == pytest.approx(127 / 256, abs=1e-9)
+    assert inl[0] == 0 and inl[255] == pytest.approx(0, abs=1e-9)
+    assert dtc.largest(inl) == pytest.approx(127 / 256, abs=1e-9)
 
 
-def test_worst_dnl_takes_either_sign():
-    assert dtc.worst_dnl([0.1, -0.4, 0.2]) == pytest.approx(0.4)
-    assert dtc.worst_dnl([-0.1, 0.4, -0.2]) == pytest.approx(0.4)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_linearity_of_a_bow_takes_its_sign(sign):
+    codes, delays = linear_table()
+    # a bow of 1.5 LSB at mid-scale, zero at both ends
+    bow = 1.5 * 1.9e-12 * numpy.sin(numpy.pi * codes / 255)
+    lsb, _, dnl, inl = dtc.linearity(codes, delays + sign * bow)
+    assert lsb == pytest.approx(1.9e-12)
+    assert inl[128] == pytest.approx(sign * 1.5, abs=1e-3)
+    assert dtc.largest(inl) == pytest.approx(1.5, abs=1e-3)
+    assert dnl[0] == pytest.approx(sign * 1.5 * numpy.pi / 255, rel=1e-3)
+
+
+def test_largest_takes_either_sign_in_either_order():
+    assert dtc.largest([0.1, -0.4, 0.2]) == pytest.approx(0.4)
+    assert dtc.largest([0.2, -0.4, 0.1]) == pytest.approx(0.4)
+    assert dtc.largest([-0.1, 0.4, -0.2]) == pytest.approx(0.4)
+    assert dtc.largest([0.4, -0.1, -0.2]) == pytest.approx(0.4)
+    assert dtc.largest([-0.2, -0.1, 0.4]) == pytest.approx(0.4)
     with pytest.raises(BenchError):
-        dtc.worst_dnl([])
+        dtc.largest([])
     with pytest.raises(BenchError):
-        dtc.worst_dnl([0.1, numpy.nan])
+        dtc.largest([0.1, numpy.nan])
 
 
 def test_linearity_refuses_a_falling_span():
@@ -254,7 +382,7 @@ def test_linearity_refuses_a_falling_span():
         dtc.linearity(codes, delays[::-1])
 
 
-@pytest.mark.parametrize("damage", ["missing", "unsorted", "nan", "short"])
+@pytest.mark.parametrize("damage", ["missing", "unsorted", "nan", "short", "repeated"])
 def test_linearity_refuses_a_damaged_table(damage):
     codes, delays = linear_table()
     if damage == "missing":
@@ -266,6 +394,9 @@ def test_linearity_refuses_a_damaged_table(damage):
     elif damage == "nan":
         delays = delays.copy()
         delays[10] = numpy.nan
+    elif damage == "repeated":
+        codes = codes.copy()
+        codes[5] = 4
     else:
         delays = delays[:-1]
     with pytest.raises(BenchError):

@@ -135,6 +135,108 @@ def test_nearest_picks_closest_row():
         ring.nearest([], 4.05)
 
 
+# drift
+def test_drift_known_answer_both_orders():
+    cold = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 2.9]})
+    warm = table_from({0: [5.13, 4.6, 4.2, 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 2.9]})
+    assert ring.drift(cold, warm) == pytest.approx(100 * 0.13 / 5.0 / 65, rel=1e-9)
+    warm = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 3.0]})
+    assert ring.drift(cold, warm) == pytest.approx(100 * 0.1 / 2.9 / 65, rel=1e-9)
+
+
+def test_drift_takes_the_largest_magnitude_both_orders():
+    cold = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 2.9]})
+    warm = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.3], 1: [4.5, 4.1, 3.7, 3.32, 2.9]})
+    assert ring.drift(cold, warm) == pytest.approx(100 * 0.1 / 3.4 / 65, rel=1e-9)
+    warm = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.38], 1: [4.5, 4.1, 3.7, 3.5, 2.9]})
+    assert ring.drift(cold, warm) == pytest.approx(100 * 0.2 / 3.3 / 65, rel=1e-9)
+    assert ring.drift(list(reversed(cold)), list(reversed(warm))) == pytest.approx(100 * 0.2 / 3.3 / 65, rel=1e-9)
+
+
+def test_drift_uses_common_points_only():
+    cold = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4]})
+    warm = [row for row in table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4]}) if row[1] != 0.45] + [(0, 0.5, 1.0)]
+    assert ring.drift(cold, warm) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_rejects_garbled_tables():
+    cold = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 2.9]})
+    with pytest.raises(BenchError):
+        ring.drift(cold, table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4]}))
+    with pytest.raises(BenchError):
+        ring.drift(cold, [])
+    with pytest.raises(BenchError):
+        ring.drift(cold, table_from({0: [5.0, 4.6, float("nan"), 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 2.9]}))
+    with pytest.raises(BenchError):
+        ring.drift(cold, table_from({0: [5.0, 4.6, "fast", 3.8, 3.4], 1: [4.5, 4.1, 3.7, 3.3, 2.9]}))
+    with pytest.raises(BenchError):
+        ring.drift(cold, [(0, 0.6, 3.0), (1, 0.6, 3.0)])
+    with pytest.raises(BenchError):
+        ring.drift(cold + [(0, 0.25, 5.1)], cold)
+
+
+# gain spread
+def test_gain_spread_known_answer():
+    straight = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4]})
+    assert ring.gain_spread(straight) == pytest.approx(0.0, abs=1e-9)
+    bent = table_from({0: [5.0, 4.4, 4.0, 3.7, 3.5]})
+    assert ring.gain_spread(bent) == pytest.approx(60.0, rel=1e-9)
+
+
+def test_gain_spread_takes_the_worst_band_both_orders():
+    bands = {0: [5.0, 4.4, 4.0, 3.7, 3.5], 1: [4.5, 4.2, 3.9, 3.4, 3.0]}
+    expected = 60.0
+    assert ring.gain_spread(table_from(bands)) == pytest.approx(expected, rel=1e-9)
+    swapped = {0: bands[1], 1: bands[0]}
+    assert ring.gain_spread(table_from(swapped)) == pytest.approx(expected, rel=1e-9)
+    assert ring.gain_spread(list(reversed(table_from(bands)))) == pytest.approx(expected, rel=1e-9)
+
+
+def test_gain_spread_catches_a_low_end_collapse():
+    collapsed = table_from({0: [5.0, 4.5, 4.0, 3.5, 3.45]})
+    assert ring.gain_spread(collapsed) == pytest.approx(100 * (1 - 1 / 7.75), rel=1e-9)
+
+
+def test_gain_spread_rejects_garbled_tables():
+    with pytest.raises(BenchError):
+        ring.gain_spread([])
+    with pytest.raises(BenchError):
+        ring.gain_spread(table_from({0: [3.0, 3.2, 3.4, 3.6, 3.8]}))
+    with pytest.raises(BenchError):
+        ring.gain_spread([(0, 0.25, 5.0), (0, 0.45, 4.0)])
+    with pytest.raises(BenchError):
+        ring.gain_spread(table_from({0: [5.0, 4.6, float("inf"), 3.8, 3.4]}))
+    with pytest.raises(BenchError):
+        ring.gain_spread([(0, 0.25, 5.0), (0, 0.35)])
+
+
+# band steps
+def test_band_steps_known_answer_both_orders():
+    table = table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4], 1: [4.6, 4.3, 3.9, 3.6, 3.2]})
+    expected = 100 * (5.0 / 4.6 - 1)
+    assert ring.band_steps(table)[0] == pytest.approx(expected, rel=1e-9)
+    assert ring.band_steps(list(reversed(table)))[0] == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(BenchError):
+        ring.band_steps(table_from({0: [5.0, 4.6, 4.2, 3.8, 3.4]}))
+
+
+# temperature header
+def test_header_at_rewrites_the_temperature(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss\n.include models.pm\n.temp 125\n.param vdd=0.665\n")
+    ring.header_at(tmp_path, 40.0)
+    text = (tmp_path / "header.spice").read_text()
+    assert ".temp 40\n" in text and ".temp 125" not in text and ".param vdd=0.665" in text
+
+
+def test_header_at_rejects_a_header_without_one_temperature(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss\n.param vdd=0.665\n")
+    with pytest.raises(BenchError):
+        ring.header_at(tmp_path, 40.0)
+    (tmp_path / "header.spice").write_text(".temp 25\n.temp 125\n")
+    with pytest.raises(BenchError):
+        ring.header_at(tmp_path, 40.0)
+
+
 # windows
 def test_windows_fit_the_steps():
     windows = ring.windows()
@@ -167,3 +269,13 @@ def test_plot_rejects_garbled_table(tmp_path):
         plot_tuning.read_table(path)
     with pytest.raises(BenchError):
         plot_tuning.read_table(tmp_path / "missing.csv")
+
+
+def test_plot_label_names_the_run(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss\n.include models.pm\n.temp 125\n")
+    assert plot_tuning.run_label(tmp_path / "tuning.csv") == "ss, 125 °C"
+    (tmp_path / "header.spice").write_text(".param vdd=0.665\n")
+    with pytest.raises(BenchError):
+        plot_tuning.run_label(tmp_path / "tuning.csv")
+    with pytest.raises(BenchError):
+        plot_tuning.run_label(tmp_path / "other" / "tuning.csv")
