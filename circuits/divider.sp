@@ -138,6 +138,8 @@ Nf_yc yf_n clk_vco vss vss nmos_rvt nfin=2 l=20n $ evaluate, stacked
 Nf_zp zf yf vdd vdd pmos_rvt nfin=2 l=20n $ output stage
 Nf_zc zf clk_vco zf_n vss nmos_rvt nfin=2 l=20n $ clocked, next to zf
 Nf_zy zf_n yf vss vss nmos_rvt nfin=2 l=20n $ output stage, stacked
+Nf_kp zf clk_div vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, holds zf while the clock is low
+Nf_kn zf clk_div vss vss nmos_rvt nfin=1 l=40n $ weak keeper, holds zf while the clock is low
 Nout_p clk_div zf vdd vdd pmos_rvt nfin=4 l=20n $ drives the detector input
 Nout_n clk_div zf vss vss nmos_rvt nfin=4 l=20n $ drives the detector input
 

@@ -4,4 +4,4 @@
 
 **Cause.** In the divider's output flop the third stage has no keeper. A rerun of the same deck at ff with the divider's inner nodes saved (2 ps step) showed why. While clk_vco is low before the first edge, the output node zf floats, and it had sagged to 0.417 V. When clk_vco rises, the clocked pull-down of that stage conducts before the precharged middle node yf has discharged, so zf fell to 0.240 V and clk_div rose past VDD/2 until yf fell and zf recovered.
 
-**Fix.** Open. A weak keeper on zf, as the 2/3 cells have on their outputs, or a static output stage in that flop would hold zf through the low phase. The clock gate bench prints the divider's runts beside the count, so the fix can be seen there.
+**Fix.** A weak keeper on zf (one fin at 40 nm each side, driven from clk_div), as the 2/3 cells have on their outputs, holds zf at the rail through the low phase. The clock gate bench then gave no divider runt and no miscount at tt (`make sim BENCH=clock_gate CORNER=tt`) and ff (`make sim BENCH=clock_gate CORNER=ff`), schematic.
