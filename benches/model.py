@@ -1,0 +1,492 @@
+"""Model bench"""
+
+import argparse
+import importlib
+import importlib.util
+import inspect
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import measure  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, figure, say  # noqa: E402
+
+ROOT = spice.ROOT
+DECKS = HERE / "model"
+REFERENCE_HZ = 250e6
+TARGETS_HZ = tuple(2.5e9 + 25e6 * index for index in range(81))
+START_HZ = 4.05e9
+WINDOW = (0.25, 0.45)
+BANDS = 16
+SEARCH_CYCLES = 32
+CHECK_CYCLES = 128
+PUMP_CODE = 18
+LARGEST_CODE = 63
+DRIFT_TEMPERATURES = (40.0, 105.0)
+CURRENT_SKEWS = (-100e-12, -60e-12, 0.0, 60e-12, 100e-12)
+PUMP_SKEWS = tuple(step * 1e-12 for step in range(-20, 21, 5)) + (-100e-12, -60e-12, 60e-12, 100e-12)
+PUMP_VC = (0.35,)
+DTC_CODES = tuple(round(index * 255 / 31) for index in range(32))
+DIVIDER_RATIO = 16
+DIVIDER_PERIODS = 5
+# Hold the sampler ideal: the transistor sampler and its bench do not exist yet.
+SAMPLER_OFFSET = 0.0
+# Take the design's trim step of 1 ps until the sampler bench measures it at each corner.
+SAMPLER_TRIM_STEP = 1e-12
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+
+
+def bench_module(name):
+    """A block bench of benches/, imported when first needed; one that fails to load fails the bench."""
+    try:
+        return importlib.import_module(name)
+    except Exception as exc:
+        raise BenchError(f"benches/{name}.py does not load: {exc}") from exc
+
+
+def model_module(name):
+    """A module of model/ loaded by path, since benches/ holds a loop.py and a model.py of its own."""
+    path = ROOT / "model" / f"{name}.py"
+    if not path.is_file():
+        raise BenchError(f"missing {path}")
+    spec = importlib.util.spec_from_file_location(f"model_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# filter values
+
+def spice_value(text):
+    """A SPICE number such as 2.7k, 60p or 4e-12."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.strip().lower())
+    if not match:
+        raise BenchError(f"unreadable number {text!r}")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def filter_values(netlist, rscale, cscale):
+    """R1, C1 and C2 of the loop_filter subcircuit, each written as {value*rscale} or {value*cscale}."""
+    cells = spice.subcircuits(netlist)
+    if "loop_filter" not in cells:
+        raise BenchError("netlist lacks loop_filter")
+    values = {}
+    for line in cells["loop_filter"].splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("r1", "c1", "c2"):
+            name = words[0].lower()
+            scale = "rscale" if name[0] == "r" else "cscale"
+            match = re.fullmatch(r"\{\s*([^*\s]+)\s*\*\s*" + scale + r"\s*\}", words[3] if len(words) > 3 else "")
+            if not match or name in values:
+                raise BenchError(f"loop_filter: unreadable or repeated element {line.strip()!r}")
+            values[name] = spice_value(match.group(1)) * (rscale if scale == "rscale" else cscale)
+    missing = [name for name in ("r1", "c1", "c2") if name not in values]
+    if missing:
+        raise BenchError("loop_filter lacks " + ", ".join(missing))
+    return values["r1"], values["c1"], values["c2"]
+
+
+# pump law
+
+def law_constants(text):
+    """ICP_K and KBAND[0..15] reset values from the register source.
+
+    RESET_KBAND is either one value for every band or a list of sixteen.
+    """
+    found = re.search(r"\bRESET_ICP_K\s*=\s*(?:\d*'[dD])?(\d+)\s*;", text)
+    table = re.search(r"\bRESET_KBAND\b[^=;]*=\s*('\{[^}]*\}|[^;]*);", text)
+    if not found or not table:
+        raise BenchError("register source lacks RESET_ICP_K or RESET_KBAND")
+    entries = [re.sub(r"^\d*'[dD]", "", entry.strip()) for entry in table.group(1).strip("'{}").split(",")]
+    if len(entries) == 1:
+        entries *= BANDS
+    if len(entries) != BANDS or not all(entry.isdigit() for entry in entries):
+        raise BenchError(f"RESET_KBAND holds {len(entries)} entries, not one or {BANDS} decimal numbers")
+    kband = [int(entry) for entry in entries]
+    if int(found.group(1)) <= 0 or min(kband) <= 0:
+        raise BenchError("RESET_ICP_K or a RESET_KBAND value is zero")
+    return int(found.group(1)), kband
+
+
+def read_law():
+    """Pump law constants from the one RTL source that defines them."""
+    sources = [path for path in sorted((ROOT / "rtl").glob("*.sv")) if "RESET_ICP_K" in path.read_text()]
+    if len(sources) != 1:
+        raise BenchError(f"{len(sources)} RTL sources define RESET_ICP_K, not one")
+    say(f"pump law constants from {sources[0].relative_to(ROOT)}")
+    return law_constants(sources[0].read_text())
+
+
+def pump_code(icp_k, integer_word, kband):
+    """icp = clamp(round(ICP_K N / KBAND[band]), 1, 63) with N the integer word, halves rounded up."""
+    return min(max((2 * icp_k * integer_word + kband) // (2 * kband), 1), LARGEST_CODE)
+
+
+# tuning table
+
+def curves(table):
+    """Vc and frequency in Hz of each band, Vc rising, from rows (band, vc, f_ghz)."""
+    out = {}
+    for band in range(BANDS):
+        rows = sorted((row[1], row[2] * 1e9) for row in table if row[0] == band)
+        if len(rows) < 2:
+            raise BenchError(f"tuning table: band {band} has {len(rows)} points")
+        control, frequency = (numpy.array(column, dtype=float) for column in zip(*rows))
+        if not numpy.all(numpy.isfinite(frequency)) or frequency.min() <= 0:
+            raise BenchError(f"tuning table: band {band} holds a frequency that is not positive")
+        if numpy.any(numpy.diff(control) <= 0) or numpy.any(numpy.diff(frequency) >= 0):
+            raise BenchError(f"tuning table: band {band} does not fall as Vc rises")
+        out[band] = (control, frequency)
+    return out
+
+
+def segment(control, vc):
+    """Index of the table segment that holds vc, the end segments reaching beyond the table."""
+    return int(min(max(numpy.searchsorted(control, vc) - 1, 0), control.size - 2))
+
+
+def frequency_at(curve, vc):
+    """Frequency of one band at vc by linear interpolation in Vc."""
+    control, frequency = curve
+    index = segment(control, vc)
+    slope = (frequency[index + 1] - frequency[index]) / (control[index + 1] - control[index])
+    return float(frequency[index] + slope * (vc - control[index]))
+
+
+def slope_at(curve, vc):
+    """Magnitude of the tuning slope in Hz/V at vc: each segment's slope holds at its middle,
+    linear between middles and constant beyond the outer ones. At a table point this is the
+    central difference."""
+    control, frequency = curve
+    middles = (control[:-1] + control[1:]) / 2
+    slopes = numpy.diff(frequency) / numpy.diff(control)
+    return float(-numpy.interp(vc, middles, slopes))
+
+
+def lock_point(curve, target):
+    """Vc where one band reaches the target, by linear interpolation in the table (the end
+    segments reach beyond it), and the tuning slope's magnitude there in Hz/V."""
+    control, frequency = curve
+    index = 0
+    while index < control.size - 2 and frequency[index + 1] > target:
+        index += 1
+    slope = (frequency[index + 1] - frequency[index]) / (control[index + 1] - control[index])
+    vc = float(control[index] + (target - frequency[index]) / slope)
+    return vc, slope_at(curve, vc)
+
+
+def count(frequency, target, cycles):
+    """clk_div edges counted over a number of reference cycles, the divider at the target's ratio."""
+    return math.floor(cycles * frequency / target)
+
+
+def search(table_curves, vmid, target):
+    """Band that the search keeps, band 0 fastest, every count at vmid.
+
+    Start at band 8 and take three successive-approximation steps over 32 cycles, each clearing
+    the bit under trial when the ring is slow and setting the next. Count the fourth trial over
+    128 cycles, then its neighbour across the target, and keep the neighbour only when its count
+    is strictly nearer.
+    """
+    def error(band, cycles):
+        return count(frequency_at(table_curves[band], vmid), target, cycles) - cycles
+
+    band = 8
+    for step in range(3):
+        if error(band, SEARCH_CYCLES) < 0:
+            band &= ~(8 >> step)
+        band |= 4 >> step
+    trial = error(band, CHECK_CYCLES)
+    if trial >= 0 and band == BANDS - 1:
+        return band
+    neighbour = band + 1 if trial >= 0 else band - 1
+    return neighbour if abs(error(neighbour, CHECK_CYCLES)) < abs(trial) else band
+
+
+def loop_rows(table, vmid, filter_rc, icp_step, law, targets=TARGETS_HZ, reference=REFERENCE_HZ):
+    """Search, lock point, pump code and loop figures for each target."""
+    loop = model_module("loop")
+    icp_k, kband = law
+    r1, c1, c2 = filter_rc
+    table_curves = curves(table)
+    rows = []
+    for target in targets:
+        band = search(table_curves, vmid, target)
+        vc, kvco = lock_point(table_curves[band], target)
+        ratio = target / reference
+        code = pump_code(icp_k, int(math.floor(ratio)), kband[band])
+        figures = loop.Loop(icp=code * icp_step, r1=r1, c1=c1, c2=c2, kvco=kvco, n=ratio,
+                            fref=reference).figures()
+        rows.append({"target_hz": target, "band": band, "vc": vc, "kvco": kvco, "code": code, **figures})
+    return rows
+
+
+def loop_summary(rows):
+    """Least and largest bandwidth in MHz and least phase margin, each with its row."""
+    if not rows:
+        raise BenchError("no loop rows")
+    low = min(rows, key=lambda row: row["bandwidth_hz"])
+    high = max(rows, key=lambda row: row["bandwidth_hz"])
+    margin = min(rows, key=lambda row: row["phase_margin_deg"])
+    return {"bw_min_mhz": (measure.worst([row["bandwidth_hz"] for row in rows], "min") / 1e6, low),
+            "bw_max_mhz": (measure.worst([row["bandwidth_hz"] for row in rows], "max") / 1e6, high),
+            "pm_min_deg": (measure.worst([row["phase_margin_deg"] for row in rows], "min"), margin)}
+
+
+def outside_window(rows):
+    """Rows whose locked Vc at the corner temperature lies outside the control window."""
+    return [row for row in rows if not WINDOW[0] <= row["vc"] <= WINDOW[1]]
+
+
+def worse_thermal(first, second):
+    """The worse of two thermal ramps, figure by figure."""
+    names = ("thermal_phase_error_ps", "thermal_cycle_slips", "thermal_band_changes")
+    for result in (first, second):
+        missing = [name for name in names if name not in result]
+        if missing:
+            raise BenchError("thermal result lacks " + ", ".join(missing))
+    return {name: measure.worst([first[name], second[name]], "max") for name in names}
+
+
+# measurements
+
+def ring_table(env, temperature=None):
+    """Tuning table rows (band, vc, f_ghz) at one temperature, two ngspice runs of eight bands."""
+    ring = bench_module("ring")
+    options = {} if temperature is None else {"temperature": temperature}
+    half = BANDS // 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(ring.simulate, env, first, half, **options) for first in (0, half)]
+        waves = {}
+        for job in jobs:
+            waves.update(job.result())
+    table = []
+    for band in range(BANDS):
+        wave = waves[band]
+        if "time" not in wave or "v(clk_vco)" not in wave:
+            raise BenchError(f"ring band {band}: waveform lacks time or v(clk_vco)")
+        for control, (start, stop) in zip(ring.CONTROL, ring.windows()):
+            frequency = ring.window_frequency(wave["time"], wave["v(clk_vco)"], env["vdd"], start, stop)
+            table.append((band, control, frequency / 1e9))
+    label = "corner" if temperature is None else f"{temperature:g} C"
+    say(f"ring at {label}: band 0 {table[0][2]:.3f} to {table[len(ring.CONTROL) - 1][2]:.3f} GHz, "
+        f"band 15 {table[-len(ring.CONTROL)][2]:.3f} to {table[-1][2]:.3f} GHz")
+    return table
+
+
+def pump_points(env, vc, skews):
+    """(skew, charge) of each skew at one Vc, code 18, one transient of the charge deck."""
+    pfd_cp = bench_module("pfd_cp")
+    bench = pfd_cp.Bench(env, name=f"pump_vc{int(round(vc * 1000))}", seeds=())
+    _, points = bench.run(0, vc, list(skews), reltol=pfd_cp.GAIN_RELTOL, step=pfd_cp.GAIN_STEP)
+    return points
+
+
+def pump_step(points):
+    """Pump current per code step from the slopes beyond 40 ps of skew at code 18."""
+    pfd_cp = bench_module("pfd_cp")
+    current, source, sink = pfd_cp.pump_current(points, 0.0)
+    say(f"pump at code {PUMP_CODE}: source {source * 1e6:.2f} uA, sink {sink * 1e6:.2f} uA")
+    return current / PUMP_CODE
+
+
+def vmid(env):
+    """The bias cell's vmid at the corner, from an operating point."""
+    run = spice.folder(env["dir"], "vmid")
+    values = spice.run(DECKS / "vmid.sp", run, params={"cwire": "0.15f"})
+    value = spice.need(values, "vmid_v")
+    if not 0.2 * env["vdd"] < value < 0.8 * env["vdd"]:
+        raise BenchError(f"vmid {value:.3f} V is far from mid-supply")
+    say(f"vmid {value:.4f} V")
+    return value
+
+
+def divider_delay(env):
+    """clk_vco rise to clk_div rise at 4.05 GHz, ratio 16, from a short run of the divider deck."""
+    divider = bench_module("divider")
+    cells = Path(env["netlist"]).read_text()
+    wave = divider.run_one(env, cells, "divider", START_HZ, [DIVIDER_RATIO] * DIVIDER_PERIODS)
+    level = 0.5 * env["vdd"]
+    vco = measure.crossings(wave["time"], wave["v(clk_vco)"], level, "rise")
+    div = measure.crossings(wave["time"], wave["v(clk_div)"], level, "rise")
+    div = div[divider.START_PERIODS:]
+    if div.size < 2:
+        raise BenchError(f"divider: {div.size} clk_div rises after start-up")
+    delays = [edge - vco[vco < edge][-1] for edge in div]
+    say(f"divider delay {numpy.mean(delays) * 1e12:.1f} ps")
+    return float(numpy.mean(delays))
+
+
+def dtc_rows(env, temperature):
+    """DTC delay of each listed code at one temperature (None for the corner's), rows (code, delay_s)."""
+    dtc = bench_module("dtc")
+    rows = dtc.table(env, env["dir"] / "dtc", temperature=temperature, codes=DTC_CODES)
+    if [code for code, _ in rows] != sorted(DTC_CODES):
+        raise BenchError("DTC table does not hold every listed code")
+    label = "corner" if temperature is None else f"{temperature:g} C"
+    say(f"DTC at {label}: {rows[0][1] * 1e12:.1f} to {rows[-1][1] * 1e12:.1f} ps")
+    return [(int(code), float(delay)) for code, delay in rows]
+
+
+# model
+
+def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mid, delay):
+    """The model's parameter file."""
+    params = model_module("params")
+    records = {
+        "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
+        "ring": [(temperature, band, vc, f_ghz * 1e9) for temperature, table in tables.items()
+                 for band, vc, f_ghz in table],
+        "pump": [(vc, skew, charge) for vc, points in pump.items() for skew, charge in points],
+        "icp_step": [(step,)],
+        "dtc": [(temperature, code, delay) for temperature, rows in dtc_tables.items() for code, delay in rows],
+        "filter": [filter_rc], "vmid": [(mid,)], "sampler_offset": [(SAMPLER_OFFSET,)],
+        "sampler_trim_step": [(SAMPLER_TRIM_STEP,)], "divider_delay": [(delay,)],
+    }
+    try:
+        params.write(path, records, comments=[f"corner {env['corner']}, measured by benches/model.py"])
+    except params.ParameterError as exc:
+        raise BenchError(f"parameter file: {exc}") from exc
+
+
+def run_model(scenario, path, folder, **options):
+    """One scenario of the model runner; any failure is a bench failure."""
+    runner = model_module("runner")
+    shown = {name: f"{len(value)} values" if isinstance(value, list) else value for name, value in options.items()}
+    say(f"model: {scenario} {shown or ''}")
+    try:
+        return runner.run(scenario, path, folder, **options)
+    except Exception as exc:
+        raise BenchError(f"model {scenario}: {exc}") from exc
+
+
+def need(result, name):
+    """One finite figure of a model result."""
+    if name not in result or not isinstance(result[name], (int, float)) or not math.isfinite(result[name]):
+        raise BenchError(f"model result lacks a finite {name}")
+    return float(result[name])
+
+
+# bench
+
+def print_loop(rows):
+    """Print the loop figures over every searched band."""
+    for band in sorted({row["band"] for row in rows}):
+        mine = [row for row in rows if row["band"] == band]
+        say(f"band {band:2d}: {mine[0]['target_hz'] / 1e9:.3f} to {mine[-1]['target_hz'] / 1e9:.3f} GHz, "
+            f"codes {min(row['code'] for row in mine)} to {max(row['code'] for row in mine)}, "
+            f"Kvco {min(row['kvco'] for row in mine) / 1e9:.2f} to {max(row['kvco'] for row in mine) / 1e9:.2f} GHz/V, "
+            f"bandwidth {min(row['bandwidth_hz'] for row in mine) / 1e6:.2f} to "
+            f"{max(row['bandwidth_hz'] for row in mine) / 1e6:.2f} MHz, "
+            f"margin {min(row['phase_margin_deg'] for row in mine):.1f} deg")
+    for row in outside_window(rows):
+        say(f"{row['target_hz'] / 1e9:.3f} GHz locks band {row['band']} at Vc {row['vc']:.3f} V, "
+            "outside the window: its slope is the end segment's")
+    summary = loop_summary(rows)
+    for name, (value, row) in summary.items():
+        say(f"{name}: {value:.3f} at {row['target_hz'] / 1e9:.3f} GHz, band {row['band']}, code {row['code']}")
+        figure(name, value)
+
+
+def gains(env, base):
+    """Bandwidth and phase margin from the ring at the corner temperature and the pump current."""
+    law = read_law()
+    say(f"pump law: ICP_K {law[0]}, KBAND {law[1]}")
+
+    # Measure the gains
+    filter_rc = filter_values(Path(env["netlist"]).read_text(), env["rscale"], env["cscale"])
+    say(f"filter: R1 {filter_rc[0]:.4g} ohm, C1 {filter_rc[1]:.4g} F, C2 {filter_rc[2]:.4g} F")
+    mid = vmid(env)
+    step = pump_step(pump_points(env, 0.35, CURRENT_SKEWS))
+    table = ring_table(env)
+
+    # Check the loop over the searched bands
+    print_loop(loop_rows(table, mid, filter_rc, step, law))
+
+
+def check_interfaces():
+    """Fail before any run when a block bench lacks a function that the full mode calls."""
+    divider = bench_module("divider")
+    dtc = bench_module("dtc")
+    ring = bench_module("ring")
+    wanted = [(ring, "simulate"), (ring, "drift"), (ring, "gain_spread"), (ring, "windows"),
+              (ring, "window_frequency"), (dtc, "table"), (divider, "run_one")]
+    missing = [f"{module.__name__}.{name}" for module, name in wanted if not hasattr(module, name)]
+    if missing:
+        raise BenchError("missing " + ", ".join(missing))
+    if "temperature" not in inspect.signature(ring.simulate).parameters:
+        raise BenchError("ring.simulate takes no temperature")
+    model_module("runner")
+
+
+def full(env, base):
+    """Every block at its corner, the parameter file, the loop figures and the model's scenarios."""
+    check_interfaces()
+    ring = bench_module("ring")
+    law = read_law()
+    say(f"pump law: ICP_K {law[0]}, KBAND {law[1]}")
+
+    # Measure the blocks
+    filter_rc = filter_values(Path(env["netlist"]).read_text(), env["rscale"], env["cscale"])
+    say(f"filter: R1 {filter_rc[0]:.4g} ohm, C1 {filter_rc[1]:.4g} F, C2 {filter_rc[2]:.4g} F")
+    mid = vmid(env)
+    pump = {vc: pump_points(env, vc, PUMP_SKEWS) for vc in PUMP_VC}
+    step = pump_step(pump[PUMP_VC[0]])
+    delay = divider_delay(env)
+    dtc_tables = {env["temp"]: dtc_rows(env, None)}
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature not in dtc_tables:
+            dtc_tables[temperature] = dtc_rows(env, temperature)
+    tables = {env["temp"]: ring_table(env)}
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature not in tables:
+            tables[temperature] = ring_table(env, temperature)
+
+    # Check the loop over the searched bands
+    print_loop(loop_rows(tables[env["temp"]], mid, filter_rc, step, law))
+    figure("ring_drift_pct_per_c", ring.drift(tables[40.0], tables[105.0]))
+    figure("kvco_spread_pct", measure.worst((ring.gain_spread(table) for table in tables.values()), "max"))
+
+    # Write the parameters
+    path = base / "parameters.txt"
+    write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mid, delay)
+    say(f"parameters written to {path}")
+
+    # Run the model
+    folder = base / "runs"
+    window = run_model("lock_window", path, folder, targets=list(TARGETS_HZ))
+    figure("vc_margin_mv", need(window, "vc_margin_mv"))
+    worst_target = need(window, "worst_target_hz")
+    figure("hop_settle_us", need(run_model("hop", path, folder), "hop_settle_us"))
+    targets = sorted({START_HZ, worst_target})
+    ramps = [run_model("thermal", path, folder, target_hz=target) for target in targets]
+    for name, value in worse_thermal(ramps[0], ramps[-1]).items():
+        figure(name, value)
+    figure("frac_spur_dbc", need(run_model("frac_spur", path, folder), "frac_spur_dbc"))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Model bench")
+    parser.add_argument("--gains", action="store_true", help="measure the gains and print the loop figures only")
+    arguments = parser.parse_args()
+
+    def body():
+        env = spice.corner()
+        env["dir"] = env["dir"] / ("model_gain" if arguments.gains else "model")
+        env["dir"].mkdir(parents=True, exist_ok=True)
+        say(f"corner {env['corner']}, {'gains' if arguments.gains else 'full'} mode")
+        (gains if arguments.gains else full)(env, env["dir"])
+        figure("cpu_minutes", spice.cpu_minutes())
+
+    spice.main(body)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,275 @@
+"""Model bench tests"""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+from spice import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name, path):
+    """A module by path: benches/model.py and the model/ folder share the name model."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model = load("model_bench", ROOT / "benches" / "model.py")
+params = load("model_params", ROOT / "model" / "params.py")
+
+FILTER = """* cells
+.subckt loop_filter vc preset vmid vdd vss
+Npreset_p presetb preset vdd vdd pmos_rvt nfin=1 l=20n
+R1 vc zero {2.7k*rscale}
+C1 zero vss {60p*cscale}
+C2 vc vss {4p*cscale}
+Cw_zero zero vss {cwire*cscale}
+.ends loop_filter
+"""
+
+REGISTERS = """localparam logic [7:0] RESET_ICP_K = 8'd32;
+localparam logic [7:0] RESET_KBAND [16] = '{8'd40, 8'd38, 8'd36, 8'd34, 8'd32, 8'd30, 8'd28, 8'd26,
+                                              8'd24, 8'd22, 8'd20, 8'd18, 8'd16, 8'd14, 8'd12, 8'd10};
+"""
+
+
+def linear_table(top_ghz=5.0, slope_ghz=10.0, ratio=0.92):
+    """Sixteen bands, band b at top_ghz ratio^b at 0.25 V, falling slope_ghz ratio^b per volt."""
+    rows = []
+    for band in range(16):
+        scale = ratio ** band
+        for vc in (0.25, 0.30, 0.35, 0.40, 0.45):
+            rows.append((band, vc, scale * (top_ghz - slope_ghz * (vc - 0.25))))
+    return rows
+
+
+def test_filter_values_scaled():
+    print("filter values with rscale 1.2 and cscale 0.8")
+    r1, c1, c2 = model.filter_values(FILTER, 1.2, 0.8)
+    assert r1 == pytest.approx(3240)
+    assert c1 == pytest.approx(48e-12)
+    assert c2 == pytest.approx(3.2e-12)
+
+
+@pytest.mark.parametrize("change", [("C2 vc vss {4p*cscale}\n", ""),
+                                    ("{60p*cscale}", "{60q*cscale}"),
+                                    ("{2.7k*rscale}", "{2.7k}"),
+                                    ("C2 vc vss", "C1 vc vss"),
+                                    (".subckt loop_filter", ".subckt other_filter")])
+def test_filter_values_garbled(change):
+    print(f"garbled filter: {change}")
+    with pytest.raises(BenchError):
+        model.filter_values(FILTER.replace(*change), 1.0, 1.0)
+
+
+def test_law_constants():
+    print("pump law constants from a register source")
+    icp_k, kband = model.law_constants(REGISTERS)
+    assert icp_k == 32
+    assert kband[0] == 40 and kband[6] == 28 and kband[15] == 10 and len(kband) == 16
+    single = "localparam logic [7:0]  RESET_ICP_K = 8'd32;\nlocalparam logic [7:0]  RESET_KBAND = 8'd28;\n"
+    assert model.law_constants(single) == (32, [28] * 16)
+
+
+@pytest.mark.parametrize("change", [("8'd10}", "}"), ("RESET_ICP_K", "RESET_GAIN"), ("8'd12,", "8'hC,"),
+                                    ("8'd32", "8'd0"), ("RESET_KBAND", "RESET_BAND")])
+def test_law_constants_garbled(change):
+    print(f"garbled register source: {change}")
+    with pytest.raises(BenchError):
+        model.law_constants(REGISTERS.replace(*change))
+
+
+def test_pump_code():
+    print("pump law at 4.05 GHz, at its rounding point and at both clamps")
+    assert model.pump_code(32, 16, 28) == 18
+    assert model.pump_code(32, 18, 28) == 21
+    assert model.pump_code(10, 15, 4) == 38        # 37.5 rounds up
+    assert model.pump_code(10, 13, 4) == 33        # 32.5 rounds up
+    assert model.pump_code(31, 10, 255) == 1
+    assert model.pump_code(255, 18, 10) == 63
+
+
+def test_lock_point_and_slope():
+    print("lock point inside and beyond a linear band")
+    curve = model.curves(linear_table())[0]
+    vc, slope = model.lock_point(curve, 4.5e9)
+    assert vc == pytest.approx(0.30) and slope == pytest.approx(10e9)
+    vc, _ = model.lock_point(curve, 2.8e9)
+    assert vc == pytest.approx(0.47)
+    bent = [(0, 0.25, 5.0), (0, 0.35, 4.0), (0, 0.45, 3.5)] + [row for row in linear_table() if row[0]]
+    vc, slope = model.lock_point(model.curves(bent)[0], 3.75e9)
+    assert vc == pytest.approx(0.40) and slope == pytest.approx(5e9)
+    assert model.frequency_at(model.curves(bent)[0], 0.30) == pytest.approx(4.5e9)
+    vc, slope = model.lock_point(model.curves(bent)[0], 4.0e9)
+    assert vc == pytest.approx(0.35) and slope == pytest.approx(7.5e9)
+    assert model.slope_at(model.curves(bent)[0], 0.325) == pytest.approx(8.75e9)
+    assert model.slope_at(model.curves(bent)[0], 0.20) == pytest.approx(10e9)
+
+
+def test_curves_reject_bad_tables():
+    print("tuning tables that rise, hold NaN or lack a band")
+    table = linear_table()
+    with pytest.raises(BenchError):
+        model.curves([(band, vc, -f if band == 3 else f) for band, vc, f in table])
+    with pytest.raises(BenchError):
+        model.curves([(band, vc, math.nan if band == 5 and vc == 0.35 else f) for band, vc, f in table])
+    with pytest.raises(BenchError):
+        model.curves([row for row in table if row[0] != 15])
+    assert model.curves(table[::-1])[7][1][0] == model.curves(table)[7][1][0]
+
+
+def test_search_picks_nearest_band():
+    print("band search on a table with 8% band steps, vmid 0.35 V")
+    table_curves = model.curves(linear_table())
+    at_mid = [model.frequency_at(table_curves[band], 0.35) for band in range(16)]
+    for band in (0, 3, 9, 14):
+        assert model.search(table_curves, 0.35, at_mid[band] * 1.01) == band
+        assert model.search(table_curves, 0.35, at_mid[band] * 0.99) == band
+    # neighbour check, both sides of the midpoint between bands 4 and 5
+    middle = (at_mid[4] + at_mid[5]) / 2
+    assert model.search(table_curves, 0.35, middle * 1.02) == 4
+    assert model.search(table_curves, 0.35, middle * 0.98) == 5
+    assert model.search(table_curves, 0.35, at_mid[0] * 1.5) == 0
+    assert model.search(table_curves, 0.35, at_mid[15] * 0.5) == 15
+
+
+def test_loop_rows_first_cut():
+    print("first cut: 7 GHz/V at 4.05 GHz, code 18 at 1.25 uA")
+    table = [(band, vc, 4.05 + 7 * (0.35 - vc)) for band in range(16) for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
+    table = [(band, vc, f * 0.9 ** (band - 6)) for band, vc, f in table]
+    law = (32, [28] * 16)
+    rows = model.loop_rows(table, 0.35, (2.7e3, 60e-12, 4e-12), 1.25e-6, law, targets=(4.05e9,))
+    row = rows[0]
+    assert row["band"] == 6 and row["code"] == 18
+    assert row["vc"] == pytest.approx(0.35) and row["kvco"] == pytest.approx(7e9)
+    assert row["crossover_hz"] == pytest.approx(3.918e6, rel=0.003)
+    assert row["phase_margin_deg"] == pytest.approx(59.11, abs=0.1)
+    double = model.loop_rows(table, 0.35, (2.7e3, 60e-12, 4e-12), 2.5e-6, law, targets=(4.05e9,))[0]
+    assert double["bandwidth_hz"] > 1.8 * row["bandwidth_hz"]
+
+
+def test_loop_summary_both_orders():
+    print("least and largest bandwidth and least margin in both orders")
+    rows = [{"target_hz": 2.5e9, "band": 15, "code": 20, "bandwidth_hz": 3e6, "phase_margin_deg": 61.0},
+            {"target_hz": 4.5e9, "band": 1, "code": 14, "bandwidth_hz": 9e6, "phase_margin_deg": 52.0}]
+    for order in (rows, rows[::-1]):
+        summary = model.loop_summary(order)
+        assert summary["bw_min_mhz"][0] == pytest.approx(3.0)
+        assert summary["bw_max_mhz"][0] == pytest.approx(9.0)
+        assert summary["pm_min_deg"][0] == pytest.approx(52.0)
+        assert summary["pm_min_deg"][1]["band"] == 1
+    with pytest.raises(BenchError):
+        model.loop_summary([])
+    with pytest.raises(BenchError):
+        model.loop_summary([{**rows[0], "bandwidth_hz": math.nan}])
+
+
+def test_worse_thermal_both_orders():
+    print("worse of two thermal ramps, figure by figure, in both orders")
+    first = {"thermal_phase_error_ps": 12.0, "thermal_cycle_slips": 0, "thermal_band_changes": 1}
+    second = {"thermal_phase_error_ps": 4.0, "thermal_cycle_slips": 2, "thermal_band_changes": 0}
+    for pair in ((first, second), (second, first)):
+        worse = model.worse_thermal(*pair)
+        assert worse == {"thermal_phase_error_ps": 12.0, "thermal_cycle_slips": 2, "thermal_band_changes": 1}
+    with pytest.raises(BenchError):
+        model.worse_thermal(first, {"thermal_phase_error_ps": 1.0})
+
+
+def test_outside_window():
+    print("rows locked outside 0.25 to 0.45 V")
+    rows = [{"vc": 0.24}, {"vc": 0.25}, {"vc": 0.45}, {"vc": 0.46}]
+    assert model.outside_window(rows) == [rows[0], rows[3]]
+
+
+def records(temperature=25.0):
+    """A complete set of parameter records."""
+    ring = [(t, band, vc, 4e9 - band * 1e8 - vc * 1e9) for t in (40.0, 105.0, temperature)
+            for band in range(16) for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
+    skews = [step * 1e-12 for step in range(-20, 21, 5)] + [-100e-12, -60e-12, 60e-12, 100e-12]
+    return {"vdd": [(0.7,)], "temp": [(temperature,)], "fref": [(250e6,)], "ring": ring,
+            "pump": [(0.35, skew, -skew * 22.5e-6) for skew in skews], "icp_step": [(1.25e-6,)],
+            "dtc": [(t, code, 2e-10 + code * 1.9e-12) for t in (40.0, 105.0, temperature) for code in (0, 128, 255)],
+            "filter": [(2700.0, 60e-12, 4e-12)], "vmid": [(0.35,)], "sampler_offset": [(0.0,)],
+            "sampler_trim_step": [(1e-12,)], "divider_delay": [(6e-11,)]}
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("parameter file written and read back")
+    path = tmp_path / "parameters.txt"
+    params.write(path, records(), comments=["test"])
+    text = path.read_text()
+    assert text.startswith("# test\n")
+    assert "\nfilter 2700 6e-11 4e-12\n" in text
+    assert "\nring 40 0 0.25 3.75e+09\n" in text
+    back = params.read(path)
+    assert back["pump"][0] == pytest.approx((0.35, -20e-12, 20e-12 * 22.5e-6))
+    assert len(back["ring"]) == 3 * 16 * 5
+
+
+@pytest.mark.parametrize("line", ["vmid 0.35 0.36", "vmid abc", "vmid nan", "vcm 0.35", "filter 2700 6e-11"])
+def test_parameter_file_garbled(tmp_path, line):
+    print(f"garbled parameter line {line!r}")
+    path = tmp_path / "parameters.txt"
+    params.write(path, records())
+    name = line.split()[0]
+    kept = [old for old in path.read_text().splitlines() if old.split()[0] != name]
+    path.write_text("\n".join(kept + [line]) + "\n")
+    with pytest.raises(params.ParameterError):
+        params.read(path)
+
+
+@pytest.mark.parametrize("name", ["divider_delay", "dtc", "ring", "temp"])
+def test_parameter_record_missing(tmp_path, name):
+    print(f"parameter file without {name}")
+    data = records()
+    del data[name]
+    with pytest.raises(params.ParameterError):
+        params.write(tmp_path / "parameters.txt", data)
+
+
+def test_parameter_coverage():
+    print("ring without 105 C, a band short of points, pump without +-100 ps")
+    data = records()
+    with pytest.raises(params.ParameterError):
+        params.check({**data, "ring": [row for row in data["ring"] if row[0] != 105.0]})
+    with pytest.raises(params.ParameterError):
+        params.check({**data, "ring": [row for row in data["ring"] if not (row[1] == 9 and row[2] == 0.45)]})
+    with pytest.raises(params.ParameterError):
+        params.check({**data, "pump": [row for row in data["pump"] if abs(row[1]) < 90e-12]})
+    with pytest.raises(params.ParameterError):
+        params.check({**data, "dtc": [row for row in data["dtc"] if row[0] != 25.0]})
+
+
+def flat_table(at_mid):
+    """Bands whose frequency at 0.35 V is given, each falling 1% over the window."""
+    return [(band, vc, f / 1e9 * (1 - 0.05 * (vc - 0.35))) for band, f in enumerate(at_mid)
+            for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
+
+
+def test_search_keeps_trial_on_a_tie():
+    print("band search: the neighbour is kept only when strictly nearer")
+    target = 4e9
+    at_mid = [target * 1.08 ** (5 - band) for band in range(16)]
+    at_mid[5] = target * (1 + 2.5 / 128)
+    at_mid[6] = target * (1 - 1.5 / 128)
+    assert model.search(model.curves(flat_table(at_mid)), 0.35, target) == 5
+    at_mid[6] = target * (1 - 1.0 / 128)
+    assert model.search(model.curves(flat_table(at_mid)), 0.35, target) == 6
+    at_mid[5], at_mid[6] = target * (1 + 1.0 / 128), target * (1 - 2.5 / 128)
+    assert model.search(model.curves(flat_table(at_mid)), 0.35, target) == 5
+
+
+def test_pump_step():
+    print("pump current per code from charges at +-60 and +-100 ps, and with up and down swapped")
+    skews = [-100e-12, -60e-12, 0.0, 60e-12, 100e-12]
+    points = [(skew, -22.5e-6 * skew + 1e-17) for skew in skews]
+    assert model.pump_step(points) == pytest.approx(1.25e-6, rel=1e-9)
+    with pytest.raises(BenchError):
+        model.pump_step([(skew, -charge) for skew, charge in points])
+    with pytest.raises(BenchError):
+        model.pump_step(points[1:4])
