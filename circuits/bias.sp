@@ -26,7 +26,7 @@ Nsense_nb start enb vss vss nmos_rvt nfin=1 l=20n $ off while disabled
 Nstart vbp start vbn vss nmos_rvt nfin=1 l=20n $ injects into the diode until it conducts
 
 * outputs
-Niref iref vbp vdd vdd pmos_rvt nfin=8 l=40n $ 1:1 copy, 10 uA
+Niref iref vbp vdd vdd pmos_rvt nfin=7 l=40n $ 7:8 copy, the falling part makes up the rest
 Nbuf vbias_buf vbp vdd vdd pmos_rvt nfin=8 l=40n $ 1:1 copy, 10 uA
 Niref_off iref enb vss vss nmos_rvt nfin=1 l=20n $ grounds the load diode while disabled
 Nbuf_off vbias_buf enb vss vss nmos_rvt nfin=1 l=20n $ grounds the load diode while disabled
@@ -42,6 +42,18 @@ Rring ctat vss {8.5k*rscale}
 Nring_diode vbias_ring vbias_ring vdd vdd pmos_slvt nfin=16 l=40n $ reference diode, the fixed header mirrors it 62:1
 Nring_off vbias_ring enbuf vdd vdd pmos_rvt nfin=1 l=20n $ turns the header off while disabled
 Nctat_off ctat_gate enb vss vss nmos_rvt nfin=1 l=20n $ holds the follower off while disabled
+
+* pump reference falling part
+* Trim the reference at each corner's own temperature with a small current that falls with
+* temperature. Cancelling the whole rise would leave the resistor spread, about 20%, at the
+* slow and fast corners instead.
+Npump_bias pump_gate vbp vdd vdd pmos_rvt nfin=1 l=40n $ 1:8 copy, ring density into the sense device
+Npump_sense pump_gate pump_ctat vss vss nmos_slvt nfin=8 l=40n $ ring density, same gate voltage
+Npump_follow pump_drain pump_gate pump_ctat vss nmos_slvt nfin=2 l=40n $ ring density at 2.4 uA
+Rpump pump_ctat vss {65k*rscale} $ sets the falling share, 2.4 uA at 25 C
+Npump_diode pump_drain pump_drain vdd vdd pmos_rvt nfin=4 l=40n $ mirror diode
+Npump_copy iref pump_drain vdd vdd pmos_rvt nfin=1 l=40n $ 1:4, about 0.6 uA at 25 C
+Npump_off pump_gate enb vss vss nmos_rvt nfin=1 l=20n $ holds the follower off while disabled
 
 * midpoint divider
 Nmid_p top enb vdd vdd pmos_rvt nfin=33 l=20n $ switch, wider to match the NMOS resistance
@@ -62,4 +74,7 @@ Cw_top top vss {cwire*cscale}
 Cw_bottom bottom vss {cwire*cscale}
 Cw_ctat_gate ctat_gate vss {cwire*cscale}
 Cw_ctat ctat vss {cwire*cscale}
+Cw_pump_gate pump_gate vss {cwire*cscale}
+Cw_pump_ctat pump_ctat vss {cwire*cscale}
+Cw_pump_drain pump_drain vss {cwire*cscale}
 .ends bias
