@@ -91,3 +91,56 @@ def lock_error(reference_edges, feedback_edges, cycles, window):
         raise BenchError(f"lock_error: {reference_edges.size} reference edges, {cycles} needed")
     error = skew(reference_edges[-cycles:], feedback_edges, window)
     return float(numpy.max(numpy.abs(error)))
+
+
+def mean_power(time, supply_current, vdd, start, stop):
+    """Mean power between two times from the current drawn from a supply."""
+    return vdd * charge(time, supply_current, start, stop) / (stop - start)
+
+
+def carries(fraction_word, count, bits=16):
+    """Carry of a first-order accumulator started at zero, at each of its first clocks."""
+    if not 0 <= fraction_word < 1 << bits or count < 0:
+        raise BenchError(f"carries: word {fraction_word} or count {count} out of range")
+    totals = (numpy.arange(count + 1, dtype=numpy.int64) * fraction_word) >> bits
+    return numpy.diff(totals).astype(int)
+
+
+def count_error(vco_edges, div_edges, ratios):
+    """VCO rising edges in each period between divider edges, against the ratio meant for
+    that period: the sum of the differences in magnitude, and the total count."""
+    vco_edges = numpy.asarray(vco_edges, dtype=float)
+    div_edges = numpy.asarray(div_edges, dtype=float)
+    ratios = numpy.asarray(ratios)
+    if div_edges.ndim != 1 or div_edges.size < 2 or ratios.shape != (div_edges.size - 1,):
+        raise BenchError("count_error: need one ratio for each period between divider edges")
+    if not numpy.all(numpy.diff(div_edges) > 0) or not numpy.all(numpy.diff(vco_edges) > 0):
+        raise BenchError("count_error: edges out of order")
+    if vco_edges.size == 0 or vco_edges[0] > div_edges[0] or vco_edges[-1] < div_edges[-1]:
+        raise BenchError("count_error: the VCO edges do not cover the window")
+    # Count each VCO edge in the period its divider edge ends, after one rise up to the next
+    counts = numpy.diff(numpy.searchsorted(vco_edges, div_edges, side="right"))
+    return int(numpy.abs(counts - ratios).sum()), int(counts.sum())
+
+
+def skew_drift(skews, half):
+    """Mean of the last 'half' skews less the mean of the first 'half', in magnitude."""
+    skews = numpy.asarray(skews, dtype=float)
+    if skews.ndim != 1 or half < 2 or skews.size < 2 * half:
+        raise BenchError(f"skew_drift: {skews.size} skews, {2 * half} needed")
+    if not numpy.all(numpy.isfinite(skews)):
+        raise BenchError("skew_drift: non-finite skews")
+    return float(abs(skews[-half:].mean() - skews[:half].mean()))
+
+
+def step_response_error(measured, modelled, step, before=0.0, modelled_before=0.0):
+    """Largest difference between two step responses, each less its skew before the step, as a
+    percentage of the step."""
+    measured = numpy.asarray(measured, dtype=float)
+    modelled = numpy.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.size == 0 or measured.shape != modelled.shape:
+        raise BenchError("step_response_error: need two responses of equal length")
+    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))) or step == 0:
+        raise BenchError("step_response_error: non-finite response or a zero step")
+    difference = (measured - before) - (modelled - modelled_before)
+    return float(100 * numpy.max(numpy.abs(difference)) / abs(step))

@@ -110,3 +110,17 @@ def test_worst_rejects_empty_or_garbled_figures():
         measure.worst([1, float("nan")], "max")
     with pytest.raises(BenchError):
         measure.worst([1], "largest")
+
+
+def test_mean_power_of_a_known_current():
+    time = numpy.linspace(0, 10e-9, 10001)
+    current = numpy.where(time < 5e-9, 2e-3, 1e-3)
+    assert measure.mean_power(time, current, 0.7, 0, 10e-9) == pytest.approx(0.7 * 1.5e-3, rel=1e-3)
+    assert measure.mean_power(time, current, 0.7, 5e-9, 10e-9) == pytest.approx(0.7e-3, rel=1e-3)
+    assert measure.mean_power(time, -current, 0.7, 0, 5e-9) == pytest.approx(-1.4e-3, rel=1e-3)
+
+
+def test_mean_power_rejects_an_interval_outside_the_waveform():
+    time = numpy.linspace(0, 1e-9, 11)
+    with pytest.raises(BenchError):
+        measure.mean_power(time, numpy.ones(11), 0.7, 0, 2e-9)

@@ -9,7 +9,8 @@ module divider_model (
     output logic [0:0] out
 );
 
-    logic [4:0] count = 5'd0;
+    // Start halfway through the period, with the output low, so that the first edge is a rise
+    logic [4:0] count = 5'd8;
     logic [4:0] ratio = 5'd16;
 
     always_ff @(posedge in[5]) begin

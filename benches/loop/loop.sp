@@ -10,29 +10,29 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * reference: 250 MHz, 20 ps edges, 200 ohm source
-Vref ref_source 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5*ref_period-20p} {ref_period})
+* The bench writes the source as a PWL whose edges after a chosen cycle move by the phase step.
+.include reference.spice
 Rref ref_source ref_clk 200
 
 * register outputs
 * The register block is not in this deck, so its outputs are driven through 1 kOhm, the output
-* resistance of a small register driver. The pump code is written midway between two
-* reference edges, so that the detector starts from its idle state with the set phase error.
+* resistance of a small register driver.
 Vhigh register_high 0 {vdd}
 Vlow register_low 0 0
 Ren register_high en 1k
 Rpreset register_low preset 1k
 Rclk_gate register_high clk_gate 1k
-Vicp0 icp0_register 0 pwl(0 0 {pump_on} 0 {pump_on+20p} {icp0*vdd})
+Vicp0 icp0_register 0 {icp0*vdd}
 Ricp0 icp0_register icp0 1k
-Vicp1 icp1_register 0 pwl(0 0 {pump_on} 0 {pump_on+20p} {icp1*vdd})
+Vicp1 icp1_register 0 {icp1*vdd}
 Ricp1 icp1_register icp1 1k
-Vicp2 icp2_register 0 pwl(0 0 {pump_on} 0 {pump_on+20p} {icp2*vdd})
+Vicp2 icp2_register 0 {icp2*vdd}
 Ricp2 icp2_register icp2 1k
-Vicp3 icp3_register 0 pwl(0 0 {pump_on} 0 {pump_on+20p} {icp3*vdd})
+Vicp3 icp3_register 0 {icp3*vdd}
 Ricp3 icp3_register icp3 1k
-Vicp4 icp4_register 0 pwl(0 0 {pump_on} 0 {pump_on+20p} {icp4*vdd})
+Vicp4 icp4_register 0 {icp4*vdd}
 Ricp4 icp4_register icp4 1k
-Vicp5 icp5_register 0 pwl(0 0 {pump_on} 0 {pump_on+20p} {icp5*vdd})
+Vicp5 icp5_register 0 {icp5*vdd}
 Ricp5 icp5_register icp5 1k
 Vband0 band0_register 0 {band0*vdd}
 Rband0 band0_register band0 1k
@@ -50,13 +50,17 @@ Rreset reset_source reset_n 1k
 alogic_in [clk_div ref_d reset_n] [clk_div_logic ref_d_logic reset_n_logic] logic_in
 alogic [clk_div_logic ref_d_logic reset_n_logic]
 + [div4 div3 div2 div1 div0 code7 code6 code5 code4 code3 code2 code1 code0] modulator
-alogic_out [div4 div3 div2 div1 div0 code7 code6 code5 code4 code3 code2 code1 code0]
-+ [div4_out div3_out div2_out div1_out div0_out code7_out code6_out code5_out code4_out
-+ code3_out code2_out code1_out code0_out] logic_out
+alogic_high [div4] [div4_out] logic_out_high
+alogic_low [div3 div2 div1 div0 code7 code6 code5 code4 code3 code2 code1 code0]
++ [div3_out div2_out div1_out div0_out code7_out code6_out code5_out code4_out
++ code3_out code2_out code1_out code0_out] logic_out_low
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 * Give each co-simulation its own irreversible value: two with the same value crash ngspice.
 .model modulator d_cosim simulation="ivlng" sim_args=["modulator"] delay=50p irreversible=2
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
+* Give each output its reset level before the logic first runs, so that the operating point
+* does not change when the logic's outputs settle.
+.model logic_out_high dac_bridge out_low=0 out_high={vdd} out_undef={vdd} t_rise=20p t_fall=20p
+.model logic_out_low dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=20p t_fall=20p
 Rdiv0 div0_out div_ctrl0 1k
 Rdiv1 div1_out div_ctrl1 1k
 Rdiv2 div2_out div_ctrl2 1k
@@ -80,7 +84,9 @@ xdut ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_cod
 * tile clock root
 Cload clk_out vss {20f*cscale}
 
-.include preset.spice
+* settled core
+* Start every node of the core from the settling run, so that the operating point converges.
+.include state.spice
 
 .option method=trap
 .csparam stop_time={stop_time}
@@ -88,7 +94,7 @@ Cload clk_out vss {20f*cscale}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&stop_time 0 $&max_step uic
-wrdata loop.dat v(ref_d) v(clk_div) v(xdut.vc)
+tran 1p $&stop_time 0 $&max_step
+wrdata loop.dat v(ref_d) v(clk_div) v(xdut.vc) v(xdut.clk_vco)
 .endc
 .end

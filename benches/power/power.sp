@@ -81,7 +81,9 @@ xdut ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_cod
 * tile clock root
 Cload clk_out vss {20f*cscale}
 
-.include preset.spice
+* settled core
+* Start every node of the core from the settling run, so that the operating point converges.
+.include state.spice
 
 .option method=trap
 .csparam stop_time={stop_time}
@@ -89,7 +91,7 @@ Cload clk_out vss {20f*cscale}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&stop_time 0 $&max_step uic
+tran 1p $&stop_time 0 $&max_step
 wrdata power.dat i(Vdd) v(clk_out)
 .endc
 .end

@@ -1,0 +1,230 @@
+"""Analog core deck"""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+
+import measure
+import spice
+from spice import BenchError, run_with_retry, say
+
+DECKS = Path(__file__).resolve().parent / "loop"
+BLOCKS = ["pfd", "charge_pump", "cp_buffer", "loop_filter", "ring_vco", "output_buffer",
+          "divider", "dtc", "bias"]
+REFERENCE_HZ = 250e6
+VMID = 0.35
+PORTS = {"ref_clk", "dtc_code", "div_ctrl", "icp", "band", "en", "preset", "clk_gate", "ref_d",
+         "clk_div", "clk_out"}
+WINDOW = (0.25, 0.45)
+
+# Hold each oscillator run to 2 ps: the free-running ring converges there at every corner. Its
+# eight or so periods after start-up fix the frequency within about 3e-5.
+OSCILLATOR_STEPS = ["2p", "1.5p"]
+OSCILLATOR_WINDOW = (1.5e-9, 3.5e-9)
+
+# Stop the secant search within 100 ppm of the target
+LOCK_TOLERANCE = 1e-4
+
+
+def stand_ins(value):
+    """Blocks taken from the behavioural stand-ins: 'all', a comma list, or none."""
+    value = (value or "").strip()
+    if not value:
+        return []
+    names = BLOCKS if value == "all" else [name.strip() for name in value.split(",")]
+    unknown = [name for name in names if name not in BLOCKS]
+    if unknown:
+        raise BenchError(f"unknown stand-in blocks {unknown}")
+    return names
+
+
+def assemble(run, behavioural=()):
+    """Write blocks.spice from the real cells and the chosen stand-ins; return the parent list."""
+    cells = spice.subcircuits((run / "cells.spice").read_text())
+    models = spice.subcircuits((DECKS / "behavioural.sp").read_text())
+    parts = ["* blocks of this run"]
+    for name in BLOCKS:
+        if name in behavioural:
+            parts.append(models[name])
+        elif name == "divider":
+            if "div23_cell" not in cells:
+                raise BenchError("the divider needs div23_cell in the cells")
+            parts.append(cells["div23_cell"])
+        else:
+            if name not in cells:
+                raise BenchError(f"block {name} missing from the cells")
+            parts.append(cells[name])
+    (run / "blocks.spice").write_text("\n\n".join(parts) + "\n")
+    if "divider" in behavioural:
+        # vlnggen names its library after a .v file
+        shutil.copy(DECKS / "divider_model.sv", run / "divider_model.v")
+        result = subprocess.run(["ngspice", "vlnggen", "divider_model.v"], cwd=run,
+                                capture_output=True, text=True)
+        if result.returncode != 0 or not (run / "divider_model.so").is_file():
+            raise BenchError(f"vlnggen failed: {result.stderr.strip()[-300:]}")
+    (run / "start.spice").write_text("* start\n")
+    parents = ["duffel_clock_analog"]
+    if "divider" not in behavioural:
+        parents.insert(0, "divider")
+    return parents
+
+
+def bits(prefix, value, count):
+    """Register bits of a code as deck parameters."""
+    if not 0 <= value < 1 << count:
+        raise BenchError(f"{prefix} code {value} does not fit {count} bits")
+    return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(count)}
+
+
+def oscillator_frequency(run, env, parents, band, vc, window=OSCILLATOR_WINDOW):
+    """Frequency of clk_vco with Vc held at one value, over a window after start-up."""
+    params = {"vc_test": vc, "stop_time": f"{window[1]:g}", **bits("band", band, 4)}
+    run_with_retry(DECKS / "kvco.sp", run, params, OSCILLATOR_STEPS, parents)
+    wave = spice.waveforms(run / "kvco.dat")
+    return measure.frequency(wave["time"], wave["v(clk_vco)"], 0.5 * env["vdd"], start=window[0])
+
+
+def find_band(run, env, parents, target_hz, vc=VMID):
+    """Band whose frequency at vmid is nearest the target, by successive approximation, and
+    that frequency.
+
+    Band 0 is the fastest. Each step keeps the slower band while it still reaches the target,
+    and the band found is compared with its slower neighbour, as the band search does.
+    """
+    measured = {}
+
+    def at(band):
+        if band not in measured:
+            measured[band] = oscillator_frequency(run, env, parents, band, vc)
+            say(f"band {band}: {measured[band] / 1e9:.4f} GHz at Vc {vc:.3f} V")
+        return measured[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if at(band + bit) >= target_hz:
+            band += bit
+    candidates = [band] + ([band + 1] if band < 15 else [])
+    chosen = min(candidates, key=lambda choice: abs(at(choice) - target_hz))
+    return chosen, measured[chosen]
+
+
+def lock_point(run, env, parents, band, target_hz, guess=VMID, at_guess=None):
+    """Vc giving the target frequency in a band, the gain there and the frequency reached.
+
+    The search starts from the guess, whose frequency may be given, and a point 20 mV from it
+    towards the target.
+    """
+    if at_guess is None:
+        at_guess = oscillator_frequency(run, env, parents, band, guess)
+    towards = guess + (0.02 if at_guess > target_hz else -0.02)
+    points = [(guess, at_guess), (towards, oscillator_frequency(run, env, parents, band, towards))]
+    for _ in range(4):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if f1 == f0:
+            raise BenchError("oscillator frequency does not move with Vc")
+        vc = v1 + (target_hz - f1) * (v1 - v0) / (f1 - f0)
+        if not WINDOW[0] - 0.1 <= vc <= WINDOW[1] + 0.1:
+            raise BenchError(f"lock point Vc {vc:.3f} V is far outside the window")
+        points.append((vc, oscillator_frequency(run, env, parents, band, vc)))
+        say(f"band {band}: Vc {vc:.4f} V gives {points[-1][1] / 1e9:.5f} GHz")
+        if abs(points[-1][1] / target_hz - 1) < LOCK_TOLERANCE:
+            break
+    else:
+        raise BenchError(f"no Vc within {LOCK_TOLERANCE:g} of {target_hz / 1e9:g} GHz in band {band}")
+    (v0, f0), (v1, f1) = points[-2], points[-1]
+    return v1, (f1 - f0) / (v1 - v0), f1
+
+
+def pump_current(run, env, parents, vc, code):
+    """Pump current at a code with Vc held: up on less both off."""
+    currents = []
+    for up in (1, 0):
+        params = {"vc_test": vc, "up_level": up, "dn_level": 0, **bits("icp", code, 6)}
+        values = spice.run(DECKS / "pump_current.sp", run, params=params, parents=parents)
+        currents.append(spice.need(values, "pump_current"))
+    return abs(currents[0] - currents[1])
+
+
+def dtc_step(run, env, parents):
+    """Mean DTC step from the delays at codes 0 and 255, and the delay at code 0."""
+    delays = []
+    for code in (0, 255):
+        spice.run(DECKS / "dtc_delay.sp", run, params=bits("code", code, 8), parents=parents)
+        wave = spice.waveforms(run / "dtc_delay.dat")
+        level = 0.5 * env["vdd"]
+        reference = measure.crossings(wave["time"], wave["v(ref_clk)"], level, "rise")
+        delayed = measure.crossings(wave["time"], wave["v(ref_d)"], level, "rise")
+        delays.append(numpy.mean(measure.skew(reference[1:], delayed, 1.5e-9)))
+    return (delays[1] - delays[0]) / 255, delays[0]
+
+
+def write_preset(run, vc, kick=True):
+    """Initial conditions: Vc and the filter at the lock point, and the ring held off balance.
+
+    Start ring_p low when the ring is on transistors: its balanced point is a poor Newton start
+    at ff, and the held node starts the ring at once.
+    """
+    lines = ["* preset", f".ic v(xdut.vc)={vc:.5f} v(xdut.xfilter.zero)={vc:.5f}"]
+    if kick:
+        lines.append(".ic v(xdut.ring_p)=0")
+    (run / "preset.spice").write_text("\n".join(lines) + "\n")
+
+
+def settled_state(run, env, parents, params, settle, vc, margin):
+    """Settle the core and write every node at one instant as the initial state of later runs.
+
+    The instant falls after the detector's first reset and a margin before the next clk_div
+    edge, so that the detector starts idle. Vc and the filter's zero node start at the preset.
+    Returns the instant and the time from it to that next edge.
+    """
+    spice.run(DECKS / "start.sp", run, params={**params, "settle_time": settle}, parents=parents)
+    wave = spice.waveforms(run / "start.dat")
+    time, level = wave["time"], 0.5 * env["vdd"]
+    for name in ("xdut.up", "xdut.dn", "clk_div", "xdut.vc"):
+        if name not in wave:
+            raise BenchError(f"settling run lacks {name}")
+    busy = (wave["xdut.up"] > level) | (wave["xdut.dn"] > level)
+    divider = measure.crossings(time, wave["clk_div"], level, "rise")
+    candidates = []
+    for edge in divider:
+        instant = edge - margin
+        if instant <= 0:
+            continue
+        window = (time >= instant - 0.2e-9) & (time <= instant)
+        if window.any() and not busy[window].any() and busy[time < instant].any():
+            candidates.append((instant, edge))
+    if not candidates:
+        raise BenchError("the detector is never idle before a clk_div edge in the settling run")
+    instant, edge = candidates[-1]
+    lines = ["* settled core", f".ic v(xdut.vc)={vc:.5f} v(xdut.xfilter.zero)={vc:.5f}"]
+    for name, values in sorted(wave.items()):
+        if name == "time" or "#" in name or name in ("xdut.vc", "xdut.xfilter.zero"):
+            continue
+        if name.startswith("xdut.") or name.rstrip("0123456789") in PORTS:
+            lines.append(f".ic v({name})={numpy.interp(instant, time, values):.6g}")
+    (run / "state.spice").write_text("\n".join(lines) + "\n")
+    say(f"settled state at {instant * 1e9:.3f} ns, Vc there {numpy.interp(instant, time, wave['xdut.vc']):.4f} V, "
+        f"next clk_div edge {edge * 1e9:.3f} ns")
+    return instant, edge - instant
+
+
+def gain_code(target_hz, step):
+    """DTC steps in one VCO period at the target."""
+    gain = int(round(1 / (target_hz * step)))
+    if not 1 <= gain <= 255:
+        raise BenchError(f"DTC gain {gain} outside the code range")
+    return gain
+
+
+def core_folder(env, name, behavioural=()):
+    """A run folder with the blocks assembled; returns the folder and the parent list."""
+    run = spice.folder(env["dir"], name)
+    return run, assemble(run, behavioural)
+
+
+def environment_stand_ins():
+    """Stand-ins named by DUFFEL_STAND_INS."""
+    return stand_ins(os.environ.get("DUFFEL_STAND_INS", ""))
