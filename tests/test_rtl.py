@@ -321,6 +321,16 @@ module sequence_tb;
         end else $display("ok   %s", what);
     endtask
 
+    // Give the band gains the registers reset to
+    function automatic int kband_reset(input int index);
+        case (index)
+            0: return 35;   1: return 33;   2: return 31;   3: return 30;
+            4: return 28;   5: return 27;   6: return 26;   7: return 25;
+            8: return 24;   9: return 23;  10: return 22;  11: return 22;
+           12: return 21;  13: return 20;  14: return 20;  default: return 19;
+        endcase
+    endfunction
+
     // Best band for a target, by the 128-cycle count
     function automatic int nearest_band(input real target);
         int best = 0;
@@ -373,8 +383,8 @@ module sequence_tb;
         expect_read(8'h0c, 32'hffffffff, 32'h0000047c, "DTC");
         expect_read(8'h14, 32'hffffffff, 32'h0, "FMON");
         expect_read(8'h18, 32'hffffffff, 32'h10, "OFFSET");
-        expect_read(8'h20, 32'hffffffff, 32'd28, "KBAND 0");
-        expect_read(8'h5c, 32'hffffffff, 32'd28, "KBAND 15");
+        expect_read(8'h20, 32'hffffffff, 32'd35, "KBAND 0");
+        expect_read(8'h5c, 32'hffffffff, 32'd19, "KBAND 15");
         read(8'h1c, data, error);
         check("0x1C answers with an error", error);
         read(8'h60, data, error);
@@ -385,7 +395,8 @@ module sequence_tb;
 
         // Start at 4.05 GHz from reset
         wait_lock("start at 16.2", 10.0);
-        check($sformatf("pump code %0d at N 16 on a 7 GHz/V band", icp), icp == 6'd18);
+        check($sformatf("pump code %0d at N 16 on band %0d", icp, band),
+              icp == 6'((2 * 32 * 16 + kband_reset(band)) / (2 * kband_reset(band))));
         check("clock gate open at lock", clk_gate);
 
         // Learn the DTC gain
