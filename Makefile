@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop sim test unit lint signoff pending plots swaps clean
+.PHONY: all loop sim test unit lint signoff pending plots swaps cases clean
 
 all: lint unit
 
@@ -47,6 +47,10 @@ plots:
 # Loop with behavioural stand-ins, one block swapped at a time
 swaps:
 	$(PYTHON) scripts/swaps.py
+
+# Lock-window cases that the count and drift rows must fail, behavioural loop after a tt loop run
+cases:
+	$(PYTHON) scripts/swaps.py --cases
 
 clean:
 	rm -rf build spec
