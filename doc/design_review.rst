@@ -21,15 +21,17 @@ for none) and the test or run that covers it. A run named as pending is listed i
        sampler output never toggles and a lock detector that needs it to toggle never asserts.
      - high
      - Lock is judged by counting clk_div over windows of 64 reference cycles: locked after four
-       exact windows, loss of lock after two consecutive windows that differ from 128.
-     - Logic bench with a pump offset of +8 and -8 ps at N.F = 18.0 and 16.2 (pending: the logic
-       is not built yet).
+       windows of exactly 64 edges, loss of lock after two consecutive windows that miss that
+       count (the plan's 128 counted both clock edges).
+     - Logic bench (``benches/logic.py``, model around the RTL) with a pump offset of +8 and -8 ps at
+       N.F = 18.0 and 16.2: LOCKED rises and LOL stays low.
    * - 2
      - At an integer word the LMS regressor is zero and the sign update walks G to a rail in about
        51 us, which sets CAL_FAIL and spoils the next fractional hop.
      - high
      - The regressor is the residue less its running mean, and the update is held while F = 0.
-     - Logic bench dwell of 100 us at N.F = 18.0, then a hop to 16.2 (pending).
+     - Logic bench dwell of 100 us at N.F = 18.0, then a hop to 16.2: G holds, CAL_FAIL stays low
+       and the hop locks.
    * - 3
      - The sampler output leaves 30 to 60 ps after ref_d, so capturing it on clk_div pairs each
        sign with the previous residue and reverses the LMS gradient for F between 0.25 and 0.75.
@@ -37,8 +39,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The capture of ``early`` and the LMS update run on the falling reference edge, with the
        residue delayed one register so that each sign meets its own residue. The DTC code itself
        is registered on the falling edge of ref_d (case 4.3).
-     - Logic bench at F = 0.5 and 0.2 (pending); the modulator's residue pipeline is exercised by
-       the closed loop at tt (bench ``loop``).
+     - Logic bench at F = 0.5 and 0.2: G converges within 2% of the model's true gain. The planted
+       fault ``lms_sign_inverted`` fails this case.
    * - 4
      - With a 2.0 spread from ss to ff the ring cannot cover 2.5 to 4.5 GHz at both extremes, and
        ideal band capacitors add the passive spread on top.
@@ -53,7 +55,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - high
      - A final count of the neighbouring band keeps the nearer band, the band step is at most 14%
        and the drift at most 0.04%/C.
-     - Model sweep of targets over every corner with the least Vc margin printed (pending).
+     - Model bench at every corner: lock_window over 81 targets from 2.5 to 4.5 GHz with search at
+       40 C and drift to 105 C and the reverse (least margin 54.9 mV, at ss).
    * - 6
      - 1.5 mV of first-harmonic Vc ripple at the ring's gain gives -34.9 dBc, and -31.6 dBc at ss.
      - high
@@ -65,7 +68,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - medium
      - A 5-bit trimmable delay in the sampler's clock path, outside the loop, which the offset
        monitor steers to 50% ``early``.
-     - Logic bench with a planted model offset of +6 ps, sampler bench (pending).
+     - Logic bench with a planted pump or sampler offset of 6 ps: OFFSET reads it within one trim
+       step and G converges. The sampler bench, which measures the trim step, is pending.
    * - 8
      - A circuit fault aimed at the loop rows and full tuning fits inside the loop bench push CI
        past 105 minutes on 8 cores.
@@ -82,6 +86,117 @@ for none) and the test or run that covers it. A run named as pending is listed i
        40 nm, and a jitter budget of 2.0 ps with 1.4 ps for R1.
      - Bench ``pfd_cp`` with ten mismatch seeds at every corner; the noise bench by source is
        pending.
+   * - 10
+     - The ring speeds up 0.21%/C on band 0 at tt and ss, and its gain falls to about 0.4 x f
+       per volt at the top of the window, so heating from 40 to 105 C after a search at 40 C
+       needs Vc 3 to 35 mV above the window on bands 0 to 3.
+     - high
+     - A fixed header mirrored from a reference that falls about 0.2%/C (a weak-inversion sense
+       device and a follower over a resistor) cancels the ring's own rise, and the tuned header
+       is a V-to-I stage (follower, degenerated transconductor, mirror), so its current falls in a
+       straight line over the window. The base load and bank keep the step at the fast end at or
+       below 8%.
+     - Model bench at every corner: ring_drift (0.026, 0.043 and 0.032%/C at tt, ss and ff)
+       and ring_gain_spread at 40 C, 105 C and the corner temperature; ring bench: ring_gain_flatness,
+       ring_step_fast and ring_step_max; the model's lock_window and thermal rows.
+   * - 11
+     - With code 18 and the measured gains the bandwidth is 14.2 MHz at ff and 1.8 MHz at ss near
+       the top of the window; no pump law in N alone holds 2 to 12 MHz over a tenfold gain spread.
+     - high
+     - The tuning gain is flattened (case 10), and the pump code follows the divide ratio and the
+       selected band's gain, icp = round(ICP_K x N / KBAND), with a per-band gain register.
+     - Model bench over every band that the search selects at every corner: bandwidth_min,
+       bandwidth_max and phase_margin (6.0 to 7.3 MHz, at least 56.5 degrees); the short
+       ``model_gain`` bench holds the same limits at ss for the planted filter fault.
+   * - 12
+     - The sink reaches 90% of its current 53 ns after a code write or enable at ss, because the
+       replica amplifier's 2.5 uA tail slews 0.6 pF from ground, so the loop cannot answer a
+       leading reference for about 55 ns.
+     - high
+     - A diode-connected copy of the sink stack, fed by a copy of the source stack, pre-biases
+       the replica amplifier's output, so the amplifier only trims; the 0.5 pF capacitor is gone.
+     - Pump bench at every corner, row pump_settling: the sink and source within 0.16% of their final
+       current 4 ns after an enable or a code change (0 to 18, 14 to 22), against 100% before.
+       Loop bench row loop_pump_answer: Vc answers within one reference cycle of the step.
+   * - 13
+     - Starting the loop with ``uic`` kicks Vc 0.9 mV above its lock point, so the aimed 40 ps step
+       becomes a 133 to 239 ps excursion, which no model given a 40 ps step can match.
+     - high
+     - The loop bench settles the core for 10 ns, picks an instant when the detector is idle,
+       and starts the loop from every node of that state without ``uic``; the phase step is a shift
+       of the reference edges through the same 200 ohm source.
+     - Loop bench rows loop_step_start (skew at the first edge pair less the 40 ps step: 0.07 ps
+       at tt, 0.13 ps at ss) and loop_pump_answer. The point-by-point comparison with the model
+       (model_agreement) is pending: the loop bench does not yet measure the full parameter file
+       the model needs.
+   * - 14
+     - A free-running ring 150 ppm fast with the pump off, or a ratio of 16.19, still scores
+       under 20 ps on the lock figure.
+     - high
+     - The loop bench records clk_vco, counts VCO edges between the first and last clk_div edges
+       of the lock window against 512 plus the carries, and limits the drift of the mean skew.
+     - Loop bench rows lock_count and lock_drift (at most 4 ps). The behavioural loop at tt
+       (``make cases``) gives a skew drift of 10.2 ps with the pump at code 0 and a 150 ppm
+       preset, and 12 miscounted edges at N.F = 16.19, both failing, against 1.6 ps and 0 locked.
+       Unit tests use synthetic edges (a 0.6 ps a cycle ramp, a ratio of 16.19).
+   * - 15
+     - The modulator testbench passed a code registered on the rising edge of ref_d and a
+       truncated code, since G = 130 made every product an integer and the expectation copied the
+       RTL's alignment.
+     - medium
+     - The testbench samples dtc_code between the rise and fall of ref_d and after the fall, uses
+       G = 127, F = 12345 and integer words 10 and 18, and computes round((1 - A(m-2)) x G) itself.
+     - ``tests/test_modulator.py`` applies both mutants (``tests/mutants/``) to a copy of the RTL;
+       each fails (41 and 36 failures) and the clean RTL passes.
+   * - 16
+     - CI took 45 minutes on 8 cores with the loop bench alone at 24 to 28 CPU minutes a corner,
+       and a late "timestep too small" reran 320 ns twice more.
+     - medium
+     - The loop needs 200 ns from the settled start and retries at most once; the divider bench
+       was cut from 14.5 to about 10 CPU minutes a corner and the DTC bench sweeps 256 codes in
+       about 3; faults aim at short benches (pump, clock gate, model gain, logic, reset).
+     - Every bench prints ``cpu_minutes``; ``scripts/cpu_minutes.py`` prints each bench run's
+       figure and their sum after ``signoff run`` in ``make test``.
+   * - 17
+     - Pump gain was taken at Vc = 0.35 V only and against the bench's own measured current, so a
+       dead zone at one end of the window or a pump at half current would pass.
+     - medium
+     - The pump bench takes the gain at 0.25, 0.35 and 0.45 V and holds Icp to 1.25 uA x code
+       within 15%.
+     - Pump bench at every corner: pump_gain_window (5.1 to 6.8%) and pump_current (2.8 to
+       11.3%). The first pump missed pump_current with 22 to 26% at high codes, which the NMOS bit
+       switches and the pump reference's falling share mended.
+   * - 18
+     - With en low the output buffer's feedback resistor holds its input at threshold, so clk_vco
+       and clk_out may sit near mid-rail with crowbar current or random edges.
+     - medium
+     - en opens a header over the first inverter and a pull-down holds its output low, so clk_vco
+       idles high and clk_out low; a flop sampling clk_gate on the falling clock edge gates
+       clk_out only.
+     - Bench ``clock_gate`` at every corner: rows clock_gate_idle, clock_gate_runts,
+       clock_gate_action, clock_gate_start and clock_gate_count.
+   * - 19
+     - The DTC step rises 2.6% at tt and 3.7% at ss from 40 to 105 C, and DNL covered 65 of the
+       255 steps with no INL.
+     - medium
+     - The LMS update follows the gain through the thermal ramp, and the model takes the DTC table
+       at 40 and 105 C. The DTC bench sweeps all 256 codes, one DTC copy a code.
+     - DTC bench at every corner prints dnl_lsb and inl_lsb (at most 0.46 and 1.84 LSB); the model
+       bench's thermal rows run with the DTC tables at both temperatures.
+   * - 20
+     - The divider was tested only up to 4.95 GHz, while band search visits up to 7.3 GHz at ff.
+     - low
+     - The divider bench adds the highest frequency band search can visit at each corner (7.5, 6.0
+       and 10 GHz at tt, ss and ff) with ratios 10 and 19 alternating.
+     - Divider bench row divider_top at every corner: no wrong period.
+   * - 21
+     - benches/power.py set the loop bench's module globals, and three retry ladders, netlist
+       scanners and supply integrals were written separately.
+     - low
+     - One module, ``benches/core.py``, holds the analog-core deck helpers with the corner and
+       target passed in; the loop, power and model benches call it.
+     - ``duplicates`` finds no same-shape helpers across the loop, power and core modules.
+
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
        counting, so its modulus output can end a ratio-16 period after about 8 VCO cycles.
@@ -108,4 +223,5 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - high
      - A glitch-free gate on clk_out only, closed with ``locked`` dropped before the band
        changes and reopened at lock.
-     - Hop test in the logic bench (pending: the gate and the band search are not built yet).
+     - Logic bench hop case: clk_gate low before the first band change and high again at lock;
+       bench ``clock_gate`` shows the gate free of runt pulses at every phase.
