@@ -22,7 +22,7 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - high
      - Lock is judged by counting clk_div over windows of 64 reference cycles: locked after four
        windows of exactly 64 edges, loss of lock after two consecutive windows that miss that
-       count (the plan's 128 counted both clock edges).
+       count. A window of 64 reference cycles holds 64 clk_div edges at lock, not the plan's 128.
      - Logic bench (``benches/logic.py``, model around the RTL) with a pump offset of +8 and -8 ps at
        N.F = 18.0 and 16.2: LOCKED rises and LOL stays low.
    * - 2
