@@ -34,8 +34,14 @@ SETTLE_TIME = "10n"
 
 # Keep the step at 2.5 ps: at 5 ps the whole deck stopped with "timestep too small" at the
 # second detector edge pair, and the kit's devices do not shorten the step at edges. A run that
-# still stops is repeated once at 2 ps.
-STEPS = ["2.5p", "2p"]
+# still stops is repeated once at a shorter step. Start ff at 2 ps: at 2.5 ps its loop stopped
+# 125 ns into the run, and the rerun cost a whole transient.
+STEPS = {"tt": ["2.5p", "2p"], "ss": ["2.5p", "2p"], "ff": ["2p", "1.5p"]}
+
+
+def steps(env):
+    """Transient steps of a corner, the shorter pair for a corner not named above."""
+    return STEPS.get(env["corner"], ["2p", "1.5p"])
 
 
 def compile_logic(run, gain, fraction_word):
@@ -150,7 +156,7 @@ def body():
     quiet = {**params, **core.bits("icp", 0, 6)}
     first = FIRST_EDGE - intrinsic - 0.5 * gain * step - EDGE / 2
     rises = first + PERIOD * numpy.arange(STEP_EDGE + 1)
-    _, edges = loop_run(run, env, parents, quiet, rises, rises[-1] + PERIOD / 2, STEPS)
+    _, edges = loop_run(run, env, parents, quiet, rises, rises[-1] + PERIOD / 2, steps(env))
     free_skew = measure.skew(edges["ref_d"][:STEP_EDGE + 1], edges["clk_div"], PERIOD / 2)
     say(f"free-running skews {', '.join(f'{value * 1e12:.1f}' for value in free_skew)} ps")
 
@@ -161,7 +167,7 @@ def body():
     rises = first + free_skew[STEP_EDGE] + PERIOD * numpy.arange(count)
     rises[:STEP_EDGE] += free_skew[:STEP_EDGE] - free_skew[STEP_EDGE]
     rises[STEP_EDGE:] -= PHASE_STEP
-    wave, edges = loop_run(run, env, parents, params, rises, STOP_TIME, STEPS)
+    wave, edges = loop_run(run, env, parents, params, rises, STOP_TIME, steps(env))
     reference, feedback = edges["ref_d"], edges["clk_div"]
     if reference.size < LAST_CYCLES + STEP_EDGE + 8:
         raise BenchError(f"only {reference.size} reference edges found")

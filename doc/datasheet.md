@@ -6,11 +6,14 @@ accumulator on the divided clock sets the divider to N or N+1, and an 8-bit DTC 
 reference edge by the accumulator's residue times the DTC gain G, so that the detector sees both
 edges together in fractional mode. The detector and pump are built for that: a tri-state NAND
 PFD whose reset holds the pump fully on, and a current-steering pump whose sources never turn off,
-with a replica loop for Iup = Idn and a buffer that holds the dump node at Vc.
+with a replica loop for Iup = Idn and a buffer that holds the dump node at Vc. A three-stage ring
+with a 4-bit band bank, tuned through a V-to-I header and held against temperature by a
+compensated fixed header, makes the output. The logic searches the band, scales the pump current
+with the band's gain, learns G by LMS and reports lock.
 
-This edition covers the analog core on transistors and the modulator logic. The register block,
-sequencer, band search, LMS, lock detection, monitors, sampler and the real-number model are not
-built yet; the open list in `signoff/pending` names each of them.
+This edition covers the analog core on transistors, the logic, and the real-number model around
+the logic. The sampler, the frequency monitor, the jitter estimate, the reference spur and the
+logic's layout are not built yet; the open list in `signoff/pending` names each of them.
 
 ## Analog core ports
 
@@ -23,35 +26,121 @@ are full swing.
 | ref_clk | in | 250 MHz reference, full swing; characterised with 20 ps edges from 200 Ω |
 | dtc_code0 to dtc_code7 | in | DTC code, binary; code 0 is the least delay |
 | div_ctrl0 to div_ctrl4 | in | Divide ratio in binary, 8 to 31 (10 to 19 used) |
-| icp0 to icp5 | in | Pump current, 1.25 µA a step (22 µA at code 18) |
+| icp0 to icp5 | in | Pump current, 1.25 µA a step |
 | band0 to band3 | in | Ring band, binary; band 0 is the fastest |
-| en | in | Enable, active high: bias, pump and ring |
+| en | in | Enable, active high: bias, pump, ring and output buffer. While en is low clk_vco sits high and clk_out low |
 | preset | in | High ties both filter capacitors to vmid |
+| clk_gate | in | High lets clk_out run; low stops it low. The gate is sampled on the falling clock edge, so it never cuts a pulse; clk_vco keeps running |
 | ref_d | out | Delayed reference, to the logic (the DTC code is registered on its falling edge) |
 | clk_div | out | Divided clock, to the logic (the accumulator runs on its rising edge) |
 | clk_out | out | Tile clock, drives 20 fF |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
-## Modulator ports
+The divider takes a ratio set after clk_div edge k for the period from edge k+1 to k+2, so the
+code of a reference edge uses the residue held one divided edge earlier. The code is registered
+on the falling edge of ref_d, after the reference's falling edge has left the DTC, and it must
+settle 0.6 ns before the next rising edge of ref_clk.
 
-The modulator is `rtl/modulator.sv`. It runs in the closed-loop bench through ngspice's d_cosim
-with Icarus Verilog.
+## Logic
 
-| Port | Width | Function |
-|---|---|---|
-| clk_div | 1 | Accumulator clock, rising edge |
-| ref_d | 1 | DTC code register clock, falling edge |
-| rst_n | 1 | Asynchronous reset, active low |
-| integer_word | 5 | N, 10 to 18 |
-| fraction_word | 16 | F, in units of 2^-16 |
-| gain | 8 | G, DTC steps in one VCO period |
-| div_ctrl | 5 | N + carry, to the divider |
-| dtc_code | 8 | round((1 - residue) × G), to the DTC |
+The logic is `duffel_clock_logic` in `rtl/`, synthesisable SystemVerilog, one module a file. It
+runs on ref_clk, apart from the accumulator on clk_div, the DTC code register on the falling
+edge of ref_d, and the capture of `early`, the LMS update and the offset monitor on the falling
+edge of ref_clk. `make lint` checks it in Verilator (`-Wall`), Icarus and Yosys (`read_slang`,
+`synth`).
 
-The divider takes a ratio set after clk_div edge k for the period from edge k+1 to k+2
-(`DIVIDER_LATENCY` = 1), so the code of a reference edge uses the residue held one divided edge
-earlier. The code is registered on the falling edge of ref_d, after the reference's falling edge
-has left the DTC, and it must settle 0.6 ns before the next rising edge of ref_clk.
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference, undelayed |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 8, 32 | APB3 on ref_clk |
+| prdata, pready, pslverr | out | 32, 1, 1 | APB3; pready is always high, pslverr answers an unmapped or unaligned address |
+| clk_div | in | 1 | Divided clock from the core |
+| ref_d | in | 1 | Delayed reference from the core |
+| early | in | 1 | Sampler output, high when clk_div arrives first |
+| en, preset, clk_gate | out | 1 each | To the core: enable, filter preset to vmid, clk_out gate |
+| band | out | 4 | Ring band, 0 is the fastest |
+| icp | out | 6 | Pump code, 1.25 µA a step |
+| div_ctrl | out | 5 | Divide ratio, N or N+1 |
+| dtc_code | out | 8 | DTC code |
+| trim | out | 5 | Sampler trim, mid code 16 |
+| locked | out | 1 | High while the new frequency is held |
+
+### Registers
+
+| Address | Register | Bits | Field | Access | Reset |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | EN | RW | 1 |
+| | | 1 | HOP, a one-cycle pulse that reads 0 | W | 0 |
+| | | 2 | LMS_EN | RW | 1 |
+| | | 3 | MON_EN (no effect until the frequency monitor exists) | RW | 0 |
+| 0x04 | FCW | 15:0 | F, applied at a hop or at start | RW | 13107 |
+| | | 20:16 | N | RW | 16 |
+| 0x08 | ICP | 7:0 | ICP_K, the pump law constant | RW | 32 |
+| | | 13:8 | ICP_OVERRIDE | RW | 18 |
+| | | 16 | OVR, take ICP_OVERRIDE in place of the law | RW | 0 |
+| 0x0C | DTC | 7:0 | G; a write loads G for the active word, a read gives the learnt G | RW | 124 |
+| | | 11:8 | MU, LMS step 2^-MU | RW | 4 |
+| 0x10 | STATUS | 0 | LOCKED | RO | 0 |
+| | | 1 | LOL, sticky, write 1 to clear | W1C | 0 |
+| | | 2 | CAL_FAIL | RO | 0 |
+| | | 3 | SEARCH_FAIL | RO | 0 |
+| | | 4 | BUSY | RO | 0 |
+| | | 11:8 | BAND | RO | 8 |
+| 0x14 | FMON | | reads 0 until the frequency monitor exists | RO | 0 |
+| 0x18 | OFFSET | 4:0 | TRIM, the sampler trim now driven | RO | 16 |
+| | | 15:8 | Static offset in trim steps from code 16, two's complement | RO | 0 |
+| | | 16 | VALID | RO | 0 |
+| 0x20 + 4b | KBAND[b], b = 0 to 15 | 7:0 | Gain of band b in 0.25 GHz/V | RW | 35, 33, 31, 30, 28, 27, 26, 25, 24, 23, 22, 22, 21, 20, 20, 19 |
+
+The pump code follows the divide ratio and the selected band's gain, icp = clamp(round(ICP_K ×
+N / KBAND[band]), 1, 63), so the loop bandwidth stays within 5.8 to 6.8 MHz on every band that
+the search selects at every corner (model bench). The KBAND reset
+values are the mean tuning gains of the ring bench at tt (schematic); you can write your own.
+
+### Start-up and hop
+
+1. After reset the sequencer holds the core disabled, then enables it and waits 256 reference
+   cycles for the bias.
+2. With Vc preset to vmid and clk_out gated, band search takes four successive-approximation
+   steps, then counts the neighbouring band across the target and keeps the nearer of the two.
+3. The loop closes, and the lock detector counts clk_div in windows of 64 reference cycles.
+   Four exact windows (64 edges each) give lock.
+4. The offset monitor searches the sampler trim so that `early` is high half the time and keeps
+   dithering it by one code a window while LMS runs.
+5. `locked` and STATUS.LOCKED rise, clk_gate opens, and LMS learns G.
+
+You start a hop by writing FCW and then CTRL.HOP. The sequencer closes the clk_out gate and drops
+`locked` before the first band change, rescales G by the ratio of the old and new words, and runs
+steps 2 to 5 again. A word outside 10.0 to 18.0 sets SEARCH_FAIL and changes nothing else. Two
+consecutive windows that miss 64 set LOL; after 16 windows without lock the sequencer searches
+again. CAL_FAIL sets when G pins at 0 or 255 or `early` stays outside 25 to 75% of 1024 updates,
+and the last good G is kept.
+
+## Model
+
+The model in `model/` wraps real-number SystemVerilog block models around the logic: the ring
+from its tuning table (band, Vc and temperature, interpolated), the divider with its latency, the
+pump from its charge against detector skew, the filter by its exact solution between edges, the
+DTC from its delay table at 40 and 105 °C, and a behavioural sampler with a set offset and trim
+step. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
+closed form between them. Assertions stop the run on a broken invariant, and a missing or unknown
+record in the parameter file stops it too. `model/runner.py` builds it with Verilator
+(`--timing`); the logic also compiles in Icarus.
+
+You run a scenario with a parameter file:
+
+```
+python3 model/runner.py hop --params tests/cases/model_params_synthetic.txt --folder build/model
+```
+
+The scenarios are `hop` (2.5 to 4.5 GHz from the HOP write, band search included, to 100 ppm),
+`lock_window` (targets over 2.5 to 4.5 GHz, search at 40 °C then 105 °C and the reverse),
+`thermal` (40 to 105 °C and back in 2 ms), `frac_spur` (4.05 GHz after LMS) and `step` (a phase
+step of the reference edges from lock). `tests/cases/model_params_synthetic.txt` is a synthetic
+block set for tests. The model bench writes a measured set for its corner as `parameters.txt` in
+its run folder (for example after `make sim BENCH=model CORNER=ss`). `model/loop.py` gives the
+loop's bandwidth and phase margin, with the detector's sampling delay, from the same figures.
 
 ## Corners
 
@@ -67,53 +156,127 @@ figure is reported.
 
 ## Results
 
-Every figure is from the schematic in ngspice (no extracted view exists), named by the bench
-that made it. The block rows are from `signoff run` in CI, and the loop rows from the loop bench
-run by hand with the header and cells that `signoff` gives it, which the same run in CI
-repeated. No random jitter is given, because the
-noise bench is not built yet.
+Every figure in the table below comes from the `signoff run` in a clean-clone run of
+`.ci/run` on commit 8a1a6d4. The block and loop rows are from the schematic in ngspice with the
+corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
+capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
+ring drift and gain spread) are from the real-number model, with the tables that the model bench
+measured on the schematic at the same corner. Nothing is from an extracted view, and no random
+jitter is given, because the noise bench is not built yet. The least margin is the distance of
+the worst corner inside its limit, negative where the row is missed. `scripts/results_table.py`
+wrote the table from that run's `values.csv` (run it after `make test` to renew it); rows that no
+bench prints yet (spur, jitter, sampler, flow, model agreement) are in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Bench |
+| Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 2.147 | 2.110 | 1.924 | ring |
-| range_high (GHz) | at least 4.5 | 7.279 | 5.843 | 9.611 | ring |
-| band_overlap (%) | at least 10 | 34.9 | 15.5 | 70.5 | ring |
-| dtc_range (ps) | at least 440 | 484.0 | 498.0 | 504.4 | dtc |
-| divider_ratios (count) | 0 | 0 | 0 | 0 | divider |
-| static_offset_max (ps) | at most 10 | +3.99 | +2.28 | +6.61 | pfd_cp, 10 seeds and nominal |
-| static_offset_min (ps) | at least -10 | -2.70 | -5.61 | -0.56 | pfd_cp, 10 seeds and nominal |
-| pump_gain_linearity (%) | at most 10 | 5.39 | 4.90 | 7.05 | pfd_cp |
-| dtc_update_edges (count) | 0 | 0 | 0 | 0 | dtc |
-| power (mW) | at most 32 | 3.84 | | | power |
-| lock_typical (ps) | at most 20 | 3.13 | | | loop |
-| lock (ps) | at most 20 | 3.13 | 10.91 | 4.89 | loop |
+| range_low (GHz) | ≤ 2.5 | 2.032 | 1.961 | 2.135 | 0.365 |
+| range_high (GHz) | ≥ 4.5 | 5.655 | 4.865 | 6.619 | 0.365 |
+| band_overlap (%) | ≥ 10 | 36.16 | 30.74 | 36.75 | 20.74 |
+| dtc_range (ps) | ≥ 440 | 484 | 498 | 504.4 | 44 |
+| divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| static_offset_max (ps) | ≤ 10 | 5.816 | 5.106 | 7.114 | 2.886 |
+| static_offset_min (ps) | ≥ -10 | -2.546 | -5.545 | -0.2654 | 4.455 |
+| pump_gain_linearity (%) | ≤ 10 | 5.698 | 5.076 | 6.558 | 3.442 |
+| bandwidth_min (MHz) | ≥ 2 | 6.015 | 5.798 | 5.777 | 3.777 |
+| bandwidth_max (MHz) | ≤ 12 | 6.789 | 6.626 | 6.535 | 5.211 |
+| phase_margin (deg) | ≥ 45 | 58.92 | 57.5 | 56.2 | 11.2 |
+| lock_window (mV) | ≥ 0 | 81.17 | 54.85 | 64.55 | 54.85 |
+| hop_settling (us) | ≤ 4 | 2.356 | 2.7 | 2.236 | 1.3 |
+| thermal_phase_error (ps) | ≤ 20 | 4.425 | 3.861 | 6.14 | 13.86 |
+| thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -45.06 | -43.42 | -41.23 | 1.23 |
+| power (mW) | ≤ 32 | 2.173 |  |  | 29.83 |
+| lock_typical (ps) | ≤ 20 | 9.012 |  |  | 10.99 |
+| lock (ps) | ≤ 20 | 9.012 | 11.21 | 8.364 | 8.79 |
+| logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
+| logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
+| dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| clock_gate_start (ns) | ≤ 3 | 0.559 | 0.6602 | 0.6631 | 2.337 |
+| clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| pump_settling (%) | ≤ 1 | 0.09262 | 0.1448 | 0.1135 | 0.8552 |
+| pump_current (%) | ≤ 15 | 5.307 | 11.34 | 2.768 | 3.66 |
+| pump_gain_window (%) | ≤ 10 | 5.359 | 5.076 | 6.835 | 3.165 |
+| ring_step_fast (%) | ≤ 8 | 6.256 | 5.712 | 7.563 | 0.437 |
+| ring_step_max (%) | ≤ 14 | 6.256 | 5.712 | 7.563 | 6.437 |
+| ring_gain_flatness (%) | ≤ 30 | 8.076 | 10.29 | 8.855 | 19.71 |
+| divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| model_gain_phase_margin (deg) | ≥ 45 |  | 57.5 |  | 12.5 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.799 |  | 3.799 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.628 |  | 5.372 |
+| ring_drift (%/C) | ≤ 0.1 | 0.02611 | 0.04324 | 0.03224 | 0.05676 |
+| ring_gain_spread (%) | ≤ 30 | 9.39 | 10.29 | 9.089 | 19.71 |
+| lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| lock_drift (ps) | ≤ 4 | 3.627 | 1.593 | 4.332 | -0.332 |
+| loop_step_start (ps) | ≤ 3 | 0.06325 | 0.1241 | 0.5798 | 2.42 |
+| loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
 
-The closed loop at 4.05 GHz (N.F = 16.2) locks at every corner with every analog block on
-transistors and the modulator in Icarus: the largest detector skew over the last 32 of 80
-reference cycles is 3.13 ps at tt, 10.91 ps at ss and 4.89 ps at ff. The power figure is the
-analog core alone at 4.5 GHz, 3.84 mW against 32 mW.
+### Closed loop on transistors
+
+The loop bench measures the ring's gain at the lock point, the pump current and the DTC step,
+finds the band and Vc for 4.05 GHz (N.F = 16.2), sets G from them, settles the whole core for
+10 ns and starts from that state without `uic`. It then shifts the reference edges by 40 ps
+through the same 200 Ω source and runs 200 ns with every analog block on transistors and the
+modulator in Icarus through d_cosim. The lock figure is the largest detector skew over the last
+32 reference cycles; the VCO edges of each divided period are counted against the intended
+ratios, and the mean skew of the last 16 cycles is compared with the 16 before.
+
+| Corner | Band | Vc at lock (V) | Kvco (GHz/V) | Icp (µA) | G | First skew (ps) | Lock (ps) | Miscounts | Drift (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.3508 | -7.71 | 21.95 | 130 | 39.94 | 9.01 | 0 | 3.63 | 31.9 |
+| ss | 1 | 0.3396 | -6.61 | 23.26 | 127 | 39.88 | 11.21 | 0 | 1.59 | 32.1 |
+| ff | 5 | 0.3574 | -9.15 | 22.58 | 125 | 39.42 | 8.36 | 0 | 4.33 | 57.9 |
+
+These are the loop bench in the same clean-clone run. At ff the 2.5 ps step stopped 125 ns into
+the run and the retry at 2 ps passed, which the CPU figure includes; the bench now starts ff at
+2 ps (`doc/failures/loop-ff-step.md`). The drift at ff misses its 4 ps row, because the window
+still holds the tail of the step response there; it is listed in `signoff/pending`.
+
+The lock-window rows were checked on the behavioural loop at tt (`make cases`, run once): with the
+pump at code 0 and the ring preset 150 ppm fast the drift is 10.2 ps, and with the modulator at
+N.F = 16.19 12 edges are miscounted, both failing their rows, against 1.6 ps and 0 when locked.
+
+![Lock transient](plots/lock_transient.png)
+
+### Tuning
+
+![Tuning curves](plots/tuning.png)
 
 ## Blocks
 
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 78 | Tri-state NAND PFD, devices three times the logic minimum for matching, two-inverter reset delay |
-| charge_pump | 65 | Current steering, sources of four 64-fin 40 nm devices in series, replica leg and error amplifier |
+| charge_pump | 62 | Current steering, sources of four 64-fin 40 nm devices in series, replica leg and error amplifier with a pre-biased output, NMOS bit switches |
 | cp_buffer | 10 | Unity-gain buffer holding dump at Vc |
 | loop_filter | 8 | R1 = 2.7 kΩ, C1 = 60 pF, C2 = 4 pF, transmission-gate preset switches |
-| ring_vco | 63 | Three inverters on a virtual rail, PTAT fixed header and Vc header, 4-bit MOS band bank |
-| output_buffer | 12 | AC-coupled, self-biased restoring buffer |
+| ring_vco | 71 | Three slvt inverters on a virtual rail, temperature-compensated fixed header, V-to-I tuned header, 4-bit MOS band bank |
+| output_buffer | 45 | AC-coupled, self-biased restoring buffer with an enable, and a clk_out gate sampled on the falling clock edge |
 | div23_cell | 34 | TSPC 2/3 cell |
-| divider | 116 and four cells | Ratio register, range extension that parks the fourth cell while bypassed, retiming flop |
+| divider | 118 and four cells | Ratio register, range extension that parks the fourth cell while bypassed, retiming flop with a keeper |
 | dtc | 71 | Eight inverters, binary NMOS-capacitor banks on four stages, slowed select edges on bits 5 to 7 |
-| bias | 24 | Beta multiplier with start-up, 10 µA outputs, gated vmid divider |
+| bias | 33 | Beta multiplier with start-up, ring header reference falling with temperature, pump reference with a falling share, gated vmid divider |
 
 ## Known departures from the plan
 
-- The ring drifts 0.15%/°C at fixed Vc against the planned 0.04%/°C, because the PTAT current
-  sets its fixed header (ring bench, hand runs at 40 and 105 °C, tt). This bears on the thermal
-  rows, which wait for the model.
-- The ring's gain runs from about 0.9 × f per volt at ss to about 4 × f per volt at ff near
-  Vc = 0.25 V, far beyond the planned ±30%, and the band span at ss is 23 to 31% against 30%.
-  This bears on the bandwidth and phase-margin rows, which wait for the model.
-- The reset pulse is 39.5 ps at ss, just inside the 40 ps cap (bench pfd_cp).
+- The ring's drift aim of 0.04%/°C is missed at ss by band 15 at Vc = 0.25 V, with 0.043%/°C
+  (model bench, 40 and 105 °C). The row ring_drift holds 0.1%/°C and is met at every corner.
+- The ring covers 2.03 to 5.66 GHz at tt rather than the planned 1.7 to 6.8 GHz. Both ends of
+  the specification's range are met at ss and ff with the margins above.
+- The last successive-approximation step of band search counts over 128 cycles, like the
+  neighbour, so the nearer band is chosen from two equal counts. Search takes 1.82 µs instead
+  of 1.44 µs, and the model's hop still settles within 2.7 µs.
+- The pump reference holds the pump current within 15% of 1.25 µA × code at each corner's own
+  temperature. Across -40 to 125 °C at one corner's process it moves from 7.8 to 13.0 µA at tt,
+  because resistors set it and they carry the ±20% spread.
+- At ss and Vc = 0.45 V the replica amplifier runs short of headroom: the sink exceeds the source
+  by 2.4% at code 18 and 9.4% at code 30 (pump bench, hand run). No row covers code 30.
+- The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
+  bench exist.
+- The loop bench takes about 32 CPU minutes a corner and the divider bench about 10, against 18
+  and 2 in the plan, so the whole sign-off is over its 180 CPU-minute budget (see `signoff/pending`).
+- The model's step response is not yet compared with the transistors (row model_agreement):
+  the loop bench does not measure the full parameter file that the model needs.
