@@ -277,6 +277,8 @@ N.F = 16.19 12 edges are miscounted, both failing their rows, against 1.6 ps and
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
 - The loop bench takes about 32 CPU minutes a corner and the divider bench about 10, against 18
-  and 2 in the plan, so the whole sign-off is over its 180 CPU-minute budget (see `signoff/pending`).
+  and 2 in the plan, so the whole sign-off is over its 180 CPU-minute budget: its benches took
+  278 CPU minutes, faults included, in the clean-clone run on commit 8a1a6d4, which
+  `.ci/run` prints bench by bench (see `signoff/pending`).
 - The model's step response is not yet compared with the transistors (row model_agreement):
   the loop bench does not measure the full parameter file that the model needs.
