@@ -232,8 +232,10 @@ ratios, and the mean skew of the last 16 cycles is compared with the 16 before.
 
 These are the loop bench in the same clean-clone run. At ff the 2.5 ps step stopped 125 ns into
 the run and the retry at 2 ps passed, which the CPU figure includes; the bench now starts ff at
-2 ps (`doc/failures/loop-ff-step.md`). The drift at ff misses its 4 ps row, because the window
-still holds the tail of the step response there; it is listed in `signoff/pending`.
+2 ps (`doc/failures/loop-ff-step.md`). Run that way by hand (`make sim BENCH=loop CORNER=ff`),
+ff gave a lock figure of 8.34 ps, no miscount and a drift of 4.36 ps in 44.6 CPU minutes. The
+drift at ff misses its 4 ps row, because the window still holds the tail of the step response
+there; it is listed in `signoff/pending`.
 
 The lock-window rows were checked on the behavioural loop at tt (`make cases`, run once): with the
 pump at code 0 and the ring preset 150 ppm fast the drift is 10.2 ps, and with the modulator at
