@@ -13,22 +13,48 @@ Nngate_off ngate enb vss vss nmos_rvt nfin=1 l=20n $ holds the sinks off while d
 * reference diode
 Niref iref iref iref_foot vss nmos_rvt nfin=32 l=40n $ eight 1.25 uA units from the 10 uA reference
 
+* code buffers
+Nicp0_p icpb0 icp0 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
+Nicp0_n icpb0 icp0 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Nicpd0_p icpd0 icpb0 vdd vdd pmos_rvt nfin=1 l=20n $ drives its switch gate
+Nicpd0_n icpd0 icpb0 vss vss nmos_rvt nfin=1 l=20n $ drives its switch gate
+Nicp1_p icpb1 icp1 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
+Nicp1_n icpb1 icp1 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Nicpd1_p icpd1 icpb1 vdd vdd pmos_rvt nfin=1 l=20n $ drives its switch gate
+Nicpd1_n icpd1 icpb1 vss vss nmos_rvt nfin=1 l=20n $ drives its switch gate
+Nicp2_p icpb2 icp2 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
+Nicp2_n icpb2 icp2 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Nicpd2_p icpd2 icpb2 vdd vdd pmos_rvt nfin=1 l=20n $ drives its switch gate
+Nicpd2_n icpd2 icpb2 vss vss nmos_rvt nfin=1 l=20n $ drives its switch gate
+Nicp3_p icpb3 icp3 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
+Nicp3_n icpb3 icp3 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Nicpd3_p icpd3 icpb3 vdd vdd pmos_rvt nfin=2 l=20n $ one fin for four switch fins
+Nicpd3_n icpd3 icpb3 vss vss nmos_rvt nfin=2 l=20n $ one fin for four switch fins
+Nicp4_p icpb4 icp4 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
+Nicp4_n icpb4 icp4 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Nicpd4_p icpd4 icpb4 vdd vdd pmos_rvt nfin=4 l=20n $ one fin for four switch fins
+Nicpd4_n icpd4 icpb4 vss vss nmos_rvt nfin=4 l=20n $ one fin for four switch fins
+Nicp5_p icpb5 icp5 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
+Nicp5_n icpb5 icp5 vss vss nmos_rvt nfin=1 l=20n $ logic only
+Nicpd5_p icpd5 icpb5 vdd vdd pmos_rvt nfin=8 l=20n $ one fin for four switch fins
+Nicpd5_n icpd5 icpb5 vss vss nmos_rvt nfin=8 l=20n $ one fin for four switch fins
+
 * current DAC into the source diode
 * Switch each bit below its mirror device, with the full supply on its gate.
 * A PMOS switch at pd had only pd to turn it on and starved the DAC at high codes.
 Nref_sw iref_foot enbuf vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, as the bit switches
 Ndac0 pd iref dac0 vss nmos_rvt nfin=4 l=40n $ one unit
-Ndac0_sw dac0 icp0 vss vss nmos_lvt nfin=1 l=20n $ one fin a unit, same drop as the reference
+Ndac0_sw dac0 icpd0 vss vss nmos_lvt nfin=1 l=20n $ one fin a unit, same drop as the reference
 Ndac1 pd iref dac1 vss nmos_rvt nfin=8 l=40n $ two units
-Ndac1_sw dac1 icp1 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit, same drop as the reference
+Ndac1_sw dac1 icpd1 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit, same drop as the reference
 Ndac2 pd iref dac2 vss nmos_rvt nfin=16 l=40n $ four units
-Ndac2_sw dac2 icp2 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit, same drop as the reference
+Ndac2_sw dac2 icpd2 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit, same drop as the reference
 Ndac3 pd iref dac3 vss nmos_rvt nfin=32 l=40n $ eight units
-Ndac3_sw dac3 icp3 vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, same drop as the reference
+Ndac3_sw dac3 icpd3 vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, same drop as the reference
 Ndac4 pd iref dac4 vss nmos_rvt nfin=64 l=40n $ sixteen units
-Ndac4_sw dac4 icp4 vss vss nmos_lvt nfin=16 l=20n $ one fin a unit, same drop as the reference
+Ndac4_sw dac4 icpd4 vss vss nmos_lvt nfin=16 l=20n $ one fin a unit, same drop as the reference
 Ndac5 pd iref dac5 vss nmos_rvt nfin=128 l=40n $ thirty-two units
-Ndac5_sw dac5 icp5 vss vss nmos_lvt nfin=32 l=20n $ one fin a unit, same drop as the reference
+Ndac5_sw dac5 icpd5 vss vss nmos_lvt nfin=32 l=20n $ one fin a unit, same drop as the reference
 Npd_a pd_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
 Npd_b pd_2 pd pd_1 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
 Npd_c pd_3 pd pd_2 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
@@ -85,6 +111,18 @@ Namp_out ngate amp_load vss vss nmos_rvt nfin=4 l=40n $ mirror load near the sin
 Cmid mid vss {25f*cscale} $ dominant pole of the replica loop
 
 * wire loads
+Cw_icpb0 icpb0 vss {cwire*cscale}
+Cw_icpd0 icpd0 vss {cwire*cscale}
+Cw_icpb1 icpb1 vss {cwire*cscale}
+Cw_icpd1 icpd1 vss {cwire*cscale}
+Cw_icpb2 icpb2 vss {cwire*cscale}
+Cw_icpd2 icpd2 vss {cwire*cscale}
+Cw_icpb3 icpb3 vss {cwire*cscale}
+Cw_icpd3 icpd3 vss {cwire*cscale}
+Cw_icpb4 icpb4 vss {cwire*cscale}
+Cw_icpd4 icpd4 vss {cwire*cscale}
+Cw_icpb5 icpb5 vss {cwire*cscale}
+Cw_icpd5 icpd5 vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 Cw_enbuf enbuf vss {cwire*cscale}
 Cw_iref_foot iref_foot vss {cwire*cscale}

@@ -21,3 +21,5 @@ Each bit is now switched by an NMOS device below its mirror device, driven by th
 These are the pump bench on the schematic (`signoff sim build/configs/duffel_clock_pump.toml pump --corner tt`, and `ss`, `ff`), before in a copy of the tree with the previous pump.
 
 What is left at ss comes from the reference: the bias cell delivers 11.43 µA at ss and 125 °C, 14.3% over its 10 µA, and the pump's own error adds 3.6% at code 6 and Vc = 0.25 V.
+
+**Follow-up.** The NMOS bit switches were first driven straight from the icp pins, against the rule that every control input enters its block through the block's own inverter. Each bit now passes two inverters inside the pump, the second sized one fin for four switch fins. By hand after that change (`make sim BENCH=pump CORNER=ss` and `CORNER=ff`, schematic): pump_current 11.34% and 2.77%, pump_gain_window 5.11% and 7.09%, pump_settling 0.15% and 0.11%; `make sim BENCH=pfd_cp CORNER=ss`: static offset +2.77 / -6.62 ps. tt was not rerun.
