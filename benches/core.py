@@ -111,11 +111,11 @@ def find_band(run, env, parents, target_hz, vc=VMID):
     return chosen, measured[chosen]
 
 
-def lock_point(run, env, parents, band, target_hz, guess=VMID, at_guess=None):
+def lock_point(run, env, parents, band, target_hz, guess=VMID, at_guess=None, record=None):
     """Vc giving the target frequency in a band, the gain there and the frequency reached.
 
     The search starts from the guess, whose frequency may be given, and a point 20 mV from it
-    towards the target.
+    towards the target. Each (Vc, frequency) run is appended to record when one is given.
     """
     if at_guess is None:
         at_guess = oscillator_frequency(run, env, parents, band, guess)
@@ -134,6 +134,8 @@ def lock_point(run, env, parents, band, target_hz, guess=VMID, at_guess=None):
             break
     else:
         raise BenchError(f"no Vc within {LOCK_TOLERANCE:g} of {target_hz / 1e9:g} GHz in band {band}")
+    if record is not None:
+        record.extend(points)
     (v0, f0), (v1, f1) = points[-2], points[-1]
     return v1, (f1 - f0) / (v1 - v0), f1
 
@@ -209,6 +211,17 @@ def settled_state(run, env, parents, params, settle, vc, margin):
     say(f"settled state at {instant * 1e9:.3f} ns, Vc there {numpy.interp(instant, time, wave['xdut.vc']):.4f} V, "
         f"next clk_div edge {edge * 1e9:.3f} ns")
     return instant, edge - instant
+
+
+def write_state_vc(run, vc):
+    """Move Vc and the filter's zero node in the settled state to a new preset."""
+    path = run / "state.spice"
+    lines = path.read_text().splitlines()
+    start = [index for index, line in enumerate(lines) if line.startswith(".ic v(xdut.vc)=")]
+    if len(start) != 1:
+        raise BenchError("the settled state holds no single Vc line")
+    lines[start[0]] = f".ic v(xdut.vc)={vc:.6f} v(xdut.xfilter.zero)={vc:.6f}"
+    path.write_text("\n".join(lines) + "\n")
 
 
 def gain_code(target_hz, step):

@@ -1,6 +1,7 @@
 """Divider bench"""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -289,10 +290,13 @@ def run_one(env, cells_text, name, frequency, sequence, whole=True):
             break
         except BenchError:
             log = run / "divider.log"
-            stuck = log.is_file() and "timestep too small" in log.read_text().lower()
-            if not stuck or step == MAX_STEPS[-1]:
+            text = log.read_text() if log.is_file() else ""
+            if "timestep too small" not in text.lower() or step == MAX_STEPS[-1]:
                 raise
-            spice.say(f"{name}: no convergence with a {step * 1e12:g} ps step, retrying")
+            log.rename(run / f"divider_{step * 1e12:g}ps.log")
+            halt = re.search(r"timestep too small; time = ([-+0-9.e]+)", text, re.IGNORECASE)
+            where = f" at {float(halt.group(1)) * 1e9:.2f} ns" if halt else ""
+            spice.say(f"{name}: no convergence with a {step * 1e12:g} ps step{where}, retrying")
     spice.say(f"{name}: done")
     return spice.waveforms(run / "divider.txt")
 

@@ -8,6 +8,7 @@ import numpy
 
 import core
 import measure
+import model as model_bench
 import spice
 from spice import BenchError, say
 
@@ -31,12 +32,20 @@ FIRST_FALL = 0.1e-9
 FIRST_EDGE = 1.5e-9           # from the settled state to the first clk_div edge
 EDGE = 20e-12
 SETTLE_TIME = "10n"
+PRESET_TRIMS = 2
+SETTLE_CYCLES = 5000
+CODE_MATCH = 0.9
+CODE_SLACK = 1
+PATTERN_START = 2
+PRESET_TOLERANCE = 20e-6
 
-# Keep the step at 2.5 ps: at 5 ps the whole deck stopped with "timestep too small" at the
-# second detector edge pair, and the kit's devices do not shorten the step at edges. A run that
-# still stops is repeated once at a shorter step. Start ff at 2 ps: at 2.5 ps its loop stopped
-# 125 ns into the run, and the rerun cost a whole transient.
-STEPS = {"tt": ["2.5p", "2p"], "ss": ["2.5p", "2p"], "ff": ["2p", "1.5p"]}
+# Keep the step at 4 ps, 60 a VCO period: at 5 ps the whole deck stopped with "timestep too
+# small", and the kit's devices do not shorten the step at edges. A run that still stops is
+# repeated once at a shorter step. Against 2.5 ps, a 4 ps step moved clk_div edges by 4.9 ps
+# over 20 ns of the tt loop, a ring error of 2.8e-4 that the preset trim takes up. Start ff at
+# 2 ps: its deck stopped within 1.6 ns at 4 and 3 ps, with Gear too, and 125 ns into the run at
+# 2.5 ps.
+STEPS = {"tt": ["4p", "2.5p"], "ss": ["4p", "2.5p"], "ff": ["2p", "1.5p"]}
 
 
 def steps(env):
@@ -112,6 +121,105 @@ def loop_run(run, env, parents, params, rises, stop_time, steps):
     return wave, edges
 
 
+def ring_points(run, env, parents, band, record):
+    """(Vc, frequency) of the band at the window's ends and at every Vc the search ran, sorted."""
+    points = dict(record)
+    for vc in core.WINDOW:
+        points[vc] = core.oscillator_frequency(run, env, parents, band, vc)
+        say(f"band {band}: {points[vc] / 1e9:.4f} GHz at Vc {vc:.3f} V")
+    return sorted(points.items())
+
+
+def model_parameters(run, env, band, points, delay):
+    """The model's parameter file of step scope: the band's ring, the pump, the DTC, the filter,
+    vmid and the divider delay, all at the corner temperature."""
+    params = model_bench.model_module("params")
+    pump = model_bench.pump_points(env, model_bench.PUMP_VC[0], model_bench.PUMP_SKEWS)
+    netlist = Path(env["netlist"]).read_text()
+    records = {
+        "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
+        "ring": [(env["temp"], band, vc, frequency) for vc, frequency in points],
+        "pump": [(model_bench.PUMP_VC[0], skew, charge) for skew, charge in pump],
+        "icp_step": [(model_bench.pump_step(pump),)],
+        "dtc": [(env["temp"], code, delay) for code, delay in model_bench.dtc_rows(env, None)],
+        "filter": [model_bench.filter_values(netlist, env["rscale"], env["cscale"])],
+        "vmid": [(model_bench.vmid(env),)],
+        "sampler_offset": [(model_bench.SAMPLER_OFFSET,)],
+        "sampler_trim_step": [(model_bench.SAMPLER_TRIM_STEP,)],
+        "divider_delay": [(delay,)],
+    }
+    path = run / "parameters.txt"
+    try:
+        params.write(path, records, scope="step",
+                     comments=[f"corner {env['corner']}, band {band} at the corner temperature, measured by benches/loop.py"])
+    except params.ParameterError as exc:
+        raise BenchError(f"parameter file: {exc}") from exc
+    return path
+
+
+def codes_at(wave, times, vdd):
+    """DTC code on the code lines at each given time."""
+    codes = numpy.zeros(len(times), dtype=int)
+    for bit in range(8):
+        name = f"v(dtc_code{bit})"
+        if name not in wave:
+            raise BenchError(f"the loop run lacks {name}")
+        codes += (numpy.interp(times, wave["time"], wave[name]) > 0.5 * vdd).astype(int) << bit
+    return codes
+
+
+def code_match(model, transistor):
+    """Share of cycles on which two DTC code sequences differ by their median difference, within
+    CODE_SLACK.
+
+    The model's codes may stand a fixed amount from the transistors', rounded either way, which
+    moves every reference edge alike and leaves the step response as it is.
+    """
+    model, transistor = numpy.asarray(model, dtype=int), numpy.asarray(transistor, dtype=int)
+    if model.size == 0 or model.shape != transistor.shape:
+        raise BenchError(f"code_match: {model.size} model codes against {transistor.size}")
+    difference = model - transistor
+    return float(numpy.mean(numpy.abs(difference - numpy.median(difference)) <= CODE_SLACK))
+
+
+def model_error(run, path, band, gain, skew, codes):
+    """Largest difference of the model's step response from the transistors', in percent of the
+    step; both responses start at the edge before the step.
+
+    The model settles for SETTLE_CYCLES plus 0 to 4 cycles before its step, and the bench keeps
+    the start whose DTC codes follow the transistors' codes cycle for cycle, so that the
+    fractional pattern falls on the same cycles in both. The transistors' modulator leaves its
+    reset code on the edges before PATTERN_START, which the match skips.
+    """
+    runner = model_bench.model_module("runner")
+    agreement = model_bench.model_module("agreement")
+    cycles = skew.size - STEP_EDGE
+    transistor = skew[STEP_EDGE - 1:]
+    wanted = codes[STEP_EDGE - 1:]
+    best = None
+    try:
+        for extra in range(5):
+            result = runner.run("step", path, run / "model", n_int=INTEGER_WORD, n_frac=FRACTION_WORD,
+                                band=band, icp=ICP_CODE, gain=gain, step_s=-PHASE_STEP, cycles=cycles,
+                                settle=SETTLE_CYCLES + extra)
+            matched = code_match(result["code"][PATTERN_START:wanted.size], wanted[PATTERN_START:])
+            say(f"model settled {SETTLE_CYCLES + extra} cycles: DTC codes match on {matched * 100:.0f}% of the cycles")
+            if best is None or matched > best[0]:
+                best = (matched, result)
+        matched, result = best
+        if matched < CODE_MATCH:
+            raise BenchError(f"no model start matches the transistors' DTC codes (best {matched * 100:.0f}%)")
+        response = [result["skew_before_s"]] + list(result["skew_s"])
+        error = agreement.model_error_pct(transistor, response, PHASE_STEP)
+    except BenchError:
+        raise
+    except Exception as exc:
+        raise BenchError(f"model step: {exc}") from exc
+    numpy.savetxt(run / "model_step.csv", numpy.column_stack([transistor, response[:cycles + 1]]),
+                  delimiter=",", header="transistor_skew_s,model_skew_s", comments="")
+    return error
+
+
 def options():
     parser = argparse.ArgumentParser(description="closed loop on transistors")
     parser.add_argument("--icp", type=int, default=ICP_CODE, help="pump code")
@@ -132,7 +240,8 @@ def body():
 
     # Find the band and the lock point
     band, at_vmid = core.find_band(run, env, parents, TARGET_HZ)
-    vc_lock, kvco, _ = core.lock_point(run, env, parents, band, TARGET_HZ, core.VMID, at_vmid)
+    searched = []
+    vc_lock, kvco, _ = core.lock_point(run, env, parents, band, TARGET_HZ, core.VMID, at_vmid, searched)
 
     # Measure the pump and the DTC step
     icp = core.pump_current(run, env, parents, vc_lock, ICP_CODE)
@@ -156,7 +265,23 @@ def body():
     quiet = {**params, **core.bits("icp", 0, 6)}
     first = FIRST_EDGE - intrinsic - 0.5 * gain * step - EDGE / 2
     rises = first + PERIOD * numpy.arange(STEP_EDGE + 1)
-    _, edges = loop_run(run, env, parents, quiet, rises, rises[-1] + PERIOD / 2, steps(env))
+    aim_hz = TARGET_HZ * (1 + args.preset_ppm * 1e-6)
+
+    # Trim the preset to the deck's own ring
+    # The oscillator runs hold Vc from a source with the ring alone, and the whole deck's ring
+    # ran about 4e-4 away from them at the same Vc. Left in, that error is a frequency step on
+    # top of the phase step, so the preset follows the free-running ring of this deck.
+    for trim in range(PRESET_TRIMS + 1):
+        wave, edges = loop_run(run, env, parents, quiet, rises, rises[-1] + PERIOD / 2, steps(env))
+        free_hz = measure.frequency(wave["time"], wave["v(xdut.clk_vco)"], 0.5 * env["vdd"], start=FIRST_EDGE)
+        error = free_hz / aim_hz - 1
+        say(f"free-running ring at Vc {vc_preset:.5f} V: {free_hz / 1e9:.6f} GHz, {error * 1e6:+.0f} ppm from the aim")
+        if abs(error) <= PRESET_TOLERANCE:
+            break
+        if trim == PRESET_TRIMS:
+            raise BenchError(f"the free-running ring stays {error * 1e6:+.0f} ppm from the aim after {PRESET_TRIMS} trims")
+        vc_preset += (aim_hz - free_hz) / kvco
+        core.write_state_vc(run, vc_preset)
     free_skew = measure.skew(edges["ref_d"][:STEP_EDGE + 1], edges["clk_div"], PERIOD / 2)
     say(f"free-running skews {', '.join(f'{value * 1e12:.1f}' for value in free_skew)} ps")
 
@@ -193,6 +318,18 @@ def body():
     say(f"last {LAST_CYCLES} cycles: largest skew {lock_error * 1e12:.2f} ps, drift {drift * 1e12:.2f} ps, "
         f"{total} VCO edges against {int(ratios.sum())}, {count_error} miscounted in single periods")
 
+    # Compare with the model
+    if args.icp == ICP_CODE and args.fraction == FRACTION_WORD and args.preset_ppm == 0 and not behavioural:
+        delay = measure.divider_delay(edges["clk_vco"], feedback, 1 / TARGET_HZ)
+        say(f"divider delay in the loop {delay * 1e12:.1f} ps")
+        path = model_parameters(run, env, band, ring_points(run, env, parents, band, searched), delay)
+        codes = codes_at(wave, rises[:reference.size], env["vdd"])
+        model_error_pct = model_error(run, path, band, gain, skew, codes)
+        say(f"model against transistors over {skew.size - STEP_EDGE} cycles: {model_error_pct:.1f}% of the step")
+    else:
+        model_error_pct = None
+        say("no model comparison: the run differs from the model's step case")
+
     # Keep the traces
     numpy.savetxt(run / "skew.csv", numpy.column_stack([reference, skew]),
                   delimiter=",", header="time_s,skew_s", comments="")
@@ -209,10 +346,13 @@ def body():
     spice.figure(prefix + "skew_drift_ps", drift * 1e12)
     spice.figure(prefix + "step_error_ps", step_error * 1e12)
     spice.figure(prefix + "vc_answer_cycles", answer)
+    if model_error_pct is not None:
+        spice.figure("model_error_pct", model_error_pct)
     spice.figure("first_skew_ps", first_skew * 1e12)
     spice.figure("band", band)
     spice.figure("kvco_ghz_per_v", kvco / 1e9)
     spice.figure("vc_lock_v", vc_lock)
+    spice.figure("vc_preset_v", vc_preset)
     spice.figure("icp_ua", icp * 1e6)
     spice.figure("dtc_step_ps", step * 1e12)
     spice.figure("dtc_gain_code", gain)

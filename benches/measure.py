@@ -133,14 +133,19 @@ def skew_drift(skews, half):
     return float(abs(skews[-half:].mean() - skews[:half].mean()))
 
 
-def step_response_error(measured, modelled, step, before=0.0, modelled_before=0.0):
-    """Largest difference between two step responses, each less its skew before the step, as a
-    percentage of the step."""
-    measured = numpy.asarray(measured, dtype=float)
-    modelled = numpy.asarray(modelled, dtype=float)
-    if measured.ndim != 1 or measured.size == 0 or measured.shape != modelled.shape:
-        raise BenchError("step_response_error: need two responses of equal length")
-    if not (numpy.all(numpy.isfinite(measured)) and numpy.all(numpy.isfinite(modelled))) or step == 0:
-        raise BenchError("step_response_error: non-finite response or a zero step")
-    difference = (measured - before) - (modelled - modelled_before)
-    return float(100 * numpy.max(numpy.abs(difference)) / abs(step))
+def divider_delay(vco_edges, divider_edges, period):
+    """Mean time from each divider edge's last VCO edge to it, over the divider edges that have
+    one within a VCO period before them."""
+    vco = numpy.asarray(vco_edges, dtype=float)
+    divider = numpy.asarray(divider_edges, dtype=float)
+    if vco.ndim != 1 or divider.ndim != 1 or vco.size < 2 or not period > 0:
+        raise BenchError("divider_delay: need VCO and divider edges and a period")
+    if not (numpy.all(numpy.isfinite(vco)) and numpy.all(numpy.isfinite(divider))):
+        raise BenchError("divider_delay: non-finite edges")
+    divider = divider[(divider > vco[0]) & (divider <= vco[-1] + period)]
+    if divider.size == 0:
+        raise BenchError("divider_delay: no divider edge among the VCO edges")
+    delays = divider - vco[numpy.searchsorted(vco, divider) - 1]
+    if numpy.any(delays >= period):
+        raise BenchError("divider_delay: a divider edge has no VCO edge within a period before it")
+    return float(delays.mean())

@@ -35,7 +35,7 @@ PUMP_SKEWS = tuple(step * 1e-12 for step in range(-20, 21, 5)) + (-100e-12, -60e
 PUMP_VC = (0.35,)
 DTC_CODES = tuple(round(index * 255 / 31) for index in range(32))
 DIVIDER_RATIO = 16
-DIVIDER_PERIODS = 5
+DIVIDER_PERIODS = 3
 # Hold the sampler ideal: the transistor sampler and its bench do not exist yet.
 SAMPLER_OFFSET = 0.0
 # Take the design's trim step of 1 ps until the sampler bench measures it at each corner.
@@ -257,28 +257,56 @@ def worse_thermal(first, second):
 
 # measurements
 
-def ring_table(env, temperature=None):
-    """Tuning table rows (band, vc, f_ghz) at one temperature, two ngspice runs of eight bands."""
+def ring_table(env, temperature=None, reference=None, margin=None):
+    """Tuning table rows (band, vc, f_ghz) at one temperature (None for the corner's).
+
+    Without a reference one chain of runs, each band timed from the slower one; with a table at
+    another temperature, each band timed from its own rows there with a margin, two runs of eight
+    bands at once.
+    """
     ring = bench_module("ring")
     options = {} if temperature is None else {"temperature": temperature}
-    half = BANDS // 2
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(ring.simulate, env, first, half, **options) for first in (0, half)]
-        waves = {}
-        for job in jobs:
-            waves.update(job.result())
+    if reference is None:
+        waves = ring.simulate(env, 0, BANDS, **options)
+    else:
+        rows = ring.by_band(reference)
+        half = BANDS // 2
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(ring.simulate, env, first, half, reference=rows, margin=margin, **options)
+                    for first in (0, half)]
+            waves = {}
+            for job in jobs:
+                waves.update(job.result())
     table = []
     for band in range(BANDS):
-        wave = waves[band]
-        if "time" not in wave or "v(clk_vco)" not in wave:
-            raise BenchError(f"ring band {band}: waveform lacks time or v(clk_vco)")
-        for control, (start, stop) in zip(ring.CONTROL, ring.windows()):
+        wave = waves.get(band, {})
+        if "time" not in wave or "v(clk_vco)" not in wave or "windows" not in wave:
+            raise BenchError(f"ring band {band}: waveform lacks time, v(clk_vco) or its windows")
+        for control, (start, stop) in zip(ring.CONTROL, wave["windows"]):
             frequency = ring.window_frequency(wave["time"], wave["v(clk_vco)"], env["vdd"], start, stop)
             table.append((band, control, frequency / 1e9))
     label = "corner" if temperature is None else f"{temperature:g} C"
     say(f"ring at {label}: band 0 {table[0][2]:.3f} to {table[len(ring.CONTROL) - 1][2]:.3f} GHz, "
         f"band 15 {table[-len(ring.CONTROL)][2]:.3f} to {table[-1][2]:.3f} GHz")
     return table
+
+
+def ring_tables(env):
+    """Tuning tables at the corner's temperature and at 40 and 105 C, keyed by temperature.
+
+    The corner's table runs as one chain, and each further table, nearest first, is timed from
+    the nearest table already measured.
+    """
+    ring = bench_module("ring")
+    tables = {env["temp"]: ring_table(env)}
+    remaining = [temperature for temperature in DRIFT_TEMPERATURES if temperature != env["temp"]]
+    while remaining:
+        temperature = min(remaining, key=lambda wanted: min(abs(wanted - known) for known in tables))
+        nearest = min(tables, key=lambda known: abs(known - temperature))
+        tables[temperature] = ring_table(env, temperature, tables[nearest],
+                                         ring.temperature_margin(temperature - nearest))
+        remaining.remove(temperature)
+    return tables
 
 
 def pump_points(env, vc, skews):
@@ -416,13 +444,14 @@ def check_interfaces():
     divider = bench_module("divider")
     dtc = bench_module("dtc")
     ring = bench_module("ring")
-    wanted = [(ring, "simulate"), (ring, "drift"), (ring, "gain_spread"), (ring, "windows"),
-              (ring, "window_frequency"), (dtc, "table"), (divider, "run_one")]
+    wanted = [(ring, "simulate"), (ring, "drift"), (ring, "gain_spread"), (ring, "windows"), (ring, "by_band"),
+              (ring, "temperature_margin"), (ring, "window_frequency"), (dtc, "table"), (divider, "run_one")]
     missing = [f"{module.__name__}.{name}" for module, name in wanted if not hasattr(module, name)]
     if missing:
         raise BenchError("missing " + ", ".join(missing))
-    if "temperature" not in inspect.signature(ring.simulate).parameters:
-        raise BenchError("ring.simulate takes no temperature")
+    parameters = inspect.signature(ring.simulate).parameters
+    if "temperature" not in parameters or "reference" not in parameters:
+        raise BenchError("ring.simulate takes no temperature or no reference")
     model_module("runner")
 
 
@@ -444,10 +473,7 @@ def full(env, base):
     for temperature in DRIFT_TEMPERATURES:
         if temperature not in dtc_tables:
             dtc_tables[temperature] = dtc_rows(env, temperature)
-    tables = {env["temp"]: ring_table(env)}
-    for temperature in DRIFT_TEMPERATURES:
-        if temperature not in tables:
-            tables[temperature] = ring_table(env, temperature)
+    tables = ring_tables(env)
 
     # Check the loop over the searched bands
     print_loop(loop_rows(tables[env["temp"]], mid, filter_rc, step, law))

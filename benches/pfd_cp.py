@@ -4,6 +4,7 @@ import itertools
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,16 +30,20 @@ PELGROM = 1.2e-3 * 1e-6  # V m
 FIN_WIDTH = 0.0705e-6  # m
 HALF_BRACKET = 6e-12
 SEARCH_LIMIT = 4
+FOLLOW_LIMIT = 2e-12
 GAIN_OFFSETS = tuple(step * 1e-12 for step in range(-20, 21, 5))
 CURRENT_OFFSETS = (-100e-12, -60e-12, 60e-12, 100e-12)
 CODE = 18
 WORKERS = 2
-SEARCH_RELTOL = 1.5e-3
+SEARCH_RELTOL = 3e-3
 GAIN_RELTOL = 1e-3
 SEARCH_STEP = "100p"
 GAIN_STEP = "50p"
-RETRIES = ((1e-3, "100p"), (1e-3, "50p"), (5e-4, "30p"))
+RETRIES = ((1.5e-3, "100p"), (1e-3, "100p"), (1e-3, "50p"), (5e-4, "30p"))
 STALL = re.compile(r"timestep too small|gmin stepping failed|source stepping failed|singular matrix", re.IGNORECASE)
+
+NODESETS = {}
+NODESETS_LOCK = threading.Lock()
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -92,6 +97,23 @@ def mismatch_netlist(text, seed, cells=MISMATCH_CELLS):
     if missing:
         raise BenchError("netlist lacks cell " + ", ".join(missing))
     return "\n".join(out) + "\n"
+
+
+def operating_deck(text):
+    """The charge deck cut to an operating point that prints every node."""
+    start = text.find("\n.tran ")
+    if start < 0:
+        raise BenchError("charge deck has no .tran line")
+    return text[:start + 1] + ".control\nop\nprint all\n.endc\n.end\n"
+
+
+def nodeset_lines(values):
+    """A .nodeset line for each node voltage of a printed operating point."""
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(values.items())
+             if "#" not in name and name not in ("vdd", "vss")]
+    if not lines:
+        raise BenchError("the operating point printed no node voltage")
+    return "* nominal operating point\n" + "\n".join(lines) + "\n"
 
 
 def nearest_sample(time_axis, instant):
@@ -149,6 +171,23 @@ def bracketed_zero(points):
     if points and points[-1][1] == 0:
         return points[-1][0]
     return None
+
+
+def bracket_slope(points):
+    """Charge per skew of the two nearest points of opposite sign, or None if not bracketed."""
+    points = sorted(points)
+    for (s1, q1), (s2, q2) in zip(points, points[1:]):
+        if q1 * q2 <= 0 and q1 != q2:
+            return (q2 - q1) / (s2 - s1)
+    return None
+
+
+def slope_zero(point, slope):
+    """Zero-charge skew one step from a (skew, charge) point along a known slope."""
+    if slope is None or not math.isfinite(slope) or slope >= 0:
+        raise BenchError(f"slope step: slope {slope} is not a falling charge")
+    skew, charge = point
+    return skew - charge / slope
 
 
 def offset_search(evaluate, centre, half=HALF_BRACKET, limit=SEARCH_LIMIT):
@@ -233,10 +272,40 @@ class Bench:
         self.base = self.env["dir"] / name
         self.netlists = {}
         self.names = itertools.count(1)
+        self.slopes = {}
         source = Path(self.env["netlist"]).read_text()
         self.netlists[0] = None
         for seed in seeds:
             self.netlists[seed] = mismatch_netlist(source, seed)
+
+    def nodeset(self):
+        """Node voltages of the nominal operating point at the middle Vc point, run once a corner.
+
+        Every run starts its operating point from them, which spares the gmin stepping that
+        took most of a second a run.
+        """
+        key = (self.env["header"], self.env["netlist"])
+        with NODESETS_LOCK:
+            if key not in NODESETS:
+                folder = spice.folder(self.base, "operating")
+                (folder / "nodeset.spice").write_text("* none\n")
+                deck = self.base / "operating.sp"
+                deck.write_text(operating_deck((spice.ROOT / DECK).read_text()))
+                middle = VC_POINTS[len(VC_POINTS) // 2]
+                values = spice.run(deck, folder, params=self.params(middle, [], SEARCH_RELTOL, SEARCH_STEP))
+                NODESETS[key] = nodeset_lines(values)
+                say(f"operating point: {len(NODESETS[key].splitlines()) - 1} nodes")
+            return NODESETS[key]
+
+    def params(self, vc, skews, tolerance, step):
+        """Deck parameters of one run."""
+        params = {"cwire": "0.15f", "vc_test": vc, "twarm": spice.spice_number(WARM_EDGE),
+                  "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": step,
+                  "reltol": spice.spice_number(tolerance),
+                  "tstop": spice.spice_number(FIRST_EDGE + (max(len(skews), 1) - 1) * PERIOD + WINDOW[1] + 0.1e-9)}
+        for cycle in range(CYCLES):
+            params[f"s{cycle}"] = spice.spice_number(skews[cycle] if cycle < len(skews) else 0.0)
+        return params
 
     def run(self, seed, vc, skews, reltol=SEARCH_RELTOL, step=SEARCH_STEP):
         """Charges of one transient whose cycles take the given skews.
@@ -254,14 +323,9 @@ class Bench:
             folder = spice.folder(self.base, name)
             if self.netlists[seed] is not None:
                 (folder / "cells.spice").write_text(self.netlists[seed])
-            params = {"cwire": "0.15f", "vc_test": vc, "twarm": spice.spice_number(WARM_EDGE),
-                      "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": step,
-                      "reltol": spice.spice_number(tolerance),
-                      "tstop": spice.spice_number(FIRST_EDGE + (len(skews) - 1) * PERIOD + WINDOW[1] + 0.1e-9)}
-            for cycle in range(CYCLES):
-                params[f"s{cycle}"] = spice.spice_number(skews[cycle] if cycle < len(skews) else 0.0)
+            (folder / "nodeset.spice").write_text(self.nodeset())
             try:
-                values = spice.run(DECK, folder, params=params)
+                values = spice.run(DECK, folder, params=self.params(vc, skews, tolerance, step))
             except BenchError as error:
                 log = folder / (Path(DECK).stem + ".log")
                 text = log.read_text() if log.is_file() else ""
@@ -277,32 +341,62 @@ class Bench:
         raise BenchError("no solver setting left")
 
     def offset(self, seed, vc, centre):
-        """Static offset at one seed and Vc point."""
-        zero = offset_search(lambda skews: self.run(seed, vc, skews)[1], centre)
+        """Static offset at one seed and Vc point.
+
+        After the seed's first bracket, one cycle at the last offset and a step along that
+        bracket's slope stand for a new bracket while the step stays within FOLLOW_LIMIT.
+        """
+        points = []
+
+        def evaluate(skews):
+            found = self.run(seed, vc, skews)[1]
+            points.extend(found)
+            return found
+
+        zero = None
+        if self.slopes.get(seed) is not None:
+            point = evaluate([centre])[0]
+            estimate = slope_zero(point, self.slopes[seed])
+            if abs(estimate - point[0]) <= FOLLOW_LIMIT:
+                zero = estimate
+            centre = estimate
+        if zero is None:
+            zero = offset_search(evaluate, centre)
+            self.slopes[seed] = bracket_slope(points)
         say(f"seed {seed} Vc {vc:.2f} V: offset {zero * 1e12:+.2f} ps")
         return zero
 
     def sweep(self, seed):
-        """Offsets of one seed over the Vc points, each search centred on the previous point's."""
+        """Offsets of one seed over the Vc points, each search started on the line through the
+        previous two points' offsets."""
         out = {}
-        centre = 0.0
+        zeros = [0.0]
         for vc in VC_POINTS:
-            out[vc] = centre = self.offset(seed, vc, centre)
+            centre = 2 * zeros[-1] - zeros[-2] if len(zeros) > 2 else zeros[-1]
+            zeros.append(self.offset(seed, vc, centre))
+            out[vc] = zeros[-1]
         return out
 
-    def gain(self, vc, lock):
-        """Gain error, pump current and reset width about the lock point at one Vc."""
-        skews = [lock + offset for offset in GAIN_OFFSETS + CURRENT_OFFSETS]
-        wave, points = self.run(0, vc, skews, reltol=GAIN_RELTOL, step=GAIN_STEP)
-        current, source, sink = pump_current(points, lock)
+    def gain(self, vc, lock, current=None):
+        """Gain error, pump current and reset width about the lock point at one Vc.
+
+        A bench that has measured the pump's static current passes it, and the sweep then
+        leaves out the large skews that would measure it again.
+        """
+        offsets = GAIN_OFFSETS if current else GAIN_OFFSETS + CURRENT_OFFSETS
+        wave, points = self.run(0, vc, [lock + offset for offset in offsets], reltol=GAIN_RELTOL,
+                                step=GAIN_STEP)
+        if current:
+            label = f"static current {current * 1e6:.2f} uA"
+        else:
+            current, source, sink = pump_current(points, lock)
+            label = f"source {source * 1e6:.2f} uA, sink {sink * 1e6:.2f} uA"
         near = [point for point in points if abs(point[0] - lock) <= 20.5e-12]
         error = incremental_gain_error(near, current)
         reference = measure.crossings(wave["time"], wave["v(ref_d)"], self.env["vdd"] / 2, "rise")
         reference = reference[reference > FIRST_EDGE - PERIOD / 8]
-        centre = len(GAIN_OFFSETS) // 2
-        width = reset_width(wave, reference[centre])
-        say(f"Vc {vc:.2f} V: source {source * 1e6:.2f} uA, sink {sink * 1e6:.2f} uA, "
-            f"gain error {error:.2f}%, reset {width * 1e12:.1f} ps")
+        width = reset_width(wave, reference[len(GAIN_OFFSETS) // 2])
+        say(f"Vc {vc:.2f} V: {label}, gain error {error:.2f}%, reset {width * 1e12:.1f} ps")
         return error, current, width
 
 

@@ -10,8 +10,10 @@ RATIO = 18
 ICP_CODE = 18
 START = 20e-9
 STOP = 40e-9
-STEPS = ["2.5p", "2p"]
 SETTLE_TIME = "10n"
+
+# Hold the core to the loop bench's 4 ps step
+STEPS = ["4p", "2.5p"]
 FIRST_EDGE = 1.5e-9
 
 

@@ -33,6 +33,16 @@ def code_bits(code, prefix, suffix=""):
     return {f"{prefix}{bit}{suffix}": (int(code) >> bit) & 1 for bit in range(6)}
 
 
+def vc_sweep(points):
+    """Start, stop and step of a dc sweep through evenly spaced Vc points."""
+    if len(points) < 2:
+        raise BenchError("Vc sweep: fewer than two points")
+    steps = numpy.diff(points)
+    if steps[0] <= 0 or not numpy.allclose(steps, steps[0], rtol=1e-6, atol=0.0):
+        raise BenchError(f"Vc sweep: points {points} are not evenly rising")
+    return float(points[0]), float(points[-1]), float(steps[0])
+
+
 def current_error(current, code):
     """Departure in percent of a pump current from 1.25 uA times the code."""
     if code <= 0:
@@ -79,17 +89,27 @@ class Bench:
         self.currents = {}
 
     def static(self, code, vc):
-        """Sink, source and reference currents at a static code, each run once."""
+        """Sink, source and reference currents at a static code, one sweep over VC_POINTS."""
         if (code, vc) in self.currents:
             return self.currents[code, vc]
-        folder = spice.folder(self.base, f"current_code{code}_vc{int(round(vc * 1000))}")
-        params = {"cwire": "0.15f", "vc_test": vc, **code_bits(code, "icp")}
+        if vc not in VC_POINTS:
+            raise BenchError(f"Vc {vc} V is not a swept point")
+        folder = spice.folder(self.base, f"current_code{code}")
+        first, last, step = vc_sweep(VC_POINTS)
+        params = {"cwire": "0.15f", "vc_test": first, "vc_first": first, "vc_last": last,
+                  "vc_step": step, **code_bits(code, "icp")}
         values = spice.run(CURRENT_DECK, folder, params=params)
-        sink, source, level, reference = spice.need(values, "sink_current", "source_current",
-                                                    "vc_level", "reference_current")
-        say(f"code {code}, Vc {vc:.2f} V (held at {level:.3f} V): sink {sink * 1e6:.2f} uA, "
-            f"source {source * 1e6:.2f} uA, reference {reference * 1e6:.2f} uA")
-        self.currents[code, vc] = {"sink": sink, "source": source, "reference": reference}
+        if spice.need(values, "points") != len(VC_POINTS):
+            raise BenchError(f"code {code}: the sweep gave {values['points']:g} points")
+        for index, point in enumerate(VC_POINTS):
+            sink, source, level, reference = spice.need(
+                values, *(f"{name}_{index}" for name in
+                          ("sink_current", "source_current", "vc_level", "reference_current")))
+            say(f"code {code}, Vc {point:.2f} V (held at {level:.3f} V): sink {sink * 1e6:.2f} uA, "
+                f"source {source * 1e6:.2f} uA, reference {reference * 1e6:.2f} uA")
+            if abs(level - point) > 5e-3:
+                raise BenchError(f"code {code}: Vc held at {level:.3f} V, not {point:.3f} V")
+            self.currents[code, point] = {"sink": sink, "source": source, "reference": reference}
         return self.currents[code, vc]
 
     def step(self, name, enable, before, after):
@@ -132,7 +152,8 @@ def body():
     centre = 0.0
     for vc in VC_POINTS:
         centre = charge.offset(0, vc, centre)
-        gains.append(charge.gain(vc, centre)[0])
+        currents = bench.static(pfd_cp.CODE, vc)
+        gains.append(charge.gain(vc, centre, current=(currents["sink"] + currents["source"]) / 2)[0])
 
     figure("settle_error_pct", measure.worst(settle, "max"))
     figure("icp_error_pct", measure.worst(errors, "max"))

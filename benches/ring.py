@@ -16,11 +16,18 @@ import spice  # noqa: E402
 DECK = Path(__file__).resolve().parent / "ring" / "tuning.sp"
 BANDS = 16
 CONTROL = (0.25, 0.30, 0.35, 0.40, 0.45)
-FIRST_HOLD = 2.9e-9
-HOLD = 2.0e-9
-START_UP = 1.2e-9
-SETTLE = 0.3e-9
+START_UP = 1.8e-9
+SETTLE = 0.5e-9
+WINDOW = 1.7e-9
 MAX_STEP = 3e-12
+FIRST_STEP = 6e-12
+RETRY_STEP = 5e-12
+LONGEST_STEP = 10e-12
+STEPS_PER_CYCLE = 40
+WINDOW_PERIODS = 3
+NEIGHBOUR_MARGIN = 1.05
+BAND_SPEED_UP = 1.10
+DRIFT_BOUND = 0.001
 RANGE_LOW_GHZ = 2.5
 RANGE_HIGH_GHZ = 4.5
 OVERLAP_PCT = 10.0
@@ -30,18 +37,52 @@ MIDDLE = 0.35
 DRIFT_TEMPERATURES = (40.0, 105.0)
 
 
+def timing(periods=None, fastest=None, step=MAX_STEP):
+    """Step, Vc step times and measurement windows of one band's run.
+
+    Without a prediction each window is 1.7 ns, which holds three rising edges down to 1.77 GHz,
+    at the given step. With periods (an upper bound on the band's period at each Vc) each window
+    holds three of them, and fastest (a lower bound on its shortest period) sets the step to 40
+    a cycle. The first window opens after the start-up, each later one after the settling.
+    """
+    if periods is None:
+        lengths = [WINDOW] * len(CONTROL)
+    else:
+        if len(periods) != len(CONTROL) or fastest is None or min(periods) <= 0 or fastest <= 0:
+            raise spice.BenchError(f"timing: unusable prediction {periods!r}, {fastest!r}")
+        lengths = [WINDOW_PERIODS * period for period in periods]
+        step = min(max(fastest / STEPS_PER_CYCLE, MAX_STEP), LONGEST_STEP)
+    windows, ends, start = [], [], START_UP
+    for length in lengths:
+        windows.append((start, start + length))
+        ends.append(start + length)
+        start += length + SETTLE
+    return {"step": step, "steps": ends[:-1], "windows": windows, "stop": ends[-1]}
+
+
+def predict(frequencies, widen, quicken):
+    """Timing of a band from its frequencies in GHz at each Vc in a run like it: the periods
+    widened by one factor bound the windows, and the shortest shortened by another sets the step."""
+    if len(frequencies) != len(CONTROL) or not all(numpy.isfinite(frequencies)) or min(frequencies) <= 0:
+        raise spice.BenchError(f"predict: unusable frequencies {frequencies!r}")
+    periods = [1e-9 / frequency for frequency in frequencies]
+    return timing([period * widen for period in periods], min(periods) / quicken)
+
+
+def temperature_margin(difference):
+    """Margin of a prediction from a table at another temperature: 3% and the drift row's
+    bound of 0.1%/C over the difference."""
+    return 1.03 + DRIFT_BOUND * abs(difference)
+
+
 def step_times():
-    """Start of each control step after the first."""
-    return [FIRST_HOLD + index * HOLD for index in range(len(CONTROL) - 1)]
+    """Start of each control step after the first, without a prediction."""
+    return timing()["steps"]
 
 
 def windows():
-    """Measurement window (start, stop) of each control step, after start-up and settling."""
-    steps = step_times()
-    stop = steps[-1] + HOLD
-    starts = [START_UP] + [time + SETTLE for time in steps]
-    stops = steps + [stop]
-    return list(zip(starts, stops))
+    """Measurement window (start, stop) of each control step, without a prediction."""
+    return timing()["windows"]
 
 
 def window_frequency(time, signal, vdd, start, stop):
@@ -73,6 +114,17 @@ def duty_cycle(time, signal, vdd, start, stop):
             raise spice.BenchError("duty cycle: edges out of order")
         high.append((fall[0] - first) / (second - first))
     return 100.0 * float(numpy.mean(high))
+
+
+def whole_period_current(time, clock, current, vdd, start, stop):
+    """Mean current out of a supply source over the whole clock periods (rise to rise) within
+    a window, so that a window of a few periods counts no part period."""
+    time = numpy.asarray(time, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    rises = measure.crossings(time[inside], numpy.asarray(clock, dtype=float)[inside], vdd / 2, "rise")
+    if rises.size < 2:
+        raise spice.BenchError("current: fewer than two rising edges")
+    return -measure.charge(time, current, rises[0], rises[-1]) / (rises[-1] - rises[0])
 
 
 def band_limits(table):
@@ -140,24 +192,95 @@ def header_at(run_folder, temperature):
     path.write_text("\n".join(lines) + "\n")
 
 
-def simulate(env, first, count, temperature=None):
-    """Run one ngspice process over a run of bands and return their waveforms.
+def run_band(env, band, plan, temperature=None):
+    """One ngspice process over one band with a timing from timing(); its waveforms.
 
     With a temperature the corner's process and supply are kept and only its .temp line changes.
+    A run that stops on a step too small is run again at 5 ps, then at 3 ps: at ff the bias cell's
+    start-up stopped some bands at 6 to 7 ps.
     """
-    name = f"bands{first}-{first + count - 1}"
-    if temperature is not None:
-        name += f"_t{temperature:g}"
+    name = f"band{band}" + ("" if temperature is None else f"_t{temperature:g}")
     run_folder = spice.folder(env["dir"], name)
     if temperature is not None:
         header_at(run_folder, temperature)
-    steps = step_times()
-    params = {"cwire": "0.15f", "first": first, "count": count,
-              "tstop": spice.spice_number(steps[-1] + HOLD), "tstep": spice.spice_number(MAX_STEP)}
-    params.update({f"t{index + 1}": spice.spice_number(time) for index, time in enumerate(steps)})
+    params = {"cwire": "0.15f", "first": band, "count": 1, "tstop": spice.spice_number(plan["stop"])}
+    params.update({f"t{index + 1}": spice.spice_number(time) for index, time in enumerate(plan["steps"])})
     params.update({f"vc{index}": spice.spice_number(value) for index, value in enumerate(CONTROL)})
-    spice.run(DECK, run_folder, params=params)
-    return {band: spice.waveforms(run_folder / f"band{band}.txt") for band in range(first, first + count)}
+    steps = [plan["step"]] + [step for step in (RETRY_STEP, MAX_STEP) if step < plan["step"]]
+    for step in steps:
+        try:
+            spice.run(DECK, run_folder, params={**params, "max_step": step})
+            break
+        except spice.BenchError:
+            log = run_folder / (DECK.stem + ".log")
+            stuck = log.is_file() and "timestep too small" in log.read_text().lower()
+            if not stuck or step == steps[-1]:
+                raise
+            spice.say(f"band {band}: no convergence at a {step * 1e12:.2f} ps step, retrying")
+    wave = spice.waveforms(run_folder / f"band{band}.txt")
+    wave["windows"] = list(plan["windows"])
+    return wave
+
+
+def band_frequencies(wave, vdd):
+    """Frequency in GHz in each window of one band's run."""
+    for name in ("time", "v(clk_vco)", "windows"):
+        if name not in wave:
+            raise spice.BenchError(f"band waveform lacks {name}")
+    return [window_frequency(wave["time"], wave["v(clk_vco)"], vdd, start, stop) / 1e9
+            for start, stop in wave["windows"]]
+
+
+def simulate(env, first, count, temperature=None, reference=None, margin=None):
+    """Run a run of bands, slowest first, one ngspice process each, and return their waveforms,
+    each with its measurement windows under "windows".
+
+    With reference (frequencies in GHz at each Vc by band, from another temperature) each band's
+    timing comes from its own reference row with a margin, by default the one for 150 C; without,
+    from the slower band just run, and the first band takes the windows without a prediction at a
+    6 ps step. A band whose timing fails (too few edges in a window, or fewer than 36 steps a
+    cycle) is run again with those windows at 3 ps.
+    """
+    results, slower = {}, None
+    for band in reversed(range(first, first + count)):
+        if reference is not None:
+            widen = temperature_margin(150.0) if margin is None else margin
+            plan = predict(reference[band], widen, widen)
+        elif slower is not None:
+            plan = predict(slower, NEIGHBOUR_MARGIN, BAND_SPEED_UP)
+        else:
+            plan = timing(step=FIRST_STEP)
+        wave = run_band(env, band, plan, temperature)
+        try:
+            frequencies = band_frequencies(wave, env["vdd"])
+            cycle = 1e-9 / max(frequencies)
+            if plan["step"] > MAX_STEP and cycle < 0.9 * STEPS_PER_CYCLE * plan["step"]:
+                raise spice.BenchError(f"{cycle / plan['step']:.0f} steps a cycle")
+        except spice.BenchError as exc:
+            if plan == timing():
+                raise
+            spice.say(f"band {band}: timing failed ({exc}), running again with 1.7 ns windows at 3 ps")
+            plan = timing()
+            wave = run_band(env, band, plan, temperature)
+            frequencies = band_frequencies(wave, env["vdd"])
+        spice.say(f"band {band:2d}" + ("" if temperature is None else f" at {temperature:g} C")
+                  + f": {frequencies[0]:.3f} to {frequencies[-1]:.3f} GHz, step "
+                  f"{plan['step'] * 1e12:.2f} ps, {plan['stop'] * 1e9:.2f} ns")
+        results[band] = wave
+        slower = frequencies
+    return results
+
+
+def by_band(table):
+    """Frequencies in GHz at each Vc of CONTROL, by band, from rows (band, vc, f_ghz)."""
+    out = {}
+    for band, points in curves(table).items():
+        found = dict(points)
+        missing = [control for control in CONTROL if control not in found]
+        if missing:
+            raise spice.BenchError(f"band {band} lacks Vc points {missing}")
+        out[band] = [found[control] for control in CONTROL]
+    return out
 
 
 def curves(table):
@@ -233,11 +356,14 @@ def band_steps(table):
     return steps
 
 
-def all_bands(env, temperature=None):
-    """Waveforms of every band, two ngspice processes of eight bands each."""
+def all_bands(env, temperature=None, reference=None, margin=None):
+    """Waveforms of every band. Without a reference one chain, each band timed from the slower
+    one; with one, two ngspice processes of eight bands each at once."""
+    if reference is None:
+        return simulate(env, 0, BANDS, temperature)
     half = BANDS // 2
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(simulate, env, first, half, temperature) for first in (0, half)]
+        jobs = [pool.submit(simulate, env, first, half, temperature, reference, margin) for first in (0, half)]
         results = {}
         for job in jobs:
             results.update(job.result())
@@ -248,12 +374,10 @@ def frequency_table(env, results):
     """Tuning rows (band, vc, f_ghz) from the waveforms of every band."""
     table = []
     for band in range(BANDS):
-        wave = results[band]
-        for name in ("time", "v(clk_vco)"):
-            if name not in wave:
-                raise spice.BenchError(f"band {band}: waveform {name} missing")
-        for control, (start, stop) in zip(CONTROL, windows()):
-            table.append((band, control, window_frequency(wave["time"], wave["v(clk_vco)"], env["vdd"], start, stop) / 1e9))
+        if band not in results:
+            raise spice.BenchError(f"band {band}: no waveform")
+        for control, frequency in zip(CONTROL, band_frequencies(results[band], env["vdd"])):
+            table.append((band, control, frequency))
     return table
 
 
@@ -272,7 +396,9 @@ def drift_body():
     tables = {}
     for temperature in DRIFT_TEMPERATURES:
         spice.say(f"corner {env['corner']} process and supply at {temperature:g} C")
-        tables[temperature] = frequency_table(env, all_bands(env, temperature))
+        reference = by_band(tables[DRIFT_TEMPERATURES[0]]) if tables else None
+        tables[temperature] = frequency_table(env, all_bands(env, temperature, reference,
+                                                             temperature_margin(temperature - DRIFT_TEMPERATURES[0])))
     cold, hot = DRIFT_TEMPERATURES
     for band in range(BANDS):
         own_cold = [row for row in tables[cold] if row[0] == band]
@@ -301,18 +427,19 @@ def body():
     table, current, duty = [], {}, {}
     for band in range(BANDS):
         wave = results[band]
-        for name in ("time", "v(clk_vco)", "v(clk_out)", "v(vc)", "i(Vring_supply)"):
+        for name in ("time", "v(clk_vco)", "v(clk_out)", "v(vc)", "i(Vring_supply)", "windows"):
             if name not in wave:
                 raise spice.BenchError(f"band {band}: waveform {name} missing")
         time = wave["time"]
-        for control, (start, stop) in zip(CONTROL, windows()):
+        for control, (start, stop) in zip(CONTROL, wave["windows"]):
             inside = (time >= start) & (time <= stop)
             held = wave["v(vc)"][inside]
             if numpy.abs(held - control).max() > 2e-3:
                 raise spice.BenchError(f"band {band}: Vc strays from {control} V in its window")
             frequency = window_frequency(time, wave["v(clk_vco)"], vdd, start, stop) / 1e9
             table.append((band, control, frequency))
-            current[band, control] = -float(numpy.mean(wave["i(Vring_supply)"][inside]))
+            current[band, control] = whole_period_current(time, wave["v(clk_vco)"], wave["i(Vring_supply)"],
+                                                          vdd, start, stop)
             duty[band, control] = duty_cycle(time, wave["v(clk_out)"], vdd, start, stop)
         own = table[-len(CONTROL):]
         mean_gain = (own[0][2] - own[-1][2]) / (own[-1][1] - own[0][1])

@@ -126,9 +126,11 @@ for none) and the test or run that covers it. A run named as pending is listed i
        and starts the loop from every node of that state without ``uic``; the phase step is a shift
        of the reference edges through the same 200 ohm source.
      - Loop bench rows loop_step_start (skew at the first edge pair less the 40 ps step: 0.07 ps
-       at tt, 0.13 ps at ss) and loop_pump_answer. The point-by-point comparison with the model
-       (model_agreement) is pending: the loop bench does not yet measure the full parameter file
-       the model needs.
+       at tt, 0.13 ps at ss) and loop_pump_answer. The loop bench trims the preset to the whole
+       deck's free-running ring (it ran 206 to 553 ppm slow at the ring-alone lock point) and
+       compares its step response with the model's from a step-scope parameter file
+       (model_agreement): 11.5% of the step at tt, 9.4% at ss and 12.1% at ff with the model's start matched
+       by DTC codes (hand runs, schematic against model).
    * - 14
      - A free-running ring 150 ppm fast with the pump off, or a ratio of 16.19, still scores
        under 20 ps on the lock figure.
@@ -156,7 +158,10 @@ for none) and the test or run that covers it. A run named as pending is listed i
        was cut from 14.5 to about 10 CPU minutes a corner and the DTC bench sweeps 256 codes in
        about 3; faults aim at short benches (pump, clock gate, model gain, logic, reset).
      - Every bench prints ``cpu_minutes``; ``scripts/cpu_minutes.py`` prints each bench run's
-       figure and their sum after ``signoff run`` in ``make test``.
+       figure and their sum after ``signoff run`` in ``make test``. The loop runs at a 4 ps step
+       at tt and ss (2 ps at ff, where larger steps stop), the ring tables, the pump and the
+       detector's offset search were cut by about a half, and the sum is still over the 180 CPU
+       minutes set (``signoff/pending``, ci_cpu).
    * - 17
      - Pump gain was taken at Vc = 0.35 V only and against the bench's own measured current, so a
        dead zone at one end of the window or a pump at half current would pass.

@@ -15,6 +15,7 @@ module dtc_model
     function automatic real delay(int code);
         int low, high;
         real weight, d;
+        need_temperature(temperature);
         bracket(dtc_temperatures, temperature, low, high, weight, "dtc");
         d = (1.0 - weight) * dtc_point(low, real'(code)) + weight * dtc_point(high, real'(code));
         assert (d > 0.0 && d < 0.5 / fref) else $fatal(1, "DTC delay %g s at code %0d", d, code);

@@ -27,6 +27,10 @@ package model_parameters;
     localparam real WINDOW_HIGH = 0.45;
     localparam int PUMP_TABLE_CODE = 18;
 
+    // Scope of the file: a step-scope file holds one band at the corner temperature
+    bit step_scope = 0;
+    int step_band = -1;
+
     int seen[string];
     bit loaded = 0;
 
@@ -137,14 +141,40 @@ package model_parameters;
         return 0;
     endfunction
 
+    // Check a step-scope file's one band and one temperature
+    function automatic void check_step_scope();
+        if (ring_temperatures.size() != 1 || ring_temperatures[0] != corner_temperature)
+            fail($sformatf("a step-scope file holds the ring table at the corner temperature %g C only",
+                           corner_temperature));
+        if (dtc_temperatures.size() != 1 || dtc_temperatures[0] != corner_temperature)
+            fail($sformatf("a step-scope file holds the dtc table at the corner temperature %g C only",
+                           corner_temperature));
+        if (ring_vc[0].num() != 1) fail("a step-scope file holds the ring table of one band only");
+        void'(ring_vc[0].first(step_band));
+    endfunction
+
+    // Refuse what a step-scope file does not hold
+    function automatic void need_band(int band);
+        if (step_scope && band != step_band)
+            fail($sformatf("the step-scope parameter file holds band %0d only, not band %0d", step_band, band));
+    endfunction
+
+    function automatic void need_temperature(real temperature);
+        if (step_scope && temperature != corner_temperature)
+            fail($sformatf("the step-scope parameter file holds %g C only, not %g C", corner_temperature,
+                           temperature));
+    endfunction
+
     function automatic void check_tables();
         string required[] = '{"vdd", "temp", "fref", "icp_step", "filter", "vmid",
                               "sampler_offset", "sampler_trim_step", "divider_delay", "ring", "pump", "dtc"};
         foreach (required[i]) if (!seen.exists(required[i])) fail($sformatf("record %s missing", required[i]));
 
         // Check the tuning table
+        if (step_scope) check_step_scope();
         foreach (ring_temperatures[t]) begin
             for (int band = 0; band < 16; band++) begin
+                if (step_scope && band != step_band) continue;
                 if (!ring_vc[t].exists(band) || ring_vc[t][band].size() < 5)
                     fail($sformatf("ring table at %g C has fewer than 5 points on band %0d",
                                    ring_temperatures[t], band));
@@ -157,8 +187,8 @@ package model_parameters;
                                        ring_temperatures[t], band));
             end
         end
-        if (!has_temperature(ring_temperatures, 40.0) || !has_temperature(ring_temperatures, 105.0)
-            || !has_temperature(ring_temperatures, corner_temperature))
+        if (!step_scope && (!has_temperature(ring_temperatures, 40.0) || !has_temperature(ring_temperatures, 105.0)
+                            || !has_temperature(ring_temperatures, corner_temperature)))
             fail("ring table needs 40 C, 105 C and the corner temperature");
 
         // Check the charge table
@@ -180,8 +210,8 @@ package model_parameters;
         end
 
         // Check the delay table
-        if (!has_temperature(dtc_temperatures, 40.0) || !has_temperature(dtc_temperatures, 105.0)
-            || !has_temperature(dtc_temperatures, corner_temperature))
+        if (!step_scope && (!has_temperature(dtc_temperatures, 40.0) || !has_temperature(dtc_temperatures, 105.0)
+                            || !has_temperature(dtc_temperatures, corner_temperature)))
             fail("dtc table needs 40 C, 105 C and the corner temperature");
         foreach (dtc_temperatures[t])
             if (dtc_code[t][0] != 0.0 || dtc_code[t][$] != 255.0)
@@ -196,7 +226,7 @@ package model_parameters;
     // Read the parameter file
     function automatic void load(string path);
         int file = $fopen(path, "r");
-        string line, name;
+        string line, name, text;
         real a, b, c, d;
         int count, fields, place, number = 0;
         if (file == 0) fail($sformatf("cannot open parameter file %s", path));
@@ -214,6 +244,13 @@ package model_parameters;
                 "sampler_offset": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_offset); end
                 "sampler_trim_step": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_trim_step); end
                 "divider_delay":  begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, divider_delay); end
+                "scope": begin
+                    count = $sscanf(line, "%s %s", name, text);
+                    if (count != 2 || fields != 2 || text != "step") fail($sformatf("line %0d: scope must be step", number));
+                    if (seen.exists(name)) fail("record scope given twice");
+                    seen[name] = 1;
+                    step_scope = 1;
+                end
                 "filter": begin
                     count = $sscanf(line, "%s %f %f %f", name, a, b, c);
                     if (count != 4 || fields != 4) fail($sformatf("line %0d: filter needs R1 C1 C2", number));

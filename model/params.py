@@ -16,6 +16,10 @@ DRIFT_TEMPERATURES = (40.0, 105.0)
 CLOSE_SKEWS = 9
 FAR_SKEWS = (-100e-12, -60e-12, 60e-12, 100e-12)
 
+# A step-scope file holds one band and the corner temperature, and says so in one line
+SCOPES = ("full", "step")
+SCOPE_LINE = ("step",)
+
 
 class ParameterError(ValueError):
     """A parameter file or record that the model cannot use."""
@@ -32,15 +36,31 @@ def number(text):
     return value
 
 
-def check(records):
-    """Raise on a missing, unknown, repeated or malformed record."""
-    unknown = sorted(set(records) - set(FIELDS))
+def scope_of(records):
+    """The scope that the records declare: 'step' with a scope record, 'full' without."""
+    rows = records.get("scope")
+    if rows is None:
+        return "full"
+    if list(rows) != [SCOPE_LINE]:
+        raise ParameterError(f"scope record {rows!r} is not one line 'scope step'")
+    return "step"
+
+
+def check(records, scope="full"):
+    """Raise on a missing, unknown, repeated or malformed record, or a file of another scope."""
+    if scope not in SCOPES:
+        raise ParameterError(f"unknown scope {scope!r}")
+    declared = scope_of(records)
+    if declared != scope:
+        raise ParameterError(f"the file is of {declared} scope, not {scope}")
+    numeric = {name: rows for name, rows in records.items() if name != "scope"}
+    unknown = sorted(set(numeric) - set(FIELDS))
     if unknown:
         raise ParameterError("unknown records " + ", ".join(unknown))
-    missing = [name for name in FIELDS if not records.get(name)]
+    missing = [name for name in FIELDS if not numeric.get(name)]
     if missing:
         raise ParameterError("missing records " + ", ".join(missing))
-    for name, rows in records.items():
+    for name, rows in numeric.items():
         if name in SINGLE and len(rows) != 1:
             raise ParameterError(f"record {name} appears {len(rows)} times")
         for row in rows:
@@ -49,7 +69,10 @@ def check(records):
             for value in row:
                 if not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ParameterError(f"record {name} holds {value!r}")
-    coverage(records)
+    if scope == "full":
+        coverage(records)
+    else:
+        step_coverage(records)
 
 
 def coverage(records):
@@ -63,6 +86,11 @@ def coverage(records):
                 raise ParameterError(f"ring at {temperature:g} C, band {band}: {len(points)} Vc points")
         if not any(abs(row[0] - temperature) < 1e-6 for row in records["dtc"]):
             raise ParameterError(f"no dtc table at {temperature:g} C")
+    pump_coverage(records)
+
+
+def pump_coverage(records):
+    """Raise when the pump table at some Vc leaves out a skew."""
     for vc in {row[0] for row in records["pump"]}:
         skews = [row[1] for row in records["pump"] if row[0] == vc]
         close = [skew for skew in skews if abs(skew) <= 20.5e-12]
@@ -72,26 +100,71 @@ def coverage(records):
                                  "or a skew of +-60 or +-100 ps missing")
 
 
-def write(path, records, comments=()):
-    """Write records {name: [row of numbers, ...]} as one line a row, comments first."""
+def step_coverage(records):
+    """Raise unless the ring and DTC tables hold one band and the file's temperature alone."""
+    temperature = records["temp"][0][0]
+    for name in ("ring", "dtc"):
+        others = sorted({row[0] for row in records[name] if abs(row[0] - temperature) >= 1e-6})
+        if others:
+            raise ParameterError(f"{name} rows at {', '.join(f'{value:g}' for value in others)} C: "
+                                 f"a step-scope file holds {temperature:g} C only")
+    band = band_of(records)
+    points = {row[2] for row in records["ring"]}
+    if len(points) < LEAST_VC_POINTS:
+        raise ParameterError(f"ring at {temperature:g} C, band {band}: {len(points)} Vc points")
+    pump_coverage(records)
+
+
+def band_of(records):
+    """The one band of a step-scope file's ring table."""
+    bands = sorted({row[1] for row in records["ring"]})
+    if len(bands) != 1:
+        raise ParameterError(f"ring rows on bands {', '.join(f'{band:g}' for band in bands)}: "
+                             "a step-scope file holds one band")
+    if bands[0] not in range(BANDS):
+        raise ParameterError(f"ring band {bands[0]:g} is not one of 0 to {BANDS - 1}")
+    return int(bands[0])
+
+
+def cut(records, band):
+    """A step-scope copy of full records: one band of the ring and the DTC table at the file's temperature."""
     check(records)
+    temperature = records["temp"][0][0]
+    out = {name: list(rows) for name, rows in records.items()}
+    out["scope"] = [SCOPE_LINE]
+    out["ring"] = [row for row in records["ring"] if abs(row[0] - temperature) < 1e-6 and row[1] == band]
+    out["dtc"] = [row for row in records["dtc"] if abs(row[0] - temperature) < 1e-6]
+    check(out, "step")
+    return out
+
+
+def write(path, records, comments=(), scope="full"):
+    """Write records {name: [row of numbers, ...]} as one line a row, comments first, the scope next."""
+    if scope == "step" and "scope" not in records:
+        records = {"scope": [SCOPE_LINE], **records}
+    check(records, scope)
     lines = [f"# {comment}" for comment in comments]
+    if scope != "full":
+        lines.append(" ".join(("scope",) + SCOPE_LINE))
     for name in FIELDS:
         for row in records[name]:
             lines.append(" ".join([name] + [f"{value:.9g}" for value in row]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read(path):
-    """Records of a parameter file, checked as write checks them."""
+def read(path, scope="full"):
+    """Records of a parameter file, checked as write checks them for a scope; None takes the file's own."""
     records = {}
     for number_, line in enumerate(Path(path).read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
+        if words[0] == "scope":
+            records.setdefault("scope", []).append(tuple(words[1:]))
+            continue
         try:
             records.setdefault(words[0], []).append(tuple(number(word) for word in words[1:]))
         except ParameterError as exc:
             raise ParameterError(f"line {number_}: {exc}") from exc
-    check(records)
+    check(records, scope_of(records) if scope is None else scope)
     return records

@@ -25,6 +25,8 @@ module ring_vco_model
     function automatic real frequency(real vc);
         int low, high;
         real weight, f;
+        need_band(band);
+        need_temperature(temperature);
         bracket(ring_temperatures, temperature, low, high, weight, "ring");
         f = (1.0 - weight) * ring_point(low, band, vc) + weight * ring_point(high, band, vc);
         assert (f > 0.0 && f < 1e12) else $fatal(1, "ring frequency %g Hz at band %0d, Vc %g V", f, band, vc);

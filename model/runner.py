@@ -1,6 +1,7 @@
 """Model runner"""
 
 import argparse
+import importlib.util
 import math
 import subprocess
 import sys
@@ -35,6 +36,35 @@ class ModelError(RuntimeError):
 
 def say(message):
     print(f"[runner] {message}", file=sys.stderr, flush=True)
+
+
+def parameter_module():
+    """model/params.py by path, since the benches load this runner by path too."""
+    spec = importlib.util.spec_from_file_location("model_params", MODEL / "params.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def parameter_scope(params):
+    """Scope of a parameter file and its records, checked against the scope it declares."""
+    module = parameter_module()
+    path = Path(params)
+    if not path.is_file():
+        raise ModelError(f"parameter file {path} is missing")
+    try:
+        found = module.read(path, scope=None)
+    except module.ParameterError as exc:
+        raise ModelError(f"parameter file {path}: {exc}") from exc
+    return module.scope_of(found), found
+
+
+def need_full(params, scenario):
+    """Refuse a parameter file that holds less than every band and temperature."""
+    scope, found = parameter_scope(params)
+    if scope != "full":
+        raise ModelError(f"{scenario} needs a full parameter file, and {params} is of {scope} scope: "
+                         f"band {parameter_module().band_of(found)} at {found['temp'][0][0]:g} C only")
 
 
 def sources():
@@ -202,22 +232,31 @@ def step(params, folder, n_int, n_frac, band, icp, gain, step_s, cycles=200, set
     """Skew at each reference cycle, the clk_div edge minus the ref_d edge, after a step.
 
     A positive step_s delays every reference edge from the first one in the record on, so the
-    first skew is about -step_s and the loop then pulls it back to its static value.
+    first skew is about -step_s and the loop then pulls it back to its static value. skew_s holds
+    the cycles from the step on, and skew_before_s the skew of the last cycle before it; code
+    holds the DTC code of each of those cycles, the one before the step first. A step-scope
+    parameter file serves when it holds this band.
     """
+    scope, held_records = parameter_scope(params)
+    if scope == "step":
+        held = parameter_module().band_of(held_records)
+        if held != int(band):
+            raise ModelError(f"step on band {int(band)}, but the step-scope file {params} holds band {held} only")
     script = start(int(n_int), int(n_frac), icp=int(icp), gain=int(gain), band=int(band), lms=False)
     script += [f"run {int(settle)}", "record RECORD", "statistics on", f"shift {step_s}",
                f"run {int(cycles) + 1}", "statistics off", "record off", "finish"]
     run = simulate(folder, params, script, "step")
     run.waited(0)
     covered(run.statistics[0], "step")
-    # Drop the cycle whose edge came before the shift
-    table = records(run)[1: int(cycles) + 1]
+    # Keep the cycle whose edge came before the shift apart
+    table = records(run)[: int(cycles) + 1]
     skew = table[:, 2]
-    if len(skew) < int(cycles) or not numpy.all(numpy.isfinite(skew)):
+    if len(skew) < int(cycles) + 1 or not numpy.all(numpy.isfinite(skew)):
         raise ModelError("a reference cycle had no detector pair")
     if not numpy.all(table[:, 6] == int(band)):
         raise ModelError("the band moved during the step")
-    return {"skew_s": [float(value) for value in skew]}
+    return {"skew_s": [float(value) for value in skew[1:]], "skew_before_s": float(skew[0]),
+            "code": [int(value) for value in table[:, 9]]}
 
 
 def settle_time(times, frequency, target_hz, written, tail=250):
@@ -237,6 +276,7 @@ def settle_time(times, frequency, target_hz, written, tail=250):
 
 def hop(params, folder, start_hz=2.5e9, target_hz=4.5e9, cycles=3000):
     """Time from the HOP write until the output frequency stays within 100 ppm."""
+    need_full(params, "hop")
     n_start, f_start = word(start_hz)
     n, f = word(target_hz)
     script = start(n_start, f_start) + [f"run {WARM_CYCLES}", "record RECORD",
@@ -255,6 +295,7 @@ def hop(params, folder, start_hz=2.5e9, target_hz=4.5e9, cycles=3000):
 
 def lock_window(params, folder, targets=None, ramp_cycles=5000, settle=1000):
     """Least margin of the locked Vc after a search at one end of 40 to 105 C and a drift to the other."""
+    need_full(params, "lock_window")
     targets = list(targets) if targets is not None else [2.5e9 + 0.25e9 * index for index in range(9)]
     if not targets:
         raise ModelError("no targets")
@@ -293,6 +334,7 @@ def lock_window(params, folder, targets=None, ramp_cycles=5000, settle=1000):
 
 def thermal(params, folder, target_hz, ramp_cycles=250000):
     """Phase error, slips and band changes through 40 to 105 C and back in 2 ms."""
+    need_full(params, "thermal")
     n, f = word(target_hz)
     script = start(n, f, temperature=40) + [f"run {WARM_CYCLES}", f"read {DTC}", f"read {STATUS}", "statistics on",
                                             f"ramp 105 {int(ramp_cycles)}", f"read {DTC}", f"read {STATUS}",
@@ -338,6 +380,7 @@ def largest_spur(times, phase, ratio):
 
 def frac_spur(params, folder, target_hz=4.05e9, converge=50000, cycles=65536):
     """Largest spur of the output phase error after the DTC gain has converged."""
+    need_full(params, "frac_spur")
     n, f = word(target_hz)
     script = start(n, f) + [f"run {int(converge)}", "probe", f"read {DTC}", f"read {STATUS}", "record RECORD",
                             f"run {int(cycles) + 1}", "record off", f"read {STATUS}", "finish"]

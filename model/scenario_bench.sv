@@ -251,12 +251,16 @@ module scenario_bench;
                     count = $sscanf(line, "%s %s", command, text);
                     if (count != 2) fail($sformatf("garbled command: %s", line));
                     if (text == "corner") temperature = corner_temperature;
-                    else if ($sscanf(text, "%f", a) == 1) temperature = a;
+                    else if ($sscanf(text, "%f", a) == 1) begin
+                        need_temperature(a);
+                        temperature = a;
+                    end
                     else fail($sformatf("garbled command: %s", line));
                 end
                 "ramp": begin
                     count = $sscanf(line, "%s %f %f", command, a, b);
                     if (count != 3) fail($sformatf("garbled command: %s", line));
+                    need_temperature(a);
                     ramp(a, longint'(b));
                 end
                 "shift": begin
@@ -267,6 +271,7 @@ module scenario_bench;
                 "band": begin
                     count = $sscanf(line, "%s %f", command, a);
                     if (count != 2) fail($sformatf("garbled command: %s", line));
+                    need_band(int'(a));
                     band_override = int'(a);
                 end
                 "stop": begin

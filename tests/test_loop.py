@@ -174,26 +174,55 @@ def test_retry_takes_one_or_two_steps():
         spice.run_with_retry("benches/loop/loop.sp", ".", {}, [])
 
 
-def test_step_response_error_is_a_share_of_the_step():
-    step = 40e-12
-    decay = step * numpy.exp(-numpy.arange(30) / 5.0)
-    assert measure.step_response_error(decay, decay, step) == pytest.approx(0.0)
-    slower = step * numpy.exp(-numpy.arange(30) / 10.0)
-    expected = 100 * numpy.max(numpy.abs(decay - slower)) / step
-    assert measure.step_response_error(decay, slower, step) == pytest.approx(expected)
-    assert measure.step_response_error(slower, decay, step) == pytest.approx(expected)
-    assert expected == pytest.approx(25.0, abs=0.1)
-    # Take out each response's own skew before the step
-    assert measure.step_response_error(decay + 3e-12, decay - 2e-12, step, 3e-12, -2e-12) == pytest.approx(0.0, abs=1e-9)
-    assert measure.step_response_error(decay, -decay, step) == pytest.approx(200.0)
+def test_divider_delay_of_synthetic_edges():
+    vco, divider, _ = synthetic(16.2, 13107, periods=20)
+    period = 1 / (16.2 * REFERENCE_HZ)
+    assert measure.divider_delay(vco, divider, period) == pytest.approx(DIVIDER_DELAY, abs=1e-15)
+    assert measure.divider_delay(vco, divider + DIVIDER_DELAY, period) == pytest.approx(2 * DIVIDER_DELAY, abs=1e-15)
+    # A divider edge taken from the VCO's fall lands half a period later
+    assert measure.divider_delay(vco, divider + period / 2, period) == pytest.approx(DIVIDER_DELAY + period / 2, abs=1e-15)
 
 
-def test_step_response_error_rejects_garbled_input():
+def test_divider_delay_rejects_garbled_input():
+    vco, divider, _ = synthetic(16.2, 13107, periods=20)
+    period = 1 / (16.2 * REFERENCE_HZ)
     with pytest.raises(BenchError):
-        measure.step_response_error([1e-12, 2e-12], [1e-12], 40e-12)
+        measure.divider_delay([], divider, period)
     with pytest.raises(BenchError):
-        measure.step_response_error([], [], 40e-12)
+        measure.divider_delay(vco, divider - 1e-6, period)
     with pytest.raises(BenchError):
-        measure.step_response_error([numpy.nan], [0.0], 40e-12)
+        measure.divider_delay(vco, [numpy.nan], period)
     with pytest.raises(BenchError):
-        measure.step_response_error([1e-12], [0.0], 0.0)
+        measure.divider_delay(vco[::4], divider, period)
+
+
+def test_code_match_takes_a_fixed_offset_and_misses_a_shift():
+    pattern = numpy.tile([104, 78, 52, 26, 0], 10)
+    assert loop.code_match(pattern, pattern) == pytest.approx(1.0)
+    assert loop.code_match(pattern + 2, pattern) == pytest.approx(1.0)
+    assert loop.code_match(pattern, pattern + 2) == pytest.approx(1.0)
+    rounded = pattern + numpy.tile([2, 3, 2, 3, 2], 10)
+    assert loop.code_match(rounded, pattern) == pytest.approx(1.0)
+    assert loop.code_match(numpy.roll(rounded, 1), pattern) < loop.CODE_MATCH
+    shifted = numpy.roll(pattern, 1)
+    assert loop.code_match(shifted, pattern) == pytest.approx(0.8)
+    assert loop.code_match(shifted, pattern) < loop.CODE_MATCH
+
+
+def test_code_match_rejects_garbled_input():
+    with pytest.raises(BenchError):
+        loop.code_match([], [])
+    with pytest.raises(BenchError):
+        loop.code_match([1, 2, 3], [1, 2])
+
+
+def test_codes_at_reads_the_code_lines():
+    time = numpy.array([0.0, 1e-9, 2e-9, 3e-9])
+    codes = [0, 130, 255, 1]
+    wave = {"time": time}
+    for bit in range(8):
+        wave[f"v(dtc_code{bit})"] = numpy.array([0.7 * ((code >> bit) & 1) for code in codes])
+    assert list(loop.codes_at(wave, time, 0.7)) == codes
+    del wave["v(dtc_code7)"]
+    with pytest.raises(BenchError):
+        loop.codes_at(wave, time, 0.7)

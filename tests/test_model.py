@@ -26,11 +26,8 @@ FILTER_40NS = 0.3508054014
 
 
 @pytest.fixture(scope="module")
-def folder(tmp_path_factory):
-    path = tmp_path_factory.mktemp("model")
-    print("compiling the model once for the tests")
-    runner.compile_model(path)
-    return path
+def folder(model_folder):
+    return model_folder
 
 
 def open_loop(vc):

@@ -273,3 +273,25 @@ def test_pump_step():
         model.pump_step([(skew, -charge) for skew, charge in points])
     with pytest.raises(BenchError):
         model.pump_step(points[1:4])
+
+
+@pytest.mark.parametrize("corner, expected", [
+    (25.0, [(None, None), (40.0, 25.0), (105.0, 40.0)]),
+    (125.0, [(None, None), (105.0, 125.0), (40.0, 105.0)]),
+    (-40.0, [(None, None), (40.0, -40.0), (105.0, 40.0)]),
+    (40.0, [(None, None), (105.0, 40.0)]),
+])
+def test_ring_tables_time_each_table_from_the_nearest(monkeypatch, corner, expected):
+    calls = []
+
+    def fake_table(env, temperature=None, reference=None, margin=None):
+        calls.append((temperature, None if reference is None else reference[0][2], margin))
+        return [(0, 0.25, env["temp"] if temperature is None else temperature)]
+
+    monkeypatch.setattr(model, "ring_table", fake_table)
+    tables = model.ring_tables({"temp": corner})
+    assert [(temperature, source) for temperature, source, _ in calls] == expected
+    assert sorted(tables) == sorted({corner, 40.0, 105.0})
+    ring = model.bench_module("ring")
+    for temperature, source, margin in calls[1:]:
+        assert margin == pytest.approx(ring.temperature_margin(temperature - source))

@@ -269,3 +269,77 @@ def test_cycle_charges_ignores_alternating_solver_ringing():
     wave["i(Vmeter)"] = wave["i(Vmeter)"] + ringing
     for skew, charge in pfd_cp.cycle_charges(wave, VDD, range(2)):
         assert charge == pytest.approx(0.2e-15, abs=0.01e-15)
+
+
+# slope step
+def test_bracket_slope_is_the_slope_across_the_sign_change():
+    points = [(-6e-12, 0.2e-15), (6e-12, -0.1e-15), (20e-12, -0.5e-15)]
+    assert pfd_cp.bracket_slope(points) == pytest.approx(-0.3e-15 / 12e-12)
+    assert pfd_cp.bracket_slope(points[::-1]) == pytest.approx(-0.3e-15 / 12e-12)
+    assert pfd_cp.bracket_slope([(-6e-12, 0.2e-15), (6e-12, 0.1e-15)]) is None
+
+
+@pytest.mark.parametrize("offset", [-1.5e-12, 1.5e-12])
+def test_slope_zero_of_a_line_lands_on_the_offset_from_either_side(offset):
+    point = line_pump(offset)([0.0])[0]
+    assert pfd_cp.slope_zero(point, -ICP) == pytest.approx(offset, abs=1e-16)
+    assert pfd_cp.slope_zero(point, -2 * ICP) == pytest.approx(offset / 2, abs=1e-16)
+
+
+def test_slope_zero_rejects_a_rising_or_missing_slope():
+    for slope in (ICP, 0.0, None, math.nan):
+        with pytest.raises(BenchError):
+            pfd_cp.slope_zero((0.0, 1e-17), slope)
+
+
+class LinePumpBench(pfd_cp.Bench):
+    """A bench whose runs return an ideal pump's charges, with a different offset at each Vc."""
+
+    def __init__(self, zeros):
+        self.slopes = {}
+        self.zeros = zeros
+        self.runs = []
+
+    def run(self, seed, vc, skews, reltol=None, step=None):
+        self.runs.append(len(skews))
+        return None, line_pump(self.zeros[vc])(skews)
+
+
+def test_offset_follows_near_points_in_one_cycle_and_brackets_far_ones():
+    bench = LinePumpBench({0.25: 1e-12, 0.30: 2e-12, 0.35: 9e-12})
+    assert bench.offset(0, 0.25, 0.0) == pytest.approx(1e-12, abs=1e-16)
+    assert bench.offset(0, 0.30, 1e-12) == pytest.approx(2e-12, abs=1e-16)
+    assert bench.runs == [2, 1]
+    assert bench.offset(0, 0.35, 2e-12) == pytest.approx(9e-12, abs=1e-16)
+    assert bench.runs == [2, 1, 1, 2]
+
+
+# operating point
+def test_operating_deck_replaces_the_transient_with_an_operating_point():
+    text = "title\nR1 a 0 1k\n.tran 1p 1n\n.control\nrun\n.endc\n.end\n"
+    deck = pfd_cp.operating_deck(text)
+    assert deck.startswith("title\nR1 a 0 1k\n")
+    assert ".tran" not in deck and "\nop\nprint all\n" in deck
+    with pytest.raises(BenchError):
+        pfd_cp.operating_deck("title\nR1 a 0 1k\n.end\n")
+
+
+def test_nodeset_lines_keep_node_voltages_only():
+    values = {"vc": 0.35, "xpump.source_1": 0.64, "vdd": 0.7, "vdd#branch": -1e-5, "n.xpump.n1#d": 0.2}
+    text = pfd_cp.nodeset_lines(values)
+    assert ".nodeset v(vc)=0.35" in text and ".nodeset v(xpump.source_1)=0.64" in text
+    assert "vdd" not in text and "#" not in text.split("\n", 1)[1]
+    with pytest.raises(BenchError):
+        pfd_cp.nodeset_lines({"vdd#branch": -1e-5})
+
+
+def test_sweep_starts_each_search_on_the_line_through_the_last_two_offsets():
+    zeros = dict(zip(pfd_cp.VC_POINTS, (1e-12, 1.8e-12, 2.6e-12, 3.4e-12, 7e-12)))
+    bench = LinePumpBench(zeros)
+    centres = []
+    offset = bench.offset
+    bench.offset = lambda seed, vc, centre: centres.append(centre) or offset(seed, vc, centre)
+    out = bench.sweep(0)
+    assert [out[vc] for vc in pfd_cp.VC_POINTS] == pytest.approx(list(zeros.values()), abs=1e-16)
+    assert centres == pytest.approx([0.0, 1e-12, 2.6e-12, 3.4e-12, 4.2e-12], abs=1e-16)
+    assert bench.runs == [2, 1, 1, 1, 1, 2]

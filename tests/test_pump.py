@@ -38,6 +38,17 @@ def test_code_bits_reject_codes_outside_the_register():
 
 
 # current against the code
+def test_vc_sweep_spans_the_points_at_their_spacing():
+    assert pump.vc_sweep((0.25, 0.35, 0.45)) == pytest.approx((0.25, 0.45, 0.1))
+    assert pump.vc_sweep((0.3, 0.5)) == pytest.approx((0.3, 0.5, 0.2))
+
+
+@pytest.mark.parametrize("points", [(0.25,), (0.25, 0.3, 0.45), (0.45, 0.35, 0.25), (0.25, 0.25)])
+def test_vc_sweep_rejects_uneven_falling_or_single_points(points):
+    with pytest.raises(BenchError):
+        pump.vc_sweep(points)
+
+
 def test_current_error_is_zero_at_the_nominal_current():
     assert pump.current_error(22.5e-6, 18) == pytest.approx(0.0, abs=1e-9)
 

@@ -245,6 +245,87 @@ def test_windows_fit_the_steps():
         assert start > step and stop - start >= 1.6e-9
 
 
+def test_predicted_timing_known_answer():
+    plan = ring.predict([5.0, 4.0, 3.2, 2.5, 2.0], 1.0, 1.0)
+    assert plan["step"] == pytest.approx(200e-12 / 40)
+    lengths = [stop - start for start, stop in plan["windows"]]
+    assert lengths == pytest.approx([600e-12, 750e-12, 937.5e-12, 1200e-12, 1500e-12])
+    assert plan["windows"][0][0] == pytest.approx(ring.START_UP)
+    for (start, _), (_, stop), step in zip(plan["windows"][1:], plan["windows"][:-1], plan["steps"]):
+        assert step == pytest.approx(stop) and start == pytest.approx(step + ring.SETTLE)
+    assert plan["stop"] == pytest.approx(plan["windows"][-1][1])
+
+
+def test_predicted_timing_widens_windows_and_shortens_the_step():
+    plain = ring.predict([4.0] * 5, 1.0, 1.0)
+    wide = ring.predict([4.0] * 5, 1.1, 1.2)
+    for (start, stop), (wide_start, wide_stop) in zip(plain["windows"], wide["windows"]):
+        assert wide_stop - wide_start == pytest.approx(1.1 * (stop - start))
+    assert wide["step"] == pytest.approx(plain["step"] / 1.2)
+
+
+def test_predicted_step_stays_within_its_limits():
+    assert ring.predict([20.0] * 5, 1.0, 1.0)["step"] == ring.MAX_STEP
+    assert ring.predict([0.5] * 5, 1.0, 1.0)["step"] == ring.LONGEST_STEP
+
+
+@pytest.mark.parametrize("frequencies", [[4.0] * 4, [4.0, 4.0, 0.0, 4.0, 4.0], [4.0, float("nan"), 4.0, 4.0, 4.0]])
+def test_predict_refuses_garbled_frequencies(frequencies):
+    with pytest.raises(BenchError):
+        ring.predict(frequencies, 1.0, 1.0)
+
+
+def test_predicted_window_holds_three_edges_of_the_bound():
+    plan = ring.predict([3.0] * 5, 1.05, 1.15)
+    time, signal = clock(3.0e9, stop=plan["stop"])
+    for start, stop in plan["windows"]:
+        edges = ring.measure.crossings(time[(time >= start) & (time <= stop)],
+                                       signal[(time >= start) & (time <= stop)], VDD / 2, "rise")
+        assert edges.size >= 3
+
+
+def test_by_band_orders_each_band_by_control():
+    rows = table_from({0: [5.0, 4.5, 4.0, 3.5, 3.0], 1: [4.0, 3.6, 3.2, 2.8, 2.4]})
+    assert ring.by_band(rows[::-1]) == {0: [5.0, 4.5, 4.0, 3.5, 3.0], 1: [4.0, 3.6, 3.2, 2.8, 2.4]}
+    with pytest.raises(BenchError):
+        ring.by_band(rows[1:])
+
+
+def test_whole_period_current_ignores_a_part_period():
+    time, signal = clock(2.0e9, stop=4e-9)
+    current = -numpy.where(signal > VDD / 2, 3e-3, 1e-3)
+    # a 2.2-period window: a plain mean leans to the high half
+    value = ring.whole_period_current(time, signal, current, VDD, 0.2e-9, 1.3e-9)
+    assert value == pytest.approx(2e-3, rel=0.02)
+    with pytest.raises(BenchError):
+        ring.whole_period_current(time, signal, current, VDD, 0.2e-9, 0.5e-9)
+
+
+def test_simulate_runs_slowest_first_and_falls_back(monkeypatch):
+    env = {"vdd": VDD}
+    plans = []
+
+    def fake_run(env, band, plan, temperature=None):
+        plans.append((band, plan))
+        frequency = 3.0e9 * 1.05 ** -band
+        if band == 1 and plan != ring.timing():
+            frequency *= 0.5
+        if band == 0 and plan["step"] > ring.MAX_STEP:
+            frequency = 1.0 / (30 * plan["step"])
+        time, signal = clock(frequency, stop=plan["stop"])
+        return {"time": time, "v(clk_vco)": signal, "windows": list(plan["windows"])}
+
+    monkeypatch.setattr(ring, "run_band", fake_run)
+    monkeypatch.setattr(ring.spice, "say", lambda message: None)
+    waves = ring.simulate(env, 0, 3)
+    assert [band for band, _ in plans] == [2, 1, 1, 0, 0]
+    assert plans[0][1] == ring.timing(step=ring.FIRST_STEP) and plans[2][1] == ring.timing()
+    assert plans[1][1]["step"] > ring.MAX_STEP
+    # band 0 at 30 steps a cycle of its predicted step runs again at 3 ps
+    assert plans[3][1]["step"] > ring.MAX_STEP and plans[4][1] == ring.timing()
+    assert sorted(waves) == [0, 1, 2]
+
+
 # plot input
 def test_plot_reads_table(tmp_path):
     path = tmp_path / "tuning.csv"
@@ -279,3 +360,49 @@ def test_plot_label_names_the_run(tmp_path):
         plot_tuning.run_label(tmp_path / "tuning.csv")
     with pytest.raises(BenchError):
         plot_tuning.run_label(tmp_path / "other" / "tuning.csv")
+
+
+def test_run_band_steps_down_on_a_step_too_small(monkeypatch, tmp_path):
+    steps = []
+
+    def fake_folder(base, name):
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        (folder / "header.spice").write_text(".temp 25\n")
+        return folder
+
+    def fake_run(deck, folder, params=None, **options):
+        steps.append(params["max_step"])
+        if params["max_step"] > 5e-12:
+            (folder / "tuning.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.5e-10\n")
+            raise BenchError("timestep too small")
+        time, signal = clock(3e9, stop=2e-9)
+        numpy.savetxt(folder / f"band{params['first']}.txt", numpy.column_stack([time, signal]),
+                      header="time v(clk_vco)", comments="")
+
+    monkeypatch.setattr(ring.spice, "folder", fake_folder)
+    monkeypatch.setattr(ring.spice, "run", fake_run)
+    monkeypatch.setattr(ring.spice, "say", lambda message: None)
+    plan = ring.predict([3.0] * 5, 1.0, 1.0)
+    plan["step"] = 7e-12
+    wave = ring.run_band({"dir": tmp_path}, 4, plan)
+    assert steps == [7e-12, ring.RETRY_STEP]
+    assert wave["windows"] == plan["windows"]
+
+
+def test_run_band_does_not_retry_other_failures(monkeypatch, tmp_path):
+    def fake_folder(base, name):
+        folder = tmp_path / name
+        folder.mkdir(exist_ok=True)
+        return folder
+
+    def fake_run(deck, folder, params=None, **options):
+        (folder / "tuning.log").write_text("Error: unknown subckt ring_vco\n")
+        raise BenchError("unknown subckt")
+
+    monkeypatch.setattr(ring.spice, "folder", fake_folder)
+    monkeypatch.setattr(ring.spice, "run", fake_run)
+    plan = ring.predict([3.0] * 5, 1.0, 1.0)
+    plan["step"] = 7e-12
+    with pytest.raises(BenchError):
+        ring.run_band({"dir": tmp_path}, 4, plan)

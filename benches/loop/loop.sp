@@ -95,6 +95,6 @@ Cload clk_out vss {20f*cscale}
 set wr_singlescale
 set wr_vecnames
 tran 1p $&stop_time 0 $&max_step
-wrdata loop.dat v(ref_d) v(clk_div) v(xdut.vc) v(xdut.clk_vco)
+wrdata loop.dat v(ref_d) v(clk_div) v(xdut.vc) v(xdut.clk_vco) v(dtc_code0) v(dtc_code1) v(dtc_code2) v(dtc_code3) v(dtc_code4) v(dtc_code5) v(dtc_code6) v(dtc_code7)
 .endc
 .end

@@ -3,14 +3,20 @@ PFD and pump charge per reference cycle
 .include cells.spice
 .include parents.spice
 .include params.spice
+.include nodeset.spice
 .option method=trap chgtol=1e-18 rshunt=1e9 reltol={reltol}
 
 * Lower chgtol so that ngspice can take long steps between the edges: at the
 * default the BSIM-CMG charges stall the step at a few ps or abort the run.
 * The 1 GOhm shunts let the operating point converge. At the pump output
 * they carry 0.45 nA, 1.8 aC a cycle, under a tenth of 1 ps times Icp.
-* The offset search runs at reltol 1.5e-3, which moves a zero by under 0.1 ps.
-* The gain sweep differences charges 5 ps apart and keeps 1e-3 and 50 ps.
+* The bench's nodeset, the nominal operating point, spares the gmin stepping.
+* The offset search runs at reltol 3e-3, where a zero scatters by about 0.2 ps
+* from run to run, as it did at 1.5e-3. At ff half its runs stall at the first
+* falling edge and rerun at 1.5e-3; at a 200 ps step most did.
+* The gain sweep differences charges 5 ps apart and keeps 1e-3 and 50 ps: at
+* 2e-3 its error moved by 3% at tt, and at 100 ps by 2 to 4% at ff. Keep
+* chgtol at 1e-18: at 1e-17 a zero moved by 0.3 ps.
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -30,6 +36,8 @@ Vpreset preset 0 {vdd}
 
 * Both inputs step together at twarm, which resets the detector from whatever
 * latch state the operating point chose; the measured cycles start at tfirst.
+* Keep this edge: with one mismatch seed the first pulse after the operating
+* point carried 320 aC more than the next and moved the offset by 8 ps.
 
 * reference, through a kit inverter standing for the last DTC stage
 Vref ref_source 0 PWL(0 {vdd}

@@ -1,4 +1,4 @@
-Pump current at a static code
+Pump current at a static code over Vc
 .include header.spice
 .include cells.spice
 .include parents.spice
@@ -74,12 +74,26 @@ Cw_vc_source vc_source vss {cwire*cscale}
 Cw_vc vc vss {cwire*cscale}
 Cw_dump dump vss {cwire*cscale}
 
+* Sweep the held Vc rather than run one operating point per level: each point
+* starts from the last one's solution, which spares the gmin stepping.
+.dc Vmid {vc_first} {vc_last} {vc_step}
+
 .control
-op
+run
 let sink_current = -i(Vsink_meter)
 let source_current = i(Vsource_meter)
 let vc_level = v(vc)
 let reference_current = i(Viref_meter)
-print sink_current source_current vc_level reference_current
+let points = length(sink_current)
+print points
+let k = 0
+while k < points
+  let sink_current_{$&k} = sink_current[k]
+  let source_current_{$&k} = source_current[k]
+  let vc_level_{$&k} = vc_level[k]
+  let reference_current_{$&k} = reference_current[k]
+  print sink_current_{$&k} source_current_{$&k} vc_level_{$&k} reference_current_{$&k}
+  let k = k + 1
+end
 .endc
 .end

@@ -43,7 +43,7 @@ Cclock_root clk_out 0 20f
 .csparam first_band={first}
 .csparam band_count={count}
 .csparam stop_time={tstop}
-.csparam max_step={tstep}
+.csparam step_limit={max_step}
 
 .option method=trap
 .control
@@ -53,7 +53,7 @@ let band_index = first_band
 while band_index < first_band + band_count
   alterparam band = $&band_index
   reset
-  tran 0.5p $&stop_time 0 $&max_step uic
+  tran 0.5p $&stop_time 0 $&step_limit uic
   set file = band{$&band_index}.txt
   wrdata $file v(clk_vco) v(clk_out) v(vc) i(Vring_supply)
   echo finished band $&band_index

@@ -49,7 +49,9 @@ bench is not built yet. The datasheet gives every row with its margin.
 | power (mW) | at most 32 | 2.17 | | | power, schematic |
 | lock (ps) | at most 20 | 9.01 | 11.21 | 8.36 | loop, schematic |
 
-The rows still open are listed with their reasons in `signoff/pending`, which CI prints.
+The loop row comes before the loop bench's preset trim; the datasheet's section on the closed
+loop gives later hand runs. The rows still open are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 ## Tools
 

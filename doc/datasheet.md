@@ -165,7 +165,9 @@ measured on the schematic at the same corner. Nothing is from an extracted view,
 jitter is given, because the noise bench is not built yet. The least margin is the distance of
 the worst corner inside its limit, negative where the row is missed. `scripts/results_table.py`
 wrote the table from that run's `values.csv` (run it after `make test` to renew it); rows that no
-bench prints yet (spur, jitter, sampler, flow, model agreement) are in `signoff/pending`.
+bench printed in that run (spur, jitter, sampler, flow, model agreement) are in `signoff/pending`.
+The loop rows in it come before the preset trim of the loop bench; the section on the closed
+loop below gives later hand runs.
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
@@ -216,32 +218,43 @@ bench prints yet (spur, jitter, sampler, flow, model agreement) are in `signoff/
 
 ### Closed loop on transistors
 
-The loop bench measures the ring's gain at the lock point, the pump current and the DTC step,
-finds the band and Vc for 4.05 GHz (N.F = 16.2), sets G from them, settles the whole core for
-10 ns and starts from that state without `uic`. It then shifts the reference edges by 40 ps
+The loop bench finds the band and Vc for 4.05 GHz (N.F = 16.2) from runs of the ring alone,
+measures the pump current and the DTC step, sets G from them, settles the whole core for 10 ns
+and starts from that state without `uic`. Runs of the whole deck with the pump off then trim the
+preset: at the ring-alone lock point the deck's ring ran 553, 420 and 206 ppm slow at tt, ss and
+ff, so the bench moves Vc by the error over Kvco until the free-running ring is within 20 ppm of
+4.05 GHz (`doc/failures/loop-preset-frequency.md`). It then shifts the reference edges by 40 ps
 through the same 200 Ω source and runs 200 ns with every analog block on transistors and the
-modulator in Icarus through d_cosim. The lock figure is the largest detector skew over the last
-32 reference cycles; the VCO edges of each divided period are counted against the intended
-ratios, and the mean skew of the last 16 cycles is compared with the 16 before.
+modulator in Icarus through d_cosim, at a 4 ps maximum step (2 ps at ff, where larger steps stop
+at the first detector edges). The lock figure is the largest detector skew over the last 32
+reference cycles; the VCO edges of each divided period are counted against the intended ratios,
+and the mean skew of the last 16 cycles is compared with the 16 before.
 
-| Corner | Band | Vc at lock (V) | Kvco (GHz/V) | Icp (µA) | G | First skew (ps) | Lock (ps) | Miscounts | Drift (ps) | CPU (min) |
+The same run's step response is compared with the model's, cycle for cycle over the whole run
+(row model_agreement). The bench writes a parameter file of step scope at the corner: the band's
+ring at every Vc that it ran plus 0.25 and 0.45 V, the pump charge against skew at Vc = 0.35 V,
+the DTC table at 32 codes, the filter, vmid and the divider delay taken from the loop run itself.
+The model settles for 5000 to 5004 cycles before its step, and the bench keeps the start whose
+DTC codes follow the transistors' codes, so that the fractional pattern falls on the same cycles.
+The model's codes stood 2 to 3 steps above the transistors' (2 at tt, 2 or 3 by rounding at ss),
+which moves every edge alike, so the match allows a fixed difference within one step.
+
+| Corner | Band | Vc preset (V) | Kvco (GHz/V) | Icp (µA) | G | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.3508 | -7.71 | 21.95 | 130 | 39.94 | 9.01 | 0 | 3.63 | 31.9 |
-| ss | 1 | 0.3396 | -6.61 | 23.26 | 127 | 39.88 | 11.21 | 0 | 1.59 | 32.1 |
-| ff | 5 | 0.3574 | -9.15 | 22.58 | 125 | 39.42 | 8.36 | 0 | 4.33 | 57.9 |
+| tt | 3 | 0.35048 | -7.71 | 21.95 | 130 | 3.37 | 0 | 1.17 | 11.5 | 40.7 (240 ns run) |
+| ss | 1 | 0.33935 | -6.61 | 23.26 | 127 | 11.05 | 0 | 1.52 | 9.4 | 38.3 (240 ns run) |
+| ff | 5 | 0.35734 | -9.15 | 22.58 | 125 | 5.95 | 0 | 1.76 | 12.1 | 53.6 |
 
-These are the loop bench in the same clean-clone run. At ff the 2.5 ps step stopped 125 ns into
-the run and the retry at 2 ps passed, which the CPU figure includes; the bench now starts ff at
-2 ps (`doc/failures/loop-ff-step.md`). Run that way by hand (`make sim BENCH=loop CORNER=ff`),
-ff gave a lock figure of 8.34 ps, no miscount and a drift of 4.36 ps in 44.6 CPU minutes. The
-drift at ff misses its 4 ps row, because the window still holds the tail of the step response
-there; it is listed in `signoff/pending`.
-
-The lock-window rows were checked on the behavioural loop at tt (`make cases`, run once): with the
-pump at code 0 and the ring preset 150 ppm fast the drift is 10.2 ps, and with the modulator at
-N.F = 16.19 12 edges are miscounted, both failing their rows, against 1.6 ps and 0 when locked.
-
-![Lock transient](plots/lock_transient.png)
+These are hand runs of the schematic (`make sim BENCH=loop CORNER=tt`, `CORNER=ss` and
+`CORNER=ff`) made while the machine ran seven other jobs, so the CPU figures are high. The tt
+run ran 240 ns with the model started after 5000 cycles: over the 32 cycles that end at
+200 ns, where the bench now stops, its trace gives lock 3.37 ps and drift 1.10 ps. A 60 ns run at tt with the code lines
+recorded matched the codes on every cycle at a start of 5000 and read 10.9% over its 14 cycles.
+The ss run is the bench as it stands (200 ns); its figures were taken from its own trace and
+parameter file after the code match was given its one-step slack, which chose a start of 5001.
+Unmatched, at 5000, the same trace read 20.1%. The ff run is the bench as it stands; it chose a
+start of 5003, where the codes matched on every cycle, and its preset trim moved the ring from
+206 ppm slow to 6 ppm slow.
 
 ### Tuning
 
@@ -278,9 +291,6 @@ N.F = 16.19 12 edges are miscounted, both failing their rows, against 1.6 ps and
   by 2.4% at code 18 and 9.4% at code 30 (pump bench, hand run). No row covers code 30.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
-- The loop bench takes about 32 CPU minutes a corner and the divider bench about 10, against 18
-  and 2 in the plan, so the whole sign-off is over its 180 CPU-minute budget: its benches took
-  278 CPU minutes, faults included, in the clean-clone run on commit 8a1a6d4, which
-  `.ci/run` prints bench by bench (see `signoff/pending`).
-- The model's step response is not yet compared with the transistors (row model_agreement):
-  the loop bench does not measure the full parameter file that the model needs.
+- The loop bench takes 30 to 40 CPU minutes a corner with its model comparison, and more at ff
+  at its 2 ps step, against 18 in the plan, so the whole sign-off is over its 180 CPU-minute
+  budget (see `signoff/pending`, which CI prints with the sum of every bench run).
