@@ -31,9 +31,11 @@ unit:
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
 
+# Run two benches at a time, as on the two-core machine that the CPU budget is set for.
+# Eight at once on eight cores took each bench two to three times its CPU time alone.
 signoff:
 	@echo "== sign-off"
-	signoff run $(CONFIG)
+	signoff run -j 2 $(CONFIG)
 
 pending:
 	@echo "== open items (signoff/pending)"

@@ -102,12 +102,16 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
     (run_folder / "parents.spice").write_text("* parent blocks\n" + "\n".join(includes) + "\n")
     shutil.copy(deck, run_folder / deck.name)
     log = run_folder / (deck.stem + ".log")
+    before = os.times()
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, timeout=timeout,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except subprocess.TimeoutExpired as exc:
         raise BenchError(f"{deck.name}: ngspice ran past {timeout} s") from exc
     log.write_text(result.stdout)
+    after = os.times()
+    spent = (after.children_user + after.children_system - before.children_user - before.children_system)
+    say(f"{deck.name}: {spent / 60:.2f} CPU minutes")
     bad = [line.strip() for line in result.stdout.splitlines() if FATAL.search(line)]
     if result.returncode != 0:
         cause = f": {bad[0]}" if bad else ""

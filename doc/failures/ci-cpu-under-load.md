@@ -1,0 +1,15 @@
+# Sign-off CPU minutes under eight benches at once
+
+**Seen.** The clean-clone run of `.ci/run` before the bench cuts summed 278 CPU minutes of bench time against a budget of 180. Hand runs of single benches on an idle machine took far less than the same benches run beside seven other jobs:
+
+| Bench at tt | Beside seven other jobs | Alone, or beside two others |
+|---|---|---|
+| loop | 40.7 | 13.91 |
+| model | 10.5 | 4.44 |
+| divider | about 10 | 4.06 |
+
+Schematic, `make sim BENCH=loop CORNER=tt` (and `BENCH=model`, `BENCH=divider`), same code in each column pair.
+
+**Cause.** `signoff run` starts as many benches as there are cores. Eight ngspice processes on eight cores share the caches and the memory bus, and each bench's CPU time grew two to three times. The budget is set for a two-core machine, where two benches run at once.
+
+**Fix.** `make signoff` runs `signoff run -j 2`, two benches at a time, as on the budget's machine. The sum that `.ci/run` prints is then the CPU time that the two-core machine spends, and the wall time on eight cores is that of two cores.
