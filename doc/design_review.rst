@@ -160,8 +160,11 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - Every bench prints ``cpu_minutes``; ``scripts/cpu_minutes.py`` prints each bench run's
        figure and their sum after ``signoff run`` in ``make test``. The loop runs at a 4 ps step
        at tt and ss (2 ps at ff, where larger steps stop), the ring tables, the pump and the
-       detector's offset search were cut by about a half, and the sum is still over the 180 CPU
-       minutes set (``signoff/pending``, ci_cpu).
+       detector's offset search were cut by about a half, and ``make signoff`` runs two benches
+       at a time, as on the two-core machine. The clean-clone run on commit dff3756 took 108.9
+       CPU minutes over 37 bench runs and 60 minutes on eight cores; the loop took 13.6, 13.0
+       and 21.8 CPU minutes at tt, ss and ff, over its aim of 20 at ff (``signoff/pending``,
+       loop_cpu).
    * - 17
      - Pump gain was taken at Vc = 0.35 V only and against the bench's own measured current, so a
        dead zone at one end of the window or a pump at half current would pass.

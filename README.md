@@ -29,7 +29,7 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of a clean-clone run of `.ci/run` on commit
-8a1a6d4: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
+dff3756: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner. Nothing here is from an extracted view, and no random jitter is given, because the noise
@@ -37,21 +37,21 @@ bench is not built yet. The datasheet gives every row with its margin.
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 2.032 | 1.961 | 2.135 | ring, schematic |
-| range_high (GHz) | at least 4.5 | 5.655 | 4.865 | 6.619 | ring, schematic |
-| band_overlap (%) | at least 10 | 36.2 | 30.7 | 36.8 | ring, schematic |
-| static offset, seeds and nominal (ps) | ±10 | +5.82 / −2.55 | +5.11 / −5.55 | +7.11 / −0.27 | pfd_cp, schematic |
-| bandwidth (MHz) | 2 to 12 | 6.02 to 6.79 | 5.80 to 6.63 | 5.78 to 6.54 | model |
-| phase_margin (°) | at least 45 | 58.9 | 57.5 | 56.2 | model |
-| lock_window, least Vc margin (mV) | at least 0 | 81.2 | 54.9 | 64.6 | model |
-| hop_settling (µs) | at most 4 | 2.36 | 2.70 | 2.24 | model |
-| thermal_phase_error (ps) | at most 20 | 4.43 | 3.86 | 6.14 | model |
+| range_low (GHz) | at most 2.5 | 2.030 | 1.951 | 2.135 | ring, schematic |
+| range_high (GHz) | at least 4.5 | 5.654 | 4.865 | 6.616 | ring, schematic |
+| band_overlap (%) | at least 10 | 36.0 | 31.0 | 36.8 | ring, schematic |
+| static offset, seeds and nominal (ps) | ±10 | +4.43 / −3.75 | +2.84 / −6.25 | +6.49 / −2.48 | pfd_cp, schematic |
+| bandwidth (MHz) | 2 to 12 | 6.02 to 6.78 | 5.82 to 6.66 | 5.78 to 6.69 | model |
+| phase_margin (°) | at least 45 | 58.9 | 57.45 | 56.2 | model |
+| lock_window, least Vc margin (mV) | at least 0 | 80.2 | 55.0 | 63.5 | model |
+| hop_settling (µs) | at most 4 | 2.43 | 2.67 | 2.22 | model |
+| thermal_phase_error (ps) | at most 20 | 4.23 | 3.86 | 6.08 | model |
 | power (mW) | at most 32 | 2.17 | | | power, schematic |
-| lock (ps) | at most 20 | 9.01 | 11.21 | 8.36 | loop, schematic |
+| lock (ps) | at most 20 | 3.37 | 11.05 | 5.95 | loop, schematic |
+| model_agreement (% of the step) | at most 20 | 11.5 | 9.4 | 12.1 | loop, model against schematic |
 
-The loop row comes before the loop bench's preset trim; the datasheet's section on the closed
-loop gives later hand runs. The rows still open are listed with their reasons in
-`signoff/pending`, which CI prints.
+The sign-off took 108.9 CPU minutes over 37 bench runs, faults included. The rows still open are
+listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -157,40 +157,40 @@ figure is reported.
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit 8a1a6d4. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit dff3756. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
-measured on the schematic at the same corner. Nothing is from an extracted view, and no random
-jitter is given, because the noise bench is not built yet. The least margin is the distance of
-the worst corner inside its limit, negative where the row is missed. `scripts/results_table.py`
-wrote the table from that run's `values.csv` (run it after `make test` to renew it); rows that no
-bench printed in that run (spur, jitter, sampler, flow, model agreement) are in `signoff/pending`.
-The loop rows in it come before the preset trim of the loop bench; the section on the closed
-loop below gives later hand runs.
+measured on the schematic at the same corner, and model_agreement sets the model against the
+loop's own transistor run. Nothing is from an extracted view, and no random jitter is given,
+because the noise bench is not built yet. The least margin is the distance of the worst corner
+inside its limit, negative where the row is missed. `scripts/results_table.py` wrote the table
+from that run's `values.csv` (run it after `make test` to renew it); rows that no bench printed
+in that run (spur, jitter, sampler, flow) are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 2.032 | 1.961 | 2.135 | 0.365 |
-| range_high (GHz) | ≥ 4.5 | 5.655 | 4.865 | 6.619 | 0.365 |
-| band_overlap (%) | ≥ 10 | 36.16 | 30.74 | 36.75 | 20.74 |
+| range_low (GHz) | ≤ 2.5 | 2.03 | 1.951 | 2.135 | 0.365 |
+| range_high (GHz) | ≥ 4.5 | 5.654 | 4.865 | 6.616 | 0.365 |
+| band_overlap (%) | ≥ 10 | 36.04 | 30.97 | 36.8 | 20.97 |
 | dtc_range (ps) | ≥ 440 | 484 | 498 | 504.4 | 44 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 5.816 | 5.106 | 7.114 | 2.886 |
-| static_offset_min (ps) | ≥ -10 | -2.546 | -5.545 | -0.2654 | 4.455 |
-| pump_gain_linearity (%) | ≤ 10 | 5.698 | 5.076 | 6.558 | 3.442 |
-| bandwidth_min (MHz) | ≥ 2 | 6.015 | 5.798 | 5.777 | 3.777 |
-| bandwidth_max (MHz) | ≤ 12 | 6.789 | 6.626 | 6.535 | 5.211 |
-| phase_margin (deg) | ≥ 45 | 58.92 | 57.5 | 56.2 | 11.2 |
-| lock_window (mV) | ≥ 0 | 81.17 | 54.85 | 64.55 | 54.85 |
-| hop_settling (us) | ≤ 4 | 2.356 | 2.7 | 2.236 | 1.3 |
-| thermal_phase_error (ps) | ≤ 20 | 4.425 | 3.861 | 6.14 | 13.86 |
+| static_offset_max (ps) | ≤ 10 | 4.426 | 2.836 | 6.487 | 3.513 |
+| static_offset_min (ps) | ≥ -10 | -3.752 | -6.25 | -2.484 | 3.75 |
+| pump_gain_linearity (%) | ≤ 10 | 5.375 | 5.17 | 6.955 | 3.045 |
+| bandwidth_min (MHz) | ≥ 2 | 6.023 | 5.816 | 5.784 | 3.784 |
+| bandwidth_max (MHz) | ≤ 12 | 6.78 | 6.664 | 6.688 | 5.22 |
+| phase_margin (deg) | ≥ 45 | 58.92 | 57.45 | 56.21 | 11.21 |
+| lock_window (mV) | ≥ 0 | 80.21 | 55 | 63.51 | 55 |
+| hop_settling (us) | ≤ 4 | 2.428 | 2.672 | 2.224 | 1.328 |
+| thermal_phase_error (ps) | ≤ 20 | 4.225 | 3.857 | 6.077 | 13.92 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -45.06 | -43.42 | -41.23 | 1.23 |
-| power (mW) | ≤ 32 | 2.173 |  |  | 29.83 |
-| lock_typical (ps) | ≤ 20 | 9.012 |  |  | 10.99 |
-| lock (ps) | ≤ 20 | 9.012 | 11.21 | 8.364 | 8.79 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -45.11 | -43.8 | -43.66 | 3.66 |
+| power (mW) | ≤ 32 | 2.174 |  |  | 29.83 |
+| lock_typical (ps) | ≤ 20 | 3.374 |  |  | 16.63 |
+| lock (ps) | ≤ 20 | 3.374 | 11.05 | 5.947 | 8.95 |
+| model_agreement (%) | ≤ 20 | 11.49 | 9.4 | 12.14 | 7.86 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
 | logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
@@ -199,21 +199,21 @@ loop below gives later hand runs.
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_start (ns) | ≤ 3 | 0.559 | 0.6602 | 0.6631 | 2.337 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | 0.09262 | 0.1448 | 0.1135 | 0.8552 |
-| pump_current (%) | ≤ 15 | 5.307 | 11.34 | 2.768 | 3.66 |
-| pump_gain_window (%) | ≤ 10 | 5.359 | 5.076 | 6.835 | 3.165 |
-| ring_step_fast (%) | ≤ 8 | 6.256 | 5.712 | 7.563 | 0.437 |
-| ring_step_max (%) | ≤ 14 | 6.256 | 5.712 | 7.563 | 6.437 |
-| ring_gain_flatness (%) | ≤ 30 | 8.076 | 10.29 | 8.855 | 19.71 |
+| pump_settling (%) | ≤ 1 | 0.09262 | 0.15 | 0.1132 | 0.85 |
+| pump_current (%) | ≤ 15 | 5.306 | 11.34 | 2.767 | 3.66 |
+| pump_gain_window (%) | ≤ 10 | 5.363 | 5.021 | 6.751 | 3.249 |
+| ring_step_fast (%) | ≤ 8 | 6.287 | 5.596 | 7.504 | 0.496 |
+| ring_step_max (%) | ≤ 14 | 6.287 | 5.596 | 7.504 | 6.496 |
+| ring_gain_flatness (%) | ≤ 30 | 7.455 | 8.294 | 11.77 | 18.23 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 |  | 57.5 |  | 12.5 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.799 |  | 3.799 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.628 |  | 5.372 |
-| ring_drift (%/C) | ≤ 0.1 | 0.02611 | 0.04324 | 0.03224 | 0.05676 |
-| ring_gain_spread (%) | ≤ 30 | 9.39 | 10.29 | 9.089 | 19.71 |
+| model_gain_phase_margin (deg) | ≥ 45 |  | 57.44 |  | 12.44 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.82 |  | 3.82 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.668 |  | 5.332 |
+| ring_drift (%/C) | ≤ 0.1 | 0.02679 | 0.04285 | 0.03234 | 0.05715 |
+| ring_gain_spread (%) | ≤ 30 | 8.635 | 8.294 | 11.77 | 18.23 |
 | lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_drift (ps) | ≤ 4 | 3.627 | 1.593 | 4.332 | -0.332 |
-| loop_step_start (ps) | ≤ 3 | 0.06325 | 0.1241 | 0.5798 | 2.42 |
+| lock_drift (ps) | ≤ 4 | 1.097 | 1.516 | 1.757 | 2.243 |
+| loop_step_start (ps) | ≤ 3 | 0.008038 | 0.1556 | 0.05849 | 2.844 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
 
 ### Closed loop on transistors
@@ -241,20 +241,20 @@ which moves every edge alike, so the match allows a fixed difference within one 
 
 | Corner | Band | Vc preset (V) | Kvco (GHz/V) | Icp (µA) | G | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.35048 | -7.71 | 21.95 | 130 | 3.37 | 0 | 1.17 | 11.5 | 40.7 (240 ns run) |
-| ss | 1 | 0.33935 | -6.61 | 23.26 | 127 | 11.05 | 0 | 1.52 | 9.4 | 38.3 (240 ns run) |
-| ff | 5 | 0.35734 | -9.15 | 22.58 | 125 | 5.95 | 0 | 1.76 | 12.1 | 53.6 |
+| tt | 3 | 0.35048 | -7.71 | 21.95 | 130 | 3.37 | 0 | 1.10 | 11.5 | 13.55 |
+| ss | 1 | 0.33935 | -6.61 | 23.26 | 127 | 11.05 | 0 | 1.52 | 9.4 | 13.00 |
+| ff | 5 | 0.35734 | -9.15 | 22.58 | 125 | 5.95 | 0 | 1.76 | 12.1 | 21.80 |
 
-These are hand runs of the schematic (`make sim BENCH=loop CORNER=tt`, `CORNER=ss` and
-`CORNER=ff`) made while the machine ran seven other jobs, so the CPU figures are high. The tt
-run ran 240 ns with the model started after 5000 cycles: over the 32 cycles that end at
-200 ns, where the bench now stops, its trace gives lock 3.37 ps and drift 1.10 ps. A 60 ns run at tt with the code lines
-recorded matched the codes on every cycle at a start of 5000 and read 10.9% over its 14 cycles.
-The ss run is the bench as it stands (200 ns); its figures were taken from its own trace and
-parameter file after the code match was given its one-step slack, which chose a start of 5001.
-Unmatched, at 5000, the same trace read 20.1%. The ff run is the bench as it stands; it chose a
-start of 5003, where the codes matched on every cycle, and its preset trim moved the ring from
-206 ppm slow to 6 ppm slow.
+The figures are those of the clean-clone run above, which gave the same lock, drift and model
+figures as the hand runs (`make sim BENCH=loop CORNER=tt`, and `ss`, `ff`); the CPU minutes are
+that run's, with two benches at a time. The model's start was 5000 cycles at tt, 5001 at ss and
+5003 at ff. Unmatched, at 5000, the ss trace read 20.1% in a hand run. The preset trim moved the ring from 553
+ppm slow to 7 ppm fast at tt, from 420 to 13 ppm slow at ss and from 206 to 6 ppm slow at ff.
+
+![Lock transient at ff](plots/lock_transient.png)
+
+The plot is the ff run of `make sim BENCH=loop CORNER=ff` (schematic), drawn by
+`python3 scripts/plot_lock.py build/signoff/duffel_clock.sim.loop/spec/loop/ff/loop`.
 
 ### Tuning
 
@@ -291,6 +291,6 @@ start of 5003, where the codes matched on every cycle, and its preset trim moved
   by 2.4% at code 18 and 9.4% at code 30 (pump bench, hand run). No row covers code 30.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
-- The loop bench takes 30 to 40 CPU minutes a corner with its model comparison, and more at ff
-  at its 2 ps step, against 18 in the plan, so the whole sign-off is over its 180 CPU-minute
-  budget (see `signoff/pending`, which CI prints with the sum of every bench run).
+- The loop bench takes 21.8 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
+  (13.6 at tt and 13.0 at ss). The whole sign-off took 108.9 CPU minutes in the clean-clone run,
+  within its budget of 180, with two benches at a time (`make signoff`).

@@ -13,3 +13,5 @@ Schematic, `make sim BENCH=loop CORNER=tt` (and `BENCH=model`, `BENCH=divider`),
 **Cause.** `signoff run` starts as many benches as there are cores. Eight ngspice processes on eight cores share the caches and the memory bus, and each bench's CPU time grew two to three times. The budget is set for a two-core machine, where two benches run at once.
 
 **Fix.** `make signoff` runs `signoff run -j 2`, two benches at a time, as on the budget's machine. The sum that `.ci/run` prints is then the CPU time that the two-core machine spends, and the wall time on eight cores is that of two cores.
+
+The clean-clone run on commit dff3756 then took 108.9 CPU minutes over 37 bench runs, faults included, and 60 minutes on eight cores; alone in that run the loop took 13.55, 13.00 and 21.80 CPU minutes at tt, ss and ff.
