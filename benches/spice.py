@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy
@@ -102,28 +103,49 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
     (run_folder / "parents.spice").write_text("* parent blocks\n" + "\n".join(includes) + "\n")
     shutil.copy(deck, run_folder / deck.name)
     log = run_folder / (deck.stem + ".log")
-    before = os.times()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, timeout=timeout,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{deck.name}: ngspice ran past {timeout} s") from exc
-    log.write_text(result.stdout)
-    after = os.times()
-    spent = (after.children_user + after.children_system - before.children_user - before.children_system)
+    code, spent = ngspice_batch(deck.name, run_folder, log, timeout)
     say(f"{deck.name}: {spent / 60:.2f} CPU minutes")
-    bad = [line.strip() for line in result.stdout.splitlines() if FATAL.search(line)]
-    if result.returncode != 0:
+    output = log.read_text(errors="replace")
+    bad = [line.strip() for line in output.splitlines() if FATAL.search(line)]
+    if code != 0:
         cause = f": {bad[0]}" if bad else ""
-        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}{cause} (see {log})")
+        raise BenchError(f"{deck.name}: ngspice exit {code}{cause} (see {log})")
     if bad:
         raise BenchError(f"{deck.name}: {bad[0]} (see {log})")
     values = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
     return values
+
+
+def ngspice_batch(deck_name, run_folder, log, timeout):
+    """Run ngspice on a deck in its folder, output to the log; return the exit code and the CPU
+    seconds of that process alone.
+
+    Take the CPU time from this child's own wait: a bench that runs decks in threads would
+    otherwise count its other children that ended meanwhile.
+    """
+    with open(log, "w") as handle:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=run_folder,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as exc:
+            raise BenchError(f"{deck_name}: ngspice does not start: {exc}") from exc
+        deadline = time.monotonic() + timeout
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                process.returncode = -9
+                raise BenchError(f"{deck_name}: ngspice ran past {timeout} s")
+            time.sleep(0.05)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def run_with_retry(deck, run_folder, params, steps, parents=()):

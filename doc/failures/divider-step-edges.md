@@ -1,6 +1,6 @@
 # Divider: no step plan beats the 4 ps pulse-clocked run
 
-**Seen.** The divider bench took 9.9 to 11.2 CPU minutes at tt (schematic, `signoff sim ... divider --corner tt`, the spread from the load of the machine), some 66,000 steps over 213 ns of transients, 3.5 Newton iterations a step and 2.5 ms an iteration, nine tenths of it in device evaluation. These were tried against it, one deck at a time at tt unless named:
+**Seen.** The divider bench took 9.9 to 11.2 CPU minutes at tt (schematic, `signoff sim` of the divider bench at tt on a copy of `signoff/duffel_clock.toml`, the spread from the load of the machine), some 66,000 steps over 213 ns of transients, 3.5 Newton iterations a step and 2.5 ms an iteration, nine tenths of it in device evaluation. These were tried against it, one deck at a time at tt unless named:
 
 | Change | Result |
 |---|---|
@@ -13,3 +13,5 @@
 **Cause.** Every stop is "timestep too small; cause unrecorded" as clk_div or the first cell switches, and where it comes follows the step and the corner, not the integration method or the tolerances. A pulse source puts a breakpoint at each corner of each clk_vco edge, and ngspice restarts the step at a tenth of the limit after each one, so the deck meets the switching that follows an edge with short steps. Without the breakpoints it meets that switching at the full step and stops more often.
 
 **Fix.** The bench keeps the pulse clock and the 4, 3 and 2 ps retries. A failed attempt keeps its log as `divider_<step>ps.log` and the progress line says where it stopped. The cost follows the simulated time: the ratios at 2.5 GHz alone need some 21,600 steps, so a bench of four CPU minutes needs fewer simulated nanoseconds, not a longer step.
+
+In the clean-clone run on commit dff3756, with two benches at a time, the divider bench took 4.00, 3.93 and 4.94 CPU minutes at tt, ss and ff.

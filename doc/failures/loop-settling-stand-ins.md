@@ -9,7 +9,8 @@ as a voltage, so that no node swung at the VCO frequency, and made each clk_div 
 phase. At tt, with the tt loop's settled state, the run stopped with "Timestep too small" at a
 maximum step of 30, 20, 10 and 5 ps: at 0.17 ns, where the modulator's first outputs arrive
 through their bridges, and at 5 ps at 1.3 ns and, with a 1 kOhm output resistance on clk_div,
-at 10.9 ns, where the detector resets.
+at 10.9 ns, where the detector resets. These were hand runs of the loop bench's deck at tt with
+the stand-ins in place of the schematic blocks.
 
 ## Cause
 
