@@ -50,7 +50,8 @@ bench is not built yet. The datasheet gives every row with its margin.
 | lock (ps) | at most 20 | 3.37 | 11.05 | 5.95 | loop, schematic |
 | model_agreement (% of the step) | at most 20 | 11.5 | 9.4 | 12.1 | loop, model against schematic |
 
-The sign-off took 108.9 CPU minutes over 37 bench runs, faults included. The rows still open are
+The sign-off took 108.9 CPU minutes over 37 bench runs, faults included, and 119.4 with the
+same figures in a second clean-clone run on commit 6a2f6ab. The rows still open are
 listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools

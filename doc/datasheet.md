@@ -292,5 +292,6 @@ The plot is the ff run of `make sim BENCH=loop CORNER=ff` (schematic), drawn by
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
 - The loop bench takes 21.8 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
-  (13.6 at tt and 13.0 at ss). The whole sign-off took 108.9 CPU minutes in the clean-clone run,
-  within its budget of 180, with two benches at a time (`make signoff`).
+  (13.6 at tt and 13.0 at ss), and 25.5 at ff in a second clean-clone run on commit 6a2f6ab.
+  The whole sign-off took 108.9 and 119.4 CPU minutes in those two runs, within its budget of
+  180, with two benches at a time (`make signoff`); their figures were the same.

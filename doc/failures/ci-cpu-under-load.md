@@ -14,4 +14,4 @@ Schematic, `make sim BENCH=loop CORNER=tt` (and `BENCH=model`, `BENCH=divider`),
 
 **Fix.** `make signoff` runs `signoff run -j 2`, two benches at a time, as on the budget's machine. The sum that `.ci/run` prints is then the CPU time that the two-core machine spends, and the wall time on eight cores is that of two cores.
 
-The clean-clone run on commit dff3756 then took 108.9 CPU minutes over 37 bench runs, faults included, and 60 minutes on eight cores; alone in that run the loop took 13.55, 13.00 and 21.80 CPU minutes at tt, ss and ff.
+The clean-clone run on commit dff3756 then took 108.9 CPU minutes over 37 bench runs, faults included, and 60 minutes on eight cores; alone in that run the loop took 13.55, 13.00 and 21.80 CPU minutes at tt, ss and ff. A second clean-clone run, on commit 6a2f6ab, gave the same figures in 119.4 CPU minutes and 66 minutes, the loop at 15.29, 14.68 and 25.48: the CPU time of a bench moves by about 10% from run to run on this machine.
