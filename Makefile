@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop sim test unit lint signoff pending plots swaps cases clean
+.PHONY: all loop sim test unit lint signoff pending plots swaps cases wires crossings clean
 
 all: lint unit
 
@@ -45,6 +45,22 @@ pending:
 plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
+	$(PYTHON) scripts/plot_phase_noise.py
+
+# Every bench at twice the wire load, against the last sign-off run's figures
+wires:
+	signoff run -j 4 -D cwire=0.30f --only spec --out build/wires $(CONFIG)
+	$(PYTHON) scripts/results_table.py --wires build/signoff/duffel_clock/spec/values.csv build/wires/spec/values.csv
+
+# Shortest bench of each block and the model's gain mode at the crossings of the ranges
+CORES ?= 4
+CROSSING_BENCHES ?= ring dtc divider pump pfd_cp clock_gate spur model_gain
+crossings:
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) -j $(CORES) --corner ss --at temp=-40 --out build/crossings/ss_cold
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) -j $(CORES) --corner ff --at vdd=0.665 --at temp=125 --out build/crossings/ff_hot_low
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) -j $(CORES) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossings/ss_passives_low
+	-signoff sim $(CONFIG) $(CROSSING_BENCHES) -j $(CORES) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossings/ff_passives_high
+	$(PYTHON) scripts/results_table.py --crossings build/crossings
 
 # Loop with behavioural stand-ins, one block swapped at a time
 swaps:

@@ -276,7 +276,7 @@ def simulate(env, name, en_time, gate_changes, stop, with_divider=True):
     write_load(run, with_divider)
     say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes")
     for step in STEPS:
-        params = {"cwire": 0.15e-15, "vc": CONTROL, "tstop": stop, "tmax": step}
+        params = {"vc": CONTROL, "tstop": stop, "tmax": step}
         try:
             spice.run(DECK, run, params=params, parents=PARENTS)
             break

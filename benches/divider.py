@@ -283,7 +283,7 @@ def run_one(env, cells_text, name, frequency, sequence, whole=True):
     # Retry with a shorter step when ngspice gives up: ASAP7 stops converging at some
     # clock edges, and which edges depends on the corner and the step.
     for step in MAX_STEPS:
-        params = {"cwire": 0.15e-15, "fvco": frequency, "tstop": stop, "tmax": step,
+        params = {"fvco": frequency, "tstop": stop, "tmax": step,
                   "ctrl_delay": CTRL_DELAY}
         try:
             spice.run(DECK, run, params=params, parents=["divider"])

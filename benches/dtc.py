@@ -28,7 +28,6 @@ REFERENCE_PERIOD = 4e-9
 TIMING_STEP = 2.5e-12   # 3 ps stopped an update 50 ps after ref_clk fell at ff
 LEVELS = (0.3, 0.5, 0.7)  # fractions of vdd at which ref_d edges are counted
 SEED = 20261
-CWIRE = 0.15e-15        # wire load a local net; the wire-load study doubles it
 HISTORY_TOLERANCE = 1e-12  # timing run against sweep, same code
 
 
@@ -301,7 +300,7 @@ def run_copies(base, name, codes, vdd, edge, temperature=None, line=None):
     level_before, level_after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     spice.run(DECKS / "sweep.sp", folder, params={
         "start": SWEEP_START, "stop": record_length(codes, edge, line), "max_step": SWEEP_STEP,
-        "cwire": CWIRE, "level_before": level_before, "level_after": level_after})
+        "level_before": level_before, "level_after": level_after})
     delays = copy_delays(spice.waveforms(folder / "sweep.txt"), len(codes), vdd, edge)
     say(f"{name}: codes {codes[0]} to {codes[-1]}, {edge} delays "
         f"{delays.min() * 1e12:.2f} to {delays.max() * 1e12:.2f} ps")
@@ -358,8 +357,7 @@ def run_timing(base, name, codes, fall_delay, vdd):
     (folder / "codes.spice").write_text(code_sources(schedule, vdd))
     stop = START + (len(codes) + 0.5) * REFERENCE_PERIOD
     spice.run(DECKS / "timing.sp", folder, params={
-        "start": START, "period": REFERENCE_PERIOD, "stop": stop, "max_step": TIMING_STEP,
-        "cwire": CWIRE})
+        "start": START, "period": REFERENCE_PERIOD, "stop": stop, "max_step": TIMING_STEP})
     wave = spice.waveforms(folder / "timing.txt")
     time, ref_clk, ref_d = wave["time"], wave["v(ref_clk)"], wave["v(ref_d)"]
     extras = extra_edges(time, ref_clk, ref_d, vdd)

@@ -149,3 +149,103 @@ def divider_delay(vco_edges, divider_edges, period):
     if numpy.any(delays >= period):
         raise BenchError("divider_delay: a divider edge has no VCO edge within a period before it")
     return float(delays.mean())
+
+
+def first_harmonic(time, signal, frequency, cycles, least=8):
+    """Peak amplitude of a signal's component at a frequency over its last whole cycles, with the
+    straight-line drift removed; and the drift's slope.
+
+    Take the slope from the change of the cycle mean between the window's first and last cycles:
+    a periodic wave leaves that unbiased, and a fitted line would take part of the sine. Integrate
+    the straight segments between the samples exactly, so that narrow pulses count in full and a
+    large steady level leaks nothing.
+    """
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise BenchError("first_harmonic: time and signal must be equal 1-D arrays")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal))):
+        raise BenchError("first_harmonic: non-finite samples")
+    if not frequency > 0 or cycles != int(cycles) or cycles < 2:
+        raise BenchError(f"first_harmonic: frequency {frequency} or cycles {cycles} unusable")
+    if time.size < 2 or numpy.any(numpy.diff(time) < 0):
+        raise BenchError("first_harmonic: time runs backwards or holds one sample")
+    cycles = int(cycles)
+    period = 1 / frequency
+    stop = time[-1]
+    start = stop - cycles * period
+    if start < time[0]:
+        raise BenchError(f"first_harmonic: the waveform is shorter than {cycles} cycles")
+    if numpy.count_nonzero((time >= start) & (time <= stop)) < least * cycles:
+        raise BenchError(f"first_harmonic: fewer than {least} samples a cycle")
+
+    # Cut the window at the cycle bounds
+    bounds = start + period * numpy.arange(cycles + 1)
+    grid = numpy.union1d(time[(time > start) & (time < stop)], bounds)
+    values = numpy.interp(grid, time, signal)
+
+    # Remove the drift
+    area = numpy.concatenate(([0.0], numpy.cumsum(numpy.diff(grid) * (values[1:] + values[:-1]) / 2)))
+    means = numpy.diff(area[numpy.searchsorted(grid, bounds)]) / period
+    slope = (means[-1] - means[0]) / ((cycles - 1) * period)
+    values = values - slope * (grid - start)
+
+    # Project on the frequency
+    # Each segment a + b (t - t0) gives (v0 E0 - v1 E1) / jw + b (E0 - E1) / (jw)^2 with E = exp(-jwt).
+    omega = 2 * numpy.pi * frequency
+    turn = numpy.exp(-1j * omega * (grid - start))
+    width = numpy.diff(grid)
+    keep = width > 0
+    first, last = turn[:-1][keep], turn[1:][keep]
+    level, step = values[:-1][keep], numpy.diff(values)[keep]
+    change = -first * numpy.expm1(-1j * omega * width[keep])
+    integral = numpy.sum((level * first - (level + step) * last) / (1j * omega)
+                         + step / width[keep] * change / (1j * omega) ** 2)
+    coefficient = 2 * integral / (cycles * period)
+    return float(abs(coefficient)), float(slope)
+
+
+def kick_shifts(edges, kicks, period, settle):
+    """Phase and shift of a periodic edge train at each kick, for kicks a few periods apart.
+
+    The line through the edges before a kick (from settle after the kick before it) has the
+    given period as its slope. A kick's shift is the mean departure from that line of the
+    edges from settle after the kick up to the next kick, positive when they come late, and its
+    phase is its time past the line's last edge, as a fraction of the period.
+    """
+    edges = numpy.asarray(edges, dtype=float)
+    kicks = numpy.asarray(kicks, dtype=float)
+    if edges.ndim != 1 or kicks.ndim != 1 or edges.size < 2 or kicks.size == 0 or not period > 0 or not settle > 0:
+        raise BenchError("kick_shifts: need edges, kicks, a period and a settling time")
+    if not (numpy.all(numpy.isfinite(edges)) and numpy.all(numpy.isfinite(kicks))):
+        raise BenchError("kick_shifts: non-finite edges or kicks")
+    if numpy.any(numpy.diff(edges) <= 0) or numpy.any(numpy.diff(kicks) <= settle):
+        raise BenchError("kick_shifts: edges out of order or kicks closer than the settling time")
+    if numpy.any(numpy.abs(numpy.diff(edges) / period - 1) > 0.1):
+        raise BenchError("kick_shifts: an edge is missing or the period is wrong")
+    out = []
+    starts = numpy.concatenate(([edges[0] - period], kicks[:-1] + settle))
+    ends = numpy.concatenate((kicks[1:], [edges[-1] + period]))
+    for start, kick, end in zip(starts, kicks, ends):
+        before = edges[(edges > start) & (edges < kick)]
+        after = edges[(edges > kick + settle) & (edges < end)]
+        if before.size == 0 or after.size == 0:
+            raise BenchError(f"kick_shifts: no settled edge before or after the kick at {kick:g} s")
+        count = numpy.round((before - before[-1]) / period)
+        intercept = float(numpy.mean(before - count * period))
+        later = numpy.round((after - intercept) / period)
+        shift = float(numpy.mean(after - intercept - later * period))
+        out.append(((kick - intercept) / period % 1.0, shift))
+    return numpy.array(out)
+
+
+def slew(time, signal, level, edge="rise"):
+    """Magnitude of the slope in V/s at each crossing of a level, from the two samples about it."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    crossings(time, signal, level, edge)
+    above = signal >= level
+    index = numpy.nonzero(~above[:-1] & above[1:] if edge == "rise" else above[:-1] & ~above[1:])[0]
+    if index.size == 0:
+        raise BenchError(f"slew: no {edge} crossing of {level:g}")
+    return numpy.abs(signal[index + 1] - signal[index]) / (time[index + 1] - time[index])

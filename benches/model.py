@@ -40,7 +40,6 @@ DIVIDER_PERIODS = 3
 SAMPLER_OFFSET = 0.0
 # Take the design's trim step of 1 ps until the sampler bench measures it at each corner.
 SAMPLER_TRIM_STEP = 1e-12
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
 
 
 def bench_module(name):
@@ -64,14 +63,6 @@ def model_module(name):
 
 # filter values
 
-def spice_value(text):
-    """A SPICE number such as 2.7k, 60p or 4e-12."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", text.strip().lower())
-    if not match:
-        raise BenchError(f"unreadable number {text!r}")
-    return float(match.group(1)) * SUFFIX[match.group(2)]
-
-
 def filter_values(netlist, rscale, cscale):
     """R1, C1 and C2 of the loop_filter subcircuit, each written as {value*rscale} or {value*cscale}."""
     cells = spice.subcircuits(netlist)
@@ -86,7 +77,7 @@ def filter_values(netlist, rscale, cscale):
             match = re.fullmatch(r"\{\s*([^*\s]+)\s*\*\s*" + scale + r"\s*\}", words[3] if len(words) > 3 else "")
             if not match or name in values:
                 raise BenchError(f"loop_filter: unreadable or repeated element {line.strip()!r}")
-            values[name] = spice_value(match.group(1)) * (rscale if scale == "rscale" else cscale)
+            values[name] = spice.spice_value(match.group(1)) * (rscale if scale == "rscale" else cscale)
     missing = [name for name in ("r1", "c1", "c2") if name not in values]
     if missing:
         raise BenchError("loop_filter lacks " + ", ".join(missing))
@@ -328,7 +319,7 @@ def pump_step(points):
 def vmid(env):
     """The bias cell's vmid at the corner, from an operating point."""
     run = spice.folder(env["dir"], "vmid")
-    values = spice.run(DECKS / "vmid.sp", run, params={"cwire": "0.15f"})
+    values = spice.run(DECKS / "vmid.sp", run)
     value = spice.need(values, "vmid_v")
     if not 0.2 * env["vdd"] < value < 0.8 * env["vdd"]:
         raise BenchError(f"vmid {value:.3f} V is far from mid-supply")

@@ -45,15 +45,7 @@ STALL = re.compile(r"timestep too small|gmin stepping failed|source stepping fai
 NODESETS = {}
 NODESETS_LOCK = threading.Lock()
 
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
-
-def spice_value(text):
-    """A SPICE number such as 40n or 2e-8."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise BenchError(f"unreadable number {text!r}")
-    return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
 def sigma_vth(nfin, length):
@@ -90,7 +82,7 @@ def mismatch_netlist(text, seed, cells=MISMATCH_CELLS):
                 raise BenchError(f"{current}: device line without nfin and l: {line.strip()}")
             if "delvtrand" in sizes:
                 raise BenchError(f"{current}: device already carries delvtrand: {line.strip()}")
-            offset = generator.normal(0.0, sigma_vth(spice_value(sizes["nfin"]), spice_value(sizes["l"])))
+            offset = generator.normal(0.0, sigma_vth(spice.spice_value(sizes["nfin"]), spice.spice_value(sizes["l"])))
             line = f"{body.rstrip()} delvtrand={offset:.6e}" + (f" ${comment}" if comment else "")
         out.append(line)
     missing = [cell for cell in cells if cell not in found]
@@ -267,8 +259,9 @@ def reset_width(wave, edge):
 class Bench:
     """Runs of the charge deck at one corner."""
 
-    def __init__(self, env, name="pfd_cp", seeds=SEEDS):
+    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK):
         self.env = env
+        self.deck = deck
         self.base = self.env["dir"] / name
         self.netlists = {}
         self.names = itertools.count(1)
@@ -284,13 +277,13 @@ class Bench:
         Every run starts its operating point from them, which spares the gmin stepping that
         took most of a second a run.
         """
-        key = (self.env["header"], self.env["netlist"])
+        key = (self.env["header"], self.env["netlist"], str(self.deck))
         with NODESETS_LOCK:
             if key not in NODESETS:
                 folder = spice.folder(self.base, "operating")
                 (folder / "nodeset.spice").write_text("* none\n")
                 deck = self.base / "operating.sp"
-                deck.write_text(operating_deck((spice.ROOT / DECK).read_text()))
+                deck.write_text(operating_deck((spice.ROOT / self.deck).read_text()))
                 middle = VC_POINTS[len(VC_POINTS) // 2]
                 values = spice.run(deck, folder, params=self.params(middle, [], SEARCH_RELTOL, SEARCH_STEP))
                 NODESETS[key] = nodeset_lines(values)
@@ -299,7 +292,7 @@ class Bench:
 
     def params(self, vc, skews, tolerance, step):
         """Deck parameters of one run."""
-        params = {"cwire": "0.15f", "vc_test": vc, "twarm": spice.spice_number(WARM_EDGE),
+        params = {"vc_test": vc, "twarm": spice.spice_number(WARM_EDGE),
                   "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": step,
                   "reltol": spice.spice_number(tolerance),
                   "tstop": spice.spice_number(FIRST_EDGE + (max(len(skews), 1) - 1) * PERIOD + WINDOW[1] + 0.1e-9)}
@@ -325,9 +318,9 @@ class Bench:
                 (folder / "cells.spice").write_text(self.netlists[seed])
             (folder / "nodeset.spice").write_text(self.nodeset())
             try:
-                values = spice.run(DECK, folder, params=self.params(vc, skews, tolerance, step))
+                values = spice.run(self.deck, folder, params=self.params(vc, skews, tolerance, step))
             except BenchError as error:
-                log = folder / (Path(DECK).stem + ".log")
+                log = folder / (Path(self.deck).stem + ".log")
                 text = log.read_text() if log.is_file() else ""
                 if attempt + 1 < len(settings) and STALL.search(text):
                     say(f"{name}: solver stalled, retrying with reltol {settings[attempt + 1][0]:g}, "

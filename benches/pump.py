@@ -96,7 +96,7 @@ class Bench:
             raise BenchError(f"Vc {vc} V is not a swept point")
         folder = spice.folder(self.base, f"current_code{code}")
         first, last, step = vc_sweep(VC_POINTS)
-        params = {"cwire": "0.15f", "vc_test": first, "vc_first": first, "vc_last": last,
+        params = {"vc_test": first, "vc_first": first, "vc_last": last,
                   "vc_step": step, **code_bits(code, "icp")}
         values = spice.run(CURRENT_DECK, folder, params=params)
         if spice.need(values, "points") != len(VC_POINTS):
@@ -116,7 +116,7 @@ class Bench:
         """Worst settle error of both sides after one register step."""
         label = name.replace(" ", "_")
         folder = spice.folder(self.base, f"step_{label}")
-        params = {"cwire": "0.15f", "vc_test": SETTLE_VC, "en_before": enable, "en_after": 1,
+        params = {"vc_test": SETTLE_VC, "en_before": enable, "en_after": 1,
                   "tstep": spice.spice_number(STEP_TIME), "tmin": "1p", "tmax": "20p",
                   "tstop": spice.spice_number(STEP_TIME + SETTLE_TIME + SETTLE_WINDOW + 0.1e-9),
                   **code_bits(before, "icp", "_before"), **code_bits(after, "icp", "_after")}

@@ -18,7 +18,7 @@ BANDS = 16
 CONTROL = (0.25, 0.30, 0.35, 0.40, 0.45)
 START_UP = 1.8e-9
 SETTLE = 0.5e-9
-WINDOW = 1.7e-9
+WINDOW = 2.2e-9
 MAX_STEP = 3e-12
 FIRST_STEP = 6e-12
 RETRY_STEP = 5e-12
@@ -40,7 +40,7 @@ DRIFT_TEMPERATURES = (40.0, 105.0)
 def timing(periods=None, fastest=None, step=MAX_STEP):
     """Step, Vc step times and measurement windows of one band's run.
 
-    Without a prediction each window is 1.7 ns, which holds three rising edges down to 1.77 GHz,
+    Without a prediction each window is 2.2 ns, which holds three rising edges down to 1.37 GHz,
     at the given step. With periods (an upper bound on the band's period at each Vc) each window
     holds three of them, and fastest (a lower bound on its shortest period) sets the step to 40
     a cycle. The first window opens after the start-up, each later one after the settling.
@@ -203,7 +203,7 @@ def run_band(env, band, plan, temperature=None):
     run_folder = spice.folder(env["dir"], name)
     if temperature is not None:
         header_at(run_folder, temperature)
-    params = {"cwire": "0.15f", "first": band, "count": 1, "tstop": spice.spice_number(plan["stop"])}
+    params = {"first": band, "count": 1, "tstop": spice.spice_number(plan["stop"])}
     params.update({f"t{index + 1}": spice.spice_number(time) for index, time in enumerate(plan["steps"])})
     params.update({f"vc{index}": spice.spice_number(value) for index, value in enumerate(CONTROL)})
     steps = [plan["step"]] + [step for step in (RETRY_STEP, MAX_STEP) if step < plan["step"]]
@@ -259,7 +259,7 @@ def simulate(env, first, count, temperature=None, reference=None, margin=None):
         except spice.BenchError as exc:
             if plan == timing():
                 raise
-            spice.say(f"band {band}: timing failed ({exc}), running again with 1.7 ns windows at 3 ps")
+            spice.say(f"band {band}: timing failed ({exc}), running again with {WINDOW * 1e9:.1f} ns windows at 3 ps")
             plan = timing()
             wave = run_band(env, band, plan, temperature)
             frequencies = band_frequencies(wave, env["vdd"])

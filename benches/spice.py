@@ -22,6 +22,9 @@ FATAL = re.compile(
     r"not found|unknown (sub)?circuit|failed!|\bnan\b|mismatched|below limit|too many iteration",
     re.IGNORECASE,
 )
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+# Estimated wire load on every local net: the specification's 0.15 fF, doubled by the wire-load study
+WIRE_RANGE = (0.05e-15, 1e-15)
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
@@ -74,6 +77,26 @@ def subcircuits(text):
     return found
 
 
+def spice_value(text):
+    """A SPICE number such as 2.7k, 60p or 4e-12."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg]?)", str(text).strip().lower())
+    if not match:
+        raise BenchError(f"unreadable number {text!r}")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def wire_load():
+    """The wire load on each local net in F, from DUFFEL_CWIRE, which the bench's command sets from the
+    configuration's [vars]."""
+    text = os.environ.get("DUFFEL_CWIRE", "")
+    if not text:
+        raise BenchError("DUFFEL_CWIRE unset: run the bench through signoff, whose command sets it")
+    value = spice_value(text)
+    if not WIRE_RANGE[0] <= value <= WIRE_RANGE[1]:
+        raise BenchError(f"DUFFEL_CWIRE {text} is outside {WIRE_RANGE[0] * 1e15:g} to {WIRE_RANGE[1] * 1e15:g} fF")
+    return value
+
+
 def spice_number(value):
     """A number as ngspice reads it, with its unit prefix spelled out."""
     return f"{value:.6g}"
@@ -83,7 +106,8 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
     """Copy a plain deck into its run folder, run ngspice there and return its printed values.
 
     The deck includes header.spice, cells.spice, parents.spice and params.spice, which are
-    written here: params holds .param lines and parents the parent blocks from circuits/.
+    written here: params holds .param lines, cwire among them, and parents the parent blocks
+    from circuits/.
     """
     deck = Path(deck)
     if not deck.is_absolute():
@@ -91,8 +115,9 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
     if not deck.is_file():
         raise BenchError(f"missing deck {deck}")
     run_folder = Path(run_folder)
+    params = {"cwire": wire_load(), **(params or {})}
     lines = [f".param {key}={spice_number(value) if isinstance(value, float) else value}"
-             for key, value in (params or {}).items()]
+             for key, value in params.items()]
     (run_folder / "params.spice").write_text("* bench parameters\n" + "\n".join(lines) + "\n")
     includes = []
     for parent in parents:

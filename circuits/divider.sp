@@ -21,6 +21,8 @@ Nrck2_n rclk rclkb vss vss nmos_rvt nfin=4 l=20n $ drives five register clocks
 
 * Load the ratio on the rise of mod1, one VCO cycle before clk_div rises, so that
 * every cell reads a stable ratio while div_ctrl changes after clk_div.
+* Give each output stage two fins: with one it fought its keeper near mid-rail, and
+* bits 0 and 1 reached cells 0 and 1 after the clock edge of their swallow.
 * ratio register, bit 0
 Nr0_xp xr0_c ctrlb0 vdd vdd pmos_rvt nfin=1 l=20n $ slow path
 Nr0_xc xr0 rclk xr0_c vdd pmos_rvt nfin=1 l=20n $ clocked, next to xr0 against charge sharing
@@ -28,9 +30,9 @@ Nr0_xn xr0 ctrlb0 vss vss nmos_rvt nfin=1 l=20n $ slow path
 Nr0_yp yr0 rclk vdd vdd pmos_rvt nfin=1 l=20n $ precharge
 Nr0_yx yr0 xr0 yr0_n vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
 Nr0_yc yr0_n rclk vss vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
-Nr0_zp zr0 yr0 vdd vdd pmos_rvt nfin=1 l=20n $ output stage
-Nr0_zc zr0 rclk zr0_n vss nmos_rvt nfin=1 l=20n $ clocked, next to zr0
-Nr0_zy zr0_n yr0 vss vss nmos_rvt nfin=1 l=20n $ output stage, stacked
+Nr0_zp zr0 yr0 vdd vdd pmos_rvt nfin=2 l=20n $ output stage, outdrives the keeper
+Nr0_zc zr0 rclk zr0_n vss nmos_rvt nfin=2 l=20n $ clocked, next to zr0, outdrives the keeper
+Nr0_zy zr0_n yr0 vss vss nmos_rvt nfin=2 l=20n $ output stage, stacked, outdrives the keeper
 Nr0_bp prb0 zr0 vdd vdd pmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr0_bn prb0 zr0 vss vss nmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr0_kp zr0 prb0 vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, register clock is low most of the time
@@ -44,9 +46,9 @@ Nr1_xn xr1 ctrlb1 vss vss nmos_rvt nfin=1 l=20n $ slow path
 Nr1_yp yr1 rclk vdd vdd pmos_rvt nfin=1 l=20n $ precharge
 Nr1_yx yr1 xr1 yr1_n vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
 Nr1_yc yr1_n rclk vss vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
-Nr1_zp zr1 yr1 vdd vdd pmos_rvt nfin=1 l=20n $ output stage
-Nr1_zc zr1 rclk zr1_n vss nmos_rvt nfin=1 l=20n $ clocked, next to zr1
-Nr1_zy zr1_n yr1 vss vss nmos_rvt nfin=1 l=20n $ output stage, stacked
+Nr1_zp zr1 yr1 vdd vdd pmos_rvt nfin=2 l=20n $ output stage, outdrives the keeper
+Nr1_zc zr1 rclk zr1_n vss nmos_rvt nfin=2 l=20n $ clocked, next to zr1, outdrives the keeper
+Nr1_zy zr1_n yr1 vss vss nmos_rvt nfin=2 l=20n $ output stage, stacked, outdrives the keeper
 Nr1_bp prb1 zr1 vdd vdd pmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr1_bn prb1 zr1 vss vss nmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr1_kp zr1 prb1 vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, register clock is low most of the time
@@ -60,9 +62,9 @@ Nr2_xn xr2 ctrlb2 vss vss nmos_rvt nfin=1 l=20n $ slow path
 Nr2_yp yr2 rclk vdd vdd pmos_rvt nfin=1 l=20n $ precharge
 Nr2_yx yr2 xr2 yr2_n vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
 Nr2_yc yr2_n rclk vss vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
-Nr2_zp zr2 yr2 vdd vdd pmos_rvt nfin=1 l=20n $ output stage
-Nr2_zc zr2 rclk zr2_n vss nmos_rvt nfin=1 l=20n $ clocked, next to zr2
-Nr2_zy zr2_n yr2 vss vss nmos_rvt nfin=1 l=20n $ output stage, stacked
+Nr2_zp zr2 yr2 vdd vdd pmos_rvt nfin=2 l=20n $ output stage, outdrives the keeper
+Nr2_zc zr2 rclk zr2_n vss nmos_rvt nfin=2 l=20n $ clocked, next to zr2, outdrives the keeper
+Nr2_zy zr2_n yr2 vss vss nmos_rvt nfin=2 l=20n $ output stage, stacked, outdrives the keeper
 Nr2_bp prb2 zr2 vdd vdd pmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr2_bn prb2 zr2 vss vss nmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr2_kp zr2 prb2 vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, register clock is low most of the time
@@ -76,9 +78,9 @@ Nr3_xn xr3 ctrlb3 vss vss nmos_rvt nfin=1 l=20n $ slow path
 Nr3_yp yr3 rclk vdd vdd pmos_rvt nfin=1 l=20n $ precharge
 Nr3_yx yr3 xr3 yr3_n vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
 Nr3_yc yr3_n rclk vss vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
-Nr3_zp zr3 yr3 vdd vdd pmos_rvt nfin=1 l=20n $ output stage
-Nr3_zc zr3 rclk zr3_n vss nmos_rvt nfin=1 l=20n $ clocked, next to zr3
-Nr3_zy zr3_n yr3 vss vss nmos_rvt nfin=1 l=20n $ output stage, stacked
+Nr3_zp zr3 yr3 vdd vdd pmos_rvt nfin=2 l=20n $ output stage, outdrives the keeper
+Nr3_zc zr3 rclk zr3_n vss nmos_rvt nfin=2 l=20n $ clocked, next to zr3, outdrives the keeper
+Nr3_zy zr3_n yr3 vss vss nmos_rvt nfin=2 l=20n $ output stage, stacked, outdrives the keeper
 Nr3_bp prb3 zr3 vdd vdd pmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr3_bn prb3 zr3 vss vss nmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr3_kp zr3 prb3 vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, register clock is low most of the time
@@ -92,9 +94,9 @@ Nr4_xn xr4 ctrlb4 vss vss nmos_rvt nfin=1 l=20n $ slow path
 Nr4_yp yr4 rclk vdd vdd pmos_rvt nfin=1 l=20n $ precharge
 Nr4_yx yr4 xr4 yr4_n vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
 Nr4_yc yr4_n rclk vss vss nmos_rvt nfin=1 l=20n $ evaluate, stacked
-Nr4_zp zr4 yr4 vdd vdd pmos_rvt nfin=1 l=20n $ output stage
-Nr4_zc zr4 rclk zr4_n vss nmos_rvt nfin=1 l=20n $ clocked, next to zr4
-Nr4_zy zr4_n yr4 vss vss nmos_rvt nfin=1 l=20n $ output stage, stacked
+Nr4_zp zr4 yr4 vdd vdd pmos_rvt nfin=2 l=20n $ output stage, outdrives the keeper
+Nr4_zc zr4 rclk zr4_n vss nmos_rvt nfin=2 l=20n $ clocked, next to zr4, outdrives the keeper
+Nr4_zy zr4_n yr4 vss vss nmos_rvt nfin=2 l=20n $ output stage, stacked, outdrives the keeper
 Nr4_bp prb4 zr4 vdd vdd pmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr4_bn prb4 zr4 vss vss nmos_rvt nfin=1 l=20n $ inverse ratio bit
 Nr4_kp zr4 prb4 vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, register clock is low most of the time

@@ -27,7 +27,7 @@ Ntune_n_off tune_n enb vss vss nmos_rvt nfin=1 l=20n $ turns the copy off while 
 * header
 * The fixed part mirrors the bias cell's falling current, which cancels the ring's own rise with
 * temperature at a fixed header current.
-Nfixed rail vbias_ring vdd vdd pmos_slvt nfin=990 l=40n $ 1.2 mA at tt, half the total at mid-window
+Nfixed rail vbias_ring vdd vdd pmos_slvt nfin=990 l=40n $ 1.1 mA at tt, half the total at mid-window
 Ntune rail tune_p vdd vdd pmos_slvt nfin=1310 l=40n $ 1.9 to 0.7 mA over the window, a span near 45%
 
 * stages

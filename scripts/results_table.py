@@ -59,8 +59,7 @@ def table(rows, figures):
         found = {corner: figures[name, corner] for corner in CORNERS if (name, corner) in figures}
         if not found:
             continue
-        limit = " and ".join(part for part in (f"≥ {low:g}" if low is not None else "",
-                                                f"≤ {high:g}" if high is not None else "") if part)
+        limit = limit_text(low, high)
         cells = [f"{found[corner]:.4g}" if corner in found else "" for corner in CORNERS]
         least = min(margin(value, low, high) for value in found.values())
         label = f"{name} ({unit})" + (", stretch" if stretch else "")
@@ -68,10 +67,96 @@ def table(rows, figures):
     return lines
 
 
+def limit_text(low, high):
+    """A row's limit as written in the tables."""
+    return " and ".join(part for part in (f"≥ {low:g}" if low is not None else "",
+                                          f"≤ {high:g}" if high is not None else "") if part)
+
+
+def wire_table(rows, base, doubled):
+    """Markdown lines: each row and corner at the base and the doubled wire load, the move and the
+    margin at the doubled load; and the number of figures that the doubled run lacks."""
+    lines = ["| Row | Limit | Corner | 0.15 fF | 0.30 fF | Move | Margin at 0.30 fF |",
+             "|---|---|---|---|---|---|---|"]
+    missing = 0
+    for name, (low, high, unit, stretch) in rows.items():
+        for corner in CORNERS:
+            if (name, corner) not in base and (name, corner) not in doubled:
+                continue
+            label = f"{name} ({unit})" + (", stretch" if stretch else "")
+            first = base.get((name, corner))
+            second = doubled.get((name, corner))
+            cells = [f"{value:.4g}" if value is not None else "no figure" for value in (first, second)]
+            if second is None:
+                missing += 1
+                move = least = ""
+            else:
+                move = f"{second - first:+.3g}" if first is not None else ""
+                least = f"{margin(second, low, high):.4g}"
+            lines.append(f"| {label} | {limit_text(low, high)} | {corner} | " + " | ".join(cells)
+                         + f" | {move} | {least} |")
+    return lines, missing
+
+
+def crossing_figures(path):
+    """Figures of one crossing's run, keyed by row; a run holds one setting."""
+    figures = {}
+    for (name, where), value in values(path).items():
+        if name in figures:
+            raise ValueError(f"{path}: {name} has more than one figure")
+        figures[name] = value
+    return figures
+
+
+def crossing_table(rows, runs):
+    """Markdown lines: every row that a crossing printed, each crossing's figure, missed ones
+    marked, and the least margin; and the number of misses."""
+    labels = list(runs)
+    lines = ["| Row | Limit | " + " | ".join(labels) + " | Least margin |",
+             "|---|---|" + "---|" * len(labels) + "---|"]
+    misses = 0
+    for name, (low, high, unit, stretch) in rows.items():
+        found = {label: runs[label][name] for label in labels if name in runs[label]}
+        if not found:
+            continue
+        cells = []
+        for label in labels:
+            if label not in found:
+                cells.append("")
+                continue
+            missed = margin(found[label], low, high) < 0
+            misses += missed and not stretch
+            cells.append(f"**{found[label]:.4g}** (missed)" if missed else f"{found[label]:.4g}")
+        least = min(margin(value, low, high) for value in found.values())
+        label = f"{name} ({unit})" + (", stretch" if stretch else "")
+        lines.append(f"| {label} | {limit_text(low, high)} | " + " | ".join(cells) + f" | {least:.4g} |")
+    return lines, misses
+
+
+CROSSINGS = {"ss_cold": "ss, -40 °C", "ff_hot_low": "ff, 125 °C, 0.665 V",
+             "ss_passives_low": "ss, R and C -20%", "ff_passives_high": "ff, R and C +20%"}
+
+
 def main(argv):
-    run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/duffel_clock/spec/values.csv"
     try:
         rows = limits([ROOT / "signoff/duffel_clock.limits.toml", ROOT / "signoff/duffel_clock.toml"])
+        if len(argv) == 4 and argv[1] == "--wires":
+            lines, missing = wire_table(rows, values(argv[2]), values(argv[3]))
+            print("\n".join(lines))
+            if missing:
+                print(f"results_table: the doubled run lacks {missing} figures", file=sys.stderr)
+                return 1
+            return 0
+        if len(argv) == 3 and argv[1] == "--crossings":
+            folder = Path(argv[2])
+            runs = {label: crossing_figures(folder / name / "spec/values.csv") for name, label in CROSSINGS.items()}
+            lines, misses = crossing_table(rows, runs)
+            print("\n".join(lines))
+            print(f"results_table: {misses} rows missed at the crossings", file=sys.stderr)
+            return 0
+        if len(argv) > 2:
+            raise ValueError("usage: results_table.py [VALUES] | --wires BASE DOUBLED | --crossings FOLDER")
+        run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/duffel_clock/spec/values.csv"
         print("\n".join(table(rows, values(run))))
     except (OSError, ValueError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)

@@ -46,7 +46,7 @@ def loop_bench(folder, stand_ins, arguments=()):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    env = dict(os.environ, DUFFEL_STAND_INS=stand_ins, SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt",
+    env = dict(os.environ, DUFFEL_STAND_INS=stand_ins, DUFFEL_CWIRE="0.15f", SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt",
                SIGNOFF_VDD="0.7", SIGNOFF_TEMP="25", SIGNOFF_RSCALE="1.0", SIGNOFF_CSCALE="1.0",
                SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
     result = subprocess.run([sys.executable, "benches/loop.py", *arguments], cwd=ROOT, env=env,

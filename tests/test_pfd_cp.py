@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import pfd_cp  # noqa: E402
+import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 VDD = 0.7
@@ -73,10 +74,10 @@ def test_sigma_rejects_zero_size():
 
 
 def test_spice_value_reads_suffixes_and_rejects_garbage():
-    assert pfd_cp.spice_value("40n") == pytest.approx(40e-9)
-    assert pfd_cp.spice_value("2e-8") == pytest.approx(2e-8)
+    assert spice.spice_value("40n") == pytest.approx(40e-9)
+    assert spice.spice_value("2e-8") == pytest.approx(2e-8)
     with pytest.raises(BenchError):
-        pfd_cp.spice_value("forty")
+        spice.spice_value("forty")
 
 
 def test_mismatch_touches_only_the_listed_cells_and_keeps_comments():

@@ -40,3 +40,45 @@ def test_garbled_values_fail(tmp_path):
     with pytest.raises(ValueError):
         results_table.values(path)
     assert results_table.main(["results_table.py", str(tmp_path / "absent.csv")]) == 1
+
+
+def write_values(path, figures):
+    text = "row,where,value,unit,netlist\n"
+    for (name, where), value in figures.items():
+        text += f"{name},{where},{value},ps,schematic\n"
+    path.write_text(text)
+    return path
+
+
+def test_wire_table_gives_move_and_margin_at_the_doubled_load(tmp_path):
+    rows = {"lock": (None, 20.0, "ps", False), "phase_margin": (45.0, None, "deg", False)}
+    base = results_table.values(write_values(tmp_path / "base.csv", {("lock", "ss"): 11.0, ("phase_margin", "ss"): 57.0}))
+    doubled = results_table.values(write_values(tmp_path / "doubled.csv", {("lock", "ss"): 13.0, ("phase_margin", "ss"): 55.5}))
+    lines, missing = results_table.wire_table(rows, base, doubled)
+    assert missing == 0
+    assert lines[2] == "| lock (ps) | ≤ 20 | ss | 11 | 13 | +2 | 7 |"
+    assert lines[3] == "| phase_margin (deg) | ≥ 45 | ss | 57 | 55.5 | -1.5 | 10.5 |"
+
+
+def test_wire_table_counts_a_figure_that_the_doubled_run_lacks(tmp_path):
+    rows = {"lock": (None, 20.0, "ps", False)}
+    base = {("lock", "tt"): 3.0, ("lock", "ss"): 11.0}
+    lines, missing = results_table.wire_table(rows, base, {("lock", "tt"): 4.0})
+    assert missing == 1
+    assert "no figure" in lines[3]
+
+
+def test_crossing_table_marks_misses_and_takes_the_least_margin_in_any_order():
+    rows = {"pump_current": (None, 15.0, "%", False), "phase_margin": (45.0, None, "deg", False)}
+    for order in (("cold", "hot"), ("hot", "cold")):
+        figures = {"cold": {"pump_current": 38.8, "phase_margin": 58.8}, "hot": {"pump_current": 5.0, "phase_margin": 50.0}}
+        lines, misses = results_table.crossing_table(rows, {label: figures[label] for label in order})
+        assert misses == 1
+        assert "**38.8** (missed)" in lines[2] and lines[2].endswith("| -23.8 |")
+        assert lines[3].endswith("| 5 |")
+
+
+def test_crossing_run_with_two_settings_fails(tmp_path):
+    path = write_values(tmp_path / "values.csv", {("lock", "ss temp=-40.0"): 3.0, ("lock", "ss temp=125"): 4.0})
+    with pytest.raises(ValueError):
+        results_table.crossing_figures(path)

@@ -73,3 +73,30 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     folder = deck(tmp_path / "run", "deck.sp", 0.0)
     with pytest.raises(spice.BenchError, match="does not start"):
         spice.ngspice_batch("deck.sp", folder, folder / "deck.log", 60)
+
+
+def test_wire_load_reads_the_command_s_value(monkeypatch):
+    monkeypatch.setenv("DUFFEL_CWIRE", "0.15f")
+    assert spice.wire_load() == pytest.approx(0.15e-15, rel=1e-9)
+    monkeypatch.setenv("DUFFEL_CWIRE", "0.30f")
+    assert spice.wire_load() == pytest.approx(0.30e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("text", ["", "thin", "0.15", "15f"])
+def test_wire_load_missing_garbled_or_out_of_range_fails(monkeypatch, text):
+    monkeypatch.setenv("DUFFEL_CWIRE", text)
+    with pytest.raises(spice.BenchError):
+        spice.wire_load()
+
+
+def test_run_writes_the_wire_load_into_every_deck_s_parameters(stand_in, monkeypatch):
+    print("a stand-in run at the doubled wire load")
+    monkeypatch.setenv("DUFFEL_CWIRE", "0.30f")
+    source = deck(stand_in / "source", "deck.sp", 0.0)
+    run = stand_in / "run"
+    run.mkdir()
+    values = spice.run(source / "deck.sp", run, params={"tstop": 1e-9})
+    assert values == {"figure": 1.5}
+    lines = (run / "params.spice").read_text().splitlines()
+    assert ".param cwire=3e-16" in lines
+    assert ".param tstop=1e-09" in lines

@@ -3,7 +3,6 @@ DTC delay at one code
 .include blocks.spice
 .include parents.spice
 .include params.spice
-.param cwire=0.15f
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -3,7 +3,6 @@ Closed loop at the reference point
 .include blocks.spice
 .include parents.spice
 .include params.spice
-.param cwire=0.15f
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -3,7 +3,6 @@ Whole analog core at 4.5 GHz
 .include blocks.spice
 .include parents.spice
 .include params.spice
-.param cwire=0.15f
 
 * supplies
 Vdd vdd 0 {vdd}

@@ -1,0 +1,206 @@
+"""Reference spur bench measurements"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import pfd_cp  # noqa: E402
+import spur  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+FREF = 250e6
+PERIOD = 1 / FREF
+VDD = 0.665
+
+
+def samples(cycles, seed=1, per_cycle=300):
+    """Uneven sample times over whole cycles, as a simulator leaves them."""
+    generator = numpy.random.default_rng(seed)
+    steps = generator.uniform(0.2, 1.8, cycles * per_cycle) * PERIOD / per_cycle
+    time = numpy.concatenate(([0.0], numpy.cumsum(steps)))
+    return time * (cycles * PERIOD / time[-1])
+
+
+def clock(time):
+    """A clock rising at time zero of each cycle, with 20 ps edges."""
+    phase = time % PERIOD
+    return (numpy.clip(phase / 20e-12, 0, 1) - numpy.clip((phase - PERIOD / 2) / 20e-12, 0, 1)) * VDD
+
+
+def ripple_wave(amplitude=0.5e-3, slope=-30.0, cycles=16, skew=-0.5e-12, growth=0.0):
+    """A bench waveform: sine ripple and drift on Vc, and ref_d and clk_div rising each cycle."""
+    time = samples(cycles)
+    size = amplitude * (1 + growth * time / time[-1])
+    vc = size * numpy.sin(2 * math.pi * FREF * time + 0.3) + slope * time
+    reference = clock(time - 0.25 * PERIOD)
+    feedback = clock(time - 0.25 * PERIOD - skew)
+    return {"time": time, "vc_ripple": vc, "v(ref_d)": reference, "v(clk_div)": feedback}
+
+
+# first harmonic
+def test_first_harmonic_of_a_sine_on_a_ramp():
+    time = samples(8)
+    for amplitude in (0.5e-3, 1e-3):
+        signal = 0.35 + amplitude * numpy.cos(2 * math.pi * FREF * time + 1.1) + 40.0 * time
+        found, slope = measure.first_harmonic(time, signal, FREF, 8)
+        assert found == pytest.approx(amplitude, rel=0.01)
+        assert slope == pytest.approx(40.0, rel=0.01)
+
+
+def test_first_harmonic_removes_a_drift_as_large_as_the_ripple():
+    # At ss the bench saw 0.3 uV of ripple on a drift of -30 V/s, worth 0.04 uV at fref if left in
+    time = samples(8)
+    signal = 0.35 + 0.3e-6 * numpy.sin(2 * math.pi * FREF * time) - 30.0 * time
+    assert measure.first_harmonic(time, signal, FREF, 8)[0] == pytest.approx(0.3e-6, rel=0.01)
+
+
+def test_first_harmonic_ignores_other_harmonics_and_a_large_level():
+    # A window off by half a cycle would leak the 0.35 V level and the second harmonic
+    time = samples(10)
+    signal = (0.35 - 25.0 * time + 20e-6 * numpy.sin(2 * math.pi * FREF * time)
+              + 50e-6 * numpy.sin(4 * math.pi * FREF * time + 0.7))
+    found, _ = measure.first_harmonic(time[time <= 9.5 * PERIOD], signal[time <= 9.5 * PERIOD], FREF, 8)
+    assert found == pytest.approx(20e-6, rel=0.01)
+
+
+def test_first_harmonic_takes_the_last_cycles_only():
+    time = samples(12)
+    amplitude = numpy.where(time < 4 * PERIOD, 2e-3, 0.5e-3)
+    signal = amplitude * numpy.sin(2 * math.pi * FREF * time)
+    assert measure.first_harmonic(time, signal, FREF, 8)[0] == pytest.approx(0.5e-3, rel=0.01)
+    assert measure.first_harmonic(time, signal, FREF, 12)[0] > 0.9e-3
+
+
+def test_first_harmonic_resolves_a_narrow_pulse():
+    # A 40 ps pulse of 10 uV once a cycle: fundamental 2 x area x fref, sin(x)/x aside
+    corners = (numpy.arange(8)[:, None] * PERIOD + [1e-9, 1.0001e-9, 1.04e-9, 1.0401e-9]).ravel()
+    time = numpy.sort(numpy.concatenate([samples(8, per_cycle=40), corners]))
+    signal = numpy.where(((time % PERIOD) > 1.00005e-9) & ((time % PERIOD) < 1.04005e-9), 10e-6, 0.0)
+    found, _ = measure.first_harmonic(time, signal, FREF, 8)
+    width = 40e-12
+    expected = 2 * 10e-6 * width * FREF * abs(math.sin(math.pi * FREF * width) / (math.pi * FREF * width))
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_first_harmonic_rejects_unusable_input():
+    time = samples(8)
+    signal = 1e-3 * numpy.sin(2 * math.pi * FREF * time)
+    with pytest.raises(BenchError):
+        measure.first_harmonic(time, signal, FREF, 2.5)
+    with pytest.raises(BenchError):
+        measure.first_harmonic(time, signal, FREF, 9)
+    with pytest.raises(BenchError):
+        measure.first_harmonic(time[::60], signal[::60], FREF, 8)
+    broken = signal.copy()
+    broken[100] = numpy.nan
+    with pytest.raises(BenchError):
+        measure.first_harmonic(time, broken, FREF, 8)
+    with pytest.raises(BenchError):
+        measure.first_harmonic(time, signal[:-1], FREF, 8)
+    with pytest.raises(BenchError):
+        measure.first_harmonic(time[::-1], signal, FREF, 8)
+
+
+# ripple of a bench waveform
+def test_ripple_reads_amplitude_drift_and_skew():
+    amplitude, slope, skew = spur.ripple(ripple_wave(), VDD, -0.5e-12)
+    assert amplitude == pytest.approx(0.5e-3, rel=0.01)
+    assert slope == pytest.approx(-30.0, rel=0.01)
+    assert skew == pytest.approx(-0.5e-12, abs=0.05e-12)
+
+
+def test_ripple_rejects_a_wrong_skew_and_a_growing_ripple():
+    with pytest.raises(BenchError):
+        spur.ripple(ripple_wave(skew=2e-12), VDD, -0.5e-12)
+    with pytest.raises(BenchError):
+        spur.ripple(ripple_wave(growth=1.0), VDD, -0.5e-12)
+
+
+def test_ripple_rejects_a_missing_column():
+    for name in ("time", "vc_ripple", "v(ref_d)", "v(clk_div)"):
+        wave = ripple_wave()
+        del wave[name]
+        with pytest.raises(BenchError):
+            spur.ripple(wave, VDD, -0.5e-12)
+
+
+# spur
+def test_spur_of_the_budget():
+    assert spur.spur_dbc(9e9, 0.5e-3) == pytest.approx(-40.92, abs=0.05)
+    assert spur.spur_dbc(9e9, 5e-3) == pytest.approx(-20.92, abs=0.05)
+    assert spur.spur_dbc(4.5e9, 0.5e-3) == pytest.approx(-46.94, abs=0.05)
+
+
+def test_spur_rejects_a_missing_gain_or_ripple():
+    for kvco, amplitude in ((0.0, 0.5e-3), (9e9, 0.0), (-9e9, 0.5e-3), (math.nan, 0.5e-3)):
+        with pytest.raises(BenchError):
+            spur.spur_dbc(kvco, amplitude)
+
+
+def test_charge_ripple_on_c2_alone_and_with_the_filter():
+    charge = 8.7e-18
+    assert spur.charge_ripple(charge, (1e15, 1e-9, 4.8e-12)) == pytest.approx(
+        charge / (math.pi * 4.8e-12), rel=1e-3)
+    assert spur.charge_ripple(-charge, (3240, 72e-12, 4.8e-12)) == pytest.approx(0.576e-6, rel=0.01)
+
+
+# lock point
+def test_steepest_takes_the_largest_gain_in_either_order():
+    rows = [{"target_hz": 4.0e9, "kvco": 6.5e9}, {"target_hz": 4.2e9, "kvco": -7.0e9},
+            {"target_hz": 4.5e9, "kvco": 6.8e9}]
+    assert spur.steepest(rows)["target_hz"] == 4.2e9
+    assert spur.steepest(rows[::-1])["target_hz"] == 4.2e9
+
+
+def test_steepest_rejects_no_rows_or_no_gain():
+    with pytest.raises(BenchError):
+        spur.steepest([])
+    with pytest.raises(BenchError):
+        spur.steepest([{"kvco": 6e9}, {"kvco": math.nan}])
+
+
+# offset at the lock code
+def test_code_sources_read_the_code_bits():
+    text = spur.code_sources((spur.spice.ROOT / pfd_cp.DECK).read_text())
+    lines = [line for line in text.splitlines() if line.lower().startswith("vicp")]
+    assert lines == [f"Vicp{bit} icp{bit} 0 {{icp{bit}*vdd}}" for bit in range(6)]
+
+
+def test_code_sources_reject_a_deck_without_them():
+    text = (spur.spice.ROOT / pfd_cp.DECK).read_text()
+    with pytest.raises(BenchError):
+        spur.code_sources(text.replace("Vicp3 icp3", "Vother icp3"))
+
+
+def test_code_bench_passes_its_code(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    bench = spur.CodeBench({"netlist": netlist, "dir": tmp_path}, 15)
+    params = bench.params(0.35, [0.0], 1e-3, "50p")
+    assert [params[f"icp{bit}"] for bit in range(6)] == [1, 1, 1, 1, 0, 0]
+    assert params["vc_test"] == 0.35
+
+
+def test_offset_runs_the_code_deck_twice_and_leaves_the_bench_s_own(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    original = pfd_cp.DECK
+    calls = []
+
+    def fake_offset(bench, seed, vc, centre):
+        calls.append((bench.deck, bench.code, seed, vc, centre))
+        if len(calls) == 2:
+            raise BenchError("stopped")
+        return -0.5e-12
+
+    monkeypatch.setattr(spur.CodeBench, "offset", fake_offset)
+    with pytest.raises(BenchError):
+        spur.offset({"netlist": netlist, "dir": tmp_path}, 0.348, 15)
+    assert pfd_cp.DECK == original
+    assert "Vicp4 icp4 0 {icp4*vdd}" in Path(calls[0][0]).read_text()
+    assert [call[1:] for call in calls] == [(15, 0, 0.348, 0.0), (15, 0, 0.348, -0.5e-12)]

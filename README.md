@@ -71,6 +71,8 @@ and does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is 
 | Lock-window cases on the behavioural loop, after a tt loop run | `make cases` |
 | Plots from the last runs | `make plots` |
 | Loop with behavioural stand-ins, one block on transistors at a time | `make swaps` |
+| Every bench at twice the wire load, against the last `make signoff` | `make wires` |
+| Block benches at the crossings of the ranges | `make crossings` |
 
 ## Layout of the repository
 
@@ -78,7 +80,7 @@ and does not contain. Only a `signoff run` whose last line is `SIGNOFF PASS` is 
 |---|---|
 | `circuits/` | One SPICE subcircuit a block; `divider` and `duffel_clock_analog` are parents |
 | `rtl/` | The logic in SystemVerilog, top `duffel_clock_logic` |
-| `model/` | Real-number block models around the logic, their runner, and `loop.py` for bandwidth and phase margin |
+| `model/` | Real-number block models around the logic, their runner, `loop.py` for bandwidth and phase margin and `noise.py` for the jitter estimate |
 | `benches/` | Command benches for `signoff` and their ngspice decks |
 | `tests/` | Unit tests of the measurements and the logic, planted faults in `tests/faults/`, mutants in `tests/mutants/`, test inputs in `tests/cases/` |
 | `signoff/` | The locked limits, the configuration and the open list |

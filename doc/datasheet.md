@@ -216,6 +216,70 @@ in that run (spur, jitter, sampler, flow) are in `signoff/pending`.
 | loop_step_start (ps) | ≤ 3 | 0.008038 | 0.1556 | 0.05849 | 2.844 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
 
+### Reference spur
+
+The spur bench finds, from the ring's tuning table at the corner, the band and lock point of every
+target that band search can select and keeps the one with the largest tuning gain. It then finds
+the detector's static offset at that Vc and pump code, and runs the detector, pump, dump buffer
+and the real filter at lock for 16 reference cycles, with ref_d and clk_div through kit inverters
+and Vc loaded by the ring's input (the ring is stopped: running it moved the ripple by 0.1% at
+five times the cost). The first harmonic of Vc at 250 MHz over the last 8 cycles, with the slow
+drift of any residual charge taken out, gives the spur as narrow-band FM, 20 log10(Kvco A1 / (2
+fref)). The up and down pulses overlap at lock, so Vc sees only the pump mismatch during the reset
+pulse, and the ripple is a fraction of a microvolt against the plan's budget of 0.5 mV.
+
+| Corner | Target (GHz) | Band | Code | Kvco (GHz/V) | Offset (ps) | Ripple (µV) | Spur (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.400 | 1 | 16 | 8.50 | +1.04 | 0.382 | -103.7 |
+| ss | 4.225 | 0 | 15 | 6.96 | -0.52 | 0.292 | -107.8 |
+| ff | 4.300 | 3 | 18 | 9.08 | +2.19 | 0.470 | -101.4 |
+
+The figures are schematic, from hand runs of `make sim BENCH=spur CORNER=ss` (and `tt`, `ff`)
+before the ring's header resistor moved from 8.5 to 9.1 kΩ; the sign-off judges ss only. The
+detector bench's offset leaves a residual charge of about 7 aC a cycle on the free filter, and
+nulling it could add at most 0.58 µV at ss, which would still leave the spur below -98 dBc
+(`doc/failures/spur-residual-charge.md`).
+
+### Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
+below is an estimate from simulated sensitivities and device noise, never a simulated jitter.
+The noise bench locks the model's loop at 4.05 GHz from the ring's table at the corner (band 1,
+Vc 0.328 V, Kvco 6.69 GHz/V, pump code 16 at ss), and then:
+
+- gives each ring node and the header rail 12 charge kicks of 1.5 fC at spread phases in one
+  transient, which yields the impulse sensitivity in rad/C;
+- runs `.noise` with the ring's nodes held at their voltages at the same 12 phases, which yields
+  each node's white and flicker noise current over the cycle;
+- runs `.noise` of the pump, dump buffer and filter at the lock Vc with the loop open, steered
+  into vc for the reset pulse (0.99% of the period) and to dump for the rest;
+- takes the DTC's edge noise from `.noise` at each stage's switching point over its slope, and the
+  quantization as one step over √12;
+- shapes each source by the loop of `model/loop.py` and integrates from 10 kHz to 100 MHz
+  (`model/noise.py`).
+
+| Source | Estimate at ss (ps rms) | Plan's budget (ps rms) |
+|---|---|---|
+| Ring | 10.22 | 1.0 |
+| R1 | 1.37 | 1.4 |
+| Pump, with its bias, drivers and preset switches | 0.21 | 0.6 |
+| Dump buffer | 0.001 | |
+| DTC device noise (0.76 ps an edge at code 128) | 0.20 | 0.5 |
+| DTC quantization (1.953 ps step) | 0.15 | 0.2 |
+| Total | 10.32 | 2.0 |
+
+The row jitter (at most 5 ps rms) is missed and stands in `signoff/pending`. The ring's part comes
+from the bias cell's noise, carried by vbias_ring to the fixed header, which copies an 18 µA
+reference 62 to 1 (8.1 ps), and from the tuning path's mirrors, which copy their noise about 20 to
+1 into the header (6.1 ps); the ring's own stages give 1.1 ps. The same run's data put the ring at
+6.2 ps with a 100 kHz low-pass on vbias_ring, and at 3.3 ps (3.55 ps in all) with the tuning
+path's noise power also cut to a quarter. The jitter-power figure of merit, 10 log10((σt / 1 s)²
+× P / 1 mW), is -216.4 dB with this estimate and the 2.17 mW of the power bench at tt and 4.5 GHz.
+The figures come from `make sim BENCH=noise CORNER=ss` (schematic sensitivities and device noise,
+model loop); `python3 scripts/plot_phase_noise.py` drew the plot from that run.
+
+![Phase noise by source, estimate](plots/phase_noise.png)
+
 ### Closed loop on transistors
 
 The loop bench finds the band and Vc for 4.05 GHz (N.F = 16.2) from runs of the ring alone,
@@ -260,6 +324,53 @@ The plot is the ff run of `make sim BENCH=loop CORNER=ff` (schematic), drawn by
 
 ![Tuning curves](plots/tuning.png)
 
+### Crossings
+
+The block benches and the model's gain mode were run once at the crossings of the
+specification's ranges, outside CI, with `make crossings`: ss at -40 °C, ff at 125 °C and 0.665 V,
+and the passives against the transistors (ss with every resistor and capacitor at -20%, ff at
++20%). The figures are schematic, from that target's runs on the circuits of this release; a
+missed row is marked, and each miss stands in `signoff/pending` with its cause.
+
+| Row | Limit | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% | Least margin |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 2.5 | 1.86 | 1.875 | **2.524** (missed) | 1.531 | -0.024 |
+| range_high (GHz) | ≥ 4.5 | 5.07 | 5.531 | 5.949 | 5.093 | 0.57 |
+| band_overlap (%) | ≥ 10 | 44.74 | 36.06 | 24.33 | 44.84 | 14.33 |
+| dtc_range (ps) | ≥ 440 | 445.7 | 543.2 | 496.9 | 504.6 | 5.7 |
+| divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| static_offset_max (ps) | ≤ 10 | 6.876 | 2.533 | 1.91 | **12.73** (missed) | -2.73 |
+| static_offset_min (ps) | ≥ -10 | -5.995 | -3.74 | -7.612 | -2.174 | 2.388 |
+| pump_gain_linearity (%) | ≤ 10 | 4.19 | 6.612 | 6.17 | 9.383 | 0.617 |
+| reference_spur (dBc) | ≤ -35 | -103.4 | -101.5 | -107.3 | -100.9 | 65.9 |
+| dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_gate_start (ns) | ≤ 3 | 1.132 | 0.755 | 0.8151 | 0.5452 | 1.868 |
+| clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| pump_settling (%) | ≤ 1 | **11.02** (missed) | 0.1328 |  | **10.96** (missed) | -10.02 |
+| pump_current (%) | ≤ 15 | **38.77** (missed) | **65.5** (missed) |  | **41.25** (missed) | -50.5 |
+| pump_gain_window (%) | ≤ 10 | 4.178 | 6.257 |  | 9.026 | 0.974 |
+| ring_step_fast (%) | ≤ 8 | 5.424 | 7.031 | 5.644 | 7.632 | 0.368 |
+| ring_step_max (%) | ≤ 14 | 5.424 | 7.031 | 5.644 | 7.632 | 6.368 |
+| ring_gain_flatness (%) | ≤ 30 | 6.504 | 4.782 | 8.089 | 10.35 | 19.65 |
+| divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| model_gain_phase_margin (deg) | ≥ 45 | 58.81 | 57.68 | 57.18 | 59.42 | 12.18 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 | 4.692 | 7.522 | 6.654 | 4.193 | 2.193 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 | 5.688 | 8.77 | 7.697 | 5.132 | 3.23 |
+
+Every block works at every crossing, and the loop's bandwidth and phase margin hold there. The
+misses come from two causes. The ring's header currents and the pump reference both follow 1/R,
+so with the resistors at -20% at ss the slowest band stops at 2.524 GHz. The pump reference
+follows the thermal voltage over a resistor and is trimmed only at each corner's own temperature,
+so the pump current departs 39% to 66% from 1.25 µA per code at the crossings, and where it is
+lowest the replica amplifier settles slower (11% after 4 ns) and the static offset at ff with the
+passives at +20% reaches 12.7 ps. The product of pump current and R1 stays nearly constant, which
+is why the bandwidth holds. At ss with the passives at -20% the pump bench stops, because its
+preset switches hold Vc at 0.444 V rather than 0.450 V at code 30. The ring bench's first windows
+were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-window-slow-band.md`).
+
 ## Blocks
 
 | Block | Devices | Design |
@@ -277,8 +388,6 @@ The plot is the ff run of `make sim BENCH=loop CORNER=ff` (schematic), drawn by
 
 ## Known departures from the plan
 
-- The ring's drift aim of 0.04%/°C is missed at ss by band 15 at Vc = 0.25 V, with 0.043%/°C
-  (model bench, 40 and 105 °C). The row ring_drift holds 0.1%/°C and is met at every corner.
 - The ring covers 2.03 to 5.66 GHz at tt rather than the planned 1.7 to 6.8 GHz. Both ends of
   the specification's range are met at ss and ff with the margins above.
 - The last successive-approximation step of band search counts over 128 cycles, like the
