@@ -61,7 +61,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - 1.5 mV of first-harmonic Vc ripple at the ring's gain gives -34.9 dBc, and -31.6 dBc at ss.
      - high
      - The ripple budget is 0.5 mV at the highest gain the ring bench measures at ss.
-     - Spur bench at ss with the ring's highest gain (pending).
+     - Spur bench at ss with the ring's highest gain over the searched bands (-107.8 dBc in a hand
+       run, 0.29 µV of ripple).
    * - 7
      - A trim added to the DTC code moves ref_d for both the detector and the sampler, so the loop
        removes it and the averaged sampler output is the same at every trim.
@@ -84,8 +85,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - medium
      - Reset of about 20 ps at ff and at most 40 ps at ss, pump sources of at least 32 fins at
        40 nm, and a jitter budget of 2.0 ps with 1.4 ps for R1.
-     - Bench ``pfd_cp`` with ten mismatch seeds at every corner; the noise bench by source is
-       pending.
+     - Bench ``pfd_cp`` with ten mismatch seeds at every corner; the noise bench by source at ss
+       (estimate: R1 1.37 ps, pump 0.21 ps; the ring's 10.2 ps misses its budget and is pending).
    * - 10
      - The ring speeds up 0.21%/C on band 0 at tt and ss, and its gain falls to about 0.4 x f
        per volt at the top of the window, so heating from 40 to 105 C after a search at 40 C

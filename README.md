@@ -29,29 +29,31 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of a clean-clone run of `.ci/run` on commit
-dff3756: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
+c264586: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
-corner. Nothing here is from an extracted view, and no random jitter is given, because the noise
-bench is not built yet. The datasheet gives every row with its margin.
+corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
+transient. Nothing here is from an extracted view. The datasheet gives every row with its margin,
+at twice the wire load and at the crossings of the ranges as well.
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 2.030 | 1.951 | 2.135 | ring, schematic |
-| range_high (GHz) | at least 4.5 | 5.654 | 4.865 | 6.616 | ring, schematic |
-| band_overlap (%) | at least 10 | 36.0 | 31.0 | 36.8 | ring, schematic |
-| static offset, seeds and nominal (ps) | ±10 | +4.43 / −3.75 | +2.84 / −6.25 | +6.49 / −2.48 | pfd_cp, schematic |
-| bandwidth (MHz) | 2 to 12 | 6.02 to 6.78 | 5.82 to 6.66 | 5.78 to 6.69 | model |
-| phase_margin (°) | at least 45 | 58.9 | 57.45 | 56.2 | model |
-| lock_window, least Vc margin (mV) | at least 0 | 80.2 | 55.0 | 63.5 | model |
-| hop_settling (µs) | at most 4 | 2.43 | 2.67 | 2.22 | model |
-| thermal_phase_error (ps) | at most 20 | 4.23 | 3.86 | 6.08 | model |
-| power (mW) | at most 32 | 2.17 | | | power, schematic |
-| lock (ps) | at most 20 | 3.37 | 11.05 | 5.95 | loop, schematic |
-| model_agreement (% of the step) | at most 20 | 11.5 | 9.4 | 12.1 | loop, model against schematic |
+| range_low (GHz) | at most 2.5 | 1.966 | 1.895 | 2.069 | ring, schematic |
+| range_high (GHz) | at least 4.5 | 5.551 | 4.781 | 6.502 | ring, schematic |
+| band_overlap (%) | at least 10 | 38.0 | 32.5 | 38.6 | ring, schematic |
+| static offset, seeds and nominal (ps) | ±10 | +4.38 / −3.85 | +2.80 / −6.27 | +6.65 / −2.71 | pfd_cp, schematic |
+| reference_spur (dBc) | at most -35 at ss | | -108.0 | | spur, schematic with the ring's measured gain |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 at ss | | 10.32, missed | | noise, estimate |
+| bandwidth (MHz) | 2 to 12 | 5.94 to 6.87 | 5.82 to 6.79 | 5.83 to 6.87 | model |
+| phase_margin (°) | at least 45 | 58.9 | 57.25 | 56.3 | model |
+| lock_window, least Vc margin (mV) | at least 0 | 82.8 | 45.5 | 64.1 | model |
+| hop_settling (µs) | at most 4 | 2.50 | 2.77 | 2.24 | model |
+| thermal_phase_error (ps) | at most 20 | 3.77 | 3.81 | 6.22 | model |
+| power (mW) | at most 32 | 2.18 | | | power, schematic |
+| lock (ps) | at most 20 | 3.68 | 10.46 | 6.33 | loop, schematic |
+| model_agreement (% of the step) | at most 20 | 9.9 | 7.6 | 9.1 | loop, model against schematic |
 
-The sign-off took 108.9 CPU minutes over 37 bench runs, faults included, and 119.4 with the
-same figures in a second clean-clone run on commit 6a2f6ab. The rows still open are
+The sign-off took 114.8 CPU minutes over 39 bench runs, faults included. The rows still open are
 listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools

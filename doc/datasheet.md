@@ -157,63 +157,67 @@ figure is reported.
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit dff3756. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit c264586. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
 measured on the schematic at the same corner, and model_agreement sets the model against the
-loop's own transistor run. Nothing is from an extracted view, and no random jitter is given,
-because the noise bench is not built yet. The least margin is the distance of the worst corner
-inside its limit, negative where the row is missed. `scripts/results_table.py` wrote the table
-from that run's `values.csv` (run it after `make test` to renew it); rows that no bench printed
-in that run (spur, jitter, sampler, flow) are in `signoff/pending`.
+loop's own transistor run. The jitter rows are the noise bench's estimate from simulated
+sensitivities and device noise, never a simulated random jitter. Nothing is from an extracted
+view. The least margin is the distance of the worst corner inside its limit, negative where the
+row is missed. `scripts/results_table.py` wrote the table from that run's `values.csv` (run it
+after `make test` to renew it). The rows that are missed (jitter) or that no bench printed yet
+(sampler, flow) are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 2.03 | 1.951 | 2.135 | 0.365 |
-| range_high (GHz) | ≥ 4.5 | 5.654 | 4.865 | 6.616 | 0.365 |
-| band_overlap (%) | ≥ 10 | 36.04 | 30.97 | 36.8 | 20.97 |
+| range_low (GHz) | ≤ 2.5 | 1.966 | 1.895 | 2.069 | 0.431 |
+| range_high (GHz) | ≥ 4.5 | 5.551 | 4.781 | 6.502 | 0.281 |
+| band_overlap (%) | ≥ 10 | 38.02 | 32.5 | 38.62 | 22.5 |
 | dtc_range (ps) | ≥ 440 | 484 | 498 | 504.4 | 44 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 4.426 | 2.836 | 6.487 | 3.513 |
-| static_offset_min (ps) | ≥ -10 | -3.752 | -6.25 | -2.484 | 3.75 |
-| pump_gain_linearity (%) | ≤ 10 | 5.375 | 5.17 | 6.955 | 3.045 |
-| bandwidth_min (MHz) | ≥ 2 | 6.023 | 5.816 | 5.784 | 3.784 |
-| bandwidth_max (MHz) | ≤ 12 | 6.78 | 6.664 | 6.688 | 5.22 |
-| phase_margin (deg) | ≥ 45 | 58.92 | 57.45 | 56.21 | 11.21 |
-| lock_window (mV) | ≥ 0 | 80.21 | 55 | 63.51 | 55 |
-| hop_settling (us) | ≤ 4 | 2.428 | 2.672 | 2.224 | 1.328 |
-| thermal_phase_error (ps) | ≤ 20 | 4.225 | 3.857 | 6.077 | 13.92 |
+| static_offset_max (ps) | ≤ 10 | 4.381 | 2.804 | 6.647 | 3.353 |
+| static_offset_min (ps) | ≥ -10 | -3.846 | -6.268 | -2.71 | 3.732 |
+| pump_gain_linearity (%) | ≤ 10 | 5.765 | 5.102 | 6.525 | 3.475 |
+| reference_spur (dBc) | ≤ -35 |  | -108 |  | 73 |
+| bandwidth_min (MHz) | ≥ 2 | 5.94 | 5.818 | 5.83 | 3.818 |
+| bandwidth_max (MHz) | ≤ 12 | 6.871 | 6.79 | 6.874 | 5.126 |
+| phase_margin (deg) | ≥ 45 | 58.87 | 57.25 | 56.28 | 11.28 |
+| lock_window (mV) | ≥ 0 | 82.83 | 45.49 | 64.08 | 45.49 |
+| hop_settling (us) | ≤ 4 | 2.496 | 2.768 | 2.236 | 1.232 |
+| thermal_phase_error (ps) | ≤ 20 | 3.774 | 3.808 | 6.216 | 13.78 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -45.11 | -43.8 | -43.66 | 3.66 |
-| power (mW) | ≤ 32 | 2.174 |  |  | 29.83 |
-| lock_typical (ps) | ≤ 20 | 3.374 |  |  | 16.63 |
-| lock (ps) | ≤ 20 | 3.374 | 11.05 | 5.947 | 8.95 |
-| model_agreement (%) | ≤ 20 | 11.49 | 9.4 | 12.14 | 7.86 |
+| jitter (ps) | ≤ 5 |  | 10.32 |  | -5.32 |
+| jitter_stretch (ps), stretch | ≤ 4 |  | 10.32 |  | -6.32 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -44.59 | -43.44 | -44.92 | 3.44 |
+| power (mW) | ≤ 32 | 2.178 |  |  | 29.82 |
+| lock_typical (ps) | ≤ 20 | 3.677 |  |  | 16.32 |
+| lock (ps) | ≤ 20 | 3.677 | 10.46 | 6.326 | 9.54 |
+| model_agreement (%) | ≤ 20 | 9.929 | 7.609 | 9.095 | 10.07 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
 | logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| clock_gate_start (ns) | ≤ 3 | 0.559 | 0.6602 | 0.6631 | 2.337 |
+| clock_gate_start (ns) | ≤ 3 | 0.5607 | 0.6628 | 0.6691 | 2.331 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | 0.09262 | 0.15 | 0.1132 | 0.85 |
-| pump_current (%) | ≤ 15 | 5.306 | 11.34 | 2.767 | 3.66 |
-| pump_gain_window (%) | ≤ 10 | 5.363 | 5.021 | 6.751 | 3.249 |
-| ring_step_fast (%) | ≤ 8 | 6.287 | 5.596 | 7.504 | 0.496 |
-| ring_step_max (%) | ≤ 14 | 6.287 | 5.596 | 7.504 | 6.496 |
-| ring_gain_flatness (%) | ≤ 30 | 7.455 | 8.294 | 11.77 | 18.23 |
+| pump_settling (%) | ≤ 1 | 0.09263 | 0.15 | 0.1134 | 0.85 |
+| pump_current (%) | ≤ 15 | 5.307 | 11.34 | 2.767 | 3.66 |
+| pump_gain_window (%) | ≤ 10 | 5.481 | 4.947 | 6.718 | 3.282 |
+| ring_step_fast (%) | ≤ 8 | 6.363 | 5.663 | 7.477 | 0.523 |
+| ring_step_max (%) | ≤ 14 | 6.363 | 5.663 | 7.477 | 6.523 |
+| ring_gain_flatness (%) | ≤ 30 | 8.016 | 8.883 | 10.46 | 19.54 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 |  | 57.44 |  | 12.44 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.82 |  | 3.82 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.668 |  | 5.332 |
-| ring_drift (%/C) | ≤ 0.1 | 0.02679 | 0.04285 | 0.03234 | 0.05715 |
-| ring_gain_spread (%) | ≤ 30 | 8.635 | 8.294 | 11.77 | 18.23 |
+| model_gain_phase_margin (deg) | ≥ 45 |  | 57.25 |  | 12.25 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.821 |  | 3.821 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.792 |  | 5.208 |
+| ring_drift (%/C) | ≤ 0.1 | 0.03319 | 0.03889 | 0.03795 | 0.06111 |
+| ring_gain_spread (%) | ≤ 30 | 9.46 | 8.883 | 11.28 | 18.72 |
 | lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_drift (ps) | ≤ 4 | 1.097 | 1.516 | 1.757 | 2.243 |
-| loop_step_start (ps) | ≤ 3 | 0.008038 | 0.1556 | 0.05849 | 2.844 |
+| lock_drift (ps) | ≤ 4 | 0.8887 | 2.115 | 1.578 | 1.885 |
+| loop_step_start (ps) | ≤ 3 | 0.01048 | 0.101 | 0.07176 | 2.899 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
 
 ### Reference spur
@@ -235,7 +239,8 @@ pulse, and the ripple is a fraction of a microvolt against the plan's budget of 
 | ff | 4.300 | 3 | 18 | 9.08 | +2.19 | 0.470 | -101.4 |
 
 The figures are schematic, from hand runs of `make sim BENCH=spur CORNER=ss` (and `tt`, `ff`)
-before the ring's header resistor moved from 8.5 to 9.1 kΩ; the sign-off judges ss only. The
+before the ring's header resistor moved from 8.5 to 9.1 kΩ; the sign-off judges ss only, and its
+run on commit c264586 gave -108.0 dBc there. The
 detector bench's offset leaves a residual charge of about 7 aC a cycle on the free filter, and
 nulling it could add at most 0.58 µV at ss, which would still leave the spur below -98 dBc
 (`doc/failures/spur-residual-charge.md`).
@@ -276,7 +281,8 @@ reference 62 to 1 (8.1 ps), and from the tuning path's mirrors, which copy their
 path's noise power also cut to a quarter. The jitter-power figure of merit, 10 log10((σt / 1 s)²
 × P / 1 mW), is -216.4 dB with this estimate and the 2.17 mW of the power bench at tt and 4.5 GHz.
 The figures come from `make sim BENCH=noise CORNER=ss` (schematic sensitivities and device noise,
-model loop); `python3 scripts/plot_phase_noise.py` drew the plot from that run.
+model loop), and the sign-off run on commit c264586 gave the same 10.32 ps;
+`python3 scripts/plot_phase_noise.py` drew the plot from the hand run.
 
 ![Phase noise by source, estimate](plots/phase_noise.png)
 
@@ -285,7 +291,7 @@ model loop); `python3 scripts/plot_phase_noise.py` drew the plot from that run.
 The loop bench finds the band and Vc for 4.05 GHz (N.F = 16.2) from runs of the ring alone,
 measures the pump current and the DTC step, sets G from them, settles the whole core for 10 ns
 and starts from that state without `uic`. Runs of the whole deck with the pump off then trim the
-preset: at the ring-alone lock point the deck's ring ran 553, 420 and 206 ppm slow at tt, ss and
+preset: at the ring-alone lock point the deck's ring ran 491, 352 and 95 ppm slow at tt, ss and
 ff, so the bench moves Vc by the error over Kvco until the free-running ring is within 20 ppm of
 4.05 GHz (`doc/failures/loop-preset-frequency.md`). It then shifts the reference edges by 40 ps
 through the same 200 Ω source and runs 200 ns with every analog block on transistors and the
@@ -305,24 +311,171 @@ which moves every edge alike, so the match allows a fixed difference within one 
 
 | Corner | Band | Vc preset (V) | Kvco (GHz/V) | Icp (µA) | G | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.35048 | -7.71 | 21.95 | 130 | 3.37 | 0 | 1.10 | 11.5 | 13.55 |
-| ss | 1 | 0.33935 | -6.61 | 23.26 | 127 | 11.05 | 0 | 1.52 | 9.4 | 13.00 |
-| ff | 5 | 0.35734 | -9.15 | 22.58 | 125 | 5.95 | 0 | 1.76 | 12.1 | 21.80 |
+| tt | 3 | 0.3384 | -7.65 | 21.96 | 130 | 3.68 | 0 | 0.89 | 9.9 | 13.35 |
+| ss | 0 | 0.3582 | -7.12 | 23.20 | 127 | 10.46 | 0 | 2.12 | 7.6 | 12.63 |
+| ff | 5 | 0.3462 | -8.08 | 22.59 | 125 | 6.33 | 0 | 1.58 | 9.1 | 23.39 |
 
-The figures are those of the clean-clone run above, which gave the same lock, drift and model
-figures as the hand runs (`make sim BENCH=loop CORNER=tt`, and `ss`, `ff`); the CPU minutes are
-that run's, with two benches at a time. The model's start was 5000 cycles at tt, 5001 at ss and
-5003 at ff. Unmatched, at 5000, the ss trace read 20.1% in a hand run. The preset trim moved the ring from 553
-ppm slow to 7 ppm fast at tt, from 420 to 13 ppm slow at ss and from 206 to 6 ppm slow at ff.
+The figures are those of the clean-clone run above. Hand runs at ss and ff on the same circuits
+(`make sim BENCH=loop CORNER=ss`, and `ff`) gave the same lock, drift and model figures. The CPU
+minutes are the clean-clone run's, with two benches at a time. The preset trim moved the ring from
+491 ppm slow to 11 ppm fast at tt, from 352 to 8 ppm slow at ss and from 95 ppm slow to 6 ppm fast
+at ff.
 
 ![Lock transient at ff](plots/lock_transient.png)
 
-The plot is the ff run of `make sim BENCH=loop CORNER=ff` (schematic), drawn by
+The plot is the ff run of `make sim BENCH=loop CORNER=ff` on the circuits of commit c264586
+(schematic), drawn by
 `python3 scripts/plot_lock.py build/signoff/duffel_clock.sim.loop/spec/loop/ff/loop`.
 
 ### Tuning
 
 ![Tuning curves](plots/tuning.png)
+
+The plot is drawn by `make plots` from `signoff sim signoff/duffel_clock.toml ring --corner tt,ss,ff` on
+the circuits of commit c264586 (schematic).
+
+### Twice the wire load
+
+No analog block is drawn on ASAP7, so the layout step of this IP doubles the estimated wire load
+instead: every local net carries 0.30 fF in place of 0.15 fF. The configuration's `cwire`
+reaches every deck through the bench commands, and `make wires` runs every bench with
+`-D cwire=0.30f` and sets the figures against the last `make signoff`. The 0.15 fF column below
+is the clean-clone CI run on commit c264586 and the 0.30 fF column the `make wires` run on the same
+circuits (schematic; model rows from the model with tables measured on the schematic at each load;
+jitter an estimate). The margin is the distance inside the limit at 0.30 fF.
+
+| Row | Limit | Corner | 0.15 fF | 0.30 fF | Move | Margin at 0.30 fF |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | ≤ 2.5 | tt | 1.966 | 1.965 | -0.001 | 0.535 |
+| range_low (GHz) | ≤ 2.5 | ss | 1.895 | 1.895 | +0 | 0.605 |
+| range_low (GHz) | ≤ 2.5 | ff | 2.069 | 2.068 | -0.001 | 0.432 |
+| range_high (GHz) | ≥ 4.5 | tt | 5.551 | 5.547 | -0.004 | 1.047 |
+| range_high (GHz) | ≥ 4.5 | ss | 4.781 | 4.778 | -0.003 | 0.278 |
+| range_high (GHz) | ≥ 4.5 | ff | 6.502 | 6.5 | -0.002 | 2 |
+| band_overlap (%) | ≥ 10 | tt | 38.02 | 37.94 | -0.08 | 27.94 |
+| band_overlap (%) | ≥ 10 | ss | 32.5 | 32.56 | +0.06 | 22.56 |
+| band_overlap (%) | ≥ 10 | ff | 38.62 | 38.4 | -0.22 | 28.4 |
+| dtc_range (ps) | ≥ 440 | tt | 484 | 484.6 | +0.6 | 44.6 |
+| dtc_range (ps) | ≥ 440 | ss | 498 | 499.9 | +1.9 | 59.9 |
+| dtc_range (ps) | ≥ 440 | ff | 504.4 | 504.6 | +0.2 | 64.6 |
+| divider_ratios (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| divider_ratios (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| divider_ratios (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| static_offset_max (ps) | ≤ 10 | tt | 4.381 | 4.12 | -0.261 | 5.88 |
+| static_offset_max (ps) | ≤ 10 | ss | 2.804 | 2.342 | -0.462 | 7.658 |
+| static_offset_max (ps) | ≤ 10 | ff | 6.647 | 6.349 | -0.298 | 3.651 |
+| static_offset_min (ps) | ≥ -10 | tt | -3.846 | -4.962 | -1.12 | 5.038 |
+| static_offset_min (ps) | ≥ -10 | ss | -6.268 | -7.943 | -1.67 | 2.057 |
+| static_offset_min (ps) | ≥ -10 | ff | -2.71 | -2.714 | -0.004 | 7.286 |
+| pump_gain_linearity (%) | ≤ 10 | tt | 5.765 | 4.738 | -1.03 | 5.262 |
+| pump_gain_linearity (%) | ≤ 10 | ss | 5.102 | 4.152 | -0.95 | 5.848 |
+| pump_gain_linearity (%) | ≤ 10 | ff | 6.525 | 5.395 | -1.13 | 4.605 |
+| reference_spur (dBc) | ≤ -35 | ss | -108 | -108.6 | -0.6 | 73.6 |
+| bandwidth_min (MHz) | ≥ 2 | tt | 5.94 | 5.932 | -0.008 | 3.932 |
+| bandwidth_min (MHz) | ≥ 2 | ss | 5.818 | 5.803 | -0.015 | 3.803 |
+| bandwidth_min (MHz) | ≥ 2 | ff | 5.83 | 5.842 | +0.012 | 3.842 |
+| bandwidth_max (MHz) | ≤ 12 | tt | 6.871 | 6.843 | -0.028 | 5.157 |
+| bandwidth_max (MHz) | ≤ 12 | ss | 6.79 | 6.773 | -0.017 | 5.227 |
+| bandwidth_max (MHz) | ≤ 12 | ff | 6.874 | 6.911 | +0.037 | 5.089 |
+| phase_margin (deg) | ≥ 45 | tt | 58.87 | 58.89 | +0.02 | 13.89 |
+| phase_margin (deg) | ≥ 45 | ss | 57.25 | 57.28 | +0.03 | 12.28 |
+| phase_margin (deg) | ≥ 45 | ff | 56.28 | 56.29 | +0.01 | 11.29 |
+| lock_window (mV) | ≥ 0 | tt | 82.83 | 82.92 | +0.09 | 82.92 |
+| lock_window (mV) | ≥ 0 | ss | 45.49 | 45.19 | -0.3 | 45.19 |
+| lock_window (mV) | ≥ 0 | ff | 64.08 | 64.19 | +0.11 | 64.19 |
+| hop_settling (us) | ≤ 4 | tt | 2.496 | 2.488 | -0.008 | 1.512 |
+| hop_settling (us) | ≤ 4 | ss | 2.768 | 2.756 | -0.012 | 1.244 |
+| hop_settling (us) | ≤ 4 | ff | 2.236 | 2.228 | -0.008 | 1.772 |
+| thermal_phase_error (ps) | ≤ 20 | tt | 3.774 | 3.059 | -0.715 | 16.94 |
+| thermal_phase_error (ps) | ≤ 20 | ss | 3.808 | 4.583 | +0.775 | 15.42 |
+| thermal_phase_error (ps) | ≤ 20 | ff | 6.216 | 5.453 | -0.763 | 14.55 |
+| thermal_cycle_slips (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| thermal_cycle_slips (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| thermal_cycle_slips (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| thermal_band_changes (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| thermal_band_changes (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| thermal_band_changes (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| jitter (ps) | ≤ 5 | ss | 10.32 | 10.31 | -0.01 | -5.31 |
+| jitter_stretch (ps), stretch | ≤ 4 | ss | 10.32 | 10.31 | -0.01 | -6.31 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | tt | -44.59 | -45.47 | -0.88 | 5.47 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | ss | -43.44 | -43.99 | -0.55 | 3.99 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | ff | -44.92 | -45.02 | -0.1 | 5.02 |
+| power (mW) | ≤ 32 | tt | 2.178 | 2.188 | +0.01 | 29.81 |
+| lock_typical (ps) | ≤ 20 | tt | 3.677 | 6.529 | +2.85 | 13.47 |
+| lock (ps) | ≤ 20 | tt | 3.677 | 6.529 | +2.85 | 13.47 |
+| lock (ps) | ≤ 20 | ss | 10.46 | 10.73 | +0.27 | 9.27 |
+| lock (ps) | ≤ 20 | ff | 6.326 | 7.85 | +1.52 | 12.15 |
+| model_agreement (%) | ≤ 20 | tt | 9.929 | 5.132 | -4.8 | 14.87 |
+| model_agreement (%) | ≤ 20 | ss | 7.609 | 11.37 | +3.76 | 8.63 |
+| model_agreement (%) | ≤ 20 | ff | 9.095 | 5.991 | -3.1 | 14.01 |
+| logic_bench (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| logic_reset (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| dtc_update_edges (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| dtc_update_edges (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| dtc_update_edges (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| clock_gate_runts (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| clock_gate_runts (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| clock_gate_runts (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| clock_gate_idle (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| clock_gate_idle (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| clock_gate_idle (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| clock_gate_count (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| clock_gate_count (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| clock_gate_count (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| clock_gate_start (ns) | ≤ 3 | tt | 0.5607 | 0.5717 | +0.011 | 2.428 |
+| clock_gate_start (ns) | ≤ 3 | ss | 0.6628 | 0.6858 | +0.023 | 2.314 |
+| clock_gate_start (ns) | ≤ 3 | ff | 0.6691 | 0.6735 | +0.0044 | 2.327 |
+| clock_gate_action (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| clock_gate_action (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| clock_gate_action (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| pump_settling (%) | ≤ 1 | tt | 0.09263 | 0.1298 | +0.0372 | 0.8702 |
+| pump_settling (%) | ≤ 1 | ss | 0.15 | 0.1557 | +0.0057 | 0.8443 |
+| pump_settling (%) | ≤ 1 | ff | 0.1134 | 0.1486 | +0.0352 | 0.8514 |
+| pump_current (%) | ≤ 15 | tt | 5.307 | 5.307 | +0 | 9.693 |
+| pump_current (%) | ≤ 15 | ss | 11.34 | 11.34 | +0 | 3.66 |
+| pump_current (%) | ≤ 15 | ff | 2.767 | 2.767 | +0 | 12.23 |
+| pump_gain_window (%) | ≤ 10 | tt | 5.481 | 4.534 | -0.947 | 5.466 |
+| pump_gain_window (%) | ≤ 10 | ss | 4.947 | 3.996 | -0.951 | 6.004 |
+| pump_gain_window (%) | ≤ 10 | ff | 6.718 | 5.204 | -1.51 | 4.796 |
+| ring_step_fast (%) | ≤ 8 | tt | 6.363 | 6.323 | -0.04 | 1.677 |
+| ring_step_fast (%) | ≤ 8 | ss | 5.663 | 5.676 | +0.013 | 2.324 |
+| ring_step_fast (%) | ≤ 8 | ff | 7.477 | 7.523 | +0.046 | 0.477 |
+| ring_step_max (%) | ≤ 14 | tt | 6.363 | 6.323 | -0.04 | 7.677 |
+| ring_step_max (%) | ≤ 14 | ss | 5.663 | 5.676 | +0.013 | 8.324 |
+| ring_step_max (%) | ≤ 14 | ff | 7.477 | 7.523 | +0.046 | 6.477 |
+| ring_gain_flatness (%) | ≤ 30 | tt | 8.016 | 7.854 | -0.162 | 22.15 |
+| ring_gain_flatness (%) | ≤ 30 | ss | 8.883 | 8.69 | -0.193 | 21.31 |
+| ring_gain_flatness (%) | ≤ 30 | ff | 10.46 | 10.75 | +0.29 | 19.25 |
+| divider_top (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| divider_top (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| divider_top (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| model_gain_phase_margin (deg) | ≥ 45 | ss | 57.25 | 57.27 | +0.02 | 12.27 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 | ss | 5.821 | 5.804 | -0.017 | 3.804 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 | ss | 6.792 | 6.775 | -0.017 | 5.225 |
+| ring_drift (%/C) | ≤ 0.1 | tt | 0.03319 | 0.03178 | -0.00141 | 0.06822 |
+| ring_drift (%/C) | ≤ 0.1 | ss | 0.03889 | 0.03817 | -0.00072 | 0.06183 |
+| ring_drift (%/C) | ≤ 0.1 | ff | 0.03795 | 0.0389 | +0.00095 | 0.0611 |
+| ring_gain_spread (%) | ≤ 30 | tt | 9.46 | 9.108 | -0.352 | 20.89 |
+| ring_gain_spread (%) | ≤ 30 | ss | 8.883 | 8.78 | -0.103 | 21.22 |
+| ring_gain_spread (%) | ≤ 30 | ff | 11.28 | 11.16 | -0.12 | 18.84 |
+| lock_count (count) | ≤ 0 | tt | 0 | 0 | +0 | 0 |
+| lock_count (count) | ≤ 0 | ss | 0 | 0 | +0 | 0 |
+| lock_count (count) | ≤ 0 | ff | 0 | 0 | +0 | 0 |
+| lock_drift (ps) | ≤ 4 | tt | 0.8887 | 1.387 | +0.498 | 2.613 |
+| lock_drift (ps) | ≤ 4 | ss | 2.115 | 1.986 | -0.129 | 2.014 |
+| lock_drift (ps) | ≤ 4 | ff | 1.578 | 1.775 | +0.197 | 2.225 |
+| loop_step_start (ps) | ≤ 3 | tt | 0.01048 | 0.2149 | +0.204 | 2.785 |
+| loop_step_start (ps) | ≤ 3 | ss | 0.101 | 0.2139 | +0.113 | 2.786 |
+| loop_step_start (ps) | ≤ 3 | ff | 0.07176 | 0.07268 | +0.00092 | 2.927 |
+| loop_pump_answer (cycles) | ≤ 2 | tt | 1 | 1 | +0 | 1 |
+| loop_pump_answer (cycles) | ≤ 2 | ss | 1 | 1 | +0 | 1 |
+| loop_pump_answer (cycles) | ≤ 2 | ff | 1 | 1 | +0 | 1 |
+
+Every row holds at 0.30 fF. The divider first missed divider_top at twice the load (3 miscounts
+at ss and 2 at ff): its ratio register's output stages fought their keepers near mid-rail, and
+bits 0 and 1 reached the first two cells after the clock edge of their swallow. The output
+stages now have two fins (`doc/failures/divider-wire-load.md`). The whole study took 111.6 CPU
+minutes over its bench runs.
 
 ### Crossings
 
@@ -388,7 +541,7 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
 
 ## Known departures from the plan
 
-- The ring covers 2.03 to 5.66 GHz at tt rather than the planned 1.7 to 6.8 GHz. Both ends of
+- The ring covers 1.97 to 5.55 GHz at tt rather than the planned 1.7 to 6.8 GHz. Both ends of
   the specification's range are met at ss and ff with the margins above.
 - The last successive-approximation step of band search counts over 128 cycles, like the
   neighbour, so the nearer band is chosen from two equal counts. Search takes 1.82 µs instead
@@ -400,7 +553,11 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
   by 2.4% at code 18 and 9.4% at code 30 (pump bench, hand run). No row covers code 30.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
-- The loop bench takes 21.8 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
-  (13.6 at tt and 13.0 at ss), and 25.5 at ff in a second clean-clone run on commit 6a2f6ab.
-  The whole sign-off took 108.9 and 119.4 CPU minutes in those two runs, within its budget of
-  180, with two benches at a time (`make signoff`); their figures were the same.
+- The loop bench takes 23.4 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
+  (13.4 at tt and 12.6 at ss), in the clean-clone run on commit c264586; earlier runs gave 21.8
+  and 25.5. The whole sign-off took 114.8 CPU minutes over 39 bench runs in that run, faults
+  included, within the budget of 190, with two benches at a time (`make signoff`).
+- The jitter estimate at ss is 10.32 ps rms against 5 ps, set by the ring's header bias and
+  tuning mirrors (see Jitter estimate).
+- At the crossings the pump current, its settling, one static offset and the slowest band miss
+  their rows (see Crossings).
