@@ -471,7 +471,7 @@ jitter an estimate). The margin is the distance inside the limit at 0.30 fF.
 | loop_pump_answer (cycles) | ≤ 2 | ss | 1 | 1 | +0 | 1 |
 | loop_pump_answer (cycles) | ≤ 2 | ff | 1 | 1 | +0 | 1 |
 
-Every row holds at 0.30 fF. The divider first missed divider_top at twice the load (3 miscounts
+Every row met at 0.15 fF is met at 0.30 fF, and the jitter estimate misses at both. The divider first missed divider_top at twice the load (3 miscounts
 at ss and 2 at ff): its ratio register's output stages fought their keepers near mid-rail, and
 bits 0 and 1 reached the first two cells after the clock edge of their swallow. The output
 stages now have two fins (`doc/failures/divider-wire-load.md`). The whole study took 111.6 CPU
