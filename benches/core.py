@@ -66,6 +66,11 @@ def assemble(run, behavioural=()):
         if result.returncode != 0 or not (run / "divider_model.so").is_file():
             raise BenchError(f"vlnggen failed: {result.stderr.strip()[-300:]}")
     (run / "start.spice").write_text("* start\n")
+    for instance, name in (("xring", "filter_ring.spice"), ("xdut.xring", "filter_core.spice")):
+        if "ring_vco" in behavioural:
+            (run / name).write_text("* behavioural ring, no header filter\n")
+        else:
+            spice.filter_start(run, instance, ramped=False, name=name)
     parents = ["duffel_clock_analog"]
     if "divider" not in behavioural:
         parents.insert(0, "divider")

@@ -26,6 +26,10 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 # Estimated wire load on every local net: the specification's 0.15 fF, doubled by the wire-load study
 WIRE_RANGE = (0.05e-15, 1e-15)
 VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# Ring header filter: the node that decks starting with uic preset, and the operating points found
+FILTER_DECK = ROOT / "benches" / "ring" / "reference.sp"
+FILTER_NODE = "fixed_gate"
+FILTER_POINTS = {}
 
 
 class BenchError(RuntimeError):
@@ -188,6 +192,46 @@ def run_with_retry(deck, run_folder, params, steps, parents=()):
                 raise
             say(f"{Path(deck).name}: no convergence with a {step} step, retrying")
     raise BenchError("run_with_retry: no step given")
+
+
+def filter_point(run_folder):
+    """The ring's header filter voltage at its operating point, with the supply, in V: the bias
+    cell's vbias_ring from a DC operating point at the run folder's own corner, found once a corner."""
+    run_folder = Path(run_folder)
+    sources = [run_folder / part for part in ("header.spice", "cells.spice")]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise BenchError("filter operating point: missing " + ", ".join(missing))
+    key = tuple(path.read_text() for path in sources) + (os.environ.get("DUFFEL_CWIRE", ""),)
+    if key not in FILTER_POINTS:
+        op_folder = run_folder / "filter_op"
+        if op_folder.exists():
+            shutil.rmtree(op_folder)
+        op_folder.mkdir()
+        for path in sources + [run_folder / ".spiceinit"]:
+            shutil.copy(path, op_folder / path.name)
+        voltage, supply = need(run(FILTER_DECK, op_folder), "filter_v", "supply_v")
+        if not 0.5 * supply < voltage < supply:
+            raise BenchError(f"filter operating point: vbias_ring {voltage:.4f} V is outside half to all "
+                             f"of {supply:.3f} V")
+        FILTER_POINTS[key] = (voltage, supply)
+    return FILTER_POINTS[key]
+
+
+def filter_start(run_folder, instance, ramped, name="filter.spice"):
+    """Write an include into a run folder that starts the ring's header filter at its operating
+    point, and return the node's starting voltage.
+
+    A deck that starts with uic would start the 32 pF filter at the supply, and the fixed header
+    would stay off for microseconds. The capacitor sits on the ring's supply, so where that supply
+    ramps from zero (ramped) the node starts its Vsg below zero and reaches its bias with the ramp.
+    """
+    voltage, supply = filter_point(run_folder)
+    start = voltage - supply if ramped else voltage
+    say(f"header filter of {instance} starts at {start:.4f} V (Vsg {supply - voltage:.4f} V)")
+    (Path(run_folder) / name).write_text("* header filter at its operating point\n"
+                                         f".ic v({instance}.{FILTER_NODE})={start:.6f}\n")
+    return start
 
 
 def cpu_minutes():

@@ -32,14 +32,15 @@ Niref_off iref enb vss vss nmos_rvt nfin=1 l=20n $ grounds the load diode while 
 Nbuf_off vbias_buf enb vss vss nmos_rvt nfin=1 l=20n $ grounds the load diode while disabled
 
 * ring header reference
-* Hold the resistor at the gate voltage of a device in weak inversion. The current, about 18 uA
+* Hold the resistor at the gate voltage of a device in weak inversion. The current, about 68 uA
 * at tt, then falls about 0.2%/C, which cancels the ring's own rise with temperature at a fixed
-* header current.
+* header current. Run it at four times the current that the header needs at this density: it
+* alone charges the ring's 32 pF header filter by its Vsg within the bias wait.
 Nring_bias ctat_gate vbp vdd vdd pmos_rvt nfin=8 l=40n $ 1:1 copy, 10 uA into the sense device
 Nring_sense ctat_gate ctat vss vss nmos_slvt nfin=64 l=40n $ weak inversion, gate voltage near 0.16 V
-Nring_follow vbias_ring ctat_gate ctat vss nmos_slvt nfin=16 l=40n $ holds the resistor at the sense gate voltage
-Rring ctat vss {9.1k*rscale} $ balances the drift of ss at Vc = 0.25 V and ff at Vc = 0.45 V
-Nring_diode vbias_ring vbias_ring vdd vdd pmos_slvt nfin=16 l=40n $ reference diode, the fixed header mirrors it 62:1
+Nring_follow vbias_ring ctat_gate ctat vss nmos_slvt nfin=64 l=40n $ holds the resistor at the sense gate voltage
+Rring ctat vss {2.275k*rscale} $ balances the drift of ss at Vc = 0.25 V and ff at Vc = 0.45 V
+Nring_diode vbias_ring vbias_ring vdd vdd pmos_slvt nfin=64 l=40n $ reference diode, the fixed header mirrors it 15.5:1
 Nring_off vbias_ring enbuf vdd vdd pmos_rvt nfin=1 l=20n $ turns the header off while disabled
 Nctat_off ctat_gate enb vss vss nmos_rvt nfin=1 l=20n $ holds the follower off while disabled
 

@@ -19,7 +19,7 @@ xbuffer vc dump vbias_buf vdd vss cp_buffer
 xfilter vc preset vmid vdd vss loop_filter
 
 * oscillator
-xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss ring_vco
+xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd vss ring_vco
 xout ring_p en clk_gate clk_vco clk_out vdd vss output_buffer
 
 * feedback divider

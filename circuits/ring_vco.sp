@@ -1,5 +1,5 @@
 * Ring oscillator
-.subckt ring_vco vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss
+.subckt ring_vco vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd vss
 
 * enable
 Nen_p enb en vdd vdd pmos_rvt nfin=1 l=20n $ logic
@@ -10,24 +10,40 @@ Nenbuf_n enbuf enb vss vss nmos_rvt nfin=8 l=20n $ drives the stage 1 footer
 * shift Vc down
 * Vc sees only this gate. The follower lowers Vc by about 0.17 V, so that the transconductor below
 * keeps 0.4 to 0.5 V from gate to source over the whole window instead of sitting near threshold.
-Nshift vdd vc shift vss nmos_slvt nfin=32 l=40n $ low density, so the shift stays near 0.17 V
-Rshift shift shift_off {20k*rscale}
-Nshift_off shift_off enbuf vss vss nmos_rvt nfin=2 l=20n $ opens the follower while stopped
+Nshift vdd vc shift vss nmos_slvt nfin=128 l=40n $ four times the current at the same density, a quarter of the noise power
+Rshift shift shift_off {5k*rscale}
+Nshift_off shift_off enbuf vss vss nmos_rvt nfin=8 l=20n $ opens the follower while stopped, scaled with it
+Nshift_up shift enbuf vdd vdd pmos_rvt nfin=1 l=20n $ turns the transconductor off while stopped
 
 * convert Vc to current
 * Degenerate the transconductor, so that its gain stays within a few percent over the window.
-Rtune vdd degen {1.25k*rscale}
-Ntransconductor tune_n shift degen vdd pmos_rvt nfin=16 l=40n $ falls to a third over the window
-Ntune_n tune_n tune_n vss vss nmos_slvt nfin=16 l=40n $ mirror input
-Ntune_copy tune_p tune_n vss vss nmos_slvt nfin=16 l=40n $ 1:1 copy
-Ntune_p tune_p tune_p vdd vdd pmos_slvt nfin=64 l=40n $ header reference, settles the header gate within 0.3 ns
+* Mirror the branch into the header 2.6:1 at eight times the first cut's current. Its noise reaches
+* the ring near the loop bandwidth, and no filter can take it out without a pole in the loop.
+Rtune vdd degen {156*rscale}
+Ntransconductor tune_n shift degen vdd pmos_rvt nfin=128 l=40n $ falls to a third over the window
+Ntune_n tune_n tune_n vss vss nmos_slvt nfin=128 l=40n $ mirror input
+Ntune_copy tune_p tune_n vss vss nmos_slvt nfin=128 l=40n $ 1:1 copy
+Ntune_p tune_p tune_p vdd vdd pmos_slvt nfin=512 l=40n $ header reference, 2.6:1
 Ntune_off tune_p enbuf vdd vdd pmos_rvt nfin=1 l=20n $ turns the tuned header off while stopped
 Ntune_n_off tune_n enb vss vss nmos_rvt nfin=1 l=20n $ turns the copy off while stopped
+
+* fixed header gate filter
+* Filter the bias cell's reference at the fixed header's gate: its white noise near the loop
+* bandwidth would pass to the ring unsuppressed. Take the capacitor to the header's own source,
+* so that supply ripple reaches gate and source alike.
+Rfilter vbias_ring fixed_gate {200k*rscale} $ corner near 25 kHz, its own noise 0.7 ps at ss
+Cfilter fixed_gate vdd {32p*cscale} $ ideal: a MOS capacitor's gate leakage would shift the header
+* Short the resistor while preset is high (stopped, bias wait, band search), so that the bias
+* cell charges the capacitor within the bias wait; it opens when the loop closes, with the
+* capacitor already at the reference's voltage.
+Npreset_p presetb preset vdd vdd pmos_rvt nfin=1 l=20n $ logic
+Npreset_n presetb preset vss vss nmos_rvt nfin=1 l=20n $ logic
+Nbypass fixed_gate presetb vbias_ring vdd pmos_slvt nfin=8 l=20n $ 1.2 kOhm at tt, 1.7 kOhm at ss, near the diode's 1/gm
 
 * header
 * The fixed part mirrors the bias cell's falling current, which cancels the ring's own rise with
 * temperature at a fixed header current.
-Nfixed rail vbias_ring vdd vdd pmos_slvt nfin=990 l=40n $ 1.1 mA at tt, half the total at mid-window
+Nfixed rail fixed_gate vdd vdd pmos_slvt nfin=990 l=40n $ 1.1 mA at tt, half the total at mid-window
 Ntune rail tune_p vdd vdd pmos_slvt nfin=1310 l=40n $ 1.9 to 0.7 mA over the window, a span near 45%
 
 * stages
@@ -72,9 +88,9 @@ Ncap11 ring_n gate11 ring_n vss nmos_rvt nfin=850 l=40n $ 2 Cu, inverted over th
 Nswitch12_p gate12 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch12_n gate12 bandb2 vss vss nmos_rvt nfin=32 l=20n $ holds the unused bit off
 Ncap12 ring_n gate12 ring_n vss nmos_rvt nfin=1700 l=40n $ 4 Cu, inverted over the swing
-Nswitch13_p gate13 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 1.5 ps
-Nswitch13_n gate13 bandb3 vss vss nmos_rvt nfin=64 l=20n $ holds the unused bit off
-Ncap13 ring_n gate13 ring_n vss nmos_rvt nfin=3400 l=40n $ 8 Cu, inverted over the swing
+Nswitch13_p gate13 bandb3 vdd vdd pmos_rvt nfin=1800 l=20n $ ties the gate to vdd, RC near 1.5 ps
+Nswitch13_n gate13 bandb3 vss vss nmos_rvt nfin=72 l=20n $ holds the unused bit off
+Ncap13 ring_n gate13 ring_n vss nmos_rvt nfin=3825 l=40n $ 9 Cu, reaches 2.5 GHz with the resistors low at ss
 Nswitch20_p gate20 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch20_n gate20 bandb0 vss vss nmos_rvt nfin=8 l=20n $ holds the unused bit off
 Ncap20 stage2 gate20 stage2 vss nmos_rvt nfin=425 l=40n $ 1 Cu, inverted over the swing
@@ -84,9 +100,9 @@ Ncap21 stage2 gate21 stage2 vss nmos_rvt nfin=850 l=40n $ 2 Cu, inverted over th
 Nswitch22_p gate22 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch22_n gate22 bandb2 vss vss nmos_rvt nfin=32 l=20n $ holds the unused bit off
 Ncap22 stage2 gate22 stage2 vss nmos_rvt nfin=1700 l=40n $ 4 Cu, inverted over the swing
-Nswitch23_p gate23 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 1.5 ps
-Nswitch23_n gate23 bandb3 vss vss nmos_rvt nfin=64 l=20n $ holds the unused bit off
-Ncap23 stage2 gate23 stage2 vss nmos_rvt nfin=3400 l=40n $ 8 Cu, inverted over the swing
+Nswitch23_p gate23 bandb3 vdd vdd pmos_rvt nfin=1800 l=20n $ ties the gate to vdd, RC near 1.5 ps
+Nswitch23_n gate23 bandb3 vss vss nmos_rvt nfin=72 l=20n $ holds the unused bit off
+Ncap23 stage2 gate23 stage2 vss nmos_rvt nfin=3825 l=40n $ 9 Cu, reaches 2.5 GHz with the resistors low at ss
 Nswitch30_p gate30 bandb0 vdd vdd pmos_rvt nfin=200 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch30_n gate30 bandb0 vss vss nmos_rvt nfin=8 l=20n $ holds the unused bit off
 Ncap30 ring_p gate30 ring_p vss nmos_rvt nfin=425 l=40n $ 1 Cu, inverted over the swing
@@ -96,9 +112,9 @@ Ncap31 ring_p gate31 ring_p vss nmos_rvt nfin=850 l=40n $ 2 Cu, inverted over th
 Nswitch32_p gate32 bandb2 vdd vdd pmos_rvt nfin=800 l=20n $ ties the gate to vdd, RC near 1.5 ps
 Nswitch32_n gate32 bandb2 vss vss nmos_rvt nfin=32 l=20n $ holds the unused bit off
 Ncap32 ring_p gate32 ring_p vss nmos_rvt nfin=1700 l=40n $ 4 Cu, inverted over the swing
-Nswitch33_p gate33 bandb3 vdd vdd pmos_rvt nfin=1600 l=20n $ ties the gate to vdd, RC near 1.5 ps
-Nswitch33_n gate33 bandb3 vss vss nmos_rvt nfin=64 l=20n $ holds the unused bit off
-Ncap33 ring_p gate33 ring_p vss nmos_rvt nfin=3400 l=40n $ 8 Cu, inverted over the swing
+Nswitch33_p gate33 bandb3 vdd vdd pmos_rvt nfin=1800 l=20n $ ties the gate to vdd, RC near 1.5 ps
+Nswitch33_n gate33 bandb3 vss vss nmos_rvt nfin=72 l=20n $ holds the unused bit off
+Ncap33 ring_p gate33 ring_p vss nmos_rvt nfin=3825 l=40n $ 9 Cu, reaches 2.5 GHz with the resistors low at ss
 
 * wire loads
 Cw_enb enb vss {cwire*cscale}
@@ -108,6 +124,8 @@ Cw_shift_off shift_off vss {cwire*cscale}
 Cw_degen degen vss {cwire*cscale}
 Cw_tune_n tune_n vss {cwire*cscale}
 Cw_tune_p tune_p vss {cwire*cscale}
+Cw_fixed_gate fixed_gate vss {cwire*cscale}
+Cw_presetb presetb vss {cwire*cscale}
 Cw_rail rail vss {cwire*cscale}
 Cw_stage2 stage2 vss {cwire*cscale}
 Cw_foot1 foot1 vss {cwire*cscale}

@@ -382,6 +382,7 @@ def test_run_band_steps_down_on_a_step_too_small(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ring.spice, "folder", fake_folder)
     monkeypatch.setattr(ring.spice, "run", fake_run)
+    monkeypatch.setattr(ring.spice, "filter_start", lambda *args, **options: 0.0)
     monkeypatch.setattr(ring.spice, "say", lambda message: None)
     plan = ring.predict([3.0] * 5, 1.0, 1.0)
     plan["step"] = 7e-12
@@ -402,6 +403,7 @@ def test_run_band_does_not_retry_other_failures(monkeypatch, tmp_path):
 
     monkeypatch.setattr(ring.spice, "folder", fake_folder)
     monkeypatch.setattr(ring.spice, "run", fake_run)
+    monkeypatch.setattr(ring.spice, "filter_start", lambda *args, **options: 0.0)
     plan = ring.predict([3.0] * 5, 1.0, 1.0)
     plan["step"] = 7e-12
     with pytest.raises(BenchError):

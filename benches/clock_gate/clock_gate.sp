@@ -33,10 +33,15 @@ Rband0 register_low band0 1k
 Rband1 register_low band1 1k
 Rband2 register_low band2 1k
 Rband3 register_low band3 1k
+* Hold preset high, as the sequencer does while en is low and through the bias wait.
+Rpreset register_high preset 1k
 
 * ring and buffer
-Xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd 0 ring_vco
+Xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd 0 ring_vco
 Xbuffer ring_p en clk_gate clk_vco clk_out vdd_buffer 0 output_buffer
+* Start the header filter at its operating point, as after a short stop: from the supply it
+* would take microseconds, which the start-up bench covers.
+.include filter.spice
 
 * loads and wire loads
 Cclock_root clk_out 0 {20f*cscale}

@@ -41,7 +41,7 @@ C2 vc vss {4p*cscale}
 
 * oscillator and its buffer
 * The phase node counts VCO cycles; the gain falls with Vc like the ring's.
-.subckt ring_vco vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss
+.subckt ring_vco vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd vss
 .param f_centre=4.05g gain=7g v_centre=0.35
 Bphase vss phase I = time > 0 ? 1p*(f_centre + gain*(v_centre - v(vc))) : 0
 Cphase phase vss 1p

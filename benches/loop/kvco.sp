@@ -27,6 +27,8 @@ Vband2 band2_register 0 {band2*vdd}
 Rband2 band2_register band2 1k
 Vband3 band3_register 0 {band3*vdd}
 Rband3 band3_register band3 1k
+Vpreset preset_register 0 0
+Rpreset preset_register preset 1k
 Vratio4 ratio_high 0 {vdd}
 Vratio0 ratio_low 0 0
 Rdiv0 ratio_low div_ctrl0 1k
@@ -37,7 +39,7 @@ Rdiv4 ratio_high div_ctrl4 1k
 
 * oscillator, buffer and divider
 xbias en iref vbias_ring vmid vbias_buf vdd vss bias
-xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss ring_vco
+xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd vss ring_vco
 xout ring_p en en clk_vco clk_out vdd vss output_buffer
 xdivider clk_vco div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4 clk_div vdd vss divider
 Cload clk_out vss {20f*cscale}
@@ -45,6 +47,8 @@ Riref iref vss 40k
 Rvbias_buf vbias_buf vss 40k
 
 .include start.spice
+* Start the header filter at its operating point: from the supply it would take microseconds.
+.include filter_ring.spice
 
 .option method=trap
 .csparam stop_time={stop_time}

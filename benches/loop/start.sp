@@ -74,6 +74,8 @@ xdut ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_cod
 Cload clk_out vss {20f*cscale}
 
 .include preset.spice
+* Start the header filter at its operating point: from the supply it would take microseconds.
+.include filter_core.spice
 
 * settling run
 * Newton finds no operating point of the whole core, so the core settles in a transient from

@@ -21,6 +21,7 @@ Vband1 band1 0 pwl(0 0 100p {vdd*(floor(band/2)-2*floor(band/4))})
 Vband2 band2 0 pwl(0 0 100p {vdd*(floor(band/4)-2*floor(band/8))})
 Vband3 band3 0 pwl(0 0 100p {vdd*floor(band/8)})
 Ven en 0 pwl(0 0 100p {vdd})
+Vpreset preset 0 0
 
 * control voltage at the lock point, through 10 Ohm into the filter's C2
 Vcontrol vc_source 0 pwl(0 0 100p {vc_lock})
@@ -28,8 +29,10 @@ Rcontrol vc_source vc {10*rscale}
 Ccontrol vc 0 {4p*cscale}
 
 * ring and buffer
-Xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd_ring 0 ring_vco
+Xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd_ring 0 ring_vco
 Xbuffer ring_p en en clk_vco clk_out vdd 0 output_buffer
+* Start the header filter at its operating point: from the supply it would take microseconds.
+.include filter.spice
 
 * loads
 * clk_vco drives the divider's first 2/3 cell, about four TSPC clock inputs, taken as 3 fF.

@@ -20,6 +20,7 @@ Vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
 Vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
 Vband3 band3 0 {vdd*floor(band/8)}
 Ven en 0 {vdd}
+Vpreset preset 0 0
 
 * control voltage at the lock point, through 10 Ohm into the filter's C2
 * The source's ac 1 is only the noise analysis's input reference.
@@ -28,7 +29,7 @@ Rcontrol vc_source vc {10*rscale}
 Ccontrol vc 0 {4p*cscale}
 
 * ring and buffer
-Xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd_ring 0 ring_vco
+Xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd_ring 0 ring_vco
 Xbuffer ring_p en en clk_vco clk_out vdd 0 output_buffer
 
 * loads

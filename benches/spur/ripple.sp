@@ -50,7 +50,7 @@ xfilter vc preset vmid vdd vss loop_filter
 * oscillator, stopped
 * Stop the ring: running at 4.2 GHz it took 1.6 CPU minutes against 0.6 at ss,
 * and the ripple moved by 0.1%. Vc sees only its follower's gate either way.
-xring vc band0 band1 band2 band3 ring_en vbias_ring ring_p ring_n vdd vss ring_vco
+xring vc band0 band1 band2 band3 ring_en preset vbias_ring ring_p ring_n vdd vss ring_vco
 
 * wire loads as in the analog core
 Cw_iref iref vss {cwire*cscale}
