@@ -48,7 +48,7 @@ module regs #(
     // Hold the table in one ascending vector: Icarus takes no array parameter.
     /* verilator lint_off ASCRANGE */
     localparam logic [0:127] RESET_KBAND = {8'd35, 8'd33, 8'd31, 8'd30, 8'd28, 8'd27, 8'd26, 8'd25,
-                                            8'd24, 8'd23, 8'd22, 8'd22, 8'd21, 8'd20, 8'd20, 8'd19};
+                                            8'd23, 8'd22, 8'd22, 8'd21, 8'd20, 8'd20, 8'd19, 8'd19};
     /* verilator lint_on ASCRANGE */
     localparam logic [5:0]  RESET_ICP_OVERRIDE = 6'd18;
     localparam logic [3:0]  RESET_MU = 4'd4;

@@ -326,8 +326,8 @@ module sequence_tb;
         case (index)
             0: return 35;   1: return 33;   2: return 31;   3: return 30;
             4: return 28;   5: return 27;   6: return 26;   7: return 25;
-            8: return 24;   9: return 23;  10: return 22;  11: return 22;
-           12: return 21;  13: return 20;  14: return 20;  default: return 19;
+            8: return 23;   9: return 22;  10: return 22;  11: return 21;
+           12: return 20;  13: return 20;  14: return 19;  default: return 19;
         endcase
     endfunction
 
