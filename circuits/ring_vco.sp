@@ -33,12 +33,15 @@ Ntune_n_off tune_n enb vss vss nmos_rvt nfin=1 l=20n $ turns the copy off while 
 * so that supply ripple reaches gate and source alike.
 Rfilter vbias_ring fixed_gate {200k*rscale} $ corner near 25 kHz, its own noise 0.7 ps at ss
 Cfilter fixed_gate vdd {32p*cscale} $ ideal: a MOS capacitor's gate leakage would shift the header
-* Short the resistor while preset is high (stopped, bias wait, band search), so that the bias
-* cell charges the capacitor within the bias wait; it opens when the loop closes, with the
-* capacitor already at the reference's voltage.
-Npreset_p presetb preset vdd vdd pmos_rvt nfin=1 l=20n $ logic
-Npreset_n presetb preset vss vss nmos_rvt nfin=1 l=20n $ logic
-Nbypass fixed_gate presetb vbias_ring vdd pmos_slvt nfin=8 l=20n $ 1.2 kOhm at tt, 1.7 kOhm at ss, near the diode's 1/gm
+* Short the resistor while preset and en are both high (bias wait, band search), so that the bias
+* cell charges the capacitor within the bias wait. Open it when the loop closes, with the
+* capacitor already at the reference's voltage, and while the ring is stopped, so that the
+* capacitor keeps its bias through a short stop.
+Nbypass_pa bypass_gate preset vdd vdd pmos_rvt nfin=1 l=20n $ logic
+Nbypass_pb bypass_gate enbuf vdd vdd pmos_rvt nfin=1 l=20n $ logic
+Nbypass_na bypass_gate preset bypass_stack vss nmos_rvt nfin=2 l=20n $ logic
+Nbypass_nb bypass_stack enbuf vss vss nmos_rvt nfin=2 l=20n $ logic
+Nbypass fixed_gate bypass_gate vbias_ring vdd pmos_slvt nfin=8 l=20n $ 1.2 kOhm at tt, 1.7 kOhm at ss, near the diode's 1/gm
 
 * header
 * The fixed part mirrors the bias cell's falling current, which cancels the ring's own rise with
@@ -125,7 +128,8 @@ Cw_degen degen vss {cwire*cscale}
 Cw_tune_n tune_n vss {cwire*cscale}
 Cw_tune_p tune_p vss {cwire*cscale}
 Cw_fixed_gate fixed_gate vss {cwire*cscale}
-Cw_presetb presetb vss {cwire*cscale}
+Cw_bypass_gate bypass_gate vss {cwire*cscale}
+Cw_bypass_stack bypass_stack vss {cwire*cscale}
 Cw_rail rail vss {cwire*cscale}
 Cw_stage2 stage2 vss {cwire*cscale}
 Cw_foot1 foot1 vss {cwire*cscale}
