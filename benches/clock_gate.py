@@ -272,7 +272,7 @@ def write_load(run, with_divider):
 def simulate(env, name, en_time, gate_changes, stop, with_divider=True):
     """One transient of the ring, buffer and divider; returns its waveforms."""
     run = spice.folder(env["dir"], name)
-    spice.filter_start(run, "xring", ramped=True)
+    spice.filter_start(run, "xring")
     write_stimulus(run, env["vdd"], en_time, gate_changes)
     write_load(run, with_divider)
     say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes")

@@ -70,7 +70,7 @@ def assemble(run, behavioural=()):
         if "ring_vco" in behavioural:
             (run / name).write_text("* behavioural ring, no header filter\n")
         else:
-            spice.filter_start(run, instance, ramped=False, name=name)
+            spice.filter_start(run, instance, name=name)
     parents = ["duffel_clock_analog"]
     if "divider" not in behavioural:
         parents.insert(0, "divider")

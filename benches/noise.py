@@ -165,7 +165,7 @@ def isf_run(env, lock_point, guess):
 
     # Warm-up: the period, so that the kicks land on their phases
     folder = spice.folder(env["dir"], "ring_warm_up")
-    spice.filter_start(folder, "xring", ramped=True)
+    spice.filter_start(folder, "xring")
     (folder / "kicks.spice").write_text("* no kicks\n")
     spice.run_with_retry(DECKS / "ring_kicks.sp", folder, params, steps)
     wave = spice.waveforms(folder / "kicks.txt")
@@ -175,7 +175,7 @@ def isf_run(env, lock_point, guess):
 
     # Kicks
     folder = spice.folder(env["dir"], "ring_kicks")
-    spice.filter_start(folder, "xring", ramped=True)
+    spice.filter_start(folder, "xring")
     plan = kick_plan(period, settled[-1])
     (folder / "kicks.spice").write_text(kick_sources(plan))
     params["stop"] = spice.spice_number(plan[-1][1] + (KICK_SPACING + 1) * period)

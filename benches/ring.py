@@ -203,7 +203,7 @@ def run_band(env, band, plan, temperature=None):
     run_folder = spice.folder(env["dir"], name)
     if temperature is not None:
         header_at(run_folder, temperature)
-    spice.filter_start(run_folder, "xring", ramped=True)
+    spice.filter_start(run_folder, "xring")
     params = {"first": band, "count": 1, "tstop": spice.spice_number(plan["stop"])}
     params.update({f"t{index + 1}": spice.spice_number(time) for index, time in enumerate(plan["steps"])})
     params.update({f"vc{index}": spice.spice_number(value) for index, value in enumerate(CONTROL)})

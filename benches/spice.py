@@ -218,16 +218,17 @@ def filter_point(run_folder):
     return FILTER_POINTS[key]
 
 
-def filter_start(run_folder, instance, ramped, name="filter.spice"):
+def filter_start(run_folder, instance, name="filter.spice"):
     """Write an include into a run folder that starts the ring's header filter at its operating
-    point, and return the node's starting voltage.
+    point in a deck that starts with uic, and return the node's starting voltage.
 
-    A deck that starts with uic would start the 32 pF filter at the supply, and the fixed header
-    would stay off for microseconds. The capacitor sits on the ring's supply, so where that supply
-    ramps from zero (ramped) the node starts its Vsg below zero and reaches its bias with the ramp.
+    From the supply the 32 pF filter would hold the fixed header off for microseconds. With uic
+    ngspice sets each capacitor's starting voltage from the initial conditions and takes every
+    other node at zero, the supply too, whether it ramps or not. The capacitor sits on the ring's
+    supply, so the node starts its Vsg below zero and stands at its bias once the supply is up.
     """
     voltage, supply = filter_point(run_folder)
-    start = voltage - supply if ramped else voltage
+    start = voltage - supply
     say(f"header filter of {instance} starts at {start:.4f} V (Vsg {supply - voltage:.4f} V)")
     (Path(run_folder) / name).write_text("* header filter at its operating point\n"
                                          f".ic v({instance}.{FILTER_NODE})={start:.6f}\n")

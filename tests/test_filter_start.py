@@ -55,22 +55,27 @@ def runs(base):
     return path.read_text().splitlines() if path.is_file() else []
 
 
-def test_ramped_supply_starts_the_node_its_vsg_below_zero(stand_in, monkeypatch):
-    print("a ramped deck and a held one at vbias_ring 0.4619 V on 0.7 V")
+def test_node_starts_its_vsg_below_zero(stand_in, monkeypatch):
+    print("vbias_ring 0.4619 V on 0.7 V, the ring alone and inside the core")
     operating_point(monkeypatch, "0.4619", "0.7")
-    ramped = corner_folder(stand_in, "ramped")
-    held = corner_folder(stand_in, "held")
-    assert spice.filter_start(ramped, "xring", ramped=True) == pytest.approx(-0.2381, abs=1e-6)
-    assert spice.filter_start(held, "xdut.xring", ramped=False, name="filter_core.spice") == pytest.approx(0.4619)
-    assert ".ic v(xring.fixed_gate)=-0.238100" in (ramped / "filter.spice").read_text().splitlines()
-    assert ".ic v(xdut.xring.fixed_gate)=0.461900" in (held / "filter_core.spice").read_text().splitlines()
+    ring = corner_folder(stand_in, "ring")
+    core = corner_folder(stand_in, "core")
+    assert spice.filter_start(ring, "xring") == pytest.approx(-0.2381, abs=1e-6)
+    assert spice.filter_start(core, "xdut.xring", name="filter_core.spice") == pytest.approx(-0.2381, abs=1e-6)
+    assert ".ic v(xring.fixed_gate)=-0.238100" in (ring / "filter.spice").read_text().splitlines()
+    assert ".ic v(xdut.xring.fixed_gate)=-0.238100" in (core / "filter_core.spice").read_text().splitlines()
+
+
+def test_operating_point_is_the_reference_and_the_supply(stand_in, monkeypatch):
+    operating_point(monkeypatch, "0.4619", "0.7")
+    assert spice.filter_point(corner_folder(stand_in, "run")) == pytest.approx((0.4619, 0.7))
 
 
 def test_one_operating_point_a_corner(stand_in, monkeypatch):
     print("three folders, two at one temperature")
     operating_point(monkeypatch, "0.45", "0.7")
     for name, temperature in (("first", 25), ("second", 25), ("hot", 105)):
-        spice.filter_start(corner_folder(stand_in, name, temperature), "xring", ramped=True)
+        spice.filter_start(corner_folder(stand_in, name, temperature), "xring")
     assert len(runs(stand_in)) == 2
     assert (stand_in / "hot" / "filter_op" / "header.spice").read_text().splitlines()[1] == ".temp 105"
 
@@ -80,7 +85,7 @@ def test_reference_outside_the_supply_fails(stand_in, monkeypatch, filter_v, sup
     operating_point(monkeypatch, filter_v, supply_v)
     run = corner_folder(stand_in, "run")
     with pytest.raises(spice.BenchError, match="outside"):
-        spice.filter_start(run, "xring", ramped=True)
+        spice.filter_start(run, "xring")
     assert not (run / "filter.spice").exists()
 
 
@@ -88,7 +93,7 @@ def test_missing_operating_point_fails(stand_in, monkeypatch):
     operating_point(monkeypatch, "", "0.7")
     run = corner_folder(stand_in, "run")
     with pytest.raises(spice.BenchError, match="filter_v"):
-        spice.filter_start(run, "xring", ramped=True)
+        spice.filter_start(run, "xring")
     assert not (run / "filter.spice").exists()
 
 
@@ -97,5 +102,5 @@ def test_folder_without_its_corner_fails(stand_in, monkeypatch):
     run = corner_folder(stand_in, "run")
     (run / "header.spice").unlink()
     with pytest.raises(spice.BenchError, match="header.spice"):
-        spice.filter_start(run, "xring", ramped=True)
+        spice.filter_start(run, "xring")
     assert runs(stand_in) == []
