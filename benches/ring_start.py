@@ -80,18 +80,24 @@ def bias_wait(env, final):
     start_level = value_at(wave["time"], gate, float(rises[0]))
     at_end = value_at(wave["time"], gate, end)
     mid = value_at(wave["time"], wave["v(vmid)"], end)
-    approach = [settle_time(wave["time"], gate, final, tolerance * 1e-3, float(rises[0])) for tolerance in CLOSE_MV]
+    approach = []
+    for tolerance in CLOSE_MV:
+        try:
+            moment = settle_time(wave["time"], gate, final, tolerance * 1e-3, float(rises[0]))
+            approach.append(moment)
+            say(f"filter within {tolerance:g} mV of its final value {moment * 1e9:.0f} ns after en")
+        except BenchError as exc:
+            approach.append(None)
+            say(f"filter not within {tolerance:g} mV of its final value: {exc}")
     say(f"filter from {start_level:.4f} V at en rising to {at_end:.4f} V at the end of the wait, final "
-        f"{final:.4f} V; within " + ", ".join(f"{tolerance:g} mV after {moment * 1e9:.0f} ns"
-                                                for tolerance, moment in zip(CLOSE_MV, approach))
-        + f"; vmid {mid:.4f} V")
+        f"{final:.4f} V; vmid {mid:.4f} V")
     return at_end, mid, approach
 
 
 def held_frequencies(env, at_wait, final, vc):
     """Ring frequency with its header filter held at the end-of-wait voltage and at its final one."""
     run = spice.folder(env["dir"], "held_filter")
-    # Pass the voltages to the microvolt and below: 0.5 uV moves the ring by about 3e-6.
+    # Write the voltages with nine decimals: six digits would round them to 1 uV, about 7e-6 of the ring.
     params = {"filter_wait": f"{at_wait:.9f}", "filter_final": f"{final:.9f}", "vc": vc, "stop": RING_STOP}
     spice.run_with_retry(DECKS / "held_filter.sp", run, params, list(RING_STEPS))
     out = []
@@ -125,7 +131,8 @@ def body():
 
     figure("error_pct", error)
     figure("filter_error_mv", 1e3 * (at_wait - final))
-    figure("settle_1mv_ns", approach[-1] * 1e9)
+    if approach[-1] is not None:
+        figure("settle_1mv_ns", approach[-1] * 1e9)
     figure("cpu_minutes", spice.cpu_minutes())
 
 
