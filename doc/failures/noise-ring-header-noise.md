@@ -18,7 +18,7 @@ The ring is starved: its frequency follows the header current, 1.6e12 Hz/A at th
 
 ## Fix
 
-Not applied, because circuits/ is outside the noise bench's files. The noise data of the same run give:
+The data of the same run gave:
 
 | Change | Ring (ps) | Total (ps) |
 |---|---|---|
@@ -27,7 +27,6 @@ Not applied, because circuits/ is outside the noise bench's files. The noise dat
 | and the tuning path's noise power a quarter | 3.26 | 3.55 |
 | and a sixteenth | 1.93 | 2.40 |
 
-1. Filter vbias_ring at the fixed header's gate, for example about 200 kOhm into an 8 pF MOS capacitor, with the corner well below the loop bandwidth. The temperature tracking is at DC and passes. A 1.6 µs time constant would break the clock_gate bench's 3 ns start, so the filter needs a switch that shorts its resistor during start-up, or the header must be held at its bias while the ring is stopped.
-2. Lower the tuning path's relative noise, which sits inside the loop and can't be filtered: run the tune branch at about four times its current with the header mirror at 5:1 instead of 20:1, and lengthen or degenerate tune_n, tune_copy and tune_p.
+The ring now filters the fixed header's gate with 200 kΩ and 32 pF. The capacitor is ideal and sits on the ring's supply, because a MOS capacitor's gate leakage through the resistor would move the header current. A bypass across the resistor, closed while preset and en are both high, charges the filter within the bias wait, and the bias cell's ring reference runs at four times its current (68 µA at tt) to do so. The tuning branch runs at eight times its current with the header mirror at 2.6:1 (Rtune 156 Ω, mirrors of 128 and 512 fins), and the level-shift follower at four times.
 
-Both changes move the ring's tuning table and drift, so the ring, model and loop benches must be run again.
+The noise bench at ss (`signoff sim signoff/duffel_clock.toml noise --corner ss` on commit 367426e, band 0, Vc = 0.3472 V, loop bandwidth 6.44 MHz) then estimates 3.12 ps rms: ring 2.75, R1 1.44, pump 0.22, DTC 0.20 and quantization 0.15 ps. The bias cell gives 1% of the ring's part. The rest comes from the tuning mirrors (tune_p, tune_n and tune_copy, 1.1 ps each), the follower (0.77 ps), the filter resistor (0.75 ps) and the fixed header's own channel (0.63 ps). At tt and about 4.5 GHz the ring's supply current rose from 3.18 to 3.92 mA (ring bench), 0.52 mW more.
