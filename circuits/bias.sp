@@ -34,8 +34,8 @@ Nbuf_off vbias_buf enb vss vss nmos_rvt nfin=1 l=20n $ grounds the load diode wh
 * ring header reference
 * Hold the resistor at the gate voltage of a device in weak inversion. The current, about 68 uA
 * at tt, then falls about 0.2%/C, which cancels the ring's own rise with temperature at a fixed
-* header current. Run it at four times the current that the header needs at this density: it
-* alone charges the ring's 32 pF header filter by its Vsg within the bias wait.
+* header current. Run it at four times the first cut's current, with the follower and diode four
+* times wider: it alone charges the ring's 32 pF header filter by its Vsg within the bias wait.
 Nring_bias ctat_gate vbp vdd vdd pmos_rvt nfin=8 l=40n $ 1:1 copy, 10 uA into the sense device
 Nring_sense ctat_gate ctat vss vss nmos_slvt nfin=64 l=40n $ weak inversion, gate voltage near 0.16 V
 Nring_follow vbias_ring ctat_gate ctat vss nmos_slvt nfin=64 l=40n $ holds the resistor at the sense gate voltage
