@@ -46,7 +46,8 @@ BUFFER_MARK = ".xbuffer."
 # DTC
 DTC_CODE = 128
 DTC_STAGES = 8
-DTC_NOISE = "dec 5 1e5 1e13"
+# Reach 100 times past 1 / window: the shortest stage window is near 8 ps at tt and ff.
+DTC_NOISE = "dec 5 1e5 1e14"
 DTC_SWEEP_STEP = 2e-3
 DEPARTURE = 0.1              # an edge leaves its rail at 10% of the swing
 
@@ -511,6 +512,28 @@ def edge_times(wave, vdd, departure=DEPARTURE):
     return out
 
 
+def decade_sweep(text):
+    """Frequencies of a noise analysis's 'dec N start stop' sweep, as ngspice steps them."""
+    words = text.split()
+    if len(words) != 4 or words[0].lower() != "dec":
+        raise BenchError(f"sweep {text!r} is not 'dec N start stop'")
+    if not words[1].isdigit():
+        raise BenchError(f"sweep {text!r}: {words[1]!r} points a decade")
+    points, start, stop = int(words[1]), spice.spice_value(words[2]), spice.spice_value(words[3])
+    if points < 1 or not 0 < start < stop:
+        raise BenchError(f"sweep {text!r} has no points")
+    count = int(math.floor(points * math.log10(stop / start) + 1e-9)) + 1
+    return start * 10 ** (numpy.arange(count) / points)
+
+
+def spans(frequency, window):
+    """Check that a noise analysis's frequencies span a window: from 1 / 100 of 1 / window to 100
+    times past it, where the weight 1 - cos 2 pi f t_w has long averaged out."""
+    if frequency[0] * window > 0.01 or frequency[-1] * window < 100:
+        raise BenchError(f"stage noise: {frequency[0]:g} to {frequency[-1]:g} Hz does not span a "
+                         f"{window * 1e12:.2f} ps window, which needs {0.01 / window:g} to {100 / window:g} Hz")
+
+
 def stage_jitter(frequency, density, slope, window):
     """Time noise in seconds that one stage adds to the edge it passes on.
 
@@ -529,8 +552,7 @@ def stage_jitter(frequency, density, slope, window):
         raise BenchError("stage noise: density not finite and positive, or frequencies not rising")
     if not (slope > 0 and window > 0):
         raise BenchError(f"stage noise: slope {slope} and window {window} must be positive")
-    if frequency[0] * window > 0.01 or frequency[-1] * window < 100:
-        raise BenchError("stage noise: the analysis does not span the window's frequencies")
+    spans(frequency, window)
     # Integrate on a fine grid; ten cycles past 1 / t_w the cosine averages out.
     fine = numpy.logspace(math.log10(frequency[0]), math.log10(frequency[-1]),
                           int(200 * math.log10(frequency[-1] / frequency[0])))
@@ -564,6 +586,8 @@ def dtc_jitter(env):
         f"option numdgt=7\ntran 1p {stop:.6e} 0 {dtc.SWEEP_STEP:.6e}\nwrdata edge.txt {nodes}\n.endc\n")
     spice.run(DECKS / "dtc_noise.sp", folder, params={"start": dtc.SWEEP_START})
     edges = edge_times(spice.waveforms(folder / "edge.txt"), vdd)
+    for _, window in edges:
+        spans(decade_sweep(DTC_NOISE), window)
 
     # Switching points
     outputs = " ".join(f"v({dtc_nodes(copy)[1]})" for copy in range(DTC_STAGES))

@@ -321,6 +321,29 @@ def test_stage_jitter_fails_on_bad_input():
         bench.stage_jitter(frequency[:40], density[:40], 1e10, 20e-12)
 
 
+def test_stage_grid_must_span_an_eight_picosecond_window():
+    print("an 8 ps window needs noise to 100 / 8 ps = 1.25e13 Hz and more: a grid to 1e13 is refused")
+    window, slope = 8e-12, 1e10
+    short = numpy.logspace(5, 13, 41)
+    wide = numpy.logspace(5, 14, 46)
+    with pytest.raises(BenchError, match="does not span"):
+        bench.stage_jitter(short, numpy.full(short.shape, 1e-16), slope, window)
+    assert bench.stage_jitter(wide, numpy.full(wide.shape, 1e-16), slope, window) > 0
+    with pytest.raises(BenchError):
+        bench.spans(bench.decade_sweep("dec 5 1e5 1e13"), window)
+    bench.spans(bench.decade_sweep(bench.DTC_NOISE), window)
+
+
+def test_decade_sweep_of_the_noise_analysis():
+    found = bench.decade_sweep("dec 5 1e5 1e14")
+    assert found.size == 46
+    assert found[0] == pytest.approx(1e5) and found[-1] == pytest.approx(1e14)
+    assert found[5] == pytest.approx(1e6)
+    for text in ("lin 5 1e5 1e14", "dec 5 1e14 1e5", "dec 5 1e5", "dec five 1e5 1e14"):
+        with pytest.raises(BenchError):
+            bench.decade_sweep(text)
+
+
 # spectra
 
 def test_spectra_file_holds_l_of_each_part(tmp_path):
