@@ -36,6 +36,9 @@ STEPS_PER_CYCLE = (200, 300)
 FLICKER_HZ = 1e5             # ring noise frequencies: flicker here and at WHITE_HZ, white at WHITE_HZ
 WHITE_HZ = 1e6
 RING_NOISE = "dec 1 1e5 1e10"
+QUIET_SPAN = 0.02            # a node that moves less than this over the cycle sits at its operating
+OP_AGREEMENT = 0.02          # point within this of its value in the kicked run, or the point is wrong
+BUFFER_NETS = ("xbuffer.", "clk_vco", "clk_out")   # in the kicked run, not in the noise deck
 
 # pump, buffer and filter
 PUMP_LOW_HZ = 1e4
@@ -161,7 +164,8 @@ def ring_edges(wave, start, stop):
 def isf_run(env, lock_point, guess):
     """The ring's warm-up alone, then the same run with its kicks; the period, the warm-up
     cycle's node voltages at each op phase, and the sensitivity of each node at those phases."""
-    params = {"band": lock_point["band"], "vc_lock": lock_point["vc"], "stop": spice.spice_number(WARM_UP)}
+    params = {"band": lock_point["band"], "vc_lock": lock_point["vc"], "stop": spice.spice_number(WARM_UP),
+              "cut_start": spice.spice_number(WARM_UP - 2 * guess), "cut_stop": spice.spice_number(WARM_UP)}
     steps = [spice.spice_number(guess / count) for count in STEPS_PER_CYCLE]
 
     # Warm-up: the period, so that the kicks land on their phases
@@ -178,6 +182,8 @@ def isf_run(env, lock_point, guess):
     plan = kick_plan(period, settled[-1])
     (folder / "kicks.spice").write_text(kick_sources(plan))
     params["stop"] = spice.spice_number(plan[-1][1] + (KICK_SPACING + 1) * period)
+    params["cut_start"] = spice.spice_number(settled[-1] - period / 4)
+    params["cut_stop"] = spice.spice_number(plan[0][1])
     spice.run_with_retry(DECKS / "ring_kicks.sp", folder, params, steps)
     wave = spice.waveforms(folder / "kicks.txt")
     time = wave["time"]
@@ -204,10 +210,36 @@ def isf_run(env, lock_point, guess):
         say(f"ISF {label}: {node[:, 1].min():.3g} to {node[:, 1].max():.3g} rad/C, "
             f"mean {node[:, 1].mean():.3g}, phases {node[0, 0]:.3f} to {node[-1, 0]:.3f}")
 
-    # Node voltages over the last warm-up cycle
+    # Node voltages over the last warm-up cycle: the holds, and every other node as a node set
     times = settled[-1] + phases * measured
     voltages = numpy.array([numpy.interp(times, time, wave[f"v({name})"]) for name in NODES])
-    return measured, isf, voltages
+    sets = node_sets(spice.waveforms(folder / "nodes.txt"), times)
+    say(f"node sets of {len(sets[0])} nodes at {PHASES} phases, {sum(span < QUIET_SPAN for span in sets[2])} "
+        f"of them quiet over the cycle")
+    return measured, isf, voltages, sets
+
+
+def node_sets(snapshot, times, held=NODES, left_out=BUFFER_NETS):
+    """Names, voltages (nodes, times) and spans over the snapshot of every node that a node set can
+    name: the kicked run's cut-out cycle, less the held nodes, the output buffer's nets, which the
+    noise deck leaves out, and the devices' internal nodes and branch currents, whose names hold '#'."""
+    if "time" not in snapshot:
+        raise BenchError("node snapshot lacks its time scale")
+    time = snapshot["time"]
+    times = numpy.asarray(times, dtype=float)
+    if time.size < 2 or times.min() < time[0] or times.max() > time[-1]:
+        raise BenchError(f"node snapshot holds {time[0]:g} to {time[-1]:g} s, not the phases "
+                         f"{times.min():g} to {times.max():g} s")
+    missing = [name for name in held if name not in snapshot]
+    if missing:
+        raise BenchError(f"node snapshot lacks the held nodes {missing}")
+    names = sorted(name for name in snapshot if name != "time" and "#" not in name and name not in held
+                   and not name.startswith(left_out))
+    if not names:
+        raise BenchError("node snapshot holds no node to set")
+    values = numpy.array([numpy.interp(times, time, snapshot[name]) for name in names])
+    spans = numpy.array([snapshot[name].max() - snapshot[name].min() for name in names])
+    return names, values, spans
 
 
 def whole_cycle_charge(time, supply_current, edges):
@@ -220,19 +252,39 @@ def whole_cycle_charge(time, supply_current, edges):
 
 # ring device noise
 
-def phase_control(voltages):
-    """Control block: at each phase set the held nodes, then one noise analysis a node, each
-    written to ring_PHASE_NODE.txt."""
-    lines = ["* phases", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    for phase in range(voltages.shape[1]):
-        lines.append(f"* phase {phase}")
-        for label, value in zip(LABELS, voltages[:, phase]):
-            lines.append(f"alter vhold_{label} dc = {value:.6f}")
-        for label in LABELS:
-            lines += [f"noise v(meter_{label}) vcontrol {RING_NOISE} 1", "setplot noise1",
-                      f"wrdata ring_{phase}_{label}.txt all", "destroy all"]
+def phase_text(phase, held, names, values):
+    """Include text of one phase's noise run: the node set of every other node, then a control
+    block that sets the held nodes, writes the operating point to op.txt and runs one noise
+    analysis a node, each written to ring_PHASE_NODE.txt."""
+    lines = [f"* phase {phase}: node set from the kicked run"]
+    lines += [f".nodeset v({name})={value:.6f}" for name, value in zip(names, values)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for label, value in zip(LABELS, held):
+        lines.append(f"alter vhold_{label} dc = {value:.6f}")
+    lines += ["op", "wrdata op.txt all", "destroy all"]
+    for label in LABELS:
+        lines += [f"noise v(meter_{label}) vcontrol {RING_NOISE} 1", "setplot noise1",
+                  f"wrdata ring_{phase}_{label}.txt all", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def operating_point(op, names, values, spans):
+    """Check a phase's operating point against its node set: every node set must name a node of
+    the noise deck, and every quiet node must sit where the kicked run had it. Returns the largest
+    departure of a quiet node, in volts."""
+    absent = [name for name in names if name not in op]
+    if absent:
+        raise BenchError(f"operating point lacks {len(absent)} nodes of the node set, first {absent[0]}")
+    worst, where = 0.0, None
+    for name, value, span in zip(names, values, spans):
+        if span < QUIET_SPAN:
+            departure = abs(float(op[name][0]) - value)
+            if departure > worst:
+                worst, where = departure, name
+    if where is not None and worst > OP_AGREEMENT:
+        raise BenchError(f"operating point puts {where} {worst * 1e3:.1f} mV from the kicked run")
+    return worst
 
 
 def device_noise(wave):
@@ -266,11 +318,13 @@ def at_frequency(frequency, density, wanted):
                                         numpy.log(numpy.maximum(density, 1e-60)))))
 
 
-def ring_sources(folder, phases, carrier):
+def ring_sources(folders, carrier):
     """Amplitudes (devices, nodes, phases) in A/sqrt(Hz): white near zero, white at the carrier and
-    flicker at FLICKER_HZ; and the flicker's exponent from FLICKER_HZ to WHITE_HZ."""
+    flicker at FLICKER_HZ; and the flicker's exponent from FLICKER_HZ to WHITE_HZ. Each phase's
+    analyses are in its own folder."""
     devices, tables = None, {}
-    for phase in range(phases):
+    phases = len(folders)
+    for phase, folder in enumerate(folders):
         for node, label in enumerate(LABELS):
             wave = spice.waveforms(folder / f"ring_{phase}_{label}.txt")
             noise = device_noise(wave)
@@ -327,12 +381,23 @@ def signed(devices, amplitudes, crossing):
     return out
 
 
-def ring_noise(env, lock_point, voltages, carrier):
-    """Noise analyses of the ring held at each phase; its device amplitudes, signed."""
-    folder = spice.folder(env["dir"], "ring_noise")
-    (folder / "phases.spice").write_text(phase_control(voltages))
-    spice.run(DECKS / "ring_noise.sp", folder, params={"band": lock_point["band"], "vc_lock": lock_point["vc"]})
-    devices, white_low, white_high, flicker, exponent = ring_sources(folder, voltages.shape[1], carrier)
+def ring_noise(env, lock_point, voltages, sets, carrier):
+    """Noise analyses of the ring held at each phase, each from the kicked run's node set; its
+    device amplitudes, signed."""
+    names, values, spans = sets
+    params = {"band": lock_point["band"], "vc_lock": lock_point["vc"]}
+    folders, worst = [], 0.0
+    for phase in range(voltages.shape[1]):
+        folder = spice.folder(env["dir"] / "ring_noise", f"phase{phase}")
+        (folder / "phase.spice").write_text(phase_text(phase, voltages[:, phase], names, values[:, phase]))
+        try:
+            spice.run(DECKS / "ring_noise.sp", folder, params=params)
+            worst = max(worst, operating_point(spice.waveforms(folder / "op.txt"), names, values[:, phase], spans))
+        except BenchError as exc:
+            raise BenchError(f"ring noise at phase {phase}: {exc}") from exc
+        folders.append(folder)
+    say(f"ring operating points: {len(folders)} phases, quiet nodes within {worst * 1e3:.2f} mV of the kicked run")
+    devices, white_low, white_high, flicker, exponent = ring_sources(folders, carrier)
     crossing = bridging(Path(env["netlist"]).read_text())
     missing = crossing - set(devices)
     if missing:
@@ -649,10 +714,10 @@ def body():
     say(f"loop: bandwidth {pll.bandwidth() / 1e6:.2f} MHz, phase margin {pll.phase_margin():.1f} deg")
 
     # Ring impulse sensitivity
-    period, isf, voltages = isf_run(env, point, 1 / TARGET_HZ)
+    period, isf, voltages, sets = isf_run(env, point, 1 / TARGET_HZ)
 
     # Ring device noise
-    devices, white_low, white_high, flicker, exponent = ring_noise(env, point, voltages, 1 / period)
+    devices, white_low, white_high, flicker, exponent = ring_noise(env, point, voltages, sets, 1 / period)
     grid = noise.grid()
     free = noise.ring(numpy.array([1e6]), isf, white_low, white_high, flicker, FLICKER_HZ, exponent)
     say(f"free-running ring: L(1 MHz) = {noise.single_sideband(free)[0]:.1f} dBc/Hz, flicker exponent "

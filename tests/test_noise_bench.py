@@ -167,19 +167,26 @@ def write_wave(path, wave):
 
 
 def test_ring_sources_read_each_phase_and_node(tmp_path):
-    print("two phases, every held node, two devices with known white and flicker")
+    print("two phases, each in its own folder, every held node, two devices with known white and flicker")
+    folders = []
     for phase in range(2):
+        folder = tmp_path / f"phase{phase}"
+        folder.mkdir()
+        folders.append(folder)
         for node, label in enumerate(bench.LABELS):
             scale = (1 + phase) * (1 + node)
             wave = noise_wave({"n.xring.np1": (1e-22 * scale, 4e-22 * scale), "r.xbias.rring": (2e-22, 1e-30)})
             wave = {"frequency": wave["frequency"], **wave}
-            write_wave(tmp_path / f"ring_{phase}_{label}.txt", wave)
-    devices, low, high, flicker, exponent = bench.ring_sources(tmp_path, 2, 1e9)
+            write_wave(folder / f"ring_{phase}_{label}.txt", wave)
+    devices, low, high, flicker, exponent = bench.ring_sources(folders, 1e9)
     index = devices.index("n.xring.np1")
     assert low[index, 2, 1] == pytest.approx(math.sqrt(1e-22 * 6), rel=1e-6)
     assert high[index, 2, 1] == pytest.approx(math.sqrt(1e-22 * 6), rel=1e-6)
     assert flicker[index, 3, 0] == pytest.approx(math.sqrt(4e-22 * 4), rel=1e-6)
     assert exponent == pytest.approx(1.0, rel=1e-3)
+    (folders[1] / "ring_1_rail.txt").unlink()
+    with pytest.raises(BenchError):
+        bench.ring_sources(folders, 1e9)
 
 
 RING = """.subckt ring_vco vc ring_p ring_n vdd vss
@@ -204,12 +211,76 @@ def test_bridging_devices_take_from_the_rail():
         bench.bridging(".subckt other a b\n.ends other\n")
 
 
-def test_phase_control_sets_every_node_then_analyses_each():
-    voltages = numpy.arange(len(bench.LABELS) * 2, dtype=float).reshape(len(bench.LABELS), 2) / 10
-    text = bench.phase_control(voltages)
+def test_phase_text_sets_every_node_then_analyses_each():
+    held = numpy.array([0.1, 0.2, 0.3, 0.7])
+    text = bench.phase_text(5, held, ["iref", "xring.foot1"], numpy.array([0.39, 0.165]))
+    assert ".nodeset v(iref)=0.390000" in text
+    assert ".nodeset v(xring.foot1)=0.165000" in text
     assert "alter vhold_rail dc = 0.700000" in text
-    assert text.count("noise v(meter_") == 2 * len(bench.LABELS)
-    assert "wrdata ring_1_stage2.txt all" in text
+    assert "alter vhold_stage2 dc = 0.200000" in text
+    assert text.index(".nodeset") < text.index(".control") < text.index("op\n") < text.index("noise v(")
+    assert text.count("noise v(meter_") == len(bench.LABELS)
+    assert "wrdata ring_5_stage2.txt all" in text
+    assert "wrdata op.txt all" in text
+
+
+def snapshot(count=101):
+    """A cut-out cycle: the held nodes swing, iref and the tuning gate sit still, foot1 swings,
+    the buffer's nets and a device's internal node are there as the kicked run writes them."""
+    time = numpy.linspace(1e-9, 1e-9 + PERIOD, count)
+    ramp = (time - time[0]) / PERIOD
+    wave = {"time": time, "iref": numpy.full(count, 0.39), "xring.tune_p": 0.46 + 0.005 * ramp,
+            "xring.foot1": 0.3 * ramp, "xbuffer.first": 0.3 * ramp, "clk_vco": 0.7 * ramp,
+            "n.xring.np1#di": 0.3 * ramp, "vring_supply#branch": numpy.full(count, -1e-3)}
+    for name in bench.NODES:
+        wave[name] = 0.2 * ramp
+    return wave
+
+
+def test_node_sets_at_the_phases():
+    times = 1e-9 + numpy.array([0.0, 0.5, 0.75]) * PERIOD
+    names, values, spans = bench.node_sets(snapshot(), times)
+    assert names == ["iref", "xring.foot1", "xring.tune_p"]
+    assert values[1] == pytest.approx([0.0, 0.15, 0.225])
+    assert values[2] == pytest.approx([0.46, 0.4625, 0.46375])
+    assert spans == pytest.approx([0.0, 0.3, 0.005])
+
+
+def test_node_sets_fail_on_a_bad_snapshot():
+    times = 1e-9 + numpy.array([0.0, 0.5]) * PERIOD
+    with pytest.raises(BenchError):
+        bench.node_sets(snapshot(), times + PERIOD)
+    wave = snapshot()
+    del wave["xring.rail"]
+    with pytest.raises(BenchError):
+        bench.node_sets(wave, times)
+    wave = snapshot()
+    del wave["time"]
+    with pytest.raises(BenchError):
+        bench.node_sets(wave, times)
+    held_only = {name: value for name, value in snapshot().items() if name in bench.NODES or name == "time"}
+    with pytest.raises(BenchError):
+        bench.node_sets(held_only, times)
+
+
+def test_operating_point_against_the_node_set():
+    print("iref and tune_p are quiet, foot1 swings: only the quiet nodes must agree")
+    names = ["iref", "xring.foot1", "xring.tune_p"]
+    values = numpy.array([0.39, 0.15, 0.46])
+    spans = numpy.array([0.0, 0.3, 0.005])
+    op = {"iref": numpy.array([0.395]), "xring.foot1": numpy.array([0.4]), "xring.tune_p": numpy.array([0.462])}
+    assert bench.operating_point(op, names, values, spans) == pytest.approx(0.005)
+    other = dict(op, iref=numpy.array([0.391]), **{"xring.tune_p": numpy.array([0.47])})
+    assert bench.operating_point(other, names, values, spans) == pytest.approx(0.01)
+    moved = dict(op, iref=numpy.array([0.39 + 1.5 * bench.OP_AGREEMENT]))
+    with pytest.raises(BenchError, match="iref"):
+        bench.operating_point(moved, names, values, spans)
+    below = dict(op, iref=numpy.array([0.39 - 1.5 * bench.OP_AGREEMENT]))
+    with pytest.raises(BenchError, match="iref"):
+        bench.operating_point(below, names, values, spans)
+    partial = {name: value for name, value in op.items() if name != "xring.foot1"}
+    with pytest.raises(BenchError, match="xring.foot1"):
+        bench.operating_point(partial, names, values, spans)
 
 
 # pump, R1 and buffer

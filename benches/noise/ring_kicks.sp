@@ -39,6 +39,10 @@ Cclock_root clk_out 0 {20f*cscale}
 * charge kicks, one short current pulse every few cycles on each ring node and the rail in turn
 .include kicks.spice
 
+* window of the node snapshot, the cycle before the first kick
+.csparam cut_start={cut_start}
+.csparam cut_stop={cut_stop}
+
 * Keep the step at 200 a cycle: the kicks move an edge by under 1 ps.
 .option method=trap
 .tran 0.5p {stop} 0 {max_step} uic
@@ -49,5 +53,10 @@ set wr_vecnames
 option numdgt=9
 run
 wrdata kicks.txt v(ring_n) v(xring.stage2) v(ring_p) v(xring.rail) i(vring_supply)
+* node snapshot: every node over the window, the noise runs' node sets
+let cut-tstart = cut_start
+let cut-tstop = cut_stop
+cutout
+wrdata nodes.txt all
 .endc
 .end

@@ -27,13 +27,11 @@ Vcontrol vc_source 0 dc {vc_lock} ac 1
 Rcontrol vc_source vc {10*rscale}
 Ccontrol vc 0 {4p*cscale}
 
-* ring and buffer
+* ring
+* Leave the output buffer out: ring_p is held here, so the buffer's input takes no current, and
+* its own noise reaches ring_p only through its 20 fF coupling capacitor. Its operating point has
+* no Newton solution at ff (-40 C), alone or from its settled transient state.
 Xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd_ring 0 ring_vco
-Xbuffer ring_p en en clk_vco clk_out vdd 0 output_buffer
-
-* loads
-Cdivider clk_vco 0 {3f*cscale}
-Cclock_root clk_out 0 {20f*cscale}
 
 * ring nodes and rail held at one phase of the cycle
 * Each node's noise current flows through its holding source, which a meter turns into the
@@ -49,7 +47,9 @@ Hmeter_stage2 meter_stage2 0 Vhold_stage2 1
 Hmeter_ring_p meter_ring_p 0 Vhold_ring_p 1
 Hmeter_rail meter_rail 0 Vhold_rail 1
 
-* phases: set the holding sources, then one noise analysis a node
-* Keep the default sparse solver: KLU breaks the noise analysis.
-.include phases.spice
+* one phase: the node set of every other node from the kicked run, the holding sources, then one
+* noise analysis a node
+* Start each operating point from the node set: from the ring's balanced point alone, Newton
+* failed at every phase at ff. Keep the default sparse solver: KLU breaks the noise analysis.
+.include phase.spice
 .end
