@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop sim test unit lint signoff pending plots swaps cases wires crossings clean
+.PHONY: all loop sim test unit lint signoff pending plots swaps cases wires crossings flicker clean
 
 all: lint unit
 
@@ -51,6 +51,12 @@ plots:
 wires:
 	signoff run -j 4 -D cwire=0.30f --only spec --out build/wires $(CONFIG)
 	$(PYTHON) scripts/results_table.py --wires build/signoff/duffel_clock/spec/values.csv build/wires/spec/values.csv
+
+# Jitter at ss with every device's flicker noise power ten times the kit's defaults, from scaled
+# copies of the cards for this run alone
+FLICKER ?= 10
+flicker:
+	signoff sim $(CONFIG) noise --corner ss -D flicker=$(FLICKER) --out build/flicker
 
 # Shortest bench of each block and the model's gain mode at the crossings of the ranges
 CORES ?= 4

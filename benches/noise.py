@@ -2,6 +2,8 @@
 
 import csv
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -53,6 +55,14 @@ DTC_STAGES = 8
 DTC_NOISE = "dec 5 1e5 1e14"
 DTC_SWEEP_STEP = 2e-3
 DEPARTURE = 0.1              # an edge leaves its rail at 10% of the swing
+
+# flicker study
+# The kit's cards leave BSIM-CMG's flicker parameters at their defaults; the study sets them to a
+# multiple of these in a copy of the cards for its run alone.
+FLICKER_DEFAULTS = {"noia": 6.25e39, "noib": 3.125e24, "noic": 8.75e7}
+FLICKER_TOLERANCE = 0.02     # each model's flicker power must follow the scale within 2%
+CHECK_GATE = 0.6             # gate drive of the check's devices, a share of VDD from their source
+CHECK_LOAD = 2e3
 
 PARTS = ("ring", "r1", "pump", "buffer", "dtc", "quantization")
 # the plan's jitter budget at 4.05 GHz, ss, in ps; the buffer has no line of its own
@@ -687,6 +697,140 @@ def dtc_jitter(env):
     return math.sqrt(sum(sigma ** 2 for sigma in sigmas)), step
 
 
+# flicker study
+
+def flicker_scale():
+    """The flicker power's multiple from DUFFEL_FLICKER, which the configuration's [vars] set: 1
+    leaves the kit's cards as they are."""
+    text = os.environ.get("DUFFEL_FLICKER", "")
+    if not text:
+        raise BenchError("DUFFEL_FLICKER unset: run the bench through signoff, whose command sets it")
+    scale = spice.spice_value(text)
+    if not 0 < scale <= 1e3:
+        raise BenchError(f"DUFFEL_FLICKER {text} is outside 0 to 1000")
+    return scale
+
+
+def scaled_cards(text, scale):
+    """Model cards with BSIM-CMG's flicker parameters set to a multiple of their defaults, a line
+    after each .model line. The unified flicker model is linear in the three together, so each
+    device's flicker power follows the scale. A card that sets one of them already is refused."""
+    cards = re.split(r"(?im)^(?=\.model\s)", text)
+    out, count = [cards[0]], 0
+    for card in cards[1:]:
+        name = card.split()[1]
+        if re.search(r"(?i)\bnoi[abc]\s*=", card):
+            raise BenchError(f"model {name} sets its own flicker parameters")
+        head, _, rest = card.partition("\n")
+        values = " ".join(f"{key} = {value * scale:.6g}" for key, value in FLICKER_DEFAULTS.items())
+        out.append(f"{head}\n+{values}\n{rest}")
+        count += 1
+    if not count:
+        raise BenchError("no .model card to scale")
+    return "".join(out)
+
+
+def model_file(header):
+    """Path of the model cards that a corner header includes: its one .include line."""
+    found = re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)\"?\s*$", header)
+    if len(found) != 1:
+        raise BenchError(f"corner header includes {len(found)} files, one expected")
+    return Path(found[0])
+
+
+def flicker_header(env, scale):
+    """A header for this run alone, with scaled copies of the kit's cards; the kit is left as it is."""
+    folder = env["dir"] / "flicker"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(env["header"]).read_text()
+    cards = model_file(header)
+    if not cards.is_file():
+        raise BenchError(f"missing model cards {cards}")
+    scaled = folder / cards.name
+    scaled.write_text(scaled_cards(cards.read_text(), scale))
+    path = folder / "header.spice"
+    path.write_text(header.replace(str(cards), str(scaled)))
+    if model_file(path.read_text()) != scaled:
+        raise BenchError("flicker header does not include the scaled cards")
+    return path
+
+
+def models_used(netlist):
+    """Model of every transistor of the netlist."""
+    found = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Nn" and not words[0].startswith("*"):
+            found.add(words[5].lower())
+    if not found:
+        raise BenchError("netlist holds no transistor")
+    return sorted(found)
+
+
+def check_devices(models):
+    """Include text of the check deck: one four-fin device of each model from its rail, its gate
+    at CHECK_GATE of VDD, its drain through a load to the other rail, and one noise analysis of
+    each drain, written to flicker_MODEL.txt."""
+    lines = ["* one device a model", "Vgate_n gate_n 0 dc {vdd*%g} ac 1" % CHECK_GATE,
+             "Vgate_p gate_p 0 dc {vdd*%g}" % (1 - CHECK_GATE)]
+    analyses = []
+    for model in models:
+        if model.startswith("nmos"):
+            lines += [f"Rload_{model} vdd drain_{model} {{{CHECK_LOAD:g}*rscale}}",
+                      f"N{model} drain_{model} gate_n 0 0 {model} nfin=4 l=20n"]
+        elif model.startswith("pmos"):
+            lines += [f"Rload_{model} drain_{model} 0 {{{CHECK_LOAD:g}*rscale}}",
+                      f"N{model} drain_{model} gate_p vdd vdd {model} nfin=4 l=20n"]
+        else:
+            raise BenchError(f"model {model} is neither nmos nor pmos")
+        analyses += [f"noise v(drain_{model}) vgate_n dec 1 {FLICKER_HZ:g} {WHITE_HZ:g} 1", "setplot noise1",
+                     f"wrdata flicker_{model}.txt all", "destroy all"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *analyses, ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def device_flicker(folder, models):
+    """Flicker density at FLICKER_HZ of each model's check device, at its drain."""
+    out = {}
+    for model in models:
+        wave = spice.waveforms(folder / f"flicker_{model}.txt")
+        noise = device_noise(wave)
+        device = f"n{model}"
+        if device not in noise:
+            raise BenchError(f"check of {model}: no noise of device {device}")
+        out[model] = at_frequency(wave["frequency"], noise[device][1], FLICKER_HZ)
+    return out
+
+
+def flicker_ratios(plain, scaled, scale):
+    """Each model's flicker power with the scaled cards over the plain ones, each checked against
+    the scale."""
+    if sorted(plain) != sorted(scaled) or not plain:
+        raise BenchError("flicker check: the two runs hold other models")
+    ratios = {}
+    for model in plain:
+        if not plain[model] > 0:
+            raise BenchError(f"flicker check: {model} shows no flicker noise")
+        ratios[model] = scaled[model] / plain[model]
+        if abs(ratios[model] / scale - 1) > FLICKER_TOLERANCE:
+            raise BenchError(f"flicker check: {model}'s flicker power moved {ratios[model]:.3g} times, "
+                             f"not {scale:g}: the scaled cards do not reach the device")
+    return ratios
+
+
+def check_flicker(env, plain_header, models, scale):
+    """Run the check deck with the kit's cards and with the scaled ones."""
+    found = []
+    for name, header in (("flicker_plain", plain_header), ("flicker_scaled", None)):
+        folder = spice.folder(env["dir"], name)
+        if header is not None:
+            (folder / "header.spice").write_text(Path(header).read_text())
+        (folder / "devices.spice").write_text(check_devices(models))
+        spice.run(DECKS / "flicker.sp", folder)
+        found.append(device_flicker(folder, models))
+    return flicker_ratios(found[0], found[1], scale)
+
+
 # spectra
 
 def write_spectra(path, frequency, parts, total, noise):
@@ -706,6 +850,15 @@ def body():
     say(f"corner {env['corner']}: jitter estimate at {TARGET_HZ / 1e9:.2f} GHz, ratio {RATIO:g}")
     say("ngspice's devices are silent in transient and it has no periodic noise analysis: every figure "
         "here is an estimate from simulated sensitivities and device noise, not a noise simulation")
+
+    # Flicker study: scaled copies of the cards for every run that follows
+    scale = flicker_scale()
+    if scale != 1:
+        plain = os.environ["SIGNOFF_HEADER"]
+        os.environ["SIGNOFF_HEADER"] = str(flicker_header(env, scale))
+        ratios = check_flicker(env, plain, models_used(Path(env["netlist"]).read_text()), scale)
+        say(f"STUDY, not the design's figure: flicker power {scale:g} times the cards' defaults; each model's "
+            f"device check moved {min(ratios.values()):.3f} to {max(ratios.values()):.3f} times")
 
     # Lock point
     point = lock(env)
@@ -761,6 +914,7 @@ def body():
     for name in PARTS:
         figure(f"{name}_ps", figures[name] * 1e12)
     figure("bandwidth_mhz", pll.bandwidth() / 1e6)
+    figure("flicker_scale", scale)
     figure("cpu_minutes", spice.cpu_minutes())
 
 

@@ -427,3 +427,113 @@ def test_spectra_file_holds_l_of_each_part(tmp_path):
     assert list(rows[0]) == ["offset_hz", "ring_dbc_hz", "r1_dbc_hz", "total_dbc_hz"]
     assert float(rows[0]["ring_dbc_hz"]) == pytest.approx(-100.0)
     assert float(rows[1]["r1_dbc_hz"]) == pytest.approx(-140.0)
+
+
+# flicker study
+
+CARDS = """** kit cards
+.model nmos_rvt bsimcmg_va type = 1
++version = 107 bulkmod = 1
+************************************************************
+*                          noise                           *
+************************************************************
+.model pmos_rvt bsimcmg_va type = -1
++version = 107 bulkmod = 1
+"""
+
+
+def test_scaled_cards_set_each_flicker_parameter_on_each_card():
+    text = bench.scaled_cards(CARDS, 10)
+    assert text.count("+noia = 6.25e+40 noib = 3.125e+25 noic = 8.75e+08") == 2
+    lines = text.splitlines()
+    for model in ("nmos_rvt", "pmos_rvt"):
+        index = next(number for number, line in enumerate(lines) if line.startswith(f".model {model}"))
+        assert lines[index + 1].startswith("+noia")
+        assert lines[index + 2].startswith("+version")
+    assert text.startswith("** kit cards\n")
+    assert bench.scaled_cards(CARDS, 0.5).count("noia = 3.125e+39") == 2
+
+
+def test_scaled_cards_refuse_cards_that_set_their_own():
+    with pytest.raises(BenchError, match="pmos_rvt"):
+        bench.scaled_cards(CARDS + "+NOIA = 1e40\n", 10)
+    with pytest.raises(BenchError):
+        bench.scaled_cards("** no cards\n", 10)
+
+
+def test_model_file_of_a_header(tmp_path):
+    assert bench.model_file("* ss\n.include /kit/models/7nm_SS.pm\n.temp 125\n") == Path("/kit/models/7nm_SS.pm")
+    with pytest.raises(BenchError):
+        bench.model_file("* ss\n.temp 125\n")
+    with pytest.raises(BenchError):
+        bench.model_file(".include a.pm\n.include b.pm\n")
+
+
+def test_flicker_header_includes_the_scaled_copy(tmp_path):
+    cards = tmp_path / "kit" / "7nm_SS.pm"
+    cards.parent.mkdir()
+    cards.write_text(CARDS)
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss\n.include {cards}\n.temp 125\n")
+    path = bench.flicker_header({"dir": tmp_path / "run", "header": str(header)}, 10)
+    scaled = bench.model_file(path.read_text())
+    assert scaled != cards and scaled.parent == tmp_path / "run" / "flicker"
+    assert "noia = 6.25e+40" in scaled.read_text()
+    assert cards.read_text() == CARDS
+    assert ".temp 125" in path.read_text()
+
+
+def test_flicker_scale_from_the_configuration(monkeypatch):
+    monkeypatch.setenv("DUFFEL_FLICKER", "10")
+    assert bench.flicker_scale() == 10
+    monkeypatch.setenv("DUFFEL_FLICKER", "1")
+    assert bench.flicker_scale() == 1
+    for text in ("0", "-10", "ten", ""):
+        monkeypatch.setenv("DUFFEL_FLICKER", text)
+        with pytest.raises(BenchError):
+            bench.flicker_scale()
+    monkeypatch.delenv("DUFFEL_FLICKER")
+    with pytest.raises(BenchError):
+        bench.flicker_scale()
+
+
+def test_models_used_by_a_netlist():
+    assert bench.models_used(RING) == ["nmos_slvt", "pmos_slvt"]
+    with pytest.raises(BenchError):
+        bench.models_used(".subckt empty a\nR1 a 0 1\n.ends\n")
+
+
+def test_check_devices_load_each_model_from_its_rail():
+    text = bench.check_devices(["nmos_rvt", "pmos_slvt"])
+    assert "Nnmos_rvt drain_nmos_rvt gate_n 0 0 nmos_rvt" in text
+    assert "Rload_nmos_rvt vdd drain_nmos_rvt" in text
+    assert "Npmos_slvt drain_pmos_slvt gate_p vdd vdd pmos_slvt" in text
+    assert "Rload_pmos_slvt drain_pmos_slvt 0" in text
+    assert text.count("noise v(drain_") == 2 and "wrdata flicker_pmos_slvt.txt all" in text
+    with pytest.raises(BenchError):
+        bench.check_devices(["resistor"])
+
+
+def test_flicker_ratios_follow_the_scale():
+    print("tenfold power passes; a card left as it was, or a pmos default other than assumed, fails")
+    plain = {"nmos_rvt": 2e-16, "pmos_rvt": 1e-16}
+    ratios = bench.flicker_ratios(plain, {"nmos_rvt": 2e-15, "pmos_rvt": 1.01e-15}, 10)
+    assert ratios == pytest.approx({"nmos_rvt": 10, "pmos_rvt": 10.1})
+    with pytest.raises(BenchError, match="pmos_rvt"):
+        bench.flicker_ratios(plain, {"nmos_rvt": 2e-15, "pmos_rvt": 1e-16}, 10)
+    with pytest.raises(BenchError, match="nmos_rvt"):
+        bench.flicker_ratios(plain, {"nmos_rvt": 2e-16 * 1.01, "pmos_rvt": 1e-15}, 10)
+    with pytest.raises(BenchError):
+        bench.flicker_ratios(plain, {"nmos_rvt": 2e-15}, 10)
+    with pytest.raises(BenchError):
+        bench.flicker_ratios({"nmos_rvt": 0.0}, {"nmos_rvt": 0.0}, 10)
+
+
+def test_device_flicker_reads_each_check(tmp_path):
+    for model, flicker in (("nmos_rvt", 3e-16), ("pmos_rvt", 5e-16)):
+        wave = noise_wave({f"n{model}": (1e-18, flicker), f"rload_{model}": (2e-18, 0.0)})
+        write_wave(tmp_path / f"flicker_{model}.txt", {"frequency": wave.pop("frequency"), **wave})
+    found = bench.device_flicker(tmp_path, ["nmos_rvt", "pmos_rvt"])
+    assert found == pytest.approx({"nmos_rvt": 3e-16, "pmos_rvt": 5e-16}, rel=1e-6)
+    with pytest.raises(BenchError):
+        bench.device_flicker(tmp_path, ["nmos_slvt"])
