@@ -53,10 +53,12 @@ wires:
 	$(PYTHON) scripts/results_table.py --wires build/signoff/duffel_clock/spec/values.csv build/wires/spec/values.csv
 
 # Jitter at ss with every device's flicker noise power ten times the kit's defaults, from scaled
-# copies of the cards for this run alone
+# copies of the cards for this run alone; the study's rows miss, so its figures are printed instead
 FLICKER ?= 10
 flicker:
-	signoff sim $(CONFIG) noise --corner ss -D flicker=$(FLICKER) --out build/flicker
+	-signoff sim $(CONFIG) noise --corner ss -D flicker=$(FLICKER) --out build/flicker
+	@grep -E "^(flicker_scale|jitter_rms_ps|ring_ps|r1_ps|pump_ps|dtc_ps|quantization_ps) = " \
+		build/flicker/spec/noise/ss/command.log
 
 # Shortest bench of each block and the model's gain mode at the crossings of the ranges
 CORES ?= 4

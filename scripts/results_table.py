@@ -9,6 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss", "ff")
+JITTER_FIGURE = "noise.jitter_rms_ps"
+POWER_FIGURE = "power.total_mw"
 
 
 def limits(paths):
@@ -23,6 +25,16 @@ def limits(paths):
     if not rows:
         raise ValueError("no rows in the configurations")
     return rows
+
+
+def figure_rows(paths, figure):
+    """Names of the rows of the configurations that judge a figure."""
+    names = []
+    for path in paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if spec.get("figure") == figure:
+                names.append(spec["name"])
+    return names
 
 
 def values(path):
@@ -64,6 +76,46 @@ def table(rows, figures):
         least = min(margin(value, low, high) for value in found.values())
         label = f"{name} ({unit})" + (", stretch" if stretch else "")
         lines.append(f"| {label} | {limit} | " + " | ".join(cells) + f" | {least:.4g} |")
+    return lines
+
+
+def merit(jitter_ps, power_mw):
+    """Jitter-power figure of merit in dB: 10 log10((sigma_t / 1 s)^2 P / 1 mW)."""
+    if not (jitter_ps > 0 and power_mw > 0):
+        raise ValueError(f"figure of merit of {jitter_ps} ps and {power_mw} mW")
+    return 10 * math.log10((jitter_ps * 1e-12) ** 2 * power_mw)
+
+
+def by_corner(figures, names, what):
+    """One figure a corner from the rows that judge it; rows at one corner must agree."""
+    found = {}
+    for (name, corner), value in figures.items():
+        if name in names:
+            if corner in found and not math.isclose(found[corner], value, rel_tol=1e-9):
+                raise ValueError(f"{what} at {corner}: rows disagree, {found[corner]:g} and {value:g}")
+            found[corner] = value
+    return found
+
+
+def merit_lines(figures, jitter_rows, power_rows):
+    """The figure of merit at each corner with a jitter figure, with the power at that corner, or
+    with the typical corner's where the power row sits there alone. The jitter is an estimate."""
+    jitter = by_corner(figures, jitter_rows, "jitter")
+    power = by_corner(figures, power_rows, "power")
+    lines = []
+    for corner in CORNERS:
+        if corner not in jitter:
+            continue
+        if corner in power:
+            source = corner
+        elif "tt" in power:
+            source = "tt"
+        else:
+            lines.append(f"figure of merit at {corner}: no power figure in the run")
+            continue
+        lines.append(f"figure of merit at {corner}: {merit(jitter[corner], power[source]):.1f} dB from the "
+                     f"jitter estimate at {corner}, {jitter[corner]:.4g} ps, and the power at {source}, "
+                     f"{power[source]:.4g} mW")
     return lines
 
 
@@ -157,7 +209,13 @@ def main(argv):
         if len(argv) > 2:
             raise ValueError("usage: results_table.py [VALUES] | --wires BASE DOUBLED | --crossings FOLDER")
         run = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/duffel_clock/spec/values.csv"
-        print("\n".join(table(rows, values(run))))
+        figures = values(run)
+        print("\n".join(table(rows, figures)))
+        configurations = [ROOT / "signoff/duffel_clock.limits.toml", ROOT / "signoff/duffel_clock.toml"]
+        merits = merit_lines(figures, figure_rows(configurations, JITTER_FIGURE),
+                             figure_rows(configurations, POWER_FIGURE))
+        if merits:
+            print("\n" + "\n".join(merits))
     except (OSError, ValueError, KeyError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -82,3 +82,41 @@ def test_crossing_run_with_two_settings_fails(tmp_path):
     path = write_values(tmp_path / "values.csv", {("lock", "ss temp=-40.0"): 3.0, ("lock", "ss temp=125"): 4.0})
     with pytest.raises(ValueError):
         results_table.crossing_figures(path)
+
+
+def test_merit_of_the_datasheet_figures():
+    print("10.32 ps and 2.17 mW: 10 log10((10.32e-12)^2 2.17) = -216.4 dB")
+    assert results_table.merit(10.32, 2.17) == pytest.approx(-216.36, abs=0.01)
+    assert results_table.merit(5.16, 2.17) == pytest.approx(-216.36 - 6.02, abs=0.01)
+    assert results_table.merit(10.32, 4.34) == pytest.approx(-216.36 + 3.01, abs=0.01)
+    with pytest.raises(ValueError):
+        results_table.merit(0.0, 2.17)
+
+
+def test_merit_lines_at_each_corner_with_a_jitter_figure():
+    figures = {("jitter", "ss"): 10.32, ("jitter_typical", "tt"): 8.058, ("jitter_fast", "ff"): 6.415,
+               ("power", "tt"): 2.17, ("lock", "tt"): 3.0}
+    lines = results_table.merit_lines(figures, ["jitter", "jitter_typical", "jitter_fast"], ["power"])
+    assert [line.split(":")[0] for line in lines] == [f"figure of merit at {corner}" for corner in ("tt", "ss", "ff")]
+    assert "-218.5 dB" in lines[0] and "power at tt" in lines[0]
+    assert "-216.4 dB" in lines[1] and "estimate at ss" in lines[1] and "power at tt" in lines[1]
+    assert "-220.5 dB" in lines[2]
+    assert results_table.merit_lines({("lock", "tt"): 3.0}, ["jitter"], ["power"]) == []
+    assert "no power figure" in results_table.merit_lines({("jitter", "ss"): 10.32}, ["jitter"], ["power"])[0]
+
+
+def test_merit_takes_a_corner_s_own_power_first():
+    figures = {("jitter", "ss"): 10.0, ("power", "ss"): 1.0, ("power", "tt"): 100.0}
+    assert "-220.0 dB" in results_table.merit_lines(figures, ["jitter"], ["power"])[0]
+
+
+def test_merit_rows_at_one_corner_must_agree():
+    figures = {("jitter", "ss"): 10.32, ("jitter_stretch", "ss"): 9.0, ("power", "tt"): 2.17}
+    with pytest.raises(ValueError):
+        results_table.merit_lines(figures, ["jitter", "jitter_stretch"], ["power"])
+
+
+def test_rows_of_a_figure_in_the_configurations():
+    names = results_table.figure_rows([results_table.ROOT / "signoff/duffel_clock.limits.toml",
+                                       results_table.ROOT / "signoff/duffel_clock.toml"], "noise.jitter_rms_ps")
+    assert {"jitter", "jitter_stretch", "jitter_typical", "jitter_fast"} <= set(names)
