@@ -760,7 +760,7 @@ def models_used(netlist):
     found = set()
     for line in netlist.splitlines():
         words = line.split()
-        if len(words) > 5 and words[0][0] in "Nn" and not words[0].startswith("*"):
+        if len(words) > 5 and words[0][0] in "Nn":
             found.add(words[5].lower())
     if not found:
         raise BenchError("netlist holds no transistor")
