@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop sim test unit lint signoff pending plots swaps cases wires crossings clean
+.PHONY: all loop sim test unit lint signoff pending plots swaps cases wires crossings flicker clean
 
 all: lint unit
 
@@ -51,6 +51,14 @@ plots:
 wires:
 	signoff run -j 4 -D cwire=0.30f --only spec --out build/wires $(CONFIG)
 	$(PYTHON) scripts/results_table.py --wires build/signoff/duffel_clock/spec/values.csv build/wires/spec/values.csv
+
+# Jitter at ss with every device's flicker noise power ten times the kit's defaults, from scaled
+# copies of the cards for this run alone; the study's rows miss, so its figures are printed instead
+FLICKER ?= 10
+flicker:
+	-signoff sim $(CONFIG) noise --corner ss -D flicker=$(FLICKER) --out build/flicker
+	@grep -E "^(flicker_scale|jitter_rms_ps|ring_ps|r1_ps|pump_ps|dtc_ps|quantization_ps) = " \
+		build/flicker/spec/noise/ss/command.log
 
 # Shortest bench of each block and the model's gain mode at the crossings of the ranges
 CORES ?= 4

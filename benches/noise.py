@@ -2,6 +2,8 @@
 
 import csv
 import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,6 +38,9 @@ STEPS_PER_CYCLE = (200, 300)
 FLICKER_HZ = 1e5             # ring noise frequencies: flicker here and at WHITE_HZ, white at WHITE_HZ
 WHITE_HZ = 1e6
 RING_NOISE = "dec 1 1e5 1e10"
+QUIET_SPAN = 0.02            # a node that moves less than this over the cycle sits at its operating
+OP_AGREEMENT = 0.02          # point within this of its value in the kicked run, or the point is wrong
+BUFFER_NETS = ("xbuffer.", "clk_vco", "clk_out")   # in the kicked run, not in the noise deck
 
 # pump, buffer and filter
 PUMP_LOW_HZ = 1e4
@@ -46,9 +51,18 @@ BUFFER_MARK = ".xbuffer."
 # DTC
 DTC_CODE = 128
 DTC_STAGES = 8
-DTC_NOISE = "dec 5 1e5 1e13"
+# Reach 100 times past 1 / window: the shortest stage window is near 8 ps at tt and ff.
+DTC_NOISE = "dec 5 1e5 1e14"
 DTC_SWEEP_STEP = 2e-3
 DEPARTURE = 0.1              # an edge leaves its rail at 10% of the swing
+
+# flicker study
+# The kit's cards leave BSIM-CMG's flicker parameters at their defaults; the study sets them to a
+# multiple of these in a copy of the cards for its run alone.
+FLICKER_DEFAULTS = {"noia": 6.25e39, "noib": 3.125e24, "noic": 8.75e7}
+FLICKER_TOLERANCE = 0.02     # each model's flicker power must follow the scale within 2%
+CHECK_GATE = 0.6             # gate drive of the check's devices, a share of VDD from their source
+CHECK_LOAD = 2e3
 
 PARTS = ("ring", "r1", "pump", "buffer", "dtc", "quantization")
 # the plan's jitter budget at 4.05 GHz, ss, in ps; the buffer has no line of its own
@@ -160,7 +174,8 @@ def ring_edges(wave, start, stop):
 def isf_run(env, lock_point, guess):
     """The ring's warm-up alone, then the same run with its kicks; the period, the warm-up
     cycle's node voltages at each op phase, and the sensitivity of each node at those phases."""
-    params = {"band": lock_point["band"], "vc_lock": lock_point["vc"], "stop": spice.spice_number(WARM_UP)}
+    params = {"band": lock_point["band"], "vc_lock": lock_point["vc"], "stop": spice.spice_number(WARM_UP),
+              "cut_start": spice.spice_number(WARM_UP - 2 * guess), "cut_stop": spice.spice_number(WARM_UP)}
     steps = [spice.spice_number(guess / count) for count in STEPS_PER_CYCLE]
 
     # Warm-up: the period, so that the kicks land on their phases
@@ -179,6 +194,8 @@ def isf_run(env, lock_point, guess):
     plan = kick_plan(period, settled[-1])
     (folder / "kicks.spice").write_text(kick_sources(plan))
     params["stop"] = spice.spice_number(plan[-1][1] + (KICK_SPACING + 1) * period)
+    params["cut_start"] = spice.spice_number(settled[-1] - period / 4)
+    params["cut_stop"] = spice.spice_number(plan[0][1])
     spice.run_with_retry(DECKS / "ring_kicks.sp", folder, params, steps)
     wave = spice.waveforms(folder / "kicks.txt")
     time = wave["time"]
@@ -205,10 +222,36 @@ def isf_run(env, lock_point, guess):
         say(f"ISF {label}: {node[:, 1].min():.3g} to {node[:, 1].max():.3g} rad/C, "
             f"mean {node[:, 1].mean():.3g}, phases {node[0, 0]:.3f} to {node[-1, 0]:.3f}")
 
-    # Node voltages over the last warm-up cycle
+    # Node voltages over the last warm-up cycle: the holds, and every other node as a node set
     times = settled[-1] + phases * measured
     voltages = numpy.array([numpy.interp(times, time, wave[f"v({name})"]) for name in NODES])
-    return measured, isf, voltages
+    sets = node_sets(spice.waveforms(folder / "nodes.txt"), times)
+    say(f"node sets of {len(sets[0])} nodes at {PHASES} phases, {sum(span < QUIET_SPAN for span in sets[2])} "
+        f"of them quiet over the cycle")
+    return measured, isf, voltages, sets
+
+
+def node_sets(snapshot, times, held=NODES, left_out=BUFFER_NETS):
+    """Names, voltages (nodes, times) and spans over the snapshot of every node that a node set can
+    name: the kicked run's cut-out cycle, less the held nodes, the output buffer's nets, which the
+    noise deck leaves out, and the devices' internal nodes and branch currents, whose names hold '#'."""
+    if "time" not in snapshot:
+        raise BenchError("node snapshot lacks its time scale")
+    time = snapshot["time"]
+    times = numpy.asarray(times, dtype=float)
+    if time.size < 2 or times.min() < time[0] or times.max() > time[-1]:
+        raise BenchError(f"node snapshot holds {time[0]:g} to {time[-1]:g} s, not the phases "
+                         f"{times.min():g} to {times.max():g} s")
+    missing = [name for name in held if name not in snapshot]
+    if missing:
+        raise BenchError(f"node snapshot lacks the held nodes {missing}")
+    names = sorted(name for name in snapshot if name != "time" and "#" not in name and name not in held
+                   and not name.startswith(left_out))
+    if not names:
+        raise BenchError("node snapshot holds no node to set")
+    values = numpy.array([numpy.interp(times, time, snapshot[name]) for name in names])
+    spans = numpy.array([snapshot[name].max() - snapshot[name].min() for name in names])
+    return names, values, spans
 
 
 def whole_cycle_charge(time, supply_current, edges):
@@ -221,19 +264,39 @@ def whole_cycle_charge(time, supply_current, edges):
 
 # ring device noise
 
-def phase_control(voltages):
-    """Control block: at each phase set the held nodes, then one noise analysis a node, each
-    written to ring_PHASE_NODE.txt."""
-    lines = ["* phases", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
-    for phase in range(voltages.shape[1]):
-        lines.append(f"* phase {phase}")
-        for label, value in zip(LABELS, voltages[:, phase]):
-            lines.append(f"alter vhold_{label} dc = {value:.6f}")
-        for label in LABELS:
-            lines += [f"noise v(meter_{label}) vcontrol {RING_NOISE} 1", "setplot noise1",
-                      f"wrdata ring_{phase}_{label}.txt all", "destroy all"]
+def phase_text(phase, held, names, values):
+    """Include text of one phase's noise run: the node set of every other node, then a control
+    block that sets the held nodes, writes the operating point to op.txt and runs one noise
+    analysis a node, each written to ring_PHASE_NODE.txt."""
+    lines = [f"* phase {phase}: node set from the kicked run"]
+    lines += [f".nodeset v({name})={value:.6f}" for name, value in zip(names, values)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for label, value in zip(LABELS, held):
+        lines.append(f"alter vhold_{label} dc = {value:.6f}")
+    lines += ["op", "wrdata op.txt all", "destroy all"]
+    for label in LABELS:
+        lines += [f"noise v(meter_{label}) vcontrol {RING_NOISE} 1", "setplot noise1",
+                  f"wrdata ring_{phase}_{label}.txt all", "destroy all"]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
+
+
+def operating_point(op, names, values, spans):
+    """Check a phase's operating point against its node set: every node set must name a node of
+    the noise deck, and every quiet node must sit where the kicked run had it. Returns the largest
+    departure of a quiet node, in volts."""
+    absent = [name for name in names if name not in op]
+    if absent:
+        raise BenchError(f"operating point lacks {len(absent)} nodes of the node set, first {absent[0]}")
+    worst, where = 0.0, None
+    for name, value, span in zip(names, values, spans):
+        if span < QUIET_SPAN:
+            departure = abs(float(op[name][0]) - value)
+            if departure > worst:
+                worst, where = departure, name
+    if where is not None and worst > OP_AGREEMENT:
+        raise BenchError(f"operating point puts {where} {worst * 1e3:.1f} mV from the kicked run")
+    return worst
 
 
 def device_noise(wave):
@@ -267,11 +330,13 @@ def at_frequency(frequency, density, wanted):
                                         numpy.log(numpy.maximum(density, 1e-60)))))
 
 
-def ring_sources(folder, phases, carrier):
+def ring_sources(folders, carrier):
     """Amplitudes (devices, nodes, phases) in A/sqrt(Hz): white near zero, white at the carrier and
-    flicker at FLICKER_HZ; and the flicker's exponent from FLICKER_HZ to WHITE_HZ."""
+    flicker at FLICKER_HZ; and the flicker's exponent from FLICKER_HZ to WHITE_HZ. Each phase's
+    analyses are in its own folder."""
     devices, tables = None, {}
-    for phase in range(phases):
+    phases = len(folders)
+    for phase, folder in enumerate(folders):
         for node, label in enumerate(LABELS):
             wave = spice.waveforms(folder / f"ring_{phase}_{label}.txt")
             noise = device_noise(wave)
@@ -328,12 +393,23 @@ def signed(devices, amplitudes, crossing):
     return out
 
 
-def ring_noise(env, lock_point, voltages, carrier):
-    """Noise analyses of the ring held at each phase; its device amplitudes, signed."""
-    folder = spice.folder(env["dir"], "ring_noise")
-    (folder / "phases.spice").write_text(phase_control(voltages))
-    spice.run(DECKS / "ring_noise.sp", folder, params={"band": lock_point["band"], "vc_lock": lock_point["vc"]})
-    devices, white_low, white_high, flicker, exponent = ring_sources(folder, voltages.shape[1], carrier)
+def ring_noise(env, lock_point, voltages, sets, carrier):
+    """Noise analyses of the ring held at each phase, each from the kicked run's node set; its
+    device amplitudes, signed."""
+    names, values, spans = sets
+    params = {"band": lock_point["band"], "vc_lock": lock_point["vc"]}
+    folders, worst = [], 0.0
+    for phase in range(voltages.shape[1]):
+        folder = spice.folder(env["dir"] / "ring_noise", f"phase{phase}")
+        (folder / "phase.spice").write_text(phase_text(phase, voltages[:, phase], names, values[:, phase]))
+        try:
+            spice.run(DECKS / "ring_noise.sp", folder, params=params)
+            worst = max(worst, operating_point(spice.waveforms(folder / "op.txt"), names, values[:, phase], spans))
+        except BenchError as exc:
+            raise BenchError(f"ring noise at phase {phase}: {exc}") from exc
+        folders.append(folder)
+    say(f"ring operating points: {len(folders)} phases, quiet nodes within {worst * 1e3:.2f} mV of the kicked run")
+    devices, white_low, white_high, flicker, exponent = ring_sources(folders, carrier)
     crossing = bridging(Path(env["netlist"]).read_text())
     missing = crossing - set(devices)
     if missing:
@@ -513,6 +589,28 @@ def edge_times(wave, vdd, departure=DEPARTURE):
     return out
 
 
+def decade_sweep(text):
+    """Frequencies of a noise analysis's 'dec N start stop' sweep, as ngspice steps them."""
+    words = text.split()
+    if len(words) != 4 or words[0].lower() != "dec":
+        raise BenchError(f"sweep {text!r} is not 'dec N start stop'")
+    if not words[1].isdigit():
+        raise BenchError(f"sweep {text!r}: {words[1]!r} points a decade")
+    points, start, stop = int(words[1]), spice.spice_value(words[2]), spice.spice_value(words[3])
+    if points < 1 or not 0 < start < stop:
+        raise BenchError(f"sweep {text!r} has no points")
+    count = int(math.floor(points * math.log10(stop / start) + 1e-9)) + 1
+    return start * 10 ** (numpy.arange(count) / points)
+
+
+def spans(frequency, window):
+    """Check that a noise analysis's frequencies span a window: from 1 / 100 of 1 / window to 100
+    times past it, where the weight 1 - cos 2 pi f t_w has long averaged out."""
+    if frequency[0] * window > 0.01 or frequency[-1] * window < 100:
+        raise BenchError(f"stage noise: {frequency[0]:g} to {frequency[-1]:g} Hz does not span a "
+                         f"{window * 1e12:.2f} ps window, which needs {0.01 / window:g} to {100 / window:g} Hz")
+
+
 def stage_jitter(frequency, density, slope, window):
     """Time noise in seconds that one stage adds to the edge it passes on.
 
@@ -531,8 +629,7 @@ def stage_jitter(frequency, density, slope, window):
         raise BenchError("stage noise: density not finite and positive, or frequencies not rising")
     if not (slope > 0 and window > 0):
         raise BenchError(f"stage noise: slope {slope} and window {window} must be positive")
-    if frequency[0] * window > 0.01 or frequency[-1] * window < 100:
-        raise BenchError("stage noise: the analysis does not span the window's frequencies")
+    spans(frequency, window)
     # Integrate on a fine grid; ten cycles past 1 / t_w the cosine averages out.
     fine = numpy.logspace(math.log10(frequency[0]), math.log10(frequency[-1]),
                           int(200 * math.log10(frequency[-1] / frequency[0])))
@@ -566,6 +663,8 @@ def dtc_jitter(env):
         f"option numdgt=7\ntran 1p {stop:.6e} 0 {dtc.SWEEP_STEP:.6e}\nwrdata edge.txt {nodes}\n.endc\n")
     spice.run(DECKS / "dtc_noise.sp", folder, params={"start": dtc.SWEEP_START})
     edges = edge_times(spice.waveforms(folder / "edge.txt"), vdd)
+    for _, window in edges:
+        spans(decade_sweep(DTC_NOISE), window)
 
     # Switching points
     outputs = " ".join(f"v({dtc_nodes(copy)[1]})" for copy in range(DTC_STAGES))
@@ -600,6 +699,140 @@ def dtc_jitter(env):
     return math.sqrt(sum(sigma ** 2 for sigma in sigmas)), step
 
 
+# flicker study
+
+def flicker_scale():
+    """The flicker power's multiple from DUFFEL_FLICKER, which the configuration's [vars] set: 1
+    leaves the kit's cards as they are."""
+    text = os.environ.get("DUFFEL_FLICKER", "")
+    if not text:
+        raise BenchError("DUFFEL_FLICKER unset: run the bench through signoff, whose command sets it")
+    scale = spice.spice_value(text)
+    if not 0 < scale <= 1e3:
+        raise BenchError(f"DUFFEL_FLICKER {text} is outside 0 to 1000")
+    return scale
+
+
+def scaled_cards(text, scale):
+    """Model cards with BSIM-CMG's flicker parameters set to a multiple of their defaults, a line
+    after each .model line. The unified flicker model is linear in the three together, so each
+    device's flicker power follows the scale. A card that sets one of them already is refused."""
+    cards = re.split(r"(?im)^(?=\.model\s)", text)
+    out, count = [cards[0]], 0
+    for card in cards[1:]:
+        name = card.split()[1]
+        if re.search(r"(?i)\bnoi[abc]\s*=", card):
+            raise BenchError(f"model {name} sets its own flicker parameters")
+        head, _, rest = card.partition("\n")
+        values = " ".join(f"{key} = {value * scale:.6g}" for key, value in FLICKER_DEFAULTS.items())
+        out.append(f"{head}\n+{values}\n{rest}")
+        count += 1
+    if not count:
+        raise BenchError("no .model card to scale")
+    return "".join(out)
+
+
+def model_file(header):
+    """Path of the model cards that a corner header includes: its one .include line."""
+    found = re.findall(r"(?im)^\.include\s+\"?([^\s\"]+)\"?\s*$", header)
+    if len(found) != 1:
+        raise BenchError(f"corner header includes {len(found)} files, one expected")
+    return Path(found[0])
+
+
+def flicker_header(env, scale):
+    """A header for this run alone, with scaled copies of the kit's cards; the kit is left as it is."""
+    folder = env["dir"] / "flicker"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(env["header"]).read_text()
+    cards = model_file(header)
+    if not cards.is_file():
+        raise BenchError(f"missing model cards {cards}")
+    scaled = folder / cards.name
+    scaled.write_text(scaled_cards(cards.read_text(), scale))
+    path = folder / "header.spice"
+    path.write_text(header.replace(str(cards), str(scaled)))
+    if model_file(path.read_text()) != scaled:
+        raise BenchError("flicker header does not include the scaled cards")
+    return path
+
+
+def models_used(netlist):
+    """Model of every transistor of the netlist."""
+    found = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Nn":
+            found.add(words[5].lower())
+    if not found:
+        raise BenchError("netlist holds no transistor")
+    return sorted(found)
+
+
+def check_devices(models):
+    """Include text of the check deck: one four-fin device of each model from its rail, its gate
+    at CHECK_GATE of VDD, its drain through a load to the other rail, and one noise analysis of
+    each drain, written to flicker_MODEL.txt."""
+    lines = ["* one device a model", "Vgate_n gate_n 0 dc {vdd*%g} ac 1" % CHECK_GATE,
+             "Vgate_p gate_p 0 dc {vdd*%g}" % (1 - CHECK_GATE)]
+    analyses = []
+    for model in models:
+        if model.startswith("nmos"):
+            lines += [f"Rload_{model} vdd drain_{model} {{{CHECK_LOAD:g}*rscale}}",
+                      f"N{model} drain_{model} gate_n 0 0 {model} nfin=4 l=20n"]
+        elif model.startswith("pmos"):
+            lines += [f"Rload_{model} drain_{model} 0 {{{CHECK_LOAD:g}*rscale}}",
+                      f"N{model} drain_{model} gate_p vdd vdd {model} nfin=4 l=20n"]
+        else:
+            raise BenchError(f"model {model} is neither nmos nor pmos")
+        analyses += [f"noise v(drain_{model}) vgate_n dec 1 {FLICKER_HZ:g} {WHITE_HZ:g} 1", "setplot noise1",
+                     f"wrdata flicker_{model}.txt all", "destroy all"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *analyses, ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def device_flicker(folder, models):
+    """Flicker density at FLICKER_HZ of each model's check device, at its drain."""
+    out = {}
+    for model in models:
+        wave = spice.waveforms(folder / f"flicker_{model}.txt")
+        noise = device_noise(wave)
+        device = f"n{model}"
+        if device not in noise:
+            raise BenchError(f"check of {model}: no noise of device {device}")
+        out[model] = at_frequency(wave["frequency"], noise[device][1], FLICKER_HZ)
+    return out
+
+
+def flicker_ratios(plain, scaled, scale):
+    """Each model's flicker power with the scaled cards over the plain ones, each checked against
+    the scale."""
+    if sorted(plain) != sorted(scaled) or not plain:
+        raise BenchError("flicker check: the two runs hold other models")
+    ratios = {}
+    for model in plain:
+        if not plain[model] > 0:
+            raise BenchError(f"flicker check: {model} shows no flicker noise")
+        ratios[model] = scaled[model] / plain[model]
+        if abs(ratios[model] / scale - 1) > FLICKER_TOLERANCE:
+            raise BenchError(f"flicker check: {model}'s flicker power moved {ratios[model]:.3g} times, "
+                             f"not {scale:g}: the scaled cards do not reach the device")
+    return ratios
+
+
+def check_flicker(env, plain_header, models, scale):
+    """Run the check deck with the kit's cards and with the scaled ones."""
+    found = []
+    for name, header in (("flicker_plain", plain_header), ("flicker_scaled", None)):
+        folder = spice.folder(env["dir"], name)
+        if header is not None:
+            (folder / "header.spice").write_text(Path(header).read_text())
+        (folder / "devices.spice").write_text(check_devices(models))
+        spice.run(DECKS / "flicker.sp", folder)
+        found.append(device_flicker(folder, models))
+    return flicker_ratios(found[0], found[1], scale)
+
+
 # spectra
 
 def write_spectra(path, frequency, parts, total, noise):
@@ -620,6 +853,15 @@ def body():
     say("ngspice's devices are silent in transient and it has no periodic noise analysis: every figure "
         "here is an estimate from simulated sensitivities and device noise, not a noise simulation")
 
+    # Flicker study: scaled copies of the cards for every run that follows
+    scale = flicker_scale()
+    if scale != 1:
+        plain = os.environ["SIGNOFF_HEADER"]
+        os.environ["SIGNOFF_HEADER"] = str(flicker_header(env, scale))
+        ratios = check_flicker(env, plain, models_used(Path(env["netlist"]).read_text()), scale)
+        say(f"STUDY, not the design's figure: flicker power {scale:g} times the cards' defaults; each model's "
+            f"device check moved {min(ratios.values()):.3f} to {max(ratios.values()):.3f} times")
+
     # Lock point
     point = lock(env)
     r1, c1, c2 = point["filter"]
@@ -627,10 +869,10 @@ def body():
     say(f"loop: bandwidth {pll.bandwidth() / 1e6:.2f} MHz, phase margin {pll.phase_margin():.1f} deg")
 
     # Ring impulse sensitivity
-    period, isf, voltages = isf_run(env, point, 1 / TARGET_HZ)
+    period, isf, voltages, sets = isf_run(env, point, 1 / TARGET_HZ)
 
     # Ring device noise
-    devices, white_low, white_high, flicker, exponent = ring_noise(env, point, voltages, 1 / period)
+    devices, white_low, white_high, flicker, exponent = ring_noise(env, point, voltages, sets, 1 / period)
     grid = noise.grid()
     free = noise.ring(numpy.array([1e6]), isf, white_low, white_high, flicker, FLICKER_HZ, exponent)
     say(f"free-running ring: L(1 MHz) = {noise.single_sideband(free)[0]:.1f} dBc/Hz, flicker exponent "
@@ -674,6 +916,7 @@ def body():
     for name in PARTS:
         figure(f"{name}_ps", figures[name] * 1e12)
     figure("bandwidth_mhz", pll.bandwidth() / 1e6)
+    figure("flicker_scale", scale)
     figure("cpu_minutes", spice.cpu_minutes())
 
 

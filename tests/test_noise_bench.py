@@ -167,19 +167,26 @@ def write_wave(path, wave):
 
 
 def test_ring_sources_read_each_phase_and_node(tmp_path):
-    print("two phases, every held node, two devices with known white and flicker")
+    print("two phases, each in its own folder, every held node, two devices with known white and flicker")
+    folders = []
     for phase in range(2):
+        folder = tmp_path / f"phase{phase}"
+        folder.mkdir()
+        folders.append(folder)
         for node, label in enumerate(bench.LABELS):
             scale = (1 + phase) * (1 + node)
             wave = noise_wave({"n.xring.np1": (1e-22 * scale, 4e-22 * scale), "r.xbias.rring": (2e-22, 1e-30)})
             wave = {"frequency": wave["frequency"], **wave}
-            write_wave(tmp_path / f"ring_{phase}_{label}.txt", wave)
-    devices, low, high, flicker, exponent = bench.ring_sources(tmp_path, 2, 1e9)
+            write_wave(folder / f"ring_{phase}_{label}.txt", wave)
+    devices, low, high, flicker, exponent = bench.ring_sources(folders, 1e9)
     index = devices.index("n.xring.np1")
     assert low[index, 2, 1] == pytest.approx(math.sqrt(1e-22 * 6), rel=1e-6)
     assert high[index, 2, 1] == pytest.approx(math.sqrt(1e-22 * 6), rel=1e-6)
     assert flicker[index, 3, 0] == pytest.approx(math.sqrt(4e-22 * 4), rel=1e-6)
     assert exponent == pytest.approx(1.0, rel=1e-3)
+    (folders[1] / "ring_1_rail.txt").unlink()
+    with pytest.raises(BenchError):
+        bench.ring_sources(folders, 1e9)
 
 
 RING = """.subckt ring_vco vc ring_p ring_n vdd vss
@@ -204,12 +211,76 @@ def test_bridging_devices_take_from_the_rail():
         bench.bridging(".subckt other a b\n.ends other\n")
 
 
-def test_phase_control_sets_every_node_then_analyses_each():
-    voltages = numpy.arange(len(bench.LABELS) * 2, dtype=float).reshape(len(bench.LABELS), 2) / 10
-    text = bench.phase_control(voltages)
+def test_phase_text_sets_every_node_then_analyses_each():
+    held = numpy.array([0.1, 0.2, 0.3, 0.7])
+    text = bench.phase_text(5, held, ["iref", "xring.foot1"], numpy.array([0.39, 0.165]))
+    assert ".nodeset v(iref)=0.390000" in text
+    assert ".nodeset v(xring.foot1)=0.165000" in text
     assert "alter vhold_rail dc = 0.700000" in text
-    assert text.count("noise v(meter_") == 2 * len(bench.LABELS)
-    assert "wrdata ring_1_stage2.txt all" in text
+    assert "alter vhold_stage2 dc = 0.200000" in text
+    assert text.index(".nodeset") < text.index(".control") < text.index("op\n") < text.index("noise v(")
+    assert text.count("noise v(meter_") == len(bench.LABELS)
+    assert "wrdata ring_5_stage2.txt all" in text
+    assert "wrdata op.txt all" in text
+
+
+def snapshot(count=101):
+    """A cut-out cycle: the held nodes swing, iref and the tuning gate sit still, foot1 swings,
+    the buffer's nets and a device's internal node are there as the kicked run writes them."""
+    time = numpy.linspace(1e-9, 1e-9 + PERIOD, count)
+    ramp = (time - time[0]) / PERIOD
+    wave = {"time": time, "iref": numpy.full(count, 0.39), "xring.tune_p": 0.46 + 0.005 * ramp,
+            "xring.foot1": 0.3 * ramp, "xbuffer.first": 0.3 * ramp, "clk_vco": 0.7 * ramp,
+            "n.xring.np1#di": 0.3 * ramp, "vring_supply#branch": numpy.full(count, -1e-3)}
+    for name in bench.NODES:
+        wave[name] = 0.2 * ramp
+    return wave
+
+
+def test_node_sets_at_the_phases():
+    times = 1e-9 + numpy.array([0.0, 0.5, 0.75]) * PERIOD
+    names, values, spans = bench.node_sets(snapshot(), times)
+    assert names == ["iref", "xring.foot1", "xring.tune_p"]
+    assert values[1] == pytest.approx([0.0, 0.15, 0.225])
+    assert values[2] == pytest.approx([0.46, 0.4625, 0.46375])
+    assert spans == pytest.approx([0.0, 0.3, 0.005])
+
+
+def test_node_sets_fail_on_a_bad_snapshot():
+    times = 1e-9 + numpy.array([0.0, 0.5]) * PERIOD
+    with pytest.raises(BenchError):
+        bench.node_sets(snapshot(), times + PERIOD)
+    wave = snapshot()
+    del wave["xring.rail"]
+    with pytest.raises(BenchError):
+        bench.node_sets(wave, times)
+    wave = snapshot()
+    del wave["time"]
+    with pytest.raises(BenchError):
+        bench.node_sets(wave, times)
+    held_only = {name: value for name, value in snapshot().items() if name in bench.NODES or name == "time"}
+    with pytest.raises(BenchError):
+        bench.node_sets(held_only, times)
+
+
+def test_operating_point_against_the_node_set():
+    print("iref and tune_p are quiet, foot1 swings: only the quiet nodes must agree")
+    names = ["iref", "xring.foot1", "xring.tune_p"]
+    values = numpy.array([0.39, 0.15, 0.46])
+    spans = numpy.array([0.0, 0.3, 0.005])
+    op = {"iref": numpy.array([0.395]), "xring.foot1": numpy.array([0.4]), "xring.tune_p": numpy.array([0.462])}
+    assert bench.operating_point(op, names, values, spans) == pytest.approx(0.005)
+    other = dict(op, iref=numpy.array([0.391]), **{"xring.tune_p": numpy.array([0.47])})
+    assert bench.operating_point(other, names, values, spans) == pytest.approx(0.01)
+    moved = dict(op, iref=numpy.array([0.39 + 1.5 * bench.OP_AGREEMENT]))
+    with pytest.raises(BenchError, match="iref"):
+        bench.operating_point(moved, names, values, spans)
+    below = dict(op, iref=numpy.array([0.39 - 1.5 * bench.OP_AGREEMENT]))
+    with pytest.raises(BenchError, match="iref"):
+        bench.operating_point(below, names, values, spans)
+    partial = {name: value for name, value in op.items() if name != "xring.foot1"}
+    with pytest.raises(BenchError, match="xring.foot1"):
+        bench.operating_point(partial, names, values, spans)
 
 
 # pump, R1 and buffer
@@ -321,6 +392,29 @@ def test_stage_jitter_fails_on_bad_input():
         bench.stage_jitter(frequency[:40], density[:40], 1e10, 20e-12)
 
 
+def test_stage_grid_must_span_an_eight_picosecond_window():
+    print("an 8 ps window needs noise to 100 / 8 ps = 1.25e13 Hz and more: a grid to 1e13 is refused")
+    window, slope = 8e-12, 1e10
+    short = numpy.logspace(5, 13, 41)
+    wide = numpy.logspace(5, 14, 46)
+    with pytest.raises(BenchError, match="does not span"):
+        bench.stage_jitter(short, numpy.full(short.shape, 1e-16), slope, window)
+    assert bench.stage_jitter(wide, numpy.full(wide.shape, 1e-16), slope, window) > 0
+    with pytest.raises(BenchError):
+        bench.spans(bench.decade_sweep("dec 5 1e5 1e13"), window)
+    bench.spans(bench.decade_sweep(bench.DTC_NOISE), window)
+
+
+def test_decade_sweep_of_the_noise_analysis():
+    found = bench.decade_sweep("dec 5 1e5 1e14")
+    assert found.size == 46
+    assert found[0] == pytest.approx(1e5) and found[-1] == pytest.approx(1e14)
+    assert found[5] == pytest.approx(1e6)
+    for text in ("lin 5 1e5 1e14", "dec 5 1e14 1e5", "dec 5 1e5", "dec five 1e5 1e14"):
+        with pytest.raises(BenchError):
+            bench.decade_sweep(text)
+
+
 # spectra
 
 def test_spectra_file_holds_l_of_each_part(tmp_path):
@@ -333,3 +427,113 @@ def test_spectra_file_holds_l_of_each_part(tmp_path):
     assert list(rows[0]) == ["offset_hz", "ring_dbc_hz", "r1_dbc_hz", "total_dbc_hz"]
     assert float(rows[0]["ring_dbc_hz"]) == pytest.approx(-100.0)
     assert float(rows[1]["r1_dbc_hz"]) == pytest.approx(-140.0)
+
+
+# flicker study
+
+CARDS = """** kit cards
+.model nmos_rvt bsimcmg_va type = 1
++version = 107 bulkmod = 1
+************************************************************
+*                          noise                           *
+************************************************************
+.model pmos_rvt bsimcmg_va type = -1
++version = 107 bulkmod = 1
+"""
+
+
+def test_scaled_cards_set_each_flicker_parameter_on_each_card():
+    text = bench.scaled_cards(CARDS, 10)
+    assert text.count("+noia = 6.25e+40 noib = 3.125e+25 noic = 8.75e+08") == 2
+    lines = text.splitlines()
+    for model in ("nmos_rvt", "pmos_rvt"):
+        index = next(number for number, line in enumerate(lines) if line.startswith(f".model {model}"))
+        assert lines[index + 1].startswith("+noia")
+        assert lines[index + 2].startswith("+version")
+    assert text.startswith("** kit cards\n")
+    assert bench.scaled_cards(CARDS, 0.5).count("noia = 3.125e+39") == 2
+
+
+def test_scaled_cards_refuse_cards_that_set_their_own():
+    with pytest.raises(BenchError, match="pmos_rvt"):
+        bench.scaled_cards(CARDS + "+NOIA = 1e40\n", 10)
+    with pytest.raises(BenchError):
+        bench.scaled_cards("** no cards\n", 10)
+
+
+def test_model_file_of_a_header(tmp_path):
+    assert bench.model_file("* ss\n.include /kit/models/7nm_SS.pm\n.temp 125\n") == Path("/kit/models/7nm_SS.pm")
+    with pytest.raises(BenchError):
+        bench.model_file("* ss\n.temp 125\n")
+    with pytest.raises(BenchError):
+        bench.model_file(".include a.pm\n.include b.pm\n")
+
+
+def test_flicker_header_includes_the_scaled_copy(tmp_path):
+    cards = tmp_path / "kit" / "7nm_SS.pm"
+    cards.parent.mkdir()
+    cards.write_text(CARDS)
+    header = tmp_path / "header.spice"
+    header.write_text(f"* ss\n.include {cards}\n.temp 125\n")
+    path = bench.flicker_header({"dir": tmp_path / "run", "header": str(header)}, 10)
+    scaled = bench.model_file(path.read_text())
+    assert scaled != cards and scaled.parent == tmp_path / "run" / "flicker"
+    assert "noia = 6.25e+40" in scaled.read_text()
+    assert cards.read_text() == CARDS
+    assert ".temp 125" in path.read_text()
+
+
+def test_flicker_scale_from_the_configuration(monkeypatch):
+    monkeypatch.setenv("DUFFEL_FLICKER", "10")
+    assert bench.flicker_scale() == 10
+    monkeypatch.setenv("DUFFEL_FLICKER", "1")
+    assert bench.flicker_scale() == 1
+    for text in ("0", "-10", "ten", ""):
+        monkeypatch.setenv("DUFFEL_FLICKER", text)
+        with pytest.raises(BenchError):
+            bench.flicker_scale()
+    monkeypatch.delenv("DUFFEL_FLICKER")
+    with pytest.raises(BenchError):
+        bench.flicker_scale()
+
+
+def test_models_used_by_a_netlist():
+    assert bench.models_used(RING) == ["nmos_slvt", "pmos_slvt"]
+    with pytest.raises(BenchError):
+        bench.models_used(".subckt empty a\nR1 a 0 1\n.ends\n")
+
+
+def test_check_devices_load_each_model_from_its_rail():
+    text = bench.check_devices(["nmos_rvt", "pmos_slvt"])
+    assert "Nnmos_rvt drain_nmos_rvt gate_n 0 0 nmos_rvt" in text
+    assert "Rload_nmos_rvt vdd drain_nmos_rvt" in text
+    assert "Npmos_slvt drain_pmos_slvt gate_p vdd vdd pmos_slvt" in text
+    assert "Rload_pmos_slvt drain_pmos_slvt 0" in text
+    assert text.count("noise v(drain_") == 2 and "wrdata flicker_pmos_slvt.txt all" in text
+    with pytest.raises(BenchError):
+        bench.check_devices(["resistor"])
+
+
+def test_flicker_ratios_follow_the_scale():
+    print("tenfold power passes; a card left as it was, or a pmos default other than assumed, fails")
+    plain = {"nmos_rvt": 2e-16, "pmos_rvt": 1e-16}
+    ratios = bench.flicker_ratios(plain, {"nmos_rvt": 2e-15, "pmos_rvt": 1.01e-15}, 10)
+    assert ratios == pytest.approx({"nmos_rvt": 10, "pmos_rvt": 10.1})
+    with pytest.raises(BenchError, match="pmos_rvt"):
+        bench.flicker_ratios(plain, {"nmos_rvt": 2e-15, "pmos_rvt": 1e-16}, 10)
+    with pytest.raises(BenchError, match="nmos_rvt"):
+        bench.flicker_ratios(plain, {"nmos_rvt": 2e-16 * 1.01, "pmos_rvt": 1e-15}, 10)
+    with pytest.raises(BenchError):
+        bench.flicker_ratios(plain, {"nmos_rvt": 2e-15}, 10)
+    with pytest.raises(BenchError):
+        bench.flicker_ratios({"nmos_rvt": 0.0}, {"nmos_rvt": 0.0}, 10)
+
+
+def test_device_flicker_reads_each_check(tmp_path):
+    for model, flicker in (("nmos_rvt", 3e-16), ("pmos_rvt", 5e-16)):
+        wave = noise_wave({f"n{model}": (1e-18, flicker), f"rload_{model}": (2e-18, 0.0)})
+        write_wave(tmp_path / f"flicker_{model}.txt", {"frequency": wave.pop("frequency"), **wave})
+    found = bench.device_flicker(tmp_path, ["nmos_rvt", "pmos_rvt"])
+    assert found == pytest.approx({"nmos_rvt": 3e-16, "pmos_rvt": 5e-16}, rel=1e-6)
+    with pytest.raises(BenchError):
+        bench.device_flicker(tmp_path, ["nmos_slvt"])
