@@ -179,7 +179,13 @@ def count(frequency, target, cycles):
 
 
 def search(table_curves, vmid, target):
-    """Band that the search keeps, band 0 fastest, every count at vmid.
+    """Band that the search keeps, band 0 fastest, every count at vmid on the tuning table."""
+    return search_by(lambda band: frequency_at(table_curves[band], vmid), target)
+
+
+def search_by(frequency, target):
+    """Band that the search keeps, band 0 fastest, from each band's frequency at vmid, which
+    frequency(band) gives in Hz when the search first visits the band.
 
     Start at band 8 and take three successive-approximation steps over 32 cycles, each clearing
     the bit under trial when the ring is slow and setting the next. Count the fourth trial over
@@ -187,7 +193,7 @@ def search(table_curves, vmid, target):
     is strictly nearer.
     """
     def error(band, cycles):
-        return count(frequency_at(table_curves[band], vmid), target, cycles) - cycles
+        return count(frequency(band), target, cycles) - cycles
 
     band = 8
     for step in range(3):
