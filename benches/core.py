@@ -1,6 +1,7 @@
 """Analog core deck"""
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -19,6 +20,17 @@ VMID = 0.35
 PORTS = {"ref_clk", "dtc_code", "div_ctrl", "icp", "band", "en", "preset", "clk_gate", "ref_d",
          "clk_div", "clk_out"}
 WINDOW = (0.25, 0.45)
+# Nets of the logic's clock inputs, each loaded by a kit inverter whose output is the named node
+CLOCK_LOADS = {"ref_clk": "ref_clk_inverted", "ref_d": "ref_d_inverted", "clk_div": "clk_div_inverted"}
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
+CLOCK_INVERTER = "INVx1_ASAP7_75t_R"
+# Nodes of the pump, its buffer and the bias cell that the preset takes from their operating point:
+# nets inside the core, blocks inside it, and the core's register ports
+PRESET_NETS = ("iref", "vbias_ring", "vmid", "vbias_buf", "dump", "up", "upb", "dn", "dnb")
+PRESET_BLOCKS = ("xbias.", "xpump.", "xbuffer.")
+PRESET_PORTS = ("icp0", "icp1", "icp2", "icp3", "icp4", "icp5", "en")
+# Nodes that follow the pump's code: the pump, its buffer and the code lines
+PUMP_NODES = ("xdut.xpump.", "xdut.xbuffer.", "icp")
 
 # Hold each oscillator run to 2 ps: the free-running ring converges there at every corner. Its
 # eight or so periods after start-up fix the frequency within about 3e-5.
@@ -41,6 +53,27 @@ def stand_ins(value):
     return names
 
 
+def kit_inverter(text, name=CLOCK_INVERTER):
+    """A cell of the kit's CDL netlist as a subcircuit for the OSDI devices: M devices renamed N,
+    the drawn width dropped (BSIM-CMG takes fins and length only)."""
+    cells = spice.subcircuits(text)
+    if name.lower() not in cells:
+        raise BenchError(f"the kit's cell netlist lacks {name}")
+    lines = []
+    for line in cells[name.lower()].splitlines():
+        words = line.split()
+        if words and words[0][0] in "Mm":
+            if len(words) < 6 or not any(word.lower().startswith("nfin=") for word in words):
+                raise BenchError(f"{name}: unreadable device line {line.strip()!r}")
+            words = ["N" + words[0]] + [word for word in words[1:] if not word.lower().startswith("w=")]
+            line = " ".join(words)
+        lines.append(line)
+    devices = [line for line in lines if line.startswith("N")]
+    if len(devices) != 2:
+        raise BenchError(f"{name}: {len(devices)} devices, an inverter has two")
+    return "\n".join(lines) + "\n"
+
+
 def assemble(run, behavioural=()):
     """Write blocks.spice from the real cells and the chosen stand-ins; return the parent list."""
     cells = spice.subcircuits((run / "cells.spice").read_text())
@@ -58,6 +91,9 @@ def assemble(run, behavioural=()):
                 raise BenchError(f"block {name} missing from the cells")
             parts.append(cells[name])
     (run / "blocks.spice").write_text("\n\n".join(parts) + "\n")
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"missing the kit's cell netlist {KIT_CELLS}")
+    (run / "kit.spice").write_text(f"* clock load from {KIT_CELLS.name}\n" + kit_inverter(KIT_CELLS.read_text()))
     if "divider" in behavioural:
         # vlnggen names its library after a .v file
         shutil.copy(DECKS / "divider_model.sv", run / "divider_model.v")
@@ -150,6 +186,33 @@ def pump_current(run, env, parents, vc, code):
     return abs(currents[0] - currents[1])
 
 
+def pump_state(run, env, parents, vc, code):
+    """Node voltages of the bias cell, the pump and its buffer at their operating point with Vc
+    held and the detector idle, keyed by their names in the analog core."""
+    params = {"vc_test": vc, "up_level": 0, "dn_level": 0, **bits("icp", code, 6)}
+    values = spice.run(DECKS / "pump_current.sp", run, params=params, parents=parents)
+    return preset_nodes(values)
+
+
+def preset_nodes(values):
+    """The preset's nodes from an operating point of the pump deck: the nets between the bias
+    cell, the pump, the buffer and the detector, and every node inside the first three, renamed
+    into the core, and the code and enable ports, which keep their names."""
+    nodes = {}
+    for name, value in values.items():
+        if "#" in name:
+            continue
+        if name in PRESET_NETS or name.startswith(PRESET_BLOCKS):
+            nodes["xdut." + name] = value
+        elif name in PRESET_PORTS:
+            nodes[name] = value
+    missing = [name for name in PRESET_NETS if "xdut." + name not in nodes]
+    missing += [name for name in PRESET_PORTS if name not in nodes]
+    if missing or not any(name.startswith("xdut.xbuffer.") for name in nodes):
+        raise BenchError("the pump's operating point lacks " + ", ".join(missing or ["the buffer's nodes"]))
+    return nodes
+
+
 def dtc_step(run, env, parents):
     """Mean DTC step from the delays at codes 0 and 255, and the delay at code 0."""
     delays = []
@@ -163,31 +226,63 @@ def dtc_step(run, env, parents):
     return (delays[1] - delays[0]) / 255, delays[0]
 
 
-def write_preset(run, vc, kick=True):
+def write_preset(run, vc, kick=True, settled=None):
     """Initial conditions: Vc and the filter at the lock point, and the ring held off balance.
 
     Start ring_p low when the ring is on transistors: its balanced point is a poor Newton start
-    at ff, and the held node starts the ring at once.
+    at ff, and the held node starts the ring at once. With settled nodes (pump_state), start
+    the bias cell, the pump and its buffer from their operating point and the dump node at Vc.
     """
-    lines = ["* preset", f".ic v(xdut.vc)={vc:.5f} v(xdut.xfilter.zero)={vc:.5f}"]
+    lines = ["* preset"]
+    if settled:
+        lines += [f".ic v({name})={value:.6g}" for name, value in sorted(settled.items())
+                  if name not in ("xdut.vc", "xdut.dump")]
+        lines.append(f".ic v(xdut.vc)={vc:.6f} v(xdut.xfilter.zero)={vc:.6f} v(xdut.dump)={vc:.6f}")
+    else:
+        lines.append(f".ic v(xdut.vc)={vc:.5f} v(xdut.xfilter.zero)={vc:.5f}")
     if kick:
         lines.append(".ic v(xdut.ring_p)=0")
     (run / "preset.spice").write_text("\n".join(lines) + "\n")
 
 
-def settled_state(run, env, parents, params, settle, vc, margin):
+def settled_state(run, env, parents, params, settle, vc, margin, dump_tolerance=None):
     """Settle the core and write every node at one instant as the initial state of later runs.
 
     The instant falls after the detector's first reset and a margin before the next clk_div
     edge, so that the detector starts idle. Vc and the filter's zero node start at the preset.
-    Returns the instant and the time from it to that next edge.
+    With a dump tolerance, the dump node starts at the preset too, and an instant at which the
+    buffer holds the dump node further than that from Vc is refused. Returns the instant and the
+    time from it to that next edge.
     """
     spice.run(DECKS / "start.sp", run, params={**params, "settle_time": settle}, parents=parents)
     wave = spice.waveforms(run / "start.dat")
-    time, level = wave["time"], 0.5 * env["vdd"]
-    for name in ("xdut.up", "xdut.dn", "clk_div", "xdut.vc"):
+    instant, edge = snapshot(wave, 0.5 * env["vdd"], margin, dump_tolerance)
+    held = ["xdut.vc", "xdut.xfilter.zero"] + (["xdut.dump"] if dump_tolerance is not None else [])
+    lines = ["* settled core", ".ic " + " ".join(f"v({name})={vc:.6f}" for name in held)]
+    loads = set(CLOCK_LOADS.values())
+    for name, values in sorted(wave.items()):
+        if name == "time" or "#" in name or name in held:
+            continue
+        if name.startswith("xdut.") or name.rstrip("0123456789") in PORTS or name in loads:
+            lines.append(f".ic v({name})={numpy.interp(instant, wave['time'], values):.6g}")
+    (run / "state.spice").write_text("\n".join(lines) + "\n")
+    say(f"settled state at {instant * 1e9:.3f} ns, Vc there {numpy.interp(instant, wave['time'], wave['xdut.vc']):.4f} V, "
+        f"next clk_div edge {edge * 1e9:.3f} ns")
+    return instant, edge - instant
+
+
+def snapshot(wave, level, margin, dump_tolerance=None):
+    """The settled instant of a settling run and the clk_div edge after it.
+
+    Take the last instant a margin before a clk_div rise at which the detector has been idle for
+    0.2 ns and has been busy before. With a dump tolerance, refuse an instant at which the dump
+    node stands further than that from Vc.
+    """
+    wanted = ["time", "xdut.up", "xdut.dn", "clk_div", "xdut.vc"] + (["xdut.dump"] if dump_tolerance is not None else [])
+    for name in wanted:
         if name not in wave:
             raise BenchError(f"settling run lacks {name}")
+    time = wave["time"]
     busy = (wave["xdut.up"] > level) | (wave["xdut.dn"] > level)
     divider = measure.crossings(time, wave["clk_div"], level, "rise")
     candidates = []
@@ -201,26 +296,35 @@ def settled_state(run, env, parents, params, settle, vc, margin):
     if not candidates:
         raise BenchError("the detector is never idle before a clk_div edge in the settling run")
     instant, edge = candidates[-1]
-    lines = ["* settled core", f".ic v(xdut.vc)={vc:.5f} v(xdut.xfilter.zero)={vc:.5f}"]
-    for name, values in sorted(wave.items()):
-        if name == "time" or "#" in name or name in ("xdut.vc", "xdut.xfilter.zero"):
-            continue
-        if name.startswith("xdut.") or name.rstrip("0123456789") in PORTS:
-            lines.append(f".ic v({name})={numpy.interp(instant, time, values):.6g}")
-    (run / "state.spice").write_text("\n".join(lines) + "\n")
-    say(f"settled state at {instant * 1e9:.3f} ns, Vc there {numpy.interp(instant, time, wave['xdut.vc']):.4f} V, "
-        f"next clk_div edge {edge * 1e9:.3f} ns")
-    return instant, edge - instant
+    if dump_tolerance is not None:
+        offset = numpy.interp(instant, time, wave["xdut.dump"]) - numpy.interp(instant, time, wave["xdut.vc"])
+        if not abs(offset) <= dump_tolerance:
+            raise BenchError(f"the dump node stands {offset * 1e3:+.2f} mV from Vc at the settled instant "
+                             f"{instant * 1e9:.3f} ns, more than {dump_tolerance * 1e3:g} mV")
+        say(f"dump node {offset * 1e3:+.3f} mV from Vc at the settled instant")
+    return instant, edge
+
+
+def with_nodes(state, nodes, keep=("xdut.vc", "xdut.xfilter.zero", "xdut.dump")):
+    """A settled state's text with the given nodes' values put in; the held nodes keep theirs."""
+    lines = []
+    for line in state.splitlines():
+        match = re.fullmatch(r"\.ic v\(([^)]+)\)=\S+", line.strip())
+        if match and match.group(1) in nodes and match.group(1) not in keep:
+            line = f".ic v({match.group(1)})={nodes[match.group(1)]:.6g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def write_state_vc(run, vc):
-    """Move Vc and the filter's zero node in the settled state to a new preset."""
+    """Move Vc, the filter's zero node and a preset dump node in the settled state to a new preset."""
     path = run / "state.spice"
     lines = path.read_text().splitlines()
     start = [index for index, line in enumerate(lines) if line.startswith(".ic v(xdut.vc)=")]
     if len(start) != 1:
         raise BenchError("the settled state holds no single Vc line")
-    lines[start[0]] = f".ic v(xdut.vc)={vc:.6f} v(xdut.xfilter.zero)={vc:.6f}"
+    names = re.findall(r"v\(([^)]+)\)=", lines[start[0]])
+    lines[start[0]] = ".ic " + " ".join(f"v({name})={vc:.6f}" for name in names)
     path.write_text("\n".join(lines) + "\n")
 
 

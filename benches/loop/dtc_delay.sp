@@ -30,6 +30,17 @@ Rcode6 code6_register dtc_code6 1k
 Vcode7 code7_register 0 {code7*vdd}
 Rcode7 code7_register dtc_code7 1k
 
+* logic clock inputs
+* Load each clock net that the logic takes with its wire and a kit inverter, which stands
+* for the logic's clock input.
+.include kit.spice
+Cw_ref_clk ref_clk vss {cwire*cscale}
+Cw_ref_d ref_d vss {cwire*cscale}
+xref_clk_load ref_clk vdd vss ref_clk_inverted INVx1_ASAP7_75t_R
+Cw_ref_clk_inverted ref_clk_inverted vss {cwire*cscale}
+xref_d_load ref_d vdd vss ref_d_inverted INVx1_ASAP7_75t_R
+Cw_ref_d_inverted ref_d_inverted vss {cwire*cscale}
+
 * delay line into the detector
 xdtc ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7
 + ref_d vdd vss dtc

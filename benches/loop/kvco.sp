@@ -41,8 +41,23 @@ xring vc band0 band1 band2 band3 en vbias_ring ring_p ring_n vdd vss ring_vco
 xout ring_p en en clk_vco clk_out vdd vss output_buffer
 xdivider clk_vco div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4 clk_div vdd vss divider
 Cload clk_out vss {20f*cscale}
-Riref iref vss 40k
-Rvbias_buf vbias_buf vss 40k
+
+* bias loads
+* Load the bias cell's outputs with the diodes that take them in the core, so that its mirrors
+* sit at the drain voltages they have there.
+Niref_load iref iref iref_foot vss nmos_rvt nfin=32 l=40n $ the pump's reference diode
+Niref_switch iref_foot vdd vss vss nmos_lvt nfin=8 l=20n $ the pump's enable switch below it, closed
+Nbuf_load vbias_buf vbias_buf vss vss nmos_rvt nfin=16 l=40n $ the dump buffer's input diode
+Cw_iref_foot iref_foot vss {cwire*cscale}
+
+* wire loads as in the analog core
+Cw_iref iref vss {cwire*cscale}
+Cw_vbias_ring vbias_ring vss {cwire*cscale}
+Cw_vmid vmid vss {cwire*cscale}
+Cw_vbias_buf vbias_buf vss {cwire*cscale}
+Cw_ring_p ring_p vss {cwire*cscale}
+Cw_ring_n ring_n vss {cwire*cscale}
+Cw_clk_vco clk_vco vss {cwire*cscale}
 
 .include start.spice
 

@@ -80,6 +80,20 @@ xdut ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_cod
 + icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3
 + en preset clk_gate ref_d clk_div clk_out vdd vss duffel_clock_analog
 
+* logic clock inputs
+* Load each clock net that the logic takes with its wire and a kit inverter, which stands
+* for the logic's clock input; the modulator's bridges take no current.
+.include kit.spice
+Cw_ref_clk ref_clk vss {cwire*cscale}
+Cw_ref_d ref_d vss {cwire*cscale}
+Cw_clk_div clk_div vss {cwire*cscale}
+xref_clk_load ref_clk vdd vss ref_clk_inverted INVx1_ASAP7_75t_R
+Cw_ref_clk_inverted ref_clk_inverted vss {cwire*cscale}
+xref_d_load ref_d vdd vss ref_d_inverted INVx1_ASAP7_75t_R
+Cw_ref_d_inverted ref_d_inverted vss {cwire*cscale}
+xclk_div_load clk_div vdd vss clk_div_inverted INVx1_ASAP7_75t_R
+Cw_clk_div_inverted clk_div_inverted vss {cwire*cscale}
+
 * tile clock root
 Cload clk_out vss {20f*cscale}
 

@@ -42,6 +42,8 @@ Vhold vc 0 {vc_test}
 
 .control
 op
+* every node, which the loop's preset takes
+print all
 print i(Vhold)
 let pump_current = i(Vhold)
 print pump_current
