@@ -48,3 +48,14 @@ def model_error_pct(transistor_skews, model_skews, step_s):
         raise AgreementError(f"{common - 1} cycles after the step in both responses, {LEAST_CYCLES} needed")
     difference = (transistor[1:common] - transistor[0]) - (model[1:common] - model[0])
     return float(100.0 * numpy.max(numpy.abs(difference)) / abs(step))
+
+
+def first_step_difference(transistor_skews, model_skews):
+    """Difference of the two responses at the first edge after the step, each less its own skew
+    before the step, in seconds and in magnitude: how far apart the two runs start before the
+    loop acts. Both responses start with the skew before the step, as for model_error_pct."""
+    transistor = response(transistor_skews, "transistor response")
+    model = response(model_skews, "model response")
+    if transistor.size < 2 or model.size < 2:
+        raise AgreementError("need the skew before the step and the first after it in both responses")
+    return float(abs((transistor[1] - transistor[0]) - (model[1] - model[0])))

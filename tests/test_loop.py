@@ -6,6 +6,7 @@ import pytest
 import core
 import loop
 import measure
+import model as model_bench
 import spice
 from spice import BenchError
 
@@ -226,3 +227,347 @@ def test_codes_at_reads_the_code_lines():
     del wave["v(dtc_code7)"]
     with pytest.raises(BenchError):
         loop.codes_at(wave, time, 0.7)
+
+
+# Clock loads
+
+CELLS = """* kit cells
+.SUBCKT INVx1_ASAP7_75t_R A VDD VSS Y
+MM0 Y A VSS VSS nmos_rvt w=81.0n l=20n nfin=3
+MM1 Y A VDD VDD pmos_rvt w=81.0n l=20n nfin=3
+.ENDS
+
+.SUBCKT BUFx2_ASAP7_75t_R A VDD VSS Y
+MM0 Y A VSS VSS nmos_rvt w=81.0n l=20n nfin=3
+.ENDS
+"""
+
+
+def test_kit_inverter_is_renamed_for_the_osdi_devices():
+    print("the kit's inverter: M devices become N devices, the drawn width goes, fins and length stay")
+    text = core.kit_inverter(CELLS)
+    lines = [line for line in text.splitlines() if line.startswith("N")]
+    assert lines == ["NMM0 Y A VSS VSS nmos_rvt l=20n nfin=3", "NMM1 Y A VDD VDD pmos_rvt l=20n nfin=3"]
+    assert text.startswith(".SUBCKT INVx1_ASAP7_75t_R A VDD VSS Y") and "BUFx2" not in text
+
+
+def test_the_kit_holds_the_clock_inverter():
+    print(f"{core.CLOCK_INVERTER} in {core.KIT_CELLS}")
+    text = core.kit_inverter(core.KIT_CELLS.read_text())
+    assert text.count("nfin=3") == 2 and " w=" not in text
+
+
+@pytest.mark.parametrize("cells", [
+    CELLS.replace("INVx1_ASAP7_75t_R", "INVx9_nokit"),
+    CELLS.replace(" nfin=3\nMM1", "\nMM1"),
+    CELLS.replace("MM1 Y A VDD VDD pmos_rvt w=81.0n l=20n nfin=3\n", ""),
+    "",
+])
+def test_kit_inverter_refuses_a_missing_or_garbled_cell(cells):
+    print("no inverter, a device without fins, one device, an empty netlist")
+    with pytest.raises(BenchError):
+        core.kit_inverter(cells)
+
+
+# Settled start
+
+def settling_wave(dump_offset, vc=0.35):
+    """A settling run: the detector busy at the start, clk_div rising at 1.1 and 4.1 ns, the
+    dump node a fixed offset from Vc."""
+    time = numpy.linspace(0, 10e-9, 10001)
+    up = numpy.where(time < 0.2e-9, 0.7, 0.0)
+    divider = numpy.where(((time > 1.1e-9) & (time < 3.1e-9)) | ((time > 4.1e-9) & (time < 6.1e-9)), 0.7, 0.0)
+    return {"time": time, "xdut.up": up, "xdut.dn": numpy.zeros_like(time), "clk_div": divider,
+            "xdut.vc": numpy.full_like(time, vc), "xdut.dump": numpy.full_like(time, vc + dump_offset)}
+
+
+def test_snapshot_takes_the_last_idle_instant():
+    instant, edge = core.snapshot(settling_wave(0.0), 0.35, 1.5e-9, 2e-3)
+    assert instant == pytest.approx(2.6e-9, abs=2e-12)
+    assert edge == pytest.approx(4.1e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("offset, refused", [(1.9e-3, False), (-1.9e-3, False), (2.1e-3, True), (-2.1e-3, True),
+                                             (-246e-3, True)])
+def test_snapshot_refuses_a_dump_node_away_from_vc(offset, refused):
+    print(f"dump node {offset * 1e3:+.1f} mV from Vc against 2 mV, either sign")
+    if refused:
+        with pytest.raises(BenchError):
+            core.snapshot(settling_wave(offset), 0.35, 1.5e-9, 2e-3)
+    else:
+        core.snapshot(settling_wave(offset), 0.35, 1.5e-9, 2e-3)
+    core.snapshot(settling_wave(offset), 0.35, 1.5e-9)
+
+
+def test_snapshot_refuses_a_missing_trace_or_a_busy_detector():
+    wave = settling_wave(0.0)
+    del wave["xdut.dump"]
+    with pytest.raises(BenchError):
+        core.snapshot(wave, 0.35, 1.5e-9, 2e-3)
+    busy = settling_wave(0.0)
+    busy["xdut.dn"] = numpy.full_like(busy["time"], 0.7)
+    with pytest.raises(BenchError):
+        core.snapshot(busy, 0.35, 1.5e-9, 2e-3)
+
+
+def test_preset_nodes_rename_the_pump_deck_into_the_core():
+    values = {"dump": 0.3501, "iref": 0.31, "vbias_ring": 0.46, "vmid": 0.35, "vbias_buf": 0.33, "up": 0.0,
+              "upb": 0.7, "dn": 0.0, "dnb": 0.7, "xbuffer.first": 0.12, "xpump.pd": 0.33, "xbias.vbp": 0.4,
+              "n.xpump.nsource_a#di": 0.1, "vhold#branch": 1e-9, "up_source": 0.0, "vc": 0.35,
+              "icp0": 0.7, "icp1": 0.0, "icp2": 0.0, "icp3": 0.0, "icp4": 0.7, "icp5": 0.0, "en": 0.7}
+    nodes = core.preset_nodes(values)
+    assert nodes["xdut.dump"] == 0.3501 and nodes["xdut.xbuffer.first"] == 0.12 and nodes["icp4"] == 0.7
+    assert not any("#" in name for name in nodes)
+    assert "xdut.vc" not in nodes and "xdut.up_source" not in nodes
+    del values["dump"]
+    with pytest.raises(BenchError):
+        core.preset_nodes(values)
+
+
+def test_with_nodes_takes_the_pump_off_and_keeps_vc():
+    state = ".ic v(xdut.vc)=0.35 v(xdut.xfilter.zero)=0.35 v(xdut.dump)=0.35\n.ic v(xdut.xpump.pd)=0.33\n" \
+            ".ic v(icp4)=0.7\n.ic v(xdut.ring_p)=0.1\n"
+    quiet = core.with_nodes(state, {"xdut.xpump.pd": 0.58, "icp4": 0.0, "xdut.dump": 0.2})
+    assert ".ic v(xdut.xpump.pd)=0.58" in quiet and ".ic v(icp4)=0" in quiet
+    assert quiet.splitlines()[0] == state.splitlines()[0] and ".ic v(xdut.ring_p)=0.1" in quiet
+
+
+# Band and pump code of the logic
+
+def test_ip_band_searches_at_vmid_and_picks_the_nearer_band():
+    frequencies = [6.0e9 * 0.93 ** band for band in range(16)]
+    visited = []
+
+    def at(band):
+        visited.append(band)
+        return frequencies[band]
+
+    for band in (2, 5, 9):
+        visited.clear()
+        assert loop.ip_band(at, frequencies[band] * 1.01) == band
+        assert len(set(visited)) <= 5
+        assert loop.ip_band(at, frequencies[band] * 0.99) == band
+    middle = (frequencies[5] + frequencies[6]) / 2
+    assert loop.ip_band(at, middle * 1.02) == 5
+    assert loop.ip_band(at, middle * 0.98) == 6
+
+
+def test_law_code_follows_the_registers():
+    print("ICP_K 32 and KBAND from rtl/regs.sv: band 0 (35) code 15, band 1 (33) code 16, band 3 (30) code 17")
+    law = model_bench.read_law()
+    assert law[1][:4] == [35, 33, 31, 30]
+    assert [loop.law_code(band, law) for band in (0, 1, 3)] == [15, 16, 17]
+    assert loop.law_code(1, (32, [33] * 16), 18) == 17
+    with pytest.raises(BenchError):
+        loop.law_code(16, law)
+
+
+# Locked grid
+
+F = 13107
+G = 130
+TV = 1 / 4.05e9
+
+
+def modulator_edges(count=8, falls_first=True):
+    """clk_div rises on the reference rises, ref_d falls 2 ns after each, and one fall after reset."""
+    rises = 1.5e-9 + PERIOD * numpy.arange(count)
+    falls = numpy.concatenate(([0.25e-9] if falls_first else [], rises + 2e-9))
+    return rises.copy(), falls, rises
+
+
+def test_modulator_states_of_the_reset_and_the_pattern():
+    print("codes: reset leaves G on edges 0 and 1; the steady pattern gives 26, 0, 104, 78, 52, 26, 0, 104")
+    divider, falls, rises = modulator_edges()
+    codes, residues, steady = loop.modulator_states(divider, falls, rises, F, G)
+    assert list(codes) == [130, 130, 104, 78, 52, 26, 0, 104]
+    assert list(steady) == [26, 0, 104, 78, 52, 26, 0, 104]
+    assert list(residues[:3]) == [65536 - F, 65536, F]
+    codes, _, _ = loop.modulator_states(divider, falls[1:], rises, F, G)
+    assert codes[0] == 0
+
+
+def test_modulator_states_refuse_garbled_edges():
+    divider, falls, rises = modulator_edges()
+    with pytest.raises(BenchError):
+        loop.modulator_states(divider, falls, rises[::-1], F, G)
+    with pytest.raises(BenchError):
+        loop.modulator_states(divider, falls, rises, 65536, G)
+    with pytest.raises(BenchError):
+        loop.modulator_states([numpy.nan], falls, rises, F, G)
+
+
+def linear_dtc(step=TV / G, bend=None):
+    """A DTC table of 32 codes, 90 ps at code 0, optionally bent by 1 ps at code 99."""
+    codes = [round(index * 255 / 31) for index in range(32)]
+    return [(code, 90e-12 + code * step + (1e-12 if code == bend else 0.0)) for code in codes]
+
+
+def test_dtc_residuals_of_a_matched_and_a_bent_table():
+    residues = numpy.array([65536 - F, 65536, F, 2 * F])
+    codes = numpy.array([26, 0, 104, 78])
+    matched = loop.dtc_residuals(residues, codes, linear_dtc(), TV)
+    assert numpy.allclose(matched, [(1 - (65536 - F) / 65536 - 26 / G) * TV, 0.0, (1 - F / 65536 - 104 / G) * TV,
+                                    (1 - 2 * F / 65536 - 78 / G) * TV], atol=1e-16)
+    assert numpy.all(numpy.abs(matched) < 0.01e-12)
+    print("a table 1 ps late at code 99 makes code 99 ask 1 ps less")
+    bent = loop.dtc_residuals([65536 - 99 * 65536 // G], [99], linear_dtc(bend=99), TV)
+    straight = loop.dtc_residuals([65536 - 99 * 65536 // G], [99], linear_dtc(), TV)
+    assert bent[0] - straight[0] == pytest.approx(-1e-12, abs=1e-16)
+    print("a DTC step 1% long: code 104 delays 2.0 ps more than 0.8 of a period")
+    long = loop.dtc_residuals([F], [104], linear_dtc(step=1.01 * TV / G), TV)
+    assert long[0] == pytest.approx(-0.01 * 104 * TV / G, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("rows", [linear_dtc()[:-1], linear_dtc() + [(255, 1e-9)], [(0, 1e-10), (255, "x")], []])
+def test_dtc_residuals_refuse_a_garbled_table(rows):
+    with pytest.raises(BenchError):
+        loop.dtc_residuals([F], [104], rows, TV)
+
+
+def test_dtc_residuals_refuse_codes_out_of_range():
+    with pytest.raises(BenchError):
+        loop.dtc_residuals([F], [256], linear_dtc(), TV)
+    with pytest.raises(BenchError):
+        loop.dtc_residuals([F, F], [104], linear_dtc(), TV)
+
+
+def pump_table(balance=0.65e-12, slope=-23e-6):
+    """A pump charge table at the skews of the model bench, linear through a balance point."""
+    skews = [step * 1e-12 for step in range(-20, 21, 5)] + [-100e-12, -60e-12, 60e-12, 100e-12]
+    return [(skew, slope * (skew - balance)) for skew in skews]
+
+
+def test_locked_offset_is_the_balance_point_less_the_mean_residual():
+    assert loop.locked_offset(pump_table(), [0.0]) == pytest.approx(0.65e-12, abs=1e-17)
+    residuals = [1e-12, -1e-12, 2e-12]
+    assert loop.locked_offset(pump_table(), residuals) == pytest.approx(0.65e-12 - 2e-12 / 3, abs=1e-17)
+    print("the table given in either order")
+    assert loop.locked_offset(pump_table()[::-1], residuals) == pytest.approx(0.65e-12 - 2e-12 / 3, abs=1e-17)
+    print("a bent table: charge halves above the balance point, so the offset moves up")
+    bent = [(skew, charge / 2 if skew > 0.65e-12 else charge) for skew, charge in pump_table()] + [(0.65e-12, 0.0)]
+    assert loop.locked_offset(bent, [-1e-12, 1e-12]) == pytest.approx(0.65e-12 + 1e-12 / 3, abs=1e-16)
+
+
+def test_locked_offset_refuses_a_table_without_a_balance():
+    with pytest.raises(BenchError):
+        loop.locked_offset([(skew, abs(charge) + 1e-18) for skew, charge in pump_table()], [0.0])
+    with pytest.raises(BenchError):
+        loop.locked_offset(pump_table(), [numpy.nan])
+    with pytest.raises(BenchError):
+        loop.locked_offset(pump_table()[:1], [0.0])
+
+
+def test_place_edges_puts_each_edge_on_its_target():
+    trial = 1e-9 + PERIOD * numpy.arange(4)
+    free = numpy.array([-127e-12, -176e-12, -176.5e-12, -177e-12])
+    targets = numpy.array([0.6e-12, 2.5e-12, 0.1e-12, -0.1e-12])
+    rises = loop.place_edges(trial, free, targets, 6, step=40e-12)
+    print("edges 0 and 1 each on their own, the grid from edge 2 on, the step from edge 1 on")
+    assert rises[0] == pytest.approx(trial[0] - 127.6e-12, abs=1e-18)
+    assert rises[1] == pytest.approx(trial[1] - 178.5e-12 - 40e-12, abs=1e-18)
+    grid = trial[2] - 176.6e-12
+    assert numpy.allclose(rises[2:], grid + PERIOD * numpy.arange(4) - 40e-12, atol=1e-18)
+    print("a later rise makes the skew smaller: a skew above its target moves the rise later")
+    assert loop.place_edges(trial, free + 1e-12, targets, 4)[0] > loop.place_edges(trial, free, targets, 4)[0]
+
+
+def test_place_edges_refuses_garbled_input():
+    trial = 1e-9 + PERIOD * numpy.arange(4)
+    with pytest.raises(BenchError):
+        loop.place_edges(trial, numpy.zeros(3), numpy.zeros(4), 6)
+    with pytest.raises(BenchError):
+        loop.place_edges(trial[:2], numpy.zeros(2), numpy.zeros(2), 6)
+    with pytest.raises(BenchError):
+        loop.place_edges(trial, numpy.full(4, numpy.nan), numpy.zeros(4), 6)
+
+
+# Start's frequency and Vc
+
+def clock(segments, start=1.5e-9):
+    """Rising edges of a clock that runs each (duration, frequency) segment in turn."""
+    edges, now = [start], start
+    for duration, frequency in segments:
+        end = now + duration
+        while edges[-1] + 1 / frequency <= end:
+            edges.append(edges[-1] + 1 / frequency)
+        now = end
+    return numpy.array(edges)
+
+
+def start_errors(edges, time, vc, preset, kvco, aim=4.05e9):
+    windows = loop.window_frequencies(edges, 1.5e-9, 31.5e-9)
+    return [loop.at_preset(f, loop.mean_level(time, vc, begin, end), preset, kvco) / aim - 1
+            for begin, end, f in windows]
+
+
+def test_window_frequencies_see_each_window_and_the_worst_in_either_order():
+    time = numpy.linspace(0, 32e-9, 3201)
+    vc = numpy.full_like(time, 0.35)
+    for order in ((+30e-6, -10e-6), (-10e-6, +30e-6)):
+        edges = clock([(10e-9, 4.05e9), (10e-9, 4.05e9 * (1 + order[0])), (10e-9, 4.05e9 * (1 + order[1]))])
+        errors = start_errors(edges, time, vc, 0.35, -7e9)
+        assert errors[0] == pytest.approx(0.0, abs=1e-6)
+        assert errors[1:] == pytest.approx(list(order), abs=1.5e-6)
+        assert max(abs(error) for error in errors) == pytest.approx(30e-6, abs=1.5e-6)
+
+
+def test_a_ring_slowed_by_its_vc_is_referred_to_the_preset():
+    print("Vc 10 uV high with a gain of -7 GHz/V runs 17.3 ppm slow; at the preset it runs on the aim")
+    time = numpy.linspace(0, 32e-9, 3201)
+    edges = clock([(30e-9, 4.05e9 - 7e9 * 10e-6)])
+    high = numpy.full_like(time, 0.35001)
+    assert start_errors(edges, time, high, 0.35001, -7e9)[0] == pytest.approx(-17.28e-6, abs=1e-6)
+    assert max(abs(error) for error in start_errors(edges, time, high, 0.35, -7e9)) < 1e-6
+    assert start_errors(edges, time, high, 0.35, 7e9)[0] == pytest.approx(-34.6e-6, abs=1e-6)
+
+
+def test_start_measures_refuse_garbled_input():
+    with pytest.raises(BenchError):
+        loop.window_frequencies(clock([(5e-9, 4.05e9)]), 1.5e-9, 31.5e-9)
+    with pytest.raises(BenchError):
+        loop.window_frequencies(clock([(30e-9, 4.05e9)])[::-1], 1.5e-9, 31.5e-9)
+    with pytest.raises(BenchError):
+        loop.window_frequencies(clock([(30e-9, 4.05e9)]), 1.5e-9, 9e-9)
+    time = numpy.linspace(0, 32e-9, 3201)
+    with pytest.raises(BenchError):
+        loop.mean_level(time, numpy.zeros(5), 1e-9, 2e-9)
+    with pytest.raises(BenchError):
+        loop.mean_level(time, numpy.zeros_like(time), 1e-9, 40e-9)
+    with pytest.raises(BenchError):
+        loop.vc_departure(time, numpy.full_like(time, numpy.nan), 1e-9, 0.35)
+
+
+def test_vc_departure_counts_from_the_first_edge_in_either_sign():
+    time = numpy.linspace(0, 32e-9, 3201)
+    vc = numpy.full_like(time, 0.35)
+    vc[time < 1e-9] += 1e-3
+    vc[(time > 10e-9) & (time < 11e-9)] -= 6e-6
+    assert loop.vc_departure(time, vc, 1.5e-9, 0.35) == pytest.approx(6e-6, abs=1e-12)
+    vc[(time > 20e-9) & (time < 21e-9)] += 8e-6
+    assert loop.vc_departure(time, vc, 1.5e-9, 0.35) == pytest.approx(8e-6, abs=1e-12)
+
+
+def test_window_frequencies_fit_every_edge_through_edge_noise():
+    print("edges 0.2 ps early and late in turn: the fitted frequency stays within 5 ppm, the ends' 40 ppm")
+    edges = clock([(30e-9, 4.05e9 * (1 + 50e-6))])
+    noisy = edges + numpy.where(numpy.arange(edges.size) % 2 == 0, 0.2e-12, -0.2e-12)
+    ends = []
+    for first, last, frequency in loop.window_frequencies(noisy, 1.5e-9, 31.5e-9):
+        assert (frequency / 4.05e9 - 1) == pytest.approx(50e-6, abs=5e-6)
+        inside = noisy[(noisy >= first) & (noisy <= last)]
+        ends.append(abs((inside.size - 1) / (last - first) / 4.05e9 - 1 - 50e-6))
+    assert max(ends) > 20e-6
+
+
+def test_vc_lateness_of_a_vc_step():
+    print("Vc 10 uV high for 10 ns at -7 GHz/V: 70 kHz slow, the ring's edges 0.173 ps late after it")
+    time = numpy.linspace(0, 30e-9, 30001)
+    vc = numpy.where((time >= 5e-9) & (time < 15e-9), 0.35001, 0.35)
+    late = loop.vc_lateness(time, vc, 0.35, -7e9, 4.05e9, [4e-9, 10e-9, 20e-9])
+    assert late == pytest.approx([0.0, 0.0864e-12, 0.1728e-12], abs=0.001e-12)
+    assert loop.vc_lateness(time, vc, 0.35, 7e9, 4.05e9, [20e-9])[0] == pytest.approx(-0.1728e-12, abs=0.001e-12)
+    with pytest.raises(BenchError):
+        loop.vc_lateness(time, vc, 0.35, -7e9, 4.05e9, [40e-9])
+    with pytest.raises(BenchError):
+        loop.vc_lateness(time, vc[:-1], 0.35, -7e9, 4.05e9, [4e-9])

@@ -97,3 +97,25 @@ def test_garbled_input_raises(transistor, model, step):
     print("empty, short, non-finite, zero-step or garbled input")
     with pytest.raises(agreement.AgreementError):
         agreement.model_error_pct(transistor, model, step)
+
+
+def test_first_step_difference_known_answer_in_both_orders():
+    print("transistors step 0 to 40 ps, the model 0.65 to 42.38 ps: 1.73 ps apart at cycle 1")
+    transistor = [0.0, 40e-12, 38e-12]
+    model = [0.65e-12, 42.38e-12, 39e-12]
+    assert agreement.first_step_difference(transistor, model) == pytest.approx(1.73e-12, abs=1e-18)
+    assert agreement.first_step_difference(model, transistor) == pytest.approx(1.73e-12, abs=1e-18)
+    print("a common offset changes nothing; a step of the opposite sign is 80 ps apart")
+    assert agreement.first_step_difference(decay(before=3e-12), decay(before=-1e-12)) == pytest.approx(0.0, abs=1e-18)
+    assert agreement.first_step_difference(decay(), decay(size=-STEP)) == pytest.approx(2 * STEP, abs=1e-18)
+
+
+@pytest.mark.parametrize("transistor, model", [
+    ([0.0], decay()),
+    (decay(), []),
+    ([0.0, numpy.nan], decay()),
+    (decay(), "forty"),
+])
+def test_first_step_difference_refuses_garbled_input(transistor, model):
+    with pytest.raises(agreement.AgreementError):
+        agreement.first_step_difference(transistor, model)
