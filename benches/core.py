@@ -251,12 +251,12 @@ def settled_state(run, env, parents, params, settle, vc, margin, dump_tolerance=
     The instant falls after the detector's first reset and a margin before the next clk_div
     edge, so that the detector starts idle. Vc and the filter's zero node start at the preset.
     With a dump tolerance, the dump node starts at the preset too, and an instant at which the
-    buffer holds the dump node further than that from Vc is refused. Returns the instant and the
+    dump node stands further than that from the preset is refused. Returns the instant and the
     time from it to that next edge.
     """
     spice.run(DECKS / "start.sp", run, params={**params, "settle_time": settle}, parents=parents)
     wave = spice.waveforms(run / "start.dat")
-    instant, edge = snapshot(wave, 0.5 * env["vdd"], margin, dump_tolerance)
+    instant, edge = snapshot(wave, 0.5 * env["vdd"], margin, dump_tolerance, vc)
     held = ["xdut.vc", "xdut.xfilter.zero"] + (["xdut.dump"] if dump_tolerance is not None else [])
     lines = ["* settled core", ".ic " + " ".join(f"v({name})={vc:.6f}" for name in held)]
     loads = set(CLOCK_LOADS.values())
@@ -271,12 +271,12 @@ def settled_state(run, env, parents, params, settle, vc, margin, dump_tolerance=
     return instant, edge - instant
 
 
-def snapshot(wave, level, margin, dump_tolerance=None):
+def snapshot(wave, level, margin, dump_tolerance=None, vc=None):
     """The settled instant of a settling run and the clk_div edge after it.
 
     Take the last instant a margin before a clk_div rise at which the detector has been idle for
     0.2 ns and has been busy before. With a dump tolerance, refuse an instant at which the dump
-    node stands further than that from Vc.
+    node stands further than that from the preset vc (from the run's own Vc when vc is None).
     """
     wanted = ["time", "xdut.up", "xdut.dn", "clk_div", "xdut.vc"] + (["xdut.dump"] if dump_tolerance is not None else [])
     for name in wanted:
@@ -297,11 +297,12 @@ def snapshot(wave, level, margin, dump_tolerance=None):
         raise BenchError("the detector is never idle before a clk_div edge in the settling run")
     instant, edge = candidates[-1]
     if dump_tolerance is not None:
-        offset = numpy.interp(instant, time, wave["xdut.dump"]) - numpy.interp(instant, time, wave["xdut.vc"])
+        held = numpy.interp(instant, time, wave["xdut.vc"]) if vc is None else vc
+        offset = numpy.interp(instant, time, wave["xdut.dump"]) - held
         if not abs(offset) <= dump_tolerance:
             raise BenchError(f"the dump node stands {offset * 1e3:+.2f} mV from Vc at the settled instant "
                              f"{instant * 1e9:.3f} ns, more than {dump_tolerance * 1e3:g} mV")
-        say(f"dump node {offset * 1e3:+.3f} mV from Vc at the settled instant")
+        say(f"dump node {offset * 1e3:+.3f} mV from the preset Vc at the settled instant")
     return instant, edge
 
 

@@ -46,6 +46,8 @@ SETTLE_CYCLES = 5000
 CODE_MATCH = 0.9
 CODE_SLACK = 1
 PATTERN_START = 2
+ROUNDING_STEP = 50             # patterns of five cycles: moves the model's codes about a tenth of a code
+ROUNDING_TURNS = 12            # covers a whole code at G above 110
 PRESET_TOLERANCE = 20e-6
 
 # Keep the step at 4 ps, 60 a VCO period: at 5 ps the whole deck stopped with "timestep too
@@ -410,6 +412,16 @@ def code_match(model, transistor):
     return float(numpy.mean(numpy.abs(difference - numpy.median(difference)) <= CODE_SLACK))
 
 
+def same_rounding(model, transistor):
+    """Whether two DTC code sequences stand one fixed number of codes apart on every cycle, so
+    that each code is rounded the same way in both."""
+    model, transistor = numpy.asarray(model, dtype=int), numpy.asarray(transistor, dtype=int)
+    if model.size == 0 or model.shape != transistor.shape:
+        raise BenchError(f"same_rounding: {model.size} model codes against {transistor.size}")
+    difference = model - transistor
+    return bool(numpy.all(difference == difference[0]))
+
+
 def model_error(run, path, band, code, gain, skew, codes):
     """Largest difference of the model's step response from the transistors', in percent of the
     step, and the model's response; both responses start at the edge before the step.
@@ -417,26 +429,43 @@ def model_error(run, path, band, code, gain, skew, codes):
     The model settles for SETTLE_CYCLES plus 0 to 4 cycles before its step, and the bench keeps
     the start whose DTC codes follow the transistors' codes cycle for cycle, so that the
     fractional pattern falls on the same cycles in both. The transistors' modulator leaves its
-    reset code on the edges before PATTERN_START, which the match skips.
+    reset code on the edges before PATTERN_START, which the match skips. Five cycles move the
+    model's accumulator by one step below the transistors', and its codes round the other way
+    on some cycles of the pattern, which moves their DTC residuals by up to a DTC step; so the
+    bench settles the model longer, ROUNDING_STEP patterns at a time, until its codes stand a
+    fixed number apart from the transistors' on every cycle.
     """
     runner = model_bench.model_module("runner")
     agreement = model_bench.model_module("agreement")
     cycles = skew.size - STEP_EDGE
     transistor = skew[STEP_EDGE - 1:]
     wanted = codes[STEP_EDGE - 1:]
+
+    def step(settle):
+        return runner.run("step", path, run / "model", n_int=INTEGER_WORD, n_frac=FRACTION_WORD,
+                          band=band, icp=code, gain=gain, step_s=-PHASE_STEP, cycles=cycles, settle=settle)
+
     best = None
     try:
         for extra in range(5):
-            result = runner.run("step", path, run / "model", n_int=INTEGER_WORD, n_frac=FRACTION_WORD,
-                                band=band, icp=code, gain=gain, step_s=-PHASE_STEP, cycles=cycles,
-                                settle=SETTLE_CYCLES + extra)
+            result = step(SETTLE_CYCLES + extra)
             matched = code_match(result["code"][PATTERN_START:wanted.size], wanted[PATTERN_START:])
             say(f"model settled {SETTLE_CYCLES + extra} cycles: DTC codes match on {matched * 100:.0f}% of the cycles")
             if best is None or matched > best[0]:
-                best = (matched, result)
-        matched, result = best
+                best = (matched, result, SETTLE_CYCLES + extra)
+        matched, result, settle = best
         if matched < CODE_MATCH:
             raise BenchError(f"no model start matches the transistors' DTC codes (best {matched * 100:.0f}%)")
+        for turn in range(ROUNDING_TURNS + 1):
+            if same_rounding(result["code"][PATTERN_START:wanted.size], wanted[PATTERN_START:]):
+                break
+            if turn == ROUNDING_TURNS:
+                raise BenchError(f"the model's codes round differently from the transistors' after "
+                                 f"{settle} cycles of settling")
+            settle += 5 * ROUNDING_STEP
+            result = step(settle)
+        say(f"model settled {settle} cycles: DTC codes {result['code'][PATTERN_START] - wanted[PATTERN_START]:+d} "
+            "from the transistors' on every cycle")
         response = [result["skew_before_s"]] + list(result["skew_s"])
         error = agreement.model_error_pct(transistor, response, PHASE_STEP)
     except BenchError:
@@ -517,29 +546,20 @@ def body():
         tables = (model_bench.pump_points(env, model_bench.PUMP_VC[0], model_bench.PUMP_SKEWS),
                   model_bench.dtc_rows(env, None))
 
-    # Settle the core at the preset
+    # Settle the core at the preset with the pump off
     # Start the bias cell, the pump and its buffer from their operating point with the dump node
     # at Vc: from zero the buffer took about 25 ns to bring the dump node up to Vc, and every
-    # steering event before that moved charge into Vc.
+    # steering event before that moved charge into Vc. Keep the pump off while the core settles:
+    # at ss the detector's first pulse lasted until the first clk_div edge and moved Vc by 12 mV.
     vc_preset = vc_lock + args.preset_ppm * 1e-6 * TARGET_HZ / kvco
-    settled = core.pump_state(run, env, parents, vc_preset, code) if pumped else None
-    core.write_preset(run, vc_preset, kick="ring_vco" not in behavioural, settled=settled)
     params = {"reset_release": RESET_RELEASE, **core.bits("icp", code, 6),
               **core.bits("band", band, 4), **core.bits("div", INTEGER_WORD, 5)}
-    core.settled_state(run, env, parents, params, SETTLE_TIME, vc_preset, FIRST_EDGE,
+    quiet = {**params, **core.bits("icp", 0, 6)}
+    settled = core.pump_state(run, env, parents, vc_preset, 0) if pumped else None
+    core.write_preset(run, vc_preset, kick="ring_vco" not in behavioural, settled=settled)
+    core.settled_state(run, env, parents, quiet if pumped else params, SETTLE_TIME, vc_preset, FIRST_EDGE,
                        dump_tolerance=DUMP_TOLERANCE if pumped else None)
-
-    # Turn the pump off in a copy of the state
-    # Take the pump, its buffer and the code lines from their operating point at code 0: the
-    # code switched off at the start of the run left the sources leaking into Vc for tens of ns.
-    # The ring, divider and detector keep the same state, so the pump-off run times the edges of
-    # the closed-loop run.
-    states = {"loop": (run / "state.spice").read_text()}
-    states["quiet"] = states["loop"]
-    if pumped:
-        off = core.pump_state(run, env, parents, vc_preset, 0)
-        states["quiet"] = core.with_nodes(states["loop"], {name: value for name, value in off.items()
-                                                           if name.startswith(core.PUMP_NODES)})
+    states = {"quiet": (run / "state.spice").read_text()}
 
     # Trim the preset to the deck's own ring
     # The oscillator runs hold Vc from a source with the ring alone, and the whole deck's ring
@@ -549,7 +569,6 @@ def body():
     # Refer each frequency to the preset through the run's mean Vc, and each clk_div edge through
     # the phase that Vc's departure added: the steering switches move about 40 aC into Vc at each
     # detector event even with the pump off.
-    quiet = {**params, **core.bits("icp", 0, 6)}
     first = FIRST_EDGE - intrinsic - 0.5 * gain * step - EDGE / 2
     rises = first + PERIOD * numpy.arange(TRIM_EDGES)
     aim_hz = TARGET_HZ * (1 + args.preset_ppm * 1e-6)
@@ -596,6 +615,16 @@ def body():
     say(f"start: ring {', '.join(f'{referred * 1e6:+.1f}' for referred, _ in windows)} ppm at the preset in 10 ns "
         f"windows from {first_edge * 1e9:.2f} ns ({', '.join(f'{raw * 1e6:+.1f}' for _, raw in windows)} ppm as run), "
         f"Vc within {start_vc * 1e6:.2f} uV of the preset")
+
+    # Turn the pump on in a copy of the state
+    # Take the pump, its buffer and the code lines from their operating point at the loop's code
+    # and the trimmed preset; the ring, divider and detector keep the state that the pump-off
+    # runs timed.
+    states["loop"] = states["quiet"]
+    if pumped:
+        on = core.pump_state(run, env, parents, vc_preset, code)
+        states["loop"] = core.with_nodes(states["quiet"], {name: value for name, value in on.items()
+                                                          if name.startswith(core.PUMP_NODES)})
 
     # Place the edges on the locked grid
     # Each edge's skew is the locked offset plus its DTC residual, as the model places its edges.

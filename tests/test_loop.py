@@ -571,3 +571,27 @@ def test_vc_lateness_of_a_vc_step():
         loop.vc_lateness(time, vc, 0.35, -7e9, 4.05e9, [40e-9])
     with pytest.raises(BenchError):
         loop.vc_lateness(time, vc[:-1], 0.35, -7e9, 4.05e9, [4e-9])
+
+
+def test_snapshot_measures_the_dump_node_from_the_preset():
+    print("Vc moved 12 mV in the settling run and the dump node followed: refused against the preset")
+    wave = settling_wave(0.5e-3, vc=0.3146)
+    core.snapshot(wave, 0.35, 1.5e-9, 2e-3)
+    with pytest.raises(BenchError):
+        core.snapshot(wave, 0.35, 1.5e-9, 2e-3, 0.3266)
+    core.snapshot(settling_wave(0.5e-3, vc=0.3266), 0.35, 1.5e-9, 2e-3, 0.3266)
+
+
+def test_same_rounding_needs_one_offset_on_every_cycle():
+    print("codes 25, 0, 101, 76, 50 against 27, 2, 103, 78, 52 round alike; 28, 2, 103, 78, 53 do not")
+    transistor = numpy.tile([25, 0, 101, 76, 50], 6)
+    assert loop.same_rounding(transistor + 2, transistor)
+    assert loop.same_rounding(transistor, transistor + 2)
+    other = numpy.tile([28, 2, 103, 78, 53], 6)
+    assert not loop.same_rounding(other, transistor)
+    assert not loop.same_rounding(transistor, other)
+    assert loop.code_match(other, transistor) == pytest.approx(1.0)
+    with pytest.raises(BenchError):
+        loop.same_rounding([], [])
+    with pytest.raises(BenchError):
+        loop.same_rounding(transistor[:-1], transistor)
