@@ -41,6 +41,7 @@ TRIM_FROM = 15e-9              # the trim's frequency, after the ring and its bi
 TRIM_EDGES = 8                 # reference edges through the pump-off run, so the detector runs as locked
 START_WINDOW = 10e-9
 REFINE_MARGIN = 1e-9           # placing run: past the anchor edge's clk_div partner
+PLACE_TOLERANCE = 0.5e-12      # largest move of an edge from the pump-off run without a placing run
 BALANCE_STATES = 40            # modulator states over which the locked pump charge sums to zero
 SETTLE_CYCLES = 5000
 CODE_MATCH = 0.9
@@ -630,18 +631,23 @@ def body():
     # Each edge's skew is the locked offset plus its DTC residual, as the model places its edges.
     # Edges 0 and 1 carry codes that reset left, so each is placed on its own skew, and the grid
     # runs a reference period apart from edge 2. The clk_div edges moved by up to 0.27 ps when
-    # the reference edges before them moved by 1 to 4 ps, so a short pump-off run measures the
-    # edges up to the anchor once more where the closed-loop run puts them, step included.
-    rises = place_edges(trial, free, targets, ANCHOR_EDGE + 1, PHASE_STEP)
-    use_state(run, states["quiet"], vc_preset)
-    wave, edges = loop_run(run, env, parents, quiet, rises, rises[-1] + REFINE_MARGIN, steps(env))
-    if edges["ref_d"].size != ANCHOR_EDGE + 1:
-        raise BenchError(f"the placing run has {edges['ref_d'].size} ref_d rises, not {ANCHOR_EDGE + 1}")
-    trial = rises + numpy.where(numpy.arange(rises.size) >= STEP_EDGE, PHASE_STEP, 0.0)
-    free = measure.skew(edges["ref_d"], edges["clk_div"], PERIOD / 2) - (trial - rises)
-    free -= vc_lateness(wave["time"], wave["v(xdut.vc)"], vc_preset, kvco, aim_hz, edges["ref_d"])
-    targets = grid_targets(wave, edges, rises, env, gain, args.fraction, tables)
-    say(f"placed skews less their grid {', '.join(f'{value * 1e12:.2f}' for value in free - targets)} ps")
+    # the reference edges before them moved by 1 to 4 ps, so where the last pump-off run put
+    # them further than PLACE_TOLERANCE from their grid, a short pump-off run measures the edges
+    # up to the anchor once more where the closed-loop run puts them, step included.
+    moves = numpy.abs(free - targets)[:ANCHOR_EDGE + 1]
+    if moves.max() > PLACE_TOLERANCE:
+        rises = place_edges(trial, free, targets, ANCHOR_EDGE + 1, PHASE_STEP)
+        use_state(run, states["quiet"], vc_preset)
+        wave, edges = loop_run(run, env, parents, quiet, rises, rises[-1] + REFINE_MARGIN, steps(env))
+        if edges["ref_d"].size != ANCHOR_EDGE + 1:
+            raise BenchError(f"the placing run has {edges['ref_d'].size} ref_d rises, not {ANCHOR_EDGE + 1}")
+        trial = rises + numpy.where(numpy.arange(rises.size) >= STEP_EDGE, PHASE_STEP, 0.0)
+        free = measure.skew(edges["ref_d"], edges["clk_div"], PERIOD / 2) - (trial - rises)
+        free -= vc_lateness(wave["time"], wave["v(xdut.vc)"], vc_preset, kvco, aim_hz, edges["ref_d"])
+        targets = grid_targets(wave, edges, rises, env, gain, args.fraction, tables)
+        say(f"placed skews less their grid {', '.join(f'{value * 1e12:.2f}' for value in free - targets)} ps")
+    else:
+        say(f"edges up to the anchor within {moves.max() * 1e12:.2f} ps of their grid: no placing run")
 
     # Run the loop with the phase step
     count = int(STOP_TIME / PERIOD) + 2
