@@ -564,7 +564,7 @@ def body():
 
     # Trim the preset to the deck's own ring
     # The oscillator runs hold Vc from a source with the ring alone, and the whole deck's ring
-    # ran about 5e-4 away from them at the same Vc. Left in, that error is a frequency step on
+    # ran up to 4e-4 away from them at the same Vc. Left in, that error is a frequency step on
     # top of the phase step, so the preset follows the free-running ring of this deck, with the
     # pump off and the reference running, measured after the ring and its bias have settled.
     # Refer each frequency to the preset through the run's mean Vc, and each clk_div edge through
