@@ -35,6 +35,8 @@ REFERENCE_GHZ = 4.05
 TOP_GHZ = 4.5
 MIDDLE = 0.35
 DRIFT_TEMPERATURES = (40.0, 105.0)
+# enable nodes held at the supply while the ring runs, as the deck names them
+ENABLE_NODES = ("xring.enbuf",)
 
 
 def timing(periods=None, fastest=None, step=MAX_STEP):
@@ -125,6 +127,27 @@ def whole_period_current(time, clock, current, vdd, start, stop):
     if rises.size < 2:
         raise spice.BenchError("current: fewer than two rising edges")
     return -measure.charge(time, current, rises[0], rises[-1]) / (rises[-1] - rises[0])
+
+
+def rail_departure(time, signal, rail, windows):
+    """Largest distance of a node from a rail, either side, over the samples within the windows."""
+    time = numpy.asarray(time, dtype=float)
+    signal = numpy.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
+        raise spice.BenchError("rail departure: time and signal must be equal 1-D arrays")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(signal)) and numpy.isfinite(rail)):
+        raise spice.BenchError("rail departure: non-finite samples or rail")
+    if not windows:
+        raise spice.BenchError("rail departure: no window")
+    worst = 0.0
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise spice.BenchError(f"rail departure: window {start:g} to {stop:g} s outside the record")
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10:
+            raise spice.BenchError(f"rail departure: window {start:g} to {stop:g} s holds too few samples")
+        worst = max(worst, float(numpy.abs(signal[inside] - rail).max()))
+    return worst
 
 
 def band_limits(table):
@@ -426,11 +449,15 @@ def body():
     spice.say("transients done, measuring")
 
     table, current, duty = [], {}, {}
+    departure = {node: [] for node in ENABLE_NODES}
     for band in range(BANDS):
         wave = results[band]
-        for name in ("time", "v(clk_vco)", "v(clk_out)", "v(vc)", "i(Vring_supply)", "windows"):
+        enables = tuple(f"v({node})" for node in ENABLE_NODES)
+        for name in ("time", "v(clk_vco)", "v(clk_out)", "v(vc)", "i(Vring_supply)", "windows") + enables:
             if name not in wave:
                 raise spice.BenchError(f"band {band}: waveform {name} missing")
+        for node, name in zip(ENABLE_NODES, enables):
+            departure[node].append(rail_departure(wave["time"], wave[name], vdd, wave["windows"]))
         time = wave["time"]
         for control, (start, stop) in zip(CONTROL, wave["windows"]):
             inside = (time >= start) & (time <= stop)
@@ -466,6 +493,9 @@ def body():
     spice.say(f"nearest {REFERENCE_GHZ} GHz: band {band}, Vc {control} V, {frequency:.3f} GHz")
     spice.say(f"nearest {TOP_GHZ} GHz: band {top_band}, Vc {top_control} V, {top_frequency:.3f} GHz")
     spice.say("band steps: " + " ".join(f"{steps[index]:.1f}" for index in sorted(steps)) + " %")
+    for node, values in departure.items():
+        spice.say(f"{node} from the supply while running: " + " ".join(f"{1e3 * value:.1f}" for value in values)
+                  + " mV, band 0 first")
 
     spice.figure("f_low_ghz", f_low)
     spice.figure("f_high_ghz", f_high)
@@ -481,6 +511,8 @@ def body():
     spice.figure("kvco_band", band)
     spice.figure("kvco_vc_v", control)
     spice.figure("kvco_f_ghz", frequency)
+    spice.figure("enable_departure_mv", 1e3 * measure.worst(
+        (value for values in departure.values() for value in values), "max"))
     spice.figure("ring_current_ma", current[top_band, top_control] * 1e3)
     spice.figure("ring_power_mw", current[top_band, top_control] * vdd * 1e3)
     spice.figure("ring_f_ghz", top_frequency)

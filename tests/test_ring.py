@@ -72,6 +72,41 @@ def test_duty_cycle_known_clock():
     assert ring.duty_cycle(time, signal, VDD, 0.5e-9, 3.5e-9) == pytest.approx(60.0, abs=0.5)
 
 
+# rail departure
+def test_rail_departure_known_swing_either_side():
+    time = numpy.arange(0.0, 4e-9, 1e-12)
+    ripple = numpy.sin(2 * numpy.pi * 4e9 * time)
+    above = VDD + numpy.where(ripple > 0, 0.08, 0.03) * ripple
+    below = VDD + numpy.where(ripple > 0, 0.03, 0.08) * ripple
+    for signal in (above, below):
+        assert ring.rail_departure(time, signal, VDD, [(1e-9, 2e-9)]) == pytest.approx(0.08, rel=1e-3)
+
+
+def test_rail_departure_ignores_samples_outside_the_windows():
+    time = numpy.arange(0.0, 4e-9, 1e-12)
+    signal = numpy.full(time.size, VDD - 0.01)
+    signal[(time > 2.2e-9) & (time < 2.3e-9)] = 0.3
+    assert ring.rail_departure(time, signal, VDD, [(0.5e-9, 2e-9), (2.5e-9, 3.5e-9)]) == pytest.approx(0.01)
+    assert ring.rail_departure(time, signal, VDD, [(0.5e-9, 2e-9), (2.1e-9, 3.5e-9)]) == pytest.approx(VDD - 0.3)
+
+
+@pytest.mark.parametrize("windows", [[], [(3e-9, 5e-9)], [(2e-9, 2.005e-9)]])
+def test_rail_departure_rejects_missing_windows(windows):
+    time = numpy.arange(0.0, 4e-9, 1e-12)
+    with pytest.raises(BenchError):
+        ring.rail_departure(time, numpy.full(time.size, VDD), VDD, windows)
+
+
+def test_rail_departure_rejects_garbled_samples():
+    time = numpy.arange(0.0, 4e-9, 1e-12)
+    signal = numpy.full(time.size, VDD)
+    signal[100] = numpy.nan
+    with pytest.raises(BenchError):
+        ring.rail_departure(time, signal, VDD, [(0, 1e-9)])
+    with pytest.raises(BenchError):
+        ring.rail_departure(time, signal[:-1], VDD, [(0, 1e-9)])
+
+
 # overlap
 def test_overlap_known_case_both_orders():
     first = {0: (3.80, 5.00), 1: (3.00, 3.95)}
