@@ -140,8 +140,10 @@ def rail_departure(time, signal, rail, windows):
     if not windows:
         raise spice.BenchError("rail departure: no window")
     worst = 0.0
+    # Allow the last window to pass the record's end by the rounding of the deck's stop time.
+    end = time[-1] + 1e-5 * abs(time[-1])
     for start, stop in windows:
-        if not time[0] <= start < stop <= time[-1]:
+        if not time[0] <= start < stop <= end:
             raise spice.BenchError(f"rail departure: window {start:g} to {stop:g} s outside the record")
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 10:

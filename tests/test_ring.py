@@ -90,7 +90,13 @@ def test_rail_departure_ignores_samples_outside_the_windows():
     assert ring.rail_departure(time, signal, VDD, [(0.5e-9, 2e-9), (2.1e-9, 3.5e-9)]) == pytest.approx(VDD - 0.3)
 
 
-@pytest.mark.parametrize("windows", [[], [(3e-9, 5e-9)], [(2e-9, 2.005e-9)]])
+def test_rail_departure_takes_a_window_rounded_past_the_end():
+    time = numpy.arange(0.0, 4e-9, 1e-12)
+    signal = numpy.full(time.size, VDD + 0.02)
+    assert ring.rail_departure(time, signal, VDD, [(3e-9, time[-1] * (1 + 5e-6))]) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("windows", [[], [(3e-9, 5e-9)], [(3e-9, 4.01e-9)], [(2e-9, 2.005e-9)]])
 def test_rail_departure_rejects_missing_windows(windows):
     time = numpy.arange(0.0, 4e-9, 1e-12)
     with pytest.raises(BenchError):
