@@ -36,7 +36,7 @@ TOP_GHZ = 4.5
 MIDDLE = 0.35
 DRIFT_TEMPERATURES = (40.0, 105.0)
 # enable nodes held at the supply while the ring runs, as the deck names them
-ENABLE_NODES = ("xring.enbuf",)
+ENABLE_NODES = ("xring.enbuf", "xring.footer_gate")
 
 
 def timing(periods=None, fastest=None, step=MAX_STEP):

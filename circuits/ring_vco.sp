@@ -4,8 +4,23 @@
 * enable
 Nen_p enb en vdd vdd pmos_rvt nfin=1 l=20n $ logic
 Nen_n enb en vss vss nmos_rvt nfin=1 l=20n $ logic
-Nenbuf_p enbuf enb vdd vdd pmos_rvt nfin=8 l=20n $ drives the stage 1 footer
-Nenbuf_n enbuf enb vss vss nmos_rvt nfin=8 l=20n $ drives the stage 1 footer
+
+* footer gate
+* Hold the stage 1 footer's gate at vdd as stiffly as the replicas' gates. Its channel swings with
+* the stage and drags a weakly driven gate above and below the supply every cycle, which skews the
+* stage and stresses the gate. Keep the off devices on their own enable, away from that swing.
+Nfooter_drive1_p footer_drive1 enb vdd vdd pmos_rvt nfin=6 l=20n $ taper, fanout near 6
+Nfooter_drive1_n footer_drive1 enb vss vss nmos_rvt nfin=6 l=20n $ taper, fanout near 6
+Nfooter_drive2_p footer_drive2 footer_drive1 vdd vdd pmos_rvt nfin=24 l=20n $ taper, turns the gate's pull-down on at stop
+Nfooter_drive2_n footer_drive2 footer_drive1 vss vss nmos_rvt nfin=48 l=20n $ taper, turns the gate's pull-up on at start
+Nfooter_gate_p footer_gate footer_drive2 vdd vdd pmos_rvt nfin=512 l=20n $ holds the gate within 25 mV of vdd while running
+Nfooter_gate_n footer_gate footer_drive2 vss vss nmos_rvt nfin=16 l=20n $ turns the footer off within 0.25 ns; the off devices stop the ring first
+
+* off devices' enable
+* Take it from the taper's last stage, so that the off devices release and stop the ring as the
+* footer turns on and off.
+Nenbuf_p enbuf footer_drive2 vdd vdd pmos_rvt nfin=2 l=20n $ drives the off devices, 14 fins
+Nenbuf_n enbuf footer_drive2 vss vss nmos_rvt nfin=2 l=20n $ drives the off devices, 14 fins
 
 * shift Vc down
 * Vc sees only this gate. The follower lowers Vc by about 0.17 V, so that the transconductor below
@@ -52,7 +67,7 @@ Ntune rail tune_p vdd vdd pmos_slvt nfin=1310 l=40n $ 1.9 to 0.7 mA over the win
 * stages
 * Place each footer above its pull-down, so that no node floats while the ring is stopped.
 Np1 ring_n ring_p rail vdd pmos_slvt nfin=1200 l=40n $ low threshold, the rail sits near 0.33 V
-Nfoot1 ring_n enbuf foot1 vss nmos_slvt nfin=1600 l=20n $ footer, stops the ring
+Nfoot1 ring_n footer_gate foot1 vss nmos_slvt nfin=1600 l=20n $ footer, stops the ring
 Nn1 foot1 ring_p vss vss nmos_slvt nfin=800 l=40n $ low threshold, the rail sits near 0.33 V
 Np2 stage2 ring_n rail vdd pmos_slvt nfin=1200 l=40n $ low threshold, the rail sits near 0.33 V
 Nfoot2 stage2 vdd foot2 vss nmos_slvt nfin=1600 l=20n $ footer replica, keeps the stages equal
@@ -66,9 +81,9 @@ Nhold ring_n enbuf vdd vdd pmos_rvt nfin=1 l=20n $ holds stage 1 high while stop
 * base load
 * Tie the base load's gate to vdd like the bank's, so that both stay inverted over the swing and
 * their ratio, the band step, holds at every corner.
-Nbase1 ring_n vdd ring_n vss nmos_rvt nfin=1650 l=40n $ about 14 Cu, keeps the step from band 0 under 8%
-Nbase2 stage2 vdd stage2 vss nmos_rvt nfin=1650 l=40n $ about 14 Cu, keeps the step from band 0 under 8%
-Nbase3 ring_p vdd ring_p vss nmos_rvt nfin=1650 l=40n $ about 14 Cu, keeps the step from band 0 under 8%
+Nbase1 ring_n vdd ring_n vss nmos_rvt nfin=1290 l=40n $ about 11 Cu beside the footer's gate load, keeps the step from band 0 under 8%
+Nbase2 stage2 vdd stage2 vss nmos_rvt nfin=1290 l=40n $ about 11 Cu beside the footer's gate load, keeps the step from band 0 under 8%
+Nbase3 ring_p vdd ring_p vss nmos_rvt nfin=1290 l=40n $ about 11 Cu beside the footer's gate load, keeps the step from band 0 under 8%
 
 * band inputs
 Nband0_p bandb0 band0 vdd vdd pmos_rvt nfin=4 l=20n $ static input
@@ -122,6 +137,9 @@ Ncap33 ring_p gate33 ring_p vss nmos_rvt nfin=3825 l=40n $ 9 Cu, reaches 2.5 GHz
 * wire loads
 Cw_enb enb vss {cwire*cscale}
 Cw_enbuf enbuf vss {cwire*cscale}
+Cw_footer_drive1 footer_drive1 vss {cwire*cscale}
+Cw_footer_drive2 footer_drive2 vss {cwire*cscale}
+Cw_footer_gate footer_gate vss {cwire*cscale}
 Cw_shift shift vss {cwire*cscale}
 Cw_shift_off shift_off vss {cwire*cscale}
 Cw_degen degen vss {cwire*cscale}

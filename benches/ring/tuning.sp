@@ -59,7 +59,7 @@ while band_index < first_band + band_count
   reset
   tran 0.5p $&stop_time 0 $&step_limit uic
   set file = band{$&band_index}.txt
-  wrdata $file v(clk_vco) v(clk_out) v(vc) i(Vring_supply) v(xring.enbuf)
+  wrdata $file v(clk_vco) v(clk_out) v(vc) i(Vring_supply) v(xring.enbuf) v(xring.footer_gate)
   echo finished band $&band_index
   destroy all
   let band_index = band_index + 1
