@@ -22,7 +22,7 @@ RATIO = 16
 SUPPLY_RAMP = 100e-12
 SUPPLY_READY = 0.5e-9
 EN_LOW = 5e-9
-PERIOD_EN = 1e-9
+PERIOD_EN = SUPPLY_RAMP + EN_LOW
 PERIOD_START = 2e-9
 PERIOD_STOP = 3.3e-9
 GATE_DELAY = 1.8e-9
@@ -302,8 +302,9 @@ def body():
     say(f"corner {env['corner']}, band {BAND}, Vc {CONTROL} V, ratio {RATIO}")
 
     # Measure the period
-    # Leave the divider out, since it does not load the ring, and give the supply 1 ns before
-    # en: with en rising on the supply ramp the ring ran 0.7% fast for several nanoseconds.
+    # Leave the divider out, since it does not load the ring, and stop the ring as long as in the
+    # gate run: the header filter drifts while the ring is stopped, and a stop 4 ns longer ran the
+    # ring 0.13% slow at ff, which moved the gate's phases by a tenth of a period over the run.
     early = simulate(env, "period", PERIOD_EN, [], PERIOD_EN + PERIOD_STOP, with_divider=False)
     rises = edges(early, "clk_vco", vdd)
     rises = rises[rises > PERIOD_EN + PERIOD_START]
