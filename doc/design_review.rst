@@ -205,6 +205,76 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - One module, ``benches/core.py``, holds the analog-core deck helpers with the corner and
        target passed in; the loop, power and model benches call it.
      - ``duplicates`` finds no same-shape helpers across the loop, power and core modules.
+   * - 22
+     - The ring's noise, 97% white, came from its references: the bias diode and resistor behind
+       the fixed header (8.1 ps at ss) and the tuning path's mirrors (6.1 ps), near the loop
+       bandwidth where the loop does not suppress it. The jitter estimate was 10.32 ps at ss against
+       5. A plain low-pass misses the filter resistor's own noise, and a MOS filter capacitor leaks
+       about 12 mV across 200 kOhm at 125 C.
+     - high
+     - The fixed header's gate is filtered by 200 kOhm and an ideal 32 pF to the ring's supply, with
+       a bypass across the resistor while preset and en are high, so that the bias cell charges it
+       in the bias wait. The ring reference runs at four times its current, the tuning path at
+       eight and the level-shift follower at four. Stage 1's footer gate has its own tapered driver
+       (its swing above the supply was 160 to 206 mV).
+     - Noise bench at ss (``jitter``) and at tt and ff (``jitter_typical``, ``jitter_fast``); ring
+       bench row ``ring_start`` (ring within 1% of its final frequency at the end of the 256-cycle
+       bias wait) and ``ring_enable_hold`` at every corner and crossing; every ring, model and
+       loop row at every corner.
+   * - 23
+     - The noise bench gave no figure at tt, where the DTC's 8.2 ps stage windows need noise to
+       1e14 Hz against a grid to 1e13, nor at ff, where all 48 operating points of the ring noise
+       deck failed after 14.5 CPU minutes.
+     - medium
+     - The DTC grid runs to 1e14 Hz and is checked against every stage window before the run. Each
+       ring phase is its own run from a node set cut from the kicked run and checked against it;
+       the output buffer, whose operating point has no Newton solution at ff, is left out of the
+       held ring's noise deck.
+     - Unit test of the grid rule on an 8 ps window (1e13 Hz refused, 1e14 Hz taken); noise bench at
+       tt, ss and ff in CI; ``make flicker`` gives the jitter at ss with ten times the flicker power.
+   * - 28
+     - Band 15 reached only 2.524 GHz at ss with R and C at -20%, because the slow process with low
+       resistors is the fastest bottom end and the corner set never pairs them.
+     - medium
+     - The bank's top bit is 9 Cu; the KBAND reset values are re-measured from the ring bench at tt.
+     - ``make crossings``: ring bench at ss with R and C at -20% (range_low); ring bench rows at
+       every corner; the model's gain mode with the new KBAND.
+   * - 29
+     - The loop bench's only settled instant had the pump's dump node at 92.7 mV against Vc at
+       338 mV, so the start moved charge and the ring ran 85 to 115 ppm slow while the preset trim
+       reported +11 ppm. That frequency error made most of the 9.9% model_agreement at tt.
+     - high
+     - The core settles with the pump off, the pump and buffer start from their operating point
+       with the dump node at Vc, a snapshot with the dump node more than 2 mV from Vc is refused,
+       and the pump-off trim runs 32 ns measured from 15 ns.
+     - Loop bench rows ``loop_start_frequency`` (at most 20 ppm) and ``loop_start_hold`` (Vc within
+       5 uV with the pump off, on the open list: the steering switches move about 40 aC an event);
+       unit tests of the snapshot refusal.
+   * - 30
+     - The transistor run placed edge 0 at zero skew and edge 1 at exactly the step, while the
+       model's edges sat on its locked grid: 1.72 ps apart at cycle 1 before the loop acts.
+     - medium
+     - The edges before the step sit on the locked grid: the pump's balance point plus each edge's
+       DTC residual from the bench's own DTC table, checked by a placing run.
+     - Loop bench row ``loop_start_skew`` (at most 0.5 ps at cycle 1) and ``model_agreement`` at every
+       corner; unit tests of the grid placement.
+   * - 31
+     - At ss the bench locked band 0 at code 18 (7.86 MHz), while the IP's search at the measured
+       vmid picks band 1 and its pump law code 15 or 16.
+     - medium
+     - The loop bench takes its band from the logic's search at the measured vmid and its code from
+       the pump law in the register source; the model comparison uses the same.
+     - Loop bench at every corner prints ``band``, ``icp_code`` and ``vmid_v``; unit tests of the
+       band and code choice.
+   * - 32
+     - The loop decks left ref_d, clk_div and ref_clk unloaded, and the oscillator deck loaded the
+       bias cell with 40 kOhm resistors.
+     - low
+     - The three clock nets carry their wire load and a kit inverter's input in the loop, settling
+       and DTC decks; the oscillator deck loads iref and vbias_buf with the pump's and buffer's
+       input diodes.
+     - Loop bench at tt before and after: DTC step 1.897 and 1.901 ps, divider delay 18.9 and
+       21.3 ps, lock point 0.3386 and 0.3385 V.
 
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
