@@ -11,8 +11,8 @@ with a 4-bit band bank, tuned through a V-to-I header and held against temperatu
 compensated fixed header, makes the output. The logic searches the band, scales the pump current
 with the band's gain, learns G by LMS and reports lock.
 
-This edition covers the analog core on transistors, the logic, and the real-number model around
-the logic. The sampler, the frequency monitor, the jitter estimate, the reference spur and the
+This edition covers the analog core on transistors, the logic, the real-number model around
+the logic, the reference spur and the jitter estimate. The sampler, the frequency monitor and the
 logic's layout are not built yet; the open list in `signoff/pending` names each of them.
 
 ## Analog core ports
@@ -29,7 +29,7 @@ are full swing.
 | icp0 to icp5 | in | Pump current, 1.25 µA a step |
 | band0 to band3 | in | Ring band, binary; band 0 is the fastest |
 | en | in | Enable, active high: bias, pump, ring and output buffer. While en is low clk_vco sits high and clk_out low |
-| preset | in | High ties both filter capacitors to vmid |
+| preset | in | High ties both filter capacitors to vmid and, while en is high, bypasses the ring's header filter so that the bias charges it within the bias wait |
 | clk_gate | in | High lets clk_out run; low stops it low. The gate is sampled on the falling clock edge, so it never cuts a pulse; clk_vco keeps running |
 | ref_d | out | Delayed reference, to the logic (the DTC code is registered on its falling edge) |
 | clk_div | out | Divided clock, to the logic (the accumulator runs on its rising edge) |
@@ -91,7 +91,7 @@ edge of ref_clk. `make lint` checks it in Verilator (`-Wall`), Icarus and Yosys 
 | 0x18 | OFFSET | 4:0 | TRIM, the sampler trim now driven | RO | 16 |
 | | | 15:8 | Static offset in trim steps from code 16, two's complement | RO | 0 |
 | | | 16 | VALID | RO | 0 |
-| 0x20 + 4b | KBAND[b], b = 0 to 15 | 7:0 | Gain of band b in 0.25 GHz/V | RW | 35, 33, 31, 30, 28, 27, 26, 25, 24, 23, 22, 22, 21, 20, 20, 19 |
+| 0x20 + 4b | KBAND[b], b = 0 to 15 | 7:0 | Gain of band b in 0.25 GHz/V | RW | 35, 33, 31, 30, 28, 27, 26, 25, 23, 22, 22, 21, 20, 20, 19, 19 |
 
 The pump code follows the divide ratio and the selected band's gain, icp = clamp(round(ICP_K ×
 N / KBAND[band]), 1, 63), so the loop bandwidth stays within 5.8 to 6.8 MHz on every band that
@@ -101,7 +101,9 @@ values are the mean tuning gains of the ring bench at tt (schematic); you can wr
 ### Start-up and hop
 
 1. After reset the sequencer holds the core disabled, then enables it and waits 256 reference
-   cycles for the bias.
+   cycles for the bias. Preset is high, so the ring's header filter is bypassed and charged by the
+   bias cell; the ring is within 1% of its final frequency at the end of the wait (row
+   ring_start).
 2. With Vc preset to vmid and clk_out gated, band search takes four successive-approximation
    steps, then counts the neighbouring band across the target and keeps the nearer of the two.
 3. The loop closes, and the lock detector counts clk_div in windows of 64 reference cycles.
@@ -532,12 +534,12 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
 | charge_pump | 62 | Current steering, sources of four 64-fin 40 nm devices in series, replica leg and error amplifier with a pre-biased output, NMOS bit switches |
 | cp_buffer | 10 | Unity-gain buffer holding dump at Vc |
 | loop_filter | 8 | R1 = 2.7 kΩ, C1 = 60 pF, C2 = 4 pF, transmission-gate preset switches |
-| ring_vco | 71 | Three slvt inverters on a virtual rail, temperature-compensated fixed header, V-to-I tuned header, 4-bit MOS band bank |
+| ring_vco | 83, 200 kΩ, 32 pF | Three slvt inverters on a virtual rail, temperature-compensated fixed header with a filtered gate and a preset bypass, V-to-I tuned header at eight times the first cut's current, 4-bit MOS band bank (1, 2, 4 and 9 Cu), tapered footer driver |
 | output_buffer | 45 | AC-coupled, self-biased restoring buffer with an enable, and a clk_out gate sampled on the falling clock edge |
 | div23_cell | 34 | TSPC 2/3 cell |
 | divider | 118 and four cells | Ratio register, range extension that parks the fourth cell while bypassed, retiming flop with a keeper |
 | dtc | 71 | Eight inverters, binary NMOS-capacitor banks on four stages, slowed select edges on bits 5 to 7 |
-| bias | 33 | Beta multiplier with start-up, ring header reference falling with temperature, pump reference with a falling share, gated vmid divider |
+| bias | 33 | Beta multiplier with start-up, ring header reference (68 µA at tt) falling with temperature, pump reference with a falling share, gated vmid divider |
 
 ## Known departures from the plan
 
