@@ -1,5 +1,8 @@
 """Test signals"""
 
+import os
+import sys
+
 import numpy
 
 
@@ -14,3 +17,14 @@ def ramps(time, changes, start, ramp):
     points_t.append(time[-1])
     points_v.append(level)
     return numpy.interp(time, points_t, points_v)
+
+
+def stand_in_ngspice(tmp_path, monkeypatch, script):
+    """Put a Python script named ngspice first on the path; the script's text may hold {python}."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    path = tools / "ngspice"
+    path.write_text(script.format(python=sys.executable))
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    return path

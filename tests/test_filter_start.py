@@ -1,11 +1,10 @@
 """Header filter start"""
 
-import os
-import sys
 import textwrap
 
 import pytest
 
+import signals
 import spice
 
 # Stand-in for ngspice: prints the operating point named in the environment and counts its runs
@@ -23,12 +22,7 @@ STAND_IN = textwrap.dedent("""\
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(STAND_IN.format(python=sys.executable))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    signals.stand_in_ngspice(tmp_path, monkeypatch, STAND_IN)
     monkeypatch.setenv("DUFFEL_CWIRE", "0.15f")
     monkeypatch.setenv("STAND_IN_COUNT", str(tmp_path / "runs.txt"))
     monkeypatch.setattr(spice, "FILTER_POINTS", {})

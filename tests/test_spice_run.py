@@ -1,12 +1,11 @@
 """ngspice runner: exit code, output and CPU time of each run"""
 
-import os
-import sys
 import textwrap
 import threading
 
 import pytest
 
+import signals
 import spice
 
 # Stand-in for ngspice: burns the CPU seconds named in the deck, prints a value and exits
@@ -26,12 +25,7 @@ STAND_IN = textwrap.dedent("""\
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    script = tools / "ngspice"
-    script.write_text(STAND_IN.format(python=sys.executable))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    signals.stand_in_ngspice(tmp_path, monkeypatch, STAND_IN)
     return tmp_path
 
 
