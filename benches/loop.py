@@ -33,7 +33,7 @@ FIRST_FALL = 0.1e-9
 FIRST_EDGE = 1.5e-9           # from the settled state to the first clk_div edge
 EDGE = 20e-12
 SETTLE_TIME = "10n"
-PRESET_TRIMS = 2               # after a short run and a long one; a second long run must meet the aim
+PRESET_TRIMS = 3               # after a short run and up to two long ones; the last long run must meet the aim
 DUMP_TOLERANCE = 2e-3
 COARSE_STOP = 12e-9            # first pump-off run, for the first trim and the edges' skews
 TRIM_STOP = 32e-9              # pump-off run: three whole 10 ns windows from the first clk_div edge
@@ -49,7 +49,9 @@ CODE_SLACK = 1
 PATTERN_START = 2
 ROUNDING_STEP = 50             # patterns of five cycles: moves the model's codes about a tenth of a code
 ROUNDING_TURNS = 12            # covers a whole code at G above 110
-PRESET_TOLERANCE = 20e-6
+PRESET_TOLERANCE = 10e-6       # half the start row's 20 ppm, for the spread between windows
+GAIN_SPAN = 25e-3              # oscillator runs within this of the lock point set the referral gain
+GAIN_REACH = 5e-3              # least Vc range of those runs
 
 # Keep the step at 4 ps, 60 a VCO period: at 5 ps the whole deck stopped with "timestep too
 # small", and the kit's devices do not shorten the step at edges. A run that still stops is
@@ -323,6 +325,25 @@ def mean_level(time, signal, begin, end):
     return float(numpy.trapezoid(numpy.interp(grid, time, signal), grid) / (end - begin))
 
 
+def local_gain(points, vc, span=GAIN_SPAN, reach=GAIN_REACH):
+    """Slope of a straight line fitted to the (Vc, frequency) oscillator runs within span of vc.
+
+    Fit every run near the lock point rather than take the search's last secant: its two runs
+    lay about 0.1 mV apart and gave -9.29 GHz/V at tt, against -7.9 from runs 9 mV apart and
+    about -8.1 from a 50 uV step of Vc in the whole deck, and the referral through it moved the
+    start's windows by up to 17 ppm.
+    """
+    points = [(float(v), float(f)) for v, f in points]
+    if not all(numpy.isfinite(v) and numpy.isfinite(f) for v, f in points):
+        raise BenchError("local_gain: non-finite oscillator run")
+    near = [(v, f) for v, f in points if abs(v - vc) <= span]
+    voltages = numpy.array([v for v, _ in near])
+    if voltages.size < 2 or voltages.max() - voltages.min() < reach:
+        raise BenchError(f"local_gain: the oscillator runs within {span * 1e3:g} mV of {vc:.4f} V span less "
+                         f"than {reach * 1e3:g} mV")
+    return float(numpy.polyfit(voltages, [f for _, f in near], 1)[0])
+
+
 def at_preset(frequency, mean_vc, preset, kvco):
     """Frequency referred to the preset Vc through the gain, from the run's mean Vc."""
     return frequency - kvco * (mean_vc - preset)
@@ -533,7 +554,8 @@ def body():
     code = law_code(band, law) if args.icp is None else args.icp
     say(f"band {band} from the search at vmid, pump code {code}{' from the law' if args.icp is None else ''}")
     searched = []
-    vc_lock, kvco, _ = core.lock_point(run, env, parents, band, TARGET_HZ, mid, measured[band], searched)
+    vc_lock, _, _ = core.lock_point(run, env, parents, band, TARGET_HZ, mid, measured[band], searched)
+    kvco = local_gain(searched, vc_lock)
 
     # Measure the pump and the DTC
     icp = core.pump_current(run, env, parents, vc_lock, code)

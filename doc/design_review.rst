@@ -246,10 +246,12 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - high
      - The core settles with the pump off, the pump and buffer start from their operating point
        with the dump node at Vc, a snapshot with the dump node more than 2 mV from Vc is refused,
-       and the pump-off trim runs 32 ns measured from 15 ns.
+       and the pump-off trim runs 32 ns measured from 15 ns, to within 10 ppm. Each window is
+       referred to the preset through a gain fitted to the oscillator runs within 25 mV of the lock
+       point: the search's last secant was 15 to 18% high at tt.
      - Loop bench rows ``loop_start_frequency`` (at most 20 ppm) and ``loop_start_hold`` (Vc within
        5 uV with the pump off, on the open list: the steering switches move about 40 aC an event);
-       unit tests of the snapshot refusal.
+       unit tests of the snapshot refusal and of the fitted gain.
    * - 30
      - The transistor run placed edge 0 at zero skew and edge 1 at exactly the step, while the
        model's edges sat on its locked grid: 1.72 ps apart at cycle 1 before the loop acts.

@@ -595,3 +595,28 @@ def test_same_rounding_needs_one_offset_on_every_cycle():
         loop.same_rounding([], [])
     with pytest.raises(BenchError):
         loop.same_rounding(transistor[:-1], transistor)
+
+
+def test_local_gain_fits_the_runs_near_the_lock_point():
+    print("runs on a -8 GHz/V line near 0.36 V, one far run off it: the fit gives -8 GHz/V")
+    line = [(vc, 4.05e9 - 8e9 * (vc - 0.36)) for vc in (0.35, 0.3599, 0.36, 0.37)]
+    far = [(0.45, 3.0e9)]
+    assert loop.local_gain(line + far, 0.36) == pytest.approx(-8e9, rel=1e-6)
+    assert loop.local_gain(far + line[::-1], 0.36) == pytest.approx(-8e9, rel=1e-6)
+    print("a 0.05 MHz error on one of two close runs moves a secant by 6%, the fit by less than 1%")
+    noisy = line[:1] + [(0.3599, line[1][1] + 5e4)] + line[2:]
+    assert loop.local_gain(noisy, 0.36) == pytest.approx(-8e9, rel=0.01)
+    print("rising gain keeps its sign")
+    assert loop.local_gain([(v, 4e9 + 5e9 * v) for v in (0.35, 0.36)], 0.36) == pytest.approx(5e9, rel=1e-6)
+
+
+def test_local_gain_refuses_too_few_or_broken_runs():
+    print("runs too close together, too few near the lock point, or not finite: the gain fails")
+    with pytest.raises(BenchError):
+        loop.local_gain([(0.36, 4.05e9), (0.3601, 4.0499e9)], 0.36)
+    with pytest.raises(BenchError):
+        loop.local_gain([(0.36, 4.05e9), (0.45, 3.3e9)], 0.36)
+    with pytest.raises(BenchError):
+        loop.local_gain([(0.35, 4.1e9), (0.36, float("nan"))], 0.36)
+    with pytest.raises(BenchError):
+        loop.local_gain([], 0.36)
