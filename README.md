@@ -29,7 +29,7 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of a clean-clone run of `.ci/run` on commit
-c264586: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
+5387e61: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -38,23 +38,24 @@ at twice the wire load and at the crossings of the ranges as well.
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 1.966 | 1.895 | 2.069 | ring, schematic |
-| range_high (GHz) | at least 4.5 | 5.551 | 4.781 | 6.502 | ring, schematic |
-| band_overlap (%) | at least 10 | 38.0 | 32.5 | 38.6 | ring, schematic |
-| static offset, seeds and nominal (ps) | ±10 | +4.38 / −3.85 | +2.80 / −6.27 | +6.65 / −2.71 | pfd_cp, schematic |
-| reference_spur (dBc) | at most -35 at ss | | -108.0 | | spur, schematic with the ring's measured gain |
-| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 at ss | | 10.32, missed | | noise, estimate |
-| bandwidth (MHz) | 2 to 12 | 5.94 to 6.87 | 5.82 to 6.79 | 5.83 to 6.87 | model |
-| phase_margin (°) | at least 45 | 58.9 | 57.25 | 56.3 | model |
-| lock_window, least Vc margin (mV) | at least 0 | 82.8 | 45.5 | 64.1 | model |
-| hop_settling (µs) | at most 4 | 2.50 | 2.77 | 2.24 | model |
-| thermal_phase_error (ps) | at most 20 | 3.77 | 3.81 | 6.22 | model |
-| power (mW) | at most 32 | 2.18 | | | power, schematic |
-| lock (ps) | at most 20 | 3.68 | 10.46 | 6.33 | loop, schematic |
-| model_agreement (% of the step) | at most 20 | 9.9 | 7.6 | 9.1 | loop, model against schematic |
+| range_low (GHz) | at most 2.5 | 1.906 | 1.831 | 2.010 | ring, schematic |
+| range_high (GHz) | at least 4.5 | 5.445 | 4.679 | 6.416 | ring, schematic |
+| band_overlap (%) | at least 10 | 36.0 | 30.5 | 37.0 | ring, schematic |
+| static offset, seeds and nominal (ps) | ±10 | +4.40 / −3.68 | +2.80 / −6.23 | +6.53 / −2.83 | pfd_cp, schematic |
+| reference_spur (dBc) | at most -35 at ss | | -108.4 | | spur, schematic with the ring's measured gain |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.63 | 3.09 | 2.42 | noise, estimate |
+| bandwidth (MHz) | 2 to 12 | 5.80 to 6.67 | 5.67 to 6.62 | 5.79 to 6.73 | model |
+| phase_margin (°) | at least 45 | 59.0 | 57.5 | 56.2 | model |
+| lock_window, least Vc margin (mV) | at least 0 | 77.3 | 29.2 | 55.5 | model |
+| hop_settling (µs) | at most 4 | 2.26 | 2.82 | 2.24 | model |
+| thermal_phase_error (ps) | at most 20 | 3.30 | 3.86 | 6.19 | model |
+| power (mW) | at most 32 | 2.68 | | | power, schematic |
+| lock (ps) | at most 20 | 6.32 | 8.26 | 6.04 | loop, schematic |
+| model_agreement (% of the step) | at most 20 | 2.6 | 2.9 | 6.0 | loop, model against schematic |
 
-The sign-off took 114.8 CPU minutes over 39 bench runs, faults included. The rows still open are
-listed with their reasons in `signoff/pending`, which CI prints.
+The sign-off took 138.0 CPU minutes over 44 bench runs, faults included, and 69.6 minutes on the
+clock with two benches at a time. The rows still open are listed with their reasons in
+`signoff/pending`, which CI prints.
 
 ## Tools
 

@@ -94,7 +94,7 @@ edge of ref_clk. `make lint` checks it in Verilator (`-Wall`), Icarus and Yosys 
 | 0x20 + 4b | KBAND[b], b = 0 to 15 | 7:0 | Gain of band b in 0.25 GHz/V | RW | 35, 33, 31, 30, 28, 27, 26, 25, 23, 22, 22, 21, 20, 20, 19, 19 |
 
 The pump code follows the divide ratio and the selected band's gain, icp = clamp(round(ICP_K ×
-N / KBAND[band]), 1, 63), so the loop bandwidth stays within 5.8 to 6.8 MHz on every band that
+N / KBAND[band]), 1, 63), so the loop bandwidth stays within 5.6 to 6.8 MHz on every band that
 the search selects at every corner (model bench). The KBAND reset
 values are the mean tuning gains of the ring bench at tt (schematic); you can write your own.
 
@@ -159,7 +159,7 @@ figure is reported.
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit c264586. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit 5387e61. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
@@ -168,59 +168,66 @@ loop's own transistor run. The jitter rows are the noise bench's estimate from s
 sensitivities and device noise, never a simulated random jitter. Nothing is from an extracted
 view. The least margin is the distance of the worst corner inside its limit, negative where the
 row is missed. `scripts/results_table.py` wrote the table from that run's `values.csv` (run it
-after `make test` to renew it). The rows that are missed (jitter) or that no bench printed yet
-(sampler, flow) are in `signoff/pending`.
+after `make test` to renew it). The row that is missed (loop_start_hold) and the rows that no
+bench prints yet (sampler, flow) are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 1.966 | 1.895 | 2.069 | 0.431 |
-| range_high (GHz) | ≥ 4.5 | 5.551 | 4.781 | 6.502 | 0.281 |
-| band_overlap (%) | ≥ 10 | 38.02 | 32.5 | 38.62 | 22.5 |
+| range_low (GHz) | ≤ 2.5 | 1.906 | 1.831 | 2.01 | 0.49 |
+| range_high (GHz) | ≥ 4.5 | 5.445 | 4.679 | 6.416 | 0.179 |
+| band_overlap (%) | ≥ 10 | 35.96 | 30.49 | 36.96 | 20.49 |
 | dtc_range (ps) | ≥ 440 | 484 | 498 | 504.4 | 44 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 4.381 | 2.804 | 6.647 | 3.353 |
-| static_offset_min (ps) | ≥ -10 | -3.846 | -6.268 | -2.71 | 3.732 |
-| pump_gain_linearity (%) | ≤ 10 | 5.765 | 5.102 | 6.525 | 3.475 |
-| reference_spur (dBc) | ≤ -35 |  | -108 |  | 73 |
-| bandwidth_min (MHz) | ≥ 2 | 5.94 | 5.818 | 5.83 | 3.818 |
-| bandwidth_max (MHz) | ≤ 12 | 6.871 | 6.79 | 6.874 | 5.126 |
-| phase_margin (deg) | ≥ 45 | 58.87 | 57.25 | 56.28 | 11.28 |
-| lock_window (mV) | ≥ 0 | 82.83 | 45.49 | 64.08 | 45.49 |
-| hop_settling (us) | ≤ 4 | 2.496 | 2.768 | 2.236 | 1.232 |
-| thermal_phase_error (ps) | ≤ 20 | 3.774 | 3.808 | 6.216 | 13.78 |
+| static_offset_max (ps) | ≤ 10 | 4.398 | 2.804 | 6.528 | 3.472 |
+| static_offset_min (ps) | ≥ -10 | -3.679 | -6.233 | -2.831 | 3.767 |
+| pump_gain_linearity (%) | ≤ 10 | 5.352 | 4.802 | 7.578 | 2.422 |
+| reference_spur (dBc) | ≤ -35 |  | -108.4 |  | 73.4 |
+| bandwidth_min (MHz) | ≥ 2 | 5.797 | 5.667 | 5.794 | 3.667 |
+| bandwidth_max (MHz) | ≤ 12 | 6.668 | 6.616 | 6.731 | 5.269 |
+| phase_margin (deg) | ≥ 45 | 58.98 | 57.52 | 56.22 | 11.22 |
+| lock_window (mV) | ≥ 0 | 77.34 | 29.19 | 55.48 | 29.19 |
+| hop_settling (us) | ≤ 4 | 2.256 | 2.816 | 2.244 | 1.184 |
+| thermal_phase_error (ps) | ≤ 20 | 3.304 | 3.861 | 6.193 | 13.81 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| jitter (ps) | ≤ 5 |  | 10.32 |  | -5.32 |
-| jitter_stretch (ps), stretch | ≤ 4 |  | 10.32 |  | -6.32 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -44.59 | -43.44 | -44.92 | 3.44 |
-| power (mW) | ≤ 32 | 2.178 |  |  | 29.82 |
-| lock_typical (ps) | ≤ 20 | 3.677 |  |  | 16.32 |
-| lock (ps) | ≤ 20 | 3.677 | 10.46 | 6.326 | 9.54 |
-| model_agreement (%) | ≤ 20 | 9.929 | 7.609 | 9.095 | 10.07 |
+| jitter (ps) | ≤ 5 |  | 3.091 |  | 1.909 |
+| jitter_stretch (ps), stretch | ≤ 4 |  | 3.091 |  | 0.909 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -44.91 | -43.54 | -44.34 | 3.54 |
+| power (mW) | ≤ 32 | 2.675 |  |  | 29.32 |
+| lock_typical (ps) | ≤ 20 | 6.317 |  |  | 13.68 |
+| lock (ps) | ≤ 20 | 6.317 | 8.257 | 6.041 | 11.74 |
+| model_agreement (%) | ≤ 20 | 2.627 | 2.94 | 5.999 | 14 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
 | logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
+| jitter_typical (ps) | ≤ 5 | 2.627 |  |  | 2.373 |
+| jitter_fast (ps) | ≤ 5 |  |  | 2.421 | 2.579 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| clock_gate_start (ns) | ≤ 3 | 0.5607 | 0.6628 | 0.6691 | 2.331 |
+| clock_gate_start (ns) | ≤ 3 | 0.5215 | 0.8343 | 0.4107 | 2.166 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | 0.09263 | 0.15 | 0.1134 | 0.85 |
+| pump_settling (%) | ≤ 1 | 0.09247 | 0.15 | 0.1128 | 0.85 |
 | pump_current (%) | ≤ 15 | 5.307 | 11.34 | 2.767 | 3.66 |
-| pump_gain_window (%) | ≤ 10 | 5.481 | 4.947 | 6.718 | 3.282 |
-| ring_step_fast (%) | ≤ 8 | 6.363 | 5.663 | 7.477 | 0.523 |
-| ring_step_max (%) | ≤ 14 | 6.363 | 5.663 | 7.477 | 6.523 |
-| ring_gain_flatness (%) | ≤ 30 | 8.016 | 8.883 | 10.46 | 19.54 |
+| pump_gain_window (%) | ≤ 10 | 5.204 | 4.634 | 7.312 | 2.688 |
+| ring_step_fast (%) | ≤ 8 | 6.162 | 5.354 | 7.378 | 0.622 |
+| ring_step_max (%) | ≤ 14 | 8.482 | 7.562 | 9.495 | 4.505 |
+| ring_start (%) | ≤ 1 | 0.0004606 | 0.01653 | 3.518e-05 | 0.9835 |
+| ring_enable_hold (mV) | ≤ 30 | 17.13 | 14.05 | 20.74 | 9.26 |
+| ring_gain_flatness (%) | ≤ 30 | 9.873 | 5.873 | 10.42 | 19.58 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 |  | 57.25 |  | 12.25 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.821 |  | 3.821 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.792 |  | 5.208 |
-| ring_drift (%/C) | ≤ 0.1 | 0.03319 | 0.03889 | 0.03795 | 0.06111 |
-| ring_gain_spread (%) | ≤ 30 | 9.46 | 8.883 | 11.28 | 18.72 |
+| model_gain_phase_margin (deg) | ≥ 45 |  | 57.52 |  | 12.52 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.666 |  | 3.666 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.616 |  | 5.384 |
+| ring_drift (%/C) | ≤ 0.1 | 0.03127 | 0.0407 | 0.03659 | 0.0593 |
+| ring_gain_spread (%) | ≤ 30 | 9.873 | 5.873 | 10.75 | 19.25 |
 | lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_drift (ps) | ≤ 4 | 0.8887 | 2.115 | 1.578 | 1.885 |
-| loop_step_start (ps) | ≤ 3 | 0.01048 | 0.101 | 0.07176 | 2.899 |
+| lock_drift (ps) | ≤ 4 | 0.4146 | 0.6518 | 0.5188 | 3.348 |
+| loop_step_start (ps) | ≤ 3 | 0.0533 | 0.02178 | 0.02471 | 2.947 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
+| loop_start_frequency (ppm) | ≤ 20 | 7.62 | 5.947 | 10.65 | 9.35 |
+| loop_start_hold (uV) | ≤ 5 | 68.34 | 59.54 | 89.87 | -84.87 |
+| loop_start_skew (ps) | ≤ 0.5 | 0.1958 | 0.1492 | 0.3078 | 0.1922 |
 
 ### Reference spur
 
@@ -241,8 +248,8 @@ pulse, and the ripple is a fraction of a microvolt against the plan's budget of 
 | ff | 4.300 | 3 | 18 | 9.08 | +2.19 | 0.470 | -101.4 |
 
 The figures are schematic, from hand runs of `make sim BENCH=spur CORNER=ss` (and `tt`, `ff`)
-before the ring's header resistor moved from 8.5 to 9.1 kΩ; the sign-off judges ss only, and its
-run on commit c264586 gave -108.0 dBc there. The
+before the ring's header resistor moved from 8.5 to 9.1 kΩ and before its references changed;
+the sign-off judges ss only, and its run on commit 5387e61 gave -108.4 dBc there. The
 detector bench's offset leaves a residual charge of about 7 aC a cycle on the free filter, and
 nulling it could add at most 0.58 µV at ss, which would still leave the spur below -98 dBc
 (`doc/failures/spur-residual-charge.md`).
@@ -251,56 +258,86 @@ nulling it could add at most 0.58 µV at ss, which would still leave the spur be
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
 below is an estimate from simulated sensitivities and device noise, never a simulated jitter.
-The noise bench locks the model's loop at 4.05 GHz from the ring's table at the corner (band 1,
-Vc 0.328 V, Kvco 6.69 GHz/V, pump code 16 at ss), and then:
+The noise bench locks the model's loop at 4.05 GHz from the ring's table at the corner (at ss
+band 0, Vc 0.346 V, Kvco 6.81 GHz/V, pump code 15 at 19.35 µA, bandwidth 6.33 MHz, phase margin
+58.0°), and then:
 
 - gives each ring node and the header rail 12 charge kicks of 1.5 fC at spread phases in one
   transient, which yields the impulse sensitivity in rad/C;
-- runs `.noise` with the ring's nodes held at their voltages at the same 12 phases, which yields
-  each node's white and flicker noise current over the cycle;
+- runs `.noise` with the ring's nodes held at their voltages at the same 12 phases, each phase
+  its own run from a node set cut from the kicked run and checked against it, which yields each
+  node's white and flicker noise current over the cycle;
 - runs `.noise` of the pump, dump buffer and filter at the lock Vc with the loop open, steered
   into vc for the reset pulse (0.99% of the period) and to dump for the rest;
-- takes the DTC's edge noise from `.noise` at each stage's switching point over its slope, and the
+- takes the DTC's edge noise from `.noise` at each stage's switching point over its slope, on a
+  grid to 1e14 Hz that is checked against every stage's window before the run, and the
   quantization as one step over √12;
 - shapes each source by the loop of `model/loop.py` and integrates from 10 kHz to 100 MHz
   (`model/noise.py`).
 
-| Source | Estimate at ss (ps rms) | Plan's budget (ps rms) |
-|---|---|---|
-| Ring | 10.22 | 1.0 |
-| R1 | 1.37 | 1.4 |
-| Pump, with its bias, drivers and preset switches | 0.21 | 0.6 |
-| Dump buffer | 0.001 | |
-| DTC device noise (0.76 ps an edge at code 128) | 0.20 | 0.5 |
-| DTC quantization (1.953 ps step) | 0.15 | 0.2 |
-| Total | 10.32 | 2.0 |
+| Source (ps rms, estimate) | tt | ss | ff | Plan's budget |
+|---|---|---|---|---|
+| Ring, with its references and tuning path | 2.275 | 2.723 | 2.121 | 1.0 |
+| R1 | 1.285 | 1.425 | 1.140 | 1.4 |
+| Pump, with its bias, drivers and preset switches | 0.187 | 0.217 | 0.160 | 0.6 |
+| Dump buffer | 0.001 | 0.001 | 0.001 | |
+| DTC device noise | 0.136 | 0.196 | 0.113 | 0.5 |
+| DTC quantization | 0.147 | 0.144 | 0.158 | 0.2 |
+| Total (rows jitter_typical, jitter, jitter_fast; at most 5) | 2.627 | 3.091 | 2.421 | 2.0 |
 
-The row jitter (at most 5 ps rms) is missed and stands in `signoff/pending`. The ring's part comes
-from the bias cell's noise, carried by vbias_ring to the fixed header, which copies an 18 µA
-reference 62 to 1 (8.1 ps), and from the tuning path's mirrors, which copy their noise about 20 to
-1 into the header (6.1 ps); the ring's own stages give 1.1 ps. The same run's data put the ring at
-6.2 ps with a 100 kHz low-pass on vbias_ring, and at 3.3 ps (3.55 ps in all) with the tuning
-path's noise power also cut to a quarter. The jitter-power figure of merit, 10 log10((σt / 1 s)²
-× P / 1 mW), is -216.4 dB with this estimate and the 2.17 mW of the power bench at tt and 4.5 GHz.
-The figures come from `make sim BENCH=noise CORNER=ss` (schematic sensitivities and device noise,
-model loop), and the sign-off run on commit c264586 gave the same 10.32 ps;
-`python3 scripts/plot_phase_noise.py` drew the plot from the hand run.
+The figures come from the sign-off run of the clean-clone run on commit 5387e61 (schematic
+sensitivities and device noise, model loop); you get one corner with `make sim BENCH=noise
+CORNER=ss`. The specification sets the jitter row at ss only; tt and ff are project rows. At ss
+the estimate fell from 10.32 ps to 3.091 ps, and the ring's part from 10.22 to 2.723 ps
+(clean-clone runs on commits c264586 and 5387e61): the fixed header's gate is filtered by 200 kΩ
+and an ideal 32 pF (a MOS capacitor's gate leakage would move the header), the ring reference
+runs at 68 µA at tt, the tuning path at eight times the first cut's current and its level-shift
+follower at four. Of the free-running ring's output jitter at ss, 96% is white and 4% flicker,
+and the tuning path's devices give the largest parts. The DTC's edge noise is 0.77 ps an edge at
+code 128.
+
+The kit's model cards leave BSIM-CMG's noise parameters at their defaults (NOIA 6.25e39,
+NOIB 3.125e24, NOIC 8.75e7, EF 1), so flicker noise is present but not calibrated to silicon.
+With every device's flicker power at ten times the default, the estimate at ss is 3.479 ps (ring
+3.157 ps), within the 5 ps row (`make flicker`, recorded on commit 5de9b1c, same circuits); this
+is a sensitivity, not a corner.
+
+The jitter-power figure of merit, 10 log10((σt / 1 s)² × P / 1 mW), is -225.9 dB with the estimate
+at ss and the 2.675 mW of the power bench at tt and 4.5 GHz (`scripts/results_table.py` prints
+it at each corner). `python3 scripts/plot_phase_noise.py` drew the plot from the same run at ss.
 
 ![Phase noise by source, estimate](plots/phase_noise.png)
 
 ### Closed loop on transistors
 
-The loop bench finds the band and Vc for 4.05 GHz (N.F = 16.2) from runs of the ring alone,
-measures the pump current and the DTC step, sets G from them, settles the whole core for 10 ns
-and starts from that state without `uic`. Runs of the whole deck with the pump off then trim the
-preset: at the ring-alone lock point the deck's ring ran 491, 352 and 95 ppm slow at tt, ss and
-ff, so the bench moves Vc by the error over Kvco until the free-running ring is within 20 ppm of
-4.05 GHz (`doc/failures/loop-preset-frequency.md`). It then shifts the reference edges by 40 ps
-through the same 200 Ω source and runs 200 ns with every analog block on transistors and the
-modulator in Icarus through d_cosim, at a 4 ps maximum step (2 ps at ff, where larger steps stop
-at the first detector edges). The lock figure is the largest detector skew over the last 32
-reference cycles; the VCO edges of each divided period are counted against the intended ratios,
-and the mean skew of the last 16 cycles is compared with the 16 before.
+The loop bench starts the loop as the IP does and as the model assumes:
+
+1. It measures vmid, runs the band search on the ring alone at vmid and takes the pump code from
+   the pump law with the constants of `rtl/regs.sv`.
+2. It finds the Vc for 4.05 GHz (N.F = 16.2) in that band from runs of the ring alone, measures
+   the pump current and the DTC step, and sets G from them.
+3. It settles the whole core for 10 ns with the pump off, the pump and its buffer starting from
+   their operating point with the dump node at Vc, and takes every node at an instant when the
+   detector is idle; it refuses an instant with the dump node more than 2 mV from Vc.
+4. Runs of the whole deck with the pump off (12 ns, then 32 ns measured from 15 ns) trim the
+   preset until the ring is within 10 ppm of 4.05 GHz. The pump's steering switches still move
+   about 40 aC into Vc at each detector event with no current, so each window's frequency and
+   each edge are referred to the preset through the ring's gain, a straight line fitted to the
+   ring-alone runs within 25 mV of the lock point (`doc/failures/loop-start-gain.md`).
+5. It places the reference edges before the step on the locked grid, the pump's balance point
+   plus each edge's DTC residual from the bench's own DTC table, and checks them in a short run.
+6. It shifts the reference edges by 40 ps through the 200 Ω source and runs 200 ns with every
+   analog block on transistors and the modulator in Icarus through d_cosim, at a 4 ps maximum
+   step (2 ps at ff, where larger steps stop at the first detector edges). ref_d, clk_div and
+   ref_clk carry their wire load and a kit inverter's input.
+
+The lock figure is the largest detector skew over the last 32 reference cycles; the VCO edges of
+each divided period are counted against the intended ratios, and the mean skew of the last 16
+cycles is compared with the 16 before. Three project rows check the start:
+loop_start_frequency (the ring's largest error at the preset over three 10 ns windows from the
+first clk_div edge, at most 20 ppm), loop_start_skew (the skew at cycle 1 against the model's,
+at most 0.5 ps) and loop_start_hold (Vc within 5 µV of the preset with the pump off, missed and
+open).
 
 The same run's step response is compared with the model's, cycle for cycle over the whole run
 (row model_agreement). The bench writes a parameter file of step scope at the corner: the band's
@@ -308,33 +345,30 @@ ring at every Vc that it ran plus 0.25 and 0.45 V, the pump charge against skew 
 the DTC table at 32 codes, the filter, vmid and the divider delay taken from the loop run itself.
 The model settles for 5000 to 5004 cycles before its step, and the bench keeps the start whose
 DTC codes follow the transistors' codes, so that the fractional pattern falls on the same cycles.
-The model's codes stood 2 to 3 steps above the transistors' (2 at tt, 2 or 3 by rounding at ss),
-which moves every edge alike, so the match allows a fixed difference within one step.
 
-| Corner | Band | Vc preset (V) | Kvco (GHz/V) | Icp (µA) | G | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.3384 | -7.65 | 21.96 | 130 | 3.68 | 0 | 0.89 | 9.9 | 13.35 |
-| ss | 0 | 0.3582 | -7.12 | 23.20 | 127 | 10.46 | 0 | 2.12 | 7.6 | 12.63 |
-| ff | 5 | 0.3462 | -8.08 | 22.59 | 125 | 6.33 | 0 | 1.58 | 9.1 | 23.39 |
+| Corner | Band | Code | Vc preset (V) | Kvco (GHz/V) | Icp (µA) | G | Start (ppm) | Vc hold (µV) | Cycle-1 skew (ps) | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 17 | 0.3585 | -7.88 | 20.75 | 130 | 7.62 | 68.3 | 0.196 | 6.32 | 0 | 0.41 | 2.63 | 16.61 |
+| ss | 0 | 15 | 0.3461 | -6.87 | 19.56 | 126 | 5.95 | 59.5 | 0.149 | 8.26 | 0 | 0.65 | 2.94 | 16.02 |
+| ff | 4 | 18 | 0.3696 | -8.61 | 22.56 | 125 | 10.65 | 89.9 | 0.308 | 6.04 | 0 | 0.52 | 6.00 | 30.78 |
 
-The figures are those of the clean-clone run above. Hand runs at ss and ff on the same circuits
-(`make sim BENCH=loop CORNER=ss`, and `ff`) gave the same lock, drift and model figures. The CPU
-minutes are the clean-clone run's, with two benches at a time. The preset trim moved the ring from
-491 ppm slow to 11 ppm fast at tt, from 352 to 8 ppm slow at ss and from 95 ppm slow to 6 ppm fast
-at ff.
+The figures are those of the clean-clone run on commit 5387e61 (schematic against model), with
+two benches at a time. Before the settled start, the IP's own band and code and the clock loads,
+the clean-clone run on commit c264586 gave a model error of 9.9, 7.6 and 9.1% of the step at tt,
+ss and ff.
 
 ![Lock transient at ff](plots/lock_transient.png)
 
-The plot is the ff run of `make sim BENCH=loop CORNER=ff` on the circuits of commit c264586
-(schematic), drawn by
-`python3 scripts/plot_lock.py build/signoff/duffel_clock.sim.loop/spec/loop/ff/loop`.
+The plot is the ff run of `make sim BENCH=loop CORNER=ff` on commit 5387e61 (schematic), drawn
+by `python3 scripts/plot_lock.py build/signoff/duffel_clock.sim.loop/spec/loop/ff/loop`.
 
 ### Tuning
 
 ![Tuning curves](plots/tuning.png)
 
 The plot is drawn by `make plots` from `signoff sim signoff/duffel_clock.toml ring --corner tt,ss,ff` on
-the circuits of commit c264586 (schematic).
+commit 5387e61 (schematic). Band 15 at ss with every resistor and capacitor at -20%, which no corner
+pairs, reaches 2.438 GHz (see Crossings).
 
 ### Twice the wire load
 
@@ -344,7 +378,9 @@ reaches every deck through the bench commands, and `make wires` runs every bench
 `-D cwire=0.30f` and sets the figures against the last `make signoff`. The 0.15 fF column below
 is the clean-clone CI run on commit c264586 and the 0.30 fF column the `make wires` run on the same
 circuits (schematic; model rows from the model with tables measured on the schematic at each load;
-jitter an estimate). The margin is the distance inside the limit at 0.30 fF.
+jitter an estimate). The margin is the distance inside the limit at 0.30 fF. The study predates
+the ring's new references and filter, the 9 Cu bank bit and the loop bench's settled start, and it
+was not run again on this release; `make wires` renews it after `make signoff`.
 
 | Row | Limit | Corner | 0.15 fF | 0.30 fF | Move | Margin at 0.30 fF |
 |---|---|---|---|---|---|---|
@@ -473,7 +509,8 @@ jitter an estimate). The margin is the distance inside the limit at 0.30 fF.
 | loop_pump_answer (cycles) | ≤ 2 | ss | 1 | 1 | +0 | 1 |
 | loop_pump_answer (cycles) | ≤ 2 | ff | 1 | 1 | +0 | 1 |
 
-Every row met at 0.15 fF is met at 0.30 fF, and the jitter estimate misses at both. The divider first missed divider_top at twice the load (3 miscounts
+On those circuits every row met at 0.15 fF was met at 0.30 fF, and the jitter estimate of that
+ring missed at both. The divider first missed divider_top at twice the load (3 miscounts
 at ss and 2 at ff): its ratio register's output stages fought their keepers near mid-rail, and
 bits 0 and 1 reached the first two cells after the clock edge of their swallow. The output
 stages now have two fins (`doc/failures/divider-wire-load.md`). The whole study took 111.6 CPU
@@ -484,44 +521,48 @@ minutes over its bench runs.
 The block benches and the model's gain mode were run once at the crossings of the
 specification's ranges, outside CI, with `make crossings`: ss at -40 °C, ff at 125 °C and 0.665 V,
 and the passives against the transistors (ss with every resistor and capacitor at -20%, ff at
-+20%). The figures are schematic, from that target's runs on the circuits of this release; a
-missed row is marked, and each miss stands in `signoff/pending` with its cause.
++20%). The figures are schematic, from that target's runs on commit 5de9b1c, whose circuits are
+those of this release; a missed row is marked, and each miss stands in `signoff/pending` with its
+cause.
 
 | Row | Limit | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% | Least margin |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 1.86 | 1.875 | **2.524** (missed) | 1.531 | -0.024 |
-| range_high (GHz) | ≥ 4.5 | 5.07 | 5.531 | 5.949 | 5.093 | 0.57 |
-| band_overlap (%) | ≥ 10 | 44.74 | 36.06 | 24.33 | 44.84 | 14.33 |
+| range_low (GHz) | ≤ 2.5 | 1.805 | 1.82 | 2.438 | 1.494 | 0.062 |
+| range_high (GHz) | ≥ 4.5 | 4.923 | 5.451 | 5.812 | 5.044 | 0.423 |
+| band_overlap (%) | ≥ 10 | 43.51 | 34.66 | 22.39 | 42.67 | 12.39 |
 | dtc_range (ps) | ≥ 440 | 445.7 | 543.2 | 496.9 | 504.6 | 5.7 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 6.876 | 2.533 | 1.91 | **12.73** (missed) | -2.73 |
-| static_offset_min (ps) | ≥ -10 | -5.995 | -3.74 | -7.612 | -2.174 | 2.388 |
-| pump_gain_linearity (%) | ≤ 10 | 4.19 | 6.612 | 6.17 | 9.383 | 0.617 |
-| reference_spur (dBc) | ≤ -35 | -103.4 | -101.5 | -107.3 | -100.9 | 65.9 |
+| static_offset_max (ps) | ≤ 10 | 6.927 | 2.472 | 1.924 | **13.84** (missed) | -3.84 |
+| static_offset_min (ps) | ≥ -10 | -6.04 | -3.726 | -7.598 | -2.497 | 2.402 |
+| pump_gain_linearity (%) | ≤ 10 | 4.335 | 6.771 | 5.949 | **10.05** (missed) | -0.05 |
+| reference_spur (dBc) | ≤ -35 | -104 | -103.7 | -107.1 | -107.4 | 68.7 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| clock_gate_start (ns) | ≤ 3 | 1.132 | 0.755 | 0.8151 | 0.5452 | 1.868 |
+| clock_gate_start (ns) | ≤ 3 | 0.8296 | 0.4755 | 0.4754 | 0.7631 | 2.17 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | **11.02** (missed) | 0.1328 |  | **10.96** (missed) | -10.02 |
+| pump_settling (%) | ≤ 1 | **11** (missed) | 0.1329 |  | **10.95** (missed) | -10 |
 | pump_current (%) | ≤ 15 | **38.77** (missed) | **65.5** (missed) |  | **41.25** (missed) | -50.5 |
-| pump_gain_window (%) | ≤ 10 | 4.178 | 6.257 |  | 9.026 | 0.974 |
-| ring_step_fast (%) | ≤ 8 | 5.424 | 7.031 | 5.644 | 7.632 | 0.368 |
-| ring_step_max (%) | ≤ 14 | 5.424 | 7.031 | 5.644 | 7.632 | 6.368 |
-| ring_gain_flatness (%) | ≤ 30 | 6.504 | 4.782 | 8.089 | 10.35 | 19.65 |
+| pump_gain_window (%) | ≤ 10 | 4.27 | 6.318 |  | 9.249 | 0.751 |
+| ring_step_fast (%) | ≤ 8 | 5.214 | 6.809 | 5.461 | 7.689 | 0.311 |
+| ring_step_max (%) | ≤ 14 | 7.419 | 9.092 | 7.394 | 9.853 | 4.147 |
+| ring_start (%) | ≤ 1 | 0.00344 | 9.961e-05 | 0.0009767 | 7.407e-05 | 0.9966 |
+| ring_enable_hold (mV) | ≤ 30 | 18.62 | 13.64 | 18.26 | 16.85 | 11.38 |
+| ring_gain_flatness (%) | ≤ 30 | 5.727 | 4.233 | 5.608 | 11.93 | 18.07 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 | 58.81 | 57.68 | 57.18 | 59.42 | 12.18 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 | 4.692 | 7.522 | 6.654 | 4.193 | 2.193 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 | 5.688 | 8.77 | 7.697 | 5.132 | 3.23 |
+| model_gain_phase_margin (deg) | ≥ 45 | 59.13 | 57.59 | 57.07 | 59.58 | 12.07 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 | 4.444 | 7.299 | 6.517 | 4.073 | 2.073 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 | 5.416 | 8.557 | 7.459 | 4.959 | 3.443 |
 
 Every block works at every crossing, and the loop's bandwidth and phase margin hold there. The
-misses come from two causes. The ring's header currents and the pump reference both follow 1/R,
-so with the resistors at -20% at ss the slowest band stops at 2.524 GHz. The pump reference
-follows the thermal voltage over a resistor and is trimmed only at each corner's own temperature,
-so the pump current departs 39% to 66% from 1.25 µA per code at the crossings, and where it is
-lowest the replica amplifier settles slower (11% after 4 ns) and the static offset at ff with the
-passives at +20% reaches 12.7 ps. The product of pump current and R1 stays nearly constant, which
+slowest band now reaches 2.438 GHz at ss with the passives at -20% (2.524 GHz, missed, before the
+bank's top bit became 9 Cu), and the ring starts within 1% of its final frequency at every
+crossing. The misses come from the pump reference, which follows the thermal voltage over a
+resistor and is trimmed only at each corner's own temperature: the pump current departs 39% to
+66% from 1.25 µA per code at the crossings, and where it is lowest the replica amplifier settles
+slower (11% after 4 ns), the static offset at ff with the passives at +20% reaches 13.8 ps and
+the pump's gain linearity 10.05%. The product of pump current and R1 stays nearly constant, which
 is why the bandwidth holds. At ss with the passives at -20% the pump bench stops, because its
 preset switches hold Vc at 0.444 V rather than 0.450 V at code 30. The ring bench's first windows
 were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-window-slow-band.md`).
@@ -543,23 +584,30 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
 
 ## Known departures from the plan
 
-- The ring covers 1.97 to 5.55 GHz at tt rather than the planned 1.7 to 6.8 GHz. Both ends of
+- The ring covers 1.91 to 5.45 GHz at tt rather than the planned 1.7 to 6.8 GHz. Both ends of
   the specification's range are met at ss and ff with the margins above.
 - The last successive-approximation step of band search counts over 128 cycles, like the
   neighbour, so the nearer band is chosen from two equal counts. Search takes 1.82 µs instead
-  of 1.44 µs, and the model's hop still settles within 2.7 µs.
+  of 1.44 µs, and the model's hop still settles within 2.9 µs.
 - The pump reference holds the pump current within 15% of 1.25 µA × code at each corner's own
   temperature. Across -40 to 125 °C at one corner's process it moves from 7.8 to 13.0 µA at tt,
   because resistors set it and they carry the ±20% spread.
 - At ss and Vc = 0.45 V the replica amplifier runs short of headroom: the sink exceeds the source
   by 2.4% at code 18 and 9.4% at code 30 (pump bench, hand run). No row covers code 30.
+- With the pump's code at 0, its steering switches still move about 40 aC into Vc at each
+  detector event, so Vc drifts 60 to 90 µV from the preset in the loop bench's 32 ns pump-off run
+  (row loop_start_hold, at most 5 µV, missed and open). The bench refers the ring's frequency and
+  edges to the preset through the ring's gain instead.
+- The output buffer's coupled input recovers from ground after en, so the width of the first
+  clk_vco pulse after en follows the ring's phase at that moment: 36 ps at tt with Vc = 0.33 V
+  (hand runs of the clock gate deck), against a runt limit of 40% of the half period. The
+  sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
-- The loop bench takes 23.4 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
-  (13.4 at tt and 12.6 at ss), in the clean-clone run on commit c264586; earlier runs gave 21.8
-  and 25.5. The whole sign-off took 114.8 CPU minutes over 39 bench runs in that run, faults
-  included, within the budget of 190, with two benches at a time (`make signoff`).
-- The jitter estimate at ss is 10.32 ps rms against 5 ps, set by the ring's header bias and
-  tuning mirrors (see Jitter estimate).
-- At the crossings the pump current, its settling, one static offset and the slowest band miss
-  their rows (see Crossings).
+- The loop bench takes 30.8 CPU minutes at ff, at its 2 ps step and with a third trim run, against
+  the aim of 20 a corner (16.6 at tt and 16.0 at ss), in the clean-clone run on commit 5387e61.
+  The whole sign-off took 138.0 CPU minutes over 44 bench runs in that run, faults included,
+  within the budget of 180, with two benches at a time (`make signoff`); the run took 69.6
+  minutes on the clock.
+- At the crossings the pump current, its settling, one static offset and the pump's gain
+  linearity miss their rows (see Crossings).

@@ -24,3 +24,6 @@ and moved by less than 10 µV over 60 ns.
 The bench takes the referral gain from a straight line fitted to every oscillator run within
 25 mV of the lock point (`local_gain`, at least 5 mV of Vc), -7.88 GHz/V at tt, and trims the
 preset to within 10 ppm, half the row, in up to three long runs.
+In the clean-clone run on commit 5387e61 the ring stood +7.6, -1.4 and -0.5 ppm from 4.05 GHz at
+the preset at tt, +3.1, +4.2 and +5.9 at ss and +10.7, +5.7 and +7.0 at ff (loop_start_frequency
+7.62, 5.95 and 10.65 ppm); ff took a third trim run, and the loop bench 30.8 CPU minutes there.
