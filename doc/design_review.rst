@@ -232,6 +232,37 @@ for none) and the test or run that covers it. A run named as pending is listed i
        held ring's noise deck.
      - Unit test of the grid rule on an 8 ps window (1e13 Hz refused, 1e14 Hz taken); noise bench at
        tt, ss and ff in CI; ``make flicker`` gives the jitter at ss with ten times the flicker power.
+   * - 24
+     - The pump reference goes as T/R, so Icp × R1 is flat over the resistor spread but rises 1.62
+       to 1.65 times from -40 to 125 C, while the loop needs about 1.25. The corner set pairs ss
+       with hot and R +20% and ff with cold and R -20%, so only the crossings show it:
+       static_offset_max 13.84 ps and pump_settling 11% at ff with R and C +20%.
+     - high
+     - Not made yet: a wider falling share in the reference, so that Icp × R1 rises about 25% over
+       the range with no per-corner value.
+     - Pending (``review_24`` in ``signoff/pending``); today ``make crossings`` shows the misses.
+   * - 25
+     - The absolute pump current row (±15% of 1.25 uA × code) cannot hold over the resistor spread
+       with a reference that follows 1/R, as the loop needs.
+     - medium
+     - Not made yet: project rows for the pump's current against its own reference (±5%) and for
+       Icp × R1 against its temperature law, at every corner and crossing.
+     - Pending (``review_25``).
+   * - 26
+     - The mismatch run draws no threshold offsets on the bias cell, whose spread (sigma of iref
+       about 28% at tt) is the largest on the pump current and the bandwidth.
+     - high
+     - Not made yet: the bias cell in the mismatch run, its references sized for sigma(iref) at
+       most 5%.
+     - Pending (``review_26``).
+   * - 27
+     - At 0.665 V and 125 C, Vc = 0.45 V, the pump's sink and source differ by 6.05% at code 18 and
+       17.8% at code 30 at ss with R -20%; that imbalance, through the preset switches, stops the
+       pump bench there.
+     - medium
+     - Not made yet: the flatter reference of finding 24, then the source's headroom checked at
+       code 30.
+     - Pending (``review_27``, ``crossing_pump_hold``).
    * - 28
      - Band 15 reached only 2.524 GHz at ss with R and C at -20%, because the slow process with low
        resistors is the fastest bottom end and the corner set never pairs them.
@@ -277,6 +308,41 @@ for none) and the test or run that covers it. A run named as pending is listed i
        input diodes.
      - Loop bench at tt before and after: DTC step 1.897 and 1.901 ps, divider delay 18.9 and
        21.3 ps, lock point 0.3386 and 0.3385 V.
+   * - 33
+     - A second HOP write that lands as a band search ends closes the loop on the old search's
+       result and can lock outside the Vc window.
+     - high
+     - Not made yet: the search clears its done flag on start, and the sequencer takes a result
+       only from the search it started last.
+     - Pending (``review_33``).
+   * - 34
+     - The reset test samples four times within about six cycles of release and reads only STATUS,
+       so copies of regs.sv without the reset of icp_k or mu pass.
+     - medium
+     - Not made yet: sample every output every reference cycle for about 200 cycles and read every
+       mapped register.
+     - Pending (``review_34``).
+   * - 35
+     - CTRL = 0 while locked drops clk_gate and en on the same reference edge, which cuts the last
+       clk_out pulse to a runt.
+     - high
+     - Not made yet: a stop state that closes clk_gate at least two reference cycles before en
+       falls.
+     - Pending (``review_35``).
+   * - 36
+     - The model's thermal ramp holds the pump, filter and vmid at the corner's temperature while
+       the ring and DTC follow the ramp.
+     - medium
+     - Not made yet: the pump and vmid measured at 40 and 105 C in the model bench and
+       interpolated.
+     - Pending (``review_36``).
+   * - 37
+     - .ci/run installs its packages with pip into whatever python3 comes first, which a
+       distribution's Python refuses.
+     - medium
+     - Not made yet: a virtual environment under build/ or the distribution's packages, and the job
+       count from the cores present.
+     - Pending (``review_37``).
 
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps

@@ -593,14 +593,15 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
   temperature. Across -40 to 125 °C at one corner's process it moves from 7.8 to 13.0 µA at tt,
   because resistors set it and they carry the ±20% spread.
 - At ss and Vc = 0.45 V the replica amplifier runs short of headroom: the sink exceeds the source
-  by 2.4% at code 18 and 9.4% at code 30 (pump bench, hand run). No row covers code 30.
+  by 2.4% at code 18 and 9.4% at code 30 (hand run of the pump bench, schematic, before the
+  ring's references changed; the pump is unchanged). No row covers code 30.
 - With the pump's code at 0, its steering switches still move about 40 aC into Vc at each
   detector event, so Vc drifts 60 to 90 µV from the preset in the loop bench's 32 ns pump-off run
   (row loop_start_hold, at most 5 µV, missed and open). The bench refers the ring's frequency and
   edges to the preset through the ring's gain instead.
 - The output buffer's coupled input recovers from ground after en, so the width of the first
   clk_vco pulse after en follows the ring's phase at that moment: 36 ps at tt with Vc = 0.33 V
-  (hand runs of the clock gate deck), against a runt limit of 40% of the half period. The
+  (7.5 ns hand runs of the clock gate deck on the ring of commit 108acf3, schematic), against a runt limit of 40% of the half period. The
   sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
@@ -611,3 +612,5 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
   minutes on the clock.
 - At the crossings the pump current, its settling, one static offset and the pump's gain
   linearity miss their rows (see Crossings).
+- The crossings run the block benches and the model's gain mode only: the ring's drift and the
+  thermal rows, which the model bench gives, are not yet run with the passives at the other end.
