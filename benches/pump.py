@@ -24,6 +24,13 @@ SLICE = 0.25e-9
 # Each step is (name, enable before, code before, code after).
 STEPS = (("enable", 0, 18, 18), ("code 0 to 18", 1, 0, 18), ("code 14 to 22", 1, 14, 22))
 SIDES = ("sink", "source")
+# Icp x R1 rises 1.25 times from -40 to 125 C, linear in temperature through its value at 25 C.
+NOMINAL_REFERENCE = 10e-6
+LAW_CODE = 18
+LAW_RATIO = 1.25
+LAW_COLD = -40.0
+LAW_HOT = 125.0
+LAW_CENTRE = 25.0
 
 
 def code_bits(code, prefix, suffix=""):
@@ -50,6 +57,35 @@ def current_error(current, code):
     if not numpy.isfinite(current) or current <= 0:
         raise BenchError(f"pump current {current} is not positive")
     return abs(current / (UNIT_CURRENT * code) - 1) * 100
+
+
+def ratio_error(current, code, reference):
+    """Departure in percent of a pump current from 1.25 uA times the code, scaled by the pump's
+    own reference over its nominal 10 uA."""
+    if not numpy.isfinite(reference) or reference <= 0:
+        raise BenchError(f"pump reference {reference} is not positive")
+    return current_error(current * NOMINAL_REFERENCE / reference, code)
+
+
+def law_slope(ratio=LAW_RATIO, cold=LAW_COLD, hot=LAW_HOT, centre=LAW_CENTRE):
+    """Relative slope per degree of a law linear in temperature that rises by ratio from cold to hot."""
+    return (ratio - 1) / ((hot - centre) + ratio * (centre - cold))
+
+
+def law_product(temperature, code=LAW_CODE):
+    """Icp x R1 of the law at a temperature, with R1 at its nominal (unit resistance)."""
+    if not LAW_COLD <= temperature <= LAW_HOT:
+        raise BenchError(f"temperature {temperature} C is outside {LAW_COLD:g} to {LAW_HOT:g} C")
+    return UNIT_CURRENT * code * (1 + law_slope() * (temperature - LAW_CENTRE))
+
+
+def law_error(current, rscale, temperature, code=LAW_CODE):
+    """Signed departure in percent of Icp x R1 from its temperature law, R1 at rscale of nominal."""
+    if not numpy.isfinite(current) or current <= 0:
+        raise BenchError(f"pump current {current} is not positive")
+    if not numpy.isfinite(rscale) or rscale <= 0:
+        raise BenchError(f"resistor scale {rscale} is not positive")
+    return (current * rscale / law_product(temperature, code) - 1) * 100
 
 
 def slice_means(time_axis, current, start, stop, width=SLICE):
@@ -140,11 +176,19 @@ def body():
 
     # compare the current with the code
     errors = []
+    ratios = []
     for vc in VC_POINTS:
         for code in CODES:
             currents = bench.static(code, vc)
             errors += [current_error(currents[side], code) for side in SIDES]
+            ratios += [ratio_error(currents[side], code, currents["reference"]) for side in SIDES]
     reference = bench.static(18, SETTLE_VC)["reference"]
+
+    # compare Icp x R1 with its law
+    law = bench.static(LAW_CODE, SETTLE_VC)
+    departure = law_error((law["sink"] + law["source"]) / 2, env["rscale"], env["temp"])
+    say(f"Icp x R1 at code {LAW_CODE}, {env['temp']:g} C, R x {env['rscale']:g}: "
+        f"{departure:+.2f}% from the law ({LAW_RATIO:g} times from {LAW_COLD:g} to {LAW_HOT:g} C)")
 
     # sweep the gain about each lock point
     charge = pfd_cp.Bench(env, name="pump_gain", seeds=())
@@ -158,6 +202,9 @@ def body():
     figure("settle_error_pct", measure.worst(settle, "max"))
     figure("icp_error_pct", measure.worst(errors, "max"))
     figure("gain_error_pct", measure.worst(gains, "max"))
+    figure("ratio_error_pct", measure.worst(ratios, "max"))
+    figure("law_departure_pct", departure)
+    figure("law_error_pct", abs(departure))
     figure("iref_ua", reference * 1e6)
     figure("cpu_minutes", spice.cpu_minutes())
 

@@ -126,3 +126,49 @@ def test_step_errors_reject_a_missing_meter():
     wave = {"time": time_axis, "i(Vsource_meter)": settling(time_axis)}
     with pytest.raises(BenchError):
         pump.step_errors(wave, {"sink": FINAL, "source": FINAL})
+
+
+# current against the pump's own reference
+def test_ratio_error_is_zero_when_the_current_follows_its_reference():
+    assert pump.ratio_error(22.5e-6 * 1.3, 18, 13e-6) == pytest.approx(0.0, abs=1e-9)
+    assert pump.ratio_error(22.5e-6 * 0.6, 18, 6e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ratio_error_sees_a_pump_at_twice_or_half_its_reference():
+    assert pump.ratio_error(45e-6, 18, 10e-6) == pytest.approx(100.0)
+    assert pump.ratio_error(22.5e-6, 18, 20e-6) == pytest.approx(50.0)
+    assert pump.ratio_error(22.5e-6 * 1.05, 18, 10e-6) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1e-6, float("nan")])
+def test_ratio_error_rejects_a_missing_reference(reference):
+    with pytest.raises(BenchError):
+        pump.ratio_error(22.5e-6, 18, reference)
+
+
+# Icp x R1 against its temperature law
+def test_law_rises_a_quarter_from_cold_to_hot_through_its_centre():
+    assert pump.law_product(125) / pump.law_product(-40) == pytest.approx(1.25)
+    assert pump.law_product(25) == pytest.approx(22.5e-6)
+    assert pump.law_product(125) > pump.law_product(25) > pump.law_product(-40)
+
+
+def test_law_error_follows_the_resistor_and_the_temperature_with_their_signs():
+    assert pump.law_error(22.5e-6, 1.0, 25) == pytest.approx(0.0, abs=1e-9)
+    # a reference that follows 1/R holds Icp x R1
+    assert pump.law_error(22.5e-6 / 1.2, 1.2, 25) == pytest.approx(0.0, abs=1e-9)
+    # hot needs more current, cold less
+    hot = pump.law_product(125)
+    assert pump.law_error(hot, 1.0, 125) == pytest.approx(0.0, abs=1e-9)
+    assert pump.law_error(22.5e-6, 1.0, 125) < -10
+    assert pump.law_error(22.5e-6, 1.0, -40) > 9
+    assert pump.law_error(45e-6, 1.0, 25) == pytest.approx(100.0)
+    assert pump.law_error(11.25e-6, 1.0, 25) == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("current, rscale, temperature",
+                         [(0.0, 1.0, 25), (22.5e-6, 0.0, 25), (float("nan"), 1.0, 25),
+                          (22.5e-6, 1.0, 150), (22.5e-6, 1.0, -55)])
+def test_law_error_rejects_garbled_inputs(current, rscale, temperature):
+    with pytest.raises(BenchError):
+        pump.law_error(current, rscale, temperature)
