@@ -31,11 +31,12 @@ unit:
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
 
-# Run two benches at a time, as on the two-core machine that the CPU budget is set for.
+# Run a bench for every two cores present, at least two.
 # Eight at once on eight cores took each bench two to three times its CPU time alone.
+JOBS ?= $(shell cores=$$(nproc); jobs=$$((cores / 2)); [ $$jobs -lt 2 ] && jobs=2; echo $$jobs)
 signoff:
-	@echo "== sign-off"
-	signoff run -j 2 $(CONFIG)
+	@echo "== sign-off: $(JOBS) benches at a time on $(shell nproc) cores"
+	signoff run -j $(JOBS) $(CONFIG)
 
 pending:
 	@echo "== open items (signoff/pending)"
