@@ -98,8 +98,10 @@ module band_search #(
                 default: state <= IDLE;
             endcase
 
+            // Restart, dropping the done of a search that was cut
             if (start) begin
                 timer <= '0;
+                done  <= 1'b0;
                 state <= PRESET;
             end
         end

@@ -33,8 +33,9 @@ module sequencer #(
 
     localparam int BIAS_CYCLES = 256;
     localparam int HOLD_CYCLES = 16;
+    localparam int STOP_CYCLES = 2;
 
-    typedef enum logic [3:0] {OFF, BIAS, HALT, SEARCH, CLOSE, LOCK_WAIT, OFFSET_NULL, LOCKED, LOST} state_t;
+    typedef enum logic [3:0] {OFF, BIAS, HALT, SEARCH, CLOSE, LOCK_WAIT, OFFSET_NULL, LOCKED, LOST, STOP} state_t;
 
     state_t     state;
     state_t     state_next;
@@ -60,7 +61,10 @@ module sequencer #(
                              refuse       = !word_valid;
                              state_next   = HALT;
                          end
-            SEARCH:      if (search_done) state_next = CLOSE;
+            // Take the result of the search started last
+            // A done from a search that a hop or a disable cut can meet the new search_start;
+            // band_search clears done on start, so done with search_start low is the new search's.
+            SEARCH:      if (search_done && !search_start) state_next = CLOSE;
             CLOSE:       state_next = LOCK_WAIT;
             LOCK_WAIT:   if (in_lock) state_next = OFFSET_NULL;
                          else if (give_up) retry_search = 1'b1;
@@ -69,16 +73,24 @@ module sequencer #(
             LOCKED:      if (!in_lock) state_next = LOST;
             LOST:        if (in_lock) state_next = LOCKED;
                          else if (give_up) retry_search = 1'b1;
+            STOP:        if (timer == 8'(STOP_CYCLES - 1)) state_next = OFF;
             default:     ;
         endcase
 
         // Hop on request
-        if (hop && state != OFF && state != BIAS) begin
+        if (hop && state != OFF && state != BIAS && state != STOP) begin
             start_search = word_valid;
             refuse       = !word_valid;
         end
         if (start_search || retry_search) state_next = SEARCH;
-        if (!enable) state_next = OFF;
+
+        // Close the clock gate before en falls
+        // The output buffer closes its gate from en at once, which cuts a pulse; with clk_gate
+        // low first, the gate closes on a falling clock edge while the ring still runs.
+        if (!enable && state != STOP) begin
+            if (clk_gate) state_next = STOP;
+            else          state_next = OFF;
+        end
     end
 
     // Step the state and register the pins
