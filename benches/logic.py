@@ -20,6 +20,8 @@ LEARN_CYCLES = 20000
 HOP_LIMIT_US = 4.0
 GAIN_TOLERANCE = 0.02
 SMALL_DTC_SCALE = 0.45         # true gain about 285, past the 8-bit gain
+SEARCH_END_CYCLES = range(447, 455)   # the search from 16.2 to 10.0 ends 450 to 451 cycles after its HOP write
+STOP_LEAD_CYCLES = 2
 
 
 class CaseFailure(Exception):
@@ -85,6 +87,44 @@ def hop_settle_us(run, target, written):
     table = runner.records(run)
     n, f = target
     return runner.settle_time(table[:, 1], table[:, 3], (n + f / 65536) * runner.REFERENCE_HZ, written) * 1e6
+
+
+def level_at(run, name, time):
+    """Level of a traced pin at a time, from its last trace at or before it."""
+    levels = [level for when, pin, level in run.traces if pin == name and when <= time]
+    if not levels:
+        raise CaseFailure(f"{name} has no trace by {time * 1e9:.3f} ns")
+    return levels[-1]
+
+
+def nearest_band(path, target_hz):
+    """The band whose ring runs nearest a target at vmid and the file's own temperature."""
+    rows = [line.split() for line in path.read_text().splitlines()]
+    single = {fields[0]: float(fields[1]) for fields in rows if fields[:1] in (["temp"], ["vmid"])}
+    if set(single) != {"temp", "vmid"}:
+        raise CaseFailure(f"{path.name} lacks its temp or vmid record")
+    found = {int(fields[2]): float(fields[4]) for fields in rows
+             if fields[:1] == ["ring"] and float(fields[1]) == single["temp"] and float(fields[3]) == single["vmid"]}
+    if sorted(found) != list(range(16)):
+        raise CaseFailure(f"{path.name} holds the ring at vmid for bands {sorted(found)}, not 0 to 15")
+    return min(found, key=lambda band: abs(found[band] / target_hz - 1))
+
+
+def closed_band_changes(run, after):
+    """Times of the band changes after a time at which preset was low."""
+    bands = [time for time, pin, _ in run.traces if pin == "band" and time > after]
+    if not bands:
+        raise CaseFailure(f"no band changed after {after * 1e9:.3f} ns")
+    return [time for time in bands if level_at(run, "preset", time) == 0]
+
+
+def gate_lead_cycles(run, written):
+    """Reference cycles from the fall of clk_gate to the fall of en, both after a write."""
+    gate = run.first("clk_gate", 0, written)
+    en = run.first("en", 0, written)
+    if gate is None or en is None:
+        raise CaseFailure(f"{'clk_gate' if gate is None else 'en'} did not fall after the write")
+    return (en - gate) * runner.REFERENCE_HZ
 
 
 # cases
@@ -187,6 +227,54 @@ def clock_gate(folder):
           "clk_gate did not rise again with locked")
 
 
+def hop_at_search_end(folder):
+    """A second HOP over eight cycles around the end of a search: preset holds and the nearest band locks."""
+    target = 12 * runner.REFERENCE_HZ
+    nearest = nearest_band(SYNTHETIC, target)
+    misses = []
+    for cycles in SEARCH_END_CYCLES:
+        script = runner.start(16, 13107) + ["run 2000", fcw(10, 0), f"write {CTRL} {EN | HOP | LMS_EN}",
+                                            f"run {cycles}", fcw(12, 0), f"write {CTRL} {EN | HOP | LMS_EN}",
+                                            f"until locked 1 {LOCK_LIMIT}", "run 500", "probe", "pins", "finish"]
+        run = runner.simulate(folder, SYNTHETIC, script, f"hop_at_search_end_{cycles}")
+        run.waited(0)
+        written = [time for address, value, time in run.writes if address == CTRL and value & HOP][1]
+        if run.waits[1][0] != "until":
+            misses.append(f"{cycles} cycles: no lock")
+            continue
+        closed = closed_band_changes(run, written)
+        band, vc = run.pins[-1]["band"], run.probes[0]["vc"]
+        say(f"  second HOP {cycles} cycles after the first: {len(closed)} band changes with preset low, "
+            f"band {band} (nearest {nearest}) at Vc {vc:.3f} V")
+        if closed:
+            misses.append(f"{cycles} cycles: {len(closed)} band changes with preset low")
+        if band != nearest or not runner.WINDOW[0] <= vc <= runner.WINDOW[1]:
+            misses.append(f"{cycles} cycles: band {band} at {vc:.3f} V")
+    check(not misses, "; ".join(misses))
+
+
+def disable(folder):
+    """CTRL = 0 from LOCKED and from LOST: clk_gate falls at least two cycles before en, and a start from LOCKED locks."""
+    # Leave the divider stopped in the LOST case: a restart of the model's divider after a stop
+    # aborts the run with a Verilator timing error, on the logic before and after the stop state
+    restart = [f"write {CTRL} {EN | LMS_EN}", f"until locked 1 {LOCK_LIMIT}"]
+    for name, lead_in, tail in (("LOCKED", [], restart), ("LOST", ["stop 1", "until locked 0 2000", "run 100"], [])):
+        script = runner.start(16, 13107) + ["run 2000", *lead_in, f"read {STATUS}", f"write {CTRL} 0", "run 50",
+                                            *tail, "finish"]
+        run = runner.simulate(folder, SYNTHETIC, script, f"disable_{name.lower()}")
+        run.waited(0)
+        value = status(run, 0)
+        check(bool(value & LOCKED) == (name == "LOCKED") and bool(value & LOL) == (name == "LOST"),
+              f"from {name}: STATUS {value:#x} before the disable")
+        written = [time for address, value, time in run.writes if address == CTRL and value == 0][-1]
+        check(level_at(run, "clk_gate", written) == 1, f"from {name}: clk_gate was closed before the disable")
+        lead = gate_lead_cycles(run, written)
+        say(f"  from {name}: clk_gate fell {lead:.2f} reference cycles before en")
+        check(lead >= STOP_LEAD_CYCLES - 1e-3, f"from {name}: clk_gate fell {lead:.2f} cycles before en")
+        if tail:
+            check(run.waits[-1][0] == "until", f"from {name}: the new start did not lock")
+
+
 def calibration_failure(folder):
     """A DTC too short for the VCO period sets CAL_FAIL and G keeps its last good value."""
     params = variant(folder, "short_dtc", dtc_scale=SMALL_DTC_SCALE)
@@ -257,8 +345,8 @@ def stopped_divider(folder):
     check(status(run, 1) & LOL and not status(run, 1) & LOCKED, f"STATUS {status(run, 1):#x} after the stop")
 
 
-CASES = [finding_1, finding_2, finding_3, finding_7, clock_gate, calibration_failure, refused_word, reset_in_hop,
-         stopped_divider]
+CASES = [finding_1, finding_2, finding_3, finding_7, clock_gate, hop_at_search_end, disable, calibration_failure,
+         refused_word, reset_in_hop, stopped_divider]
 
 
 def bench():

@@ -1,0 +1,77 @@
+"""Logic bench measurements"""
+
+import pytest
+
+import logic
+from logic import CaseFailure
+
+NS = 1e-9
+
+
+def run_of(traces):
+    """A run that holds only traces, in time order."""
+    return logic.runner.Run(traces=sorted(traces))
+
+
+def test_level_is_the_last_trace_at_or_before_the_time():
+    print("preset high at 0, low at 1 ns, band at 0.5 ns")
+    run = run_of([(0.0, "preset", 1), (1 * NS, "preset", 0), (0.5 * NS, "band", 3)])
+    assert logic.level_at(run, "preset", 0.5 * NS) == 1
+    assert logic.level_at(run, "preset", 1 * NS) == 0
+    assert logic.level_at(run, "preset", 9 * NS) == 0
+    assert logic.level_at(run, "band", 0.5 * NS) == 3
+
+
+def test_level_before_any_trace_fails():
+    run = run_of([(1 * NS, "preset", 0), (0.0, "band", 8)])
+    with pytest.raises(CaseFailure):
+        logic.level_at(run, "preset", 0.5 * NS)
+
+
+def test_nearest_band_of_the_synthetic_set():
+    # 6.3616 GHz x 0.92^band at vmid: band 9 gives 3.004 GHz, band 11 2.543 and band 12 2.339
+    print("nearest bands of 3.0, 2.5 and 6.4 GHz in the synthetic set")
+    assert logic.nearest_band(logic.SYNTHETIC, 3.0e9) == 9
+    assert logic.nearest_band(logic.SYNTHETIC, 2.5e9) == 11
+    assert logic.nearest_band(logic.SYNTHETIC, 6.4e9) == 0
+
+
+@pytest.mark.parametrize("drop", ["ring 25 9 0.35", "vmid", "temp"])
+def test_nearest_band_needs_every_band_and_record(tmp_path, drop):
+    lines = [line for line in logic.SYNTHETIC.read_text().splitlines() if not line.startswith(drop)]
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CaseFailure):
+        logic.nearest_band(path, 3.0e9)
+
+
+def test_band_changes_with_preset_low_are_found():
+    print("preset falls at 10 ns; bands change at 4, 8 and 12 ns after a write at 2 ns")
+    traces = [(0.0, "preset", 1), (10 * NS, "preset", 0), (0.0, "band", 8), (4 * NS, "band", 4),
+              (8 * NS, "band", 6), (12 * NS, "band", 5)]
+    assert logic.closed_band_changes(run_of(traces), 2 * NS) == [12 * NS]
+    traces[1] = (14 * NS, "preset", 0)
+    assert logic.closed_band_changes(run_of(traces), 2 * NS) == []
+
+
+def test_band_changes_need_a_change_after_the_write():
+    traces = [(0.0, "preset", 1), (0.0, "band", 8), (4 * NS, "band", 4)]
+    with pytest.raises(CaseFailure):
+        logic.closed_band_changes(run_of(traces), 5 * NS)
+
+
+def test_gate_lead_in_both_orders():
+    print("clk_gate falls at 10 ns and en at 18 ns, then swapped")
+    traces = [(0.0, "clk_gate", 1), (0.0, "en", 1), (1 * NS, "en", 0), (2 * NS, "en", 1),
+              (10 * NS, "clk_gate", 0), (18 * NS, "en", 0)]
+    assert logic.gate_lead_cycles(run_of(traces), 5 * NS) == pytest.approx(2.0)
+    swapped = [(time, {"clk_gate": "en", "en": "clk_gate"}[pin], level) for time, pin, level in traces]
+    assert logic.gate_lead_cycles(run_of(swapped), 5 * NS) == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("missing", ["clk_gate", "en"])
+def test_gate_lead_needs_both_falls(missing):
+    traces = [(0.0, "clk_gate", 1), (0.0, "en", 1), (10 * NS, "clk_gate", 0), (18 * NS, "en", 0)]
+    traces = [trace for trace in traces if not (trace[1] == missing and trace[2] == 0)]
+    with pytest.raises(CaseFailure):
+        logic.gate_lead_cycles(run_of(traces), 5 * NS)
