@@ -10,8 +10,10 @@ from spice import BenchError, cpu_minutes, figure, main, say
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT_BITS = 66
-SAMPLES = 4
-SUMMARY = re.compile(r"^reset_tb: output_bits (\d+) samples (\d+) unknown_outputs (\d+)$", re.MULTILINE)
+SAMPLES = 401                  # one in reset, then after each reference edge for 200 cycles
+MAPPED_WORDS = 23              # CTRL to OFFSET and KBAND 0 to 15
+SUMMARY = re.compile(r"^reset_tb: output_bits (\d+) samples (\d+) mapped_reads (\d+) unknown_outputs (\d+)$",
+                     re.MULTILINE)
 
 
 def sources(root=ROOT):
@@ -27,10 +29,10 @@ def unknown_outputs(stdout):
     found = SUMMARY.findall(stdout)
     if len(found) != 1:
         raise BenchError("the reset testbench printed no single summary")
-    bits, samples, unknown = (int(value) for value in found[0])
-    if bits != OUTPUT_BITS or samples != SAMPLES:
-        raise BenchError(f"the testbench checked {bits} bits in {samples} samples, "
-                         f"expected {OUTPUT_BITS} in {SAMPLES}")
+    bits, samples, reads, unknown = (int(value) for value in found[0])
+    if bits != OUTPUT_BITS or samples != SAMPLES or reads != MAPPED_WORDS:
+        raise BenchError(f"the testbench checked {bits} bits in {samples} samples and {reads} register reads, "
+                         f"expected {OUTPUT_BITS} in {SAMPLES} and {MAPPED_WORDS}")
     return unknown
 
 
@@ -45,7 +47,7 @@ def simulate(run):
                             + [str(path) for path in sources()], capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
-    say("running reset with every input driven")
+    say("running reset with every input driven, sampling for 200 cycles after release")
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
     (run / "reset_tb.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -4,6 +4,11 @@
 
 module reset_tb;
 
+    localparam int WATCH_CYCLES = 200;
+    localparam int READ_SPACING = 8;
+    // CTRL to OFFSET, then KBAND 0 to 15
+    localparam int WORDS = 23;
+
     logic ref_clk = 0, rst_n = 0, psel = 0, penable = 0, pwrite = 0;
     logic [7:0] paddr = 8'h10;
     logic [31:0] pwdata = 32'h0;
@@ -17,6 +22,7 @@ module reset_tb;
     logic [65:0] outputs;
     logic [65:0] unknown = '0;
     int samples = 0;
+    int mapped_reads = 0;
 
     duffel_clock_logic dut (.*);
 
@@ -30,32 +36,54 @@ module reset_tb;
     always @(posedge ref_d) early <= #40 !early;
 
     // Mark each output bit that is X or Z
-    task automatic sample(input string when);
+    task automatic sample();
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
-            if ($isunknown(outputs[bit_index])) unknown[bit_index] = 1'b1;
+            if ($isunknown(outputs[bit_index]) && !unknown[bit_index]) begin
+                unknown[bit_index] = 1'b1;
+                $display("unknown output bit %0d first at %0d ns", bit_index, $time / 1000);
+            end
         samples++;
-        $display("sampled %s at %0t ns: %0d unknown so far", when, $time / 1000, $countones(unknown));
+    endtask
+
+    // Address of each mapped word
+    function automatic logic [7:0] word_address(input int index);
+        return index < 7 ? 8'(4 * index) : 8'(8'h20 + 4 * (index - 7));
+    endfunction
+
+    // Read one word, counting it if it answers without an error
+    task automatic read(input logic [7:0] address);
+        @(posedge ref_clk) #100 begin psel = 1; pwrite = 0; paddr = address; end
+        @(posedge ref_clk) #100 penable = 1;
+        #1000 if (!pslverr) mapped_reads++;
+        else $display("read of %h answered with an error", address);
+        @(posedge ref_clk) #100 begin psel = 0; penable = 0; end
     endtask
 
     initial begin
         // Hold reset for 16 reference cycles
         repeat (16) @(posedge ref_clk);
-        #1000 sample("in reset");
+        #1000 sample();
+        $display("sampled in reset: %0d unknown", $countones(unknown));
 
-        // Release and read STATUS
+        // Release, sample after every reference edge and read every mapped word
         rst_n = 1;
-        repeat (4) @(posedge ref_clk);
-        #1000 sample("after release");
-        psel = 1;
-        @(posedge ref_clk) #100 penable = 1;
-        #1000 sample("in a STATUS read");
-        @(posedge ref_clk) #100 begin psel = 0; penable = 0; end
-        #1000 sample("after the read");
+        fork
+            for (int cycle = 1; cycle <= WATCH_CYCLES; cycle++) begin
+                repeat (2) begin
+                    @(ref_clk);
+                    #1000 sample();
+                end
+                if (cycle % 50 == 0)
+                    $display("sampled %0d cycles after release: %0d unknown so far", cycle, $countones(unknown));
+            end
+            for (int index = 0; index < WORDS; index++) begin
+                repeat (READ_SPACING - 3) @(posedge ref_clk);
+                read(word_address(index));
+            end
+        join
 
-        for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
-            if (unknown[bit_index]) $display("unknown output bit %0d", bit_index);
-        $display("reset_tb: output_bits %0d samples %0d unknown_outputs %0d", $bits(outputs), samples,
-                 $countones(unknown));
+        $display("reset_tb: output_bits %0d samples %0d mapped_reads %0d unknown_outputs %0d", $bits(outputs),
+                 samples, mapped_reads, $countones(unknown));
         $finish;
     end
 

@@ -114,17 +114,26 @@ def test_reset_bench_finds_no_unknown_output(tmp_path):
     assert re.search(r"^cpu_minutes = [0-9.e+-]+$", result.stdout, re.MULTILINE)
 
 
-def test_reset_bench_catches_an_unreset_register(tmp_path):
+# Unknown output bits of each planted fault: clk_gate; icp and ICP bits 7:0; DTC bits 11:8
+@pytest.mark.parametrize("name, bits", [("clock_gate_unreset", 1), ("icp_k_unreset", 14), ("mu_unreset", 4)])
+def test_reset_bench_catches_an_unreset_register(tmp_path, name, bits):
     need("patch")
     copy_project(tmp_path / "copy")
-    patch = ROOT / "tests/faults/clock_gate_unreset.patch"
+    patch = ROOT / f"tests/faults/{name}.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     subprocess.run(["patch", "-p1", "--forward", "-d", tmp_path / "copy", "-i", patch], check=True)
     result = reset_bench(tmp_path / "copy", tmp_path / "run")
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     found = re.search(r"^unknown_outputs = (\d+)$", result.stdout, re.MULTILINE)
-    assert found and int(found.group(1)) == 1
+    assert found and int(found.group(1)) == bits
+
+
+def test_every_reset_fault_is_configured():
+    text = (ROOT / "signoff/duffel_clock.toml").read_text()
+    for name in ("clock_gate_unreset", "icp_k_unreset", "mu_unreset"):
+        entry = f'name = "{name}"\npatch = "tests/faults/{name}.patch"\nfails = "spec:logic_reset"\n'
+        assert entry in text, name
 
 
 def test_reset_bench_fails_without_icarus(tmp_path):
@@ -139,10 +148,12 @@ def test_reset_bench_fails_without_icarus(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "",
-    "reset_tb: output_bits 66 samples 4 unknown_outputs\n",
-    "reset_tb: output_bits 66 samples 3 unknown_outputs 0\n",
-    "reset_tb: output_bits 65 samples 4 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 4 unknown_outputs 0\nreset_tb: output_bits 66 samples 4 unknown_outputs 0\n",
+    "reset_tb: output_bits 66 samples 401 mapped_reads 23 unknown_outputs\n",
+    "reset_tb: output_bits 66 samples 4 mapped_reads 23 unknown_outputs 0\n",
+    "reset_tb: output_bits 66 samples 401 mapped_reads 1 unknown_outputs 0\n",
+    "reset_tb: output_bits 66 samples 401 unknown_outputs 0\n",
+    "reset_tb: output_bits 65 samples 401 mapped_reads 23 unknown_outputs 0\n",
+    "reset_tb: output_bits 66 samples 401 mapped_reads 23 unknown_outputs 0\n" * 2,
 ])
 def test_reset_summary_must_be_whole(text):
     with pytest.raises(BenchError):
@@ -150,7 +161,8 @@ def test_reset_summary_must_be_whole(text):
 
 
 def test_reset_summary_is_read():
-    assert reset.unknown_outputs("sampled\nreset_tb: output_bits 66 samples 4 unknown_outputs 3\n") == 3
+    assert reset.unknown_outputs("sampled\nreset_tb: output_bits 66 samples 401 mapped_reads 23 "
+                                 "unknown_outputs 3\n") == 3
 
 
 @pytest.mark.parametrize("flip, offset, valid", [(21, 5, 1), (6, -10, 1), (32, 15, 0), (0, -16, 0)])
