@@ -114,10 +114,15 @@ values are the mean tuning gains of the ring bench at tt (schematic); you can wr
 
 You start a hop by writing FCW and then CTRL.HOP. The sequencer closes the clk_out gate and drops
 `locked` before the first band change, rescales G by the ratio of the old and new words, and runs
-steps 2 to 5 again. A word outside 10.0 to 18.0 sets SEARCH_FAIL and changes nothing else. Two
-consecutive windows that miss 64 set LOL; after 16 windows without lock the sequencer searches
-again. CAL_FAIL sets when G pins at 0 or 255 or `early` stays outside 25 to 75% of 1024 updates,
-and the last good G is kept.
+steps 2 to 5 again. A HOP written during a search restarts it, and the sequencer takes only the
+result of the search it started last. A word outside 10.0 to 18.0 sets SEARCH_FAIL and changes
+nothing else. Two consecutive windows that miss 64 set LOL; after 16 windows without lock the
+sequencer searches again. CAL_FAIL sets when G pins at 0 or 255 or `early` stays outside 25 to 75%
+of 1024 updates, and the last good G is kept.
+
+You stop the block by writing CTRL.EN = 0. If clk_gate is open, the sequencer closes it and drops
+`locked` first and lowers en two reference cycles later, so that the gate closes on a falling
+clock edge while the ring still runs.
 
 ## Model
 
