@@ -1,11 +1,33 @@
 """Logic bench measurements"""
 
+import importlib.util
+import sys
+from pathlib import Path
+
 import pytest
 
-import logic
-from logic import CaseFailure
-
+ROOT = Path(__file__).resolve().parents[1]
 NS = 1e-9
+
+
+def load_bench():
+    """benches/logic.py, with the import path put back.
+
+    The bench puts model/ first on the path, and model/loop.py would then hide benches/loop.py
+    from the tests collected after this one.
+    """
+    saved = list(sys.path)
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        sys.path[:] = saved
+    return module
+
+
+logic = load_bench()
+CaseFailure = logic.CaseFailure
 
 
 def run_of(traces):
