@@ -258,6 +258,7 @@ def disable(folder):
     # Leave the divider stopped in the LOST case: a restart of the model's divider after a stop
     # aborts the run with a Verilator timing error, on the logic before and after the stop state
     restart = [f"write {CTRL} {EN | LMS_EN}", f"until locked 1 {LOCK_LIMIT}"]
+    misses = []
     for name, lead_in, tail in (("LOCKED", [], restart), ("LOST", ["stop 1", "until locked 0 2000", "run 100"], [])):
         script = runner.start(16, 13107) + ["run 2000", *lead_in, f"read {STATUS}", f"write {CTRL} 0", "run 50",
                                             *tail, "finish"]
@@ -270,9 +271,11 @@ def disable(folder):
         check(level_at(run, "clk_gate", written) == 1, f"from {name}: clk_gate was closed before the disable")
         lead = gate_lead_cycles(run, written)
         say(f"  from {name}: clk_gate fell {lead:.2f} reference cycles before en")
-        check(lead >= STOP_LEAD_CYCLES - 1e-3, f"from {name}: clk_gate fell {lead:.2f} cycles before en")
-        if tail:
-            check(run.waits[-1][0] == "until", f"from {name}: the new start did not lock")
+        if lead < STOP_LEAD_CYCLES - 1e-3:
+            misses.append(f"from {name}: clk_gate fell {lead:.2f} cycles before en")
+        if tail and run.waits[-1][0] != "until":
+            misses.append(f"from {name}: the new start did not lock")
+    check(not misses, "; ".join(misses))
 
 
 def calibration_failure(folder):
