@@ -312,23 +312,27 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - A second HOP write that lands as a band search ends closes the loop on the old search's
        result and can lock outside the Vc window.
      - high
-     - Not made yet: the search clears its done flag on start, and the sequencer takes a result
-       only from the search it started last.
-     - Pending (``review_33``).
+     - The search clears its done flag on start, and the sequencer takes search_done only while
+       search_start is low, so a result comes only from the search it started last.
+     - Logic bench case ``hop_at_search_end``: the second HOP swept over 447 to 454 cycles after the
+       first; preset high at every band change and the nearest band locked (band 9 at 0.351 V with
+       the synthetic set). It fails at 450 and 451 cycles on the logic before the fix.
    * - 34
      - The reset test samples four times within about six cycles of release and reads only STATUS,
        so copies of regs.sv without the reset of icp_k or mu pass.
      - medium
-     - Not made yet: sample every output every reference cycle for about 200 cycles and read every
-       mapped register.
-     - Pending (``review_34``).
+     - The test samples every output after each reference edge for 200 cycles after release and
+       reads all 23 mapped words in that time.
+     - Planted faults ``icp_k_unreset`` and ``mu_unreset`` fail row ``logic_reset`` (14 and 4
+       unknown bits) and pass the old test; unit tests apply each to a copy.
    * - 35
      - CTRL = 0 while locked drops clk_gate and en on the same reference edge, which cuts the last
        clk_out pulse to a runt.
      - high
-     - Not made yet: a stop state that closes clk_gate at least two reference cycles before en
-       falls.
-     - Pending (``review_35``).
+     - A stop state: from LOCKED or LOST a disable closes clk_gate and drops locked, holds en high
+       two reference cycles, then goes to OFF.
+     - Logic bench case ``disable``: clk_gate falls two reference cycles before en from LOCKED and
+       from LOST (0 cycles before the fix). The clock_gate bench case is pending (``review_35``).
    * - 36
      - The model's thermal ramp holds the pump, filter and vmid at the corner's temperature while
        the ring and DTC follow the ramp.
