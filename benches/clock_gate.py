@@ -37,6 +37,16 @@ LARGEST_GAP = 1.5 / PHASES
 WIDTH_SHARE = 0.4
 RAIL_SHARE = 0.1
 STEPS = ("2.5p", "2p", "1.5p")
+# Disable case: supply to en, en rise to gate open, periods open and closed before en falls, watch
+# after en falls. The sequencer closes the gate at least two reference cycles (8 ns) before en
+# falls; the bench waits two VCO periods instead, since the gate is static from 1.2 periods after
+# a close (row clock_gate_action), which keeps each of the 17 runs short.
+DISABLE_EN = SUPPLY_READY
+DISABLE_OPEN = 1e-9
+DISABLE_OPEN_PERIODS = 3
+DISABLE_CLOSED_PERIODS = 2
+DISABLE_WATCH = 5e-9
+STOP_PERIODS = 4
 
 
 def check_wave(time_axis, signal):
@@ -190,6 +200,83 @@ def toggle_phases(vco_rises, moments):
     return phase, gap
 
 
+def disable_times(period, en_time, cycles=PAIRS, phases=PHASES, closed_periods=DISABLE_CLOSED_PERIODS):
+    """Gate open, gate close and en fall of each run: all runs raise en at en_time and open and
+    close the gate alike, and run k drops en closed_periods plus k/phases of a period after its close."""
+    if not (numpy.isfinite(period) and period > 0):
+        raise BenchError("disable_times: the period must be positive")
+    opens = numpy.full(cycles, en_time + DISABLE_OPEN)
+    closes = opens + DISABLE_OPEN_PERIODS * period
+    falls = closes + closed_periods * period + numpy.arange(cycles) * period / phases
+    return opens, closes, falls
+
+
+def stop_phase(vco_rises, moment, periods=STOP_PERIODS, tolerance=0.1):
+    """Phase of a moment after the last clk_vco rise before it, in the mean of the periods that
+    clk_vco ran just before.
+
+    Use it where the ring stops after the moment, so that no rise follows to close the period.
+    The periods before the moment must agree within tolerance, and the moment must fall within
+    1 + tolerance of a period after the last rise.
+    """
+    vco_rises = numpy.asarray(vco_rises, dtype=float)
+    if vco_rises.ndim != 1 or not numpy.isfinite(moment) or not numpy.all(numpy.isfinite(vco_rises)):
+        raise BenchError("stop_phase: clk_vco rises and the moment must be finite, the rises 1-D")
+    if numpy.any(numpy.diff(vco_rises) <= 0):
+        raise BenchError("stop_phase: clk_vco rises must rise in time")
+    last = int(numpy.searchsorted(vco_rises, moment, side="right")) - 1
+    if last < periods:
+        raise BenchError(f"stop_phase: fewer than {periods + 1} clk_vco rises before {moment:g} s")
+    before = numpy.diff(vco_rises[last - periods:last + 1])
+    mean = float(before.mean())
+    if before.max() - before.min() > tolerance * mean:
+        raise BenchError(f"stop_phase: clk_vco is not steady before {moment:g} s")
+    phase = (moment - vco_rises[last]) / mean
+    if phase >= 1 + tolerance:
+        raise BenchError(f"stop_phase: clk_vco stopped before {moment:g} s")
+    return phase % 1.0
+
+
+def largest_gap(phases):
+    """Largest gap between phases, in periods, around the circle."""
+    phases = numpy.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not numpy.all(numpy.isfinite(phases)):
+        raise BenchError("largest_gap: two or more finite phases needed")
+    ordered = numpy.sort(phases % 1.0)
+    return max(float(numpy.diff(ordered).max()), float(ordered[0] + 1 - ordered[-1]))
+
+
+def disable_runts(time_axis, signal, vdd, half_period, closes, falls, watch=DISABLE_WATCH):
+    """Runt pulses after each gate close until watch after the en fall that follows it."""
+    closes = numpy.asarray(closes, dtype=float)
+    falls = numpy.asarray(falls, dtype=float)
+    if closes.ndim != 1 or closes.size == 0 or closes.shape != falls.shape:
+        raise BenchError("disable_runts: each close needs one en fall")
+    if numpy.any(falls <= closes):
+        raise BenchError("disable_runts: en falls before its close")
+    if numpy.any(closes[1:] <= falls[:-1] + watch):
+        raise BenchError("disable_runts: a cycle closes before the last one's watch ends")
+    return [runt_pulses(*window(time_axis, signal, close, fall + watch), vdd, half_period)
+            for close, fall in zip(closes, falls)]
+
+
+def disable_misses(out_rises, opens, closes, falls, period, latency_periods=LATENCY_PERIODS):
+    """Openings of the gate in which clk_out does not rise, and closes after which it still rises
+    from latency_periods later until en falls."""
+    out_rises = numpy.asarray(out_rises, dtype=float)
+    opens, closes, falls = (numpy.asarray(times, dtype=float) for times in (opens, closes, falls))
+    if opens.size == 0 or not opens.shape == closes.shape == falls.shape:
+        raise BenchError("disable_misses: each cycle needs an open, a close and an en fall")
+    if numpy.any(closes <= opens) or numpy.any(falls <= closes) or numpy.any(opens[1:] <= falls[:-1]):
+        raise BenchError("disable_misses: times out of order")
+    misses = 0
+    for opening, close, fall in zip(opens, closes, falls):
+        ran = numpy.any((out_rises > opening) & (out_rises < close))
+        late = numpy.any((out_rises > close + latency_periods * period) & (out_rises < fall))
+        misses += int(not ran) + int(late)
+    return misses
+
+
 def gate_misses(out_rises, closes, opens, period, latency_periods=LATENCY_PERIODS, reopen_periods=0.4):
     """Closes after which clk_out still rises, and opens after which it does not.
 
@@ -237,21 +324,30 @@ def pwl(points):
     return " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points)
 
 
-def write_stimulus(run, vdd, en_time, gate_changes):
-    """en and clk_gate register outputs through 1 kOhm with 20 ps edges; clk_gate starts high."""
-    en_points = [(0, 0), (en_time, 0), (en_time + EDGE, vdd)]
-    level = vdd
-    gate_points = [(0, 0), (SUPPLY_RAMP, level)]
-    for moment, new in gate_changes:
-        gate_points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new * vdd)]
+def steps(points, changes, level, vdd):
+    """PWL points that move to each (moment, 0 or 1) with an edge centred on the moment."""
+    for moment, new in changes:
+        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new * vdd)]
         level = new * vdd
+    return points
+
+
+def write_stimulus(run, vdd, en_time, gate_changes, en_changes=(), gate_first=1, preset=1):
+    """en, clk_gate and preset register outputs through 1 kOhm with 20 ps edges; en rises at
+    en_time and then makes en_changes, clk_gate comes up with the supply at gate_first, and
+    preset holds its level: high, as the sequencer holds it while en is low and through the bias
+    wait, or low, as while locked."""
+    en_points = steps([(0, 0), (en_time, 0), (en_time + EDGE, vdd)], en_changes, vdd, vdd)
+    gate_points = steps([(0, 0), (SUPPLY_RAMP, gate_first * vdd)], gate_changes, gate_first * vdd, vdd)
     lines = ["* register outputs",
              f"Ven en_register 0 pwl({pwl(en_points)})",
              "Ren en_register en 1k",
              f"Vgate gate_register 0 pwl({pwl(gate_points)})",
              "Rgate gate_register clk_gate 1k",
+             f"Rpreset {'register_high' if preset else 'register_low'} preset 1k",
              "Cw_en en 0 {cwire*cscale}",
-             "Cw_clk_gate clk_gate 0 {cwire*cscale}"]
+             "Cw_clk_gate clk_gate 0 {cwire*cscale}",
+             "Cw_preset preset 0 {cwire*cscale}"]
     (run / "stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -269,13 +365,13 @@ def write_load(run, with_divider):
     (run / "load.spice").write_text("\n".join(lines) + "\n")
 
 
-def simulate(env, name, en_time, gate_changes, stop, with_divider=True):
+def simulate(env, name, en_time, gate_changes, stop, with_divider=True, en_changes=(), gate_first=1, preset=1):
     """One transient of the ring, buffer and divider; returns its waveforms."""
     run = spice.folder(env["dir"], name)
     spice.filter_start(run, "xring")
-    write_stimulus(run, env["vdd"], en_time, gate_changes)
+    write_stimulus(run, env["vdd"], en_time, gate_changes, en_changes, gate_first, preset)
     write_load(run, with_divider)
-    say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes")
+    say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes, {len(en_changes)} en changes")
     for step in STEPS:
         params = {"vc": CONTROL, "tstop": stop, "tmax": step}
         try:
@@ -375,8 +471,42 @@ def body():
         f"{open_gap * PHASES:.2f} sixteenths; {runts} runts on clk_out, {vco_runts} on clk_vco, "
         f"{divider_runts} on clk_div, {misses} misses")
 
+    # Drop en at every phase after the gate has closed
+    # Give each phase its own run, with the gate closed at start as the sequencer starts the block.
+    # In one run with 17 stops the header filter drifted through its resistor in each stop, and the
+    # ring ran 1.5% slower by the last cycle at tt: the phases' steps grew to 1.4 sixteenths at ff.
+    # Hold preset low, as in the locked state from which the sequencer stops the block, so that the
+    # filter keeps its operating point. Leave the divider out as in the period run: it loads clk_vco,
+    # a branch apart from clk_out, and it took three quarters of the runs' time.
+    opens, closes, falls = disable_times(period, DISABLE_EN)
+    stop_phases, per_run, closed = [], [], []
+    for index, (opening, close, fall) in enumerate(zip(opens, closes, falls)):
+        waves = simulate(env, f"disable{index:02d}", DISABLE_EN, [(opening, 1), (close, 0)],
+                         fall + DISABLE_WATCH + 2 * EDGE, with_divider=False, en_changes=[(fall, 0)],
+                         gate_first=0, preset=0)
+        en_down = edges(waves, "en", vdd, "fall")
+        gate_up, gate_down = edges(waves, "clk_gate", vdd), edges(waves, "clk_gate", vdd, "fall")
+        if not en_down.size == gate_up.size == gate_down.size == 1:
+            raise BenchError(f"disable run {index}: en fell {en_down.size} times, clk_gate rose "
+                             f"{gate_up.size} and fell {gate_down.size} times, once each set")
+        stop_phases.append(stop_phase(edges(waves, "clk_vco", vdd), en_down[0]))
+        if disable_misses(edges(waves, "clk_out", vdd), gate_up, gate_down, en_down, 2 * half):
+            raise BenchError(f"disable run {index}: clk_out did not run while the gate was open, or "
+                             "still ran after the close: en did not fall on a closed gate")
+        per_run += disable_runts(waves["time"], waves["v(clk_out)"], vdd, half, gate_down, en_down)
+        closed.append((en_down[0] - gate_down[0]) / (2 * half))
+    stop_gap = largest_gap(stop_phases)
+    if stop_gap > LARGEST_GAP:
+        raise BenchError(f"en falls leave a gap of {stop_gap:.3f} of a period between their phases")
+    disabled = sum(per_run)
+    say(f"disable: {PAIRS} en falls {min(closed):.2f} to {max(closed):.2f} periods after the close, "
+        f"largest phase gap {stop_gap * PHASES:.2f} sixteenths; {disabled} runts on clk_out "
+        f"(by run: {' '.join(str(count) for count in per_run)}; phases in sixteenths: "
+        f"{' '.join(f'{phase * PHASES:.1f}' for phase in stop_phases)})")
+
     # Report
     spice.figure("runt_pulses", runts)
+    spice.figure("disable_runts", disabled)
     spice.figure("vco_runt_pulses", vco_runts)
     spice.figure("divider_runt_pulses", divider_runts)
     spice.figure("gate_misses", misses)

@@ -219,3 +219,125 @@ def test_duty_cycle_known_answer():
     assert clock_gate.duty_cycle(rises, rises + 0.3 * PERIOD) == pytest.approx(30.0)
     with pytest.raises(BenchError):
         clock_gate.duty_cycle(rises, rises[::2] + 0.3 * PERIOD)
+
+
+def test_disable_times_step_a_sixteenth_later():
+    opens, closes, falls = clock_gate.disable_times(PERIOD, 0.5e-9, cycles=17)
+    assert opens == pytest.approx(numpy.full(17, 0.5e-9 + clock_gate.DISABLE_OPEN))
+    assert closes - opens == pytest.approx(numpy.full(17, 3 * PERIOD))
+    # The first run drops en 2 periods after its close, the last 3
+    assert falls[0] - closes[0] == pytest.approx(2 * PERIOD)
+    assert falls[-1] - closes[-1] == pytest.approx(3 * PERIOD)
+    assert numpy.diff(falls) == pytest.approx(numpy.full(16, PERIOD / 16))
+    with pytest.raises(BenchError):
+        clock_gate.disable_times(0.0, 0.5e-9)
+
+
+def burst(period, phase, count=8, start=1e-9):
+    """clk_vco rises in a burst of 'count' at a period, the ring stopping after it, and a moment at
+    its phase after the last rise."""
+    rises = start + numpy.arange(count) * period
+    return rises, rises[-1] + phase * period
+
+
+def test_stop_phase_known_answer_in_the_burst_period():
+    for period, phase in ((PERIOD, 0.1), (1.5 * PERIOD, 0.5), (PERIOD, 0.8), (PERIOD, 1.05)):
+        rises, moment = burst(period, phase)
+        assert clock_gate.stop_phase(rises, moment) == pytest.approx(phase % 1.0), (period, phase)
+    # After an earlier burst at another period, only the last periods count
+    rises, moment = burst(PERIOD, 0.25, start=4e-9)
+    earlier, _ = burst(2 * PERIOD, 0.0)
+    assert clock_gate.stop_phase(numpy.concatenate((earlier, rises)), moment) == pytest.approx(0.25)
+
+
+def test_stop_phase_refuses_garbled_input():
+    rises, moment = burst(PERIOD, 0.5)
+    # Past the ring's stop, too few rises before it, a missing rise, rises out of order, no number
+    for bad_rises, bad_moment in ((rises, moment + PERIOD), (rises, rises[2] + 0.5 * PERIOD),
+                                  (numpy.delete(rises, 5), moment), (rises[::-1], moment),
+                                  (rises, numpy.nan), (numpy.append(rises, numpy.nan), moment)):
+        with pytest.raises(BenchError):
+            clock_gate.stop_phase(bad_rises, bad_moment)
+
+
+def test_largest_gap_around_the_circle_in_both_orders():
+    assert clock_gate.largest_gap([0.1, 0.5, 0.8]) == pytest.approx(0.4)
+    assert clock_gate.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert clock_gate.largest_gap([0.9, 0.2, 0.1]) == pytest.approx(0.7)
+    assert clock_gate.largest_gap((numpy.arange(17) + 0.5) / 16) == pytest.approx(1 / 16)
+    assert clock_gate.largest_gap(numpy.arange(8) / 16) == pytest.approx(9 / 16)
+    with pytest.raises(BenchError):
+        clock_gate.largest_gap([0.5])
+    with pytest.raises(BenchError):
+        clock_gate.largest_gap([0.1, numpy.nan])
+
+
+# Disable cycles: clk_out runs from 1 to 2 ns and from 8 to 9 ns, en falls at 2.5 and 9.5 ns
+CLOSES = numpy.array([2e-9, 9e-9])
+FALLS = numpy.array([2.5e-9, 9.5e-9])
+
+
+def disabled(changes=()):
+    """clk_out of two disable cycles on whole pulses, with extra changes."""
+    time_axis, first = clock(start=1e-9, stop=2e-9, record=15e-9)
+    _, second = clock(start=8e-9, stop=9e-9, changes=changes, record=15e-9)
+    return time_axis, numpy.maximum(first, second)
+
+
+def test_disable_runts_clean_cycles():
+    time_axis, signal = disabled()
+    assert clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, FALLS) == [0, 0]
+
+
+def test_disable_runts_by_cycle_in_both_orders():
+    # A 20 ps pulse 0.1 ns after each en fall
+    time_axis, signal = disabled([(2.6e-9, VDD), (2.62e-9, 0.0)])
+    assert clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, FALLS) == [1, 0]
+    time_axis, signal = disabled([(9.6e-9, VDD), (9.62e-9, 0.0)])
+    assert clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, FALLS) == [0, 1]
+
+
+def test_disable_runts_width_and_level():
+    # 30 ps against 40 ps counts, 60 ps does not; a wide pulse to 80% of VDD counts
+    for changes, expected in (([(9.6e-9, VDD), (9.63e-9, 0.0)], 1), ([(9.6e-9, VDD), (9.66e-9, 0.0)], 0),
+                              ([(9.6e-9, 0.8 * VDD), (9.75e-9, 0.0)], 1)):
+        time_axis, signal = disabled(changes)
+        assert clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, FALLS) == [0, expected], changes
+
+
+def test_disable_runts_watch_from_the_close_to_5_ns_after_en():
+    # Between the close and en, and 4.5 ns after en, a runt counts; 5.5 ns after en it does not
+    for moment, expected in ((9.2e-9, 1), (14.0e-9, 1), (14.8e-9, 0)):
+        time_axis, signal = disabled([(moment, VDD), (moment + 20e-12, 0.0)])
+        assert clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, FALLS)[1] == expected, moment
+
+
+def test_disable_runts_refuse_garbled_input():
+    time_axis, signal = disabled()
+    with pytest.raises(BenchError):
+        clock_gate.disable_runts(time_axis, signal, VDD, HALF, FALLS, CLOSES)
+    with pytest.raises(BenchError):
+        clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, FALLS[:1])
+    with pytest.raises(BenchError):
+        clock_gate.disable_runts(time_axis, signal, VDD, HALF, [2e-9, 6e-9], [2.5e-9, 6.5e-9])
+    with pytest.raises(BenchError):
+        clock_gate.disable_runts(time_axis, signal, VDD, HALF, CLOSES, [2.5e-9, 10.5e-9])
+    with pytest.raises(BenchError):
+        clock_gate.disable_runts(time_axis[::-1], signal, VDD, HALF, CLOSES, FALLS)
+
+
+def test_disable_misses_tell_an_open_or_unclosed_gate():
+    opens = numpy.array([1e-9, 8e-9])
+    running = numpy.concatenate((1.05e-9 + numpy.arange(5) * PERIOD, 8.05e-9 + numpy.arange(5) * PERIOD))
+    assert clock_gate.disable_misses(running, opens, CLOSES, FALLS, PERIOD) == 0
+    # A rise within the latency after the close is allowed, 1.5 periods after it is not
+    assert clock_gate.disable_misses(numpy.append(running, 2.2e-9), opens, CLOSES, FALLS, PERIOD) == 0
+    assert clock_gate.disable_misses(numpy.append(running, 2.3e-9), opens, CLOSES, FALLS, PERIOD) == 1
+    assert clock_gate.disable_misses(numpy.append(running, 9.3e-9), opens, CLOSES, FALLS, PERIOD) == 1
+    # No pulse while open, in either cycle
+    assert clock_gate.disable_misses(running[5:], opens, CLOSES, FALLS, PERIOD) == 1
+    assert clock_gate.disable_misses(running[:5], opens, CLOSES, FALLS, PERIOD) == 1
+    with pytest.raises(BenchError):
+        clock_gate.disable_misses(running, CLOSES, opens, FALLS, PERIOD)
+    with pytest.raises(BenchError):
+        clock_gate.disable_misses(running, opens, CLOSES, FALLS[:1], PERIOD)

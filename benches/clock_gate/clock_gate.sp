@@ -33,8 +33,7 @@ Rband0 register_low band0 1k
 Rband1 register_low band1 1k
 Rband2 register_low band2 1k
 Rband3 register_low band3 1k
-* Hold preset high, as the sequencer does while en is low and through the bias wait.
-Rpreset register_high preset 1k
+* The command bench sets preset in stimulus.spice.
 
 * ring and buffer
 Xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd 0 ring_vco
@@ -49,6 +48,10 @@ Cw_ring_p ring_p 0 {cwire*cscale}
 Cw_ring_n ring_n 0 {cwire*cscale}
 Cw_clk_vco clk_vco 0 {cwire*cscale}
 Cw_vc vc 0 {cwire*cscale}
+Cw_band0 band0 0 {cwire*cscale}
+Cw_band1 band1 0 {cwire*cscale}
+Cw_band2 band2 0 {cwire*cscale}
+Cw_band3 band3 0 {cwire*cscale}
 Cw_iref iref 0 {cwire*cscale}
 Cw_vbias_ring vbias_ring 0 {cwire*cscale}
 Cw_vmid vmid 0 {cwire*cscale}
