@@ -324,7 +324,7 @@ def pwl(points):
     return " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points)
 
 
-def steps(points, changes, level, vdd):
+def pwl_changes(points, changes, level, vdd):
     """PWL points that move to each (moment, 0 or 1) with an edge centred on the moment."""
     for moment, new in changes:
         points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new * vdd)]
@@ -337,8 +337,8 @@ def write_stimulus(run, vdd, en_time, gate_changes, en_changes=(), gate_first=1,
     en_time and then makes en_changes, clk_gate comes up with the supply at gate_first, and
     preset holds its level: high, as the sequencer holds it while en is low and through the bias
     wait, or low, as while locked."""
-    en_points = steps([(0, 0), (en_time, 0), (en_time + EDGE, vdd)], en_changes, vdd, vdd)
-    gate_points = steps([(0, 0), (SUPPLY_RAMP, gate_first * vdd)], gate_changes, gate_first * vdd, vdd)
+    en_points = pwl_changes([(0, 0), (en_time, 0), (en_time + EDGE, vdd)], en_changes, vdd, vdd)
+    gate_points = pwl_changes([(0, 0), (SUPPLY_RAMP, gate_first * vdd)], gate_changes, gate_first * vdd, vdd)
     lines = ["* register outputs",
              f"Ven en_register 0 pwl({pwl(en_points)})",
              "Ren en_register en 1k",
@@ -365,25 +365,29 @@ def write_load(run, with_divider):
     (run / "load.spice").write_text("\n".join(lines) + "\n")
 
 
-def simulate(env, name, en_time, gate_changes, stop, with_divider=True, en_changes=(), gate_first=1, preset=1):
-    """One transient of the ring, buffer and divider; returns its waveforms."""
+def simulate(env, name, en_time, gate_changes, stop, with_divider=True, en_changes=(), gate_first=1, preset=1,
+             steps=STEPS):
+    """One transient of the ring, buffer and divider at the first of the steps that converges;
+    returns its waveforms and that step."""
     run = spice.folder(env["dir"], name)
     spice.filter_start(run, "xring")
     write_stimulus(run, env["vdd"], en_time, gate_changes, en_changes, gate_first, preset)
     write_load(run, with_divider)
     say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes, {len(en_changes)} en changes")
-    for step in STEPS:
+    if not steps:
+        raise BenchError(f"{name}: no time step given")
+    for step in steps:
         params = {"vc": CONTROL, "tstop": stop, "tmax": step}
         try:
             spice.run(DECK, run, params=params, parents=PARENTS)
             break
         except BenchError as error:
             # Retry with a shorter step: ASAP7 stops converging at some clock edges
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             say(f"{name}: no convergence with a {step} step, retrying")
     say(f"{name}: done")
-    return spice.waveforms(run / "clock_gate.txt")
+    return spice.waveforms(run / "clock_gate.txt"), step
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -401,7 +405,7 @@ def body():
     # Leave the divider out, since it does not load the ring, and stop the ring as long as in the
     # gate run: the header filter drifts while the ring is stopped, and a stop 4 ns longer ran the
     # ring 0.13% slow at ff, which moved the gate's phases by a tenth of a period over the run.
-    early = simulate(env, "period", PERIOD_EN, [], PERIOD_EN + PERIOD_STOP, with_divider=False)
+    early, _ = simulate(env, "period", PERIOD_EN, [], PERIOD_EN + PERIOD_STOP, with_divider=False)
     rises = edges(early, "clk_vco", vdd)
     rises = rises[rises > PERIOD_EN + PERIOD_START]
     if rises.size < 5:
@@ -413,7 +417,7 @@ def body():
     en_time = SUPPLY_RAMP + EN_LOW
     closes, opens = toggle_times(period, en_time + GATE_DELAY)
     changes = sorted([(moment, 0) for moment in closes] + [(moment, 1) for moment in opens])
-    waves = simulate(env, "gate", en_time, changes, opens[-1] + TAIL_PERIODS * period)
+    waves, _ = simulate(env, "gate", en_time, changes, opens[-1] + TAIL_PERIODS * period)
     stamp = waves["time"]
     en_rise = edges(waves, "en", vdd)
     if en_rise.size != 1:
@@ -472,18 +476,22 @@ def body():
         f"{divider_runts} on clk_div, {misses} misses")
 
     # Drop en at every phase after the gate has closed
-    # Give each phase its own run, with the gate closed at start as the sequencer starts the block.
-    # In one run with 17 stops the header filter drifted through its resistor in each stop, and the
-    # ring ran 1.5% slower by the last cycle at tt: the phases' steps grew to 1.4 sixteenths at ff.
-    # Hold preset low, as in the locked state from which the sequencer stops the block, so that the
-    # filter keeps its operating point. Leave the divider out as in the period run: it loads clk_vco,
-    # a branch apart from clk_out, and it took three quarters of the runs' time.
+    # Give each phase its own run from the header filter's operating point: in one run with 17
+    # stops the filter drifted through its resistor in each stop, the ring ran 1.5% slow by the last
+    # at tt, and the phases' steps grew to 1.4 sixteenths at ff. Hold preset low, as in the locked
+    # state from which the sequencer stops the block, so that the bypass stays open, and the gate
+    # closed at start, as the sequencer starts the block. Leave the divider out as in the period
+    # run: it loads clk_vco, a branch apart from clk_out, and made the runs 2.5 times as long.
+    # Start each run at the step that the last one needed: at ff each stopped at 2.5 ps near the
+    # ring's start.
     opens, closes, falls = disable_times(period, DISABLE_EN)
     stop_phases, per_run, closed = [], [], []
+    steps = STEPS
     for index, (opening, close, fall) in enumerate(zip(opens, closes, falls)):
-        waves = simulate(env, f"disable{index:02d}", DISABLE_EN, [(opening, 1), (close, 0)],
-                         fall + DISABLE_WATCH + 2 * EDGE, with_divider=False, en_changes=[(fall, 0)],
-                         gate_first=0, preset=0)
+        waves, step = simulate(env, f"disable{index:02d}", DISABLE_EN, [(opening, 1), (close, 0)],
+                               fall + DISABLE_WATCH + 2 * EDGE, with_divider=False, en_changes=[(fall, 0)],
+                               gate_first=0, preset=0, steps=steps)
+        steps = STEPS[STEPS.index(step):]
         en_down = edges(waves, "en", vdd, "fall")
         gate_up, gate_down = edges(waves, "clk_gate", vdd), edges(waves, "clk_gate", vdd, "fall")
         if not en_down.size == gate_up.size == gate_down.size == 1:
