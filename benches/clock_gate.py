@@ -477,7 +477,7 @@ def body():
 
     # Drop en at every phase after the gate has closed
     # Give each phase its own run from the header filter's operating point: in one run with 17
-    # stops the filter drifted through its resistor in each stop, the ring ran 1.5% slow by the last
+    # stops the filter drifted through its resistor in each stop, the ring ran 1.8% slow by the last
     # at tt, and the phases' steps grew to 1.4 sixteenths at ff. Hold preset low, as in the locked
     # state from which the sequencer stops the block, so that the bypass stays open, and the gate
     # closed at start, as the sequencer starts the block. Leave the divider out as in the period
