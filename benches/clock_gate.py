@@ -37,6 +37,16 @@ LARGEST_GAP = 1.5 / PHASES
 WIDTH_SHARE = 0.4
 RAIL_SHARE = 0.1
 STEPS = ("2.5p", "2p", "1.5p")
+# Disable case: supply to en, en rise to gate open, periods open and closed before en falls, watch
+# after en falls. The sequencer closes the gate at least two reference cycles (8 ns) before en
+# falls; the bench waits two VCO periods instead, since the gate is static from 1.2 periods after
+# a close (row clock_gate_action), which keeps each of the 17 runs short.
+DISABLE_EN = SUPPLY_READY
+DISABLE_OPEN = 1e-9
+DISABLE_OPEN_PERIODS = 3
+DISABLE_CLOSED_PERIODS = 2
+DISABLE_WATCH = 5e-9
+STOP_PERIODS = 4
 
 
 def check_wave(time_axis, signal):
@@ -190,6 +200,83 @@ def toggle_phases(vco_rises, moments):
     return phase, gap
 
 
+def disable_times(period, en_time, cycles=PAIRS, phases=PHASES, closed_periods=DISABLE_CLOSED_PERIODS):
+    """Gate open, gate close and en fall of each run: all runs raise en at en_time and open and
+    close the gate alike, and run k drops en closed_periods plus k/phases of a period after its close."""
+    if not (numpy.isfinite(period) and period > 0):
+        raise BenchError("disable_times: the period must be positive")
+    opens = numpy.full(cycles, en_time + DISABLE_OPEN)
+    closes = opens + DISABLE_OPEN_PERIODS * period
+    falls = closes + closed_periods * period + numpy.arange(cycles) * period / phases
+    return opens, closes, falls
+
+
+def stop_phase(vco_rises, moment, periods=STOP_PERIODS, tolerance=0.1):
+    """Phase of a moment after the last clk_vco rise before it, in the mean of the periods that
+    clk_vco ran just before.
+
+    Use it where the ring stops after the moment, so that no rise follows to close the period.
+    The periods before the moment must agree within tolerance, and the moment must fall within
+    1 + tolerance of a period after the last rise.
+    """
+    vco_rises = numpy.asarray(vco_rises, dtype=float)
+    if vco_rises.ndim != 1 or not numpy.isfinite(moment) or not numpy.all(numpy.isfinite(vco_rises)):
+        raise BenchError("stop_phase: clk_vco rises and the moment must be finite, the rises 1-D")
+    if numpy.any(numpy.diff(vco_rises) <= 0):
+        raise BenchError("stop_phase: clk_vco rises must rise in time")
+    last = int(numpy.searchsorted(vco_rises, moment, side="right")) - 1
+    if last < periods:
+        raise BenchError(f"stop_phase: fewer than {periods + 1} clk_vco rises before {moment:g} s")
+    before = numpy.diff(vco_rises[last - periods:last + 1])
+    mean = float(before.mean())
+    if before.max() - before.min() > tolerance * mean:
+        raise BenchError(f"stop_phase: clk_vco is not steady before {moment:g} s")
+    phase = (moment - vco_rises[last]) / mean
+    if phase >= 1 + tolerance:
+        raise BenchError(f"stop_phase: clk_vco stopped before {moment:g} s")
+    return phase % 1.0
+
+
+def largest_gap(phases):
+    """Largest gap between phases, in periods, around the circle."""
+    phases = numpy.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not numpy.all(numpy.isfinite(phases)):
+        raise BenchError("largest_gap: two or more finite phases needed")
+    ordered = numpy.sort(phases % 1.0)
+    return max(float(numpy.diff(ordered).max()), float(ordered[0] + 1 - ordered[-1]))
+
+
+def disable_runts(time_axis, signal, vdd, half_period, closes, falls, watch=DISABLE_WATCH):
+    """Runt pulses after each gate close until watch after the en fall that follows it."""
+    closes = numpy.asarray(closes, dtype=float)
+    falls = numpy.asarray(falls, dtype=float)
+    if closes.ndim != 1 or closes.size == 0 or closes.shape != falls.shape:
+        raise BenchError("disable_runts: each close needs one en fall")
+    if numpy.any(falls <= closes):
+        raise BenchError("disable_runts: en falls before its close")
+    if numpy.any(closes[1:] <= falls[:-1] + watch):
+        raise BenchError("disable_runts: a cycle closes before the last one's watch ends")
+    return [runt_pulses(*window(time_axis, signal, close, fall + watch), vdd, half_period)
+            for close, fall in zip(closes, falls)]
+
+
+def disable_misses(out_rises, opens, closes, falls, period, latency_periods=LATENCY_PERIODS):
+    """Openings of the gate in which clk_out does not rise, and closes after which it still rises
+    from latency_periods later until en falls."""
+    out_rises = numpy.asarray(out_rises, dtype=float)
+    opens, closes, falls = (numpy.asarray(times, dtype=float) for times in (opens, closes, falls))
+    if opens.size == 0 or not opens.shape == closes.shape == falls.shape:
+        raise BenchError("disable_misses: each cycle needs an open, a close and an en fall")
+    if numpy.any(closes <= opens) or numpy.any(falls <= closes) or numpy.any(opens[1:] <= falls[:-1]):
+        raise BenchError("disable_misses: times out of order")
+    misses = 0
+    for opening, close, fall in zip(opens, closes, falls):
+        ran = numpy.any((out_rises > opening) & (out_rises < close))
+        late = numpy.any((out_rises > close + latency_periods * period) & (out_rises < fall))
+        misses += int(not ran) + int(late)
+    return misses
+
+
 def gate_misses(out_rises, closes, opens, period, latency_periods=LATENCY_PERIODS, reopen_periods=0.4):
     """Closes after which clk_out still rises, and opens after which it does not.
 
@@ -237,21 +324,30 @@ def pwl(points):
     return " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points)
 
 
-def write_stimulus(run, vdd, en_time, gate_changes):
-    """en and clk_gate register outputs through 1 kOhm with 20 ps edges; clk_gate starts high."""
-    en_points = [(0, 0), (en_time, 0), (en_time + EDGE, vdd)]
-    level = vdd
-    gate_points = [(0, 0), (SUPPLY_RAMP, level)]
-    for moment, new in gate_changes:
-        gate_points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new * vdd)]
+def pwl_changes(points, changes, level, vdd):
+    """PWL points that move to each (moment, 0 or 1) with an edge centred on the moment."""
+    for moment, new in changes:
+        points += [(moment - EDGE / 2, level), (moment + EDGE / 2, new * vdd)]
         level = new * vdd
+    return points
+
+
+def write_stimulus(run, vdd, en_time, gate_changes, en_changes=(), gate_first=1, preset=1):
+    """en, clk_gate and preset register outputs through 1 kOhm with 20 ps edges; en rises at
+    en_time and then makes en_changes, clk_gate comes up with the supply at gate_first, and
+    preset holds its level: high, as the sequencer holds it while en is low and through the bias
+    wait, or low, as while locked."""
+    en_points = pwl_changes([(0, 0), (en_time, 0), (en_time + EDGE, vdd)], en_changes, vdd, vdd)
+    gate_points = pwl_changes([(0, 0), (SUPPLY_RAMP, gate_first * vdd)], gate_changes, gate_first * vdd, vdd)
     lines = ["* register outputs",
              f"Ven en_register 0 pwl({pwl(en_points)})",
              "Ren en_register en 1k",
              f"Vgate gate_register 0 pwl({pwl(gate_points)})",
              "Rgate gate_register clk_gate 1k",
+             f"Rpreset {'register_high' if preset else 'register_low'} preset 1k",
              "Cw_en en 0 {cwire*cscale}",
-             "Cw_clk_gate clk_gate 0 {cwire*cscale}"]
+             "Cw_clk_gate clk_gate 0 {cwire*cscale}",
+             "Cw_preset preset 0 {cwire*cscale}"]
     (run / "stimulus.spice").write_text("\n".join(lines) + "\n")
 
 
@@ -269,25 +365,29 @@ def write_load(run, with_divider):
     (run / "load.spice").write_text("\n".join(lines) + "\n")
 
 
-def simulate(env, name, en_time, gate_changes, stop, with_divider=True):
-    """One transient of the ring, buffer and divider; returns its waveforms."""
+def simulate(env, name, en_time, gate_changes, stop, with_divider=True, en_changes=(), gate_first=1, preset=1,
+             steps=STEPS):
+    """One transient of the ring, buffer and divider at the first of the steps that converges;
+    returns its waveforms and that step."""
     run = spice.folder(env["dir"], name)
     spice.filter_start(run, "xring")
-    write_stimulus(run, env["vdd"], en_time, gate_changes)
+    write_stimulus(run, env["vdd"], en_time, gate_changes, en_changes, gate_first, preset)
     write_load(run, with_divider)
-    say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes")
-    for step in STEPS:
+    say(f"{name}: {stop * 1e9:.1f} ns, {len(gate_changes)} gate changes, {len(en_changes)} en changes")
+    if not steps:
+        raise BenchError(f"{name}: no time step given")
+    for step in steps:
         params = {"vc": CONTROL, "tstop": stop, "tmax": step}
         try:
             spice.run(DECK, run, params=params, parents=PARENTS)
             break
         except BenchError as error:
             # Retry with a shorter step: ASAP7 stops converging at some clock edges
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
                 raise
             say(f"{name}: no convergence with a {step} step, retrying")
     say(f"{name}: done")
-    return spice.waveforms(run / "clock_gate.txt")
+    return spice.waveforms(run / "clock_gate.txt"), step
 
 
 def edges(waves, name, vdd, edge="rise"):
@@ -305,7 +405,7 @@ def body():
     # Leave the divider out, since it does not load the ring, and stop the ring as long as in the
     # gate run: the header filter drifts while the ring is stopped, and a stop 4 ns longer ran the
     # ring 0.13% slow at ff, which moved the gate's phases by a tenth of a period over the run.
-    early = simulate(env, "period", PERIOD_EN, [], PERIOD_EN + PERIOD_STOP, with_divider=False)
+    early, _ = simulate(env, "period", PERIOD_EN, [], PERIOD_EN + PERIOD_STOP, with_divider=False)
     rises = edges(early, "clk_vco", vdd)
     rises = rises[rises > PERIOD_EN + PERIOD_START]
     if rises.size < 5:
@@ -317,7 +417,7 @@ def body():
     en_time = SUPPLY_RAMP + EN_LOW
     closes, opens = toggle_times(period, en_time + GATE_DELAY)
     changes = sorted([(moment, 0) for moment in closes] + [(moment, 1) for moment in opens])
-    waves = simulate(env, "gate", en_time, changes, opens[-1] + TAIL_PERIODS * period)
+    waves, _ = simulate(env, "gate", en_time, changes, opens[-1] + TAIL_PERIODS * period)
     stamp = waves["time"]
     en_rise = edges(waves, "en", vdd)
     if en_rise.size != 1:
@@ -375,8 +475,46 @@ def body():
         f"{open_gap * PHASES:.2f} sixteenths; {runts} runts on clk_out, {vco_runts} on clk_vco, "
         f"{divider_runts} on clk_div, {misses} misses")
 
+    # Drop en at every phase after the gate has closed
+    # Give each phase its own run from the header filter's operating point: in one run with 17
+    # stops the filter drifted through its resistor in each stop, the ring ran 1.8% slow by the last
+    # at tt, and the phases' steps grew to 1.4 sixteenths at ff. Hold preset low, as in the locked
+    # state from which the sequencer stops the block, so that the bypass stays open, and the gate
+    # closed at start, as the sequencer starts the block. Leave the divider out as in the period
+    # run: it loads clk_vco, a branch apart from clk_out, and made the runs 2.5 times as long.
+    # Start each run at the step that the last one needed: at ff each stopped at 2.5 ps near the
+    # ring's start.
+    opens, closes, falls = disable_times(period, DISABLE_EN)
+    stop_phases, per_run, closed = [], [], []
+    steps = STEPS
+    for index, (opening, close, fall) in enumerate(zip(opens, closes, falls)):
+        waves, step = simulate(env, f"disable{index:02d}", DISABLE_EN, [(opening, 1), (close, 0)],
+                               fall + DISABLE_WATCH + 2 * EDGE, with_divider=False, en_changes=[(fall, 0)],
+                               gate_first=0, preset=0, steps=steps)
+        steps = STEPS[STEPS.index(step):]
+        en_down = edges(waves, "en", vdd, "fall")
+        gate_up, gate_down = edges(waves, "clk_gate", vdd), edges(waves, "clk_gate", vdd, "fall")
+        if not en_down.size == gate_up.size == gate_down.size == 1:
+            raise BenchError(f"disable run {index}: en fell {en_down.size} times, clk_gate rose "
+                             f"{gate_up.size} and fell {gate_down.size} times, once each set")
+        stop_phases.append(stop_phase(edges(waves, "clk_vco", vdd), en_down[0]))
+        if disable_misses(edges(waves, "clk_out", vdd), gate_up, gate_down, en_down, 2 * half):
+            raise BenchError(f"disable run {index}: clk_out did not run while the gate was open, or "
+                             "still ran after the close: en did not fall on a closed gate")
+        per_run += disable_runts(waves["time"], waves["v(clk_out)"], vdd, half, gate_down, en_down)
+        closed.append((en_down[0] - gate_down[0]) / (2 * half))
+    stop_gap = largest_gap(stop_phases)
+    if stop_gap > LARGEST_GAP:
+        raise BenchError(f"en falls leave a gap of {stop_gap:.3f} of a period between their phases")
+    disabled = sum(per_run)
+    say(f"disable: {PAIRS} en falls {min(closed):.2f} to {max(closed):.2f} periods after the close, "
+        f"largest phase gap {stop_gap * PHASES:.2f} sixteenths; {disabled} runts on clk_out "
+        f"(by run: {' '.join(str(count) for count in per_run)}; phases in sixteenths: "
+        f"{' '.join(f'{phase * PHASES:.1f}' for phase in stop_phases)})")
+
     # Report
     spice.figure("runt_pulses", runts)
+    spice.figure("disable_runts", disabled)
     spice.figure("vco_runt_pulses", vco_runts)
     spice.figure("divider_runt_pulses", divider_runts)
     spice.figure("gate_misses", misses)
