@@ -332,7 +332,10 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - A stop state: from LOCKED or LOST a disable closes clk_gate and drops locked, holds en high
        two reference cycles, then goes to OFF.
      - Logic bench case ``disable``: clk_gate falls two reference cycles before en from LOCKED and
-       from LOST (0 cycles before the fix). The clock_gate bench case is pending (``review_35``).
+       from LOST (0 cycles before the fix). Clock_gate bench row ``clock_gate_disable``: en falls
+       at 17 phases of clk_vco, 2 to 3 VCO periods after the gate closed, with no runt on clk_out
+       at tt, ss and ff (schematic, ``make sim BENCH=clock_gate CORNER=tt``); a copy with en falling
+       1 ps after the gate counted 2 runts at tt.
    * - 36
      - The model's thermal ramp holds the pump, filter and vmid at the corner's temperature while
        the ring and DTC follow the ramp.
