@@ -257,11 +257,13 @@ def reset_width(wave, edge):
 
 
 class Bench:
-    """Runs of the charge deck at one corner."""
+    """Runs of the charge deck at one corner, at its own temperature or at another with its
+    process and supply kept."""
 
-    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK):
+    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK, temperature=None):
         self.env = env
         self.deck = deck
+        self.temperature = temperature
         self.base = self.env["dir"] / name
         self.netlists = {}
         self.names = itertools.count(1)
@@ -271,16 +273,23 @@ class Bench:
         for seed in seeds:
             self.netlists[seed] = mismatch_netlist(source, seed)
 
+    def folder(self, name):
+        """A fresh run folder, its header at the bench's temperature."""
+        folder = spice.folder(self.base, name)
+        if self.temperature is not None:
+            spice.header_at(folder, self.temperature)
+        return folder
+
     def nodeset(self):
         """Node voltages of the nominal operating point at the middle Vc point, run once a corner.
 
         Every run starts its operating point from them, which spares the gmin stepping that
         took most of a second a run.
         """
-        key = (self.env["header"], self.env["netlist"], str(self.deck))
+        key = (self.env["header"], self.env["netlist"], str(self.deck), self.temperature)
         with NODESETS_LOCK:
             if key not in NODESETS:
-                folder = spice.folder(self.base, "operating")
+                folder = self.folder("operating")
                 (folder / "nodeset.spice").write_text("* none\n")
                 deck = self.base / "operating.sp"
                 deck.write_text(operating_deck((spice.ROOT / self.deck).read_text()))
@@ -313,7 +322,7 @@ class Bench:
         for attempt, (tolerance, step) in enumerate(settings):
             number = next(self.names)
             name = f"seed{seed}_vc{int(round(vc * 1000))}_{number}"
-            folder = spice.folder(self.base, name)
+            folder = self.folder(name)
             if self.netlists[seed] is not None:
                 (folder / "cells.spice").write_text(self.netlists[seed])
             (folder / "nodeset.spice").write_text(self.nodeset())

@@ -206,15 +206,8 @@ def kvco(table, band, vc):
     return -slope
 
 
-def header_at(run_folder, temperature):
-    """Rewrite the run folder's corner header to another temperature, keeping its process and supply."""
-    path = Path(run_folder) / "header.spice"
-    lines = path.read_text().splitlines()
-    found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
-    if len(found) != 1:
-        raise spice.BenchError(f"{path}: expected one .temp line, found {len(found)}")
-    lines[found[0]] = f".temp {temperature:g}"
-    path.write_text("\n".join(lines) + "\n")
+# Corner header at another temperature, shared with the other benches
+header_at = spice.header_at
 
 
 def run_band(env, band, plan, temperature=None):

@@ -72,6 +72,17 @@ def folder(base, name):
     return run
 
 
+def header_at(run_folder, temperature):
+    """Rewrite a run folder's corner header to another temperature, keeping its process and supply."""
+    path = Path(run_folder) / "header.spice"
+    lines = path.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".temp")]
+    if len(found) != 1:
+        raise BenchError(f"{path}: expected one .temp line, found {len(found)}")
+    lines[found[0]] = f".temp {temperature:g}"
+    path.write_text("\n".join(lines) + "\n")
+
+
 def subcircuits(text):
     """Subcircuit definitions of a netlist, keyed by lower-case name."""
     found = {}
