@@ -36,14 +36,20 @@ def fcw(n, f):
 
 
 def variant(folder, name, pump_offset=0.0, dtc_scale=1.0, sampler_offset=None):
-    """The synthetic block set with the pump's or the sampler's offset moved or the DTC step scaled."""
+    """The synthetic block set with the pump's or the sampler's offset moved or the DTC step scaled.
+
+    A pump record is temperature, Vc, skew and charge; each table of one temperature and Vc moves alone.
+    """
     rows = [line.split() for line in SYNTHETIC.read_text().splitlines()]
-    pump = sorted((float(fields[2]), float(fields[3])) for fields in rows if fields[:1] == ["pump"])
+    pump = {}
+    for fields in rows:
+        if fields[:1] == ["pump"]:
+            pump.setdefault((fields[1], fields[2]), []).append((float(fields[3]), float(fields[4])))
     intrinsic = {fields[1]: float(fields[3]) for fields in rows if fields[:1] == ["dtc"] and fields[2] == "0"}
     lines = []
     for fields in rows:
         if fields[:1] == ["pump"]:
-            fields[3] = f"{shifted(pump, float(fields[2]) - pump_offset):.6e}"
+            fields[4] = f"{shifted(sorted(pump[fields[1], fields[2]]), float(fields[3]) - pump_offset):.6e}"
         elif fields[:1] == ["dtc"]:
             start = intrinsic[fields[1]]
             fields[3] = f"{start + (float(fields[3]) - start) * dtc_scale:.6e}"

@@ -391,11 +391,11 @@ def model_parameters(run, env, band, points, delay, pump, dtc_rows, mid):
     records = {
         "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
         "ring": [(env["temp"], band, vc, frequency) for vc, frequency in points],
-        "pump": [(model_bench.PUMP_VC[0], skew, charge) for skew, charge in pump],
+        "pump": [(env["temp"], model_bench.PUMP_VC[0], skew, charge) for skew, charge in pump],
         "icp_step": [(model_bench.pump_step(pump),)],
         "dtc": [(env["temp"], code, delay) for code, delay in dtc_rows],
         "filter": [model_bench.filter_values(netlist, env["rscale"], env["cscale"])],
-        "vmid": [(mid,)],
+        "vmid": [(env["temp"], mid)],
         "sampler_offset": [(model_bench.SAMPLER_OFFSET,)],
         "sampler_trim_step": [(model_bench.SAMPLER_TRIM_STEP,)],
         "divider_delay": [(delay,)],

@@ -306,31 +306,72 @@ def ring_tables(env):
     return tables
 
 
-def pump_points(env, vc, skews):
-    """(skew, charge) of each skew at one Vc, code 18, one transient of the charge deck."""
+def temperature_label(temperature):
+    """A temperature for progress lines, None being the corner's own."""
+    return "the corner temperature" if temperature is None else f"{temperature:g} C"
+
+
+def pump_points(env, vc, skews, temperature=None):
+    """(skew, charge) of each skew at one Vc, code 18, one transient of the charge deck at one
+    temperature (None for the corner's)."""
     pfd_cp = bench_module("pfd_cp")
-    bench = pfd_cp.Bench(env, name=f"pump_vc{int(round(vc * 1000))}", seeds=())
+    name = f"pump_vc{int(round(vc * 1000))}" + ("" if temperature is None else f"_t{temperature:g}")
+    bench = pfd_cp.Bench(env, name=name, seeds=(), temperature=temperature)
     _, points = bench.run(0, vc, list(skews), reltol=pfd_cp.GAIN_RELTOL, step=pfd_cp.GAIN_STEP)
     return points
 
 
-def pump_step(points):
+def pump_tables(env):
+    """Charge tables {temperature: {vc: points}} at the corner's temperature and at 40 and 105 C,
+    the corner's process and supply kept, two transients at once."""
+    wanted = [None] + [temperature for temperature in DRIFT_TEMPERATURES if temperature != env["temp"]]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {(temperature, vc): pool.submit(pump_points, env, vc, PUMP_SKEWS, temperature)
+                for temperature in wanted for vc in PUMP_VC}
+        tables = {}
+        for (temperature, vc), job in jobs.items():
+            tables.setdefault(env["temp"] if temperature is None else temperature, {})[vc] = job.result()
+    return tables
+
+
+def pump_step(points, temperature=None):
     """Pump current per code step from the slopes beyond 40 ps of skew at code 18."""
     pfd_cp = bench_module("pfd_cp")
     current, source, sink = pfd_cp.pump_current(points, 0.0)
-    say(f"pump at code {PUMP_CODE}: source {source * 1e6:.2f} uA, sink {sink * 1e6:.2f} uA")
+    say(f"pump at code {PUMP_CODE}, {temperature_label(temperature)}: source {source * 1e6:.2f} uA, "
+        f"sink {sink * 1e6:.2f} uA")
     return current / PUMP_CODE
 
 
-def vmid(env):
-    """The bias cell's vmid at the corner, from an operating point."""
-    run = spice.folder(env["dir"], "vmid")
+def balance(points):
+    """Skew at which the charge table crosses zero, the pump's static offset, by linear interpolation."""
+    points = sorted(points)
+    for (s0, q0), (s1, q1) in zip(points, points[1:]):
+        if q0 >= 0 >= q1 and q0 != q1:
+            return s0 + (s1 - s0) * q0 / (q0 - q1)
+    raise BenchError("charge table does not fall through zero")
+
+
+def vmid(env, temperature=None):
+    """The bias cell's vmid from an operating point at one temperature (None for the corner's)."""
+    run = spice.folder(env["dir"], "vmid" + ("" if temperature is None else f"_t{temperature:g}"))
+    if temperature is not None:
+        spice.header_at(run, temperature)
     values = spice.run(DECKS / "vmid.sp", run)
     value = spice.need(values, "vmid_v")
     if not 0.2 * env["vdd"] < value < 0.8 * env["vdd"]:
-        raise BenchError(f"vmid {value:.3f} V is far from mid-supply")
-    say(f"vmid {value:.4f} V")
+        raise BenchError(f"vmid {value:.3f} V at {temperature_label(temperature)} is far from mid-supply")
+    say(f"vmid {value:.4f} V at {temperature_label(temperature)}")
     return value
+
+
+def vmids(env):
+    """vmid at the corner's temperature and at 40 and 105 C, keyed by temperature."""
+    out = {env["temp"]: vmid(env)}
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature not in out:
+            out[temperature] = vmid(env, temperature)
+    return out
 
 
 def divider_delay(env):
@@ -362,17 +403,19 @@ def dtc_rows(env, temperature):
 
 # model
 
-def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mid, delay):
-    """The model's parameter file."""
+def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay):
+    """The model's parameter file; pump and mids keyed by temperature like the ring and DTC tables."""
     params = model_module("params")
     records = {
         "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
         "ring": [(temperature, band, vc, f_ghz * 1e9) for temperature, table in tables.items()
                  for band, vc, f_ghz in table],
-        "pump": [(vc, skew, charge) for vc, points in pump.items() for skew, charge in points],
+        "pump": [(temperature, vc, skew, charge) for temperature, table in pump.items()
+                 for vc, points in table.items() for skew, charge in points],
         "icp_step": [(step,)],
         "dtc": [(temperature, code, delay) for temperature, rows in dtc_tables.items() for code, delay in rows],
-        "filter": [filter_rc], "vmid": [(mid,)], "sampler_offset": [(SAMPLER_OFFSET,)],
+        "filter": [filter_rc], "vmid": [(temperature, value) for temperature, value in mids.items()],
+        "sampler_offset": [(SAMPLER_OFFSET,)],
         "sampler_trim_step": [(SAMPLER_TRIM_STEP,)], "divider_delay": [(delay,)],
     }
     try:
@@ -462,9 +505,14 @@ def full(env, base):
     # Measure the blocks
     filter_rc = filter_values(Path(env["netlist"]).read_text(), env["rscale"], env["cscale"])
     say(f"filter: R1 {filter_rc[0]:.4g} ohm, C1 {filter_rc[1]:.4g} F, C2 {filter_rc[2]:.4g} F")
-    mid = vmid(env)
-    pump = {vc: pump_points(env, vc, PUMP_SKEWS) for vc in PUMP_VC}
-    step = pump_step(pump[PUMP_VC[0]])
+    mids = vmids(env)
+    mid = mids[env["temp"]]
+    pump = pump_tables(env)
+    steps = {temperature: pump_step(pump[temperature][PUMP_VC[0]], temperature) for temperature in sorted(pump)}
+    for temperature, each in steps.items():
+        say(f"at {temperature:g} C: pump {each * PUMP_CODE * 1e6:.2f} uA at code {PUMP_CODE}, offset "
+            f"{balance(pump[temperature][PUMP_VC[0]]) * 1e12:+.2f} ps at Vc {PUMP_VC[0]} V, vmid {mids[temperature]:.4f} V")
+    step = steps[env["temp"]]
     delay = divider_delay(env)
     dtc_tables = {env["temp"]: dtc_rows(env, None)}
     for temperature in DRIFT_TEMPERATURES:
@@ -479,7 +527,7 @@ def full(env, base):
 
     # Write the parameters
     path = base / "parameters.txt"
-    write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mid, delay)
+    write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay)
     say(f"parameters written to {path}")
 
     # Run the model

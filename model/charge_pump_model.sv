@@ -9,6 +9,7 @@ module charge_pump_model
     input  logic       clk_div,
     input  logic       en,
     input  logic [5:0] icp,
+    input  real        temperature,
     input  real        filter_start_time,
     input  real        filter_start_vc,
     input  real        filter_mean_vc,
@@ -24,9 +25,9 @@ module charge_pump_model
     detector_state state = IDLE;
     real first_edge;
 
-    // Interpolate the charge table in skew and Vc
+    // Interpolate the charge table in skew and Vc at one temperature of the table
     // Past the table's ends the charge grows along its outer segments, as a pump held on does.
-    function automatic real table_charge(real vc, real delay);
+    function automatic real vc_charge(int t, real vc, real delay);
         int low = 0, high = 0;
         real weight;
         foreach (pump_vc[v]) begin
@@ -36,12 +37,22 @@ module charge_pump_model
         if (pump_vc[low] > vc) low = high;
         if (pump_vc[high] < vc) high = low;
         weight = (low == high) ? 0.0 : (vc - pump_vc[low]) / (pump_vc[high] - pump_vc[low]);
-        return (1.0 - weight) * pump_point(low, delay) + weight * pump_point(high, delay);
+        return (1.0 - weight) * pump_point(t, low, delay) + weight * pump_point(t, high, delay);
+    endfunction
+
+    // Interpolate in temperature
+    function automatic real table_charge(real vc, real delay);
+        int low, high;
+        real weight;
+        need_temperature(temperature);
+        bracket(pump_temperatures, temperature, low, high, weight, "pump");
+        return (1.0 - weight) * vc_charge(low, vc, delay) + weight * vc_charge(high, vc, delay);
     endfunction
 
     // Count skews that only the outer segments reach
     function automatic bit covered(real delay);
-        foreach (pump_vc[v]) if (delay < pump_skew[v][0] || delay > pump_skew[v][$]) return 0;
+        foreach (pump_temperatures[t])
+            foreach (pump_vc[v]) if (delay < pump_skew[t][v][0] || delay > pump_skew[t][v][$]) return 0;
         return 1;
     endfunction
 

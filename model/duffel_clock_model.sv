@@ -29,14 +29,14 @@ module duffel_clock_model
     );
 
     charge_pump_model pump (
-        .ref_d(ref_d), .clk_div(clk_div), .en(en), .icp(icp),
+        .ref_d(ref_d), .clk_div(clk_div), .en(en), .icp(icp), .temperature(temperature),
         .filter_start_time(filter_start_time), .filter_start_vc(filter_start_vc),
         .filter_mean_vc(filter_mean_vc), .filter_tau(filter_tau),
         .kicks(kicks), .beyond_table(beyond_table), .charge(charge), .skew(skew)
     );
 
     loop_filter_model filter (
-        .preset(preset), .kicks(kicks), .charge(charge),
+        .preset(preset), .kicks(kicks), .charge(charge), .temperature(temperature),
         .revision(filter_revision), .start_time(filter_start_time), .start_vc(filter_start_vc),
         .mean_vc(filter_mean_vc), .tau(filter_tau)
     );

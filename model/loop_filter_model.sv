@@ -8,6 +8,7 @@ module loop_filter_model
     input  logic preset,
     input  int   kicks,
     input  real  charge,
+    input  real  temperature,
     output int   revision,
     output real  start_time,
     output real  start_vc,
@@ -60,11 +61,12 @@ module loop_filter_model
         tau = r1 * c1 * c2 / (c1 + c2);
         start_time = 0.0;
         revision = 0;
-        hold(vmid);
+        hold(vmid_at(corner_temperature));
     end
 
     always @(kicks) if (revision > 0) inject(charge);
 
-    always @(preset) if (preset && revision > 0) hold(vmid);
+    // Hold vmid at the present temperature while preset is high
+    always @(preset or temperature) if (preset && revision > 0) hold(vmid_at(temperature));
 
 endmodule

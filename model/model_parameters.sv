@@ -5,7 +5,7 @@
 package model_parameters;
 
     // Single figures
-    real vdd, corner_temperature, fref, icp_step, vmid, sampler_offset, sampler_trim_step, divider_delay;
+    real vdd, corner_temperature, fref, icp_step, sampler_offset, sampler_trim_step, divider_delay;
     real r1, c1, c2;
 
     // Tuning table, indexed by temperature, band and point
@@ -13,10 +13,15 @@ package model_parameters;
     real ring_vc[int][int][$];
     real ring_frequency[int][int][$];
 
-    // Charge table at code 18, indexed by Vc and point
+    // Charge table at code 18, indexed by temperature, Vc and point; every temperature holds every Vc
+    real pump_temperatures[$];
     real pump_vc[$];
-    real pump_skew[int][$];
-    real pump_charge[int][$];
+    real pump_skew[int][int][$];
+    real pump_charge[int][int][$];
+
+    // Bias midpoint, indexed by temperature
+    real vmid_temperatures[$];
+    real vmid_value[$];
 
     // Delay table, indexed by temperature and point
     real dtc_temperatures[$];
@@ -74,12 +79,12 @@ package model_parameters;
                * (vc - ring_vc[t][band][i]) / (ring_vc[t][band][i+1] - ring_vc[t][band][i]);
     endfunction
 
-    function automatic real pump_point(int v, real skew);
-        int last = pump_skew[v].size() - 1;
+    function automatic real pump_point(int t, int v, real skew);
+        int last = pump_skew[t][v].size() - 1;
         int i = 0;
-        while (i < last - 1 && skew > pump_skew[v][i+1]) i++;
-        return pump_charge[v][i] + (pump_charge[v][i+1] - pump_charge[v][i])
-               * (skew - pump_skew[v][i]) / (pump_skew[v][i+1] - pump_skew[v][i]);
+        while (i < last - 1 && skew > pump_skew[t][v][i+1]) i++;
+        return pump_charge[t][v][i] + (pump_charge[t][v][i+1] - pump_charge[t][v][i])
+               * (skew - pump_skew[t][v][i]) / (pump_skew[t][v][i+1] - pump_skew[t][v][i]);
     endfunction
 
     // Halve the search, since a measured DTC table may hold all 256 codes
@@ -115,6 +120,15 @@ package model_parameters;
                : (temperature - temperatures[low]) / (temperatures[high] - temperatures[low]);
     endfunction
 
+    // Interpolate vmid in temperature
+    function automatic real vmid_at(real temperature);
+        int low, high;
+        real weight;
+        need_temperature(temperature);
+        bracket(vmid_temperatures, temperature, low, high, weight, "vmid");
+        return (1.0 - weight) * vmid_value[low] + weight * vmid_value[high];
+    endfunction
+
     // Count the fields of a line
     function automatic int field_count(string line);
         int count = 0;
@@ -148,6 +162,12 @@ package model_parameters;
                            corner_temperature));
         if (dtc_temperatures.size() != 1 || dtc_temperatures[0] != corner_temperature)
             fail($sformatf("a step-scope file holds the dtc table at the corner temperature %g C only",
+                           corner_temperature));
+        if (pump_temperatures.size() != 1 || pump_temperatures[0] != corner_temperature)
+            fail($sformatf("a step-scope file holds the pump table at the corner temperature %g C only",
+                           corner_temperature));
+        if (vmid_temperatures.size() != 1 || vmid_temperatures[0] != corner_temperature)
+            fail($sformatf("a step-scope file holds vmid at the corner temperature %g C only",
                            corner_temperature));
         if (ring_vc[0].num() != 1) fail("a step-scope file holds the ring table of one band only");
         void'(ring_vc[0].first(step_band));
@@ -192,22 +212,33 @@ package model_parameters;
             fail("ring table needs 40 C, 105 C and the corner temperature");
 
         // Check the charge table
-        foreach (pump_vc[v]) begin
+        foreach (pump_temperatures[t]) foreach (pump_vc[v]) begin
             int near_zero = 0;
             real gain;
-            foreach (pump_skew[v][i]) if (pump_skew[v][i] >= -20.5e-12 && pump_skew[v][i] <= 20.5e-12) near_zero++;
+            if (!pump_skew[t].exists(v))
+                fail($sformatf("pump table at %g C has no Vc %g V", pump_temperatures[t], pump_vc[v]));
+            foreach (pump_skew[t][v][i])
+                if (pump_skew[t][v][i] >= -20.5e-12 && pump_skew[t][v][i] <= 20.5e-12) near_zero++;
             if (near_zero < 9)
-                fail($sformatf("pump table at Vc %g V has %0d skews within +-20 ps, needs 9", pump_vc[v], near_zero));
-            if (pump_skew[v][0] > -99.9e-12 || pump_skew[v][$] < 99.9e-12)
-                fail($sformatf("pump table at Vc %g V does not cover +-100 ps", pump_vc[v]));
+                fail($sformatf("pump table at %g C, Vc %g V has %0d skews within +-20 ps, needs 9",
+                               pump_temperatures[t], pump_vc[v], near_zero));
+            if (pump_skew[t][v][0] > -99.9e-12 || pump_skew[t][v][$] < 99.9e-12)
+                fail($sformatf("pump table at %g C, Vc %g V does not cover +-100 ps", pump_temperatures[t], pump_vc[v]));
 
             // Check the gain against the current step
             // A table whose charge does not fall by about 18 steps of current per second of skew
             // has the wrong sign or unit.
-            gain = -(pump_point(v, 20e-12) - pump_point(v, -20e-12)) / 40e-12 / (PUMP_TABLE_CODE * icp_step);
+            gain = -(pump_point(t, v, 20e-12) - pump_point(t, v, -20e-12)) / 40e-12 / (PUMP_TABLE_CODE * icp_step);
             if (!(gain > 0.5 && gain < 2.0))
-                fail($sformatf("pump table at Vc %g V has %g times the current of icp_step", pump_vc[v], gain));
+                fail($sformatf("pump table at %g C, Vc %g V has %g times the current of icp_step",
+                               pump_temperatures[t], pump_vc[v], gain));
         end
+        if (!step_scope && (!has_temperature(pump_temperatures, 40.0) || !has_temperature(pump_temperatures, 105.0)
+                            || !has_temperature(pump_temperatures, corner_temperature)))
+            fail("pump table needs 40 C, 105 C and the corner temperature");
+        if (!step_scope && (!has_temperature(vmid_temperatures, 40.0) || !has_temperature(vmid_temperatures, 105.0)
+                            || !has_temperature(vmid_temperatures, corner_temperature)))
+            fail("vmid needs 40 C, 105 C and the corner temperature");
 
         // Check the delay table
         if (!step_scope && (!has_temperature(dtc_temperatures, 40.0) || !has_temperature(dtc_temperatures, 105.0)
@@ -219,7 +250,9 @@ package model_parameters;
 
         if (!(r1 > 0.0 && c1 > 0.0 && c2 > 0.0)) fail("filter values must be positive");
         if (!(fref > 0.0 && vdd > 0.0 && icp_step > 0.0)) fail("fref, vdd and icp_step must be positive");
-        if (!(vmid > 0.0 && vmid < vdd)) fail("vmid must lie between the rails");
+        foreach (vmid_value[i])
+            if (!(vmid_value[i] > 0.0 && vmid_value[i] < vdd))
+                fail($sformatf("vmid at %g C must lie between the rails", vmid_temperatures[i]));
         if (!(sampler_trim_step > 0.0)) fail("sampler_trim_step must be positive");
     endfunction
 
@@ -240,7 +273,6 @@ package model_parameters;
                 "temp":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, corner_temperature); end
                 "fref":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, fref); end
                 "icp_step":       begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, icp_step); end
-                "vmid":           begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, vmid); end
                 "sampler_offset": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_offset); end
                 "sampler_trim_step": begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, sampler_trim_step); end
                 "divider_delay":  begin count = $sscanf(line, "%s %f", name, a); single(name, count == 2 && fields == 2, a, divider_delay); end
@@ -272,15 +304,24 @@ package model_parameters;
                     ring_vc[t][band].insert(place, c);
                     ring_frequency[t][band].insert(place, d);
                 end
-                "pump": begin
-                    int v;
-                    count = $sscanf(line, "%s %f %f %f", name, a, b, c);
-                    if (count != 4 || fields != 4) fail($sformatf("line %0d: pump needs vc skew charge", number));
+                "vmid": begin
+                    count = $sscanf(line, "%s %f %f", name, a, b);
+                    if (count != 3 || fields != 3) fail($sformatf("line %0d: vmid needs temperature value", number));
+                    if (has_temperature(vmid_temperatures, a)) fail($sformatf("line %0d: vmid at %g C given twice", number, a));
                     seen[name] = 1;
-                    v = key_index(pump_vc, a);
-                    place = position(pump_skew[v], b, $sformatf("pump at %g V", a));
-                    pump_skew[v].insert(place, b);
-                    pump_charge[v].insert(place, c);
+                    vmid_temperatures.push_back(a);
+                    vmid_value.push_back(b);
+                end
+                "pump": begin
+                    int t, v;
+                    count = $sscanf(line, "%s %f %f %f %f", name, a, b, c, d);
+                    if (count != 5 || fields != 5) fail($sformatf("line %0d: pump needs temperature vc skew charge", number));
+                    seen[name] = 1;
+                    t = key_index(pump_temperatures, a);
+                    v = key_index(pump_vc, b);
+                    place = position(pump_skew[t][v], c, $sformatf("pump at %g C, %g V", a, b));
+                    pump_skew[t][v].insert(place, c);
+                    pump_charge[t][v].insert(place, d);
                 end
                 "dtc": begin
                     int t;

@@ -5,10 +5,10 @@ from pathlib import Path
 
 # record name and its field count
 FIELDS = {
-    "vdd": 1, "temp": 1, "fref": 1, "ring": 4, "pump": 3, "icp_step": 1, "dtc": 3,
-    "filter": 3, "vmid": 1, "sampler_offset": 1, "sampler_trim_step": 1, "divider_delay": 1,
+    "vdd": 1, "temp": 1, "fref": 1, "ring": 4, "pump": 4, "icp_step": 1, "dtc": 3,
+    "filter": 3, "vmid": 2, "sampler_offset": 1, "sampler_trim_step": 1, "divider_delay": 1,
 }
-SINGLE = ("vdd", "temp", "fref", "icp_step", "filter", "vmid", "sampler_offset", "sampler_trim_step",
+SINGLE = ("vdd", "temp", "fref", "icp_step", "filter", "sampler_offset", "sampler_trim_step",
           "divider_delay")
 BANDS = 16
 LEAST_VC_POINTS = 5
@@ -76,7 +76,7 @@ def check(records, scope="full"):
 
 
 def coverage(records):
-    """Raise when the ring, DTC or pump tables leave out a temperature, band or skew."""
+    """Raise when the ring, DTC, pump or vmid tables leave out a temperature, band or skew."""
     temperatures = sorted(set(DRIFT_TEMPERATURES) | {records["temp"][0][0]})
     for temperature in temperatures:
         rows = [row for row in records["ring"] if abs(row[0] - temperature) < 1e-6]
@@ -84,26 +84,39 @@ def coverage(records):
             points = {row[2] for row in rows if row[1] == band}
             if len(points) < LEAST_VC_POINTS:
                 raise ParameterError(f"ring at {temperature:g} C, band {band}: {len(points)} Vc points")
-        if not any(abs(row[0] - temperature) < 1e-6 for row in records["dtc"]):
-            raise ParameterError(f"no dtc table at {temperature:g} C")
+        for name in ("dtc", "pump", "vmid"):
+            if not any(abs(row[0] - temperature) < 1e-6 for row in records[name]):
+                raise ParameterError(f"no {name} table at {temperature:g} C")
     pump_coverage(records)
 
 
 def pump_coverage(records):
-    """Raise when the pump table at some Vc leaves out a skew."""
-    for vc in {row[0] for row in records["pump"]}:
-        skews = [row[1] for row in records["pump"] if row[0] == vc]
-        close = [skew for skew in skews if abs(skew) <= 20.5e-12]
-        far = [any(abs(skew - wanted) < 1e-13 for skew in skews) for wanted in FAR_SKEWS]
-        if len(close) < CLOSE_SKEWS or not all(far):
-            raise ParameterError(f"pump at {vc:g} V: {len(close)} skews within 20 ps, "
-                                 "or a skew of +-60 or +-100 ps missing")
+    """Raise when the pump table at some temperature and Vc leaves out a skew, when the
+    temperatures hold different Vc points, or when vmid is given twice at one temperature."""
+    temperatures = sorted({row[0] for row in records["pump"]})
+    points = {temperature: sorted({row[1] for row in records["pump"] if row[0] == temperature})
+              for temperature in temperatures}
+    for temperature in temperatures:
+        if points[temperature] != points[temperatures[0]]:
+            raise ParameterError(f"pump at {temperature:g} C holds Vc points {points[temperature]}, "
+                                 f"at {temperatures[0]:g} C {points[temperatures[0]]}")
+        for vc in points[temperature]:
+            skews = [row[2] for row in records["pump"] if row[0] == temperature and row[1] == vc]
+            close = [skew for skew in skews if abs(skew) <= 20.5e-12]
+            far = [any(abs(skew - wanted) < 1e-13 for skew in skews) for wanted in FAR_SKEWS]
+            if len(close) < CLOSE_SKEWS or not all(far):
+                raise ParameterError(f"pump at {temperature:g} C, {vc:g} V: {len(close)} skews within 20 ps, "
+                                     "or a skew of +-60 or +-100 ps missing")
+    vmid_temperatures = [row[0] for row in records["vmid"]]
+    if len(set(vmid_temperatures)) != len(vmid_temperatures):
+        raise ParameterError("vmid given twice at one temperature")
 
 
 def step_coverage(records):
-    """Raise unless the ring and DTC tables hold one band and the file's temperature alone."""
+    """Raise unless the ring, DTC, pump and vmid tables hold the file's temperature alone and the
+    ring one band."""
     temperature = records["temp"][0][0]
-    for name in ("ring", "dtc"):
+    for name in ("ring", "dtc", "pump", "vmid"):
         others = sorted({row[0] for row in records[name] if abs(row[0] - temperature) >= 1e-6})
         if others:
             raise ParameterError(f"{name} rows at {', '.join(f'{value:g}' for value in others)} C: "
@@ -127,13 +140,15 @@ def band_of(records):
 
 
 def cut(records, band):
-    """A step-scope copy of full records: one band of the ring and the DTC table at the file's temperature."""
+    """A step-scope copy of full records: one band of the ring, and the DTC, pump and vmid tables,
+    at the file's temperature."""
     check(records)
     temperature = records["temp"][0][0]
     out = {name: list(rows) for name, rows in records.items()}
     out["scope"] = [SCOPE_LINE]
     out["ring"] = [row for row in records["ring"] if abs(row[0] - temperature) < 1e-6 and row[1] == band]
-    out["dtc"] = [row for row in records["dtc"] if abs(row[0] - temperature) < 1e-6]
+    for name in ("dtc", "pump", "vmid"):
+        out[name] = [row for row in records[name] if abs(row[0] - temperature) < 1e-6]
     check(out, "step")
     return out
 

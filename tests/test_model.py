@@ -140,7 +140,7 @@ def test_extra_field_fails(folder, tmp_path):
 
 def test_short_charge_table_fails(folder, tmp_path):
     print("a charge table that stops at 60 ps")
-    lines = [line for line in SYNTHETIC.read_text().splitlines() if not line.startswith("pump 0.35 100e-12")]
+    lines = [line for line in SYNTHETIC.read_text().splitlines() if not line.startswith("pump 105 0.35 100e-12")]
     path = tmp_path / "short.txt"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(runner.ModelError, match="does not cover"):
@@ -257,3 +257,72 @@ def test_step_against_written_out_loop(folder):
     assert abs(offset) < 0.5e-12
     for cycle, (model, hand) in enumerate(zip(result["skew_s"], expected)):
         assert model - offset == pytest.approx(hand, abs=0.05e-12), f"cycle {cycle}"
+
+
+def with_temperature_tables(tmp_path, offset_105=0.0, mids=None):
+    """The synthetic set with the pump's table at 105 C moved by an offset and vmid set by temperature."""
+    lines = []
+    for line in SYNTHETIC.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["pump", "105"]:
+            skew = float(words[3])
+            words[4] = f"{-22.5e-6 * (skew - offset_105):.6e}"
+        elif words[:1] == ["vmid"] and mids is not None:
+            words[2] = f"{mids[float(words[1])]:g}"
+        lines.append(" ".join(words))
+    path = tmp_path / "temperature_tables.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pump_follows_the_temperature(folder, tmp_path):
+    print("pump offset 0 ps at 40 C and +10 ps at 105 C: the locked skew at 40, 56.25 and 105 C")
+    path = with_temperature_tables(tmp_path, offset_105=10e-12)
+    script = runner.start(16, 0, temperature=40, lms=False)
+    for temperature in (40, 56.25, 105):
+        script += [f"temperature {temperature}", "run 5000", "statistics on", "run 200", "statistics off"]
+    run = runner.simulate(folder, path, script + ["finish"], "pump_temperature")
+    run.waited(0)
+    skews = [statistics["largest_skew"] for statistics in run.statistics]
+    print("largest locked skew " + ", ".join(f"{skew * 1e12:.3f} ps" for skew in skews))
+    assert all(statistics["slips"] == 0 and statistics["band_changes"] == 0 for statistics in run.statistics)
+    assert skews[0] == pytest.approx(0.0, abs=0.3e-12)
+    assert skews[1] == pytest.approx(2.5e-12, abs=0.3e-12)
+    assert skews[2] == pytest.approx(10e-12, abs=0.3e-12)
+
+
+def test_preset_holds_vmid_of_the_temperature(folder, tmp_path):
+    print("vmid 0.33 V at 40 C and 0.37 V at 105 C: Vc under preset at 56.25 C, then at 105 C")
+    path = with_temperature_tables(tmp_path, mids={25.0: 0.35, 40.0: 0.33, 105.0: 0.37})
+    script = ["temperature 56.25", "reset 4", f"write {runner.CTRL} 0", f"write {runner.FCW} {16 << 16}",
+              f"write {runner.CTRL} {runner.EN}", "until preset 1 100", "run 2", "probe", "temperature 105",
+              "run 1", "probe", "finish"]
+    run = runner.simulate(folder, path, script, "vmid_temperature")
+    run.waited(0)
+    released = run.first("preset", 0, run.probes[0]["time"])
+    assert released is None or released > run.probes[1]["time"]
+    assert run.probes[0]["vc"] == pytest.approx(0.34, abs=1e-9)
+    assert run.probes[1]["vc"] == pytest.approx(0.37, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pump without 105 C", "pump table needs 40 C, 105 C"),
+    ("vmid without 40 C", "vmid needs 40 C, 105 C"),
+    ("vmid twice at 25 C", "vmid at 25 C given twice"),
+    ("pump without its temperature", "pump needs temperature vc skew charge"),
+    ("pump at 40 C without 100 ps", "pump table at 40 C, Vc 0.35 V does not cover"),
+])
+def test_temperature_tables_checked(folder, tmp_path, case, message):
+    print(f"a parameter file with {case}")
+    lines = SYNTHETIC.read_text().splitlines()
+    changed = {
+        "pump without 105 C": [line for line in lines if not line.startswith("pump 105 ")],
+        "vmid without 40 C": [line for line in lines if line != "vmid 40 0.35"],
+        "vmid twice at 25 C": lines + ["vmid 25 0.36"],
+        "pump without its temperature": lines + ["pump 0.35 30e-12 -6.75e-16"],
+        "pump at 40 C without 100 ps": [line for line in lines if not line.startswith("pump 40 0.35 100e-12")],
+    }[case]
+    path = tmp_path / "changed.txt"
+    path.write_text("\n".join(changed) + "\n")
+    with pytest.raises(runner.ModelError, match=message):
+        runner.simulate(folder, path, ["finish"], "changed")

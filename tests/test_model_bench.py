@@ -192,9 +192,11 @@ def records(temperature=25.0):
             for band in range(16) for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
     skews = [step * 1e-12 for step in range(-20, 21, 5)] + [-100e-12, -60e-12, 60e-12, 100e-12]
     return {"vdd": [(0.7,)], "temp": [(temperature,)], "fref": [(250e6,)], "ring": ring,
-            "pump": [(0.35, skew, -skew * 22.5e-6) for skew in skews], "icp_step": [(1.25e-6,)],
+            "pump": [(t, 0.35, skew, -skew * 22.5e-6) for t in (40.0, 105.0, temperature) for skew in skews],
+            "icp_step": [(1.25e-6,)],
             "dtc": [(t, code, 2e-10 + code * 1.9e-12) for t in (40.0, 105.0, temperature) for code in (0, 128, 255)],
-            "filter": [(2700.0, 60e-12, 4e-12)], "vmid": [(0.35,)], "sampler_offset": [(0.0,)],
+            "filter": [(2700.0, 60e-12, 4e-12)], "vmid": [(t, 0.35) for t in (40.0, 105.0, temperature)],
+            "sampler_offset": [(0.0,)],
             "sampler_trim_step": [(1e-12,)], "divider_delay": [(6e-11,)]}
 
 
@@ -206,18 +208,22 @@ def test_parameter_file_round_trip(tmp_path):
     assert text.startswith("# test\n")
     assert "\nfilter 2700 6e-11 4e-12\n" in text
     assert "\nring 40 0 0.25 3.75e+09\n" in text
+    assert "\nvmid 105 0.35\n" in text
     back = params.read(path)
-    assert back["pump"][0] == pytest.approx((0.35, -20e-12, 20e-12 * 22.5e-6))
+    assert back["pump"][0] == pytest.approx((40.0, 0.35, -20e-12, 20e-12 * 22.5e-6))
     assert len(back["ring"]) == 3 * 16 * 5
+    assert len(back["pump"]) == 3 * 13 and len(back["vmid"]) == 3
 
 
-@pytest.mark.parametrize("line", ["vmid 0.35 0.36", "vmid abc", "vmid nan", "vcm 0.35", "filter 2700 6e-11"])
+@pytest.mark.parametrize("line", ["vmid 25 0.35 0.36", "vmid 25 abc", "vmid 25 nan", "vmid 0.35", "vcm 25 0.35",
+                                  "filter 2700 6e-11", "pump 25 0.35 1e-10"])
 def test_parameter_file_garbled(tmp_path, line):
     print(f"garbled parameter line {line!r}")
     path = tmp_path / "parameters.txt"
     params.write(path, records())
-    name = line.split()[0]
-    kept = [old for old in path.read_text().splitlines() if old.split()[0] != name]
+    # Replace the vmid of 25 C alone, or every line of another record
+    key = ["vmid", "25"] if line.startswith("vmid") else line.split()[:1]
+    kept = [old for old in path.read_text().splitlines() if old.split()[:len(key)] != key]
     path.write_text("\n".join(kept + [line]) + "\n")
     with pytest.raises(params.ParameterError):
         params.read(path)
@@ -235,14 +241,41 @@ def test_parameter_record_missing(tmp_path, name):
 def test_parameter_coverage():
     print("ring without 105 C, a band short of points, pump without +-100 ps")
     data = records()
+    params.check(data)
     with pytest.raises(params.ParameterError):
         params.check({**data, "ring": [row for row in data["ring"] if row[0] != 105.0]})
     with pytest.raises(params.ParameterError):
         params.check({**data, "ring": [row for row in data["ring"] if not (row[1] == 9 and row[2] == 0.45)]})
     with pytest.raises(params.ParameterError):
-        params.check({**data, "pump": [row for row in data["pump"] if abs(row[1]) < 90e-12]})
+        params.check({**data, "pump": [row for row in data["pump"] if abs(row[2]) < 90e-12]})
     with pytest.raises(params.ParameterError):
         params.check({**data, "dtc": [row for row in data["dtc"] if row[0] != 25.0]})
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pump without 105 C", "no pump table at 105 C"),
+    ("pump without the corner", "no pump table at 25 C"),
+    ("pump at 40 C without +-100 ps", "pump at 40 C, 0.35 V"),
+    ("pump at 105 C on another Vc", "holds Vc points"),
+    ("vmid without 40 C", "no vmid table at 40 C"),
+    ("vmid twice at 105 C", "vmid given twice"),
+])
+def test_parameter_coverage_over_temperature(case, message):
+    print(f"full records with {case}")
+    data = records()
+    broken = {
+        "pump without 105 C": lambda: [row for row in data["pump"] if row[0] != 105.0],
+        "pump without the corner": lambda: [row for row in data["pump"] if row[0] != 25.0],
+        "pump at 40 C without +-100 ps": lambda: [row for row in data["pump"]
+                                                  if row[0] != 40.0 or abs(row[2]) < 90e-12],
+        "pump at 105 C on another Vc": lambda: [(row[0], 0.30 if row[0] == 105.0 else row[1], *row[2:])
+                                                for row in data["pump"]],
+        "vmid without 40 C": lambda: [row for row in data["vmid"] if row[0] != 40.0],
+        "vmid twice at 105 C": lambda: data["vmid"] + [(105.0, 0.36)],
+    }[case]()
+    name = "vmid" if case.startswith("vmid") else "pump"
+    with pytest.raises(params.ParameterError, match=message):
+        params.check({**data, name: broken})
 
 
 def flat_table(at_mid):
@@ -295,3 +328,107 @@ def test_ring_tables_time_each_table_from_the_nearest(monkeypatch, corner, expec
     ring = model.bench_module("ring")
     for temperature, source, margin in calls[1:]:
         assert margin == pytest.approx(ring.temperature_margin(temperature - source))
+
+
+def test_balance_known_answer():
+    print("balance of a charge table offset by +3 ps, in both orders, and a table of the wrong sign")
+    points = [(skew * 1e-12, -22.5e-6 * (skew - 3) * 1e-12) for skew in range(-20, 21, 5)]
+    assert model.balance(points) == pytest.approx(3e-12, abs=1e-18)
+    assert model.balance(points[::-1]) == pytest.approx(3e-12, abs=1e-18)
+    with pytest.raises(BenchError):
+        model.balance([(skew, -charge) for skew, charge in points])
+    with pytest.raises(BenchError):
+        model.balance([])
+
+
+@pytest.mark.parametrize("corner, expected", [(25.0, [None, 40.0, 105.0]), (125.0, [None, 40.0, 105.0]),
+                                              (-40.0, [None, 40.0, 105.0]), (40.0, [None, 105.0])])
+def test_pump_tables_at_every_temperature(monkeypatch, corner, expected):
+    print(f"pump tables at corner {corner:g} C, keyed by temperature")
+    calls = []
+
+    def fake_points(env, vc, skews, temperature=None):
+        calls.append(temperature)
+        return [(0.0, 0.0 if temperature is None else temperature)]
+
+    monkeypatch.setattr(model, "pump_points", fake_points)
+    tables = model.pump_tables({"temp": corner})
+    assert sorted(calls, key=lambda value: -1e9 if value is None else value) == expected
+    assert sorted(tables) == sorted({corner, 40.0, 105.0})
+    for temperature, table in tables.items():
+        assert list(table) == list(model.PUMP_VC)
+        assert table[model.PUMP_VC[0]] == [(0.0, 0.0 if temperature == corner else temperature)]
+
+
+@pytest.mark.parametrize("corner", [25.0, -40.0, 105.0])
+def test_vmids_at_every_temperature(monkeypatch, corner):
+    print(f"vmid at corner {corner:g} C, 40 and 105 C")
+    monkeypatch.setattr(model, "vmid", lambda env, temperature=None: 0.3 if temperature is None else temperature / 1e3)
+    mids = model.vmids({"temp": corner})
+    assert mids[corner] == 0.3
+    assert sorted(mids) == sorted({corner, 40.0, 105.0})
+    assert all(mids[temperature] == temperature / 1e3 for temperature in (40.0, 105.0) if temperature != corner)
+
+
+def test_write_parameters_keeps_each_temperature(tmp_path):
+    print("the parameter file holds the pump and vmid of each temperature")
+    data = records(125.0)
+    tables = {}
+    for temperature, band, vc, frequency in data["ring"]:
+        tables.setdefault(temperature, []).append((band, vc, frequency / 1e9))
+    dtc = {}
+    for temperature, code, delay in data["dtc"]:
+        dtc.setdefault(temperature, []).append((code, delay))
+    pump = {temperature: {0.35: [(skew, charge * temperature / 100) for at, _, skew, charge in data["pump"]
+                                 if at == temperature]} for temperature in (40.0, 105.0, 125.0)}
+    mids = {40.0: 0.34, 105.0: 0.35, 125.0: 0.36}
+    env = {"vdd": 0.665, "temp": 125.0, "corner": "ss"}
+    path = tmp_path / "parameters.txt"
+    model.write_parameters(path, env, tables, pump, 1.25e-6, dtc, (3240.0, 72e-12, 4.8e-12), mids, 5e-11)
+    back = params.read(path)
+    assert sorted(back["vmid"]) == [(40.0, 0.34), (105.0, 0.35), (125.0, 0.36)]
+    at_105 = sorted(row[2:] for row in back["pump"] if row[0] == 105.0)
+    assert at_105[0] == pytest.approx((-100e-12, 100e-12 * 22.5e-6 * 1.05))
+
+
+def corner_folder(tmp_path):
+    """A stand-in for spice.folder: a run folder with an ss header at 125 C."""
+    def make(base, name):
+        folder = tmp_path / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text("* ss\n.include models.pm\n.temp 125\n.param vdd=0.665\n")
+        return folder
+    return make
+
+
+def test_pump_bench_runs_at_another_temperature(monkeypatch, tmp_path):
+    print("the charge deck's run folder at 40 C keeps the corner's process and supply")
+    pfd_cp = model.bench_module("pfd_cp")
+    spice = model.bench_module("spice")
+    monkeypatch.setattr(spice, "folder", corner_folder(tmp_path))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    env = {"netlist": str(netlist), "dir": tmp_path, "header": "header", "vdd": 0.665}
+    hot = pfd_cp.Bench(env, name="pump_t40", seeds=(), temperature=40.0).folder("run")
+    assert (hot / "header.spice").read_text() == "* ss\n.include models.pm\n.temp 40\n.param vdd=0.665\n"
+    corner = pfd_cp.Bench(env, name="pump", seeds=()).folder("corner")
+    assert ".temp 125\n" in (corner / "header.spice").read_text()
+
+
+def test_vmid_at_another_temperature(monkeypatch, tmp_path):
+    print("vmid's operating point at 105 C, and a vmid far from mid-supply")
+    spice = model.bench_module("spice")
+    monkeypatch.setattr(spice, "folder", corner_folder(tmp_path))
+    seen = {}
+
+    def fake_run(deck, folder, **options):
+        seen[folder.name] = (folder / "header.spice").read_text()
+        return {"vmid_v": 0.3412 if "t105" in folder.name else 0.60}
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    env = {"dir": tmp_path, "vdd": 0.665}
+    assert model.vmid(env, 105.0) == pytest.approx(0.3412)
+    assert ".temp 105\n" in seen["vmid_t105"]
+    with pytest.raises(BenchError, match="far from mid-supply"):
+        model.vmid(env)
+    assert ".temp 125\n" in seen["vmid"]

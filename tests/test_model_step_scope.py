@@ -46,6 +46,8 @@ def test_cut_file_is_step_scope_only(tmp_path):
     assert {row[1] for row in data["ring"]} == {BAND}
     assert {row[0] for row in data["ring"]} == {25.0}
     assert {row[0] for row in data["dtc"]} == {25.0}
+    assert {row[0] for row in data["pump"]} == {25.0}
+    assert data["vmid"] == [(25.0, 0.35)]
     with pytest.raises(params.ParameterError, match="step scope, not full"):
         params.check(data)
     path = tmp_path / "step.txt"
@@ -81,7 +83,7 @@ def without(data, name, keep):
 
 @pytest.mark.parametrize("case", ["no ring", "four Vc points", "two bands", "ring at 40 C", "dtc at 40 C",
                                   "no dtc", "no pump", "pump without 100 ps", "no divider_delay",
-                                  "scope full", "band 5.5"])
+                                  "scope full", "band 5.5", "pump at 40 C", "vmid at 105 C", "no vmid"])
 def test_broken_step_file_fails(case):
     print(f"step-scope records with {case}")
     data = step_records()
@@ -96,7 +98,10 @@ def test_broken_step_file_fails(case):
         "dtc at 40 C": lambda: {**data, "dtc": data["dtc"] + [row for row in full["dtc"] if row[0] == 40.0]},
         "no dtc": lambda: without(data, "dtc", lambda row: False),
         "no pump": lambda: {name: rows for name, rows in data.items() if name != "pump"},
-        "pump without 100 ps": lambda: without(data, "pump", lambda row: abs(row[1]) < 90e-12),
+        "pump without 100 ps": lambda: without(data, "pump", lambda row: abs(row[2]) < 90e-12),
+        "pump at 40 C": lambda: {**data, "pump": data["pump"] + [row for row in full["pump"] if row[0] == 40.0]},
+        "vmid at 105 C": lambda: {**data, "vmid": data["vmid"] + [row for row in full["vmid"] if row[0] == 105.0]},
+        "no vmid": lambda: without(data, "vmid", lambda row: False),
         "no divider_delay": lambda: {name: rows for name, rows in data.items() if name != "divider_delay"},
         "scope full": lambda: {**data, "scope": [("full",)]},
         "band 5.5": lambda: {**data, "ring": [(row[0], 5.5, row[2], row[3]) for row in data["ring"]]},
@@ -160,14 +165,16 @@ def test_model_follows_search_off_the_band(folder, tmp_path):
         runner.simulate(folder, path, script, "searched")
 
 
-@pytest.mark.parametrize("case", ["two bands", "ring at 40 C", "dtc at 40 C"])
+@pytest.mark.parametrize("case", ["two bands", "ring at 40 C", "dtc at 40 C", "pump at 105 C", "vmid at 40 C"])
 def test_model_checks_step_file(folder, tmp_path, case):
     print(f"the model reading a step-scope file with {case}")
     data = step_records()
     full = full_records()
     extra = {"two bands": ("ring", [row for row in full["ring"] if row[0] == 25.0 and row[1] == BAND + 1]),
              "ring at 40 C": ("ring", [row for row in full["ring"] if row[0] == 40.0 and row[1] == BAND]),
-             "dtc at 40 C": ("dtc", [row for row in full["dtc"] if row[0] == 40.0])}[case]
+             "dtc at 40 C": ("dtc", [row for row in full["dtc"] if row[0] == 40.0]),
+             "pump at 105 C": ("pump", [row for row in full["pump"] if row[0] == 105.0]),
+             "vmid at 40 C": ("vmid", [row for row in full["vmid"] if row[0] == 40.0])}[case]
     path = written(tmp_path, {**data, extra[0]: data[extra[0]] + extra[1]})
     with pytest.raises(runner.ModelError, match="a step-scope file holds"):
         runner.simulate(folder, path, ["finish"], "checked")
