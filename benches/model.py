@@ -34,6 +34,11 @@ CURRENT_SKEWS = (-100e-12, -60e-12, 0.0, 60e-12, 100e-12)
 PUMP_SKEWS = tuple(step * 1e-12 for step in range(-20, 21, 5)) + (-100e-12, -60e-12, 60e-12, 100e-12)
 PUMP_VC = (0.35,)
 DTC_CODES = tuple(round(index * 255 / 31) for index in range(32))
+# Scale the pump current by 3 sigma of iref at the bias cell's row limit of 5%: benches share no
+# results, so the row's limit stands in for the measured sigma.
+IREF_SIGMA = 0.05
+SPREAD_SIGMAS = 3
+IREF_SPREAD = (1 - SPREAD_SIGMAS * IREF_SIGMA, 1 + SPREAD_SIGMAS * IREF_SIGMA)
 DIVIDER_RATIO = 16
 DIVIDER_PERIODS = 3
 # Hold the sampler ideal: the transistor sampler and its bench do not exist yet.
@@ -235,6 +240,25 @@ def loop_summary(rows):
     return {"bw_min_mhz": (measure.worst([row["bandwidth_hz"] for row in rows], "min") / 1e6, low),
             "bw_max_mhz": (measure.worst([row["bandwidth_hz"] for row in rows], "max") / 1e6, high),
             "pm_min_deg": (measure.worst([row["phase_margin_deg"] for row in rows], "min"), margin)}
+
+
+def spread_rows(table, vmid, filter_rc, icp_step, law, spread=IREF_SPREAD, targets=TARGETS_HZ):
+    """Loop rows with the pump current scaled by each factor of the reference's spread, keyed by factor.
+
+    The search and the pump code do not see iref, so only the current moves.
+    """
+    return {scale: loop_rows(table, vmid, filter_rc, icp_step * scale, law, targets) for scale in spread}
+
+
+def spread_summary(rows_by_scale):
+    """Least and largest bandwidth in MHz and least phase margin over every factor of the spread,
+    each with its row and factor."""
+    if not rows_by_scale:
+        raise BenchError("no spread rows")
+    tagged = [{**row, "scale": scale} for scale, rows in rows_by_scale.items() for row in rows]
+    summary = loop_summary(tagged)
+    return {"bw_min_spread_mhz": summary["bw_min_mhz"], "bw_max_spread_mhz": summary["bw_max_mhz"],
+            "pm_min_spread_deg": summary["pm_min_deg"]}
 
 
 def outside_window(rows):
@@ -463,6 +487,18 @@ def print_loop(rows):
         figure(name, value)
 
 
+def print_spread(rows_by_scale):
+    """Print the loop figures over every searched band at each end of the reference's spread."""
+    for scale, rows in rows_by_scale.items():
+        summary = loop_summary(rows)
+        say(f"iref x {scale:.2f}: bandwidth {summary['bw_min_mhz'][0]:.3f} to {summary['bw_max_mhz'][0]:.3f} MHz, "
+            f"margin {summary['pm_min_deg'][0]:.1f} deg")
+    for name, (value, row) in spread_summary(rows_by_scale).items():
+        say(f"{name}: {value:.3f} at iref x {row['scale']:.2f}, {row['target_hz'] / 1e9:.3f} GHz, "
+            f"band {row['band']}, code {row['code']}")
+        figure(name, value)
+
+
 def gains(env, base):
     """Bandwidth and phase margin from the ring at the corner temperature and the pump current."""
     law = read_law()
@@ -477,6 +513,9 @@ def gains(env, base):
 
     # Check the loop over the searched bands
     print_loop(loop_rows(table, mid, filter_rc, step, law))
+
+    # Check the loop at iref +- 3 sigma
+    print_spread(spread_rows(table, mid, filter_rc, step, law))
 
 
 def check_interfaces():

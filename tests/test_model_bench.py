@@ -330,6 +330,49 @@ def test_ring_tables_time_each_table_from_the_nearest(monkeypatch, corner, expec
         assert margin == pytest.approx(ring.temperature_margin(temperature - source))
 
 
+def first_cut_table():
+    """7 GHz/V at 4.05 GHz on band 6, 10% between bands."""
+    table = [(band, vc, 4.05 + 7 * (0.35 - vc)) for band in range(16) for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
+    return [(band, vc, f * 0.9 ** (band - 6)) for band, vc, f in table]
+
+
+def test_spread_rows_scale_the_pump_current():
+    print("iref at 0.85 and 1.15: the crossover against Icp R1 Kvco C1 / (2 pi N (C1 + C2)) at 4.05 GHz")
+    law = (32, [28] * 16)
+    rows = model.spread_rows(first_cut_table(), 0.35, (2.7e3, 60e-12, 4e-12), 1.25e-6, law, targets=(4.05e9,))
+    assert list(rows) == [pytest.approx(0.85), pytest.approx(1.15)]
+    for scale, (row,) in rows.items():
+        hand = scale * 18 * 1.25e-6 * 2.7e3 * 7e9 / (2 * math.pi * 16.2) * 60 / 64
+        print(f"x {scale:.2f}: crossover {row['crossover_hz'] / 1e6:.3f} MHz against {hand / 1e6:.3f} by hand")
+        assert row["band"] == 6 and row["code"] == 18
+        assert row["crossover_hz"] == pytest.approx(hand, rel=0.03)
+    assert rows[1.15][0]["bandwidth_hz"] > 1.3 * rows[0.85][0]["bandwidth_hz"]
+
+
+def test_spread_summary_both_orders():
+    print("least and largest bandwidth and least margin over both ends of the spread, in both orders")
+    low = [{"target_hz": 2.5e9, "band": 15, "code": 20, "bandwidth_hz": 3e6, "phase_margin_deg": 61.0},
+           {"target_hz": 4.5e9, "band": 1, "code": 14, "bandwidth_hz": 5e6, "phase_margin_deg": 50.0}]
+    high = [{**low[0], "bandwidth_hz": 4e6, "phase_margin_deg": 60.0},
+            {**low[1], "bandwidth_hz": 9e6, "phase_margin_deg": 53.0}]
+    for rows in ({0.85: low, 1.15: high}, {1.15: high[::-1], 0.85: low[::-1]}):
+        summary = model.spread_summary(rows)
+        assert list(summary) == ["bw_min_spread_mhz", "bw_max_spread_mhz", "pm_min_spread_deg"]
+        assert summary["bw_min_spread_mhz"][0] == pytest.approx(3.0) and summary["bw_min_spread_mhz"][1]["scale"] == 0.85
+        assert summary["bw_max_spread_mhz"][0] == pytest.approx(9.0) and summary["bw_max_spread_mhz"][1]["scale"] == 1.15
+        assert summary["pm_min_spread_deg"][0] == pytest.approx(50.0)
+        assert summary["pm_min_spread_deg"][1]["band"] == 1 and summary["pm_min_spread_deg"][1]["scale"] == 0.85
+    with pytest.raises(BenchError):
+        model.spread_summary({})
+    with pytest.raises(BenchError):
+        model.spread_summary({0.85: low, 1.15: []} | {1.15: [{**high[0], "phase_margin_deg": math.nan}]})
+
+
+def test_spread_is_three_sigma_at_the_row_limit():
+    print("the spread is 1 -+ 3 x 5%")
+    assert model.IREF_SPREAD == (pytest.approx(0.85), pytest.approx(1.15))
+
+
 def test_balance_known_answer():
     print("balance of a charge table offset by +3 ps, in both orders, and a table of the wrong sign")
     points = [(skew * 1e-12, -22.5e-6 * (skew - 3) * 1e-12) for skew in range(-20, 21, 5)]
