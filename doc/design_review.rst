@@ -254,7 +254,10 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - high
      - Not made yet: the bias cell in the mismatch run, its references sized for sigma(iref) at
        most 5%.
-     - Pending (``review_26``).
+     - Model gain mode with the pump current at iref -+ 3 sigma (sigma at the row's 5%): project
+       rows bandwidth_min_spread, bandwidth_max_spread and phase_margin_spread at every corner,
+       4.80 to 7.72 MHz and at least 54.7 deg over tt, ss and ff on 65c7c5f. The rest is pending
+       (``review_26``).
    * - 27
      - At 0.665 V and 125 C, Vc = 0.45 V, the pump's sink and source differ by 6.05% at code 18 and
        17.8% at code 30 at ss with R -20%; that imbalance, through the preset switches, stops the
@@ -333,9 +336,14 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The model's thermal ramp holds the pump, filter and vmid at the corner's temperature while
        the ring and DTC follow the ramp.
      - medium
-     - Not made yet: the pump and vmid measured at 40 and 105 C in the model bench and
-       interpolated.
-     - Pending (``review_36``).
+     - The model bench measures the pump's charge table (its current and offset) and vmid at 40
+       and 105 C as well as at the corner, with the corner's process and supply, and the model
+       interpolates both in temperature like the ring and the DTC; preset holds Vc at the present
+       temperature's vmid.
+     - Model bench at tt, ss and ff on 65c7c5f: thermal_phase_error 3.299, 3.731 and 4.855 ps
+       (3.304, 3.861 and 6.193 with the pump and vmid at the corner temperature), no slips or band
+       changes, lock_window unchanged at 77.34, 29.19 and 55.48 mV. Unit tests: the locked skew
+       follows the pump's offset and preset follows vmid at a temperature between the tables.
    * - 37
      - .ci/run installs its packages with pip into whatever python3 comes first, which a
        distribution's Python refuses.

@@ -475,3 +475,20 @@ def test_vmid_at_another_temperature(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="far from mid-supply"):
         model.vmid(env)
     assert ".temp 125\n" in seen["vmid"]
+
+
+def test_loop_bench_step_file_holds_the_corner_temperature(tmp_path):
+    print("the loop bench's step-scope file: pump and vmid at the corner temperature, read back as step scope")
+    loop = model.bench_module("loop")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(FILTER)
+    env = {"vdd": 0.665, "temp": 125.0, "corner": "ss", "netlist": str(netlist), "rscale": 1.2, "cscale": 1.2}
+    skews = [step * 1e-12 for step in range(-20, 21, 5)] + [-100e-12, -60e-12, 60e-12, 100e-12]
+    pump = [(skew, -skew * 22.5e-6) for skew in skews]
+    points = [(vc, 4e9 - vc * 1e9) for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
+    dtc = [(code, 2e-10 + code * 1.9e-12) for code in (0, 128, 255)]
+    path = loop.model_parameters(tmp_path, env, 3, points, 5e-11, pump, dtc, 0.3297)
+    back = params.read(path, scope="step")
+    assert back["vmid"] == [(125.0, 0.3297)]
+    assert {row[:2] for row in back["pump"]} == {(125.0, 0.35)}
+    assert params.band_of(back) == 3

@@ -123,9 +123,11 @@ and the last good G is kept.
 
 The model in `model/` wraps real-number SystemVerilog block models around the logic: the ring
 from its tuning table (band, Vc and temperature, interpolated), the divider with its latency, the
-pump from its charge against detector skew, the filter by its exact solution between edges, the
-DTC from its delay table at 40 and 105 °C, and a behavioural sampler with a set offset and trim
-step. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
+pump from its charge against detector skew, the filter by its exact solution between edges with
+preset holding it at vmid, the DTC from its delay table, and a behavioural sampler with a set
+offset and trim step. The ring, pump, DTC and vmid tables hold the corner's temperature and 40 and
+105 °C, and the model interpolates each at the present temperature, so that the thermal ramp moves
+the pump's current and offset and vmid with the ring and the DTC. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
 closed form between them. Assertions stop the run on a broken invariant, and a missing or unknown
 record in the parameter file stops it too. `model/runner.py` builds it with Verilator
 (`--timing`); the logic also compiles in Icarus.
@@ -142,7 +144,10 @@ The scenarios are `hop` (2.5 to 4.5 GHz from the HOP write, band search included
 step of the reference edges from lock). `tests/cases/model_params_synthetic.txt` is a synthetic
 block set for tests. The model bench writes a measured set for its corner as `parameters.txt` in
 its run folder (for example after `make sim BENCH=model CORNER=ss`). `model/loop.py` gives the
-loop's bandwidth and phase margin, with the detector's sampling delay, from the same figures.
+loop's bandwidth and phase margin, with the detector's sampling delay, from the same figures. The
+gain mode (`make sim BENCH=model_gain CORNER=ss`) also gives them with the pump current at 0.85
+and 1.15 times its measured value: iref at ±3σ with σ at the bias cell row's limit of 5%, since
+benches share no results.
 
 ## Corners
 
