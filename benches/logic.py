@@ -106,9 +106,16 @@ def level_at(run, name, time):
 def nearest_band(path, target_hz):
     """The band whose ring runs nearest a target at vmid and the file's own temperature."""
     rows = [line.split() for line in path.read_text().splitlines()]
-    single = {fields[0]: float(fields[1]) for fields in rows if fields[:1] in (["temp"], ["vmid"])}
-    if set(single) != {"temp", "vmid"}:
-        raise CaseFailure(f"{path.name} lacks its temp or vmid record")
+    temperatures = [float(fields[1]) for fields in rows if fields[:1] == ["temp"]]
+    if len(temperatures) != 1:
+        raise CaseFailure(f"{path.name} holds {len(temperatures)} temp records, not one")
+    single = {"temp": temperatures[0]}
+    # vmid records are (temperature, value); take the one at the file's own temperature
+    levels = [float(fields[2]) for fields in rows
+              if fields[:1] == ["vmid"] and len(fields) == 3 and float(fields[1]) == single["temp"]]
+    if len(levels) != 1:
+        raise CaseFailure(f"{path.name} holds {len(levels)} vmid records at {single['temp']:g} C, not one")
+    single["vmid"] = levels[0]
     found = {int(fields[2]): float(fields[4]) for fields in rows
              if fields[:1] == ["ring"] and float(fields[1]) == single["temp"] and float(fields[3]) == single["vmid"]}
     if sorted(found) != list(range(16)):
