@@ -24,6 +24,13 @@ module divider_model
     real  crossing = NEVER;       // time of that VCO edge
     int   generation = 0;
 
+    // VCO phase a time into its segment
+    // φ(t) = φ0 + f∞ t + Δf τ (1 − e^(−t/τ))
+    function automatic real phase_after(real elapsed);
+        return vco_start_phase + vco_final_frequency * elapsed
+               + vco_frequency_swing * vco_tau * (1.0 - $exp(-elapsed / vco_tau));
+    endfunction
+
     // Solve φ(t) = target by Newton steps
     // φ is monotonic and has no inflection inside a segment, so the steps approach the root
     // from one side.
@@ -33,10 +40,8 @@ module divider_model
         if (vco_final_frequency <= 0.0) return NEVER;
         elapsed = (phase - vco_start_phase) / rate;
         for (int i = 0; i < 40; i++) begin
-            real decay = $exp(-elapsed / vco_tau);
-            gap = vco_start_phase + vco_final_frequency * elapsed
-                  + vco_frequency_swing * vco_tau * (1.0 - decay) - phase;
-            slope = vco_final_frequency + vco_frequency_swing * decay;
+            gap = phase_after(elapsed) - phase;
+            slope = vco_final_frequency + vco_frequency_swing * $exp(-elapsed / vco_tau);
             step = gap / slope;
             elapsed -= step;
             if (step < 1e-19 && step > -1e-19) break;
@@ -46,18 +51,25 @@ module divider_model
     endfunction
 
     // Schedule the output edge of the next target
+    // A stop cancels the scheduled edge, even one whose VCO edge has passed.
     task automatic schedule();
         real now_s = now();
+        real wait_ps;
         generation++;
+        if (stop) return;
 
         // Keep a VCO edge that has passed, since only the divider's delay is left of it
         if (crossing == NEVER || crossing > now_s) crossing = edge_time(target);
-        if (crossing == NEVER || stop) return;
+        if (crossing == NEVER) return;
+
+        // Refuse an edge due in the past, beyond the 1 fs rounding of the delays
+        wait_ps = (crossing + divider_delay - now_s) * 1e12;
+        assert (wait_ps > -1e-3) else $fatal(1, "divider edge due %g s in the past at %g s", -wait_ps * 1e-12, now_s);
         fork
             automatic int mine = generation;
-            automatic real wait_ps = (crossing + divider_delay - now_s) * 1e12;
+            automatic real delay_ps = wait_ps > 0.0 ? wait_ps : 0.0;
             begin
-                #(wait_ps);
+                #(delay_ps);
                 if (mine == generation) fire();
             end
         join_none
@@ -84,16 +96,21 @@ module divider_model
         target = real'(ratio);
     end
 
-    always @(vco_revision or stop) schedule();
-
-    // Restart the count after a stop
-    always @(negedge stop) begin
-        automatic real elapsed = now() - vco_start_time;
-        automatic real phase = vco_start_phase + vco_final_frequency * elapsed
-                     + vco_frequency_swing * vco_tau * (1.0 - $exp(-elapsed / vco_tau));
+    // Count again from the VCO edge after the next
+    function automatic void restart();
         clk_div = 1'b0;
-        target = $ceil(phase) + 1.0;
+        target = $ceil(phase_after(now() - vco_start_time)) + 1.0;
         crossing = NEVER;
+    endfunction
+
+    // Follow the VCO, and restart after a stop
+    // Take both in one process: as two, the one woken first by the fall of stop could schedule
+    // from the VCO edge that the stop left behind, a delay into the past, which Verilator aborts.
+    logic stopped = 1'b0;
+
+    always @(vco_revision or stop) begin
+        if (stopped && !stop) restart();
+        stopped = stop;
         schedule();
     end
 
