@@ -104,6 +104,7 @@ class Run:
     statistics: list = field(default_factory=list)
     probes: list = field(default_factory=list)
     pins: list = field(default_factory=list)
+    rises: list = field(default_factory=list)
     record: Path = None
 
     def first(self, name, value, after=0.0):
@@ -168,6 +169,8 @@ def simulate(folder, params, script, name):
         elif words[0] == "pins":
             names = ("en", "preset", "clk_gate", "locked", "band", "icp", "div_ctrl", "dtc_code", "trim")
             run.pins.append({"time": float(words[1]), **dict(zip(names, (int(word) for word in words[2:])))})
+        elif words[0] == "rise":
+            run.rises.append(float(words[1]))
         elif words[0] == "done":
             done = True
     if not done:

@@ -71,10 +71,16 @@ module scenario_bench;
     always @(band)     $display("trace %.12e band %0d", now(), band);
     always @(icp)      $display("trace %.12e icp %0d", now(), icp);
 
-    // Count edges for slips
-    longint reference_edges = 0, divider_edges = 0;
+    // Count edges for slips, and print the rises asked for
+    longint reference_edges = 0, divider_edges = 0, rises_wanted = 0;
     always @(posedge ref_d) reference_edges++;
-    always @(posedge clk_div) divider_edges++;
+    always @(posedge clk_div) begin
+        divider_edges++;
+        if (rises_wanted > 0) begin
+            $display("rise %.12e", now());
+            rises_wanted--;
+        end
+    end
 
     // Keep statistics and records once a cycle
     int     record_file = 0;
@@ -167,6 +173,19 @@ module scenario_bench;
         else               $display("timeout %s %0d %.12e", name, level, now());
     endtask
 
+    // Wait for clk_div rises
+    task automatic wait_rises(longint count, longint limit);
+        longint waited = 0;
+        rises_wanted = count;
+        while (rises_wanted > 0 && waited < limit) begin
+            @(posedge ref_clk);
+            waited++;
+        end
+        if (rises_wanted == 0) $display("until clk_div %0d %.12e", count, now());
+        else                   $display("timeout clk_div %0d %.12e", count, now());
+        rises_wanted = 0;
+    endtask
+
     // Ramp the temperature once a cycle
     task automatic ramp(real target, longint count);
         real start = temperature;
@@ -246,6 +265,11 @@ module scenario_bench;
                     count = $sscanf(line, "%s %s %f %f", command, text, a, b);
                     if (count != 4) fail($sformatf("garbled command: %s", line));
                     wait_level(text, int'(a), longint'(b));
+                end
+                "rises": begin
+                    count = $sscanf(line, "%s %f %f", command, a, b);
+                    if (count != 3) fail($sformatf("garbled command: %s", line));
+                    wait_rises(longint'(a), longint'(b));
                 end
                 "temperature": begin
                     count = $sscanf(line, "%s %s", command, text);

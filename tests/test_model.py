@@ -92,6 +92,24 @@ def test_step_sign_and_recovery(folder):
     assert numpy.all(numpy.diff(skew[:10]) > 0)
 
 
+@pytest.mark.parametrize("stop_cycles", [1, 10, 300])
+def test_divider_restarts_after_a_stop(folder, stop_cycles):
+    # The count starts again at the VCO edge after the next one, and the 40 ps divider delay follows
+    print(f"stop of {stop_cycles} cycles at a held Vc: no rise while stopped, then the VCO edge after the next")
+    script = open_loop(0.30) + ["run 10", "stop 1", f"rises 1 {stop_cycles}", "stop 0", "probe", "rises 3 20",
+                                "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, f"restart_{stop_cycles}")
+    assert [kind for kind, name, _, _ in run.waits[-2:]] == ["timeout", "until"]
+    restart = run.probes[0]
+    frequency = restart["frequency"]
+    assert frequency == pytest.approx(RING_25C, rel=1e-6)
+    first = restart["time"] + (math.ceil(restart["phase"]) + 1 - restart["phase"]) / frequency + 40e-12
+    assert run.rises[0] == pytest.approx(first, abs=2e-15)
+    for early, late in zip(run.rises, run.rises[1:]):
+        periods = (late - early) * frequency
+        assert round(periods) in (16, 17) and periods == pytest.approx(round(periods), abs=1e-4)
+
+
 def test_missing_record_fails(folder, tmp_path):
     print("a parameter file without divider_delay")
     with pytest.raises(runner.ModelError, match="divider_delay missing"):
@@ -164,6 +182,26 @@ def test_unknown_command_fails(folder):
     print("a script with an unknown command")
     with pytest.raises(runner.ModelError, match="unknown command"):
         runner.simulate(folder, SYNTHETIC, ["jump 3"], "command")
+
+
+@pytest.mark.parametrize("stop_cycles", [
+    1, 10,
+    pytest.param(300, marks=pytest.mark.xfail(
+        strict=True, raises=runner.ModelError,
+        reason="the pump's charge of a pulse lands at its end with no rail, so a stop of 16 cycles or more "
+               "with the pump on takes Vc past the rails"))])
+def test_locked_loop_restarts_after_a_stop(folder, stop_cycles):
+    print(f"stop of {stop_cycles} cycles in lock: locked falls, and rises again after the restart")
+    script = runner.start(16, 13107) + ["run 2000", "stop 1", f"run {stop_cycles}", "stop 0", "until locked 0 2000",
+                                        f"until locked 1 {runner.LOCK_LIMIT}", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, f"locked_restart_{stop_cycles}")
+    assert [kind for kind, _, _, _ in run.waits] == ["until"] * 3
+
+
+def test_garbled_rises_command_fails(folder):
+    print("a wait for clk_div rises without its limit")
+    with pytest.raises(runner.ModelError, match="garbled command"):
+        runner.simulate(folder, SYNTHETIC, ["rises 3", "finish"], "garbled_rises")
 
 
 def test_word():
