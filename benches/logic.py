@@ -267,12 +267,11 @@ def hop_at_search_end(folder):
 
 
 def disable(folder):
-    """CTRL = 0 from LOCKED and from LOST: clk_gate falls at least two cycles before en, and a start from LOCKED locks."""
-    # Leave the divider stopped in the LOST case: a restart of the model's divider after a stop
-    # aborts the run with a Verilator timing error, on the logic before and after the stop state
+    """CTRL = 0 from LOCKED and from LOST: clk_gate falls at least two cycles before en, and a new start locks."""
     restart = [f"write {CTRL} {EN | LMS_EN}", f"until locked 1 {LOCK_LIMIT}"]
     misses = []
-    for name, lead_in, tail in (("LOCKED", [], restart), ("LOST", ["stop 1", "until locked 0 2000", "run 100"], [])):
+    for name, lead_in, tail in (("LOCKED", [], restart),
+                                ("LOST", ["stop 1", "until locked 0 2000", "run 100"], ["stop 0", *restart])):
         script = runner.start(16, 13107) + ["run 2000", *lead_in, f"read {STATUS}", f"write {CTRL} 0", "run 50",
                                             *tail, "finish"]
         run = runner.simulate(folder, SYNTHETIC, script, f"disable_{name.lower()}")
@@ -286,7 +285,7 @@ def disable(folder):
         say(f"  from {name}: clk_gate fell {lead:.2f} reference cycles before en")
         if lead < STOP_LEAD_CYCLES - 1e-3:
             misses.append(f"from {name}: clk_gate fell {lead:.2f} cycles before en")
-        if tail and run.waits[-1][0] != "until":
+        if run.waits[-1][0] != "until":
             misses.append(f"from {name}: the new start did not lock")
     check(not misses, "; ".join(misses))
 
