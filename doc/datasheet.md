@@ -615,6 +615,10 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
   sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
+- The model's pump lands each detector pulse's charge on C2 at the end of the pulse and has no
+  rail, so a divider stop (`stop 1` in a scenario) of 16 reference cycles or more with the pump
+  enabled takes Vc past the rails and stops the run at the filter's assertion (synthetic block
+  set, Verilator). A stop of any length works when en is low at the restart, as after CTRL = 0.
 - The loop bench takes 30.8 CPU minutes at ff, at its 2 ps step and with a third trim run, against
   the aim of 20 a corner (16.6 at tt and 16.0 at ss), in the clean-clone run on commit 5387e61.
   The whole sign-off took 138.0 CPU minutes over 44 bench runs in that run, faults included,

@@ -1,0 +1,12 @@
+# Model: divider restart after a stop
+
+**Seen.** In the real-number model, clearing `stop` after the divider had been stopped aborted the run with a Verilator timing error ("Encountered process that should've been resumed at an earlier simulation time"). The smallest logic bench scenario showed it: lock at N.F = 16.2 on the synthetic block set, 2000 cycles, `stop 1`, one cycle, `stop 0`. Stops of 10 and 300 cycles, and a stop followed by CTRL = 0 and a new start, aborted the same way. The test of the restart (tests/test_model.py, `test_divider_restarts_after_a_stop`) fails the same way for all three stops when it is run on the divider of commit 3a74e64.
+
+**Cause.** Two processes woke on the fall of `stop`: `always @(vco_revision or stop)`, which schedules the next output edge, and `always @(negedge stop)`, which starts the count again. Verilator ran the first one first. It still held the VCO crossing from before the stop, which it keeps on purpose, since a passed crossing normally has only the divider's delay left to run. It therefore forked a delay of about -3.65 ns, 40 ps after a crossing that was 3.69 ns in the past. The restart ran next, and its new schedule cancelled that edge by its generation number, but Verilator aborts on the negative delay before then. A trace of each schedule in the 1-cycle stop showed the two calls in that order.
+
+**Fix.** One process now takes both events: it restarts the count when it sees `stop` fall, then schedules, so no schedule can read the crossing from before the stop. A schedule during a stop only cancels the pending edge. A delay due more than 1 fs in the past now stops the run with a named assertion, not a timing error. After the fix, these runs passed on commit 2beed37:
+- the restart test at a held Vc for stops of 1, 10 and 300 cycles (first rise at the VCO edge after the next, plus 40 ps, within 2 fs);
+- the locked restart test for stops of 1 and 10 cycles;
+- the logic bench (`signoff sim signoff/duffel_clock.toml logic --out build/signoff/logic`, commit aaac451), whose `disable` case now starts the block again after the disable from LOST. It locked 5.71 µs after the new start, as it did from LOCKED.
+
+**Still open.** A stop of 16 reference cycles or more with the pump enabled takes Vc past the rails: -0.010 V after 16 cycles, -6.76 V after 300 (Verilator runs on commit 2beed37, the synthetic block set). The model lands the charge of each detector pulse on C2 at the end of the pulse. The table's 22.5 µA held on for 64 ns gives 1.44 pC, which moves Vc by 0.36 V at once. On silicon the pump is on for the whole pulse while R1 and C1 take part of the charge, and the pump stops at a rail. The filter's rail assertion now names the fault, and the locked restart test lists the 300-cycle stop as an expected failure. A stop of any length works when en is low at the restart, as it is after a disable. The fix is to give a long pulse the filter's exact response to a current step, with the pump stopping at its compliance.
