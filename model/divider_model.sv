@@ -105,7 +105,7 @@ module divider_model
 
     // Follow the VCO, and restart after a stop
     // Take both in one process: as two, the one woken first by the fall of stop could schedule
-    // from the VCO edge that the stop left behind, a delay into the past, which Verilator aborts.
+    // from the VCO edge that the stop left behind: a delay into the past, which aborts Verilator.
     logic stopped = 1'b0;
 
     always @(vco_revision or stop) begin
