@@ -254,7 +254,10 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - high
      - Not made yet: the bias cell in the mismatch run, its references sized for sigma(iref) at
        most 5%.
-     - Pending (``review_26``).
+     - Model gain mode with the pump current at iref -+ 3 sigma (sigma at the row's 5%): project
+       rows bandwidth_min_spread, bandwidth_max_spread and phase_margin_spread at every corner,
+       4.80 to 7.72 MHz and at least 54.7 deg over tt, ss and ff on 65c7c5f. The rest is pending
+       (``review_26``).
    * - 27
      - At 0.665 V and 125 C, Vc = 0.45 V, the pump's sink and source differ by 6.05% at code 18 and
        17.8% at code 30 at ss with R -20%; that imbalance, through the preset switches, stops the
@@ -312,30 +315,42 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - A second HOP write that lands as a band search ends closes the loop on the old search's
        result and can lock outside the Vc window.
      - high
-     - Not made yet: the search clears its done flag on start, and the sequencer takes a result
-       only from the search it started last.
-     - Pending (``review_33``).
+     - The search clears its done flag on start, and the sequencer takes search_done only while
+       search_start is low, so a result comes only from the search it started last.
+     - Logic bench case ``hop_at_search_end``: the second HOP swept over 447 to 454 cycles after the
+       first; preset high at every band change and the nearest band locked (band 9 at 0.351 V with
+       the synthetic set). It fails at 450 and 451 cycles on the logic before the fix.
    * - 34
      - The reset test samples four times within about six cycles of release and reads only STATUS,
        so copies of regs.sv without the reset of icp_k or mu pass.
      - medium
-     - Not made yet: sample every output every reference cycle for about 200 cycles and read every
-       mapped register.
-     - Pending (``review_34``).
+     - The test samples every output after each reference edge for 200 cycles after release and
+       reads all 23 mapped words in that time.
+     - Planted faults ``icp_k_unreset`` and ``mu_unreset`` fail row ``logic_reset`` (14 and 4
+       unknown bits) and pass the old test; unit tests apply each to a copy.
    * - 35
      - CTRL = 0 while locked drops clk_gate and en on the same reference edge, which cuts the last
        clk_out pulse to a runt.
      - high
-     - Not made yet: a stop state that closes clk_gate at least two reference cycles before en
-       falls.
-     - Pending (``review_35``).
+     - A stop state: from LOCKED or LOST a disable closes clk_gate and drops locked, holds en high
+       two reference cycles, then goes to OFF.
+     - Logic bench case ``disable``: clk_gate falls two reference cycles before en from LOCKED and
+       from LOST (0 cycles before the fix). Clock_gate bench row ``clock_gate_disable``: en falls
+       at 17 phases of clk_vco, 2 to 3 VCO periods after the gate closed, with no runt on clk_out
+       at tt, ss and ff (schematic, ``make sim BENCH=clock_gate CORNER=tt``); a copy with en falling
+       1 ps after the gate counted 2 runts at tt.
    * - 36
      - The model's thermal ramp holds the pump, filter and vmid at the corner's temperature while
        the ring and DTC follow the ramp.
      - medium
-     - Not made yet: the pump and vmid measured at 40 and 105 C in the model bench and
-       interpolated.
-     - Pending (``review_36``).
+     - The model bench measures the pump's charge table (its current and offset) and vmid at 40
+       and 105 C as well as at the corner, with the corner's process and supply, and the model
+       interpolates both in temperature like the ring and the DTC; preset holds Vc at the present
+       temperature's vmid.
+     - Model bench at tt, ss and ff on 65c7c5f: thermal_phase_error 3.299, 3.731 and 4.855 ps
+       (3.304, 3.861 and 6.193 with the pump and vmid at the corner temperature), no slips or band
+       changes, lock_window unchanged at 77.34, 29.19 and 55.48 mV. Unit tests: the locked skew
+       follows the pump's offset and preset follows vmid at a temperature between the tables.
    * - 37
      - .ci/run installs its packages with pip into whatever python3 comes first, which a
        distribution's Python refuses.

@@ -92,6 +92,24 @@ def test_step_sign_and_recovery(folder):
     assert numpy.all(numpy.diff(skew[:10]) > 0)
 
 
+@pytest.mark.parametrize("stop_cycles", [1, 10, 300])
+def test_divider_restarts_after_a_stop(folder, stop_cycles):
+    # The count starts again at the VCO edge after the next one, and the 40 ps divider delay follows
+    print(f"stop of {stop_cycles} cycles at a held Vc: no rise while stopped, then the VCO edge after the next")
+    script = open_loop(0.30) + ["run 10", "stop 1", f"rises 1 {stop_cycles}", "stop 0", "probe", "rises 3 20",
+                                "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, f"restart_{stop_cycles}")
+    assert [kind for kind, name, _, _ in run.waits[-2:]] == ["timeout", "until"]
+    restart = run.probes[0]
+    frequency = restart["frequency"]
+    assert frequency == pytest.approx(RING_25C, rel=1e-6)
+    first = restart["time"] + (math.ceil(restart["phase"]) + 1 - restart["phase"]) / frequency + 40e-12
+    assert run.rises[0] == pytest.approx(first, abs=2e-15)
+    for early, late in zip(run.rises, run.rises[1:]):
+        periods = (late - early) * frequency
+        assert round(periods) in (16, 17) and periods == pytest.approx(round(periods), abs=1e-4)
+
+
 def test_missing_record_fails(folder, tmp_path):
     print("a parameter file without divider_delay")
     with pytest.raises(runner.ModelError, match="divider_delay missing"):
@@ -140,7 +158,7 @@ def test_extra_field_fails(folder, tmp_path):
 
 def test_short_charge_table_fails(folder, tmp_path):
     print("a charge table that stops at 60 ps")
-    lines = [line for line in SYNTHETIC.read_text().splitlines() if not line.startswith("pump 0.35 100e-12")]
+    lines = [line for line in SYNTHETIC.read_text().splitlines() if not line.startswith("pump 105 0.35 100e-12")]
     path = tmp_path / "short.txt"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(runner.ModelError, match="does not cover"):
@@ -164,6 +182,26 @@ def test_unknown_command_fails(folder):
     print("a script with an unknown command")
     with pytest.raises(runner.ModelError, match="unknown command"):
         runner.simulate(folder, SYNTHETIC, ["jump 3"], "command")
+
+
+@pytest.mark.parametrize("stop_cycles", [
+    1, 10,
+    pytest.param(300, marks=pytest.mark.xfail(
+        strict=True, raises=runner.ModelError,
+        reason="the pump's charge of a pulse lands at its end with no rail, so a stop of 16 cycles or more "
+               "with the pump on takes Vc past the rails"))])
+def test_locked_loop_restarts_after_a_stop(folder, stop_cycles):
+    print(f"stop of {stop_cycles} cycles in lock: locked falls, and rises again after the restart")
+    script = runner.start(16, 13107) + ["run 2000", "stop 1", f"run {stop_cycles}", "stop 0", "until locked 0 2000",
+                                        f"until locked 1 {runner.LOCK_LIMIT}", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, f"locked_restart_{stop_cycles}")
+    assert [kind for kind, _, _, _ in run.waits] == ["until"] * 3
+
+
+def test_garbled_rises_command_fails(folder):
+    print("a wait for clk_div rises without its limit")
+    with pytest.raises(runner.ModelError, match="garbled command"):
+        runner.simulate(folder, SYNTHETIC, ["rises 3", "finish"], "garbled_rises")
 
 
 def test_word():
@@ -257,3 +295,72 @@ def test_step_against_written_out_loop(folder):
     assert abs(offset) < 0.5e-12
     for cycle, (model, hand) in enumerate(zip(result["skew_s"], expected)):
         assert model - offset == pytest.approx(hand, abs=0.05e-12), f"cycle {cycle}"
+
+
+def with_temperature_tables(tmp_path, offset_105=0.0, mids=None):
+    """The synthetic set with the pump's table at 105 C moved by an offset and vmid set by temperature."""
+    lines = []
+    for line in SYNTHETIC.read_text().splitlines():
+        words = line.split()
+        if words[:2] == ["pump", "105"]:
+            skew = float(words[3])
+            words[4] = f"{-22.5e-6 * (skew - offset_105):.6e}"
+        elif words[:1] == ["vmid"] and mids is not None:
+            words[2] = f"{mids[float(words[1])]:g}"
+        lines.append(" ".join(words))
+    path = tmp_path / "temperature_tables.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_pump_follows_the_temperature(folder, tmp_path):
+    print("pump offset 0 ps at 40 C and +10 ps at 105 C: the locked skew at 40, 56.25 and 105 C")
+    path = with_temperature_tables(tmp_path, offset_105=10e-12)
+    script = runner.start(16, 0, temperature=40, lms=False)
+    for temperature in (40, 56.25, 105):
+        script += [f"temperature {temperature}", "run 5000", "statistics on", "run 200", "statistics off"]
+    run = runner.simulate(folder, path, script + ["finish"], "pump_temperature")
+    run.waited(0)
+    skews = [statistics["largest_skew"] for statistics in run.statistics]
+    print("largest locked skew " + ", ".join(f"{skew * 1e12:.3f} ps" for skew in skews))
+    assert all(statistics["slips"] == 0 and statistics["band_changes"] == 0 for statistics in run.statistics)
+    assert skews[0] == pytest.approx(0.0, abs=0.3e-12)
+    assert skews[1] == pytest.approx(2.5e-12, abs=0.3e-12)
+    assert skews[2] == pytest.approx(10e-12, abs=0.3e-12)
+
+
+def test_preset_holds_vmid_of_the_temperature(folder, tmp_path):
+    print("vmid 0.33 V at 40 C and 0.37 V at 105 C: Vc under preset at 56.25 C, then at 105 C")
+    path = with_temperature_tables(tmp_path, mids={25.0: 0.35, 40.0: 0.33, 105.0: 0.37})
+    script = ["temperature 56.25", "reset 4", f"write {runner.CTRL} 0", f"write {runner.FCW} {16 << 16}",
+              f"write {runner.CTRL} {runner.EN}", "until preset 1 100", "run 2", "probe", "temperature 105",
+              "run 1", "probe", "finish"]
+    run = runner.simulate(folder, path, script, "vmid_temperature")
+    run.waited(0)
+    released = run.first("preset", 0, run.probes[0]["time"])
+    assert released is None or released > run.probes[1]["time"]
+    assert run.probes[0]["vc"] == pytest.approx(0.34, abs=1e-9)
+    assert run.probes[1]["vc"] == pytest.approx(0.37, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("pump without 105 C", "pump table needs 40 C, 105 C"),
+    ("vmid without 40 C", "vmid needs 40 C, 105 C"),
+    ("vmid twice at 25 C", "vmid at 25 C given twice"),
+    ("pump without its temperature", "pump needs temperature vc skew charge"),
+    ("pump at 40 C without 100 ps", "pump table at 40 C, Vc 0.35 V does not cover"),
+])
+def test_temperature_tables_checked(folder, tmp_path, case, message):
+    print(f"a parameter file with {case}")
+    lines = SYNTHETIC.read_text().splitlines()
+    changed = {
+        "pump without 105 C": [line for line in lines if not line.startswith("pump 105 ")],
+        "vmid without 40 C": [line for line in lines if line != "vmid 40 0.35"],
+        "vmid twice at 25 C": lines + ["vmid 25 0.36"],
+        "pump without its temperature": lines + ["pump 0.35 30e-12 -6.75e-16"],
+        "pump at 40 C without 100 ps": [line for line in lines if not line.startswith("pump 40 0.35 100e-12")],
+    }[case]
+    path = tmp_path / "changed.txt"
+    path.write_text("\n".join(changed) + "\n")
+    with pytest.raises(runner.ModelError, match=message):
+        runner.simulate(folder, path, ["finish"], "changed")

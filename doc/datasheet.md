@@ -114,18 +114,25 @@ values are the mean tuning gains of the ring bench at tt (schematic); you can wr
 
 You start a hop by writing FCW and then CTRL.HOP. The sequencer closes the clk_out gate and drops
 `locked` before the first band change, rescales G by the ratio of the old and new words, and runs
-steps 2 to 5 again. A word outside 10.0 to 18.0 sets SEARCH_FAIL and changes nothing else. Two
-consecutive windows that miss 64 set LOL; after 16 windows without lock the sequencer searches
-again. CAL_FAIL sets when G pins at 0 or 255 or `early` stays outside 25 to 75% of 1024 updates,
-and the last good G is kept.
+steps 2 to 5 again. A HOP written during a search restarts it, and the sequencer takes only the
+result of the search it started last. A word outside 10.0 to 18.0 sets SEARCH_FAIL and changes
+nothing else. Two consecutive windows that miss 64 set LOL; after 16 windows without lock the
+sequencer searches again. CAL_FAIL sets when G pins at 0 or 255 or `early` stays outside 25 to 75%
+of 1024 updates, and the last good G is kept.
+
+You stop the block by writing CTRL.EN = 0. If clk_gate is open, the sequencer closes it and drops
+`locked` first and lowers en two reference cycles later, so that the gate closes on a falling
+clock edge while the ring still runs.
 
 ## Model
 
 The model in `model/` wraps real-number SystemVerilog block models around the logic: the ring
 from its tuning table (band, Vc and temperature, interpolated), the divider with its latency, the
-pump from its charge against detector skew, the filter by its exact solution between edges, the
-DTC from its delay table at 40 and 105 °C, and a behavioural sampler with a set offset and trim
-step. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
+pump from its charge against detector skew, the filter by its exact solution between edges with
+preset holding it at vmid, the DTC from its delay table, and a behavioural sampler with a set
+offset and trim step. The ring, pump, DTC and vmid tables hold the corner's temperature and 40 and
+105 °C, and the model interpolates each at the present temperature, so that the thermal ramp moves
+the pump's current and offset and vmid with the ring and the DTC. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
 closed form between them. Assertions stop the run on a broken invariant, and a missing or unknown
 record in the parameter file stops it too. `model/runner.py` builds it with Verilator
 (`--timing`); the logic also compiles in Icarus.
@@ -142,7 +149,10 @@ The scenarios are `hop` (2.5 to 4.5 GHz from the HOP write, band search included
 step of the reference edges from lock). `tests/cases/model_params_synthetic.txt` is a synthetic
 block set for tests. The model bench writes a measured set for its corner as `parameters.txt` in
 its run folder (for example after `make sim BENCH=model CORNER=ss`). `model/loop.py` gives the
-loop's bandwidth and phase margin, with the detector's sampling delay, from the same figures.
+loop's bandwidth and phase margin, with the detector's sampling delay, from the same figures. The
+gain mode (`make sim BENCH=model_gain CORNER=ss`) also gives them with the pump current at 0.85
+and 1.15 times its measured value: iref at ±3σ with σ at the bias cell row's limit of 5%, since
+benches share no results.
 
 ## Corners
 
@@ -605,6 +615,10 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
   sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
+- The model's pump lands each detector pulse's charge on C2 at the end of the pulse and has no
+  rail, so a divider stop (`stop 1` in a scenario) of 16 reference cycles or more with the pump
+  enabled takes Vc past the rails and stops the run at the filter's assertion (synthetic block
+  set, Verilator). A stop of any length works when en is low at the restart, as after CTRL = 0.
 - The loop bench takes 30.8 CPU minutes at ff, at its 2 ps step and with a third trim run, against
   the aim of 20 a corner (16.6 at tt and 16.0 at ss), in the clean-clone run on commit 5387e61.
   The whole sign-off took 138.0 CPU minutes over 44 bench runs in that run, faults included,
