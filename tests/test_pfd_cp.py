@@ -53,6 +53,9 @@ Nsink y a vss vss nmos_rvt nfin=4
 .subckt cp_buffer a y vdd vss
 Nb y a vss vss nmos_rvt nfin=8 l=40n
 .ends cp_buffer
+.subckt bias en iref vdd vss
+Nref iref iref vss vss nmos_rvt nfin=512 l=80n
+.ends bias
 .subckt loop_filter a y vdd vss
 Nf y a vss vss nmos_rvt nfin=8 l=20n
 .ends loop_filter
@@ -82,7 +85,7 @@ def test_spice_value_reads_suffixes_and_rejects_garbage():
 
 def test_mismatch_touches_only_the_listed_cells_and_keeps_comments():
     text = pfd_cp.mismatch_netlist(CELLS, 3)
-    assert len(offsets(text)) == 4
+    assert len(offsets(text)) == 5
     filter_line = [line for line in text.splitlines() if line.startswith("Nf")][0]
     assert "delvtrand" not in filter_line
     assert "$ inverter" in text and "$ continued" in text
@@ -105,6 +108,8 @@ def test_mismatch_spread_follows_device_size():
 def test_mismatch_rejects_a_missing_cell_or_size():
     with pytest.raises(BenchError):
         pfd_cp.mismatch_netlist(CELLS.replace("cp_buffer", "other"), 1)
+    with pytest.raises(BenchError):
+        pfd_cp.mismatch_netlist(CELLS.replace("subckt bias", "subckt other"), 1)
     with pytest.raises(BenchError):
         pfd_cp.mismatch_netlist(CELLS.replace("nfin=2 l=20n", "nfin=2"), 1)
 
