@@ -355,9 +355,13 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - .ci/run installs its packages with pip into whatever python3 comes first, which a
        distribution's Python refuses.
      - medium
-     - Not made yet: a virtual environment under build/ or the distribution's packages, and the job
-       count from the cores present.
-     - Pending (``review_37``).
+     - .ci/run installs python3-venv, creates build/venv, installs pytest, numpy and matplotlib
+       into it and puts it first on the path; ``make signoff`` runs a bench for every two cores
+       present, at least two.
+     - .ci/run with ``make lint unit`` in place of ``make test``, on a clean clone with PATH
+       holding only the system directories and an empty HOME: a 3.13 environment, unit tests
+       passed. The whole clean-clone run, with its wall time on eight cores and CPU sum, is in the
+       datasheet's results section.
 
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
