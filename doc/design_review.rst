@@ -238,34 +238,46 @@ for none) and the test or run that covers it. A run named as pending is listed i
        with hot and R +20% and ff with cold and R -20%, so only the crossings show it:
        static_offset_max 13.84 ps and pump_settling 11% at ff with R and C +20%.
      - high
-     - Not made yet: a wider falling share in the reference, so that Icp × R1 rises about 25% over
-       the range with no per-corner value.
-     - Pending (``review_24`` in ``signoff/pending``); today ``make crossings`` shows the misses.
+     - The beta multiplier runs at 40 µA on long devices; iref is a 6.4 µA copy of it (rising as
+       the thermal voltage) plus 3.6 µA from the gate voltage of a device in weak inversion over a
+       resistor (falling), both over a resistor, with no per-corner value.
+     - Bias bench (``make sim BENCH=bias CORNER=tt``, schematic, on 9544dca): Icp × R1 (iref × R)
+       rises 1.246, 1.237 and 1.255 times from -40 to 125 C at tt, ss and ff (1.661, 1.622 and
+       1.683 before), within 0.6% of its law at each corner's process and passives. Pump row
+       ``pump_temperature_law`` at every corner; ``make crossings`` results in the datasheet.
    * - 25
      - The absolute pump current row (±15% of 1.25 uA × code) cannot hold over the resistor spread
        with a reference that follows 1/R, as the loop needs.
      - medium
-     - Not made yet: project rows for the pump's current against its own reference (±5%) and for
-       Icp × R1 against its temperature law, at every corner and crossing.
-     - Pending (``review_25``).
+     - Project rows ``pump_reference_ratio`` (±5% of 1.25 µA × code × iref / 10 µA) and
+       ``pump_temperature_law`` (Icp × R1 within 10% of 22.5 µA × R1 × (1 + 1.379e-3 (T - 25 C)))
+       beside the absolute row, at every corner and in ``make crossings``.
+     - Pump bench on 4d38839 (schematic): ratio 3.41, 12.57 and 2.20% and law 0.54, 0.92 and 0.59%
+       at tt, ss and ff. The ratio misses at ss, and pump_current now misses at ss (17.55%) and ff
+       (15.79%): listed in ``signoff/pending`` with three attempts (finding 27).
    * - 26
      - The mismatch run draws no threshold offsets on the bias cell, whose spread (sigma of iref
        about 28% at tt) is the largest on the pump current and the bandwidth.
      - high
-     - Not made yet: the bias cell in the mismatch run, its references sized for sigma(iref) at
-       most 5%.
+     - The bias cell is drawn in the pfd_cp mismatch run; its references and copies are long
+       devices (mirrors 96 fins at 320 nm, diodes of 512 and 2048 fins) for sigma(iref) under 5%.
      - Model gain mode with the pump current at iref -+ 3 sigma (sigma at the row's 5%): project
        rows bandwidth_min_spread, bandwidth_max_spread and phase_margin_spread at every corner,
-       4.80 to 7.72 MHz and at least 54.7 deg over tt, ss and ff on 65c7c5f. The rest is pending
-       (``review_26``).
+       4.80 to 7.72 MHz and at least 54.7 deg over tt, ss and ff on 65c7c5f. Bias bench, 20 fixed
+       seeds, row ``bias_sigma``: sigma(iref) 1.435, 1.095 and 1.792% at tt, ss and ff (35.0, 22.4
+       and 47.9% before); pfd_cp with the bias cell drawn: static offset +4.58/-3.61 ps at tt and
+       +6.02/-2.50 ps at ff (schematic, on 4d38839).
    * - 27
      - At 0.665 V and 125 C, Vc = 0.45 V, the pump's sink and source differ by 6.05% at code 18 and
        17.8% at code 30 at ss with R -20%; that imbalance, through the preset switches, stops the
        pump bench there.
      - medium
-     - Not made yet: the flatter reference of finding 24, then the source's headroom checked at
-       code 30.
-     - Pending (``review_27``, ``crossing_pump_hold``).
+     - The flatter reference lowers iref there to 14.3 µA and the bench now runs through; the
+       source's headroom is not mended: three attempts (wider stacks, wider source switches, wider
+       source and sink switches) each broke settling or the static offset.
+     - Pump bench at ss with R and C -20% on 4d38839: source 24% under its own reference at code
+       30, Vc = 0.45 V; pending (``review_27``, ``pump_current``, ``pump_reference_ratio``), with
+       the attempts in ``doc/failures/pump-source-headroom-law.md``.
    * - 28
      - Band 15 reached only 2.524 GHz at ss with R and C at -20%, because the slow process with low
        resistors is the fastest bottom end and the corner set never pairs them.
