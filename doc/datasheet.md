@@ -590,7 +590,7 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
 | div23_cell | 34 | TSPC 2/3 cell |
 | divider | 118 and four cells | Ratio register, range extension that parks the fourth cell while bypassed, retiming flop with a keeper |
 | dtc | 71 | Eight inverters, binary NMOS-capacitor banks on four stages, slowed select edges on bits 5 to 7 |
-| bias | 33 | Beta multiplier with start-up, ring header reference (68 µA at tt) falling with temperature, pump reference with a falling share, gated vmid divider |
+| bias | 38 | Beta multiplier at 40 µA on long devices with a current-sensed start-up; pump reference of a 6.4 µA copy rising as the thermal voltage and a 3.6 µA gate-voltage share falling with temperature, both over a resistor, so that Icp × R1 rises 1.25 times from -40 to 125 °C; ring header reference (68 µA at tt) falling with temperature; gated vmid divider |
 
 ## Known departures from the plan
 
@@ -599,12 +599,17 @@ were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-wi
 - The last successive-approximation step of band search counts over 128 cycles, like the
   neighbour, so the nearer band is chosen from two equal counts. Search takes 1.82 µs instead
   of 1.44 µs, and the model's hop still settles within 2.9 µs.
-- The pump reference holds the pump current within 15% of 1.25 µA × code at each corner's own
-  temperature. Across -40 to 125 °C at one corner's process it moves from 7.8 to 13.0 µA at tt,
-  because resistors set it and they carry the ±20% spread.
-- At ss and Vc = 0.45 V the replica amplifier runs short of headroom: the sink exceeds the source
-  by 2.4% at code 18 and 9.4% at code 30 (hand run of the pump bench, schematic, before the
-  ring's references changed; the pump is unchanged). No row covers code 30.
+- The pump reference follows its temperature law over a resistor: iref × R rises 1.25 times from
+  -40 to 125 °C and holds over the ±20% resistor spread, which keeps the loop's bandwidth. The
+  absolute pump current therefore departs from 1.25 µA × code with the resistor: at ff (R -20%,
+  -40 °C) iref is 11.33 µA and code 6 gives 8.68 µA, 15.8% over (row pump_current, missed and
+  open). Use the rows pump_reference_ratio and pump_temperature_law to judge the pump against
+  its reference and the reference against its law (bias and pump benches on 4d38839, schematic).
+- At ss (0.665 V, 125 °C) and Vc = 0.45 V the pump's source runs short of headroom at code 30:
+  30.9 µA against 35.4 µA from its own reference (pump_current 17.55% and pump_reference_ratio
+  12.57% at ss, missed and open; three attempts at a mend are in
+  `doc/failures/pump-source-headroom-law.md`). Keep the pump law's code at or below 22 above
+  Vc = 0.4 V at the slow corner if you need the current within 15%.
 - With the pump's code at 0, its steering switches still move about 40 aC into Vc at each
   detector event, so Vc drifts 60 to 90 µV from the preset in the loop bench's 32 ns pump-off run
   (row loop_start_hold, at most 5 µV, missed and open). The bench refers the ring's frequency and
