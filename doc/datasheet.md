@@ -531,51 +531,59 @@ minutes over its bench runs.
 The block benches and the model's gain mode were run once at the crossings of the
 specification's ranges, outside CI, with `make crossings`: ss at -40 °C, ff at 125 °C and 0.665 V,
 and the passives against the transistors (ss with every resistor and capacitor at -20%, ff at
-+20%). The figures are schematic, from that target's runs on commit 5de9b1c, whose circuits are
-those of this release; a missed row is marked, and each miss stands in `signoff/pending` with its
-cause.
++20%). The figures are schematic, from that target's runs on this release's circuits: the bias,
+ring, ring start, DTC, divider and clock gate benches on 2ffc1ac, and the bias, pump, pfd_cp, spur
+and model gain benches on 8ce1575, which has the same circuits. A missed row is marked, and each
+miss stands in `signoff/pending` with its cause.
 
 | Row | Limit | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% | Least margin |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 1.805 | 1.82 | 2.438 | 1.494 | 0.062 |
-| range_high (GHz) | ≥ 4.5 | 4.923 | 5.451 | 5.812 | 5.044 | 0.423 |
-| band_overlap (%) | ≥ 10 | 43.51 | 34.66 | 22.39 | 42.67 | 12.39 |
+| range_low (GHz) | ≤ 2.5 | 1.806 | 1.822 | 2.405 | 1.505 | 0.095 |
+| range_high (GHz) | ≥ 4.5 | 4.926 | 5.453 | 5.76 | 5.06 | 0.426 |
+| band_overlap (%) | ≥ 10 | 43.44 | 34.54 | 22.94 | 42.16 | 12.94 |
 | dtc_range (ps) | ≥ 440 | 445.7 | 543.2 | 496.9 | 504.6 | 5.7 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 6.927 | 2.472 | 1.924 | **13.84** (missed) | -3.84 |
-| static_offset_min (ps) | ≥ -10 | -6.04 | -3.726 | -7.598 | -2.497 | 2.402 |
-| pump_gain_linearity (%) | ≤ 10 | 4.335 | 6.771 | 5.949 | **10.05** (missed) | -0.05 |
-| reference_spur (dBc) | ≤ -35 | -104 | -103.7 | -107.1 | -107.4 | 68.7 |
+| static_offset_max (ps) | ≤ 10 | 5.817 | 3.067 | 1.998 | **10.6** (missed) | -0.6 |
+| static_offset_min (ps) | ≥ -10 | -5.818 | -3.365 | -6.895 | -2.556 | 3.105 |
+| pump_gain_linearity (%) | ≤ 10 | 4.389 | 6.972 | 6.171 | 7.941 | 2.059 |
+| reference_spur (dBc) | ≤ -35 | -104.8 | -102.9 | -106.7 | -102.5 | 67.5 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
+| clock_gate_disable (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| clock_gate_start (ns) | ≤ 3 | 0.8296 | 0.4755 | 0.4754 | 0.7631 | 2.17 |
+| clock_gate_start (ns) | ≤ 3 | 0.8295 | 0.4755 | 0.479 | 0.7599 | 2.171 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | **11** (missed) | 0.1329 |  | **10.95** (missed) | -10 |
-| pump_current (%) | ≤ 15 | **38.77** (missed) | **65.5** (missed) |  | **41.25** (missed) | -50.5 |
-| pump_gain_window (%) | ≤ 10 | 4.27 | 6.318 |  | 9.249 | 0.751 |
-| ring_step_fast (%) | ≤ 8 | 5.214 | 6.809 | 5.461 | 7.689 | 0.311 |
-| ring_step_max (%) | ≤ 14 | 7.419 | 9.092 | 7.394 | 9.853 | 4.147 |
-| ring_start (%) | ≤ 1 | 0.00344 | 9.961e-05 | 0.0009767 | 7.407e-05 | 0.9966 |
-| ring_enable_hold (mV) | ≤ 30 | 18.62 | 13.64 | 18.26 | 16.85 | 11.38 |
-| ring_gain_flatness (%) | ≤ 30 | 5.727 | 4.233 | 5.608 | 11.93 | 18.07 |
+| pump_settling (%) | ≤ 1 | **21.4** (missed) | 0.1343 | 0.2423 | **9.925** (missed) | -20.4 |
+| pump_current (%) | ≤ 15 | **28.05** (missed) | **46.5** (missed) | **46.97** (missed) | **26.69** (missed) | -31.97 |
+| pump_gain_window (%) | ≤ 10 | 4.433 | 7.025 | 6.02 | 7.917 | 2.083 |
+| pump_reference_ratio (%) | ≤ 5 | **5.638** (missed) | **9.376** (missed) | **24.28** (missed) | 3.389 | -19.28 |
+| pump_temperature_law (%) | ≤ 10 | 2.505 | 2.2 | 2.99 | 1.733 | 7.01 |
+| bias_sigma (%) | ≤ 5 | 1.68 | 1.172 | 0.957 | 2.013 | 2.987 |
+| ring_step_fast (%) | ≤ 8 | 5.13 | 6.762 | 5.435 | 7.721 | 0.279 |
+| ring_step_max (%) | ≤ 14 | 7.444 | 9.067 | 7.438 | 9.731 | 4.269 |
+| ring_start (%) | ≤ 1 | 0.003866 | 0.0005089 | 0.001143 | 0.0003166 | 0.9961 |
+| ring_enable_hold (mV) | ≤ 30 | 18.61 | 13.65 | 18.07 | 17.08 | 11.39 |
+| ring_gain_flatness (%) | ≤ 30 | 5.186 | 3.612 | 6.671 | 9.08 | 20.92 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 | 59.13 | 57.59 | 57.07 | 59.58 | 12.07 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 | 4.444 | 7.299 | 6.517 | 4.073 | 2.073 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 | 5.416 | 8.557 | 7.459 | 4.959 | 3.443 |
+| model_gain_phase_margin (deg) | ≥ 45 | 57.9 | 57.08 | 56.05 | 58.14 | 11.05 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 | 5.28 | 6.536 | 5.68 | 5.314 | 3.28 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 | 6.362 | 7.565 | 6.48 | 6.193 | 4.435 |
+| bandwidth_min_spread (MHz) | ≥ 2 | 4.472 | 5.611 | 4.913 | 4.5 | 2.472 |
+| bandwidth_max_spread (MHz) | ≤ 12 | 7.291 | 8.727 | 7.432 | 7.105 | 3.273 |
+| phase_margin_spread (deg) | ≥ 45 | 56.43 | 55.94 | 54.5 | 56.74 | 9.5 |
 
-Every block works at every crossing, and the loop's bandwidth and phase margin hold there. The
-slowest band now reaches 2.438 GHz at ss with the passives at -20% (2.524 GHz, missed, before the
-bank's top bit became 9 Cu), and the ring starts within 1% of its final frequency at every
-crossing. The misses come from the pump reference, which follows the thermal voltage over a
-resistor and is trimmed only at each corner's own temperature: the pump current departs 39% to
-66% from 1.25 µA per code at the crossings, and where it is lowest the replica amplifier settles
-slower (11% after 4 ns), the static offset at ff with the passives at +20% reaches 13.8 ps and
-the pump's gain linearity 10.05%. The product of pump current and R1 stays nearly constant, which
-is why the bandwidth holds. At ss with the passives at -20% the pump bench stops, because its
-preset switches hold Vc at 0.444 V rather than 0.450 V at code 30. The ring bench's first windows
-were widened so that it measures band 15 down to 1.37 GHz (`doc/failures/ring-window-slow-band.md`).
+Every block works at every crossing. The pump reference now follows its temperature law over a
+resistor at every crossing (pump_temperature_law at most 3.0%, Icp × R1 rising 1.24 to 1.26
+times from -40 to 125 °C), so the loop's bandwidth stays within 4.5 to 8.7 MHz with the reference
+at ±3σ, against 4.19 to 8.77 MHz before with the reference at its nominal. The absolute pump
+current follows the resistor, as the loop needs, and misses by 27% to 47% (pump_current). The
+pump's source runs short of its own reference at 0.665 V with Vc = 0.45 V and code 30
+(pump_reference_ratio 24.3% at ss with R and C -20%, 9.4% at ff at 125 °C and 0.665 V). Where the
+reference is lowest (7.6 µA at ss, -40 °C, and 7.4 µA at ff with R and C +20%) the replica
+amplifier settles slower (pump_settling 21.4% and 9.9% after 4 ns), and the static offset at ff
+with the passives at +20% reaches 10.6 ps (13.84 ps before the reference followed its law). The
+pump bench now runs through at ss with the passives at -20%, where it stopped before.
 
 ## Blocks
 
