@@ -28,9 +28,10 @@ sequence, the model and every result with its margin at each corner.
 
 ## Results
 
-Every figure below comes from the `signoff run` of a clean-clone run of `.ci/run` on commit
-5387e61: the block rows from the schematic in ngspice with the corner's models, a 0.15 fF
-load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
+Every figure below comes from the `signoff run` of a clean-clone run of `.ci/run`: the rows
+marked d1373be from the run on that commit, the others (ring and loop) from the one on 5387e61,
+whose circuits differ from d1373be's in the bias cell alone. The block rows come from the
+schematic in ngspice with the corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
 transient. Nothing here is from an extracted view. The datasheet gives every row with its margin,
@@ -41,20 +42,22 @@ at twice the wire load and at the crossings of the ranges as well.
 | range_low (GHz) | at most 2.5 | 1.906 | 1.831 | 2.010 | ring, schematic |
 | range_high (GHz) | at least 4.5 | 5.445 | 4.679 | 6.416 | ring, schematic |
 | band_overlap (%) | at least 10 | 36.0 | 30.5 | 37.0 | ring, schematic |
-| static offset, seeds and nominal (ps) | ±10 | +4.40 / −3.68 | +2.80 / −6.23 | +6.53 / −2.83 | pfd_cp, schematic |
-| reference_spur (dBc) | at most -35 at ss | | -108.4 | | spur, schematic with the ring's measured gain |
-| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.63 | 3.09 | 2.42 | noise, estimate |
-| bandwidth (MHz) | 2 to 12 | 5.80 to 6.67 | 5.67 to 6.62 | 5.79 to 6.73 | model |
-| phase_margin (°) | at least 45 | 59.0 | 57.5 | 56.2 | model |
-| lock_window, least Vc margin (mV) | at least 0 | 77.3 | 29.2 | 55.5 | model |
-| hop_settling (µs) | at most 4 | 2.26 | 2.82 | 2.24 | model |
-| thermal_phase_error (ps) | at most 20 | 3.30 | 3.86 | 6.19 | model |
-| power (mW) | at most 32 | 2.68 | | | power, schematic |
+| static offset, seeds and nominal (ps) | ±10 | +4.58 / −3.61 | +3.33 / −6.04 | +6.02 / −2.50 | pfd_cp with the bias cell's mismatch, schematic, d1373be |
+| reference_spur (dBc) | at most -35 at ss | | -107.7 | | spur, schematic with the ring's measured gain, d1373be |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.20 | 2.31 | noise, estimate, d1373be |
+| bandwidth (MHz) | 2 to 12 | 5.92 to 6.82 | 5.15 to 6.02 | 6.48 to 7.59 | model, d1373be |
+| phase_margin (°) | at least 45 | 58.9 | 58.4 | 57.0 | model, d1373be |
+| lock_window, least Vc margin (mV) | at least 0 | 77.2 | 29.3 | 56.4 | model, d1373be |
+| hop_settling (µs) | at most 4 | 2.47 | 2.82 | 2.25 | model, d1373be |
+| thermal_phase_error (ps) | at most 20 | 3.29 | 3.43 | 5.68 | model, pump and vmid over the ramp, d1373be |
+| power (mW) | at most 32 | 2.73 | | | power, schematic, d1373be |
 | lock (ps) | at most 20 | 6.32 | 8.26 | 6.04 | loop, schematic |
 | model_agreement (% of the step) | at most 20 | 2.6 | 2.9 | 6.0 | loop, model against schematic |
 
-The sign-off took 138.0 CPU minutes over 44 bench runs, faults included, and 69.6 minutes on the
-clock with two benches at a time. The rows still open are listed with their reasons in
+The sign-off on 5387e61 took 138.0 CPU minutes over 44 bench runs, faults included, and 69.6
+minutes on the clock with two benches at a time. `make signoff` now runs a bench for every two
+cores; the run on d1373be, four at a time on eight cores, had not finished its loop and fault
+runs when this table was written. The rows still open are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 ## Tools
