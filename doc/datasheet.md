@@ -635,9 +635,10 @@ pump bench now runs through at ss with the passives at -20%, where it stopped be
 - The loop bench takes 30.8 CPU minutes at ff, at its 2 ps step and with a third trim run, against
   the aim of 20 a corner (16.6 at tt and 16.0 at ss), in the clean-clone run on commit 5387e61.
   The whole sign-off took 138.0 CPU minutes over 44 bench runs in that run, faults included,
-  within the budget of 180, with two benches at a time (`make signoff`); the run took 69.6
-  minutes on the clock.
-- At the crossings the pump current, its settling, one static offset and the pump's gain
-  linearity miss their rows (see Crossings).
+  within the budget of 180, with two benches at a time; the run took 69.6 minutes on the clock.
+  `make signoff` now runs a bench for every two cores present, at least two (four on eight
+  cores), and the budget is 190 with the bias, clock gate disable and model spread runs added.
+- At the crossings the pump current, its settling, its ratio to its own reference and one static
+  offset miss their rows (see Crossings).
 - The crossings run the block benches and the model's gain mode only: the ring's drift and the
   thermal rows, which the model bench gives, are not yet run with the passives at the other end.
