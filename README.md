@@ -56,8 +56,9 @@ at twice the wire load and at the crossings of the ranges as well.
 
 The sign-off on 5387e61 took 138.0 CPU minutes over 44 bench runs, faults included, and 69.6
 minutes on the clock with two benches at a time. `make signoff` now runs a bench for every two
-cores; the run on d1373be, four at a time on eight cores, had not finished its loop and fault
-runs when this table was written. The rows still open are listed with their reasons in
+cores; the run on d1373be, four at a time on eight cores, ended SIGNOFF OPEN (every miss on the
+open list, 7 of 7 faults caught) in 188.8 CPU minutes over 51 bench runs and 59.3 minutes on the
+clock, with `make crossings` running beside it for its first 19 minutes. The rows still open are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 ## Tools
