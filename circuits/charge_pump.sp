@@ -11,7 +11,10 @@ Npd_off pd enbuf vdd vdd pmos_rvt nfin=1 l=20n $ holds the sources off while dis
 Nngate_off ngate enb vss vss nmos_rvt nfin=1 l=20n $ holds the sinks off while disabled
 
 * reference diode
-Niref iref iref iref_foot vss nmos_rvt nfin=32 l=40n $ eight 1.25 uA units from the 10 uA reference
+* Cascode the reference and every DAC bit with a low-threshold device whose gate shares iref: each
+* mirror device then sits at the same drain voltage, whatever the code does to pd.
+Niref_cascode iref iref iref_top vss nmos_slvt nfin=32 l=40n $ sets the mirror's drain, as each bit's cascode does
+Niref iref_top iref iref_foot vss nmos_rvt nfin=32 l=40n $ eight 1.25 uA units from the 10 uA reference
 
 * code buffers
 Nicp0_p icpb0 icp0 vdd vdd pmos_rvt nfin=1 l=20n $ logic only
@@ -43,30 +46,34 @@ Nicpd5_n icpd5 icpb5 vss vss nmos_rvt nfin=8 l=20n $ one fin for four switch fin
 * Switch each bit below its mirror device, with the full supply on its gate.
 * A PMOS switch at pd had only pd to turn it on and starved the DAC at high codes.
 Nref_sw iref_foot enbuf vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, as the bit switches
-Ndac0 pd iref dac0 vss nmos_rvt nfin=4 l=40n $ one unit
+Ndac0_cascode pd iref dac_top0 vss nmos_slvt nfin=4 l=40n $ same density as the reference's cascode
+Ndac0 dac_top0 iref dac0 vss nmos_rvt nfin=4 l=40n $ one unit
 Ndac0_sw dac0 icpd0 vss vss nmos_lvt nfin=1 l=20n $ one fin a unit, same drop as the reference
-Ndac1 pd iref dac1 vss nmos_rvt nfin=8 l=40n $ two units
+Ndac1_cascode pd iref dac_top1 vss nmos_slvt nfin=8 l=40n $ same density as the reference's cascode
+Ndac1 dac_top1 iref dac1 vss nmos_rvt nfin=8 l=40n $ two units
 Ndac1_sw dac1 icpd1 vss vss nmos_lvt nfin=2 l=20n $ one fin a unit, same drop as the reference
-Ndac2 pd iref dac2 vss nmos_rvt nfin=16 l=40n $ four units
+Ndac2_cascode pd iref dac_top2 vss nmos_slvt nfin=16 l=40n $ same density as the reference's cascode
+Ndac2 dac_top2 iref dac2 vss nmos_rvt nfin=16 l=40n $ four units
 Ndac2_sw dac2 icpd2 vss vss nmos_lvt nfin=4 l=20n $ one fin a unit, same drop as the reference
-Ndac3 pd iref dac3 vss nmos_rvt nfin=32 l=40n $ eight units
+Ndac3_cascode pd iref dac_top3 vss nmos_slvt nfin=32 l=40n $ same density as the reference's cascode
+Ndac3 dac_top3 iref dac3 vss nmos_rvt nfin=32 l=40n $ eight units
 Ndac3_sw dac3 icpd3 vss vss nmos_lvt nfin=8 l=20n $ one fin a unit, same drop as the reference
-Ndac4 pd iref dac4 vss nmos_rvt nfin=64 l=40n $ sixteen units
+Ndac4_cascode pd iref dac_top4 vss nmos_slvt nfin=64 l=40n $ same density as the reference's cascode
+Ndac4 dac_top4 iref dac4 vss nmos_rvt nfin=64 l=40n $ sixteen units
 Ndac4_sw dac4 icpd4 vss vss nmos_lvt nfin=16 l=20n $ one fin a unit, same drop as the reference
-Ndac5 pd iref dac5 vss nmos_rvt nfin=128 l=40n $ thirty-two units
+Ndac5_cascode pd iref dac_top5 vss nmos_slvt nfin=128 l=40n $ same density as the reference's cascode
+Ndac5 dac_top5 iref dac5 vss nmos_rvt nfin=128 l=40n $ thirty-two units
 Ndac5_sw dac5 icpd5 vss vss nmos_lvt nfin=32 l=20n $ one fin a unit, same drop as the reference
-Npd_a pd_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
-Npd_b pd_2 pd pd_1 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
-Npd_c pd_3 pd pd_2 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
-Npd_d pd pd pd_3 vdd pmos_rvt nfin=64 l=40n $ diode stack, copy of the source stack
+Npd_a pd_1 pd vdd vdd pmos_rvt nfin=128 l=40n $ diode pair, copy of the source pair
+Npd_b pd pd pd_1 vdd pmos_slvt nfin=128 l=40n $ diode pair, copy of the source pair
 
 * source and sink legs
-* Stack the current sources four high: an equal area in one 40 nm device puts
-* four times the drain capacitance on x and y, which slows their settling.
-Nsource_a source_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
-Nsource_b source_2 pd source_1 vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
-Nsource_c source_3 pd source_2 vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
-Nsource_d x pd source_3 vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
+* Build each source as a self-cascode pair, a wide rvt device at the supply and a low-threshold one
+* below it on the same gate: at 0.665 V, 125 C and Vc = 0.45 V it keeps its current with 0.15 V across it, where a
+* four-high rvt stack of the same area fell 12% short. Stack the sinks four high: an equal area in
+* one 40 nm device puts four times the drain capacitance on y, which slows its settling.
+Nsource_a source_1 pd vdd vdd pmos_rvt nfin=128 l=40n $ sets the current, low overdrive for headroom
+Nsource_b x pd source_1 vdd pmos_slvt nfin=128 l=40n $ cascode by its lower threshold, holds source_1 steady
 Nsource_vc vc dnb x vdd pmos_lvt nfin=8 l=20n $ steers to vc while dn is high
 Nsource_dump dump dn x vdd pmos_lvt nfin=8 l=20n $ steers to dump otherwise
 Nsink_vc vc up y vss nmos_lvt nfin=8 l=20n $ steers from vc while up is high
@@ -77,10 +84,8 @@ Nsink_c sink_3 ngate sink_2 vss nmos_rvt nfin=64 l=40n $ four in series, sigma V
 Nsink_d y ngate sink_3 vss nmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
 
 * replica leg
-Nrep_source_a rep_source_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
-Nrep_source_b rep_source_2 pd rep_source_1 vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
-Nrep_source_c rep_source_3 pd rep_source_2 vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
-Nrep_source_d rep_x pd rep_source_3 vdd pmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
+Nrep_source_a rep_source_1 pd vdd vdd pmos_rvt nfin=128 l=40n $ copy of the source pair
+Nrep_source_b rep_x pd rep_source_1 vdd pmos_slvt nfin=128 l=40n $ copy of the source pair
 Nrep_source_sw mid vss rep_x vdd pmos_lvt nfin=8 l=20n $ copy of the closed source switch
 Nrep_sink_sw mid vdd rep_y vss nmos_lvt nfin=8 l=20n $ copy of the closed sink switch
 Nrep_sink_a rep_sink_1 ngate vss vss nmos_rvt nfin=64 l=40n $ four in series, sigma Vth 1.4 mV, small drain
@@ -91,24 +96,25 @@ Nrep_sink_d rep_y ngate rep_sink_3 vss nmos_rvt nfin=64 l=40n $ four in series, 
 * ngate pre-bias
 * Feed a diode-connected copy of the sink from a copy of the source, so that
 * ngate follows an enable or a code within about 3 ns and the amplifier only trims it.
-Nprebias_source_a prebias_source_1 pd vdd vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
-Nprebias_source_b prebias_source_2 pd prebias_source_1 vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
-Nprebias_source_c prebias_source_3 pd prebias_source_2 vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
-Nprebias_source_d ngate pd prebias_source_3 vdd pmos_rvt nfin=64 l=40n $ full copy, charges ngate fast
+Nprebias_source_a prebias_source_1 pd vdd vdd pmos_rvt nfin=128 l=40n $ full copy, charges ngate fast
+Nprebias_source_b ngate pd prebias_source_1 vdd pmos_slvt nfin=128 l=40n $ full copy, charges ngate fast
 Nprebias_sink_a prebias_sink_1 ngate vss vss nmos_rvt nfin=64 l=40n $ same density as the sink
 Nprebias_sink_b prebias_sink_2 ngate prebias_sink_1 vss nmos_rvt nfin=64 l=40n $ same density as the sink
 Nprebias_sink_c prebias_sink_3 ngate prebias_sink_2 vss nmos_rvt nfin=64 l=40n $ same density as the sink
 Nprebias_sink_d ngate ngate prebias_sink_3 vss nmos_rvt nfin=64 l=40n $ same density as the sink
 
 * error amplifier
-Namp_ref amp_bias iref vss vss nmos_rvt nfin=8 l=40n $ 2.5 uA from the reference
-Namp_diode amp_bias amp_bias vdd vdd pmos_rvt nfin=8 l=40n $ tail mirror diode
-Namp_tail tail amp_bias vdd vdd pmos_rvt nfin=8 l=40n $ 2.5 uA tail
-Namp_mid amp_load mid tail vdd pmos_slvt nfin=16 l=40n $ PMOS input, tail fits above 0.45 V
-Namp_vc ngate vc tail vdd pmos_slvt nfin=16 l=40n $ PMOS input, tail fits above 0.45 V
-Namp_load amp_load amp_load vss vss nmos_rvt nfin=4 l=40n $ mirror load near the sink's Vgs
-Namp_out ngate amp_load vss vss nmos_rvt nfin=4 l=40n $ mirror load near the sink's Vgs
+Namp_ref amp_bias iref vss vss nmos_rvt nfin=16 l=40n $ 5 uA from the reference, sets the loop's speed
+Namp_diode amp_bias amp_bias vdd vdd pmos_rvt nfin=16 l=40n $ tail mirror diode
+Namp_tail tail amp_bias vdd vdd pmos_rvt nfin=16 l=40n $ 5 uA tail, settles the sink within 4 ns of en
+Namp_mid amp_load mid tail vdd pmos_slvt nfin=32 l=40n $ PMOS input, tail fits above 0.45 V
+Namp_vc ngate vc tail vdd pmos_slvt nfin=32 l=40n $ PMOS input, tail fits above 0.45 V
+Namp_load amp_load amp_load vss vss nmos_rvt nfin=8 l=40n $ mirror load near the sink's Vgs
+Namp_out ngate amp_load vss vss nmos_rvt nfin=8 l=40n $ mirror load near the sink's Vgs
 Cmid mid vss {25f*cscale} $ dominant pole of the replica loop
+* Hold mid at vc while disabled: the replica source's leak otherwise lifts it near the supply,
+* and the loop then takes 6 ns to pull it back after en.
+Nmid_hold mid enb vc vss nmos_rvt nfin=2 l=20n $ off in use, where mid sits at vc and it carries no current
 
 * wire loads
 Cw_icpb0 icpb0 vss {cwire*cscale}
@@ -125,6 +131,7 @@ Cw_icpb5 icpb5 vss {cwire*cscale}
 Cw_icpd5 icpd5 vss {cwire*cscale}
 Cw_enb enb vss {cwire*cscale}
 Cw_enbuf enbuf vss {cwire*cscale}
+Cw_iref_top iref_top vss {cwire*cscale}
 Cw_iref_foot iref_foot vss {cwire*cscale}
 Cw_pd pd vss {cwire*cscale}
 Cw_ngate ngate vss {cwire*cscale}
@@ -134,20 +141,20 @@ Cw_dac2 dac2 vss {cwire*cscale}
 Cw_dac3 dac3 vss {cwire*cscale}
 Cw_dac4 dac4 vss {cwire*cscale}
 Cw_dac5 dac5 vss {cwire*cscale}
+Cw_dac_top0 dac_top0 vss {cwire*cscale}
+Cw_dac_top1 dac_top1 vss {cwire*cscale}
+Cw_dac_top2 dac_top2 vss {cwire*cscale}
+Cw_dac_top3 dac_top3 vss {cwire*cscale}
+Cw_dac_top4 dac_top4 vss {cwire*cscale}
+Cw_dac_top5 dac_top5 vss {cwire*cscale}
 Cw_pd_1 pd_1 vss {cwire*cscale}
-Cw_pd_2 pd_2 vss {cwire*cscale}
-Cw_pd_3 pd_3 vss {cwire*cscale}
 Cw_source_1 source_1 vss {cwire*cscale}
-Cw_source_2 source_2 vss {cwire*cscale}
-Cw_source_3 source_3 vss {cwire*cscale}
 Cw_x x vss {cwire*cscale}
 Cw_y y vss {cwire*cscale}
 Cw_sink_1 sink_1 vss {cwire*cscale}
 Cw_sink_2 sink_2 vss {cwire*cscale}
 Cw_sink_3 sink_3 vss {cwire*cscale}
 Cw_rep_source_1 rep_source_1 vss {cwire*cscale}
-Cw_rep_source_2 rep_source_2 vss {cwire*cscale}
-Cw_rep_source_3 rep_source_3 vss {cwire*cscale}
 Cw_rep_x rep_x vss {cwire*cscale}
 Cw_mid mid vss {cwire*cscale}
 Cw_rep_y rep_y vss {cwire*cscale}
@@ -158,8 +165,6 @@ Cw_amp_bias amp_bias vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
 Cw_amp_load amp_load vss {cwire*cscale}
 Cw_prebias_source_1 prebias_source_1 vss {cwire*cscale}
-Cw_prebias_source_2 prebias_source_2 vss {cwire*cscale}
-Cw_prebias_source_3 prebias_source_3 vss {cwire*cscale}
 Cw_prebias_sink_1 prebias_sink_1 vss {cwire*cscale}
 Cw_prebias_sink_2 prebias_sink_2 vss {cwire*cscale}
 Cw_prebias_sink_3 prebias_sink_3 vss {cwire*cscale}
