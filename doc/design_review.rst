@@ -253,8 +253,9 @@ for none) and the test or run that covers it. A run named as pending is listed i
        ``pump_temperature_law`` (Icp × R1 within 10% of 22.5 µA × R1 × (1 + 1.379e-3 (T - 25 C)))
        beside the absolute row, at every corner and in ``make crossings``.
      - Pump bench on 4d38839 (schematic): ratio 3.41, 12.57 and 2.20% and law 0.54, 0.92 and 0.59%
-       at tt, ss and ff. The ratio misses at ss, and pump_current now misses at ss (17.55%) and ff
-       (15.79%): listed in ``signoff/pending`` with three attempts (finding 27).
+       at tt, ss and ff; pump_current 3.54, 17.55 and 15.79%. With the self-cascode source and the
+       cascoded DAC (finding 27), on 4701f51: ratio 0.52, 4.16 and 0.31%, pump_current 0.59, 9.66
+       and 13.62%, all met; ``make crossings`` results in the datasheet.
    * - 26
      - The mismatch run draws no threshold offsets on the bias cell, whose spread (sigma of iref
        about 28% at tt) is the largest on the pump current and the bandwidth.
@@ -272,12 +273,17 @@ for none) and the test or run that covers it. A run named as pending is listed i
        17.8% at code 30 at ss with R -20%; that imbalance, through the preset switches, stops the
        pump bench there.
      - medium
-     - The flatter reference lowers iref there to 14.3 µA and the bench now runs through; the
-       source's headroom is not mended: three attempts (wider stacks, wider source switches, wider
-       source and sink switches) each broke settling or the static offset.
-     - Pump bench at ss with R and C -20% on 4d38839: source 24% under its own reference at code
-       30, Vc = 0.45 V; pending (``review_27``, ``pump_current``, ``pump_reference_ratio``), with
-       the attempts in ``doc/failures/pump-source-headroom-law.md``.
+     - The flatter reference lowers iref there to 14.3 µA and the bench now runs through. Each
+       source, its diode, its replica and the pre-bias source are self-cascode pairs (a 128-fin rvt
+       device at the supply, a 128-fin slvt device below it on the same gate) in place of four-high
+       rvt stacks of the same area; the DAC's bits and its reference carry slvt cascodes, so their
+       current no longer follows pd; the replica amplifier runs at 5 µA and holds its midpoint at
+       Vc while disabled. Three earlier attempts (wider stacks, wider source switches, wider source
+       and sink switches) each broke settling or the static offset.
+     - Pump bench on 4701f51 (schematic): at ss, code 30 and Vc = 0.45 V the source is 4.2% under
+       its own reference (12.6% on 4d38839); at ss with R and C -20%, 10.96% (24% on 4d38839),
+       pending as ``crossing_pump_reference_ratio``; failure note "Pump source short at ss with the
+       reference on its law".
    * - 28
      - Band 15 reached only 2.524 GHz at ss with R and C at -20%, because the slow process with low
        resistors is the fastest bottom end and the corner set never pairs them.

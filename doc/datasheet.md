@@ -532,8 +532,9 @@ The block benches and the model's gain mode were run once at the crossings of th
 specification's ranges, outside CI, with `make crossings`: ss at -40 °C, ff at 125 °C and 0.665 V,
 and the passives against the transistors (ss with every resistor and capacitor at -20%, ff at
 +20%). The figures are schematic, from that target's runs on this release's circuits: the bias,
-ring, ring start, DTC, divider and clock gate benches on 2ffc1ac, and the bias, pump, pfd_cp, spur
-and model gain benches on 8ce1575, which has the same circuits. A missed row is marked, and each
+ring, ring start, DTC, divider and clock gate benches on 2ffc1ac, the bias bench on 8ce1575, which
+has the same circuits, and the pump, pfd_cp, spur and model gain benches on 4701f51, which has the
+self-cascode pump (`make crossings CROSSING_BENCHES="pump pfd_cp spur model_gain"`). A missed row is marked, and each
 miss stands in `signoff/pending` with its cause.
 
 | Row | Limit | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% | Least margin |
@@ -543,10 +544,10 @@ miss stands in `signoff/pending` with its cause.
 | band_overlap (%) | ≥ 10 | 43.44 | 34.54 | 22.94 | 42.16 | 12.94 |
 | dtc_range (ps) | ≥ 440 | 445.7 | 543.2 | 496.9 | 504.6 | 5.7 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 5.817 | 3.067 | 1.998 | **10.6** (missed) | -0.6 |
-| static_offset_min (ps) | ≥ -10 | -5.818 | -3.365 | -6.895 | -2.556 | 3.105 |
-| pump_gain_linearity (%) | ≤ 10 | 4.389 | 6.972 | 6.171 | 7.941 | 2.059 |
-| reference_spur (dBc) | ≤ -35 | -104.8 | -102.9 | -106.7 | -102.5 | 67.5 |
+| static_offset_max (ps) | ≤ 10 | 7.307 | 4.105 | 3.301 | **11.02** (missed) | -1.02 |
+| static_offset_min (ps) | ≥ -10 | -8.158 | -4.273 | -6.844 | -2.5 | 1.842 |
+| pump_gain_linearity (%) | ≤ 10 | 5.039 | 6.888 | 6.123 | 6.681 | 3.112 |
+| reference_spur (dBc) | ≤ -35 | -103.6 | -99.48 | -103.7 | -99.99 | 64.48 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_disable (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
@@ -554,11 +555,11 @@ miss stands in `signoff/pending` with its cause.
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_start (ns) | ≤ 3 | 0.8295 | 0.4755 | 0.479 | 0.7599 | 2.171 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | **21.4** (missed) | 0.1343 | 0.2423 | **9.925** (missed) | -20.4 |
-| pump_current (%) | ≤ 15 | **28.05** (missed) | **46.5** (missed) | **46.97** (missed) | **26.69** (missed) | -31.97 |
-| pump_gain_window (%) | ≤ 10 | 4.433 | 7.025 | 6.02 | 7.917 | 2.083 |
-| pump_reference_ratio (%) | ≤ 5 | **5.638** (missed) | **9.376** (missed) | **24.28** (missed) | 3.389 | -19.28 |
-| pump_temperature_law (%) | ≤ 10 | 2.505 | 2.2 | 2.99 | 1.733 | 7.01 |
+| pump_settling (%) | ≤ 1 | **25.85** (missed) | 0.3333 | 0.3274 | **11.99** (missed) | -24.85 |
+| pump_current (%) | ≤ 15 | **24.2** (missed) | **43.24** (missed) | **46.18** (missed) | **26.21** (missed) | -31.18 |
+| pump_gain_window (%) | ≤ 10 | 4.83 | 6.576 | 5.757 | 6.236 | 3.424 |
+| pump_reference_ratio (%) | ≤ 5 | 0.5616 | 3.759 | **10.96** (missed) | 0.4062 | -5.96 |
+| pump_temperature_law (%) | ≤ 10 | 0.4546 | 1.798 | 0.724 | 2.577 | 7.423 |
 | bias_sigma (%) | ≤ 5 | 1.68 | 1.172 | 0.957 | 2.013 | 2.987 |
 | ring_step_fast (%) | ≤ 8 | 5.13 | 6.762 | 5.435 | 7.721 | 0.279 |
 | ring_step_max (%) | ≤ 14 | 7.444 | 9.067 | 7.438 | 9.731 | 4.269 |
@@ -566,31 +567,34 @@ miss stands in `signoff/pending` with its cause.
 | ring_enable_hold (mV) | ≤ 30 | 18.61 | 13.65 | 18.07 | 17.08 | 11.39 |
 | ring_gain_flatness (%) | ≤ 30 | 5.186 | 3.612 | 6.671 | 9.08 | 20.92 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 | 57.9 | 57.08 | 56.05 | 58.14 | 11.05 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 | 5.28 | 6.536 | 5.68 | 5.314 | 3.28 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 | 6.362 | 7.565 | 6.48 | 6.193 | 4.435 |
-| bandwidth_min_spread (MHz) | ≥ 2 | 4.472 | 5.611 | 4.913 | 4.5 | 2.472 |
-| bandwidth_max_spread (MHz) | ≤ 12 | 7.291 | 8.727 | 7.432 | 7.105 | 3.273 |
-| phase_margin_spread (deg) | ≥ 45 | 56.43 | 55.94 | 54.5 | 56.74 | 9.5 |
+| model_gain_phase_margin (deg) | ≥ 45 | 57.6 | 57.1 | 56.34 | 58.22 | 11.34 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 | 5.453 | 6.551 | 5.876 | 5.269 | 3.269 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 | 6.564 | 7.583 | 6.714 | 6.142 | 4.417 |
+| bandwidth_min_spread (MHz) | ≥ 2 | 4.619 | 5.624 | 5.073 | 4.462 | 2.462 |
+| bandwidth_max_spread (MHz) | ≤ 12 | 7.514 | 8.748 | 7.712 | 7.048 | 3.252 |
+| phase_margin_spread (deg) | ≥ 45 | 56.04 | 55.96 | 54.89 | 56.83 | 9.89 |
 
-Every block works at every crossing. The pump reference now follows its temperature law over a
-resistor at every crossing (pump_temperature_law at most 3.0%, Icp × R1 rising 1.24 to 1.26
-times from -40 to 125 °C), so the loop's bandwidth stays within 4.5 to 8.7 MHz with the reference
-at ±3σ, against 4.19 to 8.77 MHz before with the reference at its nominal. The absolute pump
-current follows the resistor, as the loop needs, and misses by 27% to 47% (pump_current). The
-pump's source runs short of its own reference at 0.665 V with Vc = 0.45 V and code 30
-(pump_reference_ratio 24.3% at ss with R and C -20%, 9.4% at ff at 125 °C and 0.665 V). Where the
-reference is lowest (7.6 µA at ss, -40 °C, and 7.4 µA at ff with R and C +20%) the replica
-amplifier settles slower (pump_settling 21.4% and 9.9% after 4 ns), and the static offset at ff
-with the passives at +20% reaches 10.6 ps (13.84 ps before the reference followed its law). The
-pump bench now runs through at ss with the passives at -20%, where it stopped before.
+Every block works at every crossing. The pump reference follows its temperature law over a
+resistor at every crossing (pump_temperature_law at most 2.6%), so the loop's bandwidth stays
+within 4.46 to 8.75 MHz with the reference at ±3σ. The absolute pump current follows the resistor,
+as the loop needs, and misses by 24% to 46% (pump_current). The pump's self-cascode source holds
+its own reference within 3.8% at ff, 125 °C and 0.665 V (9.4% before), and within 10.96% at ss
+with R and C -20% (24.3% before), where iref is 14.2 µA and code 30 asks 53 µA with Vc = 0.45 V.
+Where the bias cell starts slowest (ss at -40 °C, and ff with R and C +20%) iref arrives about
+2 ns after en and the sink is still 25.9% and 12.0% off its final current 4 ns after en
+(pump_settling; 21.4% and 9.9% before). The static offset at ff with the passives at +20%
+reaches 11.02 ps, one seed of ten, where the pump current at code 18 is 17 µA: drawing that
+seed's mismatch on one cell at a time at Vc = 0.30 V (hand runs of the bench's charge deck, no
+make target) gives +2.6 ps with none, +4.9 ps from the
+pump (+2.1 ps from its source pair) and +1.7 ps from the dump buffer (10.6 ps before the pump
+change, 13.84 ps before the reference followed its law).
 
 ## Blocks
 
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 78 | Tri-state NAND PFD, devices three times the logic minimum for matching, two-inverter reset delay |
-| charge_pump | 62 | Current steering, sources of four 64-fin 40 nm devices in series, replica leg and error amplifier with a pre-biased output, NMOS bit switches |
+| charge_pump | 86 | Current steering; each source a self-cascode pair (128-fin rvt at the supply, 128-fin slvt below it); binary DAC with slvt cascodes and NMOS bit switches; replica leg and 5 µA error amplifier with a pre-biased output, its midpoint held at Vc while disabled |
 | cp_buffer | 10 | Unity-gain buffer holding dump at Vc |
 | loop_filter | 8 | R1 = 2.7 kΩ, C1 = 60 pF, C2 = 4 pF, transmission-gate preset switches |
 | ring_vco | 83, 200 kΩ, 32 pF | Three slvt inverters on a virtual rail, temperature-compensated fixed header with a filtered gate and a preset bypass, V-to-I tuned header at eight times the first cut's current, 4-bit MOS band bank (1, 2, 4 and 9 Cu), tapered footer driver |
@@ -610,14 +614,13 @@ pump bench now runs through at ss with the passives at -20%, where it stopped be
 - The pump reference follows its temperature law over a resistor: iref × R rises 1.25 times from
   -40 to 125 °C and holds over the ±20% resistor spread, which keeps the loop's bandwidth. The
   absolute pump current therefore departs from 1.25 µA × code with the resistor: at ff (R -20%,
-  -40 °C) iref is 11.33 µA and code 6 gives 8.68 µA, 15.8% over (row pump_current, missed and
-  open). Use the rows pump_reference_ratio and pump_temperature_law to judge the pump against
-  its reference and the reference against its law (bias and pump benches on 4d38839, schematic).
-- At ss (0.665 V, 125 °C) and Vc = 0.45 V the pump's source runs short of headroom at code 30:
-  30.9 µA against 35.4 µA from its own reference (pump_current 17.55% and pump_reference_ratio
-  12.57% at ss, missed and open; three attempts at a mend are in
-  `doc/failures/pump-source-headroom-law.md`). Keep the pump law's code at or below 22 above
-  Vc = 0.4 V at the slow corner if you need the current within 15%.
+  -40 °C) iref is 11.33 µA and the pump runs 13.6% over (pump_current, met at the three corners,
+  missed at the crossings). Use the rows pump_reference_ratio and pump_temperature_law to judge
+  the pump against its reference and the reference against its law (pump bench on 4701f51,
+  schematic).
+- At ss (0.665 V, 125 °C), code 30 and Vc = 0.45 V the pump's source delivers 33.9 µA against
+  35.4 µA from its own reference (pump_reference_ratio 4.16%, limit 5); with R and C at -20% as
+  well, where code 30 asks 53 µA, it falls 10.96% short (pump bench at that crossing on 4701f51).
 - With the pump's code at 0, its steering switches still move about 40 aC into Vc at each
   detector event, so Vc drifts 60 to 90 µV from the preset in the loop bench's 32 ns pump-off run
   (row loop_start_hold, at most 5 µV, missed and open). The bench refers the ring's frequency and
