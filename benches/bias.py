@@ -8,21 +8,19 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pfd_cp  # noqa: E402
+import pump  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, figure, say  # noqa: E402
 
 DECK = "benches/bias/operating.sp"
 SEEDS = tuple(range(1, 21))
-LAW_CURRENT = 10e-6  # A at 25 C and nominal resistors
-LAW_SLOPE = 1.379e-3  # per C, 1.25 times from -40 to 125 C
-LAW_CENTRE = 25.0
-COLD, HOT = -40.0, 125.0
+COLD, HOT = pump.LAW_COLD, pump.LAW_HOT
 SWEEP_POINTS = 34  # -40 to 125 C in 5 C steps
 
 
 def law(temp):
-    """The reference's intended current times rscale at a temperature in C."""
-    return LAW_CURRENT * (1 + LAW_SLOPE * (temp - LAW_CENTRE))
+    """The reference's intended current times rscale at a temperature in C, the pump's law."""
+    return pump.NOMINAL_REFERENCE * pump.law_factor(temp)
 
 
 def checked_sweep(temps, currents):

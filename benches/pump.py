@@ -72,11 +72,16 @@ def law_slope(ratio=LAW_RATIO, cold=LAW_COLD, hot=LAW_HOT, centre=LAW_CENTRE):
     return (ratio - 1) / ((hot - centre) + ratio * (centre - cold))
 
 
+def law_factor(temperature):
+    """The law's value at a temperature (or an array of them) over its value at 25 C."""
+    return 1 + law_slope() * (numpy.asarray(temperature, dtype=float) - LAW_CENTRE)
+
+
 def law_product(temperature, code=LAW_CODE):
     """Icp x R1 of the law at a temperature, with R1 at its nominal (unit resistance)."""
     if not LAW_COLD <= temperature <= LAW_HOT:
         raise BenchError(f"temperature {temperature} C is outside {LAW_COLD:g} to {LAW_HOT:g} C")
-    return UNIT_CURRENT * code * (1 + law_slope() * (temperature - LAW_CENTRE))
+    return UNIT_CURRENT * code * float(law_factor(temperature))
 
 
 def law_error(current, rscale, temperature, code=LAW_CODE):
