@@ -28,10 +28,9 @@ sequence, the model and every result with its margin at each corner.
 
 ## Results
 
-Every figure below comes from the `signoff run` of a clean-clone run of `.ci/run`: the rows
-marked d1373be from the run on that commit, the others (ring and loop) from the one on 5387e61,
-whose circuits differ from d1373be's in the bias cell alone. The block rows come from the
-schematic in ngspice with the corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
+Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
+d8d7b0e. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
 transient. Nothing here is from an extracted view. The datasheet gives every row with its margin,
@@ -39,26 +38,26 @@ at twice the wire load and at the crossings of the ranges as well.
 
 | Row | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
-| range_low (GHz) | at most 2.5 | 1.906 | 1.831 | 2.010 | ring, schematic |
-| range_high (GHz) | at least 4.5 | 5.445 | 4.679 | 6.416 | ring, schematic |
-| band_overlap (%) | at least 10 | 36.0 | 30.5 | 37.0 | ring, schematic |
-| static offset, seeds and nominal (ps) | ±10 | +4.58 / −3.61 | +3.33 / −6.04 | +6.02 / −2.50 | pfd_cp with the bias cell's mismatch, schematic, d1373be |
-| reference_spur (dBc) | at most -35 at ss | | -107.7 | | spur, schematic with the ring's measured gain, d1373be |
-| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.20 | 2.31 | noise, estimate, d1373be |
-| bandwidth (MHz) | 2 to 12 | 5.92 to 6.82 | 5.15 to 6.02 | 6.48 to 7.59 | model, d1373be |
-| phase_margin (°) | at least 45 | 58.9 | 58.4 | 57.0 | model, d1373be |
-| lock_window, least Vc margin (mV) | at least 0 | 77.2 | 29.3 | 56.4 | model, d1373be |
-| hop_settling (µs) | at most 4 | 2.47 | 2.82 | 2.25 | model, d1373be |
-| thermal_phase_error (ps) | at most 20 | 3.29 | 3.43 | 5.68 | model, pump and vmid over the ramp, d1373be |
-| power (mW) | at most 32 | 2.73 | | | power, schematic, d1373be |
-| lock (ps) | at most 20 | 6.32 | 8.26 | 6.04 | loop, schematic |
-| model_agreement (% of the step) | at most 20 | 2.6 | 2.9 | 6.0 | loop, model against schematic |
+| range_low (GHz) | at most 2.5 | 1.907 | 1.831 | 2.011 | ring, schematic |
+| range_high (GHz) | at least 4.5 | 5.448 | 4.679 | 6.420 | ring, schematic |
+| band_overlap (%) | at least 10 | 36.1 | 30.5 | 37.1 | ring, schematic |
+| static offset, seeds and nominal (ps) | ±10 | +5.76 / −5.07 | +4.66 / −7.08 | +6.45 / −2.98 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
+| pump_current (%) | at most 15 | 0.59 | 9.66 | 13.62 | pump, schematic |
+| reference_spur (dBc) | at most -35 at ss | | -105.6 | | spur, schematic with the ring's measured gain |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.31 | noise, estimate |
+| bandwidth (MHz) | 2 to 12 | 5.94 to 6.85 | 5.20 to 6.09 | 6.49 to 7.61 | model |
+| phase_margin (°) | at least 45 | 58.9 | 58.3 | 57.0 | model |
+| lock_window, least Vc margin (mV) | at least 0 | 77.2 | 29.3 | 56.4 | model |
+| hop_settling (µs) | at most 4 | 2.47 | 2.82 | 2.25 | model |
+| thermal_phase_error (ps) | at most 20 | 2.93 | 4.28 | 4.61 | model, pump and vmid over the ramp |
+| power (mW) | at most 32 | 2.74 | | | power, schematic |
+| lock (ps) | at most 20 | 6.92 | 8.53 | 6.80 | loop, schematic |
+| model_agreement (% of the step) | at most 20 | 2.7 | 3.1 | 5.4 | loop, model against schematic |
 
-The sign-off on 5387e61 took 138.0 CPU minutes over 44 bench runs, faults included, and 69.6
-minutes on the clock with two benches at a time. `make signoff` now runs a bench for every two
-cores; the run on d1373be, four at a time on eight cores, ended SIGNOFF OPEN (every miss on the
-open list, 7 of 7 faults caught) in 188.8 CPU minutes over 51 bench runs and 59.3 minutes on the
-clock, with `make crossings` running beside it for its first 19 minutes. The rows still open are listed with their reasons in
+The sign-off on d8d7b0e ended SIGNOFF OPEN (every miss on the open list, 7 of 7 faults caught) in
+171.7 CPU minutes over 51 bench runs, faults included, and 53.7 minutes on the clock with four
+benches at a time on eight cores; `make signoff` runs a bench for every two cores present, at
+least two. The rows still open are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 ## Tools

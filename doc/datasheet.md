@@ -169,7 +169,7 @@ figure is reported.
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit 5387e61. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit d8d7b0e. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
@@ -183,61 +183,68 @@ bench prints yet (sampler, flow) are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
-| range_low (GHz) | ≤ 2.5 | 1.906 | 1.831 | 2.01 | 0.49 |
-| range_high (GHz) | ≥ 4.5 | 5.445 | 4.679 | 6.416 | 0.179 |
-| band_overlap (%) | ≥ 10 | 35.96 | 30.49 | 36.96 | 20.49 |
+| range_low (GHz) | ≤ 2.5 | 1.907 | 1.831 | 2.011 | 0.489 |
+| range_high (GHz) | ≥ 4.5 | 5.448 | 4.679 | 6.42 | 0.179 |
+| band_overlap (%) | ≥ 10 | 36.05 | 30.49 | 37.05 | 20.49 |
 | dtc_range (ps) | ≥ 440 | 484 | 498 | 504.4 | 44 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 4.398 | 2.804 | 6.528 | 3.472 |
-| static_offset_min (ps) | ≥ -10 | -3.679 | -6.233 | -2.831 | 3.767 |
-| pump_gain_linearity (%) | ≤ 10 | 5.352 | 4.802 | 7.578 | 2.422 |
-| reference_spur (dBc) | ≤ -35 |  | -108.4 |  | 73.4 |
-| bandwidth_min (MHz) | ≥ 2 | 5.797 | 5.667 | 5.794 | 3.667 |
-| bandwidth_max (MHz) | ≤ 12 | 6.668 | 6.616 | 6.731 | 5.269 |
-| phase_margin (deg) | ≥ 45 | 58.98 | 57.52 | 56.22 | 11.22 |
-| lock_window (mV) | ≥ 0 | 77.34 | 29.19 | 55.48 | 29.19 |
-| hop_settling (us) | ≤ 4 | 2.256 | 2.816 | 2.244 | 1.184 |
-| thermal_phase_error (ps) | ≤ 20 | 3.304 | 3.861 | 6.193 | 13.81 |
+| static_offset_max (ps) | ≤ 10 | 5.756 | 4.659 | 6.448 | 3.552 |
+| static_offset_min (ps) | ≥ -10 | -5.068 | -7.079 | -2.984 | 2.921 |
+| pump_gain_linearity (%) | ≤ 10 | 6.36 | 5.235 | 6.953 | 3.047 |
+| reference_spur (dBc) | ≤ -35 |  | -105.6 |  | 70.6 |
+| bandwidth_min (MHz) | ≥ 2 | 5.943 | 5.203 | 6.487 | 3.203 |
+| bandwidth_max (MHz) | ≤ 12 | 6.851 | 6.086 | 7.606 | 4.394 |
+| phase_margin (deg) | ≥ 45 | 58.88 | 58.29 | 57.04 | 12.04 |
+| lock_window (mV) | ≥ 0 | 77.22 | 29.33 | 56.39 | 29.33 |
+| hop_settling (us) | ≤ 4 | 2.472 | 2.816 | 2.248 | 1.184 |
+| thermal_phase_error (ps) | ≤ 20 | 2.927 | 4.28 | 4.614 | 15.39 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| jitter (ps) | ≤ 5 |  | 3.091 |  | 1.909 |
-| jitter_stretch (ps), stretch | ≤ 4 |  | 3.091 |  | 0.909 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -44.91 | -43.54 | -44.34 | 3.54 |
-| power (mW) | ≤ 32 | 2.675 |  |  | 29.32 |
-| lock_typical (ps) | ≤ 20 | 6.317 |  |  | 13.68 |
-| lock (ps) | ≤ 20 | 6.317 | 8.257 | 6.041 | 11.74 |
-| model_agreement (%) | ≤ 20 | 2.627 | 2.94 | 5.999 | 14 |
+| jitter (ps) | ≤ 5 |  | 3.193 |  | 1.807 |
+| jitter_stretch (ps), stretch | ≤ 4 |  | 3.193 |  | 0.807 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -45.06 | -44.94 | -42.44 | 2.44 |
+| power (mW) | ≤ 32 | 2.736 |  |  | 29.26 |
+| lock_typical (ps) | ≤ 20 | 6.923 |  |  | 13.08 |
+| lock (ps) | ≤ 20 | 6.923 | 8.526 | 6.804 | 11.47 |
+| model_agreement (%) | ≤ 20 | 2.709 | 3.067 | 5.354 | 14.65 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
 | logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
-| jitter_typical (ps) | ≤ 5 | 2.627 |  |  | 2.373 |
-| jitter_fast (ps) | ≤ 5 |  |  | 2.421 | 2.579 |
+| jitter_typical (ps) | ≤ 5 | 2.597 |  |  | 2.403 |
+| jitter_fast (ps) | ≤ 5 |  |  | 2.305 | 2.695 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+| clock_gate_disable (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_idle (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| clock_gate_start (ns) | ≤ 3 | 0.5215 | 0.8343 | 0.4107 | 2.166 |
+| clock_gate_start (ns) | ≤ 3 | 0.5215 | 0.8345 | 0.4107 | 2.165 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | 0.09247 | 0.15 | 0.1128 | 0.85 |
-| pump_current (%) | ≤ 15 | 5.307 | 11.34 | 2.767 | 3.66 |
-| pump_gain_window (%) | ≤ 10 | 5.204 | 4.634 | 7.312 | 2.688 |
-| ring_step_fast (%) | ≤ 8 | 6.162 | 5.354 | 7.378 | 0.622 |
-| ring_step_max (%) | ≤ 14 | 8.482 | 7.562 | 9.495 | 4.505 |
-| ring_start (%) | ≤ 1 | 0.0004606 | 0.01653 | 3.518e-05 | 0.9835 |
-| ring_enable_hold (mV) | ≤ 30 | 17.13 | 14.05 | 20.74 | 9.26 |
-| ring_gain_flatness (%) | ≤ 30 | 9.873 | 5.873 | 10.42 | 19.58 |
+| pump_settling (%) | ≤ 1 | 0.2602 | 0.3335 | 0.1051 | 0.6665 |
+| pump_current (%) | ≤ 15 | 0.5869 | 9.661 | 13.62 | 1.38 |
+| pump_gain_window (%) | ≤ 10 | 5.756 | 5.245 | 5.735 | 4.244 |
+| pump_reference_ratio (%) | ≤ 5 | 0.5181 | 4.157 | 0.3056 | 0.843 |
+| pump_temperature_law (%) | ≤ 10 | 0.009911 | 0.2549 | 0.365 | 9.635 |
+| bias_sigma (%) | ≤ 5 | 1.435 | 1.095 | 1.792 | 3.208 |
+| ring_step_fast (%) | ≤ 8 | 6.102 | 5.354 | 7.437 | 0.563 |
+| ring_step_max (%) | ≤ 14 | 8.409 | 7.572 | 9.504 | 4.496 |
+| ring_start (%) | ≤ 1 | 0.0005103 | 0.01687 | 0.0002245 | 0.9831 |
+| ring_enable_hold (mV) | ≤ 30 | 17.13 | 14.05 | 20.79 | 9.21 |
+| ring_gain_flatness (%) | ≤ 30 | 9.34 | 5.847 | 10.68 | 19.32 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 |  | 57.52 |  | 12.52 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.666 |  | 3.666 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.616 |  | 5.384 |
-| ring_drift (%/C) | ≤ 0.1 | 0.03127 | 0.0407 | 0.03659 | 0.0593 |
-| ring_gain_spread (%) | ≤ 30 | 9.873 | 5.873 | 10.75 | 19.25 |
+| model_gain_phase_margin (deg) | ≥ 45 |  | 58.29 |  | 13.29 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.205 |  | 3.205 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.089 |  | 5.911 |
+| bandwidth_min_spread (MHz) | ≥ 2 | 5.043 | 4.408 | 5.57 | 2.408 |
+| bandwidth_max_spread (MHz) | ≤ 12 | 7.918 | 6.989 | 8.772 | 3.228 |
+| phase_margin_spread (deg) | ≥ 45 | 58.12 | 56.93 | 55.87 | 10.87 |
+| ring_drift (%/C) | ≤ 0.1 | 0.03178 | 0.0403 | 0.03381 | 0.0597 |
+| ring_gain_spread (%) | ≤ 30 | 9.34 | 5.847 | 10.68 | 19.32 |
 | lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_drift (ps) | ≤ 4 | 0.4146 | 0.6518 | 0.5188 | 3.348 |
-| loop_step_start (ps) | ≤ 3 | 0.0533 | 0.02178 | 0.02471 | 2.947 |
+| lock_drift (ps) | ≤ 4 | 0.07331 | 2.199 | 1.806 | 1.801 |
+| loop_step_start (ps) | ≤ 3 | 0.0211 | 0.009568 | 0.002877 | 2.979 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
-| loop_start_frequency (ppm) | ≤ 20 | 7.62 | 5.947 | 10.65 | 9.35 |
-| loop_start_hold (uV) | ≤ 5 | 68.34 | 59.54 | 89.87 | -84.87 |
-| loop_start_skew (ps) | ≤ 0.5 | 0.1958 | 0.1492 | 0.3078 | 0.1922 |
+| loop_start_frequency (ppm) | ≤ 20 | 8.936 | 6.621 | 8.589 | 11.06 |
+| loop_start_hold (uV) | ≤ 5 | 59.91 | 62.87 | 81.03 | -76.03 |
+| loop_start_skew (ps) | ≤ 0.5 | 0.1521 | 0.1425 | 0.2743 | 0.2257 |
 
 ### Reference spur
 
@@ -259,7 +266,7 @@ pulse, and the ripple is a fraction of a microvolt against the plan's budget of 
 
 The figures are schematic, from hand runs of `make sim BENCH=spur CORNER=ss` (and `tt`, `ff`)
 before the ring's header resistor moved from 8.5 to 9.1 kΩ and before its references changed;
-the sign-off judges ss only, and its run on commit 5387e61 gave -108.4 dBc there. The
+the sign-off judges ss only, and its run on commit d8d7b0e gave -105.6 dBc there. The
 detector bench's offset leaves a residual charge of about 7 aC a cycle on the free filter, and
 nulling it could add at most 0.58 µV at ss, which would still leave the spur below -98 dBc
 (`doc/failures/spur-residual-charge.md`).
@@ -269,8 +276,8 @@ nulling it could add at most 0.58 µV at ss, which would still leave the spur be
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter
 below is an estimate from simulated sensitivities and device noise, never a simulated jitter.
 The noise bench locks the model's loop at 4.05 GHz from the ring's table at the corner (at ss
-band 0, Vc 0.346 V, Kvco 6.81 GHz/V, pump code 15 at 19.35 µA, bandwidth 6.33 MHz, phase margin
-58.0°), and then:
+band 0, Vc 0.346 V, Kvco 6.81 GHz/V, pump code 15 at 17.80 µA, bandwidth 5.82 MHz, phase margin
+58.6°), and then:
 
 - gives each ring node and the header rail 12 charge kicks of 1.5 fC at spread phases in one
   transient, which yields the impulse sensitivity in rad/C;
@@ -287,19 +294,19 @@ band 0, Vc 0.346 V, Kvco 6.81 GHz/V, pump code 15 at 19.35 µA, bandwidth 6.33 M
 
 | Source (ps rms, estimate) | tt | ss | ff | Plan's budget |
 |---|---|---|---|---|
-| Ring, with its references and tuning path | 2.275 | 2.723 | 2.121 | 1.0 |
-| R1 | 1.285 | 1.425 | 1.140 | 1.4 |
-| Pump, with its bias, drivers and preset switches | 0.187 | 0.217 | 0.160 | 0.6 |
+| Ring, with its references and tuning path | 2.244 | 2.806 | 2.023 | 1.0 |
+| R1 | 1.272 | 1.483 | 1.070 | 1.4 |
+| Pump, with its bias, drivers and preset switches | 0.215 | 0.257 | 0.178 | 0.6 |
 | Dump buffer | 0.001 | 0.001 | 0.001 | |
-| DTC device noise | 0.136 | 0.196 | 0.113 | 0.5 |
-| DTC quantization | 0.147 | 0.144 | 0.158 | 0.2 |
-| Total (rows jitter_typical, jitter, jitter_fast; at most 5) | 2.627 | 3.091 | 2.421 | 2.0 |
+| DTC device noise | 0.138 | 0.189 | 0.118 | 0.5 |
+| DTC quantization | 0.148 | 0.139 | 0.165 | 0.2 |
+| Total (rows jitter_typical, jitter, jitter_fast; at most 5) | 2.597 | 3.193 | 2.305 | 2.0 |
 
-The figures come from the sign-off run of the clean-clone run on commit 5387e61 (schematic
+The figures come from the sign-off run of the clean-clone run on commit d8d7b0e (schematic
 sensitivities and device noise, model loop); you get one corner with `make sim BENCH=noise
 CORNER=ss`. The specification sets the jitter row at ss only; tt and ff are project rows. At ss
 the estimate fell from 10.32 ps to 3.091 ps, and the ring's part from 10.22 to 2.723 ps
-(clean-clone runs on commits c264586 and 5387e61): the fixed header's gate is filtered by 200 kΩ
+(clean-clone runs on commits c264586 and 5387e61, before the self-cascode pump): the fixed header's gate is filtered by 200 kΩ
 and an ideal 32 pF (a MOS capacitor's gate leakage would move the header), the ring reference
 runs at 68 µA at tt, the tuning path at eight times the first cut's current and its level-shift
 follower at four. Of the free-running ring's output jitter at ss, 96% is white and 4% flicker,
@@ -312,8 +319,8 @@ With every device's flicker power at ten times the default, the estimate at ss i
 3.157 ps), within the 5 ps row (`make flicker`, recorded on commit 5de9b1c, same circuits); this
 is a sensitivity, not a corner.
 
-The jitter-power figure of merit, 10 log10((σt / 1 s)² × P / 1 mW), is -225.9 dB with the estimate
-at ss and the 2.675 mW of the power bench at tt and 4.5 GHz (`scripts/results_table.py` prints
+The jitter-power figure of merit, 10 log10((σt / 1 s)² × P / 1 mW), is -225.5 dB with the estimate
+at ss and the 2.736 mW of the power bench at tt and 4.5 GHz (`scripts/results_table.py` prints
 it at each corner). `python3 scripts/plot_phase_noise.py` drew the plot from the same run at ss.
 
 ![Phase noise by source, estimate](plots/phase_noise.png)
@@ -356,14 +363,14 @@ the DTC table at 32 codes, the filter, vmid and the divider delay taken from the
 The model settles for 5000 to 5004 cycles before its step, and the bench keeps the start whose
 DTC codes follow the transistors' codes, so that the fractional pattern falls on the same cycles.
 
-| Corner | Band | Code | Vc preset (V) | Kvco (GHz/V) | Icp (µA) | G | Start (ppm) | Vc hold (µV) | Cycle-1 skew (ps) | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
+| Corner | Band | Code | Vc at the lock point (V) | Kvco (GHz/V) | Icp (µA) | G | Start (ppm) | Vc hold (µV) | Cycle-1 skew (ps) | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 17 | 0.3585 | -7.88 | 20.75 | 130 | 7.62 | 68.3 | 0.196 | 6.32 | 0 | 0.41 | 2.63 | 16.61 |
-| ss | 0 | 15 | 0.3461 | -6.87 | 19.56 | 126 | 5.95 | 59.5 | 0.149 | 8.26 | 0 | 0.65 | 2.94 | 16.02 |
-| ff | 4 | 18 | 0.3696 | -8.61 | 22.56 | 125 | 10.65 | 89.9 | 0.308 | 6.04 | 0 | 0.52 | 6.00 | 30.78 |
+| tt | 2 | 17 | 0.3589 | -7.88 | 21.25 | 130 | 8.94 | 59.9 | 0.152 | 6.92 | 0 | 0.07 | 2.71 | 17.46 |
+| ss | 0 | 15 | 0.3464 | -6.87 | 17.87 | 126 | 6.62 | 62.9 | 0.143 | 8.53 | 0 | 2.20 | 3.07 | 17.18 |
+| ff | 4 | 18 | 0.3698 | -8.61 | 25.51 | 125 | 8.59 | 81.0 | 0.274 | 6.80 | 0 | 1.81 | 5.35 | 32.48 |
 
-The figures are those of the clean-clone run on commit 5387e61 (schematic against model), with
-two benches at a time. Before the settled start, the IP's own band and code and the clock loads,
+The figures are those of the clean-clone run on commit d8d7b0e (schematic against model), with
+four benches at a time on eight cores. Before the settled start, the IP's own band and code and the clock loads,
 the clean-clone run on commit c264586 gave a model error of 9.9, 7.6 and 9.1% of the step at tt,
 ss and ff.
 
@@ -635,12 +642,11 @@ change, 13.84 ps before the reference followed its law).
   rail, so a divider stop (`stop 1` in a scenario) of 16 reference cycles or more with the pump
   enabled takes Vc past the rails and stops the run at the filter's assertion (synthetic block
   set, Verilator). A stop of any length works when en is low at the restart, as after CTRL = 0.
-- The loop bench takes 30.8 CPU minutes at ff, at its 2 ps step and with a third trim run, against
-  the aim of 20 a corner (16.6 at tt and 16.0 at ss), in the clean-clone run on commit 5387e61.
-  The whole sign-off took 138.0 CPU minutes over 44 bench runs in that run, faults included,
-  within the budget of 180, with two benches at a time; the run took 69.6 minutes on the clock.
-  `make signoff` now runs a bench for every two cores present, at least two (four on eight
-  cores), and the budget is 190 with the bias, clock gate disable and model spread runs added.
+- The loop bench takes 32.5 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
+  (17.5 at tt and 17.2 at ss), in the clean-clone run on commit d8d7b0e. The whole sign-off took
+  171.7 CPU minutes over 51 bench runs in that run, faults included, within the budget of 190,
+  with four benches at a time on eight cores (`make signoff` runs a bench for every two cores
+  present, at least two); the run took 53.7 minutes on the clock.
 - At the crossings the pump current, its settling, its ratio to its own reference and one static
   offset miss their rows (see Crossings).
 - The crossings run the block benches and the model's gain mode only: the ring's drift and the
