@@ -9,8 +9,8 @@ from spice import BenchError, cpu_minutes, figure, main, say
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import runner  # noqa: E402
-from runner import (CAL_FAIL, CTRL, DTC, EN, FCW, HOP, LMS_EN, LOCK_LIMIT, LOCKED, LOL,  # noqa: E402
-                    OFFSET, SEARCH_FAIL, STATUS, ModelError)
+from runner import (CAL_FAIL, CTRL, DTC, EN, FCW, FMON, HOP, ICP, LMS_EN, LOCK_LIMIT, LOCKED, LOL,  # noqa: E402
+                    MON_EN, OFFSET, SEARCH_FAIL, STATUS, ModelError)
 
 SYNTHETIC = ROOT / "tests/cases/model_params_synthetic.txt"
 PUMP_OFFSET = 8e-12
@@ -22,6 +22,11 @@ GAIN_TOLERANCE = 0.02
 SMALL_DTC_SCALE = 0.45         # true gain about 285, past the 8-bit gain
 SEARCH_END_CYCLES = range(447, 455)   # the search from 16.2 to 10.0 ends 450 to 451 cycles after its HOP write
 STOP_LEAD_CYCLES = 2
+MONITOR_RESET = (10, 1)        # FMON's W and TOL after reset
+MONITOR_SHORT = (6, 1)
+MONITOR_HELD = (8, 2)
+HELD_BAND_STEPS = 3            # about 25% from the search's band
+HELD_EDGES_TOLERANCE = 2       # a window's edges against the ring's mean rate
 
 
 class CaseFailure(Exception):
@@ -129,6 +134,48 @@ def closed_band_changes(run, after):
     if not bands:
         raise CaseFailure(f"no band changed after {after * 1e9:.3f} ns")
     return [time for time in bands if level_at(run, "preset", time) == 0]
+
+
+def monitor_fields(value):
+    """COUNT, W, LOW, HIGH, VALID and TOL of an FMON read."""
+    if not isinstance(value, int) or not 0 <= value < 1 << 32:
+        raise CaseFailure(f"FMON read {value!r} is not a 32-bit word")
+    if value & (1 << 23):
+        raise CaseFailure(f"FMON read {value:#x} sets bit 23, which holds no field")
+    fields = {"count": value & 0xFFFF, "width": (value >> 16) & 0xF, "low": (value >> 20) & 1,
+              "high": (value >> 21) & 1, "valid": (value >> 22) & 1, "tolerance": value >> 24}
+    if fields["low"] and fields["high"]:
+        raise CaseFailure(f"FMON read {value:#x} is both LOW and HIGH")
+    return fields
+
+
+def monitor_word(width, tolerance):
+    """An FMON write of W and TOL."""
+    if not 0 <= width <= 15 or not 0 <= tolerance <= 255:
+        raise CaseFailure(f"FMON has no W {width} or TOL {tolerance}")
+    return (tolerance << 24) | (width << 16)
+
+
+def monitor_reads(run):
+    """The fields of every FMON read of a run, in order."""
+    found = [monitor_fields(value) for address, value, _, _ in run.reads if address == FMON]
+    if not found:
+        raise CaseFailure("the run read no FMON")
+    return found
+
+
+def expected_edges(vco_hz, ratio, width):
+    """clk_div edges in 2^W reference cycles at a VCO rate and a mean divide ratio."""
+    if not vco_hz > 0 or not ratio > 0:
+        raise CaseFailure(f"no edge count at {vco_hz} Hz and ratio {ratio}")
+    return (1 << width) * vco_hz / (ratio * runner.REFERENCE_HZ)
+
+
+def mean_frequency(early, late):
+    """The ring's mean frequency between two probes."""
+    if not late["time"] > early["time"]:
+        raise CaseFailure("the probes are out of order")
+    return (late["phase"] - early["phase"]) / (late["time"] - early["time"])
 
 
 def gate_lead_cycles(run, written):
@@ -360,8 +407,72 @@ def stopped_divider(folder):
     check(status(run, 1) & LOL and not status(run, 1) & LOCKED, f"STATUS {status(run, 1):#x} after the stop")
 
 
+def monitor_locked(folder):
+    """Locked at 16.2, FMON counts exactly 2^W edges over 1024 and 64 cycles, with no flag."""
+    script = runner.start(16, 13107) + ["run 2000", f"write {CTRL} {EN | LMS_EN | MON_EN}", "run 1100",
+                                        f"read {FMON}", f"write {FMON} {monitor_word(*MONITOR_SHORT)}", "run 80",
+                                        f"read {FMON}", f"read {STATUS}", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "monitor_locked")
+    run.waited(0)
+    check(status(run, 0) & LOCKED, f"STATUS {status(run, 0):#x}: the loop was not locked")
+    for fields, (width, tolerance) in zip(monitor_reads(run), (MONITOR_RESET, MONITOR_SHORT)):
+        say(f"  W {fields['width']}, TOL {fields['tolerance']}: COUNT {fields['count']}, LOW {fields['low']}, "
+            f"HIGH {fields['high']}, VALID {fields['valid']}")
+        check((fields["width"], fields["tolerance"]) == (width, tolerance),
+              f"FMON holds W {fields['width']} and TOL {fields['tolerance']}, not {width} and {tolerance}")
+        check(fields["valid"] and fields["count"] == 1 << width and not fields["low"] and not fields["high"],
+              f"W {width}: COUNT {fields['count']} against {1 << width}, LOW {fields['low']}, "
+              f"HIGH {fields['high']}, VALID {fields['valid']}")
+
+
+def monitor_held_band(folder):
+    """Held with the pump off on bands faster and slower than the search's, FMON flags HIGH, then LOW."""
+    width, tolerance = MONITOR_HELD
+    searched = nearest_band(SYNTHETIC, 4.05e9)
+    bands = (searched - HELD_BAND_STEPS, searched + HELD_BAND_STEPS)
+    check(0 <= bands[0] and bands[1] <= 15, f"band {searched} has no band {HELD_BAND_STEPS} either side")
+
+    # Hold Vc by pump code 0, then move the ring's band under the logic
+    script = runner.start(16, 13107) + ["run 2000", f"read {STATUS}", f"write {CTRL} {EN | LMS_EN | MON_EN}",
+                                        f"write {ICP} {(1 << 16) | 32}"]
+    for band in bands:
+        script += [f"band {band}", "run 4", f"write {FMON} {monitor_word(width, tolerance)}", "probe",
+                   f"run {(1 << width) + 8}", "probe", f"read {FMON}"]
+    script.append("finish")
+    run = runner.simulate(folder, SYNTHETIC, script, "monitor_held_band")
+    run.waited(0)
+    check((status(run, 0) >> 8) & 0xF == searched, f"STATUS {status(run, 0):#x}: the search chose another band "
+                                                   f"than {searched}")
+    reads = monitor_reads(run)
+    check(len(reads) == 2 and len(run.probes) == 4, f"{len(reads)} FMON reads and {len(run.probes)} probes")
+    for index, (band, fields, side) in enumerate(zip(bands, reads, ("high", "low"))):
+        frequency = mean_frequency(run.probes[2 * index], run.probes[2 * index + 1])
+        expected = expected_edges(frequency, 16 + 13107 / 65536, width)
+        say(f"  band {band} (search {searched}) at {frequency / 1e9:.4f} GHz: COUNT {fields['count']} against "
+            f"{expected:.2f}, LOW {fields['low']}, HIGH {fields['high']}, VALID {fields['valid']}")
+        check(fields["valid"], f"band {band}: VALID is low")
+        check(abs(fields["count"] - expected) <= HELD_EDGES_TOLERANCE,
+              f"band {band}: COUNT {fields['count']}, the ring gives {expected:.2f}")
+        check(fields[side] and not fields["low" if side == "high" else "high"],
+              f"band {band}: LOW {fields['low']} and HIGH {fields['high']}, expected {side.upper()}")
+
+
+def monitor_stopped(folder):
+    """A stopped clk_div reads in FMON as a count of 0 and LOW."""
+    width, tolerance = MONITOR_RESET
+    script = runner.start(16, 13107) + ["run 2000", f"write {CTRL} {EN | LMS_EN | MON_EN}", "stop 1", "run 4",
+                                        f"write {FMON} {monitor_word(width, tolerance)}",
+                                        f"run {(1 << width) + 8}", f"read {FMON}", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "monitor_stopped")
+    run.waited(0)
+    fields = monitor_reads(run)[0]
+    say(f"  COUNT {fields['count']}, LOW {fields['low']}, HIGH {fields['high']}, VALID {fields['valid']}")
+    check(fields["valid"] and fields["count"] == 0 and fields["low"] and not fields["high"],
+          f"COUNT {fields['count']}, LOW {fields['low']}, HIGH {fields['high']}, VALID {fields['valid']}")
+
+
 CASES = [finding_1, finding_2, finding_3, finding_7, clock_gate, hop_at_search_end, disable, calibration_failure,
-         refused_word, reset_in_hop, stopped_divider]
+         refused_word, reset_in_hop, stopped_divider, monitor_locked, monitor_held_band, monitor_stopped]
 
 
 def bench():

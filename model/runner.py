@@ -19,8 +19,8 @@ BLOCKS = ["model_parameters.sv", "dtc_model.sv", "charge_pump_model.sv", "loop_f
 BINARY = "scenario_bench"
 
 # Register map of rtl/regs.sv
-CTRL, FCW, ICP, DTC, STATUS, OFFSET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x18
-EN, HOP, LMS_EN = 1 << 0, 1 << 1, 1 << 2
+CTRL, FCW, ICP, DTC, STATUS, FMON, OFFSET = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+EN, HOP, LMS_EN, MON_EN = 1 << 0, 1 << 1, 1 << 2, 1 << 3
 LOCKED, LOL, CAL_FAIL, SEARCH_FAIL, BUSY = (1 << bit for bit in range(5))
 
 REFERENCE_HZ = 250e6

@@ -63,6 +63,14 @@ module duffel_clock_logic (
     logic                  nulled;
     logic signed [5:0]     offset;
     logic                  offset_valid;
+    logic                  monitor_enable;
+    logic                  monitor_restart;
+    logic [3:0]            monitor_width;
+    logic [7:0]            monitor_tolerance;
+    logic [15:0]           monitor_edges;
+    logic                  monitor_low;
+    logic                  monitor_high;
+    logic                  monitor_valid;
 
     // Synchronise the resets
     reset_sync reference_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_ref_n));
@@ -73,7 +81,9 @@ module duffel_clock_logic (
         .ref_clk, .rst_n(rst_ref_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .pslverr, .locked, .lol_set, .cal_fail, .search_fail, .busy, .band, .gain, .enable, .hop,
         .lms_enable, .n_word, .f_word, .icp_k, .icp_override, .override, .gain_load,
-        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid
+        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid, .monitor_edges,
+        .monitor_low, .monitor_high, .monitor_valid, .monitor_enable, .monitor_restart, .monitor_width,
+        .monitor_tolerance
     );
 
     sequencer #(.RESET_N(RESET_N), .RESET_F(RESET_F)) control (
@@ -83,7 +93,7 @@ module duffel_clock_logic (
         .f_active
     );
 
-    // Count divided edges for search and lock
+    // Count divided edges for search, lock and the monitor
     edge_counter #(.WIDTH(COUNT_BITS)) counter (
         .clk_div, .rst_div_n, .ref_clk, .rst_n(rst_ref_n), .count
     );
@@ -94,6 +104,12 @@ module duffel_clock_logic (
 
     lock_detect #(.COUNT_BITS(COUNT_BITS)) lock (
         .ref_clk, .rst_n(rst_ref_n), .restart(lock_restart), .count, .in_lock, .give_up
+    );
+
+    frequency_monitor #(.COUNT_BITS(COUNT_BITS)) monitor (
+        .ref_clk, .rst_n(rst_ref_n), .enable(monitor_enable), .restart(monitor_restart), .width(monitor_width),
+        .tolerance(monitor_tolerance), .count, .edges(monitor_edges), .low(monitor_low), .high(monitor_high),
+        .valid(monitor_valid)
     );
 
     pump_law pump (

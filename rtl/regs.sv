@@ -11,7 +11,7 @@ module regs #(
     input  logic        penable,
     input  logic        pwrite,
     input  logic [7:0]  paddr,
-    // No field uses the top write bits
+    // No field uses write bits 23:21
     /* verilator lint_off UNUSEDSIGNAL */
     input  logic [31:0] pwdata,
     /* verilator lint_on UNUSEDSIGNAL */
@@ -28,6 +28,10 @@ module regs #(
     input  logic [4:0]  trim,
     input  logic signed [5:0] offset,
     input  logic        offset_valid,
+    input  logic [15:0] monitor_edges,
+    input  logic        monitor_low,
+    input  logic        monitor_high,
+    input  logic        monitor_valid,
     output logic        enable,
     output logic        hop,
     output logic        lms_enable,
@@ -39,7 +43,11 @@ module regs #(
     output logic        gain_load,
     output logic [7:0]  gain_value,
     output logic [3:0]  mu,
-    output logic [7:0]  kband
+    output logic [7:0]  kband,
+    output logic        monitor_enable,
+    output logic        monitor_restart,
+    output logic [3:0]  monitor_width,
+    output logic [7:0]  monitor_tolerance
 );
 
     // Give code 18 at N = 16 on a 7 GHz/V band
@@ -52,6 +60,9 @@ module regs #(
     /* verilator lint_on ASCRANGE */
     localparam logic [5:0]  RESET_ICP_OVERRIDE = 6'd18;
     localparam logic [3:0]  RESET_MU = 4'd4;
+    // Count 1024 cycles (4.1 us) and allow one edge, 0.1%
+    localparam logic [3:0]  RESET_WIDTH = 4'd10;
+    localparam logic [7:0]  RESET_TOLERANCE = 8'd1;
 
     localparam logic [5:0] CTRL = 6'h00;
     localparam logic [5:0] FCW = 6'h01;
@@ -67,7 +78,6 @@ module regs #(
     logic       mapped;
     logic       kband_word;
     logic       write;
-    logic       monitor_enable;
     logic       loss_of_lock;
     logic [7:0] kband_table [16];
     logic [3:0] kband_index;
@@ -100,10 +110,14 @@ module regs #(
             gain_value     <= RESET_GAIN;
             mu             <= RESET_MU;
             loss_of_lock   <= 1'b0;
+            monitor_restart   <= 1'b0;
+            monitor_width     <= RESET_WIDTH;
+            monitor_tolerance <= RESET_TOLERANCE;
             for (int index = 0; index < 16; index++) kband_table[index] <= RESET_KBAND[8*index +: 8];
         end else begin
             hop       <= 1'b0;
             gain_load <= 1'b0;
+            monitor_restart <= 1'b0;
             if (lol_set) loss_of_lock <= 1'b1;
             if (write) begin
                 case (word)
@@ -129,6 +143,11 @@ module regs #(
                     end
                     // Clear the sticky loss of lock by writing one
                     STATUS: if (pwdata[1] && !lol_set) loss_of_lock <= 1'b0;
+                    FMON: begin
+                        monitor_width     <= pwdata[19:16];
+                        monitor_tolerance <= pwdata[31:24];
+                        monitor_restart   <= 1'b1;
+                    end
                     default: if (kband_word) kband_table[kband_index] <= pwdata[7:0];
                 endcase
             end
@@ -136,7 +155,6 @@ module regs #(
     end
 
     // Read the fields
-    // FMON reads as zero until the frequency monitor exists.
     always_comb begin
         prdata = '0;
         if (psel && mapped) begin
@@ -146,7 +164,8 @@ module regs #(
                 ICP:     prdata = {15'd0, override, 2'd0, icp_override, icp_k};
                 DTC:     prdata = {20'd0, mu, gain};
                 STATUS:  prdata = {20'd0, band, 3'd0, busy, search_fail, cal_fail, loss_of_lock, locked};
-                FMON:    prdata = '0;
+                FMON:    prdata = {monitor_tolerance, 1'b0, monitor_valid, monitor_high, monitor_low,
+                                   monitor_width, monitor_edges};
                 OFFSET:  prdata = {15'd0, offset_valid, offset_field, 3'd0, trim};
                 default: prdata = kband_word ? {24'd0, kband_table[kband_index]} : '0;
             endcase

@@ -97,3 +97,44 @@ def test_gate_lead_needs_both_falls(missing):
     traces = [trace for trace in traces if not (trace[1] == missing and trace[2] == 0)]
     with pytest.raises(CaseFailure):
         logic.gate_lead_cycles(run_of(traces), 5 * NS)
+
+
+def test_monitor_fields_of_a_known_word():
+    print("FMON 0x01460040: COUNT 64, W 6, VALID, TOL 1; then LOW and HIGH apart")
+    assert logic.monitor_fields(0x01460040) == {"count": 64, "width": 6, "low": 0, "high": 0, "valid": 1,
+                                                "tolerance": 1}
+    low = logic.monitor_fields(0xFF5300C5)
+    assert (low["count"], low["width"], low["low"], low["high"], low["tolerance"]) == (197, 3, 1, 0, 255)
+    high = logic.monitor_fields(0x026F0149)
+    assert (high["count"], high["width"], high["low"], high["high"], high["tolerance"]) == (329, 15, 0, 1, 2)
+
+
+@pytest.mark.parametrize("value", [None, -1, 1 << 32, 0x01800040, 0x01760040, "0x01460040"])
+def test_monitor_fields_refuse_a_garbled_read(value):
+    with pytest.raises(CaseFailure):
+        logic.monitor_fields(value)
+
+
+def test_monitor_word_places_w_and_tol():
+    assert logic.monitor_word(6, 1) == 0x01060000
+    assert logic.monitor_word(15, 255) == 0xFF0F0000
+    for width, tolerance in ((16, 1), (-1, 1), (6, 256)):
+        with pytest.raises(CaseFailure):
+            logic.monitor_word(width, tolerance)
+
+
+def test_expected_edges_follow_the_rate_and_window():
+    print("4.05 GHz at 16.2 gives 1024 edges in 1024 cycles, 5.2 GHz 328.7 in 256")
+    assert logic.expected_edges(4.05e9, 16.2, 10) == pytest.approx(1024.0)
+    assert logic.expected_edges(5.2e9, 16.2, 8) == pytest.approx(328.6914, abs=1e-3)
+    assert logic.expected_edges(4.05e9, 16.2, 11) == pytest.approx(2048.0)
+    for frequency, ratio in ((0.0, 16.2), (4.05e9, 0.0), (float("nan"), 16.2)):
+        with pytest.raises(CaseFailure):
+            logic.expected_edges(frequency, ratio, 8)
+
+
+def test_mean_frequency_between_probes_in_order():
+    early, late = {"time": 1e-6, "phase": 4050.0}, {"time": 2e-6, "phase": 8100.0}
+    assert logic.mean_frequency(early, late) == pytest.approx(4.05e9)
+    with pytest.raises(CaseFailure):
+        logic.mean_frequency(late, early)

@@ -185,6 +185,48 @@ def test_offset_monitor_alone(tmp_path, flip, offset, valid):
     assert trim in (flip - 1, flip) if valid else trim == (31 if flip > 31 else 0)
 
 
+MONITOR_MUTANTS = sorted((ROOT / "tests/mutants/frequency_monitor").glob("*.patch"))
+MONITOR_CHECKS = 38
+
+
+def monitor_testbench(rtl, folder):
+    """Run the frequency monitor testbench on a copy of the RTL; return its failures and checks."""
+    need("iverilog")
+    need("vvp")
+    compiled = run(["iverilog", "-g2012", "-s", "frequency_monitor_tb", "-o", folder / "monitor",
+                    ROOT / "tests/frequency_monitor_tb.sv", rtl / "frequency_monitor.sv", rtl / "edge_counter.sv"])
+    assert compiled.returncode == 0
+    result = run(["vvp", "-n", folder / "monitor"], timeout=120)
+    summary = re.findall(r"^frequency_monitor_tb: (\d+) failures$", result.stdout, re.MULTILINE)
+    assert len(summary) == 1, "the testbench printed no single summary"
+    checks = len(re.findall(r"^(?:ok  |FAIL) ", result.stdout, re.MULTILINE))
+    return int(summary[0]), checks
+
+
+def test_frequency_monitor_alone(tmp_path):
+    print("windows of 1 to 32768 cycles at, above and below the reference rate, and a stopped clk_div")
+    assert monitor_testbench(ROOT / "rtl", tmp_path) == (0, MONITOR_CHECKS)
+
+
+def test_monitor_mutants_are_kept():
+    assert {path.stem for path in MONITOR_MUTANTS} == {"flags_swapped", "window_doubled", "window_short",
+                                                       "zero_not_low"}
+    for path in MONITOR_MUTANTS:
+        assert path.read_text().startswith("Deliberate test bug"), path.name
+
+
+@pytest.mark.parametrize("patch", MONITOR_MUTANTS, ids=lambda path: path.stem)
+def test_monitor_mutant_fails(tmp_path, patch):
+    print(f"running the frequency monitor testbench on mutant {patch.stem}")
+    need("patch")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    subprocess.run(["patch", "-p1", "--forward", "-d", copy, "-i", patch], check=True)
+    assert (copy / "rtl/frequency_monitor.sv").read_text() != (ROOT / "rtl/frequency_monitor.sv").read_text()
+    failures, checks = monitor_testbench(copy / "rtl", tmp_path)
+    assert failures > 0 and checks == MONITOR_CHECKS
+
+
 # Offset monitor against a sampler whose early is high from one trim code on
 OFFSET_TESTBENCH = r"""// Offset monitor testbench
 
@@ -234,7 +276,7 @@ def test_sequence(tmp_path):
     summary = re.search(r"^sequence_tb: (\d+) failures$", result.stdout, re.MULTILINE)
     assert summary, "the testbench printed no summary"
     assert int(summary.group(1)) == 0
-    assert len(re.findall(r"^ok ", result.stdout, re.MULTILINE)) == 55
+    assert len(re.findall(r"^ok ", result.stdout, re.MULTILINE)) == 56
 
 
 # Register map, band search, lock, offset null, hop, pump law and LMS around a behavioural ring and sampler
@@ -393,7 +435,7 @@ module sequence_tb;
         expect_read(8'h04, 32'hffffffff, 32'h00103333, "FCW");
         expect_read(8'h08, 32'hffffffff, 32'h00001220, "ICP");
         expect_read(8'h0c, 32'hffffffff, 32'h0000047c, "DTC");
-        expect_read(8'h14, 32'hffffffff, 32'h0, "FMON");
+        expect_read(8'h14, 32'hffffffff, 32'h010a0000, "FMON");
         expect_read(8'h18, 32'hffffffff, 32'h10, "OFFSET");
         expect_read(8'h20, 32'hffffffff, 32'd35, "KBAND 0");
         expect_read(8'h5c, 32'hffffffff, 32'd19, "KBAND 15");
@@ -410,6 +452,12 @@ module sequence_tb;
         check($sformatf("pump code %0d at N 16 on band %0d", icp, band),
               icp == 6'((2 * 32 * 16 + kband_reset(band)) / (2 * kband_reset(band))));
         check("clock gate open at lock", clk_gate);
+
+        // Count 64 divided edges in 64 cycles at lock
+        write(8'h00, 32'hd);
+        write(8'h14, 32'h01060000);
+        #300ns;
+        expect_read(8'h14, 32'hffffffff, 32'h01460040, "FMON at lock");
 
         // Learn the DTC gain
         #40us;

@@ -8,8 +8,8 @@ divider edge and the reference edge together even in fractional mode. The detect
 therefore the critical circuit: a tri-state NAND PFD whose reset turns the pump fully on, and a
 current-steering pump whose sources never turn off, with a buffer that holds the dump node at Vc.
 The logic searches the band at start and at every hop, sets the pump current from the divide
-ratio and the band's gain, learns the DTC gain by LMS, centres the sampler on the lock point and
-reports lock.
+ratio and the band's gain, learns the DTC gain by LMS, centres the sampler on the lock point,
+reports lock and counts the divided clock against the reference in its frequency monitor.
 
 ```
  ref_clk ──►[ DTC 8b ]──ref_d──►┌──────┐ up,dn  ┌───────────┐ vc  ┌───────────┐      ┌──────────┐
@@ -19,7 +19,7 @@ reports lock.
    │ logic (SystemVerilog)       │──── icp, band, preset, en, clk_gate ──►                             │
    │ regs, sequencer, band search│◄──── clk_div ◄──[ divider 10..19, TSPC 2/3 chain ]◄───────────────────┘
    │ accumulator, LMS, lock,     │──── div_ctrl ───►
-   │ offset monitor              │◄──── early (sampler, behavioural in the model until built)
+   │ offset, frequency monitors  │◄──── early (sampler, behavioural in the model until built)
    └─────────────────────────────┘
 ```
 
