@@ -11,9 +11,9 @@ with a 4-bit band bank, tuned through a V-to-I header and held against temperatu
 compensated fixed header, makes the output. The logic searches the band, scales the pump current
 with the band's gain, learns G by LMS and reports lock.
 
-This edition covers the analog core on transistors, the logic, the real-number model around
-the logic, the reference spur and the jitter estimate. The sampler, the frequency monitor and the
-logic's layout are not built yet; the open list in `signoff/pending` names each of them.
+This edition covers the analog core on transistors, the logic with its frequency monitor, the
+real-number model around the logic, the reference spur and the jitter estimate. The sampler and
+the logic's layout are not built yet; the open list in `signoff/pending` names each of them.
 
 ## Analog core ports
 
@@ -73,7 +73,7 @@ edge of ref_clk. `make lint` checks it in Verilator (`-Wall`), Icarus and Yosys 
 | 0x00 | CTRL | 0 | EN | RW | 1 |
 | | | 1 | HOP, a one-cycle pulse that reads 0 | W | 0 |
 | | | 2 | LMS_EN | RW | 1 |
-| | | 3 | MON_EN (no effect until the frequency monitor exists) | RW | 0 |
+| | | 3 | MON_EN, runs the frequency monitor; 0 clears its result | RW | 0 |
 | 0x04 | FCW | 15:0 | F, applied at a hop or at start | RW | 13107 |
 | | | 20:16 | N | RW | 16 |
 | 0x08 | ICP | 7:0 | ICP_K, the pump law constant | RW | 32 |
@@ -87,7 +87,12 @@ edge of ref_clk. `make lint` checks it in Verilator (`-Wall`), Icarus and Yosys 
 | | | 3 | SEARCH_FAIL | RO | 0 |
 | | | 4 | BUSY | RO | 0 |
 | | | 11:8 | BAND | RO | 8 |
-| 0x14 | FMON | | reads 0 until the frequency monitor exists | RO | 0 |
+| 0x14 | FMON | 15:0 | COUNT, clk_div edges in the last window, saturating at 65535 | RO | 0 |
+| | | 19:16 | W, a window of 2^W reference cycles; a write restarts the window | RW | 10 |
+| | | 20 | LOW, COUNT below 2^W - TOL, or zero | RO | 0 |
+| | | 21 | HIGH, COUNT above 2^W + TOL | RO | 0 |
+| | | 22 | VALID, a window has ended since the last restart | RO | 0 |
+| | | 31:24 | TOL, the half-width of the band in edges; a write restarts the window | RW | 1 |
 | 0x18 | OFFSET | 4:0 | TRIM, the sampler trim now driven | RO | 16 |
 | | | 15:8 | Static offset in trim steps from code 16, two's complement | RO | 0 |
 | | | 16 | VALID | RO | 0 |
@@ -123,6 +128,52 @@ of 1024 updates, and the last good G is kept.
 You stop the block by writing CTRL.EN = 0. If clk_gate is open, the sequencer closes it and drops
 `locked` first and lowers en two reference cycles later, so that the gate closes on a falling
 clock edge while the ring still runs.
+
+### Monitors
+
+The frequency monitor counts clk_div against the reference. In lock clk_div runs at the reference
+rate whatever the frequency word, so a window of 2^W reference cycles holds exactly 2^W divided
+edges, and one edge more or less is an output error of 2^-W (977 ppm at the reset W of 10, 30.5
+ppm at W = 15). The band is 2^W ± TOL edges. The monitor takes the lock detector's Gray count of
+clk_div, synchronised to ref_clk by two flip-flops, and adds its step every reference cycle, so it
+puts no logic of its own on clk_div.
+
+To read the monitor, you write FMON with W and TOL, set CTRL.MON_EN (keeping EN and LMS_EN as they
+were), and read FMON at least 2^W + 2 reference cycles later. Each window starts as the last one
+ends, and a read gives the last whole window. A write of FMON restarts the window and clears
+COUNT, LOW, HIGH and VALID, and so does clearing MON_EN. The monitor runs in every sequencer state,
+so during a search or a hop it counts the ring at its preset as well.
+
+| COUNT | LOW | HIGH | Reading |
+|---|---|---|---|
+| 2^W - TOL to 2^W + TOL | 0 | 0 | Output within TOL × 2^-W of N.F × 250 MHz; exactly 2^W in lock |
+| above 2^W + TOL | 0 | 1 | Output fast |
+| 1 to 2^W - TOL - 1 | 1 | 0 | Output slow |
+| 0 | 1 | 0 | clk_div stopped, at any TOL |
+| 0 | 0 | 0 | No window has ended (VALID low) |
+
+The sampler's offset monitor reports in OFFSET: TRIM is the trim code now driven, and once VALID
+is set the signed field gives the static offset in trim steps from code 16.
+
+The logic bench checks the frequency monitor around the model with its synthetic block set (model,
+not the schematic; `signoff sim signoff/duffel_clock.toml logic` on commit fa9b8b0). In the held
+cases the pump code is overridden to 0 after lock, which holds Vc, and the model's ring is moved
+three bands from the search's band 5 under the logic. The expected count is the ring's mean rate
+over the window divided by 16.2, and the bench allows two edges from it.
+
+| Case | W | TOL | COUNT | Expected | LOW | HIGH |
+|---|---|---|---|---|---|---|
+| Locked at 16.2 | 10 | 1 | 1024 | 1024 | 0 | 0 |
+| Locked at 16.2 | 6 | 1 | 64 | 64 | 0 | 0 |
+| Held on band 2, 5.2010 GHz | 8 | 2 | 329 | 328.75 | 0 | 1 |
+| Held on band 8, 3.1536 GHz | 8 | 2 | 199 | 199.34 | 1 | 0 |
+| clk_div stopped | 10 | 1 | 0 | 0 | 1 | 0 |
+
+`tests/frequency_monitor_tb.sv` checks the monitor alone in Icarus, with windows of 1 to 32768
+cycles, counts one and two edges either side of a band of one, the 12-bit count's wrap and the
+saturation at 65535. Four deliberate mutants in `tests/mutants/frequency_monitor/` (LOW and HIGH
+swapped, a window twice as long, a window one cycle short, a zero count in band) each fail that
+testbench, and the first three each fail a case of the logic bench in hand runs on copies.
 
 ## Model
 
@@ -636,6 +687,8 @@ change, 13.84 ps before the reference followed its law).
   clk_vco pulse after en follows the ring's phase at that moment: 36 ps at tt with Vc = 0.33 V
   (7.5 ns hand runs of the clock gate deck on the ring of commit 108acf3, schematic), against a runt limit of 40% of the half period. The
   sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
+- FMON holds TOL, the half-width of the monitor's band around 2^W edges, and VALID beside the
+  planned COUNT, W, LOW and HIGH, and the monitor is the module `frequency_monitor`.
 - The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
   bench exist.
 - The model's pump lands each detector pulse's charge on C2 at the end of the pulse and has no
