@@ -41,9 +41,9 @@ SPREAD_SIGMAS = 3
 IREF_SPREAD = (1 - SPREAD_SIGMAS * IREF_SIGMA, 1 + SPREAD_SIGMAS * IREF_SIGMA)
 DIVIDER_RATIO = 16
 DIVIDER_PERIODS = 3
-# Hold the sampler ideal: the transistor sampler and its bench do not exist yet.
+SAMPLER_CODES = (0, 16, 31)
+# Keep an ideal sampler in the loop bench's step comparison, which runs with LMS off
 SAMPLER_OFFSET = 0.0
-# Take the design's trim step of 1 ps until the sampler bench measures it at each corner.
 SAMPLER_TRIM_STEP = 1e-12
 
 
@@ -425,10 +425,24 @@ def dtc_rows(env, temperature):
     return [(int(code), float(delay)) for code, delay in rows]
 
 
+def sampler_figures(env):
+    """The sampling flop's nominal offset at the centre code and its trim step, by the sampler
+    bench's own search at codes 0, 16 and 31."""
+    sampler = bench_module("sampler")
+    bench = sampler.Bench(env, seeds=())
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        offsets = sampler.measure_trim(bench, pool, SAMPLER_CODES)
+    _, step, _ = sampler.trim_step(offsets)
+    offset = offsets[sampler.CENTRE_CODE]
+    say(f"sampler: offset {offset * 1e12:+.2f} ps at code {sampler.CENTRE_CODE}, trim step {step * 1e12:.3f} ps")
+    return offset, step
+
+
 # model
 
-def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay):
-    """The model's parameter file; pump and mids keyed by temperature like the ring and DTC tables."""
+def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay, sampling):
+    """The model's parameter file; pump and mids keyed by temperature like the ring and DTC tables,
+    sampling the sampler's (offset, trim step)."""
     params = model_module("params")
     records = {
         "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
@@ -439,8 +453,8 @@ def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids,
         "icp_step": [(step,)],
         "dtc": [(temperature, code, delay) for temperature, rows in dtc_tables.items() for code, delay in rows],
         "filter": [filter_rc], "vmid": [(temperature, value) for temperature, value in mids.items()],
-        "sampler_offset": [(SAMPLER_OFFSET,)],
-        "sampler_trim_step": [(SAMPLER_TRIM_STEP,)], "divider_delay": [(delay,)],
+        "sampler_offset": [(sampling[0],)],
+        "sampler_trim_step": [(sampling[1],)], "divider_delay": [(delay,)],
     }
     try:
         params.write(path, records, comments=[f"corner {env['corner']}, measured by benches/model.py"])
@@ -523,7 +537,8 @@ def check_interfaces():
     divider = bench_module("divider")
     dtc = bench_module("dtc")
     ring = bench_module("ring")
-    wanted = [(ring, "simulate"), (ring, "drift"), (ring, "gain_spread"), (ring, "windows"), (ring, "by_band"),
+    sampler = bench_module("sampler")
+    wanted = [(sampler, "Bench"), (sampler, "measure_trim"), (sampler, "trim_step"), (ring, "simulate"), (ring, "drift"), (ring, "gain_spread"), (ring, "windows"), (ring, "by_band"),
               (ring, "temperature_margin"), (ring, "window_frequency"), (dtc, "table"), (divider, "run_one")]
     missing = [f"{module.__name__}.{name}" for module, name in wanted if not hasattr(module, name)]
     if missing:
@@ -553,6 +568,7 @@ def full(env, base):
             f"{balance(pump[temperature][PUMP_VC[0]]) * 1e12:+.2f} ps at Vc {PUMP_VC[0]} V, vmid {mids[temperature]:.4f} V")
     step = steps[env["temp"]]
     delay = divider_delay(env)
+    sampling = sampler_figures(env)
     dtc_tables = {env["temp"]: dtc_rows(env, None)}
     for temperature in DRIFT_TEMPERATURES:
         if temperature not in dtc_tables:
@@ -566,7 +582,7 @@ def full(env, base):
 
     # Write the parameters
     path = base / "parameters.txt"
-    write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay)
+    write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay, sampling)
     say(f"parameters written to {path}")
 
     # Run the model

@@ -427,11 +427,14 @@ def test_write_parameters_keeps_each_temperature(tmp_path):
     mids = {40.0: 0.34, 105.0: 0.35, 125.0: 0.36}
     env = {"vdd": 0.665, "temp": 125.0, "corner": "ss"}
     path = tmp_path / "parameters.txt"
-    model.write_parameters(path, env, tables, pump, 1.25e-6, dtc, (3240.0, 72e-12, 4.8e-12), mids, 5e-11)
+    model.write_parameters(path, env, tables, pump, 1.25e-6, dtc, (3240.0, 72e-12, 4.8e-12), mids, 5e-11,
+                           (1.5e-12, 0.9e-12))
     back = params.read(path)
     assert sorted(back["vmid"]) == [(40.0, 0.34), (105.0, 0.35), (125.0, 0.36)]
     at_105 = sorted(row[2:] for row in back["pump"] if row[0] == 105.0)
     assert at_105[0] == pytest.approx((-100e-12, 100e-12 * 22.5e-6 * 1.05))
+    assert back["sampler_offset"] == [(1.5e-12,)]
+    assert back["sampler_trim_step"] == [(0.9e-12,)]
 
 
 def corner_folder(tmp_path):

@@ -1,0 +1,260 @@
+"""Sampling flop bench"""
+
+import itertools
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import pfd_cp  # noqa: E402
+import spice  # noqa: E402
+from spice import BenchError, figure, say  # noqa: E402
+
+DECK = "benches/sampler/decisions.sp"
+PERIOD = 4e-9
+WARM_EDGE = 0.2e-9
+WARM_SKEW = -100e-12
+FIRST_EDGE = 1e-9
+CYCLES = 12
+SETTLE = 1.5e-9
+SKEW_WINDOW = 0.25e-9
+BRACKET = (-60e-12, 60e-12)
+FIRST_COUNT = 4
+INNER_COUNT = 3
+ROUNDS = 4
+RAIL_FRACTION = 0.2
+CENTRE_CODE = 16
+TRIM_BITS = 5
+TRIM_CODES = (0, 8, 16, 24, 31)
+SEEDS = tuple(range(1, 11))
+MISMATCH_CELLS = ("sampler",)
+WORKERS = 2
+RELTOL = 1e-3
+STEP = "100p"
+STALL = re.compile(r"timestep too small|gmin stepping failed|source stepping failed|singular matrix", re.IGNORECASE)
+
+
+class Undecided(BenchError):
+    """A run whose latch hung near its balance point, or whose solver stalled there."""
+
+
+def trim_levels(code, vdd):
+    """Pin voltages of a trim code, bit 0 first."""
+    if not 0 <= code < 1 << TRIM_BITS or int(code) != code:
+        raise BenchError(f"trim code {code} is not one of 0 to {(1 << TRIM_BITS) - 1}")
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]
+
+
+def decisions(wave, vdd, count, first=FIRST_EDGE):
+    """Pin skew (clk_div minus ref_d) and the decision (True for early) of each counted cycle.
+
+    Each decision is read SETTLE after its reference edge and must sit within RAIL_FRACTION of
+    a rail; cycle 0 is the first reference edge after first - PERIOD / 8.
+    """
+    for name in ("time", "v(early)", "v(ref_d)", "v(clk_div)"):
+        if name not in wave:
+            raise BenchError(f"waveform lacks {name}")
+    if not vdd > 0:
+        raise BenchError(f"supply {vdd} is not positive")
+    time_axis = wave["time"]
+    reference = measure.crossings(time_axis, wave["v(ref_d)"], vdd / 2, "rise")
+    reference = reference[reference > first - PERIOD / 8]
+    if reference.size < count:
+        raise BenchError(f"{reference.size} reference edges, {count} needed")
+    reference = reference[:count]
+    if reference[-1] + SETTLE > time_axis[-1]:
+        raise BenchError("the waveform ends before the last decision settles")
+    feedback = measure.crossings(time_axis, wave["v(clk_div)"], vdd / 2, "rise")
+    skews = measure.skew(reference, feedback, SKEW_WINDOW)
+    levels = numpy.interp(reference + SETTLE, time_axis, wave["v(early)"])
+    out = []
+    for skew, level in zip(skews, levels):
+        if level > (1 - RAIL_FRACTION) * vdd:
+            out.append((float(skew), True))
+        elif level < RAIL_FRACTION * vdd:
+            out.append((float(skew), False))
+        else:
+            raise Undecided(f"early at {level:.3f} V {SETTLE * 1e9:g} ns after the edge at skew {skew * 1e12:+.2f} ps")
+    return out
+
+
+def flip(points):
+    """The two neighbouring skews between which early falls, from (skew, early) points.
+
+    early must be high at every skew below the flip and low at every skew above it.
+    """
+    points = sorted(points)
+    if len(points) < 2:
+        raise BenchError("flip: fewer than two decisions")
+    states = [state for _, state in points]
+    if not states[0]:
+        raise BenchError(f"flip: early is low at the least skew, {points[0][0] * 1e12:+.2f} ps")
+    if states[-1]:
+        raise BenchError(f"flip: early is high at the largest skew, {points[-1][0] * 1e12:+.2f} ps")
+    falls = [index for index in range(len(states) - 1) if states[index] != states[index + 1]]
+    if len(falls) != 1:
+        raise BenchError(f"flip: early changes {len(falls)} times over the skews, not once")
+    return points[falls[0]][0], points[falls[0] + 1][0]
+
+
+def inner_skews(low, high, count):
+    """count skews evenly inside an open interval."""
+    if not high > low or count < 1:
+        raise BenchError(f"inner skews: empty interval {low:g} to {high:g}")
+    return [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
+
+
+def offset_search(evaluate, rounds=ROUNDS, bracket=BRACKET, first=FIRST_COUNT, inner=INNER_COUNT):
+    """Input-referred offset as the midpoint of the flip after a fixed number of rounds.
+
+    evaluate(skews) returns [(pin skew, early)] for the skews set at the sources. The first
+    round spans the bracket with its ends, each later round places its skews inside the last
+    flip, so the last flip is (bracket width) / (first - 1) / (inner + 1)^(rounds - 1) wide.
+    """
+    if rounds < 1 or first < 2 or inner < 1:
+        raise BenchError("offset search: needs a round, two first skews and one inner skew")
+    source = list(numpy.linspace(bracket[0], bracket[1], first))
+    known = []
+    for _ in range(rounds):
+        found = evaluate(source)
+        if len(found) != len(source):
+            raise BenchError(f"offset search: {len(found)} decisions for {len(source)} skews")
+        known += list(zip(source, found))
+        low, high = flip([(set_skew, state) for set_skew, (_, state) in known])
+        source = inner_skews(low, high, inner)
+    pins = {set_skew: pin for set_skew, (pin, _) in known}
+    return (pins[low] + pins[high]) / 2
+
+
+def trim_step(offsets):
+    """Trim span from code 0 to code 31, the step (span / 31) and the count of codes whose offset
+    does not rise on the one before, from {code: offset}."""
+    codes = sorted(offsets)
+    top = (1 << TRIM_BITS) - 1
+    if 0 not in offsets or top not in offsets:
+        raise BenchError(f"trim step: needs codes 0 and {top}, got {codes}")
+    values = [offsets[code] for code in codes]
+    if not all(numpy.isfinite(values)):
+        raise BenchError("trim step: non-finite offset")
+    span = offsets[top] - offsets[0]
+    if span <= 0:
+        raise BenchError(f"trim step: the offset falls by {-span * 1e12:.2f} ps from code 0 to {top}, "
+                         "so the trim delays the wrong input")
+    reversals = sum(1 for first, second in zip(values, values[1:]) if second <= first)
+    return span, span / top, reversals
+
+
+def supply_power(wave, vdd, start):
+    """Mean power into the sampler's supply pin from a start time to the end of the waveform."""
+    if "i(vmeter)" not in {name.lower() for name in wave}:
+        raise BenchError("waveform lacks i(Vmeter)")
+    current = next(wave[name] for name in wave if name.lower() == "i(vmeter)")
+    stop = float(wave["time"][-1])
+    return measure.mean_power(wave["time"], current, vdd, start, stop)
+
+
+class Bench:
+    """Runs of the decision deck at one corner."""
+
+    def __init__(self, env, seeds=SEEDS, deck=DECK):
+        self.env = env
+        self.deck = deck
+        self.base = env["dir"] / "sampler"
+        self.names = itertools.count(1)
+        self.power = None
+        source = Path(env["netlist"]).read_text()
+        self.netlists = {0: None}
+        for seed in seeds:
+            self.netlists[seed] = pfd_cp.mismatch_netlist(source, seed, cells=MISMATCH_CELLS)
+
+    def params(self, code, skews):
+        """Deck parameters of one run, which ends after the last skew's decision."""
+        if not 1 <= len(skews) <= CYCLES:
+            raise BenchError(f"{len(skews)} skews, the deck holds 1 to {CYCLES}")
+        vdd = self.env["vdd"]
+        params = {"twarm": spice.spice_number(WARM_EDGE), "wskew": spice.spice_number(WARM_SKEW),
+                  "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": STEP,
+                  "reltol": spice.spice_number(RELTOL),
+                  "tstop": spice.spice_number(FIRST_EDGE + (len(skews) - 1) * PERIOD + SETTLE + 0.1e-9)}
+        for bit, level in enumerate(trim_levels(code, vdd)):
+            params[f"trim{bit}"] = level
+        for cycle in range(CYCLES):
+            params[f"s{cycle}"] = spice.spice_number(skews[cycle] if cycle < len(skews) else skews[-1])
+        return params
+
+    def once(self, seed, code, skews):
+        """Decisions of one transient whose cycles take the given skews."""
+        name = f"seed{seed}_code{code}_{next(self.names)}"
+        folder = spice.folder(self.base, name)
+        if self.netlists[seed] is not None:
+            (folder / "cells.spice").write_text(self.netlists[seed])
+        try:
+            values = spice.run(self.deck, folder, params=self.params(code, skews))
+        except BenchError as error:
+            log = folder / (Path(self.deck).stem + ".log")
+            if log.is_file() and STALL.search(log.read_text()):
+                raise Undecided(f"{name}: solver stalled") from error
+            raise
+        if spice.need(values, "decision_points") < 20 * len(skews):
+            raise BenchError(f"{name}: transient stopped early")
+        wave = spice.waveforms(folder / "decisions.dat")
+        found = decisions(wave, self.env["vdd"], len(skews))
+        if seed == 0 and code == CENTRE_CODE and self.power is None:
+            self.power = supply_power(wave, self.env["vdd"], FIRST_EDGE)
+        return found
+
+    def run(self, seed, code, skews):
+        """Decisions at the given skews; a run whose latch hung near balance is run once more
+        with every skew moved by half their spacing.
+
+        The solver stalls when a skew lands within a few femtoseconds of the offset, where the
+        latch stays balanced for hundreds of picoseconds.
+        """
+        try:
+            return self.once(seed, code, skews)
+        except Undecided as error:
+            shift = (max(skews) - min(skews)) / (len(skews) - 1) / 2 if len(skews) > 1 else 0.1e-12
+            say(f"seed {seed} code {code}: {error}; moving the skews by {shift * 1e12:.3f} ps")
+            return self.once(seed, code, [skew + shift for skew in skews])
+
+    def offset(self, seed, code):
+        """Input-referred offset of one seed at one trim code."""
+        zero = offset_search(lambda skews: self.run(seed, code, skews))
+        say(f"seed {seed} code {code}: offset {zero * 1e12:+.2f} ps")
+        return zero
+
+
+def measure_trim(bench, pool, codes=TRIM_CODES):
+    """Nominal offsets at the trim codes, {code: offset}."""
+    return dict(zip(codes, pool.map(lambda code: bench.offset(0, code), codes)))
+
+
+def body():
+    """Offsets of the nominal netlist and the seeds at the centre code, then the trim."""
+    bench = Bench(spice.corner())
+    say(f"corner {bench.env['corner']}: code {CENTRE_CODE}, {len(SEEDS)} seeds, trim codes "
+        + ", ".join(str(code) for code in TRIM_CODES))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        trims = measure_trim(bench, pool)
+        seeded = list(pool.map(lambda seed: bench.offset(seed, CENTRE_CODE), SEEDS))
+    offsets = [trims[CENTRE_CODE]] + seeded
+    span, step, reversals = trim_step(trims)
+    figure("offset_nominal_ps", trims[CENTRE_CODE] * 1e12)
+    figure("offset_max_ps", measure.worst(offsets, "max") * 1e12)
+    figure("offset_min_ps", measure.worst(offsets, "min") * 1e12)
+    figure("trim_span_ps", span * 1e12)
+    figure("trim_step_ps", step * 1e12)
+    figure("trim_reversals", reversals)
+    if bench.power is None:
+        raise BenchError("no nominal run at the centre code gave the power")
+    figure("power_uw", bench.power * 1e6)
+    say(f"{next(bench.names) - 1} runs")
+    figure("cpu_minutes", spice.cpu_minutes())
+
+
+if __name__ == "__main__":
+    spice.main(body)

@@ -1,0 +1,102 @@
+Sampling flop decisions at set skews
+.include header.spice
+.include cells.spice
+.include params.spice
+.option method=gear maxord=2 chgtol=1e-18 reltol={reltol}
+
+* Integrate by second-order gear: with the trapezoidal rule the step collapsed
+* whenever the data inputs switched under a latch that had already decided
+* late, at any step limit and tolerance. Keep chgtol at 1e-18, as the
+* detector's charge deck does: at the default the step stalls at the first edge.
+
+* supplies
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* trim code, static register outputs
+Vtrim0 trim0 0 {trim0}
+Vtrim1 trim1 0 {trim1}
+Vtrim2 trim2 0 {trim2}
+Vtrim3 trim3 0 {trim3}
+Vtrim4 trim4 0 {trim4}
+
+* A warm-up edge pair at twarm, clk_div wskew early, sets the latch from
+* whatever state the operating point chose; the counted decisions start at
+* tfirst. Keep the warm-up skew far from the offset: a latch held at balance
+* stalls the solver.
+
+* reference, through a kit inverter standing for the last DTC stage
+Vref ref_source 0 PWL(0 {vdd}
++ {twarm-10p} {vdd} {twarm+10p} 0 {twarm+0.49n} 0 {twarm+0.51n} {vdd}
++ {tfirst-10p} {vdd} {tfirst+10p} 0 {tfirst+1.99n} 0 {tfirst+2.01n} {vdd}
++ {tfirst+4n-10p} {vdd} {tfirst+4n+10p} 0 {tfirst+4n+1.99n} 0 {tfirst+4n+2.01n} {vdd}
++ {tfirst+8n-10p} {vdd} {tfirst+8n+10p} 0 {tfirst+8n+1.99n} 0 {tfirst+8n+2.01n} {vdd}
++ {tfirst+12n-10p} {vdd} {tfirst+12n+10p} 0 {tfirst+12n+1.99n} 0 {tfirst+12n+2.01n} {vdd}
++ {tfirst+16n-10p} {vdd} {tfirst+16n+10p} 0 {tfirst+16n+1.99n} 0 {tfirst+16n+2.01n} {vdd}
++ {tfirst+20n-10p} {vdd} {tfirst+20n+10p} 0 {tfirst+20n+1.99n} 0 {tfirst+20n+2.01n} {vdd}
++ {tfirst+24n-10p} {vdd} {tfirst+24n+10p} 0 {tfirst+24n+1.99n} 0 {tfirst+24n+2.01n} {vdd}
++ {tfirst+28n-10p} {vdd} {tfirst+28n+10p} 0 {tfirst+28n+1.99n} 0 {tfirst+28n+2.01n} {vdd}
++ {tfirst+32n-10p} {vdd} {tfirst+32n+10p} 0 {tfirst+32n+1.99n} 0 {tfirst+32n+2.01n} {vdd}
++ {tfirst+36n-10p} {vdd} {tfirst+36n+10p} 0 {tfirst+36n+1.99n} 0 {tfirst+36n+2.01n} {vdd}
++ {tfirst+40n-10p} {vdd} {tfirst+40n+10p} 0 {tfirst+40n+1.99n} 0 {tfirst+40n+2.01n} {vdd}
++ {tfirst+44n-10p} {vdd} {tfirst+44n+10p} 0 {tfirst+44n+1.99n} 0 {tfirst+44n+2.01n} {vdd})
+Nref_p ref_d ref_source vdd vdd pmos_rvt nfin=4 l=20n
+Nref_n ref_d ref_source vss vss nmos_rvt nfin=4 l=20n
+
+* feedback, through a kit inverter standing for the divider retiming stage
+* Cycle k (0 to 11) has its own skew sk, clk_div edge minus ref_d edge.
+Vdiv div_source 0 PWL(0 {vdd}
++ {twarm+wskew-10p} {vdd} {twarm+wskew+10p} 0 {twarm+wskew+0.49n} 0 {twarm+wskew+0.51n} {vdd}
++ {tfirst+s0-10p} {vdd} {tfirst+s0+10p} 0 {tfirst+s0+1.99n} 0 {tfirst+s0+2.01n} {vdd}
++ {tfirst+4n+s1-10p} {vdd} {tfirst+4n+s1+10p} 0 {tfirst+4n+s1+1.99n} 0 {tfirst+4n+s1+2.01n} {vdd}
++ {tfirst+8n+s2-10p} {vdd} {tfirst+8n+s2+10p} 0 {tfirst+8n+s2+1.99n} 0 {tfirst+8n+s2+2.01n} {vdd}
++ {tfirst+12n+s3-10p} {vdd} {tfirst+12n+s3+10p} 0 {tfirst+12n+s3+1.99n} 0 {tfirst+12n+s3+2.01n} {vdd}
++ {tfirst+16n+s4-10p} {vdd} {tfirst+16n+s4+10p} 0 {tfirst+16n+s4+1.99n} 0 {tfirst+16n+s4+2.01n} {vdd}
++ {tfirst+20n+s5-10p} {vdd} {tfirst+20n+s5+10p} 0 {tfirst+20n+s5+1.99n} 0 {tfirst+20n+s5+2.01n} {vdd}
++ {tfirst+24n+s6-10p} {vdd} {tfirst+24n+s6+10p} 0 {tfirst+24n+s6+1.99n} 0 {tfirst+24n+s6+2.01n} {vdd}
++ {tfirst+28n+s7-10p} {vdd} {tfirst+28n+s7+10p} 0 {tfirst+28n+s7+1.99n} 0 {tfirst+28n+s7+2.01n} {vdd}
++ {tfirst+32n+s8-10p} {vdd} {tfirst+32n+s8+10p} 0 {tfirst+32n+s8+1.99n} 0 {tfirst+32n+s8+2.01n} {vdd}
++ {tfirst+36n+s9-10p} {vdd} {tfirst+36n+s9+10p} 0 {tfirst+36n+s9+1.99n} 0 {tfirst+36n+s9+2.01n} {vdd}
++ {tfirst+40n+s10-10p} {vdd} {tfirst+40n+s10+10p} 0 {tfirst+40n+s10+1.99n} 0 {tfirst+40n+s10+2.01n} {vdd}
++ {tfirst+44n+s11-10p} {vdd} {tfirst+44n+s11+10p} 0 {tfirst+44n+s11+1.99n} 0 {tfirst+44n+s11+2.01n} {vdd})
+Ndiv_p clk_div div_source vdd vdd pmos_rvt nfin=4 l=20n
+Ndiv_n clk_div div_source vss vss nmos_rvt nfin=4 l=20n
+
+* operating point with both inputs low
+* Guide the operating point: at ff, -40 C, code 24 it failed in gmin and
+* source stepping without these.
+.nodeset v(ref_d)=0 v(clk_div)=0 v(xsampler.clock1)={vdd} v(xsampler.clock2)=0
+.nodeset v(xsampler.clock3)={vdd} v(xsampler.clock)=0 v(xsampler.data1)={vdd}
+.nodeset v(xsampler.data2)=0 v(xsampler.data3)={vdd} v(xsampler.data)=0
+.nodeset v(xsampler.data_n)={vdd} v(xsampler.out_n)={vdd} v(xsampler.out_p)={vdd}
+.nodeset v(xsampler.left)={vdd} v(xsampler.right)={vdd}
+.nodeset v(early)=0 v(xsampler.late)={vdd} v(early_n)={vdd}
+.nodeset v(xsampler.select0)={vdd-trim0} v(xsampler.select1)={vdd-trim1}
+.nodeset v(xsampler.select2)={vdd-trim2} v(xsampler.select3)={vdd-trim3}
+.nodeset v(xsampler.select4)={vdd-trim4}
+
+* sampler supply meter
+Vmeter vdd vdd_sampler 0
+
+* sampler, its output into a logic input
+xsampler ref_d clk_div trim0 trim1 trim2 trim3 trim4 early vdd_sampler vss sampler
+Nload_p early_n early vdd vdd pmos_rvt nfin=2 l=20n
+Nload_n early_n early vss vss nmos_rvt nfin=2 l=20n
+
+* wire loads
+Cw_ref_d ref_d vss {cwire*cscale}
+Cw_clk_div clk_div vss {cwire*cscale}
+Cw_early early vss {cwire*cscale}
+Cw_early_n early_n vss {cwire*cscale}
+
+.tran {tstep} {tstop} 0 {tmax}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata decisions.dat v(early) v(ref_d) v(clk_div) i(Vmeter)
+let decision_points = length(time)
+print decision_points
+.endc
+.end

@@ -1,0 +1,107 @@
+* Sampling flop with trim delay
+.subckt sampler ref_d clk_div trim0 trim1 trim2 trim3 trim4 early vdd vss
+
+* clock path, trimmed
+Nclock1_p clock1 ref_d vdd vdd pmos_rvt nfin=6 l=20n $ the detector's input size, sigma Vth 13 mV
+Nclock1_n clock1 ref_d vss vss nmos_rvt nfin=6 l=20n $ the detector's input size, sigma Vth 13 mV
+Nclock2_p clock2 clock1 vdd vdd pmos_rvt nfin=12 l=20n $ drives the wide bank stage, sigma Vth 9 mV
+Nclock2_n clock2 clock1 vss vss nmos_rvt nfin=12 l=20n $ drives the wide bank stage, sigma Vth 9 mV
+Nclock3_p clock3 clock2 vdd vdd pmos_rvt nfin=12 l=20n $ precharge edge only, half the pull-down
+Nclock3_n clock3 clock2 vss vss nmos_rvt nfin=24 l=20n $ sets the step with the bank, sigma Vth 6.5 mV
+Nclock4_p clock clock3 vdd vdd pmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
+Nclock4_n clock clock3 vss vss nmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
+
+* data path, matched to the clock path at code 16
+* Drive both pair inputs from sharp stages after the bank: with the bank node on one input the
+* latch stayed undecided for over 100 ps near balance as the slow input crossed mid-evaluation.
+Ndata1_p data1 clk_div vdd vdd pmos_rvt nfin=6 l=20n $ matched to the clock path
+Ndata1_n data1 clk_div vss vss nmos_rvt nfin=6 l=20n $ matched to the clock path
+Ndata2_p data2 data1 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata2_n data2 data1 vss vss nmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata3_p data3 data2 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata3_n data3 data2 vss vss nmos_rvt nfin=24 l=20n $ matched to the clock path
+Ndata4_p data data3 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata4_n data data3 vss vss nmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata5_p data_n data vdd vdd pmos_rvt nfin=12 l=20n $ sharp complement, as fast as the true input
+Ndata5_n data_n data vss vss nmos_rvt nfin=12 l=20n $ sharp complement, as fast as the true input
+
+* trim select drivers
+* Size each driver at about four bank fins a driver fin, as the DTC does: the bank's channel charge
+* flows through it on every clock edge.
+Nselect0_p select0 trim0 vdd vdd pmos_rvt nfin=2 l=20n $ three bank fins a driver fin
+Nselect0_n select0 trim0 vss vss nmos_rvt nfin=2 l=20n $ three bank fins a driver fin
+Nselect1_p select1 trim1 vdd vdd pmos_rvt nfin=3 l=20n $ four bank fins a driver fin
+Nselect1_n select1 trim1 vss vss nmos_rvt nfin=3 l=20n $ four bank fins a driver fin
+Nselect2_p select2 trim2 vdd vdd pmos_rvt nfin=6 l=20n $ four bank fins a driver fin
+Nselect2_n select2 trim2 vss vss nmos_rvt nfin=6 l=20n $ four bank fins a driver fin
+Nselect3_p select3 trim3 vdd vdd pmos_rvt nfin=12 l=20n $ four bank fins a driver fin
+Nselect3_n select3 trim3 vss vss nmos_rvt nfin=12 l=20n $ four bank fins a driver fin
+Nselect4_p select4 trim4 vdd vdd pmos_rvt nfin=24 l=20n $ four bank fins a driver fin
+Nselect4_n select4 trim4 vss vss nmos_rvt nfin=24 l=20n $ four bank fins a driver fin
+
+* trim banks on the clock path
+* A low select inverts the bank's channel under the falling stage and adds its gate capacitance,
+* a high select leaves overlap only.
+Nbank0 select0 clock3 select0 vss nmos_rvt nfin=6 l=200n $ bit 0, one step
+Nbank1 select1 clock3 select1 vss nmos_rvt nfin=12 l=200n $ bit 1, two steps
+Nbank2 select2 clock3 select2 vss nmos_rvt nfin=24 l=200n $ bit 2, four steps
+Nbank3 select3 clock3 select3 vss nmos_rvt nfin=48 l=200n $ bit 3, eight steps
+Nbank4 select4 clock3 select4 vss nmos_rvt nfin=96 l=200n $ bit 4, sixteen steps
+
+* fixed banks on the data path, code 16
+Ndummy0 vdd data3 vdd vss nmos_rvt nfin=6 l=200n $ bit 0 off
+Ndummy1 vdd data3 vdd vss nmos_rvt nfin=12 l=200n $ bit 1 off
+Ndummy2 vdd data3 vdd vss nmos_rvt nfin=24 l=200n $ bit 2 off
+Ndummy3 vdd data3 vdd vss nmos_rvt nfin=48 l=200n $ bit 3 off
+Ndummy4 vss data3 vss vss nmos_rvt nfin=96 l=200n $ bit 4 on
+
+* sense amplifier
+Ntail tail clock vss vss nmos_rvt nfin=8 l=20n $ fast turn-on, so the aperture is short
+Ninput_p left data tail vss nmos_rvt nfin=8 l=20n $ 8 fins give sigma Vth 11 mV, under 0.2 ps on the data slope
+Ninput_n right data_n tail vss nmos_rvt nfin=8 l=20n $ 8 fins give sigma Vth 11 mV, under 0.2 ps on the data slope
+* Bridge the pair's drains: once the latch has decided, the losing side still finds a path to
+* the tail when the data input turns its own pair device off, so the flop does not hang.
+Nbridge left vdd right vss nmos_rvt nfin=1 l=20n $ weak, the pair still sets the decision
+Nlatch_left_n out_n out_p left vss nmos_rvt nfin=4 l=20n $ regenerates after the pair, half its width
+Nlatch_right_n out_p out_n right vss nmos_rvt nfin=4 l=20n $ regenerates after the pair, half its width
+Nlatch_left_p out_n out_p vdd vdd pmos_rvt nfin=4 l=20n $ restores the high output
+Nlatch_right_p out_p out_n vdd vdd pmos_rvt nfin=4 l=20n $ restores the high output
+Nreset_out_n out_n clock vdd vdd pmos_rvt nfin=2 l=20n $ precharge within the low half cycle
+Nreset_out_p out_p clock vdd vdd pmos_rvt nfin=2 l=20n $ precharge within the low half cycle
+Nreset_left left clock vdd vdd pmos_rvt nfin=1 l=20n $ clears the pair's drain charge
+Nreset_right right clock vdd vdd pmos_rvt nfin=1 l=20n $ clears the pair's drain charge
+
+* set-reset latch, set when out_n falls
+Nset_pa early out_n vdd vdd pmos_rvt nfin=2 l=20n $ nand2, equal load on both outputs
+Nset_pb early late vdd vdd pmos_rvt nfin=2 l=20n $ nand2
+Nset_na early out_n set_s vss nmos_rvt nfin=2 l=20n $ nand2 stack
+Nset_nb set_s late vss vss nmos_rvt nfin=2 l=20n $ nand2 stack
+Nclear_pa late out_p vdd vdd pmos_rvt nfin=2 l=20n $ nand2, equal load on both outputs
+Nclear_pb late early vdd vdd pmos_rvt nfin=2 l=20n $ nand2
+Nclear_na late out_p clear_s vss nmos_rvt nfin=2 l=20n $ nand2 stack
+Nclear_nb clear_s early vss vss nmos_rvt nfin=2 l=20n $ nand2 stack
+
+* wire loads
+Cw_clock1 clock1 vss {cwire*cscale}
+Cw_clock2 clock2 vss {cwire*cscale}
+Cw_clock3 clock3 vss {cwire*cscale}
+Cw_clock clock vss {cwire*cscale}
+Cw_data1 data1 vss {cwire*cscale}
+Cw_data2 data2 vss {cwire*cscale}
+Cw_data3 data3 vss {cwire*cscale}
+Cw_data_n data_n vss {cwire*cscale}
+Cw_data data vss {cwire*cscale}
+Cw_select0 select0 vss {cwire*cscale}
+Cw_select1 select1 vss {cwire*cscale}
+Cw_select2 select2 vss {cwire*cscale}
+Cw_select3 select3 vss {cwire*cscale}
+Cw_select4 select4 vss {cwire*cscale}
+Cw_tail tail vss {cwire*cscale}
+Cw_left left vss {cwire*cscale}
+Cw_right right vss {cwire*cscale}
+Cw_out_n out_n vss {cwire*cscale}
+Cw_out_p out_p vss {cwire*cscale}
+Cw_late late vss {cwire*cscale}
+Cw_set_s set_s vss {cwire*cscale}
+Cw_clear_s clear_s vss {cwire*cscale}
+.ends sampler
