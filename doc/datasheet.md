@@ -11,9 +11,10 @@ with a 4-bit band bank, tuned through a V-to-I header and held against temperatu
 compensated fixed header, makes the output. The logic searches the band, scales the pump current
 with the band's gain, learns G by LMS and reports lock.
 
-This edition covers the analog core on transistors, the logic, the real-number model around
-the logic, the reference spur and the jitter estimate. The sampler, the frequency monitor and the
-logic's layout are not built yet; the open list in `signoff/pending` names each of them.
+This edition covers the analog core on transistors, the sampling flop, the logic, the
+real-number model around the logic, the reference spur and the jitter estimate. The sampling flop
+is not yet instantiated in the analog core, and the frequency monitor and the logic's layout are
+not built yet; the open list in `signoff/pending` names each of them.
 
 ## Analog core ports
 
@@ -129,8 +130,10 @@ clock edge while the ring still runs.
 The model in `model/` wraps real-number SystemVerilog block models around the logic: the ring
 from its tuning table (band, Vc and temperature, interpolated), the divider with its latency, the
 pump from its charge against detector skew, the filter by its exact solution between edges with
-preset holding it at vmid, the DTC from its delay table, and a behavioural sampler with a set
-offset and trim step. The ring, pump, DTC and vmid tables hold the corner's temperature and 40 and
+preset holding it at vmid, the DTC from its delay table, and a behavioural sampler with the offset
+and trim step that the model bench measures on the transistor sampler at its corner (nominal
+netlist, codes 0, 16 and 31). The loop bench's step comparison runs with LMS off and keeps an
+ideal sampler. The ring, pump, DTC and vmid tables hold the corner's temperature and 40 and
 105 °C, and the model interpolates each at the present temperature, so that the thermal ramp moves
 the pump's current and offset and vmid with the ring and the DTC. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
 closed form between them. Assertions stop the run on a broken invariant, and a missing or unknown
@@ -596,6 +599,56 @@ make target) gives +2.6 ps with none, +4.9 ps from the
 pump (+2.1 ps from its source pair) and +1.7 ps from the dump buffer (10.6 ps before the pump
 change, 13.84 ps before the reference followed its law).
 
+## Sampler
+
+The sampling flop in `circuits/sampler.sp` tells the logic which of ref_d and clk_div rose first.
+Each input passes four inverters of the same sizes. The clock path's third stage carries a 5-bit
+binary bank of NMOS capacitors (6 to 96 fins at 200 nm), which delays the latch clock by about
+0.9 ps a trim step, outside the loop. The data path's third stage carries a fixed bank equal to
+code 16, so that code 16 is the centre, and its fourth stage and one more inverter give the
+latch a sharp true and complementary input. A StrongARM latch decides on the rising clock, a
+one-fin device bridges its pair's drains so that it completes when the data input reverses
+during evaluation, and a NAND set-reset latch holds `early` until the next decision. The input
+pair has 8 fins (σVth 11 mV), and the path inverters have 6 to 24 fins, because their delay
+mismatch sets the offset spread.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_d | in | Sampling clock, from the DTC; one 6-fin inverter load |
+| clk_div | in | Sampled edge, from the divider; one 6-fin inverter load |
+| trim0 to trim4 | in | Trim code, binary; a higher code delays the sampling clock |
+| early | out | High after a ref_d edge when clk_div rose first; held until the next ref_d edge |
+| vdd, vss | supply | 0.665 to 0.735 V |
+
+The offset is the clk_div minus ref_d skew at the sampler's pins at which `early` falls, so a
+positive offset means that clk_div may arrive that much late and still read as early. The
+sampler bench (`signoff sim signoff/duffel_clock.toml sampler --corner CORNER`) drives both inputs
+through 4-fin inverters from 20 ps source edges, loads `early` with a 2-fin inverter, and places
+the flip by four rounds of decisions in fixed transients (4 skews over ±60 ps, then 3 inside the
+flip each round), so each offset is the midpoint of a 0.625 ps interval. It measures code 16 on
+the nominal netlist and on 10 threshold-mismatch seeds, and the nominal netlist at codes 0, 8, 24
+and 31. The trim step is the span from code 0 to code 31 over 31, and the offset must rise from
+each of those codes to the next. The adjacent-code carries (7 to 8, 15 to 16) are not checked.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| offset_max (ps), nominal and 10 seeds | ≤ 3 | 1.667 | 2.293 | -0.205 |
+| offset_min (ps), nominal and 10 seeds | ≥ -3 | -1.531 | -0.909 | -2.859 |
+| offset, nominal (ps) | | -0.940 | -0.315 | -2.194 |
+| trim span, code 0 to 31 (ps) | | 28.17 | 28.18 | 28.78 |
+| trim step (ps) | | 0.909 | 0.909 | 0.928 |
+| reversals at codes 0, 8, 16, 24, 31 | | 0 | 0 | 0 |
+| power at code 16, 250 MHz (µW) | about 50 | 7.16 | 5.47 | 10.27 |
+| CPU minutes | 3 | 2.28 | 1.94 | 2.49 |
+
+The figures are from the schematic in ngspice, with the corner's models and passive scale and a
+0.15 fF load on every local net, on commit 2b34772 (`signoff sim signoff/duffel_clock.toml sampler
+--corner tt`, and the same at ss and ff). The trim step is not uniform: at ff code 8 sits 3.75 ps
+above code 0 and code 16 8.76 ps above code 8, because a bank adds its capacitance only while the
+falling stage is above the bank's threshold. The offset monitor needs only a monotonic trim, and
+the step that the model takes is the mean over the span. At ff the least offset is 0.14 ps inside
+its limit, less than the 0.31 ps half-width of the search's last interval.
+
 ## Blocks
 
 | Block | Devices | Design |
@@ -609,6 +662,7 @@ change, 13.84 ps before the reference followed its law).
 | div23_cell | 34 | TSPC 2/3 cell |
 | divider | 118 and four cells | Ratio register, range extension that parks the fourth cell while bypassed, retiming flop with a keeper |
 | dtc | 71 | Eight inverters, binary NMOS-capacitor banks on four stages, slowed select edges on bits 5 to 7 |
+| sampler | 58 | Four-inverter clock and data paths, 5-bit binary NMOS-capacitor trim bank on the clock path's third stage, a fixed code-16 bank on the data path, StrongARM latch with a bridged input pair, NAND set-reset latch |
 | bias | 38 | Beta multiplier at 40 µA on long devices with a current-sensed start-up; pump reference of a 6.4 µA copy rising as the thermal voltage and a 3.6 µA gate-voltage share falling with temperature, both over a resistor, so that Icp × R1 rises 1.25 times from -40 to 125 °C; ring header reference (68 µA at tt) falling with temperature; gated vmid divider |
 
 ## Known departures from the plan
@@ -636,8 +690,9 @@ change, 13.84 ps before the reference followed its law).
   clk_vco pulse after en follows the ring's phase at that moment: 36 ps at tt with Vc = 0.33 V
   (7.5 ns hand runs of the clock gate deck on the ring of commit 108acf3, schematic), against a runt limit of 40% of the half period. The
   sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
-- The model's sampler has no offset and a trim step of 1 ps until the transistor sampler and its
-  bench exist.
+- The sampling flop is built and characterised on its own, but the analog core has no trim or
+  early pins yet, so it is not instantiated there, and the loop and power benches do not carry
+  its load on ref_d and clk_div (6 fins each) or its 5 to 10 µW.
 - The model's pump lands each detector pulse's charge on C2 at the end of the pulse and has no
   rail, so a divider stop (`stop 1` in a scenario) of 16 reference cycles or more with the pump
   enabled takes Vc past the rails and stops the run at the filter's assertion (synthetic block
