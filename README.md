@@ -19,7 +19,7 @@ reports lock and counts the divided clock against the reference in its frequency
    │ logic (SystemVerilog)       │──── icp, band, preset, en, clk_gate ──►                             │
    │ regs, sequencer, band search│◄──── clk_div ◄──[ divider 10..19, TSPC 2/3 chain ]◄───────────────────┘
    │ accumulator, LMS, lock,     │──── div_ctrl ───►
-   │ offset, frequency monitors  │◄──── early (sampler, behavioural in the model until built)
+   │ offset, frequency monitors  │◄──── early, trim ──[ sampler: sense-amplifier flop, 5-bit trim ]
    └─────────────────────────────┘
 ```
 

@@ -15,6 +15,21 @@ This edition covers the analog core on transistors, the sampling flop, the logic
 frequency monitor, the real-number model around the logic, the reference spur and the jitter
 estimate. The logic's layout is not built yet; the open list in `signoff/pending` names it.
 
+You see the blocks and their signals below; the sampling flop is characterised on its own bench
+and is not yet wired into the analog core.
+
+```
+ ref_clk ──►[ DTC 8b ]──ref_d──►┌──────┐ up,dn  ┌───────────┐ vc  ┌───────────┐      ┌──────────┐
+              ▲ dtc_code        │ PFD  │───────►│ pump +    │────►│ filter    │─vc──►│ ring VCO │─►[out buf + gate]─► clk_out
+              │        clk_div─►└──────┘        │ dump buf  │     │ R1 C1 C2  │      │ 3 stages │      │
+   ┌──────────┴──────────────────┐              └───────────┘     └───────────┘      └──────────┘      │
+   │ logic (SystemVerilog)       │──── icp, band, preset, en, clk_gate ──►                             │
+   │ regs, sequencer, band search│◄──── clk_div ◄──[ divider 10..19, TSPC 2/3 chain ]◄───────────────────┘
+   │ accumulator, LMS, lock,     │──── div_ctrl ───►
+   │ offset, frequency monitors  │◄──── early, trim ──[ sampler: sense-amplifier flop, 5-bit trim ]
+   └─────────────────────────────┘
+```
+
 ## Analog core ports
 
 The core is the subcircuit `duffel_clock_analog` in `circuits/duffel_clock_analog.sp`. Every
