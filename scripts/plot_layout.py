@@ -1,0 +1,44 @@
+"""Routed logic image
+
+Run with KLayout in batch mode from the repository's root, after flow/run.sh:
+    klayout -zz -r scripts/plot_layout.py
+"""
+
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path.cwd()
+RESULTS = ROOT / "build/flow/results/asap7/duffel_clock_logic/base"
+LAYER_PROPERTIES = Path("/opt/orfs/flow/platforms/asap7/KLayout/asap7.lyp")
+OUTPUT = ROOT / "doc/plots/logic_layout.png"
+WIDTH, HEIGHT = 900, 900
+
+
+def fail(message):
+    print(f"[plot_layout] FAILED: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
+
+
+# Load the final GDS
+gds = RESULTS / "6_final.gds"
+if not gds.is_file():
+    fail(f"missing {gds}: run flow/run.sh first")
+print(f"[plot_layout] reading {gds}", file=sys.stderr, flush=True)
+view = pya.LayoutView()
+view.load_layout(str(gds), True)
+if LAYER_PROPERTIES.is_file():
+    view.load_layer_props(str(LAYER_PROPERTIES))
+
+# Draw every level of the hierarchy
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+
+# Save the image
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+view.save_image(str(OUTPUT), WIDTH, HEIGHT)
+print(f"[plot_layout] wrote {OUTPUT}", file=sys.stderr, flush=True)
