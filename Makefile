@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= loop
 
-.PHONY: all loop sim test unit lint signoff pending plots swaps cases wires crossings flicker clean
+.PHONY: all loop sim test unit lint signoff pending plots flow layout swaps cases wires crossings flicker clean
 
 all: lint unit
 
@@ -47,6 +47,14 @@ plots:
 	$(PYTHON) scripts/plot_tuning.py
 	$(PYTHON) scripts/plot_lock.py
 	$(PYTHON) scripts/plot_phase_noise.py
+
+# Logic through ORFS on ASAP7, in build/flow
+flow:
+	flow/run.sh
+
+# Image of the routed logic from the last flow run
+layout:
+	klayout -zz -r scripts/plot_layout.py
 
 # Every bench at twice the wire load, against the last sign-off run's figures
 wires:

@@ -12,8 +12,8 @@ foreach corner $::env(CORNERS) {
       puts $handle "$check $corner none unconstrained"
     }
     foreach end $ends {
-      set clock [get_property $end end_clock]
-      set name [expr {$clock eq "" ? "none" : [get_property $clock name]}]
+      set clock [get_property $end endpoint_clock]
+      set name [expr {$clock eq "" ? "none" : [get_property $clock full_name]}]
       puts $handle [format "%s %s %s %.4f" $check $corner $name [get_property $end slack]]
     }
   }

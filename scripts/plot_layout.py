@@ -1,7 +1,7 @@
 """Routed logic image
 
 Run with KLayout in batch mode from the repository's root, after flow/run.sh:
-    klayout -zz -r scripts/plot_layout.py
+    klayout -zz -r scripts/plot_layout.py [-rd results=FOLDER]
 """
 
 import sys
@@ -10,7 +10,8 @@ from pathlib import Path
 import pya
 
 ROOT = Path.cwd()
-RESULTS = ROOT / "build/flow/results/asap7/duffel_clock_logic/base"
+# KLayout sets results from -rd
+RESULTS = Path(globals().get("results", ROOT / "build/flow/results/asap7/duffel_clock_logic/base"))
 LAYER_PROPERTIES = Path("/opt/orfs/flow/platforms/asap7/KLayout/asap7.lyp")
 OUTPUT = ROOT / "doc/plots/logic_layout.png"
 WIDTH, HEIGHT = 900, 900
