@@ -14,7 +14,7 @@ ROOT = Path.cwd()
 RESULTS = Path(globals().get("results", ROOT / "build/flow/results/asap7/duffel_clock_logic/base"))
 LAYER_PROPERTIES = Path("/opt/orfs/flow/platforms/asap7/KLayout/asap7.lyp")
 OUTPUT = ROOT / "doc/plots/logic_layout.png"
-WIDTH, HEIGHT = 900, 900
+WIDTH, HEIGHT = 600, 600
 
 
 def fail(message):
