@@ -124,6 +124,50 @@ You stop the block by writing CTRL.EN = 0. If clk_gate is open, the sequencer cl
 `locked` first and lowers en two reference cycles later, so that the gate closes on a falling
 clock edge while the ring still runs.
 
+### Layout
+
+The logic is placed and routed by the stock OpenROAD-flow-scripts flow on ASAP7 (RVT cells), driven
+by `flow/run.sh` with its settings in `flow/config.mk` and its constraints in
+`flow/duffel_clock_logic.sdc`. You run it with `make flow`, which builds in `build/flow`, and
+`make layout` draws the image below from that run. The bench `flow` runs the same script in its
+own folder and prints the slack and the router's violations.
+
+| Setting | Value |
+|---|---|
+| Synthesis | Yosys `read_slang`, slow corner Liberty, Booth multipliers, Yosys's own adders, ABC for 1 ns |
+| Corners repaired and timed | slow (SS Liberty) and fast (FF Liberty), parasitics from OpenRCX |
+| Derate | 0.95 early and 1.05 late on cells and nets |
+| Hold margin in repair | 20 ps |
+| Floorplan | 45% core utilisation, placement density 0.60 |
+| ref_clk | 4.0 ns; the DTC code register, `early`, LMS and the offset monitor on its falling edge |
+| ref_d | 4.0 ns, timed at no delay from ref_clk |
+| clk_div | 4.0 ns; its own register paths held to 1.0 ns, its highest rate in band search (10 GHz / 10 at ff) |
+| clk_div to ref_d | 1.8 ns, residue to DTC code, trees counted |
+| clk_div to ref_clk, ref_clk to clk_div | 1.0 ns and 4.0 ns without the trees, no hold check (Gray count and static word) |
+| APB | inputs 1.6 ns after the edge, outputs 1.2 ns before it |
+| early | 1.2 ns after the rising edge, taken on the falling edge |
+| dtc_code, trim | settled 1 ns after the falling edge that launches them |
+| div_ctrl | settled 1 ns after clk_div |
+| Analog controls | settled 2 ns after the rising edge |
+
+The figures below come from `signoff sim signoff/duffel_clock.toml flow` on commit af55b3b, with
+the flow's sources unchanged since. That run routed the logic, and its corner report then
+stopped on a property name. The corner script, corrected in the next commit, was run by hand in
+OpenROAD on that run's routed database, SPEF and constraints. They are figures of the extracted
+layout.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 0.0187 (clk_div, 1.0 ns search-rate bound) | 0.5289 |
+| Worst hold slack (ns) | 0.0456 | 0.0180 |
+| Detailed-route violations | 0 | |
+| Die | 53.7 µm × 53.7 µm, 1283 µm² of cells (48%) | |
+| CPU | 34.4 minutes, 27.0 of them in detailed routing | |
+
+The flow takes about four times the 8 CPU minutes planned for it, and `signoff/pending` lists it.
+
+![Routed logic](plots/logic_layout.png)
+
 ## Model
 
 The model in `model/` wraps real-number SystemVerilog block models around the logic: the ring
