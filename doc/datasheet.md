@@ -13,7 +13,8 @@ with the band's gain, learns G by LMS and reports lock.
 
 This edition covers the analog core on transistors, the sampling flop, the logic with its
 frequency monitor, the real-number model around the logic, the reference spur and the jitter
-estimate. The logic's layout is not built yet; the open list in `signoff/pending` names it.
+estimate, and the logic's layout through the kit's OpenROAD flow, which runs by hand and is not yet
+part of the sign-off; the open list in `signoff/pending` names what is open.
 
 You see the blocks and their signals below; the sampling flop is characterised on its own bench
 and is not yet wired into the analog core.
@@ -189,6 +190,52 @@ cycles, counts one and two edges either side of a band of one, the 12-bit count'
 saturation at 65535. Four deliberate mutants in `tests/mutants/frequency_monitor/` (LOW and HIGH
 swapped, a window twice as long, a window one cycle short, a zero count in band) each fail that
 testbench, and the first three each fail a case of the logic bench in hand runs on copies.
+
+### Layout
+
+The logic is placed and routed by the stock OpenROAD-flow-scripts flow on ASAP7 (RVT cells), driven
+by `flow/run.sh` with its settings in `flow/config.mk` and its constraints in
+`flow/duffel_clock_logic.sdc`. You run it with `make flow`, which builds in `build/flow`, and
+`make layout` draws the image below from that run. The bench `flow` (`benches/flow.py`) runs the
+same script in its own folder and prints the slack and the router's violations; it is not yet
+part of `make signoff`, because it takes 34.4 CPU minutes against the sign-off's budget, so the
+flow rows and the layout fault stay on the open list.
+
+| Setting | Value |
+|---|---|
+| Synthesis | Yosys `read_slang`, slow corner Liberty, Booth multipliers, Yosys's own adders, ABC for 1 ns |
+| Corners repaired and timed | slow (SS Liberty) and fast (FF Liberty), parasitics from OpenRCX |
+| Derate | 0.95 early and 1.05 late on cells and nets |
+| Hold margin in repair | 20 ps |
+| Floorplan | 45% core utilisation, placement density 0.60 |
+| ref_clk | 4.0 ns; the DTC code register, `early`, LMS and the offset monitor on its falling edge |
+| ref_d | 4.0 ns, timed at no delay from ref_clk |
+| clk_div | 4.0 ns; its own register paths held to 1.0 ns, its highest rate in band search (10 GHz / 10 at ff) |
+| clk_div to ref_d | 1.8 ns, residue to DTC code, trees counted |
+| clk_div to ref_clk, ref_clk to clk_div | 1.0 ns and 4.0 ns without the trees, no hold check (Gray count and static word) |
+| APB | inputs 1.6 ns after the edge, outputs 1.2 ns before it |
+| early | 1.2 ns after the rising edge, taken on the falling edge |
+| dtc_code, trim | settled 1 ns after the falling edge that launches them |
+| div_ctrl | settled 1 ns after clk_div |
+| Analog controls | settled 2 ns after the rising edge |
+
+The figures below come from `signoff sim signoff/duffel_clock.toml flow` on commit af55b3b, with
+the flow's sources unchanged since; that logic predates the frequency monitor. That run routed the logic, and its corner report then
+stopped on a property name. The corner script, corrected in the next commit, was run by hand in
+OpenROAD on that run's routed database, SPEF and constraints. They are figures of the extracted
+layout.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 0.0187 (clk_div, 1.0 ns search-rate bound) | 0.5289 |
+| Worst hold slack (ns) | 0.0456 | 0.0180 |
+| Detailed-route violations | 0 | |
+| Die | 53.7 µm × 53.7 µm, 1283 µm² of cells (48%) | |
+| CPU | 34.4 minutes, 27.0 of them in detailed routing | |
+
+The flow takes about four times the 8 CPU minutes planned for it; `signoff/pending` lists it.
+
+![Routed logic](plots/logic_layout.png)
 
 ## Model
 
