@@ -219,11 +219,9 @@ flow rows and the layout fault stay on the open list.
 | div_ctrl | settled 1 ns after clk_div |
 | Analog controls | settled 2 ns after the rising edge |
 
-The figures below come from `signoff sim signoff/duffel_clock.toml flow` on commit af55b3b, with
-the flow's sources unchanged since; that logic predates the frequency monitor. That run routed the logic, and its corner report then
-stopped on a property name. The corner script, corrected in the next commit, was run by hand in
-OpenROAD on that run's routed database, SPEF and constraints. They are figures of the extracted
-layout.
+The figures below come from `signoff sim signoff/duffel_clock.toml flow` on commit afc67e5,
+whose flow sources are those of this release but whose logic predates the frequency monitor.
+They are figures of the extracted layout (OpenRCX parasitics of the routed database).
 
 | Figure | Slow | Fast |
 |---|---|---|
@@ -231,7 +229,7 @@ layout.
 | Worst hold slack (ns) | 0.0456 | 0.0180 |
 | Detailed-route violations | 0 | |
 | Die | 53.7 µm × 53.7 µm, 1283 µm² of cells (48%) | |
-| CPU | 34.4 minutes, 27.0 of them in detailed routing | |
+| CPU | 33.4 minutes (34.4 on af55b3b, 27.0 of them in detailed routing) | |
 
 The flow takes about four times the 8 CPU minutes planned for it; `signoff/pending` lists it.
 
