@@ -29,7 +29,7 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
-d8d7b0e. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+d8d7b0e unless the row names 198a3f7. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -49,14 +49,18 @@ at twice the wire load and at the crossings of the ranges as well.
 | phase_margin (°) | at least 45 | 58.9 | 58.3 | 57.0 | model |
 | lock_window, least Vc margin (mV) | at least 0 | 77.2 | 29.3 | 56.4 | model |
 | hop_settling (µs) | at most 4 | 2.47 | 2.82 | 2.25 | model |
-| thermal_phase_error (ps) | at most 20 | 2.93 | 4.28 | 4.61 | model, pump and vmid over the ramp |
+| thermal_phase_error (ps) | at most 20 | 2.91 | 4.16 | 4.94 | model, pump and vmid over the ramp, 198a3f7 |
 | power (mW) | at most 32 | 2.74 | | | power, schematic |
+| sampler offset, seeds and nominal (ps) | ±3 | +1.67 / −1.53 | +2.29 / −0.91 | −0.21 / −2.86 | sampler, schematic, 198a3f7 |
 | lock (ps) | at most 20 | 6.92 | 8.53 | 6.80 | loop, schematic |
 | model_agreement (% of the step) | at most 20 | 2.7 | 3.1 | 5.4 | loop, model against schematic |
 
 The sign-off on d8d7b0e ended SIGNOFF OPEN (every miss on the open list, 7 of 7 faults caught) in
 171.7 CPU minutes over 51 bench runs, faults included, and 53.7 minutes on the clock with four
-benches at a time on eight cores; `make signoff` runs a bench for every two cores present, at
+benches at a time on eight cores. The one on 198a3f7, which adds the sampling flop and the
+frequency monitor, ended SIGNOFF OPEN with 7 of 7 faults caught in 151.5 CPU minutes over 54 bench
+runs and 45.8 minutes on the clock; rows marked 198a3f7 come from it, and the others are the same
+in both runs; `make signoff` runs a bench for every two cores present, at
 least two. The rows still open are listed with their reasons in
 `signoff/pending`, which CI prints.
 

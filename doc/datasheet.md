@@ -282,7 +282,7 @@ figure is reported.
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit d8d7b0e. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit 198a3f7. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
@@ -292,7 +292,7 @@ sensitivities and device noise, never a simulated random jitter. Nothing is from
 view. The least margin is the distance of the worst corner inside its limit, negative where the
 row is missed. `scripts/results_table.py` wrote the table from that run's `values.csv` (run it
 after `make test` to renew it). The row that is missed (loop_start_hold) and the rows that no
-bench prints yet (sampler, flow) are in `signoff/pending`.
+bench prints yet (flow) are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
@@ -310,16 +310,18 @@ bench prints yet (sampler, flow) are in `signoff/pending`.
 | phase_margin (deg) | ≥ 45 | 58.88 | 58.29 | 57.04 | 12.04 |
 | lock_window (mV) | ≥ 0 | 77.22 | 29.33 | 56.39 | 29.33 |
 | hop_settling (us) | ≤ 4 | 2.472 | 2.816 | 2.248 | 1.184 |
-| thermal_phase_error (ps) | ≤ 20 | 2.927 | 4.28 | 4.614 | 15.39 |
+| thermal_phase_error (ps) | ≤ 20 | 2.913 | 4.162 | 4.941 | 15.06 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | jitter (ps) | ≤ 5 |  | 3.193 |  | 1.807 |
 | jitter_stretch (ps), stretch | ≤ 4 |  | 3.193 |  | 0.807 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -45.06 | -44.94 | -42.44 | 2.44 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -43.56 | -44.14 | -45.1 | 3.56 |
 | power (mW) | ≤ 32 | 2.736 |  |  | 29.26 |
 | lock_typical (ps) | ≤ 20 | 6.923 |  |  | 13.08 |
 | lock (ps) | ≤ 20 | 6.923 | 8.526 | 6.804 | 11.47 |
 | model_agreement (%) | ≤ 20 | 2.709 | 3.067 | 5.354 | 14.65 |
+| sampler_offset_max (ps) | ≤ 3 | 1.667 | 2.293 | -0.205 | 0.707 |
+| sampler_offset_min (ps) | ≥ -3 | -1.531 | -0.9093 | -2.859 | 0.141 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
 | logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
 | jitter_typical (ps) | ≤ 5 | 2.597 |  |  | 2.403 |
