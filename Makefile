@@ -71,7 +71,7 @@ flicker:
 
 # Shortest bench of each block and the model's gain mode at the crossings of the ranges
 CORES ?= 4
-CROSSING_BENCHES ?= bias ring ring_start dtc divider pump pfd_cp clock_gate spur model_gain
+CROSSING_BENCHES ?= bias ring ring_start dtc divider pump pfd_cp clock_gate spur model_gain sampler
 crossings:
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) -j $(CORES) --corner ss --at temp=-40 --out build/crossings/ss_cold
 	-signoff sim $(CONFIG) $(CROSSING_BENCHES) -j $(CORES) --corner ff --at vdd=0.665 --at temp=125 --out build/crossings/ff_hot_low

@@ -70,7 +70,9 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - A 5-bit trimmable delay in the sampler's clock path, outside the loop, which the offset
        monitor steers to 50% ``early``.
      - Logic bench with a planted pump or sampler offset of 6 ps: OFFSET reads it within one trim
-       step and G converges. The sampler bench, which measures the trim step, is pending.
+       step and G converges. Sampler bench at every corner (clean-clone run on 198a3f7,
+       schematic): trim step 0.909, 0.909 and 0.928 ps at tt, ss and ff; the model bench measures
+       the same at its corner.
    * - 8
      - A circuit fault aimed at the loop rows and full tuning fits inside the loop bench push CI
        past 105 minutes on 8 cores.
