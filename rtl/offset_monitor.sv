@@ -16,6 +16,7 @@ module offset_monitor (
     localparam int WINDOW = 64;
     localparam int AVERAGE_WINDOWS = 16;
     localparam logic [4:0] MID_TRIM = 5'd16;
+    localparam logic signed [9:0] CENTRE_SUM = 10'(AVERAGE_WINDOWS * int'(MID_TRIM));
     localparam logic [6:0] HALF = 7'(WINDOW / 2);
 
     logic [6:0] cycle;
@@ -31,7 +32,10 @@ module offset_monitor (
     logic [3:0] averaged;
     logic       railed;
     logic       railed_next;
-    logic [4:0] mean;
+    logic signed [9:0] centred;
+    logic [8:0] magnitude;
+    logic [4:0] rounded;
+    logic signed [5:0] nearest;
 
     // Count early over a window
     // Skip the first sample after a trim change. The change meets the falling edge of ref_d
@@ -47,7 +51,15 @@ module offset_monitor (
     // Average the trim while following
     assign trim_sum_next = trim_sum + {4'd0, trim};
     assign railed_next   = railed || (trim == 5'd0 && above) || (trim == 5'd31 && below);
-    assign mean          = 5'((trim_sum_next + 9'(AVERAGE_WINDOWS / 2)) >> $clog2(AVERAGE_WINDOWS));
+
+    // Round the mean to nearest
+    // Round ties away from the centre code, alike on both sides. A trim that alternates
+    // between two codes gives a mean of k + 0.5, and rounding that up reads +4.5 as +5
+    // but -4.5 as -4.
+    assign centred   = $signed({1'b0, trim_sum_next}) - CENTRE_SUM;
+    assign magnitude = centred < 0 ? 9'(-centred) : 9'(centred);
+    assign rounded   = 5'((magnitude + 9'(AVERAGE_WINDOWS / 2)) >> $clog2(AVERAGE_WINDOWS));
+    assign nearest   = centred < 0 ? -$signed({1'b0, rounded}) : $signed({1'b0, rounded});
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -98,7 +110,7 @@ module offset_monitor (
                 trim_sum <= trim_sum_next;
                 railed   <= railed_next;
                 if (averaged == 4'(AVERAGE_WINDOWS - 1)) begin
-                    offset   <= $signed({1'b0, mean}) - $signed({1'b0, MID_TRIM});
+                    offset   <= nearest;
                     valid    <= !railed_next;
                     trim_sum <= '0;
                     railed   <= 1'b0;

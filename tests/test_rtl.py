@@ -170,7 +170,10 @@ def test_reset_summary_is_read():
                                  "unknown_outputs 3\n") == 3
 
 
-@pytest.mark.parametrize("flip, offset, valid", [(21, 5, 1), (6, -10, 1), (32, 15, 0), (0, -16, 0)])
+# Early high from trim FLIP on puts the threshold at FLIP - 0.5, so the trim alternates
+# between FLIP - 1 and FLIP and each read is a tie, rounded away from the centre code
+@pytest.mark.parametrize("flip, offset, valid", [(21, 5, 1), (12, -5, 1), (17, 1, 1), (16, -1, 1), (6, -11, 1),
+                                                 (32, 15, 0), (0, -16, 0)])
 def test_offset_monitor_alone(tmp_path, flip, offset, valid):
     print(f"early high from trim {flip} on: OFFSET {offset}, VALID {valid}")
     need("iverilog")
