@@ -35,6 +35,8 @@ OFFSET_TOLERANCE = 0.0005      # the kick's offset against the one asked for
 TEST_KICK = 20e-15             # about 0.05% of the frequency on the synthetic set
 RELAX_CYCLES = 30              # the filter's R1 C1 C2 time constant is 2.5 cycles
 MID_TRIM = 16
+ROUNDING_STEPS = (0.5, 1.5)    # planted offsets in trim steps, clear of the synthetic set's own 0.2 ps skew
+ROUNDING_TOLERANCE = 1.0       # half a step of rounding plus the dither's half step
 
 
 class CaseFailure(Exception):
@@ -313,6 +315,46 @@ def finding_7(folder):
         check(abs(steps - expected) <= 1.0, f"{name}: OFFSET {steps:+d}, planted {expected:+.2f} steps")
         check(not status(run, 0) & CAL_FAIL, f"{name}: CAL_FAIL set")
         check(abs(gain / true_gain - 1) <= GAIN_TOLERANCE, f"{name}: G {gain}, true {true_gain:.2f}")
+
+
+def offset_rounding(folder):
+    """Planted pump and sampler offsets of +-0.5 and +-1.5 trim steps read in OFFSET within one step,
+    and each planted pair reads as opposite values."""
+    step = trim_step(SYNTHETIC)
+    readings = {}
+    for kind, sign in (("pump", 1), ("sampler", -1)):
+        for planted in (value * mirror for value in ROUNDING_STEPS for mirror in (1, -1)):
+            params = variant(folder, f"{kind}_{planted:+.1f}_steps", **{f"{kind}_offset": planted * step})
+            script = runner.start(16, 32768) + [f"run {LEARN_CYCLES}", f"read {OFFSET}", "finish"]
+            run = runner.simulate(folder, params, script, f"offset_rounding_{kind}_{planted:+.1f}")
+            run.waited(0)
+            trim, steps, valid = offset_field([value for address, value, _, _ in run.reads if address == OFFSET][0])
+            check(valid, f"{kind} {planted:+.1f} steps: VALID is low")
+            readings[kind, sign * planted] = steps
+            say(f"  {kind} {planted:+.1f} steps: OFFSET {steps:+d} against {sign * planted:+.1f}, trim {trim}")
+    misses = rounding_misses(readings)
+    check(not misses, "; ".join(misses))
+
+
+def rounding_misses(readings):
+    """Misses of OFFSET reads, keyed by kind and expected steps: each within one step, each pair mirrored.
+
+    A trim that alternates between two codes means k + 0.5; a rounding that leans one way reads
+    one of a planted +p and -p nearer the centre than the other.
+    """
+    misses = []
+    for (kind, expected), steps in sorted(readings.items()):
+        if abs(steps - expected) > ROUNDING_TOLERANCE:
+            misses.append(f"{kind}: OFFSET {steps:+d}, planted {expected:+.1f} steps")
+        if expected > 0:
+            if (kind, -expected) not in readings:
+                raise CaseFailure(f"{kind}: no read at {-expected:+.1f} steps")
+            if readings[kind, -expected] != -steps:
+                misses.append(f"{kind}: OFFSET {steps:+d} at {expected:+.1f} steps but "
+                              f"{readings[kind, -expected]:+d} at {-expected:+.1f}")
+        elif (kind, -expected) not in readings:
+            raise CaseFailure(f"{kind}: no read at {-expected:+.1f} steps")
+    return misses
 
 
 def trim_step(path):
@@ -639,7 +681,7 @@ def rescaled(gain, old, new):
     return min((value + (1 << 19)) >> 20, 255)
 
 
-CASES = [finding_1, finding_2, finding_3, finding_7, clock_gate, hop_at_search_end, disable, calibration_failure,
+CASES = [finding_1, finding_2, finding_3, finding_7, offset_rounding, clock_gate, hop_at_search_end, disable, calibration_failure,
          refused_word, reset_in_hop, stopped_divider, monitor_locked, monitor_held_band, monitor_stopped,
          slipped_edge, frequency_offset, hop_keeps_trim, load_in_rescale]
 

@@ -220,3 +220,36 @@ def test_rescaled_gain_in_both_orders():
     assert logic.rescaled(124, (16, 13107), (10, 0)) == 201
     assert logic.rescaled(200, (18, 0), (10, 0)) == 255
     assert logic.rescaled(124, (16, 13107), (16, 13107)) == 124
+
+
+def rounding_reads(pump_high=1, pump_low=-1):
+    """OFFSET reads of the rounding case, keyed by kind and expected steps."""
+    return {("pump", 0.5): pump_high, ("pump", -0.5): pump_low, ("sampler", 1.5): 2, ("sampler", -1.5): -2}
+
+
+def test_rounding_of_mirrored_reads_passes():
+    print("+1 and -1 at +-0.5 steps, +2 and -2 at +-1.5 steps")
+    assert logic.rounding_misses(rounding_reads()) == []
+
+
+@pytest.mark.parametrize("high, low", [(1, 0), (0, -1)])
+def test_rounding_that_leans_one_way_misses(high, low):
+    print(f"OFFSET {high:+d} at +0.5 steps and {low:+d} at -0.5 steps")
+    misses = logic.rounding_misses(rounding_reads(high, low))
+    assert len(misses) == 1 and "pump" in misses[0]
+
+
+@pytest.mark.parametrize("high, low", [(3, -1), (1, -3)])
+def test_rounding_read_two_steps_off_misses(high, low):
+    print(f"OFFSET {high:+d} at +0.5 steps and {low:+d} at -0.5 steps")
+    misses = logic.rounding_misses(rounding_reads(high, low))
+    assert any("planted" in miss for miss in misses) and any("but" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("missing", [("pump", 0.5), ("pump", -0.5)])
+def test_rounding_needs_both_reads_of_a_pair(missing):
+    print(f"no read at {missing}")
+    reads = rounding_reads()
+    del reads[missing]
+    with pytest.raises(CaseFailure):
+        logic.rounding_misses(reads)
