@@ -480,6 +480,16 @@ def need(result, name):
     return float(result[name])
 
 
+def calibrated_spur(result):
+    """The fractional spur of a record whose calibration held, else a bench failure."""
+    spur = need(result, "frac_spur_dbc")
+    cal_fail, gain, gain_after = (need(result, name) for name in ("cal_fail", "gain", "gain_after"))
+    if cal_fail != 0 or gain_after != gain:
+        raise BenchError(f"frac_spur: CAL_FAIL {cal_fail:g}, G {gain:g} to {gain_after:g} through the record "
+                         f"against a true gain of {result.get('true_gain', math.nan):.2f}, spur {spur:.1f} dBc")
+    return spur
+
+
 # bench
 
 def print_loop(rows):
@@ -598,7 +608,7 @@ def full(env, base):
     ramps = [run_model("thermal", path, folder, target_hz=target) for target in targets]
     for name, value in worse_thermal(ramps[0], ramps[-1]).items():
         figure(name, value)
-    figure("frac_spur_dbc", need(run_model("frac_spur", path, folder), "frac_spur_dbc"))
+    figure("frac_spur_dbc", calibrated_spur(run_model("frac_spur", path, folder)))
 
 
 def main():

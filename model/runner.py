@@ -401,7 +401,8 @@ def largest_spur(times, phase, ratio):
     The record should span one whole accumulator period, so that every tone falls on a bin.
     """
     times, phase = numpy.asarray(times, dtype=float), numpy.asarray(phase, dtype=float)
-    if len(times) < 16 or len(times) != len(phase) or not numpy.all(numpy.isfinite(phase)):
+    if (times.ndim != 1 or len(times) < 16 or len(times) != len(phase) or not numpy.all(numpy.isfinite(times))
+            or not numpy.all(numpy.isfinite(phase)) or not numpy.all(numpy.diff(times) > 0)):
         raise ModelError("the phase record is short or garbled")
 
     # Take the phase against the reference's own edges, so that only the loop's error is left
@@ -411,6 +412,10 @@ def largest_spur(times, phase, ratio):
     # Read a tone of peak phase b as two sidebands of b / 2
     spectrum = numpy.abs(numpy.fft.rfft(error)) * 2 / len(error)
     spectrum[0] = 0.0
+
+    # Scale the fref/2 bin by 1/N: it holds its tone once, not as a conjugate pair
+    if len(error) % 2 == 0:
+        spectrum[-1] /= 2
     largest = int(numpy.argmax(spectrum))
     if spectrum[largest] <= 0:
         raise ModelError("the phase record holds no tone")
@@ -418,25 +423,40 @@ def largest_spur(times, phase, ratio):
 
 
 def frac_spur(params, folder, target_hz=4.05e9, converge=50000, cycles=65536):
-    """Largest spur of the output phase error after the DTC gain has converged."""
+    """Largest spur of the output phase error with the DTC gain learned, then frozen."""
     need_full(params, "frac_spur")
     n, f = word(target_hz)
-    script = start(n, f) + [f"run {int(converge)}", "probe", f"read {DTC}", f"read {STATUS}", "record RECORD",
-                            f"run {int(cycles) + 1}", "record off", f"read {STATUS}", "finish"]
+
+    # Learn G, then clear LMS_EN so that G holds through the record
+    script = start(n, f) + [f"run {int(converge)}", "probe", f"read {DTC}", f"write {CTRL} {EN}", "run 4",
+                            f"read {DTC}", f"read {STATUS}", "record RECORD", f"run {int(cycles) + 1}",
+                            "record off", f"read {DTC}", f"read {STATUS}", "finish"]
     run = simulate(folder, params, script, "frac_spur")
     run.waited(0)
     statuses = [value for address, value, _, _ in run.reads if address == STATUS]
+    gains = [value & 0xFF for address, value, _, _ in run.reads if address == DTC]
+    if len(statuses) != 2 or len(gains) != 3 or not run.probes:
+        raise ModelError(f"frac_spur: {len(statuses)} STATUS and {len(gains)} DTC reads, not 2 and 3")
     if not all(value & LOCKED for value in statuses):
         raise ModelError(f"STATUS {statuses} during the spur record: the loop was not locked")
-    gain = next(value & 0xFF for address, value, _, _ in run.reads if address == DTC)
+    learned, gain, gain_after = gains
     true_gain = run.probes[0]["true_gain"]
     cal_fail = int(any(value & CAL_FAIL for value in statuses))
-    say(f"G {gain} against a true gain of {true_gain:.2f}, CAL_FAIL {cal_fail}")
+    say(f"G {learned} learned, {gain} to {gain_after} through the record, against a true gain of "
+        f"{true_gain:.2f}, CAL_FAIL {cal_fail}")
 
     table = records(run)[: int(cycles) + 1]
     spur, offset_hz = largest_spur(table[:, 1], table[:, 4], n + f / 65536)
     say(f"largest spur {spur:.1f} dBc at {offset_hz / 1e6:.4f} MHz")
-    return {"frac_spur_dbc": spur, "gain": gain, "true_gain": true_gain, "cal_fail": cal_fail}
+    result = {"frac_spur_dbc": spur, "gain": gain, "gain_after": gain_after, "true_gain": true_gain,
+              "cal_fail": cal_fail}
+
+    # Refuse a failed or moving calibration
+    if cal_fail or gain_after != gain:
+        raise ModelError(f"frac_spur refuses the record: CAL_FAIL {cal_fail}, G {learned} learned and "
+                         f"{gain} to {gain_after} through the record against a true gain of {true_gain:.2f}, "
+                         f"spur {spur:.1f} dBc at {offset_hz / 1e6:.4f} MHz")
+    return result
 
 
 SCENARIOS = {"step": step, "hop": hop, "lock_window": lock_window, "thermal": thermal, "frac_spur": frac_spur}

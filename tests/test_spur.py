@@ -1,5 +1,6 @@
-"""Reference spur bench measurements"""
+"""Reference and fractional spur measurements"""
 
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -204,3 +205,145 @@ def test_offset_runs_the_code_deck_twice_and_leaves_the_bench_s_own(tmp_path, mo
     assert pfd_cp.DECK == original
     assert "Vicp4 icp4 0 {icp4*vdd}" in Path(calls[0][0]).read_text()
     assert [call[1:] for call in calls] == [(15, 0, 0.348, 0.0), (15, 0, 0.348, -0.5e-12)]
+
+
+# fractional spur of the model
+def load(name, path):
+    """A module by path: benches/model.py and the model/ folder share the name model."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+ROOT = Path(__file__).resolve().parents[1]
+runner = load("spur_runner", ROOT / "model" / "runner.py")
+model_bench = load("spur_model_bench", ROOT / "benches" / "model.py")
+CYCLES = 65536
+RATIO = 16.2
+EDGES = numpy.arange(CYCLES + 1) / FREF
+
+
+def phase_of(error):
+    """VCO phase in cycles at each reference edge, from a phase error in radians after the first edge."""
+    return RATIO * FREF * EDGES + numpy.concatenate(([0.0], error)) / (2 * math.pi)
+
+
+def tone(amplitude, bin_index):
+    """A phase error of a given peak in radians on one bin of the record."""
+    return amplitude * numpy.cos(2 * math.pi * bin_index * numpy.arange(CYCLES) / CYCLES + 0.4)
+
+
+def nyquist(amplitude):
+    """A phase error of a given peak in radians at fref/2, alternating each cycle."""
+    return amplitude * numpy.where(numpy.arange(CYCLES) % 2 == 0, 1.0, -1.0)
+
+
+def test_largest_spur_reads_a_tone_on_an_interior_bin():
+    print("0.02 rad on bin 16 reads -40.0 dBc at 61.0 kHz, 0.01 rad reads -46.0 dBc")
+    for amplitude, expected in ((0.02, -40.0), (0.01, -46.02)):
+        spur, offset = runner.largest_spur(EDGES, phase_of(tone(amplitude, 16)), RATIO)
+        assert spur == pytest.approx(expected, abs=0.05)
+        assert offset == pytest.approx(16 * FREF / CYCLES, rel=1e-9)
+
+
+def test_largest_spur_reads_a_tone_at_half_the_reference():
+    print("0.02 rad at fref/2 reads -40.0 dBc at 125 MHz, not 6 dB high")
+    for amplitude, expected in ((0.02, -40.0), (0.01, -46.02)):
+        spur, offset = runner.largest_spur(EDGES, phase_of(nyquist(amplitude)), RATIO)
+        assert spur == pytest.approx(expected, abs=0.05)
+        assert offset == pytest.approx(FREF / 2, rel=1e-9)
+
+
+def test_largest_spur_takes_the_larger_in_either_order():
+    print("an interior tone and a tone at fref/2, each the larger in turn")
+    spur, offset = runner.largest_spur(EDGES, phase_of(tone(0.02, 300) + nyquist(0.01)), RATIO)
+    assert (spur, offset) == (pytest.approx(-40.0, abs=0.05), pytest.approx(300 * FREF / CYCLES, rel=1e-9))
+    spur, offset = runner.largest_spur(EDGES, phase_of(tone(0.01, 300) + nyquist(0.02)), RATIO)
+    assert (spur, offset) == (pytest.approx(-40.0, abs=0.05), pytest.approx(FREF / 2, rel=1e-9))
+
+
+def test_largest_spur_reads_a_step_as_a_tone_on_the_first_bin():
+    # A one-code step of G moves the mean phase about 0.025 rad: a square wave over the record
+    print("a 0.025 rad step halfway reads 20 log(0.025 / pi) = -42.0 dBc at fref / 65536")
+    for height in (0.025, -0.025):
+        error = numpy.where(numpy.arange(CYCLES) < CYCLES // 2, 0.0, height)
+        spur, offset = runner.largest_spur(EDGES, phase_of(error), RATIO)
+        assert spur == pytest.approx(20 * math.log10(0.025 / math.pi), abs=0.05)
+        assert offset == pytest.approx(FREF / CYCLES, rel=1e-9)
+
+
+def test_largest_spur_rejects_a_garbled_record():
+    print("short, unequal, non-finite, reversed and toneless records fail")
+    phase = phase_of(tone(0.02, 16))
+    broken = phase.copy()
+    broken[100] = numpy.nan
+    for times, values in ((EDGES[:8], phase[:8]), (EDGES, phase[:-1]), (EDGES, broken), (EDGES[::-1], phase),
+                          (EDGES, RATIO * FREF * EDGES)):
+        with pytest.raises(runner.ModelError):
+            runner.largest_spur(times, values, RATIO)
+
+
+def fake_spur_run(monkeypatch, record, gains=(130, 130, 130), statuses=(1, 1)):
+    """frac_spur over a stored record, with the reads that the script would print."""
+    scripts = []
+
+    def fake_simulate(folder, params, script, name):
+        scripts.append(script)
+        reads = [(runner.DTC, gains[0], 0, 0.0), (runner.DTC, gains[1], 0, 0.0),
+                 (runner.STATUS, statuses[0], 0, 0.0), (runner.DTC, gains[2], 0, 0.0),
+                 (runner.STATUS, statuses[1], 0, 0.0)]
+        return runner.Run(reads=reads, waits=[("until", "locked", 1, 1e-6)], probes=[{"true_gain": 129.8}],
+                          record=record)
+
+    monkeypatch.setattr(runner, "need_full", lambda params, scenario: None)
+    monkeypatch.setattr(runner, "simulate", fake_simulate)
+    return scripts
+
+
+def test_frac_spur_freezes_the_gain_before_the_record(monkeypatch, tmp_path):
+    print("LMS_EN cleared before the record, and the stored tone read at -40.0 dBc")
+    scripts = fake_spur_run(monkeypatch, ROOT / "tests/cases/spur_record_tone.txt")
+    result = runner.frac_spur(tmp_path / "params", tmp_path, target_hz=RATIO * FREF, cycles=64)
+    assert result["frac_spur_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert (result["gain"], result["gain_after"], result["cal_fail"]) == (130, 130, 0)
+    script = scripts[0]
+    freeze = script.index(f"write {runner.CTRL} {runner.EN}")
+    assert freeze < script.index("record RECORD")
+    assert script[freeze + 2] == f"read {runner.DTC}"
+    assert script.index("record off") < len(script) - 1 - script[::-1].index(f"read {runner.DTC}")
+    assert model_bench.calibrated_spur(result) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_frac_spur_refuses_a_gain_that_moved_or_a_calibration_that_failed(monkeypatch, tmp_path):
+    record = ROOT / "tests/cases/spur_record_tone.txt"
+    for gains, statuses, named in (((129, 129, 130), (1, 1), "G 129 learned and 129 to 130"),
+                                   ((130, 130, 129), (1, 1), "130 to 129"),
+                                   ((130, 130, 130), (1, 1 | runner.CAL_FAIL), "CAL_FAIL 1"),
+                                   ((130, 130, 130), (1 | runner.CAL_FAIL, 1), "CAL_FAIL 1")):
+        print(f"G reads {gains}, STATUS {statuses}: refused")
+        fake_spur_run(monkeypatch, record, gains, statuses)
+        with pytest.raises(runner.ModelError, match=named):
+            runner.frac_spur(tmp_path / "params", tmp_path, target_hz=RATIO * FREF, cycles=64)
+
+
+def test_frac_spur_rejects_a_missing_or_garbled_record(monkeypatch, tmp_path):
+    for record in (None, ROOT / "tests/cases/spur_record_garbled.txt"):
+        print(f"record {record}: refused")
+        fake_spur_run(monkeypatch, record)
+        with pytest.raises(runner.ModelError):
+            runner.frac_spur(tmp_path / "params", tmp_path, target_hz=RATIO * FREF, cycles=64)
+
+
+def test_model_bench_fails_a_record_with_cal_fail_or_a_moved_gain():
+    print("the bench's fractional spur passes a held calibration only")
+    good = {"frac_spur_dbc": -44.0, "gain": 130, "gain_after": 130, "true_gain": 129.8, "cal_fail": 0}
+    assert model_bench.calibrated_spur(good) == -44.0
+    for change in ({"cal_fail": 1}, {"gain_after": 131}, {"gain": 131}, {"cal_fail": math.nan}):
+        with pytest.raises(BenchError):
+            model_bench.calibrated_spur({**good, **change})
+    for name in ("cal_fail", "gain", "gain_after", "frac_spur_dbc"):
+        missing = dict(good)
+        del missing[name]
+        with pytest.raises(BenchError):
+            model_bench.calibrated_spur(missing)
