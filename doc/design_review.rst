@@ -443,9 +443,12 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - OFFSET mixes a non-uniform trim step with an upward rounding, so a loop offset of -11.57 ps
        at ff, 125 C would read about -7.3 ps.
      - high
-     - Not built yet (review_44): a uniform trim step, rounding to nearest and an auto-zero state.
-     - Project row for OFFSET's error against planted offsets of -10 to +10 ps at every corner.
-       Pending.
+     - Partly built: the monitor rounds the mean of the trim to nearest, ties away from code 16 on
+       both sides. The uniform trim step and the auto-zero state are not built yet (review_44).
+     - Logic bench case offset_rounding: planted offsets of +-0.5 and +-1.5 trim steps read within
+       one step and mirrored in sign (the old upward rounding fails all four pairs on a copy). The
+       project row for OFFSET's error against planted offsets of -10 to +10 ps at every corner is
+       pending.
    * - 45
      - The sampler has about 0.3 ps of hysteresis, and its bench reads early about 1 ns before the
        logic captures it and reruns undecided decisions.
@@ -600,9 +603,12 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The fractional spur row measures 16.2 only, with LMS still moving during the record, and
        reads the fref/2 bin 6.02 dB high.
      - medium
-     - Not built yet (review_68).
-     - Unit tests of the spur measure, and the worst spur over the fractions of finding 67.
-       Pending.
+     - Partly built: the record clears LMS_EN after learning, refuses a record with CAL_FAIL or a
+       G that moved, scales the fref/2 bin by 1/N, and the model bench fails on a refused record.
+       The worst spur over the fractions of finding 67 is not printed yet (review_68).
+     - Unit tests in ``tests/test_spur.py``: tones on an interior bin and at fref/2 at -40.0 and
+       -46.0 dBc, a step in the record, garbled records, a moved G and CAL_FAIL refused. The worst
+       over the fractions is pending.
    * - 69
      - With the right G the DTC alone leaves about -40 dBc at in-band fractions.
      - medium

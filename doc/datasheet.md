@@ -201,7 +201,12 @@ so during a search or a hop it counts the ring at its preset as well.
 | 0 | 0 | 0 | No window has ended (VALID low) |
 
 The sampler's offset monitor reports in OFFSET: TRIM is the trim code now driven, and once VALID
-is set the signed field gives the static offset in trim steps from code 16.
+is set the signed field gives the static offset in trim steps from code 16. It is the mean of the
+trim over 16 windows of 64 cycles less 16, rounded to nearest with ties away from 16 on both sides.
+While following, the trim alternates between two codes k and k + 1, so a steady offset reads k + 1
+less 16 at or above code 16 and k less 16 below it, within one step of the offset. The field still
+includes the sampler's own offset, and the step is not uniform over the codes (see the sampler
+section): multiply by the sampler's step only as an estimate.
 
 The logic bench checks the frequency monitor around the model with its synthetic block set (model,
 not the schematic; `signoff sim signoff/duffel_clock.toml logic` on commit fa9b8b0). In the held
@@ -306,7 +311,8 @@ python3 model/runner.py hop --params tests/cases/model_params_synthetic.txt --fo
 
 The scenarios are `hop` (2.5 to 4.5 GHz from the HOP write, band search included, to 100 ppm),
 `lock_window` (targets over 2.5 to 4.5 GHz, search at 40 °C then 105 °C and the reverse),
-`thermal` (40 to 105 °C and back in 2 ms), `frac_spur` (4.05 GHz after LMS) and `step` (a phase
+`thermal` (40 to 105 °C and back in 2 ms), `frac_spur` (4.05 GHz after 50,000 cycles of LMS,
+then a 65,536-cycle record with LMS_EN cleared, refused if CAL_FAIL is set or G moves) and `step` (a phase
 step of the reference edges from lock). `tests/cases/model_params_synthetic.txt` is a synthetic
 block set for tests. The model bench writes a measured set for its corner as `parameters.txt` in
 its run folder (for example after `make sim BENCH=model CORNER=ss`). `model/loop.py` gives the
