@@ -10,6 +10,11 @@ Nclock3_p clock3 clock2 vdd vdd pmos_rvt nfin=12 l=20n $ precharge edge only, ha
 Nclock3_n clock3 clock2 vss vss nmos_rvt nfin=24 l=20n $ sets the step with the bank, sigma Vth 6.5 mV
 Nclock4_p clock clock3 vdd vdd pmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
 Nclock4_n clock clock3 vss vss nmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
+* Load the clock as the data input is loaded: a copy of the complement stage and the pair's gate.
+* With 14 fins here against 32 on data the nominal offset ran from +1.55 to -2.83 ps over temperature.
+Nclock5_p clock_n clock vdd vdd pmos_rvt nfin=12 l=20n $ copy of the data complement stage
+Nclock5_n clock_n clock vss vss nmos_rvt nfin=12 l=20n $ copy of the data complement stage
+Nclock_load vss clock_n vss vss nmos_rvt nfin=8 l=20n $ stands for the pair's gate on data_n
 
 * data path, matched to the clock path at code 16
 * Drive both pair inputs from sharp stages after the bank: with the bank node on one input the
@@ -20,10 +25,14 @@ Ndata2_p data2 data1 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
 Ndata2_n data2 data1 vss vss nmos_rvt nfin=12 l=20n $ matched to the clock path
 Ndata3_p data3 data2 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
 Ndata3_n data3 data2 vss vss nmos_rvt nfin=24 l=20n $ matched to the clock path
-Ndata4_p data data3 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
-Ndata4_n data data3 vss vss nmos_rvt nfin=12 l=20n $ matched to the clock path
+* Delay the data input by the tail's turn-on: the clock decides once it passes the tail's threshold,
+* early on its edge, while data and data_n must cross near mid-supply.
+Ndata4_p data data3 vdd vdd pmos_rvt nfin=6 l=20n $ half the clock's, for the tail's turn-on
+Ndata4_n data data3 vss vss nmos_rvt nfin=6 l=20n $ half the clock's, for the tail's turn-on
 Ndata5_p data_n data vdd vdd pmos_rvt nfin=12 l=20n $ sharp complement, as fast as the true input
 Ndata5_n data_n data vss vss nmos_rvt nfin=12 l=20n $ sharp complement, as fast as the true input
+Ndata_load_n vss data vss vss nmos_rvt nfin=8 l=20n $ stands for the tail's gate on clock
+Ndata_load_p vdd data vdd vdd pmos_rvt nfin=6 l=20n $ stands for the precharge gates on clock
 
 * trim select drivers
 * Size each driver at about four bank fins a driver fin, as the DTC does: the bank's channel charge
@@ -86,6 +95,7 @@ Cw_clock1 clock1 vss {cwire*cscale}
 Cw_clock2 clock2 vss {cwire*cscale}
 Cw_clock3 clock3 vss {cwire*cscale}
 Cw_clock clock vss {cwire*cscale}
+Cw_clock_n clock_n vss {cwire*cscale}
 Cw_data1 data1 vss {cwire*cscale}
 Cw_data2 data2 vss {cwire*cscale}
 Cw_data3 data3 vss {cwire*cscale}
