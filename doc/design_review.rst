@@ -436,9 +436,11 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The sampler misses ±3 ps at two crossings (4.155 ps at ss, -40 C; -3.504 ps at ff, 125 C,
        0.665 V), and its code 16 is not its centre.
      - high
-     - Not built yet (review_43): paths balanced so that code 16 is the centre over the ranges,
-       input pair sized for the seeds.
-     - Sampler rows at every corner and in make crossings, nominal offset printed. Pending.
+     - Partly built: the last clock and data stages see matched loads, so the nominal offset is
+       +0.92 ps at ss, -40 C and -2.20 ps at ff, 125 C, 0.665 V (+1.55 and -2.83 before). The input
+       pair and path devices are not sized for the seeds yet (review_43).
+     - Sampler rows at tt, ss and ff met on the tree of 1c1a28e; at the two crossings offset_max
+       4.127 ps and offset_min -3.441 ps (crossing_sampler, pending).
    * - 44
      - OFFSET mixes a non-uniform trim step with an upward rounding, so a loop offset of -11.57 ps
        at ff, 125 C would read about -7.3 ps.

@@ -851,18 +851,23 @@ each of those codes to the next. The adjacent-code carries (7 to 8, 15 to 16) ar
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| offset_max (ps), nominal and 10 seeds | ≤ 3 | 1.667 | 2.293 | -0.205 |
-| offset_min (ps), nominal and 10 seeds | ≥ -3 | -1.531 | -0.909 | -2.859 |
-| offset, nominal (ps) | | -0.940 | -0.315 | -2.194 |
-| trim span, code 0 to 31 (ps) | | 28.17 | 28.18 | 28.78 |
-| trim step (ps) | | 0.909 | 0.909 | 0.928 |
+| offset_max (ps), nominal and 10 seeds | ≤ 3 | 2.265 | 2.89 | 1.015 |
+| offset_min (ps), nominal and 10 seeds | ≥ -3 | -1.555 | -2.178 | -2.181 |
+| offset, nominal (ps) | | -0.313 | -0.315 | -0.939 |
+| trim step (ps) | | 0.95 | 0.95 | 0.97 |
 | reversals at codes 0, 8, 16, 24, 31 | | 0 | 0 | 0 |
-| power at code 16, 250 MHz (µW) | about 50 | 7.16 | 5.47 | 10.27 |
-| CPU minutes | 3 | 2.28 | 1.94 | 2.49 |
+| power at code 16, 250 MHz (µW) | about 50 | 7.40 | 5.68 | 10.58 |
+| CPU minutes | 3 | 2.735 | 2.80 | 3.056 |
 
 The figures are from the schematic in ngspice, with the corner's models and passive scale and a
-0.15 fF load on every local net, on commit 2b34772 (`signoff sim signoff/duffel_clock.toml sampler
---corner tt`, and the same at ss and ff). The trim step is not uniform: at ff code 8 sits 3.75 ps
+0.15 fF load on every local net, on the tree of commit 1c1a28e (`signoff sim
+signoff/duffel_clock.toml sampler --corner tt`, and the same at ss and ff). There the clock node
+also drives a copy of the data path's complement stage and the data node carries stand-ins for the
+tail's and precharge gates, and the last data stage is half the clock's, so both last stages see
+the same load and code 16 moves less with temperature. At the crossings the same tree gives +0.92
+and -2.20 ps nominal, offset_max 4.127 ps at ss, -40 °C and offset_min -3.441 ps at ff, 125 °C,
+0.665 V (4.155 and -3.504 ps before); the seeds, not the centre, now set both misses, and they are
+on the open list. At ff the bench took 3.06 CPU minutes, over its aim of 3. The trim step is not uniform: at ff code 8 sits 3.75 ps
 above code 0 and code 16 8.76 ps above code 8, because a bank adds its capacitance only while the
 falling stage is above the bank's threshold. The offset monitor needs only a monotonic trim, and
 the step that the model takes is the mean over the span. At ff the least offset is 0.14 ps inside
@@ -881,7 +886,7 @@ its limit, less than the 0.31 ps half-width of the search's last interval.
 | div23_cell | 34 | TSPC 2/3 cell |
 | divider | 118 and four cells | Ratio register, range extension that parks the fourth cell while bypassed, retiming flop with a keeper |
 | dtc | 71 | Eight inverters, binary NMOS-capacitor banks on four stages, slowed select edges on bits 5 to 7 |
-| sampler | 58 | Four-inverter clock and data paths, 5-bit binary NMOS-capacitor trim bank on the clock path's third stage, a fixed code-16 bank on the data path, StrongARM latch with a bridged input pair, NAND set-reset latch |
+| sampler | 63 | Four-inverter clock and data paths with matched last-stage loads, 5-bit binary NMOS-capacitor trim bank on the clock path's third stage, a fixed code-16 bank on the data path, StrongARM latch with a bridged input pair, NAND set-reset latch |
 | bias | 38 | Beta multiplier at 40 µA on long devices with a current-sensed start-up; pump reference of a 6.4 µA copy rising as the thermal voltage and a 3.6 µA gate-voltage share falling with temperature, both over a resistor, so that Icp × R1 rises 1.25 times from -40 to 125 °C; ring header reference (68 µA at tt) falling with temperature; gated vmid divider |
 
 ## Known departures from the plan
