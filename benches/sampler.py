@@ -19,6 +19,8 @@ PERIOD = 4e-9
 WARM_EDGE = 0.2e-9
 WARM_SKEW = -100e-12
 FIRST_EDGE = 1e-9
+ZERO_EDGE = 0.1e-9
+ZERO_CYCLES = 3
 CYCLES = 12
 SETTLE = 1.5e-9
 SKEW_WINDOW = 0.25e-9
@@ -49,11 +51,12 @@ def trim_levels(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(TRIM_BITS)]
 
 
-def decisions(wave, vdd, count, first=FIRST_EDGE):
+def decisions(wave, vdd, count, first=FIRST_EDGE, strict=True):
     """Pin skew (clk_div minus ref_d) and the decision (True for early) of each counted cycle.
 
     Each decision is read SETTLE after its reference edge and must sit within RAIL_FRACTION of
-    a rail; cycle 0 is the first reference edge after first - PERIOD / 8.
+    a rail; cycle 0 is the first reference edge after first - PERIOD / 8. Without strict, a
+    decision between the rails reads None instead of raising Undecided.
     """
     for name in ("time", "v(early)", "v(ref_d)", "v(clk_div)"):
         if name not in wave:
@@ -77,6 +80,8 @@ def decisions(wave, vdd, count, first=FIRST_EDGE):
             out.append((float(skew), True))
         elif level < RAIL_FRACTION * vdd:
             out.append((float(skew), False))
+        elif not strict:
+            out.append((float(skew), None))
         else:
             raise Undecided(f"early at {level:.3f} V {SETTLE * 1e9:g} ns after the edge at skew {skew * 1e12:+.2f} ps")
     return out
@@ -171,14 +176,16 @@ class Bench:
         for seed in seeds:
             self.netlists[seed] = pfd_cp.mismatch_netlist(source, seed, cells=MISMATCH_CELLS)
 
-    def params(self, code, skews):
-        """Deck parameters of one run, which ends after the last skew's decision."""
+    def params(self, code, skews, zero=False):
+        """Deck parameters of one run, which ends after the last skew's decision; zero holds the
+        auto-zero pin high throughout, otherwise it falls at ZERO_EDGE."""
         if not 1 <= len(skews) <= CYCLES:
             raise BenchError(f"{len(skews)} skews, the deck holds 1 to {CYCLES}")
         vdd = self.env["vdd"]
         params = {"twarm": spice.spice_number(WARM_EDGE), "wskew": spice.spice_number(WARM_SKEW),
                   "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": STEP,
-                  "reltol": spice.spice_number(RELTOL),
+                  "reltol": spice.spice_number(RELTOL), "tzero": spice.spice_number(ZERO_EDGE),
+                  "zsource": 0.0 if zero else vdd,
                   "tstop": spice.spice_number(FIRST_EDGE + (len(skews) - 1) * PERIOD + SETTLE + 0.1e-9)}
         for bit, level in enumerate(trim_levels(code, vdd)):
             params[f"trim{bit}"] = level
@@ -186,14 +193,15 @@ class Bench:
             params[f"s{cycle}"] = spice.spice_number(skews[cycle] if cycle < len(skews) else skews[-1])
         return params
 
-    def once(self, seed, code, skews):
-        """Decisions of one transient whose cycles take the given skews."""
-        name = f"seed{seed}_code{code}_{next(self.names)}"
+    def once(self, seed, code, skews, zero=False):
+        """Decisions of one transient whose cycles take the given skews; with zero, both inputs
+        on ref_d and an undecided cycle read as None."""
+        name = f"seed{seed}_code{code}{'_zero' if zero else ''}_{next(self.names)}"
         folder = spice.folder(self.base, name)
         if self.netlists[seed] is not None:
             (folder / "cells.spice").write_text(self.netlists[seed])
         try:
-            values = spice.run(self.deck, folder, params=self.params(code, skews))
+            values = spice.run(self.deck, folder, params=self.params(code, skews, zero))
         except BenchError as error:
             log = folder / (Path(self.deck).stem + ".log")
             if log.is_file() and STALL.search(log.read_text()):
@@ -202,8 +210,8 @@ class Bench:
         if spice.need(values, "decision_points") < 20 * len(skews):
             raise BenchError(f"{name}: transient stopped early")
         wave = spice.waveforms(folder / "decisions.dat")
-        found = decisions(wave, self.env["vdd"], len(skews))
-        if seed == 0 and code == CENTRE_CODE and self.power is None:
+        found = decisions(wave, self.env["vdd"], len(skews), strict=not zero)
+        if seed == 0 and code == CENTRE_CODE and not zero and self.power is None:
             self.power = supply_power(wave, self.env["vdd"], FIRST_EDGE)
         return found
 
@@ -228,6 +236,35 @@ class Bench:
         return zero
 
 
+def majority(states):
+    """True when early wins more than half of the decisions, an undecided one counting as late."""
+    if not states:
+        raise BenchError("majority: no decisions")
+    return sum(1 for state in states if state is True) * 2 > len(states)
+
+
+def settle_code(early_at, bits=TRIM_BITS):
+    """The trim code that the logic's successive approximation settles to: from the top bit
+    down, each trial bit is set and dropped again when early wins at that code."""
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        if not early_at(trial):
+            code = trial
+    return code
+
+
+def zero_code(bench, seed=0):
+    """The code that the auto-zero settles to, both inputs on ref_d."""
+    def early_at(code):
+        states = [state for _, state in bench.once(seed, code, [0.0] * ZERO_CYCLES, zero=True)]
+        won = majority(states)
+        say(f"seed {seed} auto-zero code {code}: early "
+            + " ".join({True: "1", False: "0", None: "x"}[state] for state in states))
+        return won
+    return settle_code(early_at)
+
+
 def measure_trim(bench, pool, codes=TRIM_CODES):
     """Nominal offsets at the trim codes, {code: offset}."""
     return dict(zip(codes, pool.map(lambda code: bench.offset(0, code), codes)))
@@ -241,6 +278,7 @@ def body():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         trims = measure_trim(bench, pool)
         seeded = list(pool.map(lambda seed: bench.offset(seed, CENTRE_CODE), SEEDS))
+    zeroed = zero_code(bench)
     offsets = [trims[CENTRE_CODE]] + seeded
     span, step, reversals = trim_step(trims)
     figure("offset_nominal_ps", trims[CENTRE_CODE] * 1e12)
@@ -249,6 +287,7 @@ def body():
     figure("trim_span_ps", span * 1e12)
     figure("trim_step_ps", step * 1e12)
     figure("trim_reversals", reversals)
+    figure("zero_code", zeroed)
     if bench.power is None:
         raise BenchError("no nominal run at the centre code gave the power")
     figure("power_uw", bench.power * 1e6)

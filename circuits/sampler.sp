@@ -1,11 +1,34 @@
 * Sampling flop with trim delay
-.subckt sampler ref_d clk_div trim0 trim1 trim2 trim3 trim4 early vdd vss
+.subckt sampler ref_d clk_div zero trim0 trim1 trim2 trim3 trim4 early vdd vss
+
+* Each input pin (ref_d, clk_div) sees two NAND2 inputs, 8 fins each (6 n, 2 p): 16 fins a pin.
+* While zero is high the data path takes ref_d in place of clk_div. Both paths pass the same two
+* gates: a NAND2 select and a NAND2 merge whose two inputs are split top and bottom, so that the
+* data path's delay through ref_d under zero equals its delay through clk_div without it.
+
+* zero select
+Nzero_p zero_n zero vdd vdd pmos_rvt nfin=4 l=20n $ holds the data select high
+Nzero_n zero_n zero vss vss nmos_rvt nfin=2 l=20n $ holds the data select high
+
+* clock path select, always ref_d
+Nclock1_pa clock1 ref_d vdd vdd pmos_rvt nfin=2 l=20n $ nand2 input
+Nclock1_pb clock1 vdd vdd vdd pmos_rvt nfin=2 l=20n $ nand2 select, tied off
+Nclock1_na clock1 ref_d clock1_s vss nmos_rvt nfin=6 l=20n $ nand2 input, top of the stack
+Nclock1_nb clock1_s vdd vss vss nmos_rvt nfin=6 l=20n $ nand2 select, tied on
+Nspare_pa clock_spare clk_div vdd vdd pmos_rvt nfin=2 l=20n $ matches the data path's idle select
+Nspare_pb clock_spare vss vdd vdd pmos_rvt nfin=2 l=20n $ nand2 select, tied on
+Nspare_na clock_spare clk_div spare_s vss nmos_rvt nfin=6 l=20n $ nand2 input, top of the stack
+Nspare_nb spare_s vss vss vss nmos_rvt nfin=6 l=20n $ nand2 select, tied off
+
+* clock path merge
+Nclock2_pa clock2 clock1 vdd vdd pmos_rvt nfin=12 l=20n $ drives the wide bank stage
+Nclock2_pb clock2 clock_spare vdd vdd pmos_rvt nfin=12 l=20n $ drives the wide bank stage
+Nclock2_na1 clock2 clock1 clock2_s1 vss nmos_rvt nfin=6 l=20n $ first input on top
+Nclock2_nb1 clock2_s1 clock_spare vss vss nmos_rvt nfin=6 l=20n $ second input below
+Nclock2_nb2 clock2 clock_spare clock2_s2 vss nmos_rvt nfin=6 l=20n $ second input on top
+Nclock2_na2 clock2_s2 clock1 vss vss nmos_rvt nfin=6 l=20n $ first input below
 
 * clock path, trimmed
-Nclock1_p clock1 ref_d vdd vdd pmos_rvt nfin=6 l=20n $ the detector's input size, sigma Vth 13 mV
-Nclock1_n clock1 ref_d vss vss nmos_rvt nfin=6 l=20n $ the detector's input size, sigma Vth 13 mV
-Nclock2_p clock2 clock1 vdd vdd pmos_rvt nfin=12 l=20n $ drives the wide bank stage, sigma Vth 9 mV
-Nclock2_n clock2 clock1 vss vss nmos_rvt nfin=12 l=20n $ drives the wide bank stage, sigma Vth 9 mV
 Nclock3_p clock3 clock2 vdd vdd pmos_rvt nfin=12 l=20n $ precharge edge only, half the pull-down
 Nclock3_n clock3 clock2 vss vss nmos_rvt nfin=24 l=20n $ sets the step with the bank, sigma Vth 6.5 mV
 Nclock4_p clock clock3 vdd vdd pmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
@@ -16,13 +39,27 @@ Nclock5_p clock_n clock vdd vdd pmos_rvt nfin=12 l=20n $ copy of the data comple
 Nclock5_n clock_n clock vss vss nmos_rvt nfin=12 l=20n $ copy of the data complement stage
 Nclock_load vss clock_n vss vss nmos_rvt nfin=8 l=20n $ stands for the pair's gate on data_n
 
+* data path select
+Ndata1_pa data1 clk_div vdd vdd pmos_rvt nfin=2 l=20n $ nand2 input
+Ndata1_pb data1 zero_n vdd vdd pmos_rvt nfin=2 l=20n $ nand2 select
+Ndata1_na data1 clk_div data1_s vss nmos_rvt nfin=6 l=20n $ nand2 input, top of the stack
+Ndata1_nb data1_s zero_n vss vss nmos_rvt nfin=6 l=20n $ nand2 select
+Nzeroed_pa data_zero ref_d vdd vdd pmos_rvt nfin=2 l=20n $ nand2 input
+Nzeroed_pb data_zero zero vdd vdd pmos_rvt nfin=2 l=20n $ nand2 select
+Nzeroed_na data_zero ref_d zeroed_s vss nmos_rvt nfin=6 l=20n $ nand2 input, top of the stack
+Nzeroed_nb zeroed_s zero vss vss nmos_rvt nfin=6 l=20n $ nand2 select
+
+* data path merge
+Ndata2_pa data2 data1 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata2_pb data2 data_zero vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
+Ndata2_na1 data2 data1 data2_s1 vss nmos_rvt nfin=6 l=20n $ first input on top
+Ndata2_nb1 data2_s1 data_zero vss vss nmos_rvt nfin=6 l=20n $ second input below
+Ndata2_nb2 data2 data_zero data2_s2 vss nmos_rvt nfin=6 l=20n $ second input on top
+Ndata2_na2 data2_s2 data1 vss vss nmos_rvt nfin=6 l=20n $ first input below
+
 * data path, matched to the clock path at code 16
 * Drive both pair inputs from sharp stages after the bank: with the bank node on one input the
 * latch stayed undecided for over 100 ps near balance as the slow input crossed mid-evaluation.
-Ndata1_p data1 clk_div vdd vdd pmos_rvt nfin=6 l=20n $ matched to the clock path
-Ndata1_n data1 clk_div vss vss nmos_rvt nfin=6 l=20n $ matched to the clock path
-Ndata2_p data2 data1 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
-Ndata2_n data2 data1 vss vss nmos_rvt nfin=12 l=20n $ matched to the clock path
 Ndata3_p data3 data2 vdd vdd pmos_rvt nfin=12 l=20n $ matched to the clock path
 Ndata3_n data3 data2 vss vss nmos_rvt nfin=24 l=20n $ matched to the clock path
 * Delay the data input by the tail's turn-on: the clock decides once it passes the tail's threshold,
@@ -91,12 +128,15 @@ Nclear_na late out_p clear_s vss nmos_rvt nfin=2 l=20n $ nand2 stack
 Nclear_nb clear_s early vss vss nmos_rvt nfin=2 l=20n $ nand2 stack
 
 * wire loads
+Cw_zero_n zero_n vss {cwire*cscale}
 Cw_clock1 clock1 vss {cwire*cscale}
+Cw_clock_spare clock_spare vss {cwire*cscale}
 Cw_clock2 clock2 vss {cwire*cscale}
 Cw_clock3 clock3 vss {cwire*cscale}
 Cw_clock clock vss {cwire*cscale}
 Cw_clock_n clock_n vss {cwire*cscale}
 Cw_data1 data1 vss {cwire*cscale}
+Cw_data_zero data_zero vss {cwire*cscale}
 Cw_data2 data2 vss {cwire*cscale}
 Cw_data3 data3 vss {cwire*cscale}
 Cw_data_n data_n vss {cwire*cscale}

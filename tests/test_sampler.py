@@ -249,3 +249,44 @@ def test_undecided_twice_fails():
     bench.once = once
     with pytest.raises(sampler.Undecided):
         bench.run(0, 16, [0.0, 1e-12])
+
+
+# auto-zero
+
+def test_decisions_lenient_reads_undecided_as_none():
+    wave = decision_wave([0.0, 5e-12], 1e-12)
+    wave["v(early)"] = numpy.where(wave["time"] > sampler.FIRST_EDGE + sampler.PERIOD / 2, VDD / 2, wave["v(early)"])
+    found = sampler.decisions(wave, VDD, 2, strict=False)
+    assert [state for _, state in found] == [True, None]
+
+
+def test_majority_counts_undecided_as_late():
+    assert sampler.majority([True, True, False])
+    assert not sampler.majority([True, False, False])
+    assert not sampler.majority([True, None, False])
+    assert not sampler.majority([True, None])
+    with pytest.raises(BenchError, match="no decisions"):
+        sampler.majority([])
+
+
+@pytest.mark.parametrize("threshold", [0, 1, 7, 16, 17, 30, 31])
+def test_settle_code_finds_the_last_late_code(threshold):
+    tried = []
+
+    def early_at(code):
+        tried.append(code)
+        return code > threshold
+    assert sampler.settle_code(early_at) == threshold
+    assert tried[0] == 16 and len(tried) == sampler.TRIM_BITS
+
+
+def test_settle_code_swapped_sense_rails():
+    assert sampler.settle_code(lambda code: True) == 0
+    assert sampler.settle_code(lambda code: False) == 31
+
+
+def test_params_hold_zero_high_only_when_asked():
+    bench = object.__new__(sampler.Bench)
+    bench.env = {"vdd": VDD}
+    assert bench.params(16, [0.0], zero=True)["zsource"] == 0.0
+    assert bench.params(16, [0.0])["zsource"] == VDD

@@ -20,6 +20,12 @@ Vtrim2 trim2 0 {trim2}
 Vtrim3 trim3 0 {trim3}
 Vtrim4 trim4 0 {trim4}
 
+* auto-zero select, through a kit inverter
+* zero starts high and falls at tzero when zsource is high; with zsource low it stays high.
+Vzero zero_source 0 PWL(0 0 {tzero-10p} 0 {tzero+10p} {zsource})
+Nzero_p zero zero_source vdd vdd pmos_rvt nfin=2 l=20n
+Nzero_n zero zero_source vss vss nmos_rvt nfin=2 l=20n
+
 * A warm-up edge pair at twarm, clk_div wskew early, sets the latch from
 * whatever state the operating point chose; the counted decisions start at
 * tfirst. Keep the warm-up skew far from the offset: a latch held at balance
@@ -67,7 +73,8 @@ Ndiv_n clk_div div_source vss vss nmos_rvt nfin=4 l=20n
 * source stepping without these.
 .nodeset v(ref_d)=0 v(clk_div)=0 v(xsampler.clock1)={vdd} v(xsampler.clock2)=0
 .nodeset v(xsampler.clock3)={vdd} v(xsampler.clock)=0 v(xsampler.data1)={vdd}
-.nodeset v(xsampler.data2)=0 v(xsampler.data3)={vdd} v(xsampler.data)=0
+.nodeset v(zero)={vdd} v(xsampler.zero_n)=0 v(xsampler.data_zero)={vdd}
+.nodeset v(xsampler.clock_spare)={vdd} v(xsampler.data2)=0 v(xsampler.data3)={vdd} v(xsampler.data)=0
 .nodeset v(xsampler.data_n)={vdd} v(xsampler.out_n)={vdd} v(xsampler.out_p)={vdd}
 .nodeset v(xsampler.left)={vdd} v(xsampler.right)={vdd}
 .nodeset v(early)=0 v(xsampler.late)={vdd} v(early_n)={vdd}
@@ -79,13 +86,14 @@ Ndiv_n clk_div div_source vss vss nmos_rvt nfin=4 l=20n
 Vmeter vdd vdd_sampler 0
 
 * sampler, its output into a logic input
-xsampler ref_d clk_div trim0 trim1 trim2 trim3 trim4 early vdd_sampler vss sampler
+xsampler ref_d clk_div zero trim0 trim1 trim2 trim3 trim4 early vdd_sampler vss sampler
 Nload_p early_n early vdd vdd pmos_rvt nfin=2 l=20n
 Nload_n early_n early vss vss nmos_rvt nfin=2 l=20n
 
 * wire loads
 Cw_ref_d ref_d vss {cwire*cscale}
 Cw_clk_div clk_div vss {cwire*cscale}
+Cw_zero zero vss {cwire*cscale}
 Cw_early early vss {cwire*cscale}
 Cw_early_n early_n vss {cwire*cscale}
 
