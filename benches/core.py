@@ -15,13 +15,20 @@ from spice import BenchError, run_with_retry, say
 DECKS = Path(__file__).resolve().parent / "loop"
 BLOCKS = ["pfd", "charge_pump", "cp_buffer", "loop_filter", "ring_vco", "output_buffer",
           "divider", "dtc", "bias"]
+# Blocks always on transistors: the sampler only loads ref_d and clk_div in these decks
+TRANSISTOR_BLOCKS = ["sampler"]
+# Pins of the sampler as the core and the dtc and divider benches wire it
+SAMPLER_PORTS = ["ref_d", "clk_div", "zero", "trim0", "trim1", "trim2", "trim3", "trim4", "early", "vdd", "vss"]
 REFERENCE_HZ = 250e6
 VMID = 0.35
-PORTS = {"ref_clk", "dtc_code", "div_ctrl", "icp", "band", "en", "preset", "clk_gate", "ref_d",
-         "clk_div", "clk_out"}
+PORTS = {"ref_clk", "dtc_code", "div_ctrl", "icp", "band", "trim", "sampler_zero", "en", "preset",
+         "clk_gate", "ref_d", "clk_div", "early", "clk_out"}
 WINDOW = (0.25, 0.45)
 # Nets of the logic's clock inputs, each loaded by a kit inverter whose output is the named node
 CLOCK_LOADS = {"ref_clk": "ref_clk_inverted", "ref_d": "ref_d_inverted", "clk_div": "clk_div_inverted"}
+# Nets of the logic's data inputs, each loaded by the same kit inverter, whose 3 and 3 fins are
+# the gate load of the D pin of the kit's flop
+INPUT_LOADS = {"early": "early_inverted"}
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.cdl"
 CLOCK_INVERTER = "INVx1_ASAP7_75t_R"
 # Nodes of the pump, its buffer and the bias cell that the preset takes from their operating point:
@@ -74,12 +81,45 @@ def kit_inverter(text, name=CLOCK_INVERTER):
     return "\n".join(lines) + "\n"
 
 
+def ports(cells_text, name):
+    """Port list of a subcircuit in a netlist, lower case."""
+    cells = spice.subcircuits(cells_text)
+    if name not in cells:
+        raise BenchError(f"the netlist has no {name} cell")
+    words = []
+    for line in cells[name].splitlines():
+        line = line.split("$")[0].strip()
+        if words and line.startswith("+"):
+            words += line[1:].split()
+        elif line.lower().startswith(".subckt"):
+            words = line.split()[2:]
+        elif words:
+            break
+    return [word.lower() for word in words]
+
+
+def check_sampler(cells_text):
+    """Refuse a sampler cell whose pins differ from those that the decks wire."""
+    found = ports(cells_text, "sampler")
+    if found != SAMPLER_PORTS:
+        raise BenchError(f"the sampler cell's ports are {found}, the decks wire {SAMPLER_PORTS}")
+
+
+def kit_load():
+    """The kit's inverter that stands for a logic input, as subcircuit text."""
+    if not KIT_CELLS.is_file():
+        raise BenchError(f"missing the kit's cell netlist {KIT_CELLS}")
+    return kit_inverter(KIT_CELLS.read_text())
+
+
 def assemble(run, behavioural=()):
     """Write blocks.spice from the real cells and the chosen stand-ins; return the parent list."""
-    cells = spice.subcircuits((run / "cells.spice").read_text())
+    text = (run / "cells.spice").read_text()
+    check_sampler(text)
+    cells = spice.subcircuits(text)
     models = spice.subcircuits((DECKS / "behavioural.sp").read_text())
     parts = ["* blocks of this run"]
-    for name in BLOCKS:
+    for name in BLOCKS + TRANSISTOR_BLOCKS:
         if name in behavioural:
             parts.append(models[name])
         elif name == "divider":
@@ -91,9 +131,7 @@ def assemble(run, behavioural=()):
                 raise BenchError(f"block {name} missing from the cells")
             parts.append(cells[name])
     (run / "blocks.spice").write_text("\n\n".join(parts) + "\n")
-    if not KIT_CELLS.is_file():
-        raise BenchError(f"missing the kit's cell netlist {KIT_CELLS}")
-    (run / "kit.spice").write_text(f"* clock load from {KIT_CELLS.name}\n" + kit_inverter(KIT_CELLS.read_text()))
+    (run / "kit.spice").write_text(f"* logic input load from {KIT_CELLS.name}\n" + kit_load())
     if "divider" in behavioural:
         # vlnggen names its library after a .v file
         shutil.copy(DECKS / "divider_model.sv", run / "divider_model.v")
@@ -264,7 +302,7 @@ def settled_state(run, env, parents, params, settle, vc, margin, dump_tolerance=
     instant, edge = snapshot(wave, 0.5 * env["vdd"], margin, dump_tolerance, vc)
     held = ["xdut.vc", "xdut.xfilter.zero"] + (["xdut.dump"] if dump_tolerance is not None else [])
     lines = ["* settled core", ".ic " + " ".join(f"v({name})={vc:.6f}" for name in held)]
-    loads = set(CLOCK_LOADS.values())
+    loads = set(CLOCK_LOADS.values()) | set(INPUT_LOADS.values())
     for name, values in sorted(wave.items()):
         if name == "time" or "#" in name or name in held:
             continue

@@ -3,7 +3,8 @@
 + dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7
 + div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4
 + icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3
-+ en preset clk_gate ref_d clk_div clk_out vdd vss
++ trim0 trim1 trim2 trim3 trim4 sampler_zero
++ en preset clk_gate ref_d clk_div early clk_out vdd vss
 
 * bias
 xbias en iref vbias_ring vmid vbias_buf vdd vss bias
@@ -17,6 +18,11 @@ xpfd ref_d clk_div up upb dn dnb vdd vss pfd
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 en iref vc dump vdd vss charge_pump
 xbuffer vc dump vbias_buf vdd vss cp_buffer
 xfilter vc preset vmid vdd vss loop_filter
+
+* offset monitor
+* Tap ref_d and clk_div at the detector's inputs, so that the sampler sees the skew that the
+* detector sees.
+xsampler ref_d clk_div sampler_zero trim0 trim1 trim2 trim3 trim4 early vdd vss sampler
 
 * oscillator
 xring vc band0 band1 band2 band3 en preset vbias_ring ring_p ring_n vdd vss ring_vco

@@ -47,6 +47,18 @@ xdtc ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_cod
 Vlow low 0 0
 xpfd ref_d low up upb dn dnb vdd vss pfd
 
+* sampler on the same nets, auto-zero low and trim at code 16 from the register
+Vtrim_high trim_high 0 {vdd}
+Rtrim0 low trim0 1k
+Rtrim1 low trim1 1k
+Rtrim2 low trim2 1k
+Rtrim3 low trim3 1k
+Rtrim4 trim_high trim4 1k
+xsampler ref_d low low trim0 trim1 trim2 trim3 trim4 early vdd vss sampler
+Cw_early early vss {cwire*cscale}
+xearly_load early vdd vss early_inverted INVx1_ASAP7_75t_R
+Cw_early_inverted early_inverted vss {cwire*cscale}
+
 .option method=trap
 .control
 set wr_singlescale

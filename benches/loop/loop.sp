@@ -42,6 +42,15 @@ Rband2 band2_register band2 1k
 Vband3 band3_register 0 {band3*vdd}
 Rband3 band3_register band3 1k
 
+* sampler trim and auto-zero
+* The offset monitor's register holds trim at code 16 and the auto-zero low in this deck.
+Rtrim0 register_low trim0 1k
+Rtrim1 register_low trim1 1k
+Rtrim2 register_low trim2 1k
+Rtrim3 register_low trim3 1k
+Rtrim4 register_high trim4 1k
+Rsampler_zero register_low sampler_zero 1k
+
 * modulator
 * clk_div and ref_d only clock the logic here, so the bridge's time-step jitter is harmless.
 Vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release+20p} {vdd})
@@ -78,7 +87,8 @@ Rcode7 code7_out dtc_code7 1k
 xdut ref_clk dtc_code0 dtc_code1 dtc_code2 dtc_code3 dtc_code4 dtc_code5 dtc_code6 dtc_code7
 + div_ctrl0 div_ctrl1 div_ctrl2 div_ctrl3 div_ctrl4
 + icp0 icp1 icp2 icp3 icp4 icp5 band0 band1 band2 band3
-+ en preset clk_gate ref_d clk_div clk_out vdd vss duffel_clock_analog
++ trim0 trim1 trim2 trim3 trim4 sampler_zero
++ en preset clk_gate ref_d clk_div early clk_out vdd vss duffel_clock_analog
 
 * logic clock inputs
 * Load each clock net that the logic takes with its wire and a kit inverter, which stands
@@ -93,6 +103,13 @@ xref_d_load ref_d vdd vss ref_d_inverted INVx1_ASAP7_75t_R
 Cw_ref_d_inverted ref_d_inverted vss {cwire*cscale}
 xclk_div_load clk_div vdd vss clk_div_inverted INVx1_ASAP7_75t_R
 Cw_clk_div_inverted clk_div_inverted vss {cwire*cscale}
+
+* logic data input
+* Load early with its wire and the same kit inverter: its 3 and 3 fins are the gate load of the
+* D pin of the kit's flop that captures it.
+Cw_early early vss {cwire*cscale}
+xearly_load early vdd vss early_inverted INVx1_ASAP7_75t_R
+Cw_early_inverted early_inverted vss {cwire*cscale}
 
 * tile clock root
 Cload clk_out vss {20f*cscale}
