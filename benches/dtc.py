@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, figure, say  # noqa: E402
@@ -18,7 +19,9 @@ BITS = 8
 EDGE = 20e-12           # code and reference edges
 COPIES = 8              # DTC copies a sweep run, one code each; 32 cost a fifth more a code
 SWEEP_START = 20e-12    # reference edge after the operating point
-SWEEP_STEP = 3e-12      # the step sets the accuracy; longer steps can stop ASAP7
+# Hold the sweep to 2 ps: with the sampler on each copy's ref_d, 3 ps stopped the run of codes
+# 248 to 255 at tt with a step too small as the samplers decided, 650 ps after the edge.
+SWEEP_STEP = 2e-12      # the step sets the accuracy; longer steps can stop ASAP7
 RISE_RECORD = (150e-12, 2.3e-12)  # record after a rising edge before the line is known
 RECORD_MARGIN = 40e-12  # record past the delay that the line through the end codes predicts
 FALL_RECORD = 250e-12   # ref_d falls within 190 ps of ref_clk at ss
@@ -29,6 +32,8 @@ TIMING_STEP = 2.5e-12   # 3 ps stopped an update 50 ps after ref_clk fell at ff
 LEVELS = (0.3, 0.5, 0.7)  # fractions of vdd at which ref_d edges are counted
 SEED = 20261
 HISTORY_TOLERANCE = 1e-12  # timing run against sweep, same code
+TRIM_BITS = 5
+TRIM_CODE = 16          # the offset monitor's centre code
 
 
 # code sources
@@ -69,22 +74,80 @@ def code_sources(schedule, vdd, suffix=""):
     return "\n".join(lines) + "\n"
 
 
+def trim_sources(vdd, code=TRIM_CODE):
+    """Include text of the sampler's auto-zero and trim drivers, shared by every sampler of a
+    run: for each line a source at the inverse level into the code drivers' inverter, and 1 fF
+    of route. The auto-zero stays low and the trim holds its code through the run."""
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise BenchError(f"trim code {code} outside 0 to {(1 << TRIM_BITS) - 1}")
+    lines = [f"* sampler drivers, auto-zero low, trim code {code}"]
+    levels = [("sampler_zero", 0)] + [(f"trim{bit}", (code >> bit) & 1) for bit in range(TRIM_BITS)]
+    for name, level in levels:
+        lines += [f"V{name} {name}_source 0 {(1 - level) * vdd:.6g}",
+                  f"Ndrive_{name}_p {name} {name}_source vdd vdd pmos_rvt nfin=2 l=20n",
+                  f"Ndrive_{name}_n {name} {name}_source 0 0 nmos_rvt nfin=2 l=20n",
+                  f"Croute_{name} {name} 0 {{1f*cscale}}"]
+    return "\n".join(lines) + "\n"
+
+
+def sampler_load(ref_d, clk_div, suffix=""):
+    """Include text of a sampler on ref_d and clk_div, as the analog core places it, on the
+    shared trim lines, with early loaded by its wire and the logic's input (a kit inverter)."""
+    s = suffix
+    return "\n".join([
+        f"Xsampler{s} {ref_d} {clk_div} sampler_zero " + " ".join(f"trim{bit}" for bit in range(TRIM_BITS))
+        + f" early{s} vdd 0 sampler",
+        f"Cw_early{s} early{s} 0 {{cwire*cscale}}",
+        f"Xearly_load{s} early{s} vdd 0 early_inverted{s} {core.CLOCK_INVERTER}",
+        f"Cw_early_inverted{s} early_inverted{s} 0 {{cwire*cscale}}"]) + "\n"
+
+
+def sampler_levels(suffix, ref_d_high, code=TRIM_CODE):
+    """Node sets of a sampler before a ref_d edge with clk_div low, the auto-zero low, trim at a
+    code and early low: the clock path follows ref_d, the data path sits at clk_div low, and the
+    idle select gates sit high."""
+    s = f"xsampler{suffix}."
+    levels = {s + "zero_n": True, s + "clock_spare": True, s + "data_zero": True}
+    for stage, name in enumerate(("clock1", "clock2", "clock3", "clock")):
+        levels[s + name] = ref_d_high == (stage % 2 == 1)
+    levels[s + "clock_n"] = not ref_d_high
+    for stage, name in enumerate(("data1", "data2", "data3", "data")):
+        levels[s + name] = stage % 2 == 0
+    levels[s + "data_n"] = True
+    for bit in range(TRIM_BITS):
+        levels[s + f"select{bit}"] = not (code >> bit) & 1
+    # stacks of the select and merge gates, each with a device on below
+    for name in ("clock1_s", "spare_s", "clock2_s1", "clock2_s2", "data1_s", "zeroed_s",
+                 "data2_s1", "data2_s2", "set_s"):
+        levels[s + name] = False
+    # sense amplifier: precharged before a rising edge, decided with data low before a falling one
+    for name in ("tail", "left", "right"):
+        levels[s + name] = not ref_d_high
+    levels[s + "out_n"] = True
+    levels[s + "out_p"] = not ref_d_high
+    levels[s + "clear_s"] = not ref_d_high
+    levels[f"early{suffix}"] = False
+    levels[s + "late"] = True
+    return levels
+
+
 def copies_text(codes, vdd, edge):
     """Include text of one sweep run: a DTC copy for each code, each with its own 200 ohm
-    source, code drivers and detector input stand-in, node sets for the state before the edge,
-    and a .save of each copy's ref_clk and ref_d.
+    source, code drivers, detector input stand-in and sampler, node sets for the state before
+    the edge, and a .save of each copy's ref_clk and ref_d.
 
     The stand-in is the pfd cell's ref_d input: an inverter of 6 fins into a nand2 gate of 6
     and 9 fins, which keeps each copy at half the devices of the whole detector. The timing run
     loads ref_d with the pfd cell itself and checks the sweep at the same codes, so resize this
-    copy whenever the pfd input changes.
+    copy whenever the pfd input changes. Each copy's sampler is the cell itself, with clk_div
+    held low, and the auto-zero low and the trim at code 16 from drivers shared by the copies.
     """
     if edge not in ("rise", "fall"):
         raise BenchError(f"edge must be rise or fall, not {edge}")
     if not codes:
         raise BenchError("a sweep run needs one or more codes")
     low = edge == "rise"  # ref_clk before the edge
-    lines, saves = [], []
+    lines, saves = [trim_sources(vdd).rstrip("\n"), core.kit_load().rstrip("\n")], []
     for copy, code in enumerate(codes):
         s = f"_{copy}"
         lines += [f"* copy {copy}, code {code}",
@@ -99,8 +162,10 @@ def copies_text(codes, vdd, edge):
                   f"Nnand_n{s} nand{s} ref_n{s} 0 0 nmos_rvt nfin=9 l=20n $ as the pfd nand2 gate",
                   f"Cw_ref_n{s} ref_n{s} 0 {{cwire*cscale}}",
                   f"Cnand{s} nand{s} 0 {{1f*cscale}}"]
+        lines.append(sampler_load(f"ref_d{s}", "0", suffix=s).rstrip("\n"))
         lines.append(code_sources([(0.0, code)], vdd, suffix=s).rstrip("\n"))
         levels = {f"ref_clk{s}": not low, f"ref_d{s}": not low, f"ref_n{s}": low, f"nand{s}": not low}
+        levels.update(sampler_levels(s, not low))
         for stage in range(1, 8):
             levels[f"xdtc{s}.stage{stage}"] = low == (stage % 2 == 1)
         for bit in range(BITS):
@@ -293,6 +358,7 @@ def run_copies(base, name, codes, vdd, edge, temperature=None, line=None):
     """One sweep run: a copy of the DTC for each code and one reference edge. Returns the
     delays in the order of the codes."""
     folder = spice.folder(base, name)
+    core.check_sampler((folder / "cells.spice").read_text())
     if temperature is not None:
         header = folder / "header.spice"
         header.write_text(at_temperature(header.read_text(), temperature))
@@ -353,8 +419,11 @@ def run_timing(base, name, codes, fall_delay, vdd):
     """One timing run at 250 MHz with the pfd cell: extra edges a cycle, and the delays and the
     DTC's supply power at the design's timing."""
     folder = spice.folder(base, name)
+    core.check_sampler((folder / "cells.spice").read_text())
     schedule = timing_schedule(codes, fall_delay)
     (folder / "codes.spice").write_text(code_sources(schedule, vdd))
+    (folder / "sampler.spice").write_text(trim_sources(vdd) + core.kit_load()
+                                          + sampler_load("ref_d", "clk_div"))
     stop = START + (len(codes) + 0.5) * REFERENCE_PERIOD
     spice.run(DECKS / "timing.sp", folder, params={
         "start": START, "period": REFERENCE_PERIOD, "stop": stop, "max_step": TIMING_STEP})

@@ -433,3 +433,57 @@ def test_mean_power_refuses_an_interval_outside_the_run():
     time = numpy.linspace(0, 10e-9, 101)
     with pytest.raises(BenchError):
         dtc.mean_power(time, numpy.zeros(101), VDD, 5e-9, 12e-9)
+
+
+# sampler load
+
+def test_copies_text_loads_each_ref_d_with_a_sampler():
+    text = dtc.copies_text([0, 255], VDD, "rise")
+    lines = text.splitlines()
+    print("sampler instances:", [line for line in lines if line.startswith("Xsampler")])
+    assert "Xsampler_0 ref_d_0 0 sampler_zero trim0 trim1 trim2 trim3 trim4 early_0 vdd 0 sampler" in lines
+    assert "Xsampler_1 ref_d_1 0 sampler_zero trim0 trim1 trim2 trim3 trim4 early_1 vdd 0 sampler" in lines
+    assert "Xearly_load_1 early_1 vdd 0 early_inverted_1 INVx1_ASAP7_75t_R" in lines
+    # one set of drivers and one kit cell for the run
+    assert text.count("Vtrim4 ") == 1 and text.lower().count(".subckt invx1_asap7_75t_r") == 1
+
+
+def test_trim_sources_drive_code_16_and_zero_low():
+    lines = dtc.trim_sources(VDD).splitlines()
+    # each source sits at the inverse level ahead of its inverter
+    assert "Vtrim4 trim4_source 0 0" in lines
+    for bit in range(4):
+        assert f"Vtrim{bit} trim{bit}_source 0 0.7" in lines
+    assert "Vsampler_zero sampler_zero_source 0 0.7" in lines
+    assert "Ndrive_trim4_p trim4 trim4_source vdd vdd pmos_rvt nfin=2 l=20n" in lines
+    # code 1 drives bit 0 alone
+    ones = dtc.trim_sources(VDD, code=1).splitlines()
+    assert "Vtrim0 trim0_source 0 0" in ones and "Vtrim4 trim4_source 0 0.7" in ones
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_trim_sources_refuse_a_code_out_of_range(code):
+    with pytest.raises(BenchError):
+        dtc.trim_sources(VDD, code=code)
+
+
+def test_sampler_levels_follow_ref_d_and_the_trim():
+    before_rise = dtc.sampler_levels("_0", False)
+    before_fall = dtc.sampler_levels("_0", True)
+    print("clock1 before a rise and a fall:", before_rise["xsampler_0.clock1"], before_fall["xsampler_0.clock1"])
+    assert before_rise["xsampler_0.clock1"] and not before_fall["xsampler_0.clock1"]
+    assert not before_rise["xsampler_0.clock"] and before_fall["xsampler_0.clock"]
+    # clk_div low: data1 high, data low, whatever ref_d does
+    for levels in (before_rise, before_fall):
+        assert levels["xsampler_0.data1"] and not levels["xsampler_0.data"]
+        assert levels["xsampler_0.zero_n"] and not levels["early_0"] and levels["xsampler_0.late"]
+    # code 16: bit 4's select low, the others high
+    assert not before_rise["xsampler_0.select4"] and before_rise["xsampler_0.select0"]
+    # precharged before a rise, decided low on out_p before a fall
+    assert before_rise["xsampler_0.out_p"] and not before_fall["xsampler_0.out_p"]
+
+
+def test_copies_text_sets_the_sampler_state():
+    state = [line for line in dtc.copies_text([3], VDD, "fall").splitlines() if line.startswith(".nodeset")][0]
+    assert "v(xsampler_0.clock1)=0 " in state and "v(xsampler_0.clock)=0.7" in state
+    assert "v(xsampler_0.select4)=0 " in state and "v(xsampler_0.select0)=0.7" in state

@@ -32,6 +32,9 @@ Cupb upb 0 {1f*cscale}
 Cdn dn 0 {1f*cscale}
 Cdnb dnb 0 {1f*cscale}
 
+* sampler on ref_d and clk_div as in the core, trim at code 16, early into the logic's input
+.include sampler.spice
+
 * Keep the step at 3 ps or less: the step alone sets the accuracy here (3 ps stays within 0.35 ps
 * of a 0.5 ps run), and longer steps can stop ASAP7 with a step too small. Start from uic: the
 * operating point of these models warns of a singular matrix, which voids the run.
