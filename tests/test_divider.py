@@ -72,6 +72,9 @@ Ndiv_n div_n clk_div vss vss nmos_rvt nfin=5 l=20n
 Nd1_pa d1 div_n vdd vdd pmos_rvt nfin=7 l=20n
 Nd1_na d1 div_n d1_s vss nmos_rvt nfin=9 l=20n
 .ends pfd
+.subckt sampler ref_d clk_div zero trim0 trim1 trim2 trim3 trim4 early vdd vss
+Ndata1_pa data1 clk_div vdd vdd pmos_rvt nfin=2 l=20n
+.ends sampler
 """
 
 
@@ -286,3 +289,34 @@ def test_sequences_cover_every_ratio_at_both_frequencies_and_the_top(corner):
 def test_sequences_refuse_an_unknown_corner():
     with pytest.raises(BenchError):
         divider.sequences("nokit")
+
+
+def test_load_text_adds_the_sampler_in_both_modes():
+    for whole in (False, True):
+        lines = divider.load_text(PFD, whole).splitlines()
+        print(f"whole {whole}:", [line for line in lines if "sampler" in line])
+        assert "xsampler 0 clk_div sampler_zero trim0 trim1 trim2 trim3 trim4 early vdd_aux 0 sampler" in lines
+        assert "xearly_load early vdd_aux 0 early_inverted INVx1_ASAP7_75t_R" in lines
+        assert "Rsampler_zero 0 sampler_zero 1k" in lines
+
+
+def test_sampler_text_drives_the_trim_code():
+    lines = divider.sampler_text(16).splitlines()
+    assert "Rtrim4 vdd_aux trim4 1k" in lines
+    assert all(f"Rtrim{bit} 0 trim{bit} 1k" in lines for bit in range(4))
+    lines = divider.sampler_text(1).splitlines()
+    assert "Rtrim0 vdd_aux trim0 1k" in lines and "Rtrim4 0 trim4 1k" in lines
+    for code in (-1, 32):
+        with pytest.raises(BenchError):
+            divider.sampler_text(code)
+
+
+@pytest.mark.parametrize("cells", [
+    PFD.split(".subckt sampler")[0],                                   # no sampler
+    PFD.replace("clk_div zero trim0", "zero clk_div trim0"),           # pins reordered
+    PFD.replace("clk_div zero trim0", "clk_div trim0"),                # no auto-zero pin
+])
+def test_load_text_refuses_a_sampler_with_other_pins(cells):
+    for whole in (False, True):
+        with pytest.raises(BenchError):
+            divider.load_text(cells, whole)

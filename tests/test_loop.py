@@ -1,5 +1,6 @@
 """Loop bench and analog core deck tests"""
 
+import re
 import numpy
 import pytest
 
@@ -620,3 +621,47 @@ def test_local_gain_refuses_too_few_or_broken_runs():
         loop.local_gain([(0.35, 4.1e9), (0.36, float("nan"))], 0.36)
     with pytest.raises(BenchError):
         loop.local_gain([], 0.36)
+
+
+# analog core ports
+
+def test_core_wires_the_sampler_by_its_pins():
+    root = spice.ROOT
+    sampler = core.ports((root / "circuits/sampler.sp").read_text(), "sampler")
+    print("sampler pins:", sampler)
+    assert sampler == core.SAMPLER_PORTS
+    core.check_sampler((root / "circuits/sampler.sp").read_text())
+    analog = (root / "circuits/duffel_clock_analog.sp").read_text()
+    line = [line for line in analog.splitlines() if line.startswith("xsampler ")]
+    assert line == ["xsampler ref_d clk_div sampler_zero trim0 trim1 trim2 trim3 trim4 early vdd vss sampler"]
+
+
+def test_core_decks_give_every_core_port():
+    root = spice.ROOT
+    ports = core.ports((root / "circuits/duffel_clock_analog.sp").read_text(), "duffel_clock_analog")
+    for name in ("trim0", "trim4", "sampler_zero", "early"):
+        assert name in ports
+    for deck in ("benches/loop/loop.sp", "benches/loop/start.sp", "benches/power/power.sp"):
+        text = (root / deck).read_text()
+        match = re.search(r"^xdut (.*?) duffel_clock_analog$", text.replace("\n+ ", " "), re.MULTILINE)
+        print(deck, "instance nets:", len(match.group(1).split()) if match else None)
+        assert match and match.group(1).split() == ports
+        # trim code 16 and the auto-zero low from the register stand-ins, early into a kit inverter
+        assert "Rtrim4 register_high trim4 1k" in text and "Rtrim0 register_low trim0 1k" in text
+        assert "Rsampler_zero register_low sampler_zero 1k" in text
+        assert "xearly_load early vdd vss early_inverted INVx1_ASAP7_75t_R" in text
+
+
+@pytest.mark.parametrize("text", [
+    "* nothing\n",
+    ".subckt sampler ref_d clk_div trim0 trim1 trim2 trim3 trim4 early vdd vss\n.ends sampler\n",
+    ".subckt sampler clk_div ref_d zero trim0 trim1 trim2 trim3 trim4 early vdd vss\n.ends sampler\n",
+])
+def test_check_sampler_refuses_other_pins(text):
+    with pytest.raises(BenchError):
+        core.check_sampler(text)
+
+
+def test_ports_read_continuation_lines():
+    text = ".subckt cell a b\n+ c d $ note\nNx a b c d nmos_rvt\n.ends cell\n"
+    assert core.ports(text, "cell") == ["a", "b", "c", "d"]
