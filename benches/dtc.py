@@ -18,7 +18,11 @@ CODES = 256
 BITS = 8
 EDGE = 20e-12           # code and reference edges
 COPIES = 8              # DTC copies a sweep run, one code each; 32 cost a fifth more a code
-SWEEP_START = 20e-12    # reference edge after the operating point
+# Start each sweep run from the known levels (uic) and let the unset inner nodes settle for
+# 200 ps before the edge: with the samplers on ref_d the operating point failed for codes 40 to
+# 47 at tt after 2 CPU minutes. Codes 0 to 7 read within 0.01 ps of the operating-point start.
+SWEEP_START = 200e-12   # reference edge after the uic start
+SWEEP_SETTLE = 150e-12  # crossings before this are the uic start's, not the edge's
 # Hold the sweep to 2 ps: with the sampler on each copy's ref_d, 3 ps stopped the run of codes
 # 248 to 255 at tt with a step too small as the samplers decided, 650 ps after the edge.
 SWEEP_STEP = 2e-12      # the step sets the accuracy; longer steps can stop ASAP7
@@ -133,8 +137,8 @@ def sampler_levels(suffix, ref_d_high, code=TRIM_CODE):
 
 def copies_text(codes, vdd, edge):
     """Include text of one sweep run: a DTC copy for each code, each with its own 200 ohm
-    source, code drivers, detector input stand-in and sampler, node sets for the state before
-    the edge, and a .save of each copy's ref_clk and ref_d.
+    source, code drivers, detector input stand-in and sampler, initial levels for the state
+    before the edge, and a .save of each copy's ref_clk and ref_d.
 
     The stand-in is the pfd cell's ref_d input: an inverter of 6 fins into a nand2 gate of 6
     and 9 fins, which keeps each copy at half the devices of the whole detector. The timing run
@@ -175,8 +179,8 @@ def copies_text(codes, vdd, edge):
             if bit >= 5:
                 levels[f"xdtc{s}.code{bit}_inverted"] = not high
                 levels[f"xdtc{s}.code{bit}_slow"] = high
-        lines.append(".nodeset " + " ".join(f"v({node})={vdd if high else 0:g}"
-                                             for node, high in levels.items()))
+        lines.append(".ic " + " ".join(f"v({node})={vdd if high else 0:g}"
+                                        for node, high in levels.items()))
         saves += [f"v(ref_clk{s})", f"v(ref_d{s})"]
     lines.append(".save " + " ".join(saves))
     return "\n".join(lines) + "\n"
@@ -244,14 +248,21 @@ def edge_delays(time, ref_clk, ref_d, vdd):
     return numpy.array(rise_delay), numpy.array(fall_delay)
 
 
-def copy_delays(waves, count, vdd, edge):
+def copy_delays(waves, count, vdd, edge, after=0.0):
     """Delay of each copy's ref_d edge after its own ref_clk edge, 50% to 50%, in a sweep run.
 
-    Each copy's ref_clk and ref_d must cross once, in the edge's direction, and never back.
+    Each copy's ref_clk and ref_d must cross once, in the edge's direction, and never back,
+    from the time 'after' on.
     """
     if edge not in ("rise", "fall"):
         raise BenchError(f"edge must be rise or fall, not {edge}")
     back = "fall" if edge == "rise" else "rise"
+    if "time" not in waves:
+        raise BenchError("sweep run: no time axis")
+    kept = waves["time"] >= after
+    if not kept.any():
+        raise BenchError(f"sweep run: no record after {after:g} s")
+    waves = {name: values[kept] for name, values in waves.items()}
     time, delays = waves["time"], []
     for copy in range(count):
         names = (f"ref_clk_{copy}", f"ref_d_{copy}")
@@ -367,7 +378,7 @@ def run_copies(base, name, codes, vdd, edge, temperature=None, line=None):
     spice.run(DECKS / "sweep.sp", folder, params={
         "start": SWEEP_START, "stop": record_length(codes, edge, line), "max_step": SWEEP_STEP,
         "level_before": level_before, "level_after": level_after})
-    delays = copy_delays(spice.waveforms(folder / "sweep.txt"), len(codes), vdd, edge)
+    delays = copy_delays(spice.waveforms(folder / "sweep.txt"), len(codes), vdd, edge, after=SWEEP_SETTLE)
     say(f"{name}: codes {codes[0]} to {codes[-1]}, {edge} delays "
         f"{delays.min() * 1e12:.2f} to {delays.max() * 1e12:.2f} ps")
     return delays

@@ -93,7 +93,7 @@ def test_copies_text_one_copy_a_code_with_its_state():
     assert "Nload_p_1 ref_n_1 ref_d_1 vdd vdd pmos_rvt nfin=6" in text
     assert "Vcode7_1 code_source7_1 0 pwl(0 0)" in text  # bit 7 of 255 high, source inverted
     assert "Vcode7_0 code_source7_0 0 pwl(0 0.7)" in text
-    sets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    sets = [line for line in text.splitlines() if line.startswith(".ic ")]
     assert len(sets) == 2
     # ref_clk low before a rising edge: stage 1 high, stage 2 low, ref_d low
     assert "v(xdtc_0.stage1)=0.7" in sets[0] and "v(xdtc_0.stage2)=0" in sets[0]
@@ -106,7 +106,7 @@ def test_copies_text_one_copy_a_code_with_its_state():
 
 def test_copies_text_inverts_the_state_before_a_falling_edge():
     text = dtc.copies_text([3], VDD, "fall")
-    state = [line for line in text.splitlines() if line.startswith(".nodeset")][0]
+    state = [line for line in text.splitlines() if line.startswith(".ic ")][0]
     assert "v(xdtc_0.stage1)=0 " in state and "v(ref_d_0)=0.7" in state
     assert "v(ref_clk_0)=0.7" in state and "v(ref_n_0)=0 " in state
 
@@ -121,8 +121,8 @@ def test_copies_text_refuses_bad_input(codes, edge):
 def test_record_length_covers_the_slowest_code():
     assert dtc.record_length([0, 255], "rise") > 255 * 2.2e-12 + 100e-12
     fitted = dtc.record_length([248, 255], "rise", line=(90e-12, 1.9e-12))
-    assert fitted == pytest.approx(20e-12 + 20e-12 + 90e-12 + 255 * 1.9e-12 + 40e-12)
-    assert dtc.record_length([0, 255], "fall") < 0.5e-9
+    assert fitted == pytest.approx(200e-12 + 20e-12 + 90e-12 + 255 * 1.9e-12 + 40e-12)
+    assert dtc.record_length([0, 255], "fall") < 0.7e-9
     with pytest.raises(BenchError):
         dtc.record_length([255], "rise", line=(90e-12, -1.9e-12))
 
@@ -484,6 +484,21 @@ def test_sampler_levels_follow_ref_d_and_the_trim():
 
 
 def test_copies_text_sets_the_sampler_state():
-    state = [line for line in dtc.copies_text([3], VDD, "fall").splitlines() if line.startswith(".nodeset")][0]
+    state = [line for line in dtc.copies_text([3], VDD, "fall").splitlines() if line.startswith(".ic ")][0]
     assert "v(xsampler_0.clock1)=0 " in state and "v(xsampler_0.clock)=0.7" in state
     assert "v(xsampler_0.select4)=0 " in state and "v(xsampler_0.select0)=0.7" in state
+
+
+def test_copy_delays_skip_the_start_before_after():
+    time = numpy.arange(0, 400e-12, STEP)
+    # a start glitch on ref_clk before 100 ps, then the edge at 200 ps and ref_d at 300 ps
+    ref_clk = ramps(time, [(20e-12, VDD), (60e-12, 0.0), (200e-12, VDD)], 0.0)
+    ref_d = ramps(time, [(300e-12, VDD)], 0.0)
+    waves = {"time": time, "ref_clk_0": ref_clk, "ref_d_0": ref_d}
+    with pytest.raises(BenchError):
+        dtc.copy_delays(waves, 1, VDD, "rise")
+    delay = dtc.copy_delays(waves, 1, VDD, "rise", after=150e-12)
+    print(f"delay after the start: {delay[0] * 1e12:.2f} ps")
+    assert abs(delay[0] - 100e-12) < 1e-12
+    with pytest.raises(BenchError):
+        dtc.copy_delays(waves, 1, VDD, "rise", after=1e-9)
