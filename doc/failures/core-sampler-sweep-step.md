@@ -4,4 +4,4 @@
 
 **Cause.** The samplers decide as their ref_d rises, all eight at once, and at the 3 ps step the solver lost the regenerating latch late in the record. The operating point had no node sets for the sampler's stack, sense-amplifier and latch nodes, and the new select gates, so Newton failed and dynamic gmin stepping took several seconds a run. Giving each copy its own trim and auto-zero resistors, or node sets on every sampler node, did not help at 3 ps (same stop).
 
-**Fix.** Node sets for every sampler node from its known state before the edge (`dtc.sampler_levels`), and the sweep held to a 2 ps step, which ran the same deck through. The operating point still steps gmin for about 5 s a run, because the sampler's MOS capacitors (drain, source and bulk on one net) leave singular thermal nodes at the first iteration.
+**Fix.** The sweep holds a 2 ps step, which ran the 248 to 255 deck through, and starts each run without an operating point: every copy's nodes, the sampler's included (`dtc.sampler_levels`), start at their known levels before the edge (`uic`), the edge comes 200 ps later, and crossings before 150 ps are left out. Codes 0 to 7 read within 0.01 ps of the operating-point start, codes 40 to 47 ran, and a run costs about 7 s instead of 15 to 20 s.
