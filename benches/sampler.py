@@ -2,6 +2,7 @@
 
 import itertools
 import re
+import threading
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,21 +18,33 @@ from spice import BenchError, figure, say  # noqa: E402
 DECK = "benches/sampler/decisions.sp"
 PERIOD = 4e-9
 WARM_EDGE = 0.2e-9
-WARM_SKEW = -100e-12
+WARM_SKEW = {"early": -100e-12, "late": 100e-12}
 FIRST_EDGE = 1e-9
 ZERO_EDGE = 0.1e-9
 ZERO_CYCLES = 3
 CYCLES = 12
-SETTLE = 1.5e-9
+# Read early when the logic captures it: on the falling edge of ref_clk, 2 ns after its rising
+# edge, which reaches ref_d after the DTC's delay, less a flop setup. 1.0 ns is the DTC's largest
+# delay at lock (intrinsic delay plus full span at ss); its tables give 0.60 to 0.68 ns at code 255.
+CAPTURE = 2e-9
+DTC_DELAY_MAX = 1.0e-9
+SETUP = 30e-12
+READ = CAPTURE - DTC_DELAY_MAX - SETUP
 SKEW_WINDOW = 0.25e-9
-BRACKET = (-60e-12, 60e-12)
+BRACKET = (-24e-12, 24e-12)
+CENTRE_BRACKET = (-8e-12, 8e-12)
+FINE_HALF = 3e-12
+WIDE_BRACKET = (-60e-12, 60e-12)
 FIRST_COUNT = 4
 INNER_COUNT = 3
 ROUNDS = 4
+CENTRE_FIRST = 2
+CENTRE_ROUNDS = 5
 RAIL_FRACTION = 0.2
 CENTRE_CODE = 16
 TRIM_BITS = 5
 TRIM_CODES = (0, 8, 16, 24, 31)
+FINE_CODES = (15, 17)
 SEEDS = tuple(range(1, 11))
 MISMATCH_CELLS = ("sampler",)
 WORKERS = 2
@@ -54,7 +67,7 @@ def trim_levels(code, vdd):
 def decisions(wave, vdd, count, first=FIRST_EDGE, strict=True):
     """Pin skew (clk_div minus ref_d) and the decision (True for early) of each counted cycle.
 
-    Each decision is read SETTLE after its reference edge and must sit within RAIL_FRACTION of
+    Each decision is read READ after its reference edge and must sit within RAIL_FRACTION of
     a rail; cycle 0 is the first reference edge after first - PERIOD / 8. Without strict, a
     decision between the rails reads None instead of raising Undecided.
     """
@@ -69,11 +82,11 @@ def decisions(wave, vdd, count, first=FIRST_EDGE, strict=True):
     if reference.size < count:
         raise BenchError(f"{reference.size} reference edges, {count} needed")
     reference = reference[:count]
-    if reference[-1] + SETTLE > time_axis[-1]:
+    if reference[-1] + READ > time_axis[-1]:
         raise BenchError("the waveform ends before the last decision settles")
     feedback = measure.crossings(time_axis, wave["v(clk_div)"], vdd / 2, "rise")
     skews = measure.skew(reference, feedback, SKEW_WINDOW)
-    levels = numpy.interp(reference + SETTLE, time_axis, wave["v(early)"])
+    levels = numpy.interp(reference + READ, time_axis, wave["v(early)"])
     out = []
     for skew, level in zip(skews, levels):
         if level > (1 - RAIL_FRACTION) * vdd:
@@ -83,16 +96,17 @@ def decisions(wave, vdd, count, first=FIRST_EDGE, strict=True):
         elif not strict:
             out.append((float(skew), None))
         else:
-            raise Undecided(f"early at {level:.3f} V {SETTLE * 1e9:g} ns after the edge at skew {skew * 1e12:+.2f} ps")
+            raise Undecided(f"early at {level:.3f} V {READ * 1e9:g} ns after the edge at skew {skew * 1e12:+.2f} ps")
     return out
 
 
 def flip(points):
     """The two neighbouring skews between which early falls, from (skew, early) points.
 
-    early must be high at every skew below the flip and low at every skew above it.
+    early must be high at every skew below the flip and low at every skew above it; an undecided
+    point (early None) is left out.
     """
-    points = sorted(points)
+    points = sorted((skew, state) for skew, state in points if state is not None)
     if len(points) < 2:
         raise BenchError("flip: fewer than two decisions")
     states = [state for _, state in points]
@@ -116,9 +130,10 @@ def inner_skews(low, high, count):
 def offset_search(evaluate, rounds=ROUNDS, bracket=BRACKET, first=FIRST_COUNT, inner=INNER_COUNT):
     """Input-referred offset as the midpoint of the flip after a fixed number of rounds.
 
-    evaluate(skews) returns [(pin skew, early)] for the skews set at the sources. The first
-    round spans the bracket with its ends, each later round places its skews inside the last
-    flip, so the last flip is (bracket width) / (first - 1) / (inner + 1)^(rounds - 1) wide.
+    evaluate(skews) returns [(pin skew, early)] for the skews set at the sources, early None when
+    undecided. The first round spans the bracket with its ends, each later round places its
+    skews inside the last flip, so the last flip is (bracket width) / (first - 1) /
+    (inner + 1)^(rounds - 1) wide.
     """
     if rounds < 1 or first < 2 or inner < 1:
         raise BenchError("offset search: needs a round, two first skews and one inner skew")
@@ -133,6 +148,27 @@ def offset_search(evaluate, rounds=ROUNDS, bracket=BRACKET, first=FIRST_COUNT, i
         source = inner_skews(low, high, inner)
     pins = {set_skew: pin for set_skew, (pin, _) in known}
     return (pins[low] + pins[high]) / 2
+
+
+def step_spread(offsets):
+    """Smallest and largest step per code between neighbouring measured codes, from {code: offset}."""
+    codes = sorted(offsets)
+    if len(codes) < 2:
+        raise BenchError(f"step spread: needs two codes, got {codes}")
+    values = [offsets[code] for code in codes]
+    if not all(numpy.isfinite(values)):
+        raise BenchError("step spread: non-finite offset")
+    steps = [(values[index + 1] - values[index]) / (codes[index + 1] - codes[index])
+             for index in range(len(codes) - 1)]
+    return min(steps), max(steps)
+
+
+def hysteresis(after_early, after_late):
+    """The band between the thresholds after an early and after a late decision, positive when
+    the latch leans to repeat its last decision."""
+    if not (numpy.isfinite(after_early) and numpy.isfinite(after_late)):
+        raise BenchError("hysteresis: non-finite threshold")
+    return after_early - after_late
 
 
 def trim_step(offsets):
@@ -171,37 +207,43 @@ class Bench:
         self.base = env["dir"] / "sampler"
         self.names = itertools.count(1)
         self.power = None
+        self.undecided = 0
+        self.stalled = 0
+        self.lock = threading.Lock()
         source = Path(env["netlist"]).read_text()
         self.netlists = {0: None}
         for seed in seeds:
             self.netlists[seed] = pfd_cp.mismatch_netlist(source, seed, cells=MISMATCH_CELLS)
 
-    def params(self, code, skews, zero=False):
+    def params(self, code, skews, zero=False, prior="early"):
         """Deck parameters of one run, which ends after the last skew's decision; zero holds the
-        auto-zero pin high throughout, otherwise it falls at ZERO_EDGE."""
+        auto-zero pin high throughout, otherwise it falls at ZERO_EDGE; the warm-up edge pair
+        leaves the prior decision early or late."""
         if not 1 <= len(skews) <= CYCLES:
             raise BenchError(f"{len(skews)} skews, the deck holds 1 to {CYCLES}")
         vdd = self.env["vdd"]
-        params = {"twarm": spice.spice_number(WARM_EDGE), "wskew": spice.spice_number(WARM_SKEW),
+        if prior not in WARM_SKEW:
+            raise BenchError(f"prior decision {prior!r} is not early or late")
+        params = {"twarm": spice.spice_number(WARM_EDGE), "wskew": spice.spice_number(WARM_SKEW[prior]),
                   "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": STEP,
                   "reltol": spice.spice_number(RELTOL), "tzero": spice.spice_number(ZERO_EDGE),
                   "zsource": 0.0 if zero else vdd,
-                  "tstop": spice.spice_number(FIRST_EDGE + (len(skews) - 1) * PERIOD + SETTLE + 0.1e-9)}
+                  "tstop": spice.spice_number(FIRST_EDGE + (len(skews) - 1) * PERIOD + READ + 0.1e-9)}
         for bit, level in enumerate(trim_levels(code, vdd)):
             params[f"trim{bit}"] = level
         for cycle in range(CYCLES):
             params[f"s{cycle}"] = spice.spice_number(skews[cycle] if cycle < len(skews) else skews[-1])
         return params
 
-    def once(self, seed, code, skews, zero=False):
-        """Decisions of one transient whose cycles take the given skews; with zero, both inputs
-        on ref_d and an undecided cycle read as None."""
+    def once(self, seed, code, skews, zero=False, prior="early"):
+        """Decisions of one transient whose cycles take the given skews, an undecided one None and
+        counted; with zero, both inputs on ref_d."""
         name = f"seed{seed}_code{code}{'_zero' if zero else ''}_{next(self.names)}"
         folder = spice.folder(self.base, name)
         if self.netlists[seed] is not None:
             (folder / "cells.spice").write_text(self.netlists[seed])
         try:
-            values = spice.run(self.deck, folder, params=self.params(code, skews, zero))
+            values = spice.run(self.deck, folder, params=self.params(code, skews, zero, prior))
         except BenchError as error:
             log = folder / (Path(self.deck).stem + ".log")
             if log.is_file() and STALL.search(log.read_text()):
@@ -210,30 +252,66 @@ class Bench:
         if spice.need(values, "decision_points") < 20 * len(skews):
             raise BenchError(f"{name}: transient stopped early")
         wave = spice.waveforms(folder / "decisions.dat")
-        found = decisions(wave, self.env["vdd"], len(skews), strict=not zero)
+        found = decisions(wave, self.env["vdd"], len(skews), strict=False)
+        undecided = sum(1 for _, state in found if state is None)
+        if undecided:
+            say(f"{name}: {undecided} undecided at {READ * 1e9:g} ns")
+            with self.lock:
+                self.undecided += undecided
         if seed == 0 and code == CENTRE_CODE and not zero and self.power is None:
             self.power = supply_power(wave, self.env["vdd"], FIRST_EDGE)
         return found
 
-    def run(self, seed, code, skews):
-        """Decisions at the given skews; a run whose latch hung near balance is run once more
-        with every skew moved by half their spacing.
+    def run(self, seed, code, skews, prior="early"):
+        """Decisions at the given skews, in the given order; the cycles run upward after an early
+        warm-up or downward after a late one, so that each decision near the flip follows one of
+        the prior state named. A run whose solver stalled is counted and run once more with every
+        skew moved by half their spacing.
 
         The solver stalls when a skew lands within a few femtoseconds of the offset, where the
         latch stays balanced for hundreds of picoseconds.
         """
+        order = sorted(range(len(skews)), key=lambda index: skews[index], reverse=prior == "late")
+        ordered = [skews[index] for index in order]
         try:
-            return self.once(seed, code, skews)
+            found = self.once(seed, code, ordered, prior=prior)
         except Undecided as error:
+            with self.lock:
+                self.stalled += 1
             shift = (max(skews) - min(skews)) / (len(skews) - 1) / 2 if len(skews) > 1 else 0.1e-12
             say(f"seed {seed} code {code}: {error}; moving the skews by {shift * 1e12:.3f} ps")
-            return self.once(seed, code, [skew + shift for skew in skews])
+            found = self.once(seed, code, [skew + shift for skew in ordered], prior=prior)
+        out = [None] * len(skews)
+        for index, result in zip(order, found):
+            out[index] = result
+        return out
 
-    def offset(self, seed, code):
-        """Input-referred offset of one seed at one trim code."""
-        zero = offset_search(lambda skews: self.run(seed, code, skews))
-        say(f"seed {seed} code {code}: offset {zero * 1e12:+.2f} ps")
+    def offset(self, seed, code, prior="early", bracket=BRACKET, first=FIRST_COUNT, rounds=ROUNDS):
+        """Input-referred offset of one seed at one trim code after the prior decision named;
+        an offset outside the bracket is searched again over the wide bracket."""
+        try:
+            zero = offset_search(lambda skews: self.run(seed, code, skews, prior), bracket=bracket,
+                                 first=first, rounds=rounds)
+        except BenchError as error:
+            if "at the least skew" not in str(error) and "at the largest skew" not in str(error):
+                raise
+            say(f"seed {seed} code {code}: {error}; searching from {WIDE_BRACKET[0] * 1e12:+.0f} "
+                f"to {WIDE_BRACKET[1] * 1e12:+.0f} ps")
+            zero = offset_search(lambda skews: self.run(seed, code, skews, prior), bracket=WIDE_BRACKET)
+        say(f"seed {seed} code {code} after {prior}: offset {zero * 1e12:+.3f} ps")
         return zero
+
+    def seeded(self, seed):
+        """Offset of one seed at the centre code, from the bracket ends inward."""
+        return self.offset(seed, CENTRE_CODE, bracket=CENTRE_BRACKET, first=CENTRE_FIRST)
+
+    def centre(self, prior):
+        """Nominal offset at the centre code after the prior decision named, one round finer."""
+        return self.offset(0, CENTRE_CODE, prior, bracket=CENTRE_BRACKET, first=CENTRE_FIRST, rounds=CENTRE_ROUNDS)
+
+    def fine(self, code, centre):
+        """Nominal offset at one code, searched within FINE_HALF of where it is expected."""
+        return self.offset(0, code, bracket=(centre - FINE_HALF, centre + FINE_HALF), first=CENTRE_FIRST)
 
 
 def majority(states):
@@ -271,23 +349,39 @@ def measure_trim(bench, pool, codes=TRIM_CODES):
 
 
 def body():
-    """Offsets of the nominal netlist and the seeds at the centre code, then the trim."""
+    """Offsets of the nominal netlist and the seeds at the centre code, the trim, the hysteresis
+    and the auto-zero code."""
     bench = Bench(spice.corner())
     say(f"corner {bench.env['corner']}: code {CENTRE_CODE}, {len(SEEDS)} seeds, trim codes "
-        + ", ".join(str(code) for code in TRIM_CODES))
+        + ", ".join(str(code) for code in TRIM_CODES + FINE_CODES) + f", early read {READ * 1e9:g} ns after ref_d")
+    top = (1 << TRIM_BITS) - 1
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        trims = measure_trim(bench, pool)
-        seeded = list(pool.map(lambda seed: bench.offset(seed, CENTRE_CODE), SEEDS))
+        outer = [code for code in TRIM_CODES if code != CENTRE_CODE]
+        found = list(pool.map(lambda job: bench.centre(job) if job in WARM_SKEW else bench.offset(0, job),
+                              ["early", "late"] + outer))
+        after_early, after_late = found[:2]
+        trims = {CENTRE_CODE: after_early, **dict(zip(outer, found[2:]))}
+        slope = (trims[top] - trims[0]) / top
+        near = list(pool.map(lambda code: bench.fine(code, after_early + (code - CENTRE_CODE) * slope), FINE_CODES))
+        near = {CENTRE_CODE: after_early, **dict(zip(FINE_CODES, near))}
+        seeded = list(pool.map(bench.seeded, SEEDS))
     zeroed = zero_code(bench)
-    offsets = [trims[CENTRE_CODE]] + seeded
+    offsets = [after_early] + seeded
     span, step, reversals = trim_step(trims)
-    figure("offset_nominal_ps", trims[CENTRE_CODE] * 1e12)
+    wide_min, wide_max = step_spread(trims)
+    near_min, near_max = step_spread(near)
+    figure("offset_nominal_ps", after_early * 1e12)
     figure("offset_max_ps", measure.worst(offsets, "max") * 1e12)
     figure("offset_min_ps", measure.worst(offsets, "min") * 1e12)
+    figure("hysteresis_ps", hysteresis(after_early, after_late) * 1e12)
     figure("trim_span_ps", span * 1e12)
     figure("trim_step_ps", step * 1e12)
+    figure("trim_step_min_ps", min(wide_min, near_min) * 1e12)
+    figure("trim_step_max_ps", max(wide_max, near_max) * 1e12)
     figure("trim_reversals", reversals)
     figure("zero_code", zeroed)
+    figure("undecided", bench.undecided)
+    figure("stalled_runs", bench.stalled)
     if bench.power is None:
         raise BenchError("no nominal run at the centre code gave the power")
     figure("power_uw", bench.power * 1e6)

@@ -27,7 +27,7 @@ def decision_wave(skews, offset, first=sampler.FIRST_EDGE, step=1e-12):
     feedback = numpy.zeros_like(time_axis)
     early = numpy.zeros_like(time_axis)
     starts = [sampler.WARM_EDGE] + [first + k * sampler.PERIOD for k in range(len(skews))]
-    shifts = [sampler.WARM_SKEW] + list(skews)
+    shifts = [sampler.WARM_SKEW["early"]] + list(skews)
     for start, shift in zip(starts, shifts):
         window = (time_axis >= start - sampler.PERIOD / 4) & (time_axis < start + sampler.PERIOD / 2)
         reference = numpy.where(window, ramp(time_axis, start - 10e-12), reference)
@@ -128,11 +128,12 @@ def test_swapped_inputs_fail_the_search():
 
 # search
 
-@pytest.mark.parametrize("offset", [3.7e-12, -5.2e-12, 0.1e-12, 27e-12])
-def test_search_known_offset(offset):
+@pytest.mark.parametrize("offset, bracket", [(3.7e-12, sampler.BRACKET), (-5.2e-12, sampler.BRACKET),
+                                             (0.1e-12, sampler.CENTRE_BRACKET), (27e-12, sampler.WIDE_BRACKET)])
+def test_search_known_offset(offset, bracket):
     evaluate, calls = ideal(offset)
-    found = sampler.offset_search(evaluate)
-    width = 120e-12 / (sampler.FIRST_COUNT - 1) / (sampler.INNER_COUNT + 1) ** (sampler.ROUNDS - 1)
+    found = sampler.offset_search(evaluate, bracket=bracket)
+    width = (bracket[1] - bracket[0]) / (sampler.FIRST_COUNT - 1) / (sampler.INNER_COUNT + 1) ** (sampler.ROUNDS - 1)
     assert abs(found - offset) <= width / 2 + 1e-18
     assert len(calls) == sampler.ROUNDS
 
@@ -141,6 +142,12 @@ def test_search_reports_pin_skews():
     def evaluate(skews):
         return [(skew + 2e-12, skew < 0.0) for skew in skews]
     assert sampler.offset_search(evaluate) == pytest.approx(2e-12, abs=0.4e-12)
+
+
+def test_search_skips_undecided_points():
+    def evaluate(skews):
+        return [(skew, None if abs(skew - 2e-12) < 1e-12 else skew < 2e-12) for skew in skews]
+    assert sampler.offset_search(evaluate) == pytest.approx(2e-12, abs=1e-12)
 
 
 def test_search_outside_bracket():
@@ -225,13 +232,22 @@ def test_mismatch_missing_sampler():
         pfd_cp.mismatch_netlist(CELL.replace("sampler", "other"), 3, cells=sampler.MISMATCH_CELLS)
 
 
-# undecided runs
+# stalled runs and the prior decision
 
-def test_undecided_run_moves_the_skews():
+def stub():
+    """A bench without a netlist, for its run logic."""
     bench = object.__new__(sampler.Bench)
+    bench.undecided = 0
+    bench.stalled = 0
+    bench.lock = sampler.threading.Lock()
+    return bench
+
+
+def test_stalled_run_moves_the_skews_and_counts():
+    bench = stub()
     seen = []
 
-    def once(seed, code, skews):
+    def once(seed, code, skews, prior="early"):
         seen.append(list(skews))
         if len(seen) == 1:
             raise sampler.Undecided("balanced")
@@ -239,16 +255,114 @@ def test_undecided_run_moves_the_skews():
     bench.once = once
     bench.run(0, 16, [0.0, 1e-12, 2e-12])
     assert seen[1] == pytest.approx([0.5e-12, 1.5e-12, 2.5e-12])
+    assert bench.stalled == 1
 
 
-def test_undecided_twice_fails():
-    bench = object.__new__(sampler.Bench)
+def test_stalled_twice_fails():
+    bench = stub()
 
-    def once(seed, code, skews):
+    def once(seed, code, skews, prior="early"):
         raise sampler.Undecided("balanced")
     bench.once = once
     with pytest.raises(sampler.Undecided):
         bench.run(0, 16, [0.0, 1e-12])
+
+
+@pytest.mark.parametrize("prior, expected", [("early", [-2e-12, 0.0, 3e-12]), ("late", [3e-12, 0.0, -2e-12])])
+def test_run_orders_cycles_by_prior_and_answers_in_order(prior, expected):
+    bench = stub()
+    seen = []
+
+    def once(seed, code, skews, prior="early"):
+        seen.append((list(skews), prior))
+        return [(skew + 0.1e-12, skew < 1e-12) for skew in skews]
+    bench.once = once
+    found = bench.run(0, 16, [0.0, 3e-12, -2e-12], prior)
+    assert seen == [(expected, prior)]
+    assert found == [(pytest.approx(0.1e-12), True), (pytest.approx(3.1e-12), False), (pytest.approx(-1.9e-12), True)]
+
+
+def test_hysteresis_found_from_both_priors():
+    """A latch that keeps its last decision over 0.3 ps: the late-prior search, run downward,
+    flips 0.3 ps lower than the early-prior search, run upward."""
+    bench = stub()
+
+    def once(seed, code, skews, prior="early"):
+        last = prior == "early"
+        out = []
+        for skew in skews:
+            last = skew < (-0.7e-12 if last else -1.0e-12)
+            out.append((skew, last))
+        return out
+    bench.once = once
+    early = sampler.offset_search(lambda skews: bench.run(0, 16, skews, "early"), bracket=(-4e-12, 2e-12))
+    late = sampler.offset_search(lambda skews: bench.run(0, 16, skews, "late"), bracket=(-4e-12, 2e-12))
+    assert early == pytest.approx(-0.7e-12, abs=0.05e-12)
+    assert late == pytest.approx(-1.0e-12, abs=0.05e-12)
+    assert sampler.hysteresis(early, late) == pytest.approx(0.3e-12, abs=0.1e-12)
+    assert sampler.hysteresis(late, early) == pytest.approx(-0.3e-12, abs=0.1e-12)
+
+
+def test_hysteresis_rejects_non_finite():
+    with pytest.raises(BenchError, match="non-finite"):
+        sampler.hysteresis(float("nan"), 0.0)
+
+
+def test_params_reject_unknown_prior():
+    bench = object.__new__(sampler.Bench)
+    bench.env = {"vdd": VDD}
+    assert float(bench.params(16, [0.0], prior="late")["wskew"]) == pytest.approx(100e-12)
+    with pytest.raises(BenchError, match="prior"):
+        bench.params(16, [0.0], prior="sideways")
+
+
+def test_offset_widens_an_outside_bracket():
+    bench = stub()
+    seen = []
+
+    def once(seed, code, skews, prior="early"):
+        seen.append(list(skews))
+        return [(skew, skew < 40e-12) for skew in skews]
+    bench.once = once
+    assert bench.offset(0, 31) == pytest.approx(40e-12, abs=0.7e-12)
+    assert max(seen[0]) == pytest.approx(sampler.BRACKET[1])
+    assert max(seen[1]) == pytest.approx(sampler.WIDE_BRACKET[1])
+
+
+def test_undecided_counted_in_once(tmp_path, monkeypatch):
+    bench = stub()
+    bench.env = {"vdd": VDD}
+    bench.deck = sampler.DECK
+    bench.base = tmp_path
+    bench.names = iter(range(1, 100))
+    bench.netlists = {0: None}
+    bench.power = 1.0
+    wave = decision_wave([0.0, 5e-12], 1e-12)
+    wave["v(early)"] = numpy.where(wave["time"] > sampler.FIRST_EDGE + sampler.PERIOD / 2, VDD / 2, wave["v(early)"])
+    monkeypatch.setattr(sampler.spice, "folder", lambda base, name: tmp_path)
+    monkeypatch.setattr(sampler.spice, "run", lambda deck, folder, params: {"decision_points": 1000})
+    monkeypatch.setattr(sampler.spice, "waveforms", lambda path: wave)
+    found = bench.once(0, 16, [0.0, 5e-12])
+    assert [state for _, state in found] == [True, None]
+    assert bench.undecided == 1
+
+
+# step spread
+
+def test_step_spread_known_answer_in_either_order():
+    offsets = {0: -12e-12, 8: -6e-12, 16: 2e-12, 24: 10e-12, 31: 17e-12}
+    assert sampler.step_spread(offsets) == (pytest.approx(0.75e-12), pytest.approx(1e-12))
+    assert sampler.step_spread(dict(reversed(list(offsets.items())))) == (pytest.approx(0.75e-12), pytest.approx(1e-12))
+
+
+def test_step_spread_falling_step_is_smallest():
+    assert sampler.step_spread({15: 0.0, 16: -0.5e-12, 17: 1e-12})[0] == pytest.approx(-0.5e-12)
+
+
+@pytest.mark.parametrize("offsets", [{16: 0.0}, {15: 0.0, 16: float("nan")}])
+def test_step_spread_rejects(offsets):
+    with pytest.raises(BenchError):
+        sampler.step_spread(offsets)
 
 
 # auto-zero

@@ -68,19 +68,20 @@ Vdiv div_source 0 PWL(0 {vdd}
 Ndiv_p clk_div div_source vdd vdd pmos_rvt nfin=4 l=20n
 Ndiv_n clk_div div_source vss vss nmos_rvt nfin=4 l=20n
 
-* operating point with both inputs low
-* Guide the operating point: at ff, -40 C, code 24 it failed in gmin and
-* source stepping without these.
-.nodeset v(ref_d)=0 v(clk_div)=0 v(xsampler.clock1)={vdd} v(xsampler.clock2)=0
-.nodeset v(xsampler.clock3)={vdd} v(xsampler.clock)=0 v(xsampler.data1)={vdd}
-.nodeset v(zero)={vdd} v(xsampler.zero_n)=0 v(xsampler.data_zero)={vdd}
-.nodeset v(xsampler.clock_spare)={vdd} v(xsampler.data2)=0 v(xsampler.data3)={vdd} v(xsampler.data)=0
-.nodeset v(xsampler.data_n)={vdd} v(xsampler.out_n)={vdd} v(xsampler.out_p)={vdd}
-.nodeset v(xsampler.left)={vdd} v(xsampler.right)={vdd}
-.nodeset v(early)=0 v(xsampler.late)={vdd} v(early_n)={vdd}
-.nodeset v(xsampler.select0)={vdd-trim0} v(xsampler.select1)={vdd-trim1}
-.nodeset v(xsampler.select2)={vdd-trim2} v(xsampler.select3)={vdd-trim3}
-.nodeset v(xsampler.select4)={vdd-trim4}
+* initial state with both inputs low
+* Start the transient from these voltages without an operating point (uic): at ss, -40 C, with
+* mismatch seeds, the operating point failed in gmin and source stepping even with them as
+* nodesets. The warm-up edge pair sets every node before the counted decisions.
+.ic v(ref_d)=0 v(clk_div)=0 v(zero_source)=0 v(zero)={vdd} v(xsampler.zero_n)=0
+.ic v(xsampler.clock1)={vdd} v(xsampler.clock_spare)={vdd} v(xsampler.clock2)=0
+.ic v(xsampler.clock3)={vdd} v(xsampler.clock)=0 v(xsampler.clock_n)={vdd}
+.ic v(xsampler.data1)={vdd} v(xsampler.data_zero)={vdd} v(xsampler.data2)=0
+.ic v(xsampler.data3)={vdd} v(xsampler.data)=0 v(xsampler.data_n)={vdd}
+.ic v(xsampler.out_n)={vdd} v(xsampler.out_p)={vdd} v(xsampler.left)={vdd} v(xsampler.right)={vdd}
+.ic v(early)=0 v(xsampler.late)={vdd} v(early_n)={vdd}
+.ic v(xsampler.select0)={vdd-trim0} v(xsampler.select1)={vdd-trim1}
+.ic v(xsampler.select2)={vdd-trim2} v(xsampler.select3)={vdd-trim3}
+.ic v(xsampler.select4)={vdd-trim4}
 
 * sampler supply meter
 Vmeter vdd vdd_sampler 0
@@ -97,7 +98,7 @@ Cw_zero zero vss {cwire*cscale}
 Cw_early early vss {cwire*cscale}
 Cw_early_n early_n vss {cwire*cscale}
 
-.tran {tstep} {tstop} 0 {tmax}
+.tran {tstep} {tstop} 0 {tmax} uic
 
 .control
 set wr_singlescale
