@@ -99,7 +99,9 @@ Ndummy0 vdd data3 vdd vss nmos_rvt nfin=6 l=200n $ bit 0 off
 Ndummy1 vdd data3 vdd vss nmos_rvt nfin=12 l=200n $ bit 1 off
 Ndummy2 vdd data3 vdd vss nmos_rvt nfin=24 l=200n $ bit 2 off
 Ndummy3 vdd data3 vdd vss nmos_rvt nfin=48 l=200n $ bit 3 off
-Ndummy4 vss data3 vss vss nmos_rvt nfin=96 l=200n $ bit 4 on
+* Shorten bit 4 by 8 fins, about 1.3 ps: mismatch pulls the seeds' mean 0.7 to 1 ps below the
+* nominal, and the nominal falls 2.7 ps from ss, -40 C to ff, 125 C, 0.665 V.
+Ndummy4 vss data3 vss vss nmos_rvt nfin=88 l=200n $ bit 4 on, less 8 fins
 
 * sense amplifier
 Ntail tail clock vss vss nmos_rvt nfin=8 l=20n $ fast turn-on, so the aperture is short
