@@ -9,7 +9,7 @@ from pathlib import Path
 from spice import BenchError, cpu_minutes, figure, main, say
 
 ROOT = Path(__file__).resolve().parents[1]
-OUTPUT_BITS = 66
+OUTPUT_BITS = 67
 WATCH_CYCLES = 3000            # through the first lock, a hop and the second lock
 SAMPLES = 2 * WATCH_CYCLES + 1  # one in reset, then after each reference edge
 MAPPED_READS = 2 * 23          # CTRL to OFFSET and KBAND 0 to 15, after release and after the second lock

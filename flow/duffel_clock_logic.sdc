@@ -76,10 +76,10 @@ set control_outputs [get_ports {en preset clk_gate band[*] icp[*] locked}]
 set_output_delay -clock ref_clk -max 2000 $control_outputs
 set_output_delay -clock ref_clk -min 0 $control_outputs
 
-# Sampler trim
-# The trim leaves on the falling edge and must settle 1 ns before the next rising edge.
-set_output_delay -clock ref_clk -clock_fall -max 3000 [get_ports {trim[*]}]
-set_output_delay -clock ref_clk -clock_fall -min 0 [get_ports {trim[*]}]
+# Sampler trim and zero
+# The trim and zero leave on the falling edge and must settle 1 ns before the next rising edge.
+set_output_delay -clock ref_clk -clock_fall -max 3000 [get_ports {trim[*] sampler_zero}]
+set_output_delay -clock ref_clk -clock_fall -min 0 [get_ports {trim[*] sampler_zero}]
 
 # Divider ratio
 # The divider takes the ratio within 1 ns of clk_div.

@@ -17,6 +17,7 @@ module duffel_clock_logic (
     output logic [4:0]  div_ctrl,
     output logic [7:0]  dtc_code,
     output logic [4:0]  trim,
+    output logic        sampler_zero,
     output logic        locked
 );
 
@@ -64,6 +65,10 @@ module duffel_clock_logic (
     logic                  null_resume;
     logic                  null_run;
     logic                  nulled;
+    logic                  en_before;
+    logic                  zero_start;
+    logic                  zeroed;
+    logic [5:0]            zero_code;
     logic signed [5:0]     offset;
     logic                  offset_valid;
     logic                  monitor_enable;
@@ -84,7 +89,7 @@ module duffel_clock_logic (
         .ref_clk, .rst_n(rst_ref_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .pslverr, .locked, .lol_set, .slip_set, .cal_fail, .search_fail, .busy, .band, .gain, .enable,
         .hop, .lms_enable, .n_word, .f_word, .icp_k, .icp_override, .override, .gain_load,
-        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid, .monitor_edges,
+        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid, .zeroed, .zero_code, .monitor_edges,
         .monitor_low, .monitor_high, .monitor_valid, .monitor_enable, .monitor_restart, .monitor_width,
         .monitor_tolerance
     );
@@ -127,15 +132,26 @@ module duffel_clock_logic (
     // stalls LMS and trips its duty check. One code a 64-cycle window keeps early high about
     // half the time, and a dither that slow does not follow the residue pattern.
     offset_monitor offset_null (
-        .ref_clk, .rst_n(rst_ref_n), .restart(null_start), .resume(null_resume), .enable(null_run),
-        .early, .trim, .nulled, .offset, .valid(offset_valid)
+        .ref_clk, .rst_n(rst_ref_n), .zero_start, .restart(null_start), .resume(null_resume),
+        .enable(null_run), .early, .trim, .nulled, .zeroing(sampler_zero), .zeroed, .zero_code, .offset,
+        .valid(offset_valid)
     );
 
+    // Zero the sampler at each start
+    // Start as en rises, in the bias wait; the zero's 13 windows (845 cycles) end before the
+    // first lock, and no hop passes through OFF, so a hop pays nothing.
+    always_ff @(posedge ref_clk or negedge rst_ref_n) begin
+        if (!rst_ref_n) en_before <= 1'b0;
+        else            en_before <= en;
+    end
+    assign zero_start = en && !en_before;
+
     // Learn the DTC gain while locked on a fraction
+    // Hold the update while the sampler is zeroed: its early then says nothing of the loop.
     dtc_gain #(.RESET_GAIN(RESET_GAIN), .RESET_WORD({RESET_N, RESET_F})) calibration (
         .ref_clk, .rst_n(rst_ref_n), .load(gain_load), .load_value(gain_load_value),
         .word({n_active, f_active}), .clear(cal_clear),
-        .enable(locked && lms_enable && f_active != '0), .mu, .early, .residue, .gain, .cal_fail
+        .enable(locked && lms_enable && f_active != '0 && !sampler_zero), .mu, .early, .residue, .gain, .cal_fail
     );
 
     // Accumulate and code the delay

@@ -29,6 +29,8 @@ module regs #(
     input  logic [4:0]  trim,
     input  logic signed [5:0] offset,
     input  logic        offset_valid,
+    input  logic        zeroed,
+    input  logic [5:0]  zero_code,
     input  logic [15:0] monitor_edges,
     input  logic        monitor_low,
     input  logic        monitor_high,
@@ -174,7 +176,7 @@ module regs #(
                                    locked};
                 FMON:    prdata = {monitor_tolerance, 1'b0, monitor_valid, monitor_high, monitor_low,
                                    monitor_width, monitor_edges};
-                OFFSET:  prdata = {15'd0, offset_valid, offset_field, 3'd0, trim};
+                OFFSET:  prdata = {8'd0, zero_code, zeroed, offset_valid, offset_field, 3'd0, trim};
                 default: prdata = kband_word ? {24'd0, kband_table[kband_index]} : '0;
             endcase
         end

@@ -19,13 +19,13 @@ module reset_tb;
     logic [31:0] pwdata = 32'h0;
     logic clk_div = 0, ref_d = 0, early = 0;
     logic [31:0] prdata;
-    logic pready, pslverr, en, preset, clk_gate, locked;
+    logic pready, pslverr, en, preset, clk_gate, locked, sampler_zero;
     logic [3:0] band;
     logic [5:0] icp;
     logic [4:0] div_ctrl, trim;
     logic [7:0] dtc_code;
-    logic [65:0] outputs;
-    logic [65:0] unknown = '0;
+    logic [66:0] outputs;
+    logic [66:0] unknown = '0;
     int samples = 0;
     int mapped_reads = 0;
     int locks = 0;
@@ -34,7 +34,7 @@ module reset_tb;
     duffel_clock_logic dut (.*);
 
     assign outputs = {prdata, pready, pslverr, en, preset, clk_gate, band, icp, div_ctrl, dtc_code,
-                      trim, locked};
+                      trim, sampler_zero, locked};
 
     // Drive every clock
     // Let clk_div follow ref_d, as a locked loop's divider does, so that the logic locks.

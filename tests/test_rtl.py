@@ -22,7 +22,7 @@ PORTS = [
     ("output", 1, "pready"), ("output", 1, "pslverr"), ("input", 1, "clk_div"), ("input", 1, "ref_d"),
     ("input", 1, "early"), ("output", 1, "en"), ("output", 1, "preset"), ("output", 1, "clk_gate"),
     ("output", 4, "band"), ("output", 6, "icp"), ("output", 5, "div_ctrl"), ("output", 8, "dtc_code"),
-    ("output", 5, "trim"), ("output", 1, "locked"),
+    ("output", 5, "trim"), ("output", 1, "sampler_zero"), ("output", 1, "locked"),
 ]
 
 
@@ -150,15 +150,15 @@ def test_reset_bench_fails_without_icarus(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "",
-    "reset_tb: output_bits 66 samples 6001 mapped_reads 46 locks 2 unknown_outputs\n",
-    "reset_tb: output_bits 66 samples 401 mapped_reads 46 locks 2 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 6000 mapped_reads 46 locks 2 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 6001 mapped_reads 23 locks 2 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 6001 mapped_reads 46 locks 1 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 6001 mapped_reads 46 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 401 mapped_reads 23 unknown_outputs 0\n",
-    "reset_tb: output_bits 65 samples 6001 mapped_reads 46 locks 2 unknown_outputs 0\n",
-    "reset_tb: output_bits 66 samples 6001 mapped_reads 46 locks 2 unknown_outputs 0\n" * 2,
+    "reset_tb: output_bits 67 samples 6001 mapped_reads 46 locks 2 unknown_outputs\n",
+    "reset_tb: output_bits 67 samples 401 mapped_reads 46 locks 2 unknown_outputs 0\n",
+    "reset_tb: output_bits 67 samples 6000 mapped_reads 46 locks 2 unknown_outputs 0\n",
+    "reset_tb: output_bits 67 samples 6001 mapped_reads 23 locks 2 unknown_outputs 0\n",
+    "reset_tb: output_bits 67 samples 6001 mapped_reads 46 locks 1 unknown_outputs 0\n",
+    "reset_tb: output_bits 67 samples 6001 mapped_reads 46 unknown_outputs 0\n",
+    "reset_tb: output_bits 67 samples 401 mapped_reads 23 unknown_outputs 0\n",
+    "reset_tb: output_bits 66 samples 6001 mapped_reads 46 locks 2 unknown_outputs 0\n",
+    "reset_tb: output_bits 67 samples 6001 mapped_reads 46 locks 2 unknown_outputs 0\n" * 2,
 ])
 def test_reset_summary_must_be_whole(text):
     with pytest.raises(BenchError):
@@ -166,23 +166,34 @@ def test_reset_summary_must_be_whole(text):
 
 
 def test_reset_summary_is_read():
-    assert reset.unknown_outputs("sampled\nreset_tb: output_bits 66 samples 6001 mapped_reads 46 locks 2 "
+    assert reset.unknown_outputs("sampled\nreset_tb: output_bits 67 samples 6001 mapped_reads 46 locks 2 "
                                  "unknown_outputs 3\n") == 3
 
 
-# Early high from trim FLIP on puts the threshold at FLIP - 0.5, so the trim alternates
-# between FLIP - 1 and FLIP and each read is a tie, rounded away from the centre code
-@pytest.mark.parametrize("flip, offset, valid", [(21, 5, 1), (12, -5, 1), (17, 1, 1), (16, -1, 1), (6, -11, 1),
-                                                 (32, 15, 0), (0, -16, 0)])
-def test_offset_monitor_alone(tmp_path, flip, offset, valid):
-    print(f"early high from trim {flip} on: OFFSET {offset}, VALID {valid}")
+# Early high from trim FLIP on, or ZERO_FLIP on while zeroed, puts each threshold half a step below
+# its code, so each trim alternates between the code and the one below, and OFFSET is the difference
+@pytest.mark.parametrize("flip, zero_flip, offset, valid, zeroed",
+                         [(21, 16, 5, 1, 1), (12, 16, -4, 1, 1), (17, 16, 1, 1, 1), (16, 16, 0, 1, 1),
+                          (6, 16, -10, 1, 1), (21, 12, 9, 1, 1), (16, 22, -6, 1, 1), (32, 16, 16, 0, 1),
+                          (0, 16, -16, 0, 1), (16, 32, -16, 0, 0), (16, 0, 16, 0, 0)])
+def test_offset_monitor_alone(tmp_path, flip, zero_flip, offset, valid, zeroed):
+    print(f"early high from trim {flip} on, and from {zero_flip} on while zeroed: OFFSET {offset}, VALID {valid}, "
+          f"ZEROED {zeroed}")
     need("iverilog")
     need("vvp")
-    (tmp_path / "offset_tb.sv").write_text(OFFSET_TESTBENCH.replace("FLIP", str(flip)))
+    bench = OFFSET_TESTBENCH.replace("ZERO_FLIP", str(zero_flip)).replace("FLIP", str(flip))
+    (tmp_path / "offset_tb.sv").write_text(bench)
     compiled = run(["iverilog", "-g2012", "-s", "offset_tb", "-o", tmp_path / "offset",
                     tmp_path / "offset_tb.sv", ROOT / "rtl/offset_monitor.sv"])
     assert compiled.returncode == 0
     result = run(["vvp", "-n", tmp_path / "offset"], timeout=60)
+    zero = re.search(r"^offset_tb: zeroing (\d+) for (\d+) zeroed (\d+) zero (\d+) valid (\d+) nulled (\d+)$",
+                     result.stdout, re.MULTILINE)
+    assert zero, "the testbench printed no zero summary"
+    held, cycles, flag, code, before, nulled = (int(group) for group in zero.groups())
+    # Five search and eight mean windows of 65 edges
+    assert held == 0 and cycles == 13 * 65 and flag == zeroed and before == 0 and nulled == 0
+    assert code == (2 * zero_flip - 1 if zeroed else (62 if zero_flip > 31 else 0))
     found = re.search(r"^offset_tb: nulled (\d+) after (\d+) trim (\d+) offset (-?\d+) valid (\d+)$",
                       result.stdout, re.MULTILINE)
     assert found, "the testbench printed no summary"
@@ -190,7 +201,7 @@ def test_offset_monitor_alone(tmp_path, flip, offset, valid):
     # Five windows of 65 edges, plus the restart edge and one edge to read the flag
     assert nulled == 1 and after == 5 * 65 + 2
     assert steps == offset and flag == valid
-    assert trim in (flip - 1, flip) if valid else trim == (31 if flip > 31 else 0)
+    assert trim in (flip - 1, flip) if 0 < flip < 32 else trim == (31 if flip > 31 else 0)
     resumed = re.search(r"^offset_tb: resumed trim (\d+) from (\d+) nulled (\d+) valid (\d+) then (\d+) offset (-?\d+)$",
                         result.stdout, re.MULTILINE)
     assert resumed, "the testbench printed no resume summary"
@@ -198,6 +209,24 @@ def test_offset_monitor_alone(tmp_path, flip, offset, valid):
     print(f"resumed: trim {trim} from {kept}, nulled {nulled}, VALID {before} then {later}, OFFSET {steps}")
     assert abs(trim - kept) <= 1 and nulled == 1 and before == 0
     assert later == valid and steps == offset
+
+
+def test_offset_monitor_without_a_zero_is_not_valid(tmp_path):
+    print("no zero before the search: VALID stays low, ZEROED low, ZERO at mid code")
+    need("iverilog")
+    need("vvp")
+    bench = OFFSET_TESTBENCH.replace("ZERO_FLIP", "16").replace("FLIP", "21").replace("zero_start <= 1;", "")
+    (tmp_path / "offset_tb.sv").write_text(bench)
+    compiled = run(["iverilog", "-g2012", "-s", "offset_tb", "-o", tmp_path / "offset",
+                    tmp_path / "offset_tb.sv", ROOT / "rtl/offset_monitor.sv"])
+    assert compiled.returncode == 0
+    result = run(["vvp", "-n", tmp_path / "offset"], timeout=60)
+    zero = re.search(r"^offset_tb: zeroing (\d+) for (\d+) zeroed (\d+) zero (\d+)", result.stdout, re.MULTILINE)
+    found = re.search(r"^offset_tb: nulled (\d+) after (\d+) trim (\d+) offset (-?\d+) valid (\d+)$",
+                      result.stdout, re.MULTILINE)
+    assert zero and found, "the testbench printed no summary"
+    assert [int(group) for group in zero.groups()] == [0, 0, 0, 32]
+    assert int(found.group(1)) == 1 and int(found.group(5)) == 0
 
 
 MONITOR_MUTANTS = sorted((ROOT / "tests/mutants/frequency_monitor").glob("*.patch"))
@@ -242,33 +271,48 @@ def test_monitor_mutant_fails(tmp_path, patch):
     assert failures > 0 and checks == MONITOR_CHECKS
 
 
-# Offset monitor against a sampler whose early is high from one trim code on
+# Offset monitor against a sampler whose early is high from one trim code on, another while zeroed
 OFFSET_TESTBENCH = r"""// Offset monitor testbench
 
 `timescale 1ns/1ps
 
 module offset_tb;
 
-    logic ref_clk = 0, rst_n = 0, restart = 0, resume = 0, enable = 0, early;
+    logic ref_clk = 0, rst_n = 0, zero_start = 0, restart = 0, resume = 0, enable = 0, early;
     logic [4:0] trim;
-    logic nulled, valid;
+    logic nulled, valid, zeroing, zeroed;
+    logic [5:0] zero_code;
     logic signed [5:0] offset;
-    int cycles = 0, nulled_after = -1;
+    int cycles = 0, nulled_after = -1, zero_cycles = 0;
     logic [4:0] kept, resumed_trim;
     logic resumed_valid;
 
     offset_monitor dut (.*);
 
     always #2 ref_clk = !ref_clk;
-    assign early = int'(trim) >= FLIP;
+    assign early = zeroing ? int'(trim) >= ZERO_FLIP : int'(trim) >= FLIP;
 
-    always @(negedge ref_clk) if (enable) begin
-        cycles++;
-        if (nulled && nulled_after < 0) nulled_after = cycles;
+    always @(negedge ref_clk) begin
+        if (zeroing) zero_cycles++;
+        if (enable) begin
+            cycles++;
+            if (nulled && nulled_after < 0) nulled_after = cycles;
+        end
     end
 
     initial begin
+        // Zero first, with the loop's search asked for in the middle and held off
         #5 rst_n = 1;
+        @(posedge ref_clk) zero_start <= 1;
+        @(posedge ref_clk) zero_start <= 0;
+        repeat (300) @(posedge ref_clk);
+        @(posedge ref_clk) restart <= 1;
+        @(posedge ref_clk) restart <= 0;
+        repeat (13 * 65) @(posedge ref_clk);
+        $display("offset_tb: zeroing %0d for %0d zeroed %0d zero %0d valid %0d nulled %0d", zeroing, zero_cycles,
+                 zeroed, zero_code, valid, nulled);
+
+        // Search and follow the loop
         @(posedge ref_clk) begin restart <= 1; enable <= 1; end
         @(posedge ref_clk) restart <= 0;
         repeat (5 * 65 + 20 * 65) @(posedge ref_clk);
@@ -320,7 +364,7 @@ module sequence_tb;
     logic [7:0] paddr = 0;
     logic [31:0] pwdata = 0, prdata;
     logic pready, pslverr, clk_div = 0, ref_d = 0, early = 0;
-    logic en, preset, clk_gate, locked;
+    logic en, preset, clk_gate, locked, sampler_zero;
     logic [3:0] band;
     logic [5:0] icp;
     logic [4:0] div_ctrl, trim;
@@ -364,13 +408,13 @@ module sequence_tb;
     // Sample the skew left by the code as the sampler would
     // The skew in DTC steps is the applied code less the needed delay (1 - r) x G. The loop
     // centres its mean, the sampler carries a planted offset, and each trim code moves its
-    // threshold by 1 ps, trim_step DTC steps.
+    // threshold by 1 ps, trim_step DTC steps. While zeroed both inputs are ref_d, so no skew.
     always @(posedge ref_d) begin
         real skew;
         logic sampled;
         skew = real'(dtc_code) - (1.0 - dut.modulation.residue / 65536.0) * true_gain;
         skew_mean = skew_mean + (skew - skew_mean) / 64.0;
-        sampled = skew - skew_mean + (real'(trim) - 16.0) * trim_step + sampler_offset > 0.0;
+        sampled = (sampler_zero ? 0.0 : skew - skew_mean) + (real'(trim) - 16.0) * trim_step + sampler_offset > 0.0;
         early <= #40 (forced_early >= 0) ? forced_early[0] : sampled;
     end
 
@@ -464,7 +508,7 @@ module sequence_tb;
         expect_read(8'h08, 32'hffffffff, 32'h00001220, "ICP");
         expect_read(8'h0c, 32'hffffffff, 32'h0000047c, "DTC");
         expect_read(8'h14, 32'hffffffff, 32'h010a0000, "FMON");
-        expect_read(8'h18, 32'hffffffff, 32'h10, "OFFSET");
+        expect_read(8'h18, 32'hffffffff, 32'h00800010, "OFFSET");
         expect_read(8'h20, 32'hffffffff, 32'd35, "KBAND 0");
         expect_read(8'h5c, 32'hffffffff, 32'd19, "KBAND 15");
         read(8'h1c, data, error);
@@ -494,9 +538,11 @@ module sequence_tb;
               $abs(real'(data[7:0]) - true_gain) <= 0.02 * true_gain);
         expect_read(8'h10, 32'h0000000f, 32'h1, "STATUS locked, no LOL, no CAL_FAIL");
         read(8'h18, data, error);
-        check($sformatf("OFFSET %0d steps, VALID %0d, trim %0d against %.2f planted", $signed(data[15:8]),
-                        data[16], data[4:0], -sampler_offset / trim_step),
-              data[16] && $abs(real'($signed(data[15:8])) + sampler_offset / trim_step) <= 1.0
+        check($sformatf("OFFSET %0d steps, VALID %0d, ZEROED %0d, ZERO %.1f, trim %0d against 0 with %.2f planted",
+                        $signed(data[15:8]), data[16], data[17], data[23:18] / 2.0, data[4:0],
+                        -sampler_offset / trim_step),
+              data[16] && data[17] && $abs(real'($signed(data[15:8]))) <= 1.0
+              && $abs(data[23:18] / 2.0 - 16.0 + sampler_offset / trim_step) <= 1.0
               && data[4:0] >= 5'd10 && data[4:0] <= 5'd13);
 
         // Learn again at F = 0.5
