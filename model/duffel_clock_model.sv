@@ -13,6 +13,7 @@ module duffel_clock_model
     input  logic       en,
     input  logic       preset,
     input  logic [4:0] trim,
+    input  logic       sampler_zero,
     input  real        temperature,
     input  logic       divider_stop,
     output logic       ref_d,
@@ -58,7 +59,7 @@ module duffel_clock_model
     );
 
     sampler_model sampler (
-        .ref_d(ref_d), .clk_div(clk_div), .trim(trim), .early(early)
+        .ref_d(ref_d), .clk_div(clk_div), .zero(sampler_zero), .trim(trim), .early(early)
     );
 
 endmodule

@@ -10,9 +10,12 @@ module sampler_model
 ) (
     input  logic       ref_d,
     input  logic       clk_div,
+    input  logic       zero,
     input  logic [4:0] trim,
     output logic       early
 );
+
+    localparam real TIE = 1e-18;
 
     real divider_edge = -1.0;
 
@@ -27,8 +30,13 @@ module sampler_model
                                   + sampler_offset;
         assert (decision > 0.0) else $fatal(1, "sampler decision time %g s", decision);
         #(decision * 1e12);
-        early = (divider_edge + PATH_DELAY <= now())
-                && (divider_edge + PATH_DELAY > now() - 0.5 / fref);
+        // Compare the delays while zeroed, since both inputs are this ref_d edge
+        // Two equal edge times may round apart in seconds, so compare the margin instead, and
+        // resolve a tie by turns, as a balanced latch resolves at random: a fixed answer would
+        // move the zero's mean by half a step.
+        if (zero) early = decision > PATH_DELAY + TIE || (decision >= PATH_DELAY - TIE && !early);
+        else      early = (divider_edge + PATH_DELAY <= now())
+                          && (divider_edge + PATH_DELAY > now() - 0.5 / fref);
     end
 
     initial early = 1'b0;

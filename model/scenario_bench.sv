@@ -15,7 +15,7 @@ module scenario_bench;
     logic        pready, pslverr;
 
     // Logic outputs
-    logic        en, preset, clk_gate, locked;
+    logic        en, preset, clk_gate, locked, sampler_zero;
     logic [3:0]  band, model_band;
     logic [5:0]  icp;
     logic [4:0]  div_ctrl, trim;
@@ -36,12 +36,13 @@ module scenario_bench;
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
         .clk_div(clk_div), .ref_d(ref_d), .early(early),
         .en(en), .preset(preset), .clk_gate(clk_gate), .band(band), .icp(icp),
-        .div_ctrl(div_ctrl), .dtc_code(dtc_code), .trim(trim), .locked(locked)
+        .div_ctrl(div_ctrl), .dtc_code(dtc_code), .trim(trim), .sampler_zero(sampler_zero),
+        .locked(locked)
     );
 
     duffel_clock_model model (
         .ref_clk(ref_clk), .dtc_code(dtc_code), .div_ctrl(div_ctrl), .icp(icp), .band(model_band),
-        .en(en), .preset(preset), .trim(trim), .temperature(temperature),
+        .en(en), .preset(preset), .trim(trim), .sampler_zero(sampler_zero), .temperature(temperature),
         .divider_stop(divider_stop),
         .ref_d(ref_d), .clk_div(clk_div), .early(early)
     );
@@ -70,6 +71,7 @@ module scenario_bench;
     always @(en)       $display("trace %.12e en %0d", now(), en);
     always @(band)     $display("trace %.12e band %0d", now(), band);
     always @(icp)      $display("trace %.12e icp %0d", now(), icp);
+    always @(sampler_zero) $display("trace %.12e zero %0d", now(), sampler_zero);
 
     // Print the sampler trim apart, since it follows by a code a window in lock
     always @(trim) $display("trim %.12e %0d", now(), trim);
@@ -173,6 +175,7 @@ module scenario_bench;
                 "clk_gate": value = clk_gate;
                 "preset":   value = preset;
                 "en":       value = en;
+                "zero":     value = sampler_zero;
                 default:    fail($sformatf("wait_level: unknown output %s", name));
             endcase
             if (value == 1'(level)) break;

@@ -122,21 +122,22 @@ def test_missing_trim_step_fails(folder, tmp_path):
         runner.simulate(folder, edited(tmp_path, drop=("sampler_trim_step",)), ["finish"], "missing_trim")
 
 
-# The trim alternates between two codes, and OFFSET rounds the tie away from the centre code
+# The auto-zero takes the sampler's own offset into ZERO, and OFFSET reads the loop's, here none
 @pytest.mark.parametrize("trim_step, expected", [(1e-12, -5), (2e-12, -3)])
-def test_trim_step_scales_the_offset(folder, tmp_path, trim_step, expected):
-    print(f"a 4.5 ps sampler offset at {trim_step * 1e12:g} ps a trim step reads {expected} steps at 18.0")
+def test_trim_step_scales_the_zero(folder, tmp_path, trim_step, expected):
+    print(f"a 4.5 ps sampler offset at {trim_step * 1e12:g} ps a trim step: ZERO {16 + expected + 0.5:g}, "
+          f"OFFSET 0 at 18.0")
     path = edited(tmp_path, drop=("sampler_offset", "sampler_trim_step"),
                   add=("sampler_offset 4.5e-12", f"sampler_trim_step {trim_step}"))
     script = runner.start(18, 0) + ["run 3000", f"read {runner.OFFSET}", "finish"]
     run = runner.simulate(folder, path, script, f"trim_{expected}")
     run.waited(0)
-    value = run.reads[0][1]
-    steps = ((value >> 8) & 0xFF) - (256 if value & 0x8000 else 0)
-    print(f"OFFSET {value:#x}: {steps} steps, trim {value & 0x1F}, VALID {(value >> 16) & 1}")
-    assert (value >> 16) & 1
-    assert steps == expected
-    assert value & 0x1F in (16 + expected, 17 + expected)
+    fields = runner.offset_fields(run.reads[0][1])
+    print(f"OFFSET {run.reads[0][1]:#x}: {fields}")
+    assert fields["valid"] and fields["zeroed"]
+    assert fields["steps"] == 0
+    assert fields["zero"] == 2 * (16 + expected) + 1
+    assert fields["trim"] in (16 + expected, 17 + expected)
 
 
 def test_unknown_record_fails(folder, tmp_path):
