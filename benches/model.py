@@ -438,6 +438,21 @@ def sampler_figures(env):
     return offset, step
 
 
+def offset_row(path, folder):
+    """OFFSET's worst error in trim steps against detector offsets planted in the pump tables, with the
+    sampler's offset and trim step of the parameter file; its CPU minutes printed."""
+    start = spice.cpu_minutes()
+    result = run_model("offset_error", path, folder)
+    for planted, steps, error, skew in zip(result["planted_ps"], result["offset_steps"],
+                                           result["offset_errors_steps"], result["mean_skew_ps"]):
+        say(f"offset planted {planted:+.1f} ps: OFFSET {steps:+.0f} steps, error {error:+.3f} steps "
+            f"({error * result['trim_step_ps']:+.3f} ps), mean detector skew {skew:+.2f} ps")
+    worst = need(result, "offset_error_steps")
+    say(f"offset row: worst error {worst:.3f} steps, {need(result, 'offset_error_ps'):.3f} ps, at a trim step of "
+        f"{result['trim_step_ps']:.3f} ps, in {spice.cpu_minutes() - start:.2f} CPU minutes")
+    figure("offset_error_steps", worst)
+
+
 # model
 
 def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay, sampling):
@@ -604,6 +619,7 @@ def full(env, base):
     figure("hop_settle_us", need(hopped, "hop_settle_us"))
     figure("hop_locked_us", need(hopped, "hop_locked_us"))
     figure("hop_locked_ppm", need(hopped, "hop_locked_ppm"))
+    offset_row(path, folder)
     targets = sorted({START_HZ, worst_target})
     ramps = [run_model("thermal", path, folder, target_hz=target) for target in targets]
     for name, value in worse_thermal(ramps[0], ramps[-1]).items():

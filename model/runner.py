@@ -459,7 +459,142 @@ def frac_spur(params, folder, target_hz=4.05e9, converge=50000, cycles=65536):
     return result
 
 
-SCENARIOS = {"step": step, "hop": hop, "lock_window": lock_window, "thermal": thermal, "frac_spur": frac_spur}
+def pump_balance(points):
+    """Skew at which a pump table of (skew, charge) falls through zero, by linear interpolation."""
+    points = sorted(points)
+    for (s0, q0), (s1, q1) in zip(points, points[1:]):
+        if q0 >= 0 >= q1 and q0 != q1:
+            return s0 + (s1 - s0) * q0 / (q0 - q1)
+    raise ModelError("the pump table does not fall through zero")
+
+
+def pump_shifted(points, delay):
+    """A pump table with its charge curve moved later by a delay, on the same skews, straight beyond its ends."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise ModelError("a pump table holds fewer than two points")
+    moved = []
+    for skew, _ in points:
+        at = skew - delay
+        index = min(max(sum(1 for s, _ in points if s <= at) - 1, 0), len(points) - 2)
+        (s0, q0), (s1, q1) = points[index], points[index + 1]
+        moved.append((skew, q0 + (q1 - q0) * (at - s0) / (s1 - s0)))
+    return moved
+
+
+def plant_offset(params, planted_s, path, passes=4):
+    """A copy of a parameter file whose pump tables each fall through zero at the planted skew.
+
+    Each table at one temperature and Vc moves alone; a moved table is read again at its own skews,
+    so the shift is corrected until the resampled table's zero sits within 1 fs of the planted skew.
+    """
+    module = parameter_module()
+    if not Path(params).is_file():
+        raise ModelError(f"parameter file {params} is missing")
+    try:
+        records = module.read(params, scope=None)
+    except module.ParameterError as exc:
+        raise ModelError(f"parameter file {params}: {exc}") from exc
+    tables = {}
+    for temperature, vc, skew, charge in records["pump"]:
+        tables.setdefault((temperature, vc), []).append((skew, charge))
+    rows = []
+    for (temperature, vc), points in tables.items():
+        delay, moved = 0.0, sorted(points)
+        for _ in range(passes):
+            delay += planted_s - pump_balance(moved)
+            moved = pump_shifted(points, delay)
+        if abs(pump_balance(moved) - planted_s) > 1e-15:
+            raise ModelError(f"pump at {temperature:g} C, {vc:g} V: zero at {pump_balance(moved) * 1e12:.4f} ps, "
+                             f"not {planted_s * 1e12:.4f}")
+        rows += [(temperature, vc, skew, charge) for skew, charge in moved]
+    records["pump"] = rows
+    try:
+        module.write(path, records, comments=[f"pump offset planted at {planted_s * 1e12:+.3f} ps"],
+                     scope=module.scope_of(records))
+    except module.ParameterError as exc:
+        raise ModelError(f"planted parameter file: {exc}") from exc
+    return Path(path)
+
+
+def offset_fields(value):
+    """TRIM, the signed OFFSET in trim steps, VALID, ZEROED and ZERO in half steps of an OFFSET read."""
+    if not isinstance(value, int) or not 0 <= value < 1 << 32:
+        raise ModelError(f"OFFSET read {value!r} is not a 32-bit word")
+    if value & 0xE0 or value >> 24:
+        raise ModelError(f"OFFSET read {value:#x} sets a bit that holds no field")
+    steps = (value >> 8) & 0xFF
+    return {"trim": value & 0x1F, "steps": steps - 256 if steps & 0x80 else steps, "valid": (value >> 16) & 1,
+            "zeroed": (value >> 17) & 1, "zero": (value >> 18) & 0x3F}
+
+
+def offset_errors(readings, planted_s, step_s):
+    """Error of each OFFSET read in trim steps against its planted offset, and the worst in magnitude.
+
+    readings holds the OFFSET words in the order of planted_s; a read without VALID or ZEROED is no
+    figure and fails.
+    """
+    if len(readings) != len(planted_s) or not readings:
+        raise ModelError(f"{len(readings)} OFFSET reads for {len(planted_s)} planted offsets")
+    if not step_s > 0 or not math.isfinite(step_s):
+        raise ModelError(f"trim step {step_s!r} is not a positive number")
+    errors = []
+    for value, planted in zip(readings, planted_s):
+        fields = offset_fields(value)
+        if not fields["valid"] or not fields["zeroed"]:
+            raise ModelError(f"OFFSET {value:#x} at {planted * 1e12:+g} ps: VALID {fields['valid']}, "
+                             f"ZEROED {fields['zeroed']}")
+        errors.append(fields["steps"] - planted / step_s)
+    return errors, max(errors, key=abs)
+
+
+def offset_error(params, folder, planted_ps=(-10.0, -5.0, 0.0, 5.0, 10.0), target_hz=4.05e9, settle=3000,
+                 cycles=256):
+    """Error of OFFSET in trim steps against detector offsets planted in the pump tables.
+
+    Each planted offset runs from reset, so the auto-zero takes the sampler's own offset first; OFFSET is
+    read after the loop has held lock for settle cycles, and the detector's mean skew over a record of
+    cycles is printed beside it.
+    """
+    need_full(params, "offset_error")
+    planted_ps = list(planted_ps) if isinstance(planted_ps, (list, tuple)) else [planted_ps]
+    n, f = word(target_hz)
+    step_s = parameter_module().read(params, scope=None)["sampler_trim_step"][0][0]
+    readings, skews = [], []
+    for planted in planted_ps:
+        name = f"offset_{planted:+.1f}ps"
+        path = plant_offset(params, planted * 1e-12, Path(folder) / f"{name}.txt")
+        script = start(n, f) + [f"run {int(settle)}", "record RECORD", f"run {int(cycles)}", "record off",
+                                f"read {OFFSET}", f"read {STATUS}", "finish"]
+        run = simulate(folder, path, script, name)
+        run.waited(0)
+        values = [value for address, value, _, _ in run.reads if address == OFFSET]
+        states = [value for address, value, _, _ in run.reads if address == STATUS]
+        if len(values) != 1 or len(states) != 1 or not states[0] & LOCKED:
+            raise ModelError(f"{name}: {len(values)} OFFSET reads, STATUS {states}: not locked at the read")
+        paired = records(run)[:, 2]
+        paired = paired[numpy.isfinite(paired)]
+        if len(paired) < int(cycles) // 2:
+            raise ModelError(f"{name}: {len(paired)} detector pairs in {int(cycles)} cycles")
+        readings.append(values[0])
+        skews.append(float(numpy.mean(paired)) * 1e12)
+        fields = offset_fields(values[0])
+        say(f"planted {planted:+.1f} ps ({planted * 1e-12 / step_s:+.2f} steps): OFFSET {fields['steps']:+d}, "
+            f"ZERO {fields['zero'] / 2:.1f}, trim {fields['trim']}, VALID {fields['valid']}, "
+            f"mean skew {skews[-1]:+.2f} ps")
+    errors, worst = offset_errors(readings, [value * 1e-12 for value in planted_ps], step_s)
+    for planted, error in zip(planted_ps, errors):
+        say(f"planted {planted:+.1f} ps: error {error:+.3f} steps, {error * step_s * 1e12:+.3f} ps")
+    say(f"worst OFFSET error {abs(worst):.3f} steps, {abs(worst) * step_s * 1e12:.3f} ps at a trim step of "
+        f"{step_s * 1e12:.3f} ps")
+    return {"offset_error_steps": abs(worst), "offset_error_ps": abs(worst) * step_s * 1e12,
+            "offset_steps": [float(offset_fields(value)["steps"]) for value in readings],
+            "offset_errors_steps": errors, "planted_ps": [float(value) for value in planted_ps],
+            "mean_skew_ps": skews, "trim_step_ps": step_s * 1e12}
+
+
+SCENARIOS = {"step": step, "hop": hop, "lock_window": lock_window, "thermal": thermal, "frac_spur": frac_spur,
+             "offset_error": offset_error}
 
 
 def run(scenario, params, folder, **options):
