@@ -35,8 +35,9 @@ OFFSET_TOLERANCE = 0.0005      # the kick's offset against the one asked for
 TEST_KICK = 20e-15             # about 0.05% of the frequency on the synthetic set
 RELAX_CYCLES = 30              # the filter's R1 C1 C2 time constant is 2.5 cycles
 MID_TRIM = 16
+ZERO_CYCLES = 13 * 65 + 2      # five search and eight mean windows of 65 cycles, and the two edges around them
 ROUNDING_STEPS = (0.5, 1.5)    # planted offsets in trim steps, clear of the synthetic set's own 0.2 ps skew
-ROUNDING_TOLERANCE = 1.0       # half a step of rounding plus the dither's half step
+ROUNDING_TOLERANCE = 1.0       # each mean of a two-code dither within half a step of its threshold
 
 
 class CaseFailure(Exception):
@@ -101,6 +102,36 @@ def offset_field(value):
     """TRIM, the signed offset in trim steps and VALID of an OFFSET read."""
     steps = (value >> 8) & 0xFF
     return value & 0x1F, steps - 256 if steps & 0x80 else steps, (value >> 16) & 1
+
+
+def zero_fields(value):
+    """ZEROED and ZERO, the sampler's own code in half steps, of an OFFSET read."""
+    if not isinstance(value, int) or not 0 <= value < 1 << 32 or value >> 24:
+        raise CaseFailure(f"OFFSET read {value!r} is not a word of 24 bits")
+    return (value >> 17) & 1, (value >> 18) & 0x3F
+
+
+def high_spans(run, name):
+    """(rise, fall) times of each high span of a traced pin; a span still high at the end falls at None."""
+    spans, rise = [], None
+    for time, pin, level in run.traces:
+        if pin != name:
+            continue
+        if level and rise is None:
+            rise = time
+        elif not level and rise is not None:
+            spans.append((rise, time))
+            rise = None
+    if rise is not None:
+        spans.append((rise, None))
+    return spans
+
+
+def overlap(first, second):
+    """Whether any span of one list meets any span of the other."""
+    end = float("inf")
+    return any(a < (d if d is not None else end) and c < (b if b is not None else end)
+               for a, b in first for c, d in second)
 
 
 def hop_settle_us(run, target, written):
@@ -296,10 +327,11 @@ def finding_3(folder):
 
 
 def finding_7(folder):
-    """A planted pump or sampler offset of +6 ps reads in OFFSET within one trim step, and G converges."""
+    """A planted pump offset of +6 ps reads in OFFSET within one trim step, a planted sampler offset of +6 ps
+    reads 0 within one step after the auto-zero, and G converges."""
     step = trim_step(SYNTHETIC)
     cases = (("pump", {"pump_offset": PLANTED_OFFSET}, PLANTED_OFFSET / step),
-             ("sampler", {"sampler_offset": PLANTED_OFFSET}, -PLANTED_OFFSET / step))
+             ("sampler", {"sampler_offset": PLANTED_OFFSET}, 0.0))
     for (name, change, expected), (n, f) in zip(cases, ((16, 32768), (16, 13107))):
         params = variant(folder, f"{name}_offset", **change)
         script = runner.start(n, f) + [f"run {LEARN_CYCLES}", f"read {OFFSET}", f"read {DTC}", "probe",
@@ -312,17 +344,17 @@ def finding_7(folder):
             f"{expected:+.2f}, trim {trim}, VALID {valid}, G {gain} against {true_gain:.2f}, "
             f"STATUS {status(run, 0):#x}")
         check(valid, f"{name}: VALID is low")
-        check(abs(steps - expected) <= 1.0, f"{name}: OFFSET {steps:+d}, planted {expected:+.2f} steps")
+        check(abs(steps - expected) <= 1.0, f"{name}: OFFSET {steps:+d}, expected {expected:+.2f} steps")
         check(not status(run, 0) & CAL_FAIL, f"{name}: CAL_FAIL set")
         check(abs(gain / true_gain - 1) <= GAIN_TOLERANCE, f"{name}: G {gain}, true {true_gain:.2f}")
 
 
 def offset_rounding(folder):
-    """Planted pump and sampler offsets of +-0.5 and +-1.5 trim steps read in OFFSET within one step,
-    and each planted pair reads as opposite values."""
+    """Planted pump offsets of +-0.5 and +-1.5 trim steps read in OFFSET within one step of the planted
+    offset, and planted sampler offsets within one step of 0 after the auto-zero."""
     step = trim_step(SYNTHETIC)
     readings = {}
-    for kind, sign in (("pump", 1), ("sampler", -1)):
+    for kind in ("pump", "sampler"):
         for planted in (value * mirror for value in ROUNDING_STEPS for mirror in (1, -1)):
             params = variant(folder, f"{kind}_{planted:+.1f}_steps", **{f"{kind}_offset": planted * step})
             script = runner.start(16, 32768) + [f"run {LEARN_CYCLES}", f"read {OFFSET}", "finish"]
@@ -330,30 +362,34 @@ def offset_rounding(folder):
             run.waited(0)
             trim, steps, valid = offset_field([value for address, value, _, _ in run.reads if address == OFFSET][0])
             check(valid, f"{kind} {planted:+.1f} steps: VALID is low")
-            readings[kind, sign * planted] = steps
-            say(f"  {kind} {planted:+.1f} steps: OFFSET {steps:+d} against {sign * planted:+.1f}, trim {trim}")
+            readings[kind, planted] = steps
+            say(f"  {kind} {planted:+.1f} steps: OFFSET {steps:+d} against {expected_steps(kind, planted):+.1f}, "
+                f"trim {trim}")
     misses = rounding_misses(readings)
     check(not misses, "; ".join(misses))
 
 
-def rounding_misses(readings):
-    """Misses of OFFSET reads, keyed by kind and expected steps: each within one step, each pair mirrored.
+def expected_steps(kind, planted):
+    """The OFFSET that a planted offset should read: the pump's in steps, the sampler's taken out by the zero."""
+    if kind not in ("pump", "sampler"):
+        raise CaseFailure(f"no offset of kind {kind}")
+    return planted if kind == "pump" else 0.0
 
-    A trim that alternates between two codes means k + 0.5; a rounding that leans one way reads
-    one of a planted +p and -p nearer the centre than the other.
+
+def rounding_misses(readings):
+    """Misses of OFFSET reads, keyed by kind and planted steps: each within one step of what it should read,
+    and each planted offset read at both signs.
+
+    Each mean of the trim alternates between two codes, so the difference of the loop's and the zero's
+    means is a whole step, within one step of the true difference.
     """
     misses = []
-    for (kind, expected), steps in sorted(readings.items()):
+    for (kind, planted), steps in sorted(readings.items()):
+        expected = expected_steps(kind, planted)
+        if (kind, -planted) not in readings:
+            raise CaseFailure(f"{kind}: no read at {-planted:+.1f} steps")
         if abs(steps - expected) > ROUNDING_TOLERANCE:
-            misses.append(f"{kind}: OFFSET {steps:+d}, planted {expected:+.1f} steps")
-        if expected > 0:
-            if (kind, -expected) not in readings:
-                raise CaseFailure(f"{kind}: no read at {-expected:+.1f} steps")
-            if readings[kind, -expected] != -steps:
-                misses.append(f"{kind}: OFFSET {steps:+d} at {expected:+.1f} steps but "
-                              f"{readings[kind, -expected]:+d} at {-expected:+.1f}")
-        elif (kind, -expected) not in readings:
-            raise CaseFailure(f"{kind}: no read at {-expected:+.1f} steps")
+            misses.append(f"{kind}: OFFSET {steps:+d} at {planted:+.1f} steps planted, expected {expected:+.1f}")
     return misses
 
 
@@ -630,7 +666,7 @@ def frequency_offset(folder):
 
 def hop_keeps_trim(folder):
     """With a sampler offset of +6 ps, a hop from 16.2 to 18.0 keeps the trim, LOCKED rises within 4 us of
-    the HOP write, and OFFSET reads the offset again."""
+    the HOP write, and OFFSET reads 0 again."""
     params = variant(folder, "sampler_offset_hop", sampler_offset=PLANTED_OFFSET)
     script = runner.start(16, 13107) + ["run 5000", "pins", fcw(18, 0), f"write {CTRL} {EN | HOP | LMS_EN}",
                                         *runner.relock(), "pins", f"run {LEARN_CYCLES // 4}", f"read {OFFSET}",
@@ -642,7 +678,8 @@ def hop_keeps_trim(folder):
     before, after = run.pins[-2]["trim"], run.pins[-1]["trim"]
     searched = [time for time, code in run.trims if code == MID_TRIM and time > written]
     trim, steps, valid = offset_field([value for address, value, _, _ in run.reads if address == OFFSET][0])
-    expected = -PLANTED_OFFSET / trim_step(params)
+    # Expect 0: the auto-zero takes the sampler's own offset out, and the loop has none
+    expected = 0.0
     say(f"  trim {before} before the hop and {after} at LOCKED, {locked:.3f} us after the HOP write; OFFSET "
         f"{steps:+d} against {expected:+.2f}, VALID {valid}, STATUS {status(run, 0):#x}")
     check(before != MID_TRIM and not searched, f"the trim went back to {MID_TRIM} after the hop")
@@ -651,6 +688,51 @@ def hop_keeps_trim(folder):
     check(valid and abs(steps - expected) <= 1.0, f"OFFSET {steps:+d}, VALID {valid} after the hop")
     check(status(run, 0) & LOCKED and not status(run, 0) & (LOL | SLIP | CAL_FAIL),
           f"STATUS {status(run, 0):#x} after the hop")
+
+
+def auto_zero(folder):
+    """Sampler offsets of +6 and -6 ps with no loop offset read 0 in OFFSET within one step, ZERO holds the
+    sampler's own code, the zero ends before LOCKED rises and never meets it, and G is unmoved across it."""
+    step = trim_step(SYNTHETIC)
+    misses = []
+    for offset in (PLANTED_OFFSET, -PLANTED_OFFSET):
+        name = f"{offset * 1e12:+.0f}ps"
+        params = variant(folder, f"zero_{name}", sampler_offset=offset)
+        script = runner.start(16, 13107)[:-1] + ["until zero 1 16", f"read {DTC}", "until zero 0 4000", f"read {DTC}",
+                                                 f"until locked 1 {LOCK_LIMIT}", f"run {LEARN_CYCLES // 4}",
+                                                 f"read {OFFSET}", f"read {STATUS}", "finish"]
+        run = runner.simulate(folder, params, script, f"auto_zero_{name}")
+        for index in range(3):
+            run.waited(index)
+        spans = high_spans(run, "zero")
+        check(spans and spans[-1][1] is not None, f"{name}: sampler_zero did not fall")
+        fall = spans[-1][1]
+        # Time the zero from the last rise of en, since a start that a disable cuts runs on
+        rise = max(time for time, pin, level in run.traces if pin == "en" and level == 1 and time < fall)
+        locked_rise = run.first("locked", 1, fall)
+        before, after = gains(run)
+        value = [value for address, value, _, _ in run.reads if address == OFFSET][0]
+        trim, steps, valid = offset_field(value)
+        zeroed, zero = zero_fields(value)
+        own = MID_TRIM - offset / step
+        say(f"  sampler {name}: zero for {(fall - rise) * runner.REFERENCE_HZ:.0f} cycles, LOCKED "
+            f"{(locked_rise - fall) * runner.REFERENCE_HZ:.0f} cycles after it; G {before} then {after}; "
+            f"OFFSET {steps:+d}, ZERO {zero / 2:.1f} against {own:.1f}, ZEROED {zeroed}, VALID {valid}, trim {trim}")
+        if overlap(spans, high_spans(run, "locked")):
+            misses.append(f"{name}: sampler_zero was high while LOCKED was high")
+        if not fall < locked_rise:
+            misses.append(f"{name}: LOCKED rose before the zero ended")
+        if (fall - rise) * runner.REFERENCE_HZ > ZERO_CYCLES:
+            misses.append(f"{name}: the zero took {(fall - rise) * runner.REFERENCE_HZ:.0f} cycles")
+        if after != before:
+            misses.append(f"{name}: G moved from {before} to {after} across the zero")
+        if not valid or not zeroed or abs(steps) > 1:
+            misses.append(f"{name}: OFFSET {steps:+d}, VALID {valid}, ZEROED {zeroed}")
+        if abs(zero / 2 - own) > 1:
+            misses.append(f"{name}: ZERO {zero / 2:.1f}, the sampler's own code {own:.1f}")
+        if not status(run, 0) & LOCKED:
+            misses.append(f"{name}: STATUS {status(run, 0):#x}")
+    check(not misses, "; ".join(misses))
 
 
 def load_in_rescale(folder):
@@ -684,6 +766,7 @@ def rescaled(gain, old, new):
 CASES = [finding_1, finding_2, finding_3, finding_7, offset_rounding, clock_gate, hop_at_search_end, disable, calibration_failure,
          refused_word, reset_in_hop, stopped_divider, monitor_locked, monitor_held_band, monitor_stopped,
          slipped_edge, frequency_offset, hop_keeps_trim, load_in_rescale]
+CASES += [auto_zero]
 
 
 def bench():

@@ -222,28 +222,60 @@ def test_rescaled_gain_in_both_orders():
     assert logic.rescaled(124, (16, 13107), (16, 13107)) == 124
 
 
-def rounding_reads(pump_high=1, pump_low=-1):
-    """OFFSET reads of the rounding case, keyed by kind and expected steps."""
-    return {("pump", 0.5): pump_high, ("pump", -0.5): pump_low, ("sampler", 1.5): 2, ("sampler", -1.5): -2}
+def rounding_reads(pump_high=1, pump_low=-1, sampler=0):
+    """OFFSET reads of the rounding case, keyed by kind and planted steps."""
+    return {("pump", 0.5): pump_high, ("pump", -0.5): pump_low, ("sampler", 1.5): sampler,
+            ("sampler", -1.5): -sampler}
 
 
-def test_rounding_of_mirrored_reads_passes():
-    print("+1 and -1 at +-0.5 steps, +2 and -2 at +-1.5 steps")
-    assert logic.rounding_misses(rounding_reads()) == []
+@pytest.mark.parametrize("high, low", [(1, -1), (1, 0), (0, -1)])
+def test_rounding_within_a_step_passes(high, low):
+    print(f"OFFSET {high:+d} at +0.5 steps and {low:+d} at -0.5 steps, the sampler's read 0")
+    assert logic.rounding_misses(rounding_reads(high, low)) == []
 
 
-@pytest.mark.parametrize("high, low", [(1, 0), (0, -1)])
-def test_rounding_that_leans_one_way_misses(high, low):
+@pytest.mark.parametrize("high, low", [(2, -1), (1, -2), (-1, 1)])
+def test_rounding_read_past_a_step_misses(high, low):
     print(f"OFFSET {high:+d} at +0.5 steps and {low:+d} at -0.5 steps")
     misses = logic.rounding_misses(rounding_reads(high, low))
-    assert len(misses) == 1 and "pump" in misses[0]
+    assert misses and all("pump" in miss for miss in misses)
 
 
-@pytest.mark.parametrize("high, low", [(3, -1), (1, -3)])
-def test_rounding_read_two_steps_off_misses(high, low):
-    print(f"OFFSET {high:+d} at +0.5 steps and {low:+d} at -0.5 steps")
-    misses = logic.rounding_misses(rounding_reads(high, low))
-    assert any("planted" in miss for miss in misses) and any("but" in miss for miss in misses)
+@pytest.mark.parametrize("sampler", [2, -2])
+def test_sampler_offset_not_taken_out_misses(sampler):
+    print(f"planted sampler offsets of +-1.5 steps read {sampler:+d} and {-sampler:+d}, not 0")
+    misses = logic.rounding_misses(rounding_reads(sampler=sampler))
+    assert len(misses) == 2 and all("sampler" in miss for miss in misses)
+
+
+def test_expected_steps_of_each_kind():
+    assert logic.expected_steps("pump", -1.5) == -1.5
+    assert logic.expected_steps("sampler", 1.5) == 0.0
+    with pytest.raises(CaseFailure):
+        logic.expected_steps("divider", 1.0)
+
+
+def test_zero_fields_of_a_known_word():
+    print("ZEROED and ZERO 21 half steps")
+    assert logic.zero_fields((21 << 18) | (1 << 17) | (1 << 16) | 11) == (1, 21)
+    assert logic.zero_fields(32 << 18) == (0, 32)
+
+
+@pytest.mark.parametrize("value", [-1, 1 << 24, None])
+def test_zero_fields_refuse_a_garbled_read(value):
+    with pytest.raises(CaseFailure):
+        logic.zero_fields(value)
+
+
+def test_high_spans_and_overlap():
+    print("zero high 10 to 20 ns, locked high from 30 ns: apart; locked from 15 ns: met")
+    run = run_of([(10 * NS, "zero", 1), (20 * NS, "zero", 0), (30 * NS, "locked", 1), (0.0, "locked", 0)])
+    zero, locked = logic.high_spans(run, "zero"), logic.high_spans(run, "locked")
+    assert zero == [(10 * NS, 20 * NS)] and locked == [(30 * NS, None)]
+    assert not logic.overlap(zero, locked) and not logic.overlap(locked, zero)
+    met = logic.high_spans(run_of([(15 * NS, "locked", 1), (25 * NS, "locked", 0)]), "locked")
+    assert logic.overlap(zero, met) and logic.overlap(met, zero)
+    assert logic.high_spans(run, "en") == []
 
 
 @pytest.mark.parametrize("missing", [("pump", 0.5), ("pump", -0.5)])
