@@ -89,9 +89,9 @@ module duffel_clock_logic (
         .ref_clk, .rst_n(rst_ref_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .pslverr, .locked, .lol_set, .slip_set, .cal_fail, .search_fail, .busy, .band, .gain, .enable,
         .hop, .lms_enable, .n_word, .f_word, .icp_k, .icp_override, .override, .gain_load,
-        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid, .zeroed, .zero_code, .monitor_edges,
+        .gain_value(gain_load_value), .mu, .kband, .trim, .offset, .offset_valid, .monitor_edges,
         .monitor_low, .monitor_high, .monitor_valid, .monitor_enable, .monitor_restart, .monitor_width,
-        .monitor_tolerance
+        .monitor_tolerance, .zeroed, .zero_code
     );
 
     sequencer #(.RESET_N(RESET_N), .RESET_F(RESET_F)) control (
@@ -151,7 +151,8 @@ module duffel_clock_logic (
     dtc_gain #(.RESET_GAIN(RESET_GAIN), .RESET_WORD({RESET_N, RESET_F})) calibration (
         .ref_clk, .rst_n(rst_ref_n), .load(gain_load), .load_value(gain_load_value),
         .word({n_active, f_active}), .clear(cal_clear),
-        .enable(locked && lms_enable && f_active != '0 && !sampler_zero), .mu, .early, .residue, .gain, .cal_fail
+        .enable(locked && lms_enable && f_active != '0 && !sampler_zero), .mu, .early, .residue, .gain,
+        .cal_fail
     );
 
     // Accumulate and code the delay
