@@ -548,13 +548,14 @@ def offset_errors(readings, planted_s, step_s):
     return errors, max(errors, key=abs)
 
 
-def offset_error(params, folder, planted_ps=(-10.0, -5.0, 0.0, 5.0, 10.0), target_hz=4.05e9, settle=3000,
-                 cycles=256):
+def offset_error(params, folder, planted_ps=(-10.0, -5.0, 0.0, 5.0, 10.0), target_hz=4.05e9,
+                 settle=WARM_CYCLES, cycles=256):
     """Error of OFFSET in trim steps against detector offsets planted in the pump tables.
 
     Each planted offset runs from reset, so the auto-zero takes the sampler's own offset first; OFFSET is
-    read after the loop has held lock for settle cycles, and the detector's mean skew over a record of
-    cycles is printed beside it.
+    read after the loop has held lock for settle cycles, by default the warm-up that every figure takes
+    after lock, so that LMS has converged and the residue's pattern no longer spreads the skew; the
+    detector's mean skew over a record of cycles is printed beside it.
     """
     need_full(params, "offset_error")
     planted_ps = list(planted_ps) if isinstance(planted_ps, (list, tuple)) else [planted_ps]
