@@ -66,12 +66,12 @@ module offset_monitor (
     assign zero_code = 6'((zero_sum + 9'd2) >> 2);
 
     // Subtract the zero, then round to nearest
-    // Subtract the sums before rounding: two means that each alternate between two codes
-    // differ by a whole step, so a zero offset reads 0. Round ties away from zero, alike on
-    // both sides.
+    // Subtract the sums before rounding, and round ties toward zero, alike on both sides. The
+    // zero's mean sits between two codes while the loop's, spread by the residue, often sits on
+    // one, so a loop with no offset of its own differs from the zero by half a step.
     assign centred   = $signed({2'b0, trim_sum_next}) - $signed({1'b0, zero_sum, 1'b0});
     assign magnitude = centred < 0 ? 10'(-centred) : 10'(centred);
-    assign rounded   = 5'((magnitude + 10'(AVERAGE_WINDOWS / 2)) >> $clog2(AVERAGE_WINDOWS));
+    assign rounded   = 5'((magnitude + 10'(AVERAGE_WINDOWS / 2 - 1)) >> $clog2(AVERAGE_WINDOWS));
     assign nearest   = centred < 0 ? -$signed({1'b0, rounded}) : $signed({1'b0, rounded});
 
     always_ff @(negedge ref_clk or negedge rst_n) begin

@@ -171,11 +171,12 @@ def test_reset_summary_is_read():
 
 
 # Early high from trim FLIP on, or ZERO_FLIP on while zeroed, puts each threshold half a step below
-# its code, so each trim alternates between the code and the one below, and OFFSET is the difference
+# its code, so each trim alternates between the code and the one below, and OFFSET is the difference;
+# a railed trim differs from a two-code mean by a half step, and the tie rounds toward zero
 @pytest.mark.parametrize("flip, zero_flip, offset, valid, zeroed",
                          [(21, 16, 5, 1, 1), (12, 16, -4, 1, 1), (17, 16, 1, 1, 1), (16, 16, 0, 1, 1),
-                          (6, 16, -10, 1, 1), (21, 12, 9, 1, 1), (16, 22, -6, 1, 1), (32, 16, 16, 0, 1),
-                          (0, 16, -16, 0, 1), (16, 32, -16, 0, 0), (16, 0, 16, 0, 0)])
+                          (6, 16, -10, 1, 1), (21, 12, 9, 1, 1), (16, 22, -6, 1, 1), (32, 16, 15, 0, 1),
+                          (0, 16, -15, 0, 1), (16, 32, -15, 0, 0), (16, 0, 15, 0, 0)])
 def test_offset_monitor_alone(tmp_path, flip, zero_flip, offset, valid, zeroed):
     print(f"early high from trim {flip} on, and from {zero_flip} on while zeroed: OFFSET {offset}, VALID {valid}, "
           f"ZEROED {zeroed}")
