@@ -46,12 +46,11 @@ module dtc_gain #(
     logic                        early_captured;
     logic [15:0]                 residue_captured;
     logic [15:0]                 residue_paired;
-    logic [23:0]                 mean;
+    logic [15:0]                 residue_previous;
     logic signed [16:0]          regressor;
     logic signed [20:0]          step;
     logic signed [GAIN_BITS+1:0] next;
     logic                        pinned;
-    logic signed [24:0]          mean_error;
     logic [9:0]                  updates;
     logic [10:0]                 highs;
     logic [10:0]                 highs_next;
@@ -120,9 +119,13 @@ module dtc_gain #(
 
     assign scaled_gain = overflow ? '1 : work[GAIN_BITS-1:0];
 
-    // Subtract the running mean from the residue
-    assign regressor  = $signed({1'b0, residue_paired}) - $signed({1'b0, mean[23:8]});
-    assign mean_error = $signed({1'b0, residue_paired, 8'd0}) - $signed({1'b0, mean});
+    // Difference the residue across the edge
+    // Take the step from the last residue rather than the residue about its mean. Below the
+    // loop bandwidth the detector sees the delay error through 1 - H, turned by about 180
+    // degrees, so near-integer fractions, whose residue lies there, would learn the wrong sign;
+    // the difference weights each tone by 1 - cos, and its sum against 1 - H stays positive.
+    // The difference is F, or F - 1 at a wrap, and its mean over a period is zero.
+    assign regressor = $signed({1'b0, residue_paired}) - $signed({1'b0, residue_previous});
 
     // Step by the sign of early
     assign step   = $signed({regressor, 4'd0}) >>> mu;
@@ -142,14 +145,14 @@ module dtc_gain #(
     // sees a settled early and the residue of the next edge. The residue is held one more
     // register so that each early meets the residue of its own edge.
     // Leave early without reset: it is loaded every edge and read only at lock. Keep the
-    // residue's reset, since the running mean takes it from the first edge after release.
+    // residues' reset, since the difference takes them from the first edge after release.
     always_ff @(negedge ref_clk) early_captured <= early;
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
             residue_captured <= '0;
             residue_paired   <= '0;
-            mean             <= 24'h800000;
+            residue_previous <= '0;
             gain_value       <= {RESET_GAIN, FRACTION'(0)};
             gain_good        <= {RESET_GAIN, FRACTION'(0)};
             updates          <= '0;
@@ -158,7 +161,7 @@ module dtc_gain #(
         end else begin
             residue_captured <= residue;
             residue_paired   <= residue_captured;
-            mean             <= mean + 24'(mean_error >>> 8);
+            residue_previous <= residue_paired;
 
             if (load) begin
                 gain_value <= {load_value, FRACTION'(0)};
