@@ -42,6 +42,15 @@ IREF_SPREAD = (1 - SPREAD_SIGMAS * IREF_SIGMA, 1 + SPREAD_SIGMAS * IREF_SIGMA)
 DIVIDER_RATIO = 16
 DIVIDER_PERIODS = 3
 SAMPLER_CODES = (0, 16, 31)
+# Learn G at each 16-bit F after lock at 16 + F: 1/1024, 1/64, 0.2, 0.5 and 1023/1024
+# F = 0.2 is the specification's spur run at 4.05 GHz, whose result the study takes as it is.
+# Near an integer the update learns once an accumulator period, about 1/16 code a wrap at MU = 4,
+# so the other fractions learn three times as long as the specification's run.
+LMS_FRACTIONS = (64, 1024, 13107, 32768, 65472)
+LMS_INTEGER = 16
+SPUR_FRACTION = 13107
+SPUR_LEARN_CYCLES = 50000
+LMS_LEARN_CYCLES = 150000
 # Keep an ideal sampler in the loop bench's step comparison, which runs with LMS off
 SAMPLER_OFFSET = 0.0
 SAMPLER_TRIM_STEP = 1e-12
@@ -490,6 +499,75 @@ def calibrated_spur(result):
     return spur
 
 
+def fraction_label(fraction):
+    """A 16-bit F as N + F/65536 for progress lines."""
+    return f"{LMS_INTEGER} + {fraction}/65536"
+
+
+def worst_spur(rows, name="frac_spur_dbc"):
+    """The largest spur of a set of fraction rows, and its row."""
+    if not rows or any(name not in row for row in rows):
+        raise BenchError(f"fraction rows lack {name}")
+    value = measure.worst([row[name] for row in rows], "max")
+    return value, next(row for row in rows if row[name] == value)
+
+
+def lms_error(rows):
+    """The worst |G - measured steps per VCO period| of a set of fraction rows, and its row; a row
+    with CAL_FAIL set or a G that moved through its record fails."""
+    if not rows:
+        raise BenchError("no fraction rows")
+    errors = []
+    for row in rows:
+        calibrated_spur(row)
+        errors.append(abs(need(row, "gain") - need(row, "true_gain")))
+    value = measure.worst(errors, "max")
+    return value, rows[errors.index(value)]
+
+
+def fraction_study(path, folder, spur_result):
+    """Spur and LMS convergence at each fraction, then the floor with G fixed at the measured steps
+    per VCO period; prints the worst of each and fails on any refused record."""
+    runner = model_module("runner")
+    started = spice.cpu_minutes()
+    rows, floors, refused = [], [], []
+    for fraction in LMS_FRACTIONS:
+        target = (LMS_INTEGER + fraction / 65536) * REFERENCE_HZ
+        cycles = runner.record_cycles(fraction)
+        try:
+            if fraction == SPUR_FRACTION:
+                result = spur_result
+            else:
+                result = run_model("frac_spur", path, folder, target_hz=target, converge=LMS_LEARN_CYCLES,
+                                   cycles=cycles)
+            rows.append({**result, "fraction": fraction})
+            say(f"{fraction_label(fraction)}: G {result['gain']:g} against {result['true_gain']:.2f}, "
+                f"CAL_FAIL {result['cal_fail']:g}, spur {result['frac_spur_dbc']:.1f} dBc")
+            fixed = int(round(result["true_gain"]))
+            floor = run_model("frac_floor", path, folder, target_hz=target, gain=fixed, cycles=cycles)
+            floors.append({**floor, "fraction": fraction})
+            say(f"{fraction_label(fraction)}: G fixed at {fixed}, spur {floor['frac_floor_dbc']:.1f} dBc")
+        except BenchError as exc:
+            refused.append(f"{fraction_label(fraction)}: {exc}")
+            say(f"{fraction_label(fraction)}: {exc}")
+
+    # Print what ran, then fail on what did not
+    if rows:
+        value, row = worst_spur(rows)
+        say(f"worst fractional spur {value:.2f} dBc at {fraction_label(row['fraction'])}")
+        figure("frac_spur_worst_dbc", value)
+        value, row = lms_error(rows)
+        say(f"worst LMS error {value:.2f} codes at {fraction_label(row['fraction'])}")
+        figure("lms_error_codes", value)
+    if floors:
+        value, row = worst_spur(floors, "frac_floor_dbc")
+        say(f"floor with G fixed: worst {value:.2f} dBc at {fraction_label(row['fraction'])}")
+        figure("frac_spur_floor_dbc", value)
+    figure("fractions_cpu_minutes", spice.cpu_minutes() - started)
+    if refused:
+        raise BenchError("fraction study: " + "; ".join(refused))
+
+
 # bench
 
 def print_loop(rows):
@@ -608,7 +686,10 @@ def full(env, base):
     ramps = [run_model("thermal", path, folder, target_hz=target) for target in targets]
     for name, value in worse_thermal(ramps[0], ramps[-1]).items():
         figure(name, value)
-    figure("frac_spur_dbc", calibrated_spur(run_model("frac_spur", path, folder)))
+    spur = run_model("frac_spur", path, folder, converge=SPUR_LEARN_CYCLES,
+                     cycles=model_module("runner").record_cycles(SPUR_FRACTION))
+    figure("frac_spur_dbc", calibrated_spur(spur))
+    fraction_study(path, folder, spur)
 
 
 def main():

@@ -459,7 +459,44 @@ def frac_spur(params, folder, target_hz=4.05e9, converge=50000, cycles=65536):
     return result
 
 
-SCENARIOS = {"step": step, "hop": hop, "lock_window": lock_window, "thermal": thermal, "frac_spur": frac_spur}
+def record_cycles(fraction, least=4096):
+    """Cycles of a spur record at a 16-bit F: whole accumulator periods, at least the least asked."""
+    if not float(fraction).is_integer() or not 0 < fraction < 65536 or int(least) < 1:
+        raise ModelError(f"F {fraction} is not a fraction of 65536, or {least} cycles asked")
+    fraction = int(fraction)
+    period = 65536 // math.gcd(fraction, 65536)
+    return period * max(1, -(-int(least) // period))
+
+
+def frac_floor(params, folder, target_hz=4.05e9, gain=None, settle=10000, cycles=65536):
+    """Largest spur of the output phase error with LMS off and G loaded at a given code."""
+    need_full(params, "frac_floor")
+    if gain is None or not 1 <= int(gain) <= 255:
+        raise ModelError(f"frac_floor needs a gain from 1 to 255, not {gain}")
+    n, f = word(target_hz)
+
+    # Load G after lock with LMS_EN clear, so that nothing moves it
+    script = start(n, f, lms=False, gain=int(gain)) + [f"run {int(settle)}", f"read {DTC}", f"read {STATUS}",
+                                                      "record RECORD", f"run {int(cycles) + 1}", "record off",
+                                                      f"read {DTC}", f"read {STATUS}", "finish"]
+    run = simulate(folder, params, script, "frac_floor")
+    run.waited(0)
+    statuses = [value for address, value, _, _ in run.reads if address == STATUS]
+    gains = [value & 0xFF for address, value, _, _ in run.reads if address == DTC]
+    if len(statuses) != 2 or len(gains) != 2:
+        raise ModelError(f"frac_floor: {len(statuses)} STATUS and {len(gains)} DTC reads, not 2 and 2")
+    if not all(value & LOCKED for value in statuses):
+        raise ModelError(f"STATUS {statuses} during the floor record: the loop was not locked")
+    if gains != [int(gain), int(gain)]:
+        raise ModelError(f"frac_floor: G read {gains} with {int(gain)} loaded")
+    table = records(run)[: int(cycles) + 1]
+    spur, offset_hz = largest_spur(table[:, 1], table[:, 4], n + f / 65536)
+    say(f"G {int(gain)} fixed at N.F {n} + {f}/65536: largest spur {spur:.1f} dBc at {offset_hz / 1e6:.4f} MHz")
+    return {"frac_floor_dbc": spur, "gain": int(gain)}
+
+
+SCENARIOS = {"step": step, "hop": hop, "lock_window": lock_window, "thermal": thermal, "frac_spur": frac_spur,
+             "frac_floor": frac_floor}
 
 
 def run(scenario, params, folder, **options):

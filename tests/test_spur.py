@@ -347,3 +347,103 @@ def test_model_bench_fails_a_record_with_cal_fail_or_a_moved_gain():
         del missing[name]
         with pytest.raises(BenchError):
             model_bench.calibrated_spur(missing)
+
+
+# fractions of the LMS study
+def test_record_cycles_span_whole_periods():
+    print("F = 1/1024, 1/64 and 0.5 take 4096 cycles, F = 0.2 a whole 65,536-cycle period")
+    for fraction, least, expected in ((64, 4096, 4096), (1024, 4096, 4096), (32768, 4096, 4096),
+                                      (13107, 4096, 65536), (65472, 4096, 4096), (64, 100, 1024), (64, 1500, 2048)):
+        assert runner.record_cycles(fraction, least) == expected
+
+
+def test_record_cycles_reject_a_word_that_is_not_a_fraction():
+    for fraction, least in ((0, 4096), (65536, 4096), (1.5, 4096), (-64, 4096), (64, 0)):
+        print(f"F {fraction}, {least} cycles: refused")
+        with pytest.raises(runner.ModelError):
+            runner.record_cycles(fraction, least)
+
+
+def fraction_row(fraction, spur, gain, true_gain, cal_fail=0):
+    return {"fraction": fraction, "frac_spur_dbc": spur, "gain": gain, "gain_after": gain,
+            "true_gain": true_gain, "cal_fail": cal_fail}
+
+
+def test_worst_spur_takes_the_largest_in_either_order():
+    print("-39.1 dBc is the worst of -39.1 and -42.9 in either order")
+    rows = [fraction_row(64, -39.1, 130, 131.73), fraction_row(1024, -42.9, 131, 131.61)]
+    for ordered in (rows, rows[::-1]):
+        value, row = model_bench.worst_spur(ordered)
+        assert value == pytest.approx(-39.1) and row["fraction"] == 64
+
+
+def test_worst_spur_rejects_missing_or_garbled_rows():
+    for rows in ([], [{"fraction": 64}], [fraction_row(64, math.nan, 130, 131.0)]):
+        print(f"rows {rows}: refused")
+        with pytest.raises(BenchError):
+            model_bench.worst_spur(rows)
+
+
+def test_lms_error_takes_the_largest_in_either_order():
+    print("G 130 against 131.73 is off 1.73 codes, worse than 131 against 131.61 and 129 against 127.74")
+    rows = [fraction_row(64, -39.1, 130, 131.73), fraction_row(1024, -42.9, 131, 131.61),
+            fraction_row(32768, -120.0, 129, 127.74)]
+    for ordered in (rows, rows[::-1]):
+        value, row = model_bench.lms_error(ordered)
+        assert value == pytest.approx(1.73) and row["fraction"] == 64
+    value, _ = model_bench.lms_error([fraction_row(32768, -120.0, 129, 127.74)])
+    assert value == pytest.approx(1.26)
+
+
+def test_lms_error_fails_a_failed_or_moving_calibration_and_a_missing_figure():
+    good = fraction_row(64, -39.1, 130, 131.73)
+    for row in ({**good, "cal_fail": 1}, {**good, "gain_after": 129}, {**good, "true_gain": math.nan}):
+        print(f"row {row}: refused")
+        with pytest.raises(BenchError):
+            model_bench.lms_error([fraction_row(1024, -42.9, 131, 131.61), row])
+    for name in ("gain", "true_gain", "cal_fail"):
+        missing = dict(good)
+        del missing[name]
+        with pytest.raises(BenchError):
+            model_bench.lms_error([missing])
+    with pytest.raises(BenchError):
+        model_bench.lms_error([])
+
+
+def fake_floor_run(monkeypatch, record, gains=(131, 131), statuses=(1, 1)):
+    """frac_floor over a stored record, with the reads that the script would print."""
+    scripts = []
+
+    def fake_simulate(folder, params, script, name):
+        scripts.append(script)
+        reads = [(runner.DTC, gains[0], 0, 0.0), (runner.STATUS, statuses[0], 0, 0.0),
+                 (runner.DTC, gains[1], 0, 0.0), (runner.STATUS, statuses[1], 0, 0.0)]
+        return runner.Run(reads=reads, waits=[("until", "locked", 1, 1e-6)], record=record)
+
+    monkeypatch.setattr(runner, "need_full", lambda params, scenario: None)
+    monkeypatch.setattr(runner, "simulate", fake_simulate)
+    return scripts
+
+
+def test_frac_floor_loads_the_gain_with_lms_off(monkeypatch, tmp_path):
+    print("G 131 loaded after lock with LMS_EN clear, and the stored tone read at -40.0 dBc")
+    scripts = fake_floor_run(monkeypatch, ROOT / "tests/cases/spur_record_tone.txt")
+    result = runner.frac_floor(tmp_path / "params", tmp_path, target_hz=RATIO * FREF, gain=131, cycles=64)
+    assert result["frac_floor_dbc"] == pytest.approx(-40.0, abs=0.05)
+    script = scripts[0]
+    assert f"write {runner.CTRL} {runner.EN}" in script
+    assert not any(line.startswith(f"write {runner.CTRL} ") and int(line.split()[2]) & runner.LMS_EN
+                   for line in script)
+    assert script.index(f"write {runner.DTC} {(4 << 8) | 131}") < script.index("record RECORD")
+
+
+def test_frac_floor_refuses_a_wrong_gain_an_unlocked_loop_or_a_missing_record(monkeypatch, tmp_path):
+    record = ROOT / "tests/cases/spur_record_tone.txt"
+    for gains, statuses, gain, stored in (((130, 131), (1, 1), 131, record), ((131, 131), (1, 0), 131, record),
+                                          ((131, 131), (1, 1), None, record), ((131, 131), (1, 1), 0, record),
+                                          ((131, 131), (1, 1), 131, None),
+                                          ((131, 131), (1, 1), 131, ROOT / "tests/cases/spur_record_garbled.txt")):
+        print(f"G reads {gains}, STATUS {statuses}, G {gain} asked, record {stored}: refused")
+        fake_floor_run(monkeypatch, stored, gains, statuses)
+        with pytest.raises(runner.ModelError):
+            runner.frac_floor(tmp_path / "params", tmp_path, target_hz=RATIO * FREF, gain=gain, cycles=64)
