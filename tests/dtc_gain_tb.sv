@@ -16,6 +16,9 @@ module dtc_gain_tb;
     logic [7:0] load_value = 8'd124;
     logic [20:0] word = {5'd16, 16'd13107};
     logic [3:0] mu = 4'd4;
+    localparam logic [20:0] LEARN_WORD = {5'd16, 16'd64};
+    localparam int LEARN_FRACTION = 64;
+    localparam int LEARN_PERIODS = 16;
     logic [15:0] residue = '0;
     logic [7:0] gain;
     logic cal_fail;
@@ -67,6 +70,27 @@ module dtc_gain_tb;
         loads++;
     endtask
 
+    // Learn at F = 1/1024 with early high on every other edge and set or clear at each wrap
+    // Drive the next edge's residue with this edge's early, as the modulator and the sampler do.
+    task automatic learn(input logic wrap_early, input int periods);
+        logic [27:0] start_gain;
+        int unsigned step_index;
+        @(posedge ref_clk) #100 begin word = LEARN_WORD; load = 1; load_value = 8'd124; end
+        @(posedge ref_clk) #100 load = 0;
+        start_gain = dut.gain_value;
+        for (step_index = 0; step_index < 1024 * periods; step_index++) begin
+            @(posedge ref_clk) #100 begin
+                residue = 16'((step_index + 1) * LEARN_FRACTION);
+                early = (16'(step_index * LEARN_FRACTION) == 16'd0) ? wrap_early : 1'(step_index % 2);
+                enable = 1;
+            end
+        end
+        @(posedge ref_clk) #100 enable = 0;
+        @(posedge ref_clk) #100;
+        $display("dtc_gain_tb: learn wrap %0d periods %0d from %07h to %07h fail %0d", wrap_early, periods, start_gain,
+                 dut.gain_value, cal_fail);
+    endtask
+
     initial begin
         string path;
         int file, found;
@@ -93,6 +117,10 @@ module dtc_gain_tb;
         // Load during the product, the division and the result
         for (int index = 0; index < LOADS; index++) load_in_rescale(int'(LOAD_CYCLES[8*index +: 8]));
         $display("dtc_gain_tb: loads %0d", loads);
+
+        // Step G down when early is set at the wraps, up when it is clear
+        learn(1'b1, LEARN_PERIODS);
+        learn(1'b0, LEARN_PERIODS);
         $finish;
     end
 

@@ -16,6 +16,13 @@ LINE = re.compile(r"^dtc_gain_tb: gain ([0-9a-f]+) old ([0-9a-f]+) new ([0-9a-f]
 SUMMARY = re.compile(r"^dtc_gain_tb: cases (\d+)$", re.MULTILINE)
 LOAD_LINE = re.compile(r"^dtc_gain_tb: load at cycle (\d+) loaded ([0-9a-fxz]+) rescaled ([0-9a-fxz]+)$", re.MULTILINE)
 LOAD_SUMMARY = re.compile(r"^dtc_gain_tb: loads (\d+)$", re.MULTILINE)
+LEARN_LINE = re.compile(r"^dtc_gain_tb: learn wrap ([01]) periods (\d+) from ([0-9a-fxz]+) to ([0-9a-fxz]+) "
+                        r"fail ([01xz])$", re.MULTILINE)
+LEARN_PERIODS = 16
+# Each wrap after the first steps G by (F - 1) x 16 / 2^MU, 65472 / 2^20 code at MU = 4, and the
+# other 1023 edges of a period alternate early, leaving one step of F, 64 / 2^20 code, a period.
+# The first wrap meets a previous residue of zero and steps nothing.
+LEARN_STEP = ((LEARN_PERIODS - 1) * 65472 - LEARN_PERIODS * 64) / (1 << 20)
 # Cycles after the hop from 16.2 to 10.0 at which G = 150 is loaded: in the product, the division,
 # the last step, with the result and after it
 LOAD_CYCLES = [1, 2, 20, 40, 56, 57, 58, 70]
@@ -153,3 +160,43 @@ def test_load_in_a_rescale_holds_and_is_rescaled(tmp_path):
 def test_loads_refuse_a_short_or_garbled_output(text):
     with pytest.raises(ValueError):
         loads(text)
+
+
+def learning(stdout):
+    """Early at the wraps, the gain before and after, and CAL_FAIL, of each learning run, in codes."""
+    found = LEARN_LINE.findall(stdout)
+    if len(found) != 2:
+        raise ValueError(f"{len(found)} learning lines, expected 2")
+    rows = []
+    for wrap, periods, start, end, fail in found:
+        if re.search(r"[xz]", start + end + fail) or int(periods) != LEARN_PERIODS:
+            raise ValueError(f"learning run with early {wrap} at the wraps: garbled line")
+        rows.append((int(wrap), int(start, 16) / (1 << 20), int(end, 16) / (1 << 20), int(fail)))
+    return rows
+
+
+def test_learning_steps_by_the_residue_difference_at_the_wraps(tmp_path):
+    print(f"F = 1/1024 for {LEARN_PERIODS} periods from G 124: early set at the wraps lowers G by "
+          f"{LEARN_STEP:.4f} codes, early clear raises it by as much and two steps of F a period")
+    rows = learning(run_testbench(tmp_path))
+    for wrap, start, end, fail in rows:
+        print(f"  early {wrap} at the wraps: G {start:.4f} to {end:.4f}, CAL_FAIL {fail}")
+    assert [row[0] for row in rows] == [1, 0]
+    (_, start_set, end_set, fail_set), (_, start_clear, end_clear, fail_clear) = rows
+    assert start_set == start_clear == 124.0
+    assert end_set - start_set == pytest.approx(-LEARN_STEP, abs=0.002)
+    assert end_clear - start_clear == pytest.approx(LEARN_STEP + 2 * LEARN_PERIODS * 64 / (1 << 20), abs=0.002)
+    assert fail_set == fail_clear == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "dtc_gain_tb: learn wrap 1 periods 16 from 7c00000 to 7b10780 fail 0\n",
+    "dtc_gain_tb: learn wrap 1 periods 16 from 7c00000 to 7b1x780 fail 0\n"
+    "dtc_gain_tb: learn wrap 0 periods 16 from 7c00000 to 7cf0000 fail 0\n",
+    "dtc_gain_tb: learn wrap 1 periods 8 from 7c00000 to 7b10780 fail 0\n"
+    "dtc_gain_tb: learn wrap 0 periods 8 from 7c00000 to 7cf0000 fail 0\n",
+])
+def test_learning_refuses_a_short_or_garbled_output(text):
+    with pytest.raises(ValueError):
+        learning(text)
