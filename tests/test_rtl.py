@@ -115,9 +115,9 @@ def test_reset_bench_finds_no_unknown_output(tmp_path):
 
 
 # Unknown output bits of each planted fault: clk_gate; icp and ICP bits 7:0; DTC bits 11:8, then
-# dtc_code and DTC bits 7:0 once LMS runs; dtc_code and DTC bits 7:0 once LMS runs
+# dtc_code and DTC bits 7:0 once LMS runs; dtc_code and DTC bits 7:0
 @pytest.mark.parametrize("name, bits", [("clock_gate_unreset", 1), ("icp_k_unreset", 14), ("mu_unreset", 20),
-                                        ("dtc_gain_mean_unreset", 16)])
+                                        ("dtc_gain_unreset", 16)])
 def test_reset_bench_catches_an_unreset_register(tmp_path, name, bits):
     need("patch")
     copy_project(tmp_path / "copy")
@@ -133,7 +133,7 @@ def test_reset_bench_catches_an_unreset_register(tmp_path, name, bits):
 
 def test_every_reset_fault_is_configured():
     text = (ROOT / "signoff/duffel_clock.toml").read_text()
-    for name in ("clock_gate_unreset", "icp_k_unreset", "mu_unreset", "dtc_gain_mean_unreset"):
+    for name in ("clock_gate_unreset", "icp_k_unreset", "mu_unreset", "dtc_gain_unreset"):
         entry = f'name = "{name}"\npatch = "tests/faults/{name}.patch"\nfails = "spec:logic_reset"\n'
         assert entry in text, name
 
