@@ -436,27 +436,37 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The sampler misses ±3 ps at two crossings (4.155 ps at ss, -40 C; -3.504 ps at ff, 125 C,
        0.665 V), and its code 16 is not its centre.
      - high
-     - Partly built: the last clock and data stages see matched loads, so the nominal offset is
-       +0.92 ps at ss, -40 C and -2.20 ps at ff, 125 C, 0.665 V (+1.55 and -2.83 before). The input
-       pair and path devices are not sized for the seeds yet (review_43).
-     - Sampler rows at tt, ss and ff met on the tree of 1c1a28e; at the two crossings offset_max
-       4.127 ps and offset_min -3.441 ps (crossing_sampler, pending).
+     - A matched NAND2 stage now sits in both paths (the auto-zero's select), the last stages' loads
+       are matched, and the data path's fixed trim bit is 8 fins shorter, which centres the seeds
+       over the crossings; the input pair was not widened. The nominal offset still drifts about 2.7
+       ps between ss, -40 C and ff, 125 C, 0.665 V (+2.22 and -0.47 ps), outside the aim of +-1 ps,
+       as the clock decides at the tail's threshold and data near mid-supply.
+     - Sampler bench on af542ab (schematic), offset_max / offset_min: 1.894 / -0.852 ps at tt, 2.136
+       / -1.103 at ss, 0.900 / -0.895 at ff, 2.636 / -0.350 at ss, -40 C, 0.634 / -2.371 at ff, 125
+       C, 0.665 V, 1.636 / -1.858 with R and C -20% at ss and 1.137 / -0.603 with R and C +20% at
+       ff; ``make crossings CROSSING_BENCHES=sampler`` on the merged tree.
    * - 44
      - OFFSET mixes a non-uniform trim step with an upward rounding, so a loop offset of -11.57 ps
        at ff, 125 C would read about -7.3 ps.
      - high
-     - Partly built: the monitor rounds the mean of the trim to nearest, ties away from code 16 on
-       both sides. The uniform trim step and the auto-zero state are not built yet (review_44).
-     - Logic bench case offset_rounding: planted offsets of +-0.5 and +-1.5 trim steps read within
-       one step and mirrored in sign (the old upward rounding fails all four pairs on a copy). The
-       project row for OFFSET's error against planted offsets of -10 to +10 ps at every corner is
-       pending.
+     - Partly built: an auto-zero drives both sampler inputs from ref_d for 845 reference cycles in
+       the bias wait after each start, records the sampler's own code in half steps (OFFSET.ZERO),
+       and OFFSET reports the loop's trim mean less it, rounded to nearest with ties toward zero.
+       The trim's step is still not uniform (0.61 to 1.35 ps a code at ff, 125 C, 0.665 V)
+       (review_44).
+     - Model bench row offset_error (at most 1 step) against planted detector offsets of -10 to +10
+       ps: 0.535, 0.734 and 1.000 steps at tt, ss and ff (model, c0b6a1c). Logic bench cases
+       auto_zero, offset_rounding and finding_7. The sampler bench prints step_min and step_max.
    * - 45
      - The sampler has about 0.3 ps of hysteresis, and its bench reads early about 1 ns before the
        logic captures it and reruns undecided decisions.
      - medium
-     - Not built yet (review_45).
-     - Sampler bench prints the hysteresis band and the undecided count at every corner. Pending.
+     - The sampler bench reads early 0.97 ns after ref_d (2 ns, less the DTC's largest delay of 1.0
+       ns, less a 30 ps setup), measures the threshold after an early and after a late decision, and
+       counts undecided decisions instead of rerunning them.
+     - Sampler bench on af542ab (schematic): hysteresis 0.32 to 0.63 ps and no undecided decision at
+       the three corners, the two crossings and the passives' two cases; row sampler_undecided (at
+       most 0).
    * - 46
      - The sampler, once in the core, doubles the load of the DTC's and divider's output stages on
        ref_d and clk_div.
@@ -598,24 +608,30 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - LMS drives G to a rail at 16 + 1/1024 and 16 + 1023/1024 at every corner while LOCKED stays
        high (spur -0.0 to -7.4 dBc).
      - high
-     - Not built yet (review_67).
-     - Model rows for the worst fractional spur and LMS convergence over five fractions at every
-       corner. Pending.
+     - Partly built. Confirmed: near an integer, early's mean against the residue about its mean has
+       the wrong sign at G +-8 codes (+0.034 and -0.025 at 1/1024), and the wrap step carries the
+       error. LMS now steps G by early times the residue's difference across the edge, so CAL_FAIL
+       stays low at every fraction; G misses +-2 codes at tt, F = 0.5 (review_67).
+     - Model bench rows lms_error (at most 2 codes: 2.259, 1.842 and 1.43 at tt, ss and ff) and
+       frac_spur_worst (at most -40 dBc: -42.1, -40.77 and -38.99), model bench on 8207781; -39.14 dBc at tt on 8781290; failure
+       note "LMS learns the wrong sign near an integer".
    * - 68
      - The fractional spur row measures 16.2 only, with LMS still moving during the record, and
        reads the fref/2 bin 6.02 dB high.
      - medium
-     - Partly built: the record clears LMS_EN after learning, refuses a record with CAL_FAIL or a
-       G that moved, scales the fref/2 bin by 1/N, and the model bench fails on a refused record.
-       The worst spur over the fractions of finding 67 is not printed yet (review_68).
+     - The record clears LMS_EN after learning, refuses a record with CAL_FAIL or a G that moved,
+       scales the fref/2 bin by 1/N, and the worst spur over F = 1/1024, 1/64, 0.2, 0.5 and
+       1023/1024 is a row.
      - Unit tests in ``tests/test_spur.py``: tones on an interior bin and at fref/2 at -40.0 and
-       -46.0 dBc, a step in the record, garbled records, a moved G and CAL_FAIL refused. The worst
-       over the fractions is pending.
+       -46.0 dBc, a step in the record, garbled records, a moved G and CAL_FAIL refused. Model bench
+       row frac_spur_worst at every corner.
    * - 69
      - With the right G the DTC alone leaves about -40 dBc at in-band fractions.
      - medium
-     - Not built yet (review_69).
-     - The same model rows with G fixed, printed as a floor. Pending.
+     - Partly built: the floor with G fixed at the measured steps per VCO period is printed; the
+       DTC's nonlinearity that sets it is not reduced (review_69).
+     - Model bench figure frac_spur_floor_dbc: -40.07, -36.57 and -39.96 dBc at tt, ss and ff (model
+       bench on 8207781).
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
        counting, so its modulus output can end a ratio-16 period after about 8 VCO cycles.
