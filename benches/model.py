@@ -377,12 +377,12 @@ def pump_step(points, temperature=None):
 
 
 def balance(points):
-    """Skew at which the charge table crosses zero, the pump's static offset, by linear interpolation."""
-    points = sorted(points)
-    for (s0, q0), (s1, q1) in zip(points, points[1:]):
-        if q0 >= 0 >= q1 and q0 != q1:
-            return s0 + (s1 - s0) * q0 / (q0 - q1)
-    raise BenchError("charge table does not fall through zero")
+    """Skew at which the charge table crosses zero, the pump's static offset, by the runner's own search."""
+    runner = model_module("runner")
+    try:
+        return runner.pump_balance(points)
+    except runner.ModelError as exc:
+        raise BenchError(f"charge table: {exc}") from exc
 
 
 def vmid(env, temperature=None):
