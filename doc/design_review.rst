@@ -455,7 +455,7 @@ for none) and the test or run that covers it. A run named as pending is listed i
        The trim's step is still not uniform (0.61 to 1.35 ps a code at ff, 125 C, 0.665 V)
        (review_44).
      - Model bench row offset_error (at most 1 step) against planted detector offsets of -10 to +10
-       ps: 0.535, 0.734 and 1.000 steps at tt, ss and ff (model, c0b6a1c). Logic bench cases
+       ps: 0.336, 0.797 and 0.218 steps at tt, ss and ff (model bench on 8781290). Logic bench cases
        auto_zero, offset_rounding and finding_7. The sampler bench prints step_min and step_max.
    * - 45
      - The sampler has about 0.3 ps of hysteresis, and its bench reads early about 1 ns before the
@@ -611,9 +611,10 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - Partly built. Confirmed: near an integer, early's mean against the residue about its mean has
        the wrong sign at G +-8 codes (+0.034 and -0.025 at 1/1024), and the wrap step carries the
        error. LMS now steps G by early times the residue's difference across the edge, so CAL_FAIL
-       stays low at every fraction; G misses +-2 codes at tt, F = 0.5 (review_67).
-     - Model bench rows lms_error (at most 2 codes: 2.259, 1.842 and 1.43 at tt, ss and ff) and
-       frac_spur_worst (at most -40 dBc: -42.1, -40.77 and -38.99), model bench on 8207781; -39.14 dBc at tt on 8781290; failure
+       stays low at every fraction and corner, but G still misses +-2 codes and the spur -40 dBc at
+       every corner (review_67).
+     - Model bench rows lms_error (at most 2 codes: 2.259, 2.514 and 2.006 at tt, ss and ff) and
+       frac_spur_worst (at most -40 dBc: -39.14, -37.36 and -36.64), model bench on 8781290; failure
        note "LMS learns the wrong sign near an integer".
    * - 68
      - The fractional spur row measures 16.2 only, with LMS still moving during the record, and

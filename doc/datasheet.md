@@ -216,7 +216,7 @@ the auto-zero at each start. Once VALID is set the signed field gives the loop's
 the sampler's own: the mean of the trim over 16 windows of 64 cycles less the auto-zero's mean,
 rounded to nearest with ties toward zero, in trim steps. A positive value means clk_div arrives
 later than ref_d. You convert it to picoseconds with the sampler's trim step at your corner
-(0.94 to 0.98 ps a code, see the sampler section):
+(0.937 to 0.979 ps a code, see the sampler section):
 
 | Quantity | From OFFSET | Error |
 |---|---|---|
@@ -228,16 +228,16 @@ reading carries that error as well. The auto-zero is taken once a start, so the 
 with temperature after it is not followed. Row offset_error plants detector offsets of -10, -5, 0,
 +5 and +10 ps in the model's pump tables at each corner, with the sampler's offset and step that the
 model bench measured there (model; `signoff sim signoff/duffel_clock.toml model --corner tt` on
-commit c0b6a1c, and the same at ss and ff):
+commit 8781290, and the same at ss and ff):
 
 | Corner | -10 ps | -5 ps | 0 ps | +5 ps | +10 ps | Worst (steps) | Worst (ps) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | +0.535 | +0.267 | 0.000 | -0.267 | -0.535 | 0.535 | 0.508 | 0.949 |
-| ss | -0.469 | -0.734 | 0.000 | -0.266 | -0.531 | 0.734 | 0.697 | 0.950 |
-| ff | +0.325 | +0.163 | +1.000 | -0.163 | +0.675 | 1.000 | 0.968 | 0.968 |
+| tt | -0.329 | +0.336 | 0.000 | -0.336 | +0.329 | 0.336 | 0.314 | 0.937 |
+| ss | +0.406 | +0.203 | 0.000 | +0.797 | +0.594 | 0.797 | 0.766 | 0.961 |
+| ff | +0.218 | +0.109 | 0.000 | -0.109 | -0.218 | 0.218 | 0.213 | 0.979 |
 
-The limit is one step, and ff meets it with no margin: the model's auto-zero and loop have no
-noise, so each mean sits up to half a step from its threshold.
+The limit is one step. The model's auto-zero and loop have no noise, so each mean can sit up to
+half a step from its threshold; on the sampler before af542ab ff read 1.000 step at 0 ps.
 
 The logic bench checks the frequency monitor around the model with its synthetic block set (model,
 not the schematic; `signoff sim signoff/duffel_clock.toml logic` on commit fa9b8b0). In the held
@@ -358,17 +358,18 @@ at the DTC's measured steps per VCO period (the floor, printed with no row):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frac_spur_worst (dBc), worst over the five | ≤ -40 | -39.14 (1/1024) | -40.77 | -38.99 (1/1024) |
-| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 2.259 (0.5) | 1.842 | 1.43 |
+| frac_spur_worst (dBc), worst over the five | ≤ -40 | -39.14 (1/1024) | -37.36 (1023/1024) | -36.64 (1023/1024) |
+| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 2.259 (0.5) | 2.514 (1023/1024) | 2.006 (1023/1024) |
 | frac_spur_floor (dBc), G fixed | | -40.07 | -36.57 | -39.96 |
 | CAL_FAIL over the five | low | low | low | low |
-| fraction runs (CPU minutes) | | 0.19 | 0.155 | 0.147 |
+| fraction runs (CPU minutes) | | 0.19 | 0.16 | 0.13 |
 
-tt is from the model bench on commit 8781290 (`signoff sim signoff/duffel_clock.toml model --corner
-tt`); ss and ff are from the same bench on 8207781, with the sampler before af542ab. The two missed
-rows are on the open list. At F = 0.5 G and G/2 are the only codes used, and the DTC's local step
-there puts the best G near 129.5 (spur -76.5 dBc), so that row's error is the DTC's nonlinearity
-against its mean step, not the update.
+The figures are from the model bench on commit 8781290 (`signoff sim signoff/duffel_clock.toml
+model --corner tt`, and the same at ss and ff). Both rows miss at every corner and are on the open
+list. At F = 0.5 G and G/2 are the only codes used, and the DTC's local step there puts the best G
+near 129.5 at tt (spur -76.5 dBc), so that error is the DTC's nonlinearity against its mean step,
+not the update. At 1023/1024 G still moves at the end of its 150,000 cycles, and at ss the floor
+itself misses -40 dBc, so no G meets the spur row there.
 
 ## Corners
 
