@@ -16,7 +16,7 @@ DECKS = Path(__file__).resolve().parent / "loop"
 BLOCKS = ["pfd", "charge_pump", "cp_buffer", "loop_filter", "ring_vco", "output_buffer",
           "divider", "dtc", "bias"]
 # Blocks always on transistors: the sampler only loads ref_d and clk_div in these decks
-TRANSISTOR_BLOCKS = ["sampler"]
+TRANSISTOR_BLOCKS = ["sampler_input", "sampler"]
 # Pins of the sampler as the core and the dtc and divider benches wire it
 SAMPLER_PORTS = ["ref_d", "clk_div", "zero", "trim0", "trim1", "trim2", "trim3", "trim4", "early", "vdd", "vss"]
 REFERENCE_HZ = 250e6

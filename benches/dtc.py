@@ -23,9 +23,11 @@ COPIES = 8              # DTC copies a sweep run, one code each; 32 cost a fifth
 # 47 at tt after 2 CPU minutes. Codes 0 to 7 read within 0.01 ps of the operating-point start.
 SWEEP_START = 200e-12   # reference edge after the uic start
 SWEEP_SETTLE = 150e-12  # crossings before this are the uic start's, not the edge's
-# Hold the sweep to 2 ps: with the sampler on each copy's ref_d, 3 ps stopped the run of codes
-# 248 to 255 at tt with a step too small as the samplers decided, 650 ps after the edge.
-SWEEP_STEP = 2e-12      # the step sets the accuracy; longer steps can stop ASAP7
+# Load each sweep copy with the sampler's input cell, not the whole sampler: with eight whole
+# samplers deciding at once, 3 ps stopped the run of codes 248 to 255 at tt with a step too
+# small, and 2 ps tripled the bench's CPU. The input cell reads within 0.003 ps of the whole
+# sampler there, and 3 ps runs through at tt, ss and ff, within 0.07 ps of 2 ps.
+SWEEP_STEP = 3e-12      # the step sets the accuracy; longer steps can stop ASAP7
 RISE_RECORD = (150e-12, 2.3e-12)  # record after a rising edge before the line is known
 RECORD_MARGIN = 40e-12  # record past the delay that the line through the end codes predicts
 FALL_RECORD = 250e-12   # ref_d falls within 190 ps of ref_clk at ss
@@ -78,20 +80,30 @@ def code_sources(schedule, vdd, suffix=""):
     return "\n".join(lines) + "\n"
 
 
+def driver(name, level, vdd):
+    """Lines of one static logic line: a source at the inverse level into the code drivers'
+    inverter, and 1 fF of route."""
+    return [f"V{name} {name}_source 0 {(1 - level) * vdd:.6g}",
+            f"Ndrive_{name}_p {name} {name}_source vdd vdd pmos_rvt nfin=2 l=20n",
+            f"Ndrive_{name}_n {name} {name}_source 0 0 nmos_rvt nfin=2 l=20n",
+            f"Croute_{name} {name} 0 {{1f*cscale}}"]
+
+
 def trim_sources(vdd, code=TRIM_CODE):
     """Include text of the sampler's auto-zero and trim drivers, shared by every sampler of a
-    run: for each line a source at the inverse level into the code drivers' inverter, and 1 fF
-    of route. The auto-zero stays low and the trim holds its code through the run."""
+    run. The auto-zero stays low and the trim holds its code through the run."""
     if not 0 <= code < 1 << TRIM_BITS:
         raise BenchError(f"trim code {code} outside 0 to {(1 << TRIM_BITS) - 1}")
     lines = [f"* sampler drivers, auto-zero low, trim code {code}"]
-    levels = [("sampler_zero", 0)] + [(f"trim{bit}", (code >> bit) & 1) for bit in range(TRIM_BITS)]
-    for name, level in levels:
-        lines += [f"V{name} {name}_source 0 {(1 - level) * vdd:.6g}",
-                  f"Ndrive_{name}_p {name} {name}_source vdd vdd pmos_rvt nfin=2 l=20n",
-                  f"Ndrive_{name}_n {name} {name}_source 0 0 nmos_rvt nfin=2 l=20n",
-                  f"Croute_{name} {name} 0 {{1f*cscale}}"]
+    lines += driver("sampler_zero", 0, vdd)
+    for bit in range(TRIM_BITS):
+        lines += driver(f"trim{bit}", (code >> bit) & 1, vdd)
     return "\n".join(lines) + "\n"
+
+
+def zero_source(vdd):
+    """Include text of the auto-zero driver alone, held low, shared by the input gates of a run."""
+    return "\n".join(["* sampler input drivers, auto-zero low"] + driver("sampler_zero", 0, vdd)) + "\n"
 
 
 def sampler_load(ref_d, clk_div, suffix=""):
@@ -106,52 +118,51 @@ def sampler_load(ref_d, clk_div, suffix=""):
         f"Cw_early_inverted{s} early_inverted{s} 0 {{cwire*cscale}}"]) + "\n"
 
 
-def sampler_levels(suffix, ref_d_high, code=TRIM_CODE):
-    """Node sets of a sampler before a ref_d edge with clk_div low, the auto-zero low, trim at a
-    code and early low: the clock path follows ref_d, the data path sits at clk_div low, and the
-    idle select gates sit high."""
-    s = f"xsampler{suffix}."
-    levels = {s + "zero_n": True, s + "clock_spare": True, s + "data_zero": True}
-    for stage, name in enumerate(("clock1", "clock2", "clock3", "clock")):
-        levels[s + name] = ref_d_high == (stage % 2 == 1)
-    levels[s + "clock_n"] = not ref_d_high
-    for stage, name in enumerate(("data1", "data2", "data3", "data")):
-        levels[s + name] = stage % 2 == 0
-    levels[s + "data_n"] = True
-    for bit in range(TRIM_BITS):
-        levels[s + f"select{bit}"] = not (code >> bit) & 1
+INPUT_NETS = ("zero_n", "clock1", "clock_spare", "clock2", "data1", "data_zero", "data2")
+
+
+def input_load(ref_d, suffix=""):
+    """Include text of the sampler's input gates on ref_d, clk_div held low, as the sampler
+    instantiates them: the select gates that ref_d drives and the merge gates that load them.
+
+    ref_d sees the select gates' inputs and, through their Miller coupling, the merge gates;
+    the trimmed stages, the sense amplifier and the latch lie beyond and are left out.
+    """
+    nets = " ".join(f"{net}{suffix}" for net in INPUT_NETS)
+    return f"Xinput{suffix} {ref_d} 0 sampler_zero {nets} vdd 0 sampler_input\n"
+
+
+def input_levels(suffix, ref_d_high):
+    """Node sets of the sampler's input gates before a ref_d edge with clk_div low and the
+    auto-zero low: the clock select follows ref_d, the idle selects sit high."""
+    levels = {f"zero_n{suffix}": True, f"clock1{suffix}": not ref_d_high,
+              f"clock_spare{suffix}": True, f"clock2{suffix}": ref_d_high,
+              f"data1{suffix}": True, f"data_zero{suffix}": True, f"data2{suffix}": False}
     # stacks of the select and merge gates, each with a device on below
     for name in ("clock1_s", "spare_s", "clock2_s1", "clock2_s2", "data1_s", "zeroed_s",
-                 "data2_s1", "data2_s2", "set_s"):
-        levels[s + name] = False
-    # sense amplifier: precharged before a rising edge, decided with data low before a falling one
-    for name in ("tail", "left", "right"):
-        levels[s + name] = not ref_d_high
-    levels[s + "out_n"] = True
-    levels[s + "out_p"] = not ref_d_high
-    levels[s + "clear_s"] = not ref_d_high
-    levels[f"early{suffix}"] = False
-    levels[s + "late"] = True
+                 "data2_s1", "data2_s2"):
+        levels[f"xinput{suffix}.{name}"] = False
     return levels
 
 
 def copies_text(codes, vdd, edge):
     """Include text of one sweep run: a DTC copy for each code, each with its own 200 ohm
-    source, code drivers, detector input stand-in and sampler, initial levels for the state
-    before the edge, and a .save of each copy's ref_clk and ref_d.
+    source, code drivers, detector input stand-in and sampler input gates, initial levels for
+    the state before the edge, and a .save of each copy's ref_clk and ref_d.
 
     The stand-in is the pfd cell's ref_d input: an inverter of 6 fins into a nand2 gate of 6
     and 9 fins, which keeps each copy at half the devices of the whole detector. The timing run
     loads ref_d with the pfd cell itself and checks the sweep at the same codes, so resize this
-    copy whenever the pfd input changes. Each copy's sampler is the cell itself, with clk_div
-    held low, and the auto-zero low and the trim at code 16 from drivers shared by the copies.
+    copy whenever the pfd input changes. Each copy's sampler load is the sampler's own input
+    cell (input_load), clk_div held low and the auto-zero low from a driver shared by the
+    copies; the timing run loads ref_d with the whole sampler.
     """
     if edge not in ("rise", "fall"):
         raise BenchError(f"edge must be rise or fall, not {edge}")
     if not codes:
         raise BenchError("a sweep run needs one or more codes")
     low = edge == "rise"  # ref_clk before the edge
-    lines, saves = [trim_sources(vdd).rstrip("\n"), core.kit_load().rstrip("\n")], []
+    lines, saves = [zero_source(vdd).rstrip("\n")], []
     for copy, code in enumerate(codes):
         s = f"_{copy}"
         lines += [f"* copy {copy}, code {code}",
@@ -166,10 +177,10 @@ def copies_text(codes, vdd, edge):
                   f"Nnand_n{s} nand{s} ref_n{s} 0 0 nmos_rvt nfin=9 l=20n $ as the pfd nand2 gate",
                   f"Cw_ref_n{s} ref_n{s} 0 {{cwire*cscale}}",
                   f"Cnand{s} nand{s} 0 {{1f*cscale}}"]
-        lines.append(sampler_load(f"ref_d{s}", "0", suffix=s).rstrip("\n"))
+        lines.append(input_load(f"ref_d{s}", suffix=s).rstrip("\n"))
         lines.append(code_sources([(0.0, code)], vdd, suffix=s).rstrip("\n"))
         levels = {f"ref_clk{s}": not low, f"ref_d{s}": not low, f"ref_n{s}": low, f"nand{s}": not low}
-        levels.update(sampler_levels(s, not low))
+        levels.update(input_levels(s, not low))
         for stage in range(1, 8):
             levels[f"xdtc{s}.stage{stage}"] = low == (stage % 2 == 1)
         for bit in range(BITS):

@@ -1,6 +1,8 @@
 * Sampling flop with trim delay
-.subckt sampler ref_d clk_div zero trim0 trim1 trim2 trim3 trim4 early vdd vss
 
+* input gates: select and merge, the load on ref_d and clk_div
+* Pin the inner nets so that node sets and probes name them as xsampler.NET.
+.subckt sampler_input ref_d clk_div zero zero_n clock1 clock_spare clock2 data1 data_zero data2 vdd vss
 * Each input pin (ref_d, clk_div) sees two NAND2 inputs, 8 fins each (6 n, 2 p): 16 fins a pin.
 * While zero is high the data path takes ref_d in place of clk_div. Both paths pass the same two
 * gates: a NAND2 select and a NAND2 merge whose two inputs are split top and bottom, so that the
@@ -28,17 +30,6 @@ Nclock2_nb1 clock2_s1 clock_spare vss vss nmos_rvt nfin=6 l=20n $ second input b
 Nclock2_nb2 clock2 clock_spare clock2_s2 vss nmos_rvt nfin=6 l=20n $ second input on top
 Nclock2_na2 clock2_s2 clock1 vss vss nmos_rvt nfin=6 l=20n $ first input below
 
-* clock path, trimmed
-Nclock3_p clock3 clock2 vdd vdd pmos_rvt nfin=12 l=20n $ precharge edge only, half the pull-down
-Nclock3_n clock3 clock2 vss vss nmos_rvt nfin=24 l=20n $ sets the step with the bank, sigma Vth 6.5 mV
-Nclock4_p clock clock3 vdd vdd pmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
-Nclock4_n clock clock3 vss vss nmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
-* Load the clock as the data input is loaded: a copy of the complement stage and the pair's gate.
-* With 14 fins here against 32 on data the nominal offset ran from +1.55 to -2.83 ps over temperature.
-Nclock5_p clock_n clock vdd vdd pmos_rvt nfin=12 l=20n $ copy of the data complement stage
-Nclock5_n clock_n clock vss vss nmos_rvt nfin=12 l=20n $ copy of the data complement stage
-Nclock_load vss clock_n vss vss nmos_rvt nfin=8 l=20n $ stands for the pair's gate on data_n
-
 * data path select
 Ndata1_pa data1 clk_div vdd vdd pmos_rvt nfin=2 l=20n $ nand2 input
 Ndata1_pb data1 zero_n vdd vdd pmos_rvt nfin=2 l=20n $ nand2 select
@@ -56,6 +47,32 @@ Ndata2_na1 data2 data1 data2_s1 vss nmos_rvt nfin=6 l=20n $ first input on top
 Ndata2_nb1 data2_s1 data_zero vss vss nmos_rvt nfin=6 l=20n $ second input below
 Ndata2_nb2 data2 data_zero data2_s2 vss nmos_rvt nfin=6 l=20n $ second input on top
 Ndata2_na2 data2_s2 data1 vss vss nmos_rvt nfin=6 l=20n $ first input below
+
+* wire loads
+Cw_zero_n zero_n vss {cwire*cscale}
+Cw_clock1 clock1 vss {cwire*cscale}
+Cw_clock_spare clock_spare vss {cwire*cscale}
+Cw_clock2 clock2 vss {cwire*cscale}
+Cw_data1 data1 vss {cwire*cscale}
+Cw_data_zero data_zero vss {cwire*cscale}
+Cw_data2 data2 vss {cwire*cscale}
+.ends sampler_input
+
+.subckt sampler ref_d clk_div zero trim0 trim1 trim2 trim3 trim4 early vdd vss
+
+* input gates
+Xinput ref_d clk_div zero zero_n clock1 clock_spare clock2 data1 data_zero data2 vdd vss sampler_input
+
+* clock path, trimmed
+Nclock3_p clock3 clock2 vdd vdd pmos_rvt nfin=12 l=20n $ precharge edge only, half the pull-down
+Nclock3_n clock3 clock2 vss vss nmos_rvt nfin=24 l=20n $ sets the step with the bank, sigma Vth 6.5 mV
+Nclock4_p clock clock3 vdd vdd pmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
+Nclock4_n clock clock3 vss vss nmos_rvt nfin=12 l=20n $ drives the tail and four precharge gates
+* Load the clock as the data input is loaded: a copy of the complement stage and the pair's gate.
+* With 14 fins here against 32 on data the nominal offset ran from +1.55 to -2.83 ps over temperature.
+Nclock5_p clock_n clock vdd vdd pmos_rvt nfin=12 l=20n $ copy of the data complement stage
+Nclock5_n clock_n clock vss vss nmos_rvt nfin=12 l=20n $ copy of the data complement stage
+Nclock_load vss clock_n vss vss nmos_rvt nfin=8 l=20n $ stands for the pair's gate on data_n
 
 * data path, matched to the clock path at code 16
 * Drive both pair inputs from sharp stages after the bank: with the bank node on one input the
@@ -130,16 +147,9 @@ Nclear_na late out_p clear_s vss nmos_rvt nfin=2 l=20n $ nand2 stack
 Nclear_nb clear_s early vss vss nmos_rvt nfin=2 l=20n $ nand2 stack
 
 * wire loads
-Cw_zero_n zero_n vss {cwire*cscale}
-Cw_clock1 clock1 vss {cwire*cscale}
-Cw_clock_spare clock_spare vss {cwire*cscale}
-Cw_clock2 clock2 vss {cwire*cscale}
 Cw_clock3 clock3 vss {cwire*cscale}
 Cw_clock clock vss {cwire*cscale}
 Cw_clock_n clock_n vss {cwire*cscale}
-Cw_data1 data1 vss {cwire*cscale}
-Cw_data_zero data_zero vss {cwire*cscale}
-Cw_data2 data2 vss {cwire*cscale}
 Cw_data3 data3 vss {cwire*cscale}
 Cw_data_n data_n vss {cwire*cscale}
 Cw_data data vss {cwire*cscale}

@@ -11,7 +11,9 @@ import pytest
 import signals
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import core  # noqa: E402
 import dtc  # noqa: E402
+import spice  # noqa: E402
 from spice import BenchError  # noqa: E402
 
 VDD = 0.7
@@ -437,15 +439,42 @@ def test_mean_power_refuses_an_interval_outside_the_run():
 
 # sampler load
 
-def test_copies_text_loads_each_ref_d_with_a_sampler():
+def test_copies_text_loads_each_ref_d_with_the_sampler_input():
     text = dtc.copies_text([0, 255], VDD, "rise")
     lines = text.splitlines()
-    print("sampler instances:", [line for line in lines if line.startswith("Xsampler")])
-    assert "Xsampler_0 ref_d_0 0 sampler_zero trim0 trim1 trim2 trim3 trim4 early_0 vdd 0 sampler" in lines
-    assert "Xsampler_1 ref_d_1 0 sampler_zero trim0 trim1 trim2 trim3 trim4 early_1 vdd 0 sampler" in lines
-    assert "Xearly_load_1 early_1 vdd 0 early_inverted_1 INVx1_ASAP7_75t_R" in lines
-    # one set of drivers and one kit cell for the run
-    assert text.count("Vtrim4 ") == 1 and text.lower().count(".subckt invx1_asap7_75t_r") == 1
+    print("input instances:", [line for line in lines if line.startswith("Xinput")])
+    nets = "zero_n_{0} clock1_{0} clock_spare_{0} clock2_{0} data1_{0} data_zero_{0} data2_{0}"
+    assert f"Xinput_0 ref_d_0 0 sampler_zero {nets.format(0)} vdd 0 sampler_input" in lines
+    assert f"Xinput_1 ref_d_1 0 sampler_zero {nets.format(1)} vdd 0 sampler_input" in lines
+    # one auto-zero driver for the run, no whole sampler, trim or kit cell
+    assert text.count("Vsampler_zero ") == 1 and "Vsampler_zero sampler_zero_source 0 0.7" in lines
+    assert " sampler\n" not in text and "Vtrim" not in text and "subckt" not in text.lower()
+
+
+def test_input_load_matches_the_sampler_input_pins():
+    root = Path(__file__).resolve().parents[1]
+    pins = core.ports((root / "circuits/sampler.sp").read_text(), "sampler_input")
+    words = dtc.input_load("ref_d_3", "_3").split()
+    print("sampler_input pins:", pins)
+    assert words[0] == "Xinput_3" and words[-1] == "sampler_input"
+    assert len(words) - 2 == len(pins)
+    wired = dict(zip(pins, words[1:-1]))
+    assert wired["ref_d"] == "ref_d_3" and wired["clk_div"] == "0" and wired["zero"] == "sampler_zero"
+    assert wired["clock1"] == "clock1_3" and wired["vss"] == "0"
+
+
+def test_sampler_uses_its_input_cell_once():
+    root = Path(__file__).resolve().parents[1]
+    cells = spice.subcircuits((root / "circuits/sampler.sp").read_text())
+    body = [line for line in cells["sampler"].splitlines() if line.split()[:1] and line.split()[-1] == "sampler_input"]
+    assert len(body) == 1 and body[0].startswith("Xinput ref_d clk_div zero ")
+
+
+def test_zero_source_drives_the_auto_zero_low():
+    lines = dtc.zero_source(VDD).splitlines()
+    assert "Vsampler_zero sampler_zero_source 0 0.7" in lines
+    assert "Ndrive_sampler_zero_n sampler_zero sampler_zero_source 0 0 nmos_rvt nfin=2 l=20n" in lines
+    assert not any(line.startswith("Vtrim") for line in lines)
 
 
 def test_trim_sources_drive_code_16_and_zero_low():
@@ -467,26 +496,22 @@ def test_trim_sources_refuse_a_code_out_of_range(code):
         dtc.trim_sources(VDD, code=code)
 
 
-def test_sampler_levels_follow_ref_d_and_the_trim():
-    before_rise = dtc.sampler_levels("_0", False)
-    before_fall = dtc.sampler_levels("_0", True)
-    print("clock1 before a rise and a fall:", before_rise["xsampler_0.clock1"], before_fall["xsampler_0.clock1"])
-    assert before_rise["xsampler_0.clock1"] and not before_fall["xsampler_0.clock1"]
-    assert not before_rise["xsampler_0.clock"] and before_fall["xsampler_0.clock"]
-    # clk_div low: data1 high, data low, whatever ref_d does
+def test_input_levels_follow_ref_d():
+    before_rise = dtc.input_levels("_0", False)
+    before_fall = dtc.input_levels("_0", True)
+    print("clock1 before a rise and a fall:", before_rise["clock1_0"], before_fall["clock1_0"])
+    assert before_rise["clock1_0"] and not before_fall["clock1_0"]
+    assert not before_rise["clock2_0"] and before_fall["clock2_0"]
+    # clk_div and the auto-zero low: the idle selects high, the data merge low
     for levels in (before_rise, before_fall):
-        assert levels["xsampler_0.data1"] and not levels["xsampler_0.data"]
-        assert levels["xsampler_0.zero_n"] and not levels["early_0"] and levels["xsampler_0.late"]
-    # code 16: bit 4's select low, the others high
-    assert not before_rise["xsampler_0.select4"] and before_rise["xsampler_0.select0"]
-    # precharged before a rise, decided low on out_p before a fall
-    assert before_rise["xsampler_0.out_p"] and not before_fall["xsampler_0.out_p"]
+        assert levels["zero_n_0"] and levels["clock_spare_0"] and levels["data1_0"] and levels["data_zero_0"]
+        assert not levels["data2_0"] and not levels["xinput_0.clock1_s"]
 
 
-def test_copies_text_sets_the_sampler_state():
+def test_copies_text_sets_the_input_state():
     state = [line for line in dtc.copies_text([3], VDD, "fall").splitlines() if line.startswith(".ic ")][0]
-    assert "v(xsampler_0.clock1)=0 " in state and "v(xsampler_0.clock)=0.7" in state
-    assert "v(xsampler_0.select4)=0 " in state and "v(xsampler_0.select0)=0.7" in state
+    assert "v(clock1_0)=0 " in state and "v(clock2_0)=0.7" in state
+    assert "v(xinput_0.data2_s1)=0" in state and "v(data1_0)=0.7" in state
 
 
 def test_copy_delays_skip_the_start_before_after():

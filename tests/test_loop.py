@@ -636,6 +636,13 @@ def test_core_wires_the_sampler_by_its_pins():
     assert line == ["xsampler ref_d clk_div sampler_zero trim0 trim1 trim2 trim3 trim4 early vdd vss sampler"]
 
 
+def test_core_blocks_carry_every_sampler_cell():
+    root = spice.ROOT
+    cells = spice.subcircuits((root / "circuits/sampler.sp").read_text())
+    print("sampler file cells:", sorted(cells), "transistor blocks:", core.TRANSISTOR_BLOCKS)
+    assert sorted(cells) == sorted(core.TRANSISTOR_BLOCKS)
+
+
 def test_core_decks_give_every_core_port():
     root = spice.ROOT
     ports = core.ports((root / "circuits/duffel_clock_analog.sp").read_text(), "duffel_clock_analog")

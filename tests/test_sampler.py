@@ -212,9 +212,14 @@ def test_supply_power_missing_meter():
 # mismatch
 
 CELL = """* cell
-.subckt sampler a y vdd vss
+.subckt sampler_input a y vdd vss
 Np y a vdd vdd pmos_rvt nfin=2 l=20n $ inverter
 Nn y a vss vss nmos_rvt nfin=8 l=20n
+.ends sampler_input
+.subckt sampler a z vdd vss
+Xinput a y vdd vss sampler_input
+Np z y vdd vdd pmos_rvt nfin=2 l=20n $ inverter
+Nn z y vss vss nmos_rvt nfin=8 l=20n
 .ends sampler
 """
 
@@ -222,7 +227,8 @@ Nn y a vss vss nmos_rvt nfin=8 l=20n
 def test_mismatch_on_the_sampler():
     text = pfd_cp.mismatch_netlist(CELL, 3, cells=sampler.MISMATCH_CELLS)
     offsets = [float(line.split("delvtrand=")[1].split()[0]) for line in text.splitlines() if "delvtrand" in line]
-    assert len(offsets) == 2
+    print("offsets of the input cell and the rest:", offsets)
+    assert len(offsets) == 4 and len(set(offsets)) == 4
     assert text == pfd_cp.mismatch_netlist(CELL, 3, cells=sampler.MISMATCH_CELLS)
     assert pfd_cp.sigma_vth(8, 20e-9) == pytest.approx(0.0113, rel=0.01)
 

@@ -17,9 +17,9 @@ Vref ref_source 0 pwl(0 {level_before} {start} {level_before} {start+20p} {level
 .include copies.spice
 
 * Start from the levels that copies.spice sets, without an operating point: with the samplers
-* Newton failed there for some codes after minutes of gmin stepping. Keep the step at 2 ps: the step alone sets the accuracy here (3 ps stays within 0.35 ps of a
-* 0.5 ps run, and 0.16 ps between neighbouring codes), 6 ps is four times worse, and with the
-* samplers 3 ps stopped with a step too small as they decided.
+* Newton failed there for some codes after minutes of gmin stepping. Keep the step at 3 ps or
+* less: the step alone sets the accuracy here (3 ps stays within 0.35 ps of a 0.5 ps run, and
+* 0.16 ps between neighbouring codes), and 6 ps is four times worse.
 .tran 1p {stop} 0 {max_step} uic
 
 .control
