@@ -30,17 +30,29 @@ CHECK_CYCLES = 128
 PUMP_CODE = 18
 LARGEST_CODE = 63
 DRIFT_TEMPERATURES = (40.0, 105.0)
+# Measure the ring at 40 and 105 C on four bands and scale the corner's table between them: the
+# ratio to the corner's table is smooth in band, and the other bands came within 0.09%, 0.06% and
+# 0.13% rms (0.24%, 0.21% and 0.32% at most) of their own runs at tt, ss and ff (commit 5ec56b7,
+# model bench, schematic), where two runs of one table differ by 0.10%.
+DRIFT_BANDS = (0, 5, 10, 15)
 CURRENT_SKEWS = (-100e-12, -60e-12, 0.0, 60e-12, 100e-12)
 PUMP_SKEWS = tuple(step * 1e-12 for step in range(-20, 21, 5)) + (-100e-12, -60e-12, 60e-12, 100e-12)
 PUMP_VC = (0.35,)
 DTC_CODES = tuple(round(index * 255 / 31) for index in range(32))
+# Measure the DTC at 40 and 105 C on eight of its codes, one sweep run, and scale the corner's
+# table between them likewise, codes 0 and 8 both measured since the ratio bends there at ff:
+# within 0.07, 0.11 and 0.25 ps of all 32 at tt, ss and ff (commit 5ec56b7, model bench,
+# schematic), where a sweep at 3 ps lies within 0.35 ps of one at 0.5 ps.
+DRIFT_DTC_CODES = tuple(DTC_CODES[index] for index in (0, 1, 5, 10, 15, 20, 25, 31))
 # Scale the pump current by 3 sigma of iref at the bias cell's row limit of 5%: benches share no
 # results, so the row's limit stands in for the measured sigma.
 IREF_SIGMA = 0.05
 SPREAD_SIGMAS = 3
 IREF_SPREAD = (1 - SPREAD_SIGMAS * IREF_SIGMA, 1 + SPREAD_SIGMAS * IREF_SIGMA)
 DIVIDER_RATIO = 16
-DIVIDER_PERIODS = 3
+# One period: every clk_div rise after the first clk_vco edge lay within 0.001 ps of the others
+# over four periods (commit 5ec56b7, model bench, tt, ss and ff, schematic).
+DIVIDER_PERIODS = 1
 SAMPLER_CODES = (0, 16, 31)
 # Learn G at each 16-bit F after lock at 16 + F: 1/1024, 1/64, 0.2, 0.5 and 1023/1024
 # F = 0.2 is the specification's spur run at 4.05 GHz, whose result the study takes as it is.
@@ -287,28 +299,33 @@ def worse_thermal(first, second):
 
 # measurements
 
-def ring_table(env, temperature=None, reference=None, margin=None):
-    """Tuning table rows (band, vc, f_ghz) at one temperature (None for the corner's).
+def ring_table(env, temperature=None, reference=None, margin=None, bands=tuple(range(BANDS))):
+    """Tuning table rows (band, vc, f_ghz) of the listed bands at one temperature (None for the
+    corner's).
 
-    Without a reference one chain of runs, each band timed from the slower one; with a table at
-    another temperature, each band timed from its own rows there with a margin, two runs of eight
-    bands at once.
+    Without a reference one chain of runs over every band, each band timed from the slower one;
+    with a table at another temperature, each listed band timed from its own rows there with a
+    margin, two runs at once.
     """
     ring = bench_module("ring")
     options = {} if temperature is None else {"temperature": temperature}
+    bands = sorted(set(bands))
+    if not bands or bands[0] < 0 or bands[-1] >= BANDS:
+        raise BenchError(f"ring table: bands {bands} outside 0 to {BANDS - 1}")
     if reference is None:
+        if bands != list(range(BANDS)):
+            raise BenchError("ring table: a chain without a reference runs every band")
         waves = ring.simulate(env, 0, BANDS, **options)
     else:
         rows = ring.by_band(reference)
-        half = BANDS // 2
         with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(ring.simulate, env, first, half, reference=rows, margin=margin, **options)
-                    for first in (0, half)]
+            jobs = [pool.submit(ring.simulate, env, band, 1, reference=rows, margin=margin, **options)
+                    for band in bands]
             waves = {}
             for job in jobs:
                 waves.update(job.result())
     table = []
-    for band in range(BANDS):
+    for band in bands:
         wave = waves.get(band, {})
         if "time" not in wave or "v(clk_vco)" not in wave or "windows" not in wave:
             raise BenchError(f"ring band {band}: waveform lacks time, v(clk_vco) or its windows")
@@ -316,27 +333,57 @@ def ring_table(env, temperature=None, reference=None, margin=None):
             frequency = ring.window_frequency(wave["time"], wave["v(clk_vco)"], env["vdd"], start, stop)
             table.append((band, control, frequency / 1e9))
     label = "corner" if temperature is None else f"{temperature:g} C"
-    say(f"ring at {label}: band 0 {table[0][2]:.3f} to {table[len(ring.CONTROL) - 1][2]:.3f} GHz, "
-        f"band 15 {table[-len(ring.CONTROL)][2]:.3f} to {table[-1][2]:.3f} GHz")
+    say(f"ring at {label}: band {bands[0]} {table[0][2]:.3f} to {table[len(ring.CONTROL) - 1][2]:.3f} GHz, "
+        f"band {bands[-1]} {table[-len(ring.CONTROL)][2]:.3f} to {table[-1][2]:.3f} GHz")
     return table
 
 
-def ring_tables(env):
-    """Tuning tables at the corner's temperature and at 40 and 105 C, keyed by temperature.
+def scaled_ring(corner, measured):
+    """A tuning table of every band at another temperature from the rows of some bands there:
+    each other band at each Vc takes the corner's frequency times the ratio of the two tables,
+    interpolated linearly in band between the measured bands. The measured bands must include
+    the first and the last, each at every Vc of the corner's table."""
+    ours = {(band, vc): frequency for band, vc, frequency in corner}
+    theirs = {(band, vc): frequency for band, vc, frequency in measured}
+    if len(ours) != len(corner) or len(theirs) != len(measured):
+        raise BenchError("scaled ring: a band and Vc given twice")
+    bands = sorted({band for band, _ in theirs})
+    controls = sorted({vc for _, vc in ours})
+    if not bands or bands[0] != 0 or bands[-1] != BANDS - 1:
+        raise BenchError(f"scaled ring: measured bands {bands} do not span 0 to {BANDS - 1}")
+    missing = [(band, vc) for band in bands for vc in controls if (band, vc) not in theirs or (band, vc) not in ours]
+    if missing or set(theirs) - set(ours):
+        raise BenchError(f"scaled ring: the tables do not share their points, {missing[:3]}")
+    rows = []
+    for band, vc, frequency in sorted(corner):
+        if (band, vc) in theirs:
+            rows.append((band, vc, theirs[band, vc]))
+        else:
+            ratio = numpy.interp(band, bands, [theirs[known, vc] / ours[known, vc] for known in bands])
+            rows.append((band, vc, float(frequency * ratio)))
+    return rows
 
-    The corner's table runs as one chain, and each further table, nearest first, is timed from
-    the nearest table already measured.
+
+def ring_tables(env):
+    """Tuning tables at the corner's temperature and at 40 and 105 C, keyed by temperature, and
+    the rows measured at each.
+
+    The corner's table runs as one chain over every band. Each further table, nearest first,
+    measures DRIFT_BANDS timed from the nearest table already made and scales the corner's table
+    for the other bands.
     """
     ring = bench_module("ring")
     tables = {env["temp"]: ring_table(env)}
+    measured = dict(tables)
     remaining = [temperature for temperature in DRIFT_TEMPERATURES if temperature != env["temp"]]
     while remaining:
         temperature = min(remaining, key=lambda wanted: min(abs(wanted - known) for known in tables))
         nearest = min(tables, key=lambda known: abs(known - temperature))
-        tables[temperature] = ring_table(env, temperature, tables[nearest],
-                                         ring.temperature_margin(temperature - nearest))
+        measured[temperature] = ring_table(env, temperature, tables[nearest],
+                                           ring.temperature_margin(temperature - nearest), bands=DRIFT_BANDS)
+        tables[temperature] = scaled_ring(tables[env["temp"]], measured[temperature])
         remaining.remove(temperature)
-    return tables
+    return tables, measured
 
 
 def temperature_label(temperature):
@@ -415,23 +462,39 @@ def divider_delay(env):
     level = 0.5 * env["vdd"]
     vco = measure.crossings(wave["time"], wave["v(clk_vco)"], level, "rise")
     div = measure.crossings(wave["time"], wave["v(clk_div)"], level, "rise")
-    div = div[divider.START_PERIODS:]
+    # Drop the rise at power-up, before any clk_vco edge
+    div = div[div > vco[0]] if vco.size else div[:0]
     if div.size < 2:
-        raise BenchError(f"divider: {div.size} clk_div rises after start-up")
+        raise BenchError(f"divider: {div.size} clk_div rises after the first clk_vco edge")
     delays = [edge - vco[vco < edge][-1] for edge in div]
     say(f"divider delay {numpy.mean(delays) * 1e12:.1f} ps")
     return float(numpy.mean(delays))
 
 
-def dtc_rows(env, temperature):
+def dtc_rows(env, temperature, codes=DTC_CODES):
     """DTC delay of each listed code at one temperature (None for the corner's), rows (code, delay_s)."""
     dtc = bench_module("dtc")
-    rows = dtc.table(env, env["dir"] / "dtc", temperature=temperature, codes=DTC_CODES)
-    if [code for code, _ in rows] != sorted(DTC_CODES):
+    rows = dtc.table(env, env["dir"] / "dtc", temperature=temperature, codes=codes)
+    if [code for code, _ in rows] != sorted(codes):
         raise BenchError("DTC table does not hold every listed code")
     label = "corner" if temperature is None else f"{temperature:g} C"
     say(f"DTC at {label}: {rows[0][1] * 1e12:.1f} to {rows[-1][1] * 1e12:.1f} ps")
     return [(int(code), float(delay)) for code, delay in rows]
+
+
+def scaled_dtc(corner, measured):
+    """A DTC table of every code of the corner's table at another temperature from the rows of
+    some codes there: each other code takes the corner's delay times the ratio of the two tables,
+    interpolated linearly in code. The measured codes must include the corner's first and last."""
+    ours, theirs = dict(corner), dict(measured)
+    if len(ours) != len(corner) or len(theirs) != len(measured):
+        raise BenchError("scaled DTC: a code given twice")
+    codes = sorted(theirs)
+    if not codes or set(codes) - set(ours) or codes[0] != min(ours) or codes[-1] != max(ours):
+        raise BenchError(f"scaled DTC: measured codes {codes} are not codes of the corner's table spanning it")
+    ratio = [theirs[code] / ours[code] for code in codes]
+    return [(code, theirs[code] if code in theirs else float(delay * numpy.interp(code, codes, ratio)))
+            for code, delay in sorted(corner)]
 
 
 def sampler_figures(env):
@@ -480,8 +543,12 @@ def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids,
         "sampler_offset": [(sampling[0],)],
         "sampler_trim_step": [(sampling[1],)], "divider_delay": [(delay,)],
     }
+    scaled = ", ".join(f"{temperature:g}" for temperature in sorted(tables) if temperature != env["temp"])
+    comments = [f"corner {env['corner']}, measured by benches/model.py",
+                f"ring at {scaled} C: bands {', '.join(str(band) for band in DRIFT_BANDS)} measured, the others scaled "
+                "from the corner's table; DTC likewise at codes " + ", ".join(str(code) for code in DRIFT_DTC_CODES)]
     try:
-        params.write(path, records, comments=[f"corner {env['corner']}, measured by benches/model.py"])
+        params.write(path, records, comments=comments)
     except params.ParameterError as exc:
         raise BenchError(f"parameter file: {exc}") from exc
 
@@ -675,13 +742,15 @@ def full(env, base):
     dtc_tables = {env["temp"]: dtc_rows(env, None)}
     for temperature in DRIFT_TEMPERATURES:
         if temperature not in dtc_tables:
-            dtc_tables[temperature] = dtc_rows(env, temperature)
-    tables = ring_tables(env)
+            dtc_tables[temperature] = scaled_dtc(dtc_tables[env["temp"]], dtc_rows(env, temperature, DRIFT_DTC_CODES))
+    tables, measured = ring_tables(env)
 
     # Check the loop over the searched bands
     print_loop(loop_rows(tables[env["temp"]], mid, filter_rc, step, law))
-    figure("ring_drift_pct_per_c", ring.drift(tables[40.0], tables[105.0]))
-    figure("kvco_spread_pct", measure.worst((ring.gain_spread(table) for table in tables.values()), "max"))
+
+    # Take drift and gain spread from measured rows alone
+    figure("ring_drift_pct_per_c", ring.drift(measured[40.0], measured[105.0]))
+    figure("kvco_spread_pct", measure.worst((ring.gain_spread(table) for table in measured.values()), "max"))
 
     # Write the parameters
     path = base / "parameters.txt"

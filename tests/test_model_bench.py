@@ -315,19 +315,125 @@ def test_pump_step():
     (40.0, [(None, None), (105.0, 40.0)]),
 ])
 def test_ring_tables_time_each_table_from_the_nearest(monkeypatch, corner, expected):
+    print(f"ring tables at corner {corner:g} C: the corner's every band, 40 and 105 C on the drift bands")
     calls = []
+    corner_table = linear_table()
 
-    def fake_table(env, temperature=None, reference=None, margin=None):
-        calls.append((temperature, None if reference is None else reference[0][2], margin))
-        return [(0, 0.25, env["temp"] if temperature is None else temperature)]
+    # Each table scales the linear one by 1 + T / 10^4, so that its source reads back from a row
+    def fake_table(env, temperature=None, reference=None, margin=None, bands=tuple(range(16))):
+        source = None if reference is None else round((reference[-1][2] / corner_table[-1][2] - 1) * 1e4, 6)
+        calls.append((temperature, source, margin, tuple(bands)))
+        scale = 1 + (corner if temperature is None else temperature) / 1e4
+        return [(band, vc, frequency * scale) for band, vc, frequency in corner_table if band in bands]
 
     monkeypatch.setattr(model, "ring_table", fake_table)
-    tables = model.ring_tables({"temp": corner})
-    assert [(temperature, source) for temperature, source, _ in calls] == expected
-    assert sorted(tables) == sorted({corner, 40.0, 105.0})
+    tables, measured = model.ring_tables({"temp": corner})
+    assert [(temperature, source) for temperature, source, _, _ in calls] == expected
+    assert sorted(tables) == sorted(measured) == sorted({corner, 40.0, 105.0})
+    assert calls[0][3] == tuple(range(16))
+    assert all(bands == model.DRIFT_BANDS for _, _, _, bands in calls[1:])
     ring = model.bench_module("ring")
-    for temperature, source, margin in calls[1:]:
+    for temperature, source, margin, _ in calls[1:]:
         assert margin == pytest.approx(ring.temperature_margin(temperature - source))
+    for temperature, table in tables.items():
+        assert len(table) == 80
+        scale = 1 + temperature / 1e4
+        assert all(frequency == pytest.approx(ring_frequency * scale, rel=1e-12)
+                   for (_, _, frequency), (_, _, ring_frequency) in zip(table, corner_table))
+
+
+def drift_rows(ratio, bands=(0, 3, 6, 9, 12, 15)):
+    """The linear table at another temperature on some bands, each scaled by ratio(band, vc)."""
+    return [(band, vc, frequency * ratio(band, vc)) for band, vc, frequency in linear_table() if band in bands]
+
+
+def test_scaled_ring_known_answer():
+    print("bands between the measured ones take the corner's table times the interpolated ratio")
+    table = model.scaled_ring(linear_table(), drift_rows(lambda band, vc: 1 + 0.002 * band - 0.1 * (vc - 0.35)))
+    assert len(table) == 80
+    for (band, vc, frequency), (_, _, corner) in zip(table, linear_table()):
+        assert frequency == pytest.approx(corner * (1 + 0.002 * band - 0.1 * (vc - 0.35)), rel=1e-12)
+
+    # A ratio that bends between two measured bands is taken as the straight line between them
+    bent = model.scaled_ring(linear_table(), drift_rows(lambda band, vc: 1.03 if band == 3 else 1.0))
+    ratios = {band: frequency / corner for (band, vc, frequency), (_, _, corner) in zip(bent, linear_table())}
+    assert [round(ratios[band], 6) for band in range(7)] == [1.0, 1.01, 1.02, 1.03, 1.02, 1.01, 1.0]
+
+
+@pytest.mark.parametrize("case", ["no last band", "no first band", "a Vc missing", "a band twice", "empty"])
+def test_scaled_ring_refuses_garbled_rows(case):
+    print(f"scaled ring refuses {case}")
+    rows = drift_rows(lambda band, vc: 1.01)
+    rows = {"no last band": [row for row in rows if row[0] != 15],
+            "no first band": [row for row in rows if row[0] != 0],
+            "a Vc missing": [row for row in rows if not (row[0] == 6 and row[1] == 0.30)],
+            "a band twice": rows + rows[:1],
+            "empty": []}[case]
+    with pytest.raises(BenchError):
+        model.scaled_ring(linear_table(), rows)
+
+
+def dtc_table(step=2e-12, offset=100e-12):
+    """Delay of each listed code, a line."""
+    return [(code, offset + step * code) for code in model.DTC_CODES]
+
+
+def test_scaled_dtc_known_answer():
+    print("codes between the measured ones take the corner's delay times the interpolated ratio")
+    measured = [(code, delay * (1.01 + 1e-4 * code)) for code, delay in dtc_table() if code in model.DRIFT_DTC_CODES]
+    table = model.scaled_dtc(dtc_table(), measured)
+    assert [code for code, _ in table] == list(model.DTC_CODES)
+    for (code, delay), (_, corner) in zip(table, dtc_table()):
+        assert delay == pytest.approx(corner * (1.01 + 1e-4 * code), rel=1e-12)
+    falling = [(code, delay * (0.99 - 1e-4 * code)) for code, delay in dtc_table() if code in model.DRIFT_DTC_CODES]
+    assert model.scaled_dtc(dtc_table(), falling)[5][1] == pytest.approx(dtc_table()[5][1] * (0.99 - 1e-4 * 41))
+
+
+@pytest.mark.parametrize("case", ["no last code", "no first code", "a code of no corner row", "a code twice", "empty"])
+def test_scaled_dtc_refuses_garbled_rows(case):
+    print(f"scaled DTC refuses {case}")
+    rows = [(code, delay) for code, delay in dtc_table() if code in model.DRIFT_DTC_CODES]
+    rows = {"no last code": rows[:-1], "no first code": rows[1:], "a code of no corner row": rows + [(1, 1e-10)],
+            "a code twice": rows + rows[:1], "empty": []}[case]
+    with pytest.raises(BenchError):
+        model.scaled_dtc(dtc_table(), rows)
+
+
+def divider_wave(delay, first_rise=0.18e-9, frequency=4.05e9, stop=10.2e-9):
+    """clk_vco from 0.3 ns, and clk_div rising at power-up (unless first_rise is None) and then the delay
+    after every 16th clk_vco rise."""
+    import numpy
+    time = numpy.arange(0.0, stop, 1e-12)
+    vco = numpy.where((time > 0.3e-9) & (numpy.mod(time - 0.3e-9, 1 / frequency) < 0.5 / frequency), 0.7, 0.0)
+    rises = ([] if first_rise is None else [first_rise]) + [0.3e-9 + 16 * cycle / frequency + delay
+                                                            for cycle in range(1, 3)]
+    div = numpy.zeros_like(time)
+    for rise in rises:
+        div[(time >= rise) & (time < rise + 1e-9)] = 0.7
+    return {"time": time, "v(clk_vco)": vco, "v(clk_div)": div}
+
+
+@pytest.mark.parametrize("delay, first_rise", [(20e-12, 0.18e-9), (45e-12, 0.18e-9), (20e-12, None)])
+def test_divider_delay_drops_the_power_up_rise(monkeypatch, tmp_path, delay, first_rise):
+    print(f"divider delay {delay * 1e12:g} ps from one period, power-up rise at {first_rise}")
+    divider = model.bench_module("divider")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    seen = {}
+
+    def fake_run(env, cells, name, frequency, sequence, whole=True):
+        seen["sequence"] = sequence
+        return divider_wave(delay, first_rise)
+
+    monkeypatch.setattr(divider, "run_one", fake_run)
+    env = {"netlist": str(netlist), "vdd": 0.7}
+    assert model.divider_delay(env) == pytest.approx(delay, abs=1.5e-12)
+    assert seen["sequence"] == [16]
+
+    # A record with a single rise after the first clk_vco edge fails
+    monkeypatch.setattr(divider, "run_one", lambda *args, **options: divider_wave(delay, stop=6e-9))
+    with pytest.raises(BenchError):
+        model.divider_delay(env)
 
 
 def first_cut_table():
