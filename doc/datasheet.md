@@ -329,7 +329,12 @@ and trim step that the model bench measures on the transistor sampler at its cor
 netlist, codes 0, 16 and 31). The loop bench's step comparison runs with LMS off and keeps an
 ideal sampler. The ring, pump, DTC and vmid tables hold the corner's temperature and 40 and
 105 °C, and the model interpolates each at the present temperature, so that the thermal ramp moves
-the pump's current and offset and vmid with the ring and the DTC. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
+the pump's current and offset and vmid with the ring and the DTC. At 40 and 105 °C the model bench
+runs the ring on bands 0, 5, 10 and 15 and the DTC on 8 of its 32 codes, and scales the corner's
+table for the others by the ratio between the two temperatures, interpolated in band or code: the
+scaled bands came within 0.13% rms of their own runs and the scaled codes within 0.25 ps (model
+bench on 5ec56b7 at tt, ss and ff, schematic), about the scatter between two runs of one table.
+The ring_drift and ring_gain_spread rows take the measured bands alone. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
 closed form between them. Assertions stop the run on a broken invariant, and a missing or unknown
 record in the parameter file stops it too. `model/runner.py` builds it with Verilator
 (`--timing`); the logic also compiles in Icarus.
