@@ -16,8 +16,8 @@ frequency monitor, the real-number model around the logic, the reference spur an
 estimate, and the logic's layout through the kit's OpenROAD flow, which runs by hand and is not yet
 part of the sign-off; the open list in `signoff/pending` names what is open.
 
-You see the blocks and their signals below; the sampling flop is characterised on its own bench
-and is not yet wired into the analog core.
+You see the blocks and their signals below; the sampling flop sits in the analog core, on ref_d
+and clk_div at the detector's inputs.
 
 ```
  ref_clk ──►[ DTC 8b ]──ref_d──►┌──────┐ up,dn  ┌───────────┐ vc  ┌───────────┐      ┌──────────┐
@@ -47,8 +47,11 @@ are full swing.
 | en | in | Enable, active high: bias, pump, ring and output buffer. While en is low clk_vco sits high and clk_out low |
 | preset | in | High ties both filter capacitors to vmid and, while en is high, bypasses the ring's header filter so that the bias charges it within the bias wait |
 | clk_gate | in | High lets clk_out run; low stops it low. The gate is sampled on the falling clock edge, so it never cuts a pulse; clk_vco keeps running |
+| trim0 to trim4 | in | Sampler trim, binary; a higher code delays the sampling clock; code 16 is the centre |
+| sampler_zero | in | High drives both sampler inputs from ref_d, for the auto-zero |
 | ref_d | out | Delayed reference, to the logic (the DTC code is registered on its falling edge) |
 | clk_div | out | Divided clock, to the logic (the accumulator runs on its rising edge) |
+| early | out | Sampler decision, high after a ref_d edge when clk_div rose first; held until the next ref_d edge |
 | clk_out | out | Tile clock, drives 20 fF |
 | vdd, vss | supply | 0.665 to 0.735 V |
 
