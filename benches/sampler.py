@@ -18,9 +18,10 @@ from spice import BenchError, figure, say  # noqa: E402
 DECK = "benches/sampler/decisions.sp"
 PERIOD = 4e-9
 WARM_EDGE = 0.2e-9
-WARM_SKEW = {"early": -100e-12, "late": 100e-12}
-FIRST_EDGE = 1e-9
-ZERO_EDGE = 0.1e-9
+# clk_div's level at the warm-up edge, as a fraction of the supply, for each prior decision
+WARM_LEVEL = {"early": 1.0, "late": 0.0}
+# Count from one period after the warm-up edge, so that the first decision follows a whole cycle.
+FIRST_EDGE = WARM_EDGE + PERIOD
 ZERO_CYCLES = 3
 CYCLES = 12
 # Read early when the logic captures it: on the falling edge of ref_clk, 2 ns after its rising
@@ -31,15 +32,24 @@ DTC_DELAY_MAX = 1.0e-9
 SETUP = 30e-12
 READ = CAPTURE - DTC_DELAY_MAX - SETUP
 SKEW_WINDOW = 0.25e-9
-BRACKET = (-24e-12, 24e-12)
+# Searches: a bracket and the skews of each round, the first round's spanning the bracket.
+# Each ends in a flip no wider than before the searches started from the centre's result:
+# 0.0625 ps at the centre, 0.25 ps on the seeds and the end codes, 0.19 ps between and
+# 0.094 ps next to the centre.
 CENTRE_BRACKET = (-8e-12, 8e-12)
-FINE_HALF = 3e-12
-WIDE_BRACKET = (-60e-12, 60e-12)
-FIRST_COUNT = 4
-INNER_COUNT = 3
-ROUNDS = 4
-CENTRE_FIRST = 2
-CENTRE_ROUNDS = 5
+CENTRE_COUNTS = (2, 3, 3, 3, 3)
+LATE_BRACKET = (-3e-12, 1e-12)
+LATE_COUNTS = (5, 3, 3)
+SEED_HALF = 3e-12
+SEED_COUNTS = (4, 1, 1, 1)
+# End codes lie between these steps a code from the centre: 0.61 to 1.35 ps at the corners.
+STEP_RANGE = (0.5e-12, 1.5e-12)
+END_COUNTS = (5, 3, 3)
+# Codes between lie near the line through their measured neighbours.
+BETWEEN_HALF = 3e-12
+NEIGHBOUR_HALF = 1.5e-12
+BETWEEN_COUNTS = (3, 3, 3)
+EXTENSIONS = 3
 RAIL_FRACTION = 0.2
 CENTRE_CODE = 16
 TRIM_BITS = 5
@@ -127,25 +137,47 @@ def inner_skews(low, high, count):
     return [low + (high - low) * (index + 1) / (count + 1) for index in range(count)]
 
 
-def offset_search(evaluate, rounds=ROUNDS, bracket=BRACKET, first=FIRST_COUNT, inner=INNER_COUNT):
+def offset_search(evaluate, bracket, counts, extensions=EXTENSIONS):
     """Input-referred offset as the midpoint of the flip after a fixed number of rounds.
 
     evaluate(skews) returns [(pin skew, early)] for the skews set at the sources, early None when
-    undecided. The first round spans the bracket with its ends, each later round places its
-    skews inside the last flip, so the last flip is (bracket width) / (first - 1) /
-    (inner + 1)^(rounds - 1) wide.
+    undecided. The first round spans the bracket with counts[0] skews, its ends among them; while
+    every decision is early (or none is) the search goes on past the end by one bracket width at
+    the same spacing, at most extensions times. Each later round places counts[i] skews evenly
+    inside the last flip, so the last flip is (bracket width) / (counts[0] - 1) /
+    prod(counts[i] + 1) wide.
     """
-    if rounds < 1 or first < 2 or inner < 1:
-        raise BenchError("offset search: needs a round, two first skews and one inner skew")
-    source = list(numpy.linspace(bracket[0], bracket[1], first))
+    if not counts or counts[0] < 2 or any(count < 1 for count in counts[1:]):
+        raise BenchError(f"offset search: counts {counts} need two first skews and one skew a round")
+    width = bracket[1] - bracket[0]
+    if not width > 0:
+        raise BenchError(f"offset search: empty bracket {bracket[0]:g} to {bracket[1]:g}")
     known = []
-    for _ in range(rounds):
+
+    def ask(source):
         found = evaluate(source)
         if len(found) != len(source):
             raise BenchError(f"offset search: {len(found)} decisions for {len(source)} skews")
-        known += list(zip(source, found))
+        known.extend(zip(source, found))
+
+    # first round, then past the end
+    ask(list(numpy.linspace(bracket[0], bracket[1], counts[0])))
+    for _ in range(extensions):
+        decided = sorted((set_skew, state) for set_skew, (_, state) in known if state is not None)
+        if decided and all(state for _, state in decided):
+            top = decided[-1][0]
+            ask(list(numpy.linspace(top, top + width, counts[0]))[1:])
+        elif decided and not any(state for _, state in decided):
+            bottom = decided[0][0]
+            ask(list(numpy.linspace(bottom - width, bottom, counts[0]))[:-1])
+        else:
+            break
+
+    # inner rounds
+    for count in counts[1:]:
         low, high = flip([(set_skew, state) for set_skew, (_, state) in known])
-        source = inner_skews(low, high, inner)
+        ask(inner_skews(low, high, count))
+    low, high = flip([(set_skew, state) for set_skew, (_, state) in known])
     pins = {set_skew: pin for set_skew, (pin, _) in known}
     return (pins[low] + pins[high]) / 2
 
@@ -217,17 +249,18 @@ class Bench:
 
     def params(self, code, skews, zero=False, prior="early"):
         """Deck parameters of one run, which ends after the last skew's decision; zero holds the
-        auto-zero pin high throughout, otherwise it falls at ZERO_EDGE; the warm-up edge pair
-        leaves the prior decision early or late."""
+        auto-zero pin high throughout, otherwise low; the warm-up edge leaves the prior decision
+        early or late."""
         if not 1 <= len(skews) <= CYCLES:
             raise BenchError(f"{len(skews)} skews, the deck holds 1 to {CYCLES}")
         vdd = self.env["vdd"]
-        if prior not in WARM_SKEW:
+        if prior not in WARM_LEVEL:
             raise BenchError(f"prior decision {prior!r} is not early or late")
-        params = {"twarm": spice.spice_number(WARM_EDGE), "wskew": spice.spice_number(WARM_SKEW[prior]),
+        level = WARM_LEVEL[prior] * vdd
+        params = {"twarm": spice.spice_number(WARM_EDGE), "wsource": vdd - level,
+                  "dstart": 0.0 if zero else level,
                   "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": STEP,
-                  "reltol": spice.spice_number(RELTOL), "tzero": spice.spice_number(ZERO_EDGE),
-                  "zsource": 0.0 if zero else vdd,
+                  "reltol": spice.spice_number(RELTOL), "zsource": 0.0 if zero else vdd,
                   "tstop": spice.spice_number(FIRST_EDGE + (len(skews) - 1) * PERIOD + READ + 0.1e-9)}
         for bit, level in enumerate(trim_levels(code, vdd)):
             params[f"trim{bit}"] = level
@@ -286,32 +319,24 @@ class Bench:
             out[index] = result
         return out
 
-    def offset(self, seed, code, prior="early", bracket=BRACKET, first=FIRST_COUNT, rounds=ROUNDS):
-        """Input-referred offset of one seed at one trim code after the prior decision named;
-        an offset outside the bracket is searched again over the wide bracket."""
-        try:
-            zero = offset_search(lambda skews: self.run(seed, code, skews, prior), bracket=bracket,
-                                 first=first, rounds=rounds)
-        except BenchError as error:
-            if "at the least skew" not in str(error) and "at the largest skew" not in str(error):
-                raise
-            say(f"seed {seed} code {code}: {error}; searching from {WIDE_BRACKET[0] * 1e12:+.0f} "
-                f"to {WIDE_BRACKET[1] * 1e12:+.0f} ps")
-            zero = offset_search(lambda skews: self.run(seed, code, skews, prior), bracket=WIDE_BRACKET)
+    def offset(self, seed, code, bracket, counts, prior="early"):
+        """Input-referred offset of one seed at one trim code after the prior decision named."""
+        zero = offset_search(lambda skews: self.run(seed, code, skews, prior), bracket, counts)
         say(f"seed {seed} code {code} after {prior}: offset {zero * 1e12:+.3f} ps")
         return zero
 
-    def seeded(self, seed):
-        """Offset of one seed at the centre code, from the bracket ends inward."""
-        return self.offset(seed, CENTRE_CODE, bracket=CENTRE_BRACKET, first=CENTRE_FIRST)
+    def centre(self):
+        """Nominal offset at the centre code after an early decision, from the bracket ends inward."""
+        return self.offset(0, CENTRE_CODE, CENTRE_BRACKET, CENTRE_COUNTS)
 
-    def centre(self, prior):
-        """Nominal offset at the centre code after the prior decision named, one round finer."""
-        return self.offset(0, CENTRE_CODE, prior, bracket=CENTRE_BRACKET, first=CENTRE_FIRST, rounds=CENTRE_ROUNDS)
+    def late(self, centre):
+        """Nominal offset at the centre code after a late decision, just below the early one."""
+        bracket = (centre + LATE_BRACKET[0], centre + LATE_BRACKET[1])
+        return self.offset(0, CENTRE_CODE, bracket, LATE_COUNTS, prior="late")
 
-    def fine(self, code, centre):
-        """Nominal offset at one code, searched within FINE_HALF of where it is expected."""
-        return self.offset(0, code, bracket=(centre - FINE_HALF, centre + FINE_HALF), first=CENTRE_FIRST)
+    def seeded(self, seed, centre):
+        """Offset of one seed at the centre code, around the nominal one."""
+        return self.offset(seed, CENTRE_CODE, (centre - SEED_HALF, centre + SEED_HALF), SEED_COUNTS)
 
 
 def majority(states):
@@ -343,9 +368,40 @@ def zero_code(bench, seed=0):
     return settle_code(early_at)
 
 
-def measure_trim(bench, pool, codes=TRIM_CODES):
-    """Nominal offsets at the trim codes, {code: offset}."""
-    return dict(zip(codes, pool.map(lambda code: bench.offset(0, code), codes)))
+def end_bracket(code, centre):
+    """Where a nominal offset can lie, from the centre's offset and the range of the step."""
+    low, high = sorted(centre + (code - CENTRE_CODE) * step for step in STEP_RANGE)
+    return low, high
+
+
+def between_bracket(code, offsets):
+    """Where a nominal offset can lie, from the line through the nearest measured codes on either
+    side, {code: offset}: within NEIGHBOUR_HALF a code from the nearer one, at most BETWEEN_HALF."""
+    below = [known for known in offsets if known < code]
+    above = [known for known in offsets if known > code]
+    if not below or not above:
+        raise BenchError(f"trim code {code} lies outside the measured codes {sorted(offsets)}")
+    low, high = max(below), min(above)
+    expected = offsets[low] + (offsets[high] - offsets[low]) * (code - low) / (high - low)
+    half = min(BETWEEN_HALF, NEIGHBOUR_HALF * min(code - low, high - code))
+    return expected - half, expected + half
+
+
+def measure_trim(bench, pool, codes=TRIM_CODES, centre=None):
+    """Nominal offsets at the trim codes, {code: offset}: the centre code first (unless given),
+    then the end codes, then the codes between them."""
+    if CENTRE_CODE not in codes:
+        raise BenchError(f"trim codes {codes} lack the centre code {CENTRE_CODE}")
+    offsets = {CENTRE_CODE: bench.centre() if centre is None else centre}
+    top = (1 << TRIM_BITS) - 1
+    ends = [code for code in codes if code in (0, top)]
+    offsets.update(zip(ends, pool.map(lambda code: bench.offset(0, code, end_bracket(code, offsets[CENTRE_CODE]),
+                                                                 END_COUNTS), ends)))
+    between = [code for code in codes if code not in offsets]
+    brackets = [between_bracket(code, offsets) for code in between]
+    offsets.update(zip(between, pool.map(lambda job: bench.offset(0, job[0], job[1], BETWEEN_COUNTS),
+                                         zip(between, brackets))))
+    return offsets
 
 
 def body():
@@ -354,18 +410,20 @@ def body():
     bench = Bench(spice.corner())
     say(f"corner {bench.env['corner']}: code {CENTRE_CODE}, {len(SEEDS)} seeds, trim codes "
         + ", ".join(str(code) for code in TRIM_CODES + FINE_CODES) + f", early read {READ * 1e9:g} ns after ref_d")
-    top = (1 << TRIM_BITS) - 1
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        outer = [code for code in TRIM_CODES if code != CENTRE_CODE]
-        found = list(pool.map(lambda job: bench.centre(job) if job in WARM_SKEW else bench.offset(0, job),
-                              ["early", "late"] + outer))
-        after_early, after_late = found[:2]
-        trims = {CENTRE_CODE: after_early, **dict(zip(outer, found[2:]))}
-        slope = (trims[top] - trims[0]) / top
-        near = list(pool.map(lambda code: bench.fine(code, after_early + (code - CENTRE_CODE) * slope), FINE_CODES))
-        near = {CENTRE_CODE: after_early, **dict(zip(FINE_CODES, near))}
-        seeded = list(pool.map(bench.seeded, SEEDS))
-    zeroed = zero_code(bench)
+        # centre code, beside the auto-zero
+        zeroing = pool.submit(zero_code, bench)
+        after_early = pool.submit(bench.centre).result()
+
+        # late prior, seeds and trim codes, around the centre
+        late = pool.submit(bench.late, after_early)
+        seeding = [pool.submit(bench.seeded, seed, after_early) for seed in SEEDS]
+        found = measure_trim(bench, pool, TRIM_CODES + FINE_CODES, centre=after_early)
+        after_late = late.result()
+        seeded = [job.result() for job in seeding]
+        zeroed = zeroing.result()
+    trims = {code: found[code] for code in TRIM_CODES}
+    near = {code: found[code] for code in (CENTRE_CODE,) + FINE_CODES}
     offsets = [after_early] + seeded
     span, step, reversals = trim_step(trims)
     wide_min, wide_max = step_spread(trims)

@@ -27,7 +27,7 @@ def decision_wave(skews, offset, first=sampler.FIRST_EDGE, step=1e-12):
     feedback = numpy.zeros_like(time_axis)
     early = numpy.zeros_like(time_axis)
     starts = [sampler.WARM_EDGE] + [first + k * sampler.PERIOD for k in range(len(skews))]
-    shifts = [sampler.WARM_SKEW["early"]] + list(skews)
+    shifts = [-100e-12] + list(skews)  # warm-up decision early
     for start, shift in zip(starts, shifts):
         window = (time_axis >= start - sampler.PERIOD / 4) & (time_axis < start + sampler.PERIOD / 2)
         reference = numpy.where(window, ramp(time_axis, start - 10e-12), reference)
@@ -92,7 +92,7 @@ def test_decisions_garbled_file(tmp_path):
 def test_decisions_case_file():
     import spice
     wave = spice.waveforms(CASES / "sampler_decisions.dat")
-    found = sampler.decisions(wave, VDD, 3)
+    found = sampler.decisions(wave, VDD, 3, first=1e-9)  # the case's first counted edge
     assert [state for _, state in found] == [True, True, False]
     assert found[0][0] == pytest.approx(-10e-12, abs=0.2e-12)
     assert found[2][0] == pytest.approx(10e-12, abs=0.2e-12)
@@ -123,42 +123,129 @@ def test_swapped_inputs_fail_the_search():
     def swapped(skews):
         return [(skew, not state) for skew, state in evaluate(skews)]
     with pytest.raises(BenchError, match="low at the least"):
-        sampler.offset_search(swapped)
+        sampler.offset_search(swapped, sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS)
 
 
 # search
 
-@pytest.mark.parametrize("offset, bracket", [(3.7e-12, sampler.BRACKET), (-5.2e-12, sampler.BRACKET),
-                                             (0.1e-12, sampler.CENTRE_BRACKET), (27e-12, sampler.WIDE_BRACKET)])
-def test_search_known_offset(offset, bracket):
+def flip_width(bracket, counts):
+    """Width of the last flip of a search that stays within its bracket."""
+    return (bracket[1] - bracket[0]) / (counts[0] - 1) / numpy.prod([count + 1 for count in counts[1:]])
+
+
+@pytest.mark.parametrize("offset, bracket, counts", [
+    (0.1e-12, sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS), (-5.2e-12, sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS),
+    (2.7e-12, (-3e-12, 3e-12), sampler.SEED_COUNTS), (-13.2e-12, (-23e-12, -7e-12), sampler.END_COUNTS),
+    (0.3e-12, (-1.5e-12, 1.5e-12), sampler.BETWEEN_COUNTS)])
+def test_search_known_offset(offset, bracket, counts):
     evaluate, calls = ideal(offset)
-    found = sampler.offset_search(evaluate, bracket=bracket)
-    width = (bracket[1] - bracket[0]) / (sampler.FIRST_COUNT - 1) / (sampler.INNER_COUNT + 1) ** (sampler.ROUNDS - 1)
-    assert abs(found - offset) <= width / 2 + 1e-18
-    assert len(calls) == sampler.ROUNDS
+    found = sampler.offset_search(evaluate, bracket, counts)
+    print(f"offset {offset * 1e12:+.3f} ps found at {found * 1e12:+.4f} ps in {len(calls)} runs")
+    assert abs(found - offset) <= flip_width(bracket, counts) / 2 + 1e-18
+    assert [len(skews) for skews in calls] == list(counts)
+    assert calls[0][0] == pytest.approx(bracket[0]) and calls[0][-1] == pytest.approx(bracket[1])
+
+
+@pytest.mark.parametrize("offset", [14.3e-12, -15.6e-12])
+def test_search_goes_past_either_end_at_the_same_spacing(offset):
+    evaluate, calls = ideal(offset)
+    found = sampler.offset_search(evaluate, (-4e-12, 4e-12), (3, 3, 3))
+    print(f"offset {offset * 1e12:+.2f} ps found at {found * 1e12:+.4f} ps over", [len(skews) for skews in calls])
+    assert abs(found - offset) <= flip_width((-4e-12, 4e-12), (3, 3, 3)) / 2 + 1e-18
+    assert len(calls) == 3 + 2
+    beyond = calls[1] + calls[2]
+    assert sorted(beyond) == pytest.approx([8e-12, 12e-12, 16e-12, 20e-12] if offset > 0
+                                           else [-20e-12, -16e-12, -12e-12, -8e-12])
 
 
 def test_search_reports_pin_skews():
     def evaluate(skews):
         return [(skew + 2e-12, skew < 0.0) for skew in skews]
-    assert sampler.offset_search(evaluate) == pytest.approx(2e-12, abs=0.4e-12)
+    found = sampler.offset_search(evaluate, sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS)
+    assert found == pytest.approx(2e-12, abs=0.1e-12)
 
 
 def test_search_skips_undecided_points():
     def evaluate(skews):
         return [(skew, None if abs(skew - 2e-12) < 1e-12 else skew < 2e-12) for skew in skews]
-    assert sampler.offset_search(evaluate) == pytest.approx(2e-12, abs=1e-12)
+    found = sampler.offset_search(evaluate, sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS)
+    assert found == pytest.approx(2e-12, abs=1e-12)
 
 
-def test_search_outside_bracket():
-    evaluate, _ = ideal(80e-12)
-    with pytest.raises(BenchError, match="high at the largest"):
-        sampler.offset_search(evaluate)
+@pytest.mark.parametrize("offset, message", [(80e-12, "high at the largest"), (-80e-12, "low at the least")])
+def test_search_outside_every_extension(offset, message):
+    evaluate, calls = ideal(offset)
+    with pytest.raises(BenchError, match=message):
+        sampler.offset_search(evaluate, (-4e-12, 4e-12), sampler.SEED_COUNTS)
+    assert len(calls) == 1 + sampler.EXTENSIONS
+
+
+@pytest.mark.parametrize("bracket, counts", [((1e-12, 1e-12), (3, 3)), ((-1e-12, 1e-12), (1, 3)),
+                                             ((-1e-12, 1e-12), (3, 0)), ((-1e-12, 1e-12), ())])
+def test_search_rejects_its_plan(bracket, counts):
+    evaluate, _ = ideal(0.0)
+    with pytest.raises(BenchError):
+        sampler.offset_search(evaluate, bracket, counts)
 
 
 def test_search_short_answer():
     with pytest.raises(BenchError, match="decisions for"):
-        sampler.offset_search(lambda skews: [(skews[0], True)])
+        sampler.offset_search(lambda skews: [(skews[0], True)], sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS)
+
+
+# brackets from measured codes
+
+def test_end_bracket_on_either_side():
+    assert sampler.end_bracket(0, 1e-12) == (pytest.approx(-23e-12), pytest.approx(-7e-12))
+    assert sampler.end_bracket(31, 1e-12) == (pytest.approx(8.5e-12), pytest.approx(23.5e-12))
+
+
+def test_between_bracket_follows_the_line():
+    offsets = {0: -14e-12, 16: 2e-12, 31: 12e-12}
+    assert sampler.between_bracket(8, offsets) == (pytest.approx(-9e-12), pytest.approx(-3e-12))
+    assert sampler.between_bracket(15, offsets) == (pytest.approx(-0.5e-12), pytest.approx(2.5e-12))
+    assert sampler.between_bracket(17, offsets) == (pytest.approx((2 + 10 / 15 - 1.5) * 1e-12),
+                                                    pytest.approx((2 + 10 / 15 + 1.5) * 1e-12))
+
+
+def test_between_bracket_needs_neighbours():
+    with pytest.raises(BenchError, match="outside"):
+        sampler.between_bracket(20, {0: -14e-12, 16: 2e-12})
+
+
+class Serial:
+    """A pool that runs each job in turn."""
+
+    @staticmethod
+    def map(function, jobs):
+        return [function(job) for job in jobs]
+
+
+def test_measure_trim_centre_then_ends_then_between():
+    """An ideal flop whose offset is 1.2 ps a code from -18 ps at code 0, the step at code 16 doubled."""
+    truth = {code: -18e-12 + 1.2e-12 * code + (1.2e-12 if code >= 16 else 0.0) for code in range(32)}
+    order = []
+
+    class Fake:
+        @staticmethod
+        def centre():
+            order.append((16, sampler.CENTRE_BRACKET))
+            return sampler.offset_search(ideal(truth[16])[0], sampler.CENTRE_BRACKET, sampler.CENTRE_COUNTS)
+
+        @staticmethod
+        def offset(seed, code, bracket, counts, prior="early"):
+            order.append((code, bracket))
+            return sampler.offset_search(ideal(truth[code])[0], bracket, counts)
+    found = sampler.measure_trim(Fake(), Serial(), sampler.TRIM_CODES + sampler.FINE_CODES)
+    assert [code for code, _ in order] == [16, 0, 31, 8, 24, 15, 17]
+    for code, offset in found.items():
+        assert offset == pytest.approx(truth[code], abs=0.13e-12)
+    assert order[1][1] == (pytest.approx(found[16] - 24e-12), pytest.approx(found[16] - 8e-12))
+
+
+def test_measure_trim_needs_the_centre():
+    with pytest.raises(BenchError, match="centre"):
+        sampler.measure_trim(None, Serial(), (0, 31))
 
 
 # trim
@@ -301,8 +388,9 @@ def test_hysteresis_found_from_both_priors():
             out.append((skew, last))
         return out
     bench.once = once
-    early = sampler.offset_search(lambda skews: bench.run(0, 16, skews, "early"), bracket=(-4e-12, 2e-12))
-    late = sampler.offset_search(lambda skews: bench.run(0, 16, skews, "late"), bracket=(-4e-12, 2e-12))
+    early = sampler.offset_search(lambda skews: bench.run(0, 16, skews, "early"), (-4e-12, 2e-12), sampler.CENTRE_COUNTS)
+    late = sampler.offset_search(lambda skews: bench.run(0, 16, skews, "late"),
+                                 (early + sampler.LATE_BRACKET[0], early + sampler.LATE_BRACKET[1]), sampler.LATE_COUNTS)
     assert early == pytest.approx(-0.7e-12, abs=0.05e-12)
     assert late == pytest.approx(-1.0e-12, abs=0.05e-12)
     assert sampler.hysteresis(early, late) == pytest.approx(0.3e-12, abs=0.1e-12)
@@ -317,12 +405,16 @@ def test_hysteresis_rejects_non_finite():
 def test_params_reject_unknown_prior():
     bench = object.__new__(sampler.Bench)
     bench.env = {"vdd": VDD}
-    assert float(bench.params(16, [0.0], prior="late")["wskew"]) == pytest.approx(100e-12)
+    late = bench.params(16, [0.0], prior="late")
+    early = bench.params(16, [0.0], prior="early")
+    assert (late["wsource"], late["dstart"]) == (pytest.approx(VDD), 0.0)
+    assert (early["wsource"], early["dstart"]) == (0.0, pytest.approx(VDD))
+    assert bench.params(16, [0.0], zero=True)["dstart"] == 0.0
     with pytest.raises(BenchError, match="prior"):
         bench.params(16, [0.0], prior="sideways")
 
 
-def test_offset_widens_an_outside_bracket():
+def test_offset_goes_past_an_outside_bracket():
     bench = stub()
     seen = []
 
@@ -330,9 +422,10 @@ def test_offset_widens_an_outside_bracket():
         seen.append(list(skews))
         return [(skew, skew < 40e-12) for skew in skews]
     bench.once = once
-    assert bench.offset(0, 31) == pytest.approx(40e-12, abs=0.7e-12)
-    assert max(seen[0]) == pytest.approx(sampler.BRACKET[1])
-    assert max(seen[1]) == pytest.approx(sampler.WIDE_BRACKET[1])
+    bracket = sampler.end_bracket(31, 1e-12)
+    assert bench.offset(0, 31, bracket, sampler.END_COUNTS) == pytest.approx(40e-12, abs=0.13e-12)
+    assert max(seen[0]) == pytest.approx(bracket[1])
+    assert max(seen[1]) == pytest.approx(2 * bracket[1] - bracket[0])
 
 
 def test_undecided_counted_in_once(tmp_path, monkeypatch):

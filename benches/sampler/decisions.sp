@@ -21,19 +21,22 @@ Vtrim3 trim3 0 {trim3}
 Vtrim4 trim4 0 {trim4}
 
 * auto-zero select, through a kit inverter
-* zero starts high and falls at tzero when zsource is high; with zsource low it stays high.
-Vzero zero_source 0 PWL(0 0 {tzero-10p} 0 {tzero+10p} {zsource})
+* zero holds one level through the run: low when zsource is high, high when it is low.
+Vzero zero_source 0 {zsource}
 Nzero_p zero zero_source vdd vdd pmos_rvt nfin=2 l=20n
 Nzero_n zero zero_source vss vss nmos_rvt nfin=2 l=20n
 
-* A warm-up edge pair at twarm, clk_div wskew early, sets the latch from
-* whatever state the operating point chose; the counted decisions start at
-* tfirst. Keep the warm-up skew far from the offset: a latch held at balance
-* stalls the solver.
+* A warm-up reference edge at twarm sets the latch from whatever state the
+* start chose: clk_div is already high there when wsource is low (early) and
+* stays low until both fall when wsource is high (late). The counted decisions
+* start at tfirst, one period later. Hold clk_div still through the warm-up
+* edge, not skewed against it: a separate clk_div edge pair cost a third of a
+* short run. Give the warm-up a whole cycle: after a 0.5 ns pulse and 0.3 ns of
+* precharge the first counted decision read late 0.2 ps below the later ones.
 
 * reference, through a kit inverter standing for the last DTC stage
 Vref ref_source 0 PWL(0 {vdd}
-+ {twarm-10p} {vdd} {twarm+10p} 0 {twarm+0.49n} 0 {twarm+0.51n} {vdd}
++ {twarm-10p} {vdd} {twarm+10p} 0 {twarm+1.99n} 0 {twarm+2.01n} {vdd}
 + {tfirst-10p} {vdd} {tfirst+10p} 0 {tfirst+1.99n} 0 {tfirst+2.01n} {vdd}
 + {tfirst+4n-10p} {vdd} {tfirst+4n+10p} 0 {tfirst+4n+1.99n} 0 {tfirst+4n+2.01n} {vdd}
 + {tfirst+8n-10p} {vdd} {tfirst+8n+10p} 0 {tfirst+8n+1.99n} 0 {tfirst+8n+2.01n} {vdd}
@@ -51,8 +54,8 @@ Nref_n ref_d ref_source vss vss nmos_rvt nfin=4 l=20n
 
 * feedback, through a kit inverter standing for the divider retiming stage
 * Cycle k (0 to 11) has its own skew sk, clk_div edge minus ref_d edge.
-Vdiv div_source 0 PWL(0 {vdd}
-+ {twarm+wskew-10p} {vdd} {twarm+wskew+10p} 0 {twarm+wskew+0.49n} 0 {twarm+wskew+0.51n} {vdd}
+Vdiv div_source 0 PWL(0 {wsource}
++ {twarm+1.99n} {wsource} {twarm+2.01n} {vdd}
 + {tfirst+s0-10p} {vdd} {tfirst+s0+10p} 0 {tfirst+s0+1.99n} 0 {tfirst+s0+2.01n} {vdd}
 + {tfirst+4n+s1-10p} {vdd} {tfirst+4n+s1+10p} 0 {tfirst+4n+s1+1.99n} 0 {tfirst+4n+s1+2.01n} {vdd}
 + {tfirst+8n+s2-10p} {vdd} {tfirst+8n+s2+10p} 0 {tfirst+8n+s2+1.99n} 0 {tfirst+8n+s2+2.01n} {vdd}
@@ -71,12 +74,14 @@ Ndiv_n clk_div div_source vss vss nmos_rvt nfin=4 l=20n
 * initial state with both inputs low
 * Start the transient from these voltages without an operating point (uic): at ss, -40 C, with
 * mismatch seeds, the operating point failed in gmin and source stepping even with them as
-* nodesets. The warm-up edge pair sets every node before the counted decisions.
-.ic v(ref_d)=0 v(clk_div)=0 v(zero_source)=0 v(zero)={vdd} v(xsampler.zero_n)=0
+* nodesets. The warm-up edge sets every node before the counted decisions.
+* dstart is the data path's level: clk_div's when zero is low, ref_d's (low) when it is high.
+.ic v(ref_d)=0 v(clk_div)={vdd-wsource} v(zero_source)={zsource} v(zero)={vdd-zsource}
+.ic v(xsampler.zero_n)={zsource}
 .ic v(xsampler.clock1)={vdd} v(xsampler.clock_spare)={vdd} v(xsampler.clock2)=0
 .ic v(xsampler.clock3)={vdd} v(xsampler.clock)=0 v(xsampler.clock_n)={vdd}
-.ic v(xsampler.data1)={vdd} v(xsampler.data_zero)={vdd} v(xsampler.data2)=0
-.ic v(xsampler.data3)={vdd} v(xsampler.data)=0 v(xsampler.data_n)={vdd}
+.ic v(xsampler.data1)={vdd-dstart} v(xsampler.data_zero)={vdd} v(xsampler.data2)={dstart}
+.ic v(xsampler.data3)={vdd-dstart} v(xsampler.data)={dstart} v(xsampler.data_n)={vdd-dstart}
 .ic v(xsampler.out_n)={vdd} v(xsampler.out_p)={vdd} v(xsampler.left)={vdd} v(xsampler.right)={vdd}
 .ic v(early)=0 v(xsampler.late)={vdd} v(early_n)={vdd}
 .ic v(xsampler.select0)={vdd-trim0} v(xsampler.select1)={vdd-trim1}
