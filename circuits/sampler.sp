@@ -89,18 +89,19 @@ Ndata_load_n vss data vss vss nmos_rvt nfin=8 l=20n $ stands for the tail's gate
 Ndata_load_p vdd data vdd vdd pmos_rvt nfin=6 l=20n $ stands for the precharge gates on clock
 
 * trim select drivers
-* Size each driver at about four bank fins a driver fin, as the DTC does: the bank's channel charge
-* flows through it on every clock edge.
-Nselect0_p select0 trim0 vdd vdd pmos_rvt nfin=2 l=20n $ three bank fins a driver fin
-Nselect0_n select0 trim0 vss vss nmos_rvt nfin=2 l=20n $ three bank fins a driver fin
-Nselect1_p select1 trim1 vdd vdd pmos_rvt nfin=3 l=20n $ four bank fins a driver fin
-Nselect1_n select1 trim1 vss vss nmos_rvt nfin=3 l=20n $ four bank fins a driver fin
-Nselect2_p select2 trim2 vdd vdd pmos_rvt nfin=6 l=20n $ four bank fins a driver fin
-Nselect2_n select2 trim2 vss vss nmos_rvt nfin=6 l=20n $ four bank fins a driver fin
-Nselect3_p select3 trim3 vdd vdd pmos_rvt nfin=12 l=20n $ four bank fins a driver fin
-Nselect3_n select3 trim3 vss vss nmos_rvt nfin=12 l=20n $ four bank fins a driver fin
-Nselect4_p select4 trim4 vdd vdd pmos_rvt nfin=24 l=20n $ four bank fins a driver fin
-Nselect4_n select4 trim4 vss vss nmos_rvt nfin=24 l=20n $ four bank fins a driver fin
+* Size each driver at one fin a bank fin: the bank's channel charge flows through it on every
+* clock edge. At four bank fins a driver fin the select node left its rail during the edge, the
+* bank held clock3's tail, and the step ran from 0.61 to 1.35 ps a code at ff, 125 C, 0.665 V.
+Nselect0_p select0 trim0 vdd vdd pmos_rvt nfin=6 l=20n $ one bank fin a driver fin
+Nselect0_n select0 trim0 vss vss nmos_rvt nfin=6 l=20n $ one bank fin a driver fin
+Nselect1_p select1 trim1 vdd vdd pmos_rvt nfin=12 l=20n $ one bank fin a driver fin
+Nselect1_n select1 trim1 vss vss nmos_rvt nfin=12 l=20n $ one bank fin a driver fin
+Nselect2_p select2 trim2 vdd vdd pmos_rvt nfin=24 l=20n $ one bank fin a driver fin
+Nselect2_n select2 trim2 vss vss nmos_rvt nfin=24 l=20n $ one bank fin a driver fin
+Nselect3_p select3 trim3 vdd vdd pmos_rvt nfin=48 l=20n $ one bank fin a driver fin
+Nselect3_n select3 trim3 vss vss nmos_rvt nfin=48 l=20n $ one bank fin a driver fin
+Nselect4_p select4 trim4 vdd vdd pmos_rvt nfin=96 l=20n $ one bank fin a driver fin
+Nselect4_n select4 trim4 vss vss nmos_rvt nfin=96 l=20n $ one bank fin a driver fin
 
 * trim banks on the clock path
 * A low select inverts the bank's channel under the falling stage and adds its gate capacitance,
@@ -116,9 +117,9 @@ Ndummy0 vdd data3 vdd vss nmos_rvt nfin=6 l=200n $ bit 0 off
 Ndummy1 vdd data3 vdd vss nmos_rvt nfin=12 l=200n $ bit 1 off
 Ndummy2 vdd data3 vdd vss nmos_rvt nfin=24 l=200n $ bit 2 off
 Ndummy3 vdd data3 vdd vss nmos_rvt nfin=48 l=200n $ bit 3 off
-* Shorten bit 4 by 8 fins, about 1.3 ps: mismatch pulls the seeds' mean 0.7 to 1 ps below the
-* nominal, and the nominal falls 2.7 ps from ss, -40 C to ff, 125 C, 0.665 V.
-Ndummy4 vss data3 vss vss nmos_rvt nfin=88 l=200n $ bit 4 on, less 8 fins
+* Lengthen bit 4 by 4 fins, about 2 ps against the 88 fins before: with the rail-held selects the
+* nominal offset at code 16 read +1.9 to +2.5 ps over the corners and crossings with 88 fins.
+Ndummy4 vss data3 vss vss nmos_rvt nfin=100 l=200n $ bit 4 on, and 4 fins
 
 * sense amplifier
 Ntail tail clock vss vss nmos_rvt nfin=8 l=20n $ fast turn-on, so the aperture is short
