@@ -10,7 +10,7 @@ On the falling clock edge the bank's channel charge left through the select driv
 
 ## Fix
 
-Each select driver has one fin a bank fin, so the select stays on its rail. With these drivers the latch clock rose 7.53 to 7.58 ps later each 8 codes at tt, and its rise stayed at 4.2 to 4.8 ps over the codes (same deck). The nominal offset at code 16 then read +1.9 to +2.5 ps over the corners and crossings (same search), so the data path's fixed bit 4 grew from 88 to 100 fins to bring it back near zero. A segmented or thermometer-coded bank was not needed: the bits are uniform once their selects hold.
+Each select driver has one fin a bank fin, so the select stays on its rail. With these drivers the latch clock rose 7.52 to 7.58 ps later each 8 codes at tt, and its rise stayed at 4.2 to 4.8 ps over the codes (same deck). The nominal offset at code 16 then read +1.9 to +2.5 ps over the corners and crossings (same search), so the data path's fixed bit 4 grew from 88 to 100 fins to bring it back near zero. A segmented or thermometer-coded bank was not needed: the bits are uniform once their selects hold.
 
 | Case | Step, least / most (ps) | Span (ps) | Offset at code 16 (ps) | offset_max / offset_min (ps) |
 |---|---|---|---|---|
