@@ -33,16 +33,15 @@ SETUP = 30e-12
 READ = CAPTURE - DTC_DELAY_MAX - SETUP
 SKEW_WINDOW = 0.25e-9
 # Searches: a bracket and the skews of each round, the first round's spanning the bracket.
-# Each ends in a flip no wider than before the searches started from the centre's result:
-# 0.0625 ps at the centre, 0.25 ps on the seeds and the end codes, 0.19 ps between and
-# 0.094 ps next to the centre.
+# Each ends in a flip 0.0625 ps wide at the centre, 0.25 ps on the seeds and the end codes,
+# 0.19 ps between and 0.094 ps next to the centre.
 CENTRE_BRACKET = (-8e-12, 8e-12)
 CENTRE_COUNTS = (2, 3, 3, 3, 3)
 LATE_BRACKET = (-3e-12, 1e-12)
 LATE_COUNTS = (5, 3, 3)
 SEED_HALF = 3e-12
 SEED_COUNTS = (4, 1, 1, 1)
-# End codes lie between these steps a code from the centre: 0.61 to 1.35 ps at the corners.
+# End codes lie between these steps a code from the centre, wider than any corner's step.
 STEP_RANGE = (0.5e-12, 1.5e-12)
 END_COUNTS = (5, 3, 3)
 # Codes between lie near the line through their measured neighbours.
@@ -166,9 +165,11 @@ def offset_search(evaluate, bracket, counts, extensions=EXTENSIONS):
         decided = sorted((set_skew, state) for set_skew, (_, state) in known if state is not None)
         if decided and all(state for _, state in decided):
             top = decided[-1][0]
+            say(f"offset search: early up to {top * 1e12:+.2f} ps, going on above it")
             ask(list(numpy.linspace(top, top + width, counts[0]))[1:])
         elif decided and not any(state for _, state in decided):
             bottom = decided[0][0]
+            say(f"offset search: late down to {bottom * 1e12:+.2f} ps, going on below it")
             ask(list(numpy.linspace(bottom - width, bottom, counts[0]))[:-1])
         else:
             break
