@@ -879,9 +879,10 @@ Each input enters a NAND2 select, the same gate in both paths: with `zero` high 
 ref_d in place of clk_div, so that the logic can find the sampler's own code (the auto-zero), and
 the clock path's select is tied so that it always passes ref_d. Two more stages follow in each
 path. The clock path's third stage carries a 5-bit binary bank of NMOS capacitors (6 to 96 fins at
-200 nm), which delays the latch clock by about 0.95 ps a trim step, outside the loop. The data
-path's third stage carries a fixed bank near code 16 (88 fins for its bit 4, 8 fewer than the
-clock's, which centres the seeds over the temperature and supply crossings). A StrongARM latch
+200 nm), each bit's select driven by one fin a bank fin so that it holds its rail through the
+edge, which delays the latch clock by about 0.95 ps a trim step, outside the loop. The data
+path's third stage carries a fixed bank at code 16 (100 fins for its bit 4, 4 more than the
+clock's, which centres the seeds over the corners and crossings). A StrongARM latch
 decides on the rising clock, and a NAND set-reset latch holds `early` until the next decision.
 
 | Port | Direction | Function |
