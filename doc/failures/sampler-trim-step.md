@@ -22,4 +22,4 @@ Each select driver has one fin a bank fin, so the select stays on its rail. With
 | ss, R and C -20% | 0.939 / 1.043 | 30.48 | -0.09 | 1.832 / -2.750 |
 | ff, R and C +20% | 0.939 / 1.046 | 30.59 | -0.03 | 0.891 / -1.431 |
 
-Schematic, sampler bench on commit cb84bdb at each case (`signoff sim signoff/duffel_clock.toml sampler --corner ss --at temp=-40`, and so on). The same bench on the drivers before, commit 230806b, gave 0.751 / 1.060 ps and 2.661 / -0.917 ps at tt and 0.817 / 1.061 ps and 3.473 / -1.358 ps at ss. The span at ss, -40 °C stays near 27 ps: the fix evens the step but does not lengthen the bank.
+Schematic, sampler bench on commit cb84bdb at each case (`signoff sim signoff/duffel_clock.toml sampler --corner ss --at temp=-40`, and so on). The same bench on the drivers before (commit 230806b; the four crossings and ff on its tree e1ac987) gave steps of 0.751 / 1.060 ps at tt, 0.817 / 1.061 at ss, 0.598 / 1.215 at ff, 0.841 / 0.938 at ss, -40 °C, 0.750 / 1.267 at ff, 125 °C, 0.665 V, 0.814 / 1.064 with R and C -20% and 0.632 / 1.215 with R and C +20%, and offset_max / offset_min of 2.661 / -0.917, 3.473 / -1.358, 1.816 / -1.243, 3.964 / -0.346, 1.593 / -2.519, 2.783 / -1.802 and 2.066 / -0.986 ps, missing the 3 ps limit at ss and at ss, -40 °C. The span at ss, -40 °C stays near 27 ps: the fix evens the step but does not lengthen the bank.
