@@ -219,15 +219,15 @@ the auto-zero at each start. Once VALID is set the signed field gives the loop's
 the sampler's own: the mean of the trim over 16 windows of 64 cycles less the auto-zero's mean,
 rounded to nearest with ties toward zero, in trim steps. A positive value means clk_div arrives
 later than ref_d. You convert it to picoseconds with the sampler's trim step at your corner
-(0.937 to 0.979 ps a code, see the sampler section):
+(0.939 to 0.988 ps a code at tt, ss and ff, see the sampler section):
 
 | Quantity | From OFFSET | Error |
 |---|---|---|
 | Loop's static offset | OFFSET × step | within one step (model row offset_error) |
 | Sampler's own offset | (16 - ZERO / 2) × step | within half a step |
 
-The step is not uniform over the codes (0.61 to 1.35 ps a code at ff, 125 °C, 0.665 V), so a large
-reading carries that error as well. The auto-zero is taken once a start, so the sampler's drift
+Each code's step is within 0.06 ps of the case's mean step at every corner and crossing (0.80 to
+1.12 ps over all of them), so a large reading carries that error as well. The auto-zero is taken once a start, so the sampler's drift
 with temperature after it is not followed. Row offset_error plants detector offsets of -10, -5, 0,
 +5 and +10 ps in the model's pump tables at each corner, with the sampler's offset and step that the
 model bench measured there (model; `signoff sim signoff/duffel_clock.toml model --corner tt` on
@@ -916,28 +916,28 @@ auto-zero would settle to.
 
 | Figure | Limit | tt | ss | ff | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% |
 |---|---|---|---|---|---|---|---|---|
-| offset_max (ps), nominal and 10 seeds | ≤ 3 | 1.894 | 2.136 | 0.900 | 2.636 | 0.634 | 1.636 | 1.137 |
-| offset_min (ps), nominal and 10 seeds | ≥ -3 | -0.852 | -1.103 | -0.895 | -0.350 | -2.371 | -1.858 | -0.603 |
-| offset, nominal (ps) | aim ±1 | 1.230 | 1.042 | 0.410 | 2.217 | -0.468 | 0.792 | 0.661 |
-| hysteresis (ps) | | 0.568 | 0.376 | 0.502 | 0.321 | 0.633 | 0.441 | 0.378 |
-| trim step, least / most (ps) | | 0.731 / 1.077 | 0.830 / 1.024 | 0.611 / 1.228 | 0.828 / 0.921 | 0.719 / 1.351 | 0.826 / 1.024 | 0.634 / 1.219 |
-| trim step, mean (ps) | | 0.937 | 0.961 | 0.979 | 0.865 | 1.013 | 0.935 | 0.969 |
-| span, code 0 to 31 (ps) | | 29.05 | 29.79 | 30.34 | 26.82 | 31.41 | 28.99 | 30.04 |
-| auto-zero code | | 15 | 15 | 16 | 13 | 16 | 15 | 15 |
+| offset_max (ps), nominal and 10 seeds | ≤ 3 | 1.392 | 2.270 | 0.703 | 2.187 | 1.402 | 1.832 | 0.891 |
+| offset_min (ps), nominal and 10 seeds | ≥ -3 | -1.933 | -2.302 | -1.622 | -2.348 | -2.457 | -2.750 | -1.431 |
+| offset, nominal (ps) | aim ±1 | -0.028 | 0.351 | -0.217 | 0.279 | -0.281 | -0.090 | -0.030 |
+| hysteresis (ps) | | 0.341 | 0.402 | 0.343 | 0.338 | 0.473 | 0.405 | 0.343 |
+| trim step, least / most (ps) | | 0.895 / 0.993 | 0.935 / 1.032 | 0.937 / 1.018 | 0.802 / 0.897 | 1.052 / 1.124 | 0.939 / 1.043 | 0.939 / 1.046 |
+| trim step, mean (ps) | | 0.939 | 0.977 | 0.988 | 0.861 | 1.078 | 0.983 | 0.987 |
+| span, code 0 to 31 (ps) | | 29.10 | 30.30 | 30.62 | 26.70 | 33.42 | 30.48 | 30.59 |
+| auto-zero code | | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
 | undecided decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| power at code 16, 250 MHz (µW) | about 50 | 7.72 | 6.01 | 10.76 | 5.73 | 8.48 | 5.91 | 10.83 |
-| CPU minutes | | 4.70 | 3.88 | 5.21 | 5.11 | 4.36 | 3.54 | 5.17 |
+| power at code 16, 250 MHz (µW) | about 50 | 7.92 | 6.24 | 11.09 | 5.87 | 8.87 | 6.14 | 11.21 |
+| CPU minutes, on a loaded machine | | 2.96 | 2.21 | 3.65 | 3.23 | 2.57 | 2.71 | 3.77 |
 
 The figures are from the schematic in ngspice, with the case's models, temperature, supply and
-passive scale and a 0.15 fF load on every local net, on the tree of commit af542ab (`signoff sim
+passive scale and a 0.15 fF load on every local net, on the tree of commit cb84bdb (`signoff sim
 signoff/duffel_clock.toml sampler --corner ss --at temp=-40`, and so on; `make crossings
-CROSSING_BENCHES=sampler` runs the four crossing cases). The offset rows are the thresholds after
-an early decision; after a late one the threshold is lower by the hysteresis. The rows are met at
-every case. The nominal offset misses its aim of ±1 ps at tt, ss and ss, -40 °C, and drifts 2.7 ps
-between the two crossings, because the clock decides at the tail's threshold and data near
-mid-supply; the auto-zero removes it from OFFSET. The trim step is not uniform (a bank adds its
-capacitance only while the falling stage is above the bank's threshold), and the span at ss,
--40 °C is short of 31 ps; both are on the open list.
+CROSSING_BENCHES=sampler` runs the four crossing cases), each case run once by hand beside other
+benches, so the CPU minutes are high. The clean-clone sign-off run gives tt, ss and ff again (see
+Results). The offset rows are the thresholds after an early decision; after a late one the
+threshold is lower by the hysteresis. The rows are met at every case, code 16 is the centre at
+every case, and the nominal offset is within ±0.35 ps. The trim step is within 0.80 to 1.12 ps at
+every case, as each bank select's driver has one fin a bank fin and holds its rail through the
+edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the same.
 
 ## Blocks
 
