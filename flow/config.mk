@@ -34,6 +34,8 @@ export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 20
 
 # Floorplan
+# Denser placement routes no cheaper: at 55% and density 0.75, detailed routing took 23.5 CPU
+# minutes against 21.2 at 45% (5ec56b7, bench flow, corner tt, two threads).
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 

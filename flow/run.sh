@@ -9,7 +9,10 @@ work=${1:-$root/build/flow}
 target=${2:-finish}
 # Threads before and in detailed routing
 # Four threads cost a third more CPU than two in the steps up to global route and saved little
-# wall time; detailed routing ran at 3.5 times its wall time in CPU on four.
+# wall time; detailed routing ran at 3.5 times its wall time in CPU on four. Fewer threads in
+# detailed routing save no CPU: on 5ec56b7 (bench flow, corner tt, a loaded machine) its first
+# pass took 7.3 CPU minutes on one thread and on two, and the whole step 23.3 and 21.2, with the
+# same violations at every pass and the same slack.
 threads=${FLOW_THREADS:-2}
 cores=$(nproc)
 route_threads=${FLOW_ROUTE_THREADS:-$(( cores < 4 ? cores : 4 ))}
