@@ -436,43 +436,54 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The sampler misses ±3 ps at two crossings (4.155 ps at ss, -40 C; -3.504 ps at ff, 125 C,
        0.665 V), and its code 16 is not its centre.
      - high
-     - A matched NAND2 stage now sits in both paths (the auto-zero's select), the last stages' loads
-       are matched, and the data path's fixed trim bit is 8 fins shorter, which centres the seeds
-       over the crossings; the input pair was not widened. The nominal offset still drifts about 2.7
-       ps between ss, -40 C and ff, 125 C, 0.665 V (+2.22 and -0.47 ps), outside the aim of +-1 ps,
-       as the clock decides at the tail's threshold and data near mid-supply.
-     - Sampler bench on af542ab (schematic), offset_max / offset_min: 1.894 / -0.852 ps at tt, 2.136
-       / -1.103 at ss, 0.900 / -0.895 at ff, 2.636 / -0.350 at ss, -40 C, 0.634 / -2.371 at ff, 125
-       C, 0.665 V, 1.636 / -1.858 with R and C -20% at ss and 1.137 / -0.603 with R and C +20% at
-       ff; ``make crossings CROSSING_BENCHES=sampler`` on the merged tree.
+     - A matched NAND2 stage sits in both paths (the auto-zero's select), the last stages' loads
+       are matched, the bank's select drivers have one fin a bank fin, and the data path's fixed
+       bit 4 has 100 fins; the input pair was not widened. Code 16 is the auto-zero's code at every
+       case, and the nominal offset is within ±0.35 ps.
+     - Sampler bench on cb84bdb (schematic), offset_max / offset_min / nominal: 1.392 / -1.933 /
+       -0.028 ps at tt, 2.270 / -2.302 / 0.351 at ss, 0.703 / -1.622 / -0.217 at ff, 2.187 /
+       -2.348 / 0.279 at ss, -40 C, 1.402 / -2.457 / -0.281 at ff, 125 C, 0.665 V, 1.832 / -2.750
+       / -0.090 with R and C -20% at ss and 0.891 / -1.431 / -0.030 with R and C +20% at ff, each
+       case run by hand as ``make crossings CROSSING_BENCHES=sampler`` runs it; failure notes
+       "Sampler: the trim step was not uniform" and "Sampler: the first counted decision read
+       late".
    * - 44
      - OFFSET mixes a non-uniform trim step with an upward rounding, so a loop offset of -11.57 ps
        at ff, 125 C would read about -7.3 ps.
      - high
-     - Partly built: an auto-zero drives both sampler inputs from ref_d for 845 reference cycles in
-       the bias wait after each start, records the sampler's own code in half steps (OFFSET.ZERO),
-       and OFFSET reports the loop's trim mean less it, rounded to nearest with ties toward zero.
-       The trim's step is still not uniform (0.61 to 1.35 ps a code at ff, 125 C, 0.665 V)
-       (review_44).
-     - Model bench row offset_error (at most 1 step) against planted detector offsets of -10 to +10
-       ps: 0.336, 0.797 and 0.218 steps at tt, ss and ff (model bench on 8781290). Logic bench cases
-       auto_zero, offset_rounding and finding_7. The sampler bench prints step_min and step_max.
+     - An auto-zero drives both sampler inputs from ref_d for 845 reference cycles in the bias wait
+       after each start and records the sampler's own code in half steps (OFFSET.ZERO); OFFSET
+       reports the loop's trim mean less it, rounded to nearest with ties toward zero. The bank's
+       select drivers have one fin a bank fin, so a select node holds its rail through the edge
+       and each code's step is within 0.06 ps of the mean step of its case.
+     - Sampler bench on cb84bdb (schematic): trim step 0.895 to 0.993 ps at tt, 0.935 to 1.032 at
+       ss, 0.937 to 1.018 at ff and 0.80 to 1.12 over the four crossings (0.61 to 1.35 before).
+       Model bench row offset_error (at most 1 step) against planted detector offsets of -10 to
+       +10 ps at every corner, in the sign-off run (see the datasheet's Results). Logic bench cases
+       auto_zero, offset_rounding and finding_7.
    * - 45
      - The sampler has about 0.3 ps of hysteresis, and its bench reads early about 1 ns before the
        logic captures it and reruns undecided decisions.
      - medium
      - The sampler bench reads early 0.97 ns after ref_d (2 ns, less the DTC's largest delay of 1.0
-       ns, less a 30 ps setup), measures the threshold after an early and after a late decision, and
-       counts undecided decisions instead of rerunning them.
-     - Sampler bench on af542ab (schematic): hysteresis 0.32 to 0.63 ps and no undecided decision at
-       the three corners, the two crossings and the passives' two cases; row sampler_undecided (at
-       most 0).
+       ns, less a 30 ps setup), measures the threshold after an early and after a late decision,
+       counts undecided decisions instead of rerunning them, and counts decisions only from a whole
+       cycle after its warm-up.
+     - Sampler bench on cb84bdb (schematic): hysteresis 0.34 to 0.47 ps and no undecided decision
+       at the three corners and the four crossings; row sampler_undecided (at most 0).
    * - 46
      - The sampler, once in the core, doubles the load of the DTC's and divider's output stages on
        ref_d and clk_div.
      - high
-     - Not built yet (review_46, sampler_in_core).
-     - dtc, divider, loop, power and model benches carry the sampler's load. Pending.
+     - The sampler is in ``duffel_clock_analog`` with trim0 to trim4 and sampler_zero in and early
+       out, on ref_d and clk_div at the detector's inputs. The dtc and divider benches load their
+       outputs with it (the DTC's sweep copies with its input cell), and the loop, power and model
+       benches carry it.
+     - At tt (schematic, hand runs): DTC step 1.898 ps before the sampler (on 918706b) and 1.901
+       ps with it (on 5ec56b7); divider delay in the loop 21.25 ps on a copy of 5ec56b7 with the
+       sampler taken out and 23.66 ps with it; power 2.736 and 2.743 mW on the same two trees as
+       the DTC step. dtc, divider, loop, power and model benches at every corner in the sign-off
+       run.
    * - 47
      - The loop's lock figure is the tail of its own 40 ps step (6.3 to 8.1 ps in cycles 28 to
        35), so the run never reaches the settled state at ss.
