@@ -23,6 +23,10 @@ module modulator #(
     logic [FRACTION_BITS:0]   sum;
     logic                     carry;
     logic [PRODUCT_BITS-1:0]  lateness;
+    logic [4:0]               shift;
+    logic [CODE_BITS-1:0]     spare;
+    logic [CODE_BITS-1:0]     extra;
+    logic [CODE_BITS-1:0]     centre;
     // The low bits of the product are the rounding remainder
     /* verilator lint_off UNUSEDSIGNAL */
     logic [PRODUCT_BITS-1:0]  product;
@@ -66,7 +70,24 @@ module modulator #(
     // The lateness is one minus the residue, so a zero residue asks for a whole VCO period
     // and the code stays continuous across the wrap.
     assign lateness = (PRODUCT_BITS'(1) << FRACTION_BITS) - PRODUCT_BITS'(residue);
-    assign product  = lateness * PRODUCT_BITS'(gain) + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1));
+
+    // Centre the codes on the chain
+    // Offset each code so that the mean code of the residue's pattern sits mid-chain. LMS
+    // learns the step of the codes in use, and the chain's step falls from code 0 to 255, so
+    // codes from 0 up leave G under the steps per VCO period of the whole span. A word whose
+    // lowest set bit is bit b repeats every 2^(16-b) edges, with a mean lateness of
+    // 1/2 + 2^(b-17): three quarters at F = 0.5.
+    always_comb begin
+        shift = 5'(FRACTION_BITS + 1);
+        for (int bit_index = FRACTION_BITS - 1; bit_index >= 0; bit_index--)
+            if (fraction_word[bit_index]) shift = 5'(FRACTION_BITS + 1 - bit_index);
+    end
+    assign spare  = CODE_BITS'(({1'b0, {CODE_BITS{1'b1}}} - {1'b0, gain}) >> 1);
+    assign extra  = gain >> shift;
+    assign centre = spare > extra ? spare - extra : '0;
+
+    assign product  = lateness * PRODUCT_BITS'(gain) + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1))
+                      + (PRODUCT_BITS'(centre) << FRACTION_BITS);
 
     // Register the code after the edge leaves the DTC
     // The falling edge of ref_d comes after the DTC has passed the reference's falling
