@@ -22,7 +22,6 @@ module modulator #(
     logic [FRACTION_BITS-1:0] history [DIVIDER_LATENCY+1];
     logic [FRACTION_BITS:0]   sum;
     logic                     carry;
-    logic [PRODUCT_BITS-1:0]  lateness;
     logic [4:0]               shift;
     logic [CODE_BITS-1:0]     spare;
     logic [CODE_BITS-1:0]     extra;
@@ -66,11 +65,6 @@ module modulator #(
 
     assign residue = history[DIVIDER_LATENCY];
 
-    // Scale the lateness by the gain
-    // The lateness is one minus the residue, so a zero residue asks for a whole VCO period
-    // and the code stays continuous across the wrap.
-    assign lateness = (PRODUCT_BITS'(1) << FRACTION_BITS) - PRODUCT_BITS'(residue);
-
     // Centre the codes on the chain
     // Offset each code so that the mean code of the residue's pattern sits mid-chain. LMS
     // learns the step of the codes in use, and the chain's step falls from code 0 to 255, so
@@ -86,8 +80,14 @@ module modulator #(
     assign extra  = gain >> shift;
     assign centre = spare > extra ? spare - extra : '0;
 
-    assign product  = lateness * PRODUCT_BITS'(gain) + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1))
-                      + (PRODUCT_BITS'(centre) << FRACTION_BITS);
+    // Scale the lateness by the gain
+    // The lateness is one minus the residue, so a zero residue asks for a whole VCO period
+    // and the code stays continuous across the wrap. Take G(1 - r) + centre as G + centre
+    // less r G: the residue then passes one product and one subtraction, and the centre
+    // joins off its path.
+    assign product  = ((PRODUCT_BITS'(gain) + PRODUCT_BITS'(centre)) << FRACTION_BITS)
+                      + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1))
+                      - PRODUCT_BITS'(residue) * PRODUCT_BITS'(gain);
 
     // Register the code after the edge leaves the DTC
     // The falling edge of ref_d comes after the DTC has passed the reference's falling
