@@ -158,20 +158,9 @@ def law_code(band, law, integer_word=INTEGER_WORD):
     return model_bench.pump_code(icp_k, integer_word, kband[band])
 
 
-def centre_code(gain, fraction_word):
-    """Code offset of rtl/modulator.sv: half the codes that G leaves spare, less G times the
-    pattern's mean lateness past one half, 2^(b-17) for the word's lowest set bit b, at least 0."""
-    if not 1 <= gain <= 255 or not 0 <= fraction_word < FRACTION_ONE:
-        raise BenchError(f"gain {gain} or fraction word {fraction_word} out of range")
-    extra = gain >> (17 - ((fraction_word & -fraction_word).bit_length() - 1)) if fraction_word else 0
-    return max((255 - gain) // 2 - extra, 0)
-
-
-def lateness_code(residue, gain, fraction_word):
-    """DTC code of a residue, as rtl/modulator.sv scales one less the residue by the gain and adds
-    the centre."""
-    product = (FRACTION_ONE - residue) * gain + (FRACTION_ONE >> 1) + (centre_code(gain, fraction_word) << 16)
-    return (product >> 16) & 0xFF
+def lateness_code(residue, gain):
+    """DTC code of a residue, as rtl/modulator.sv scales one less the residue by the gain."""
+    return (((FRACTION_ONE - residue) * gain + (FRACTION_ONE >> 1)) >> 16) & 0xFF
 
 
 def increasing(values, what):
@@ -211,9 +200,9 @@ def modulator_states(divider, falls, rises, fraction_word, gain, reset=RESET_REL
         if not before.size:
             codes.append(0)
         else:
-            codes.append(lateness_code(residue % FRACTION_ONE if count >= latency else 0, gain, fraction_word))
+            codes.append(lateness_code(residue % FRACTION_ONE if count >= latency else 0, gain))
         residues.append(residue)
-        steady.append(lateness_code(residue, gain, fraction_word))
+        steady.append(lateness_code(residue, gain))
     return numpy.array(codes), numpy.array(residues), numpy.array(steady)
 
 
@@ -534,7 +523,7 @@ def grid_targets(wave, edges, rises, env, gain, fraction_word, tables):
     pump, dtc_rows = tables
     residuals = dtc_residuals(residues, steady, dtc_rows, 1 / TARGET_HZ)
     pattern = [steady_residue(count, fraction_word) for count in range(BALANCE_STATES)]
-    offset = locked_offset(pump, dtc_residuals(pattern, [lateness_code(value, gain, fraction_word) for value in pattern],
+    offset = locked_offset(pump, dtc_residuals(pattern, [lateness_code(value, gain) for value in pattern],
                                               dtc_rows, 1 / TARGET_HZ))
     say(f"locked offset {offset * 1e12:.3f} ps; steady codes {', '.join(str(code) for code in steady)}; "
         f"residuals {', '.join(f'{value * 1e12:.2f}' for value in residuals)} ps")
@@ -603,7 +592,7 @@ def body():
     # Refer each frequency to the preset through the run's mean Vc, and each clk_div edge through
     # the phase that Vc's departure added: the steering switches move about 40 aC into Vc at each
     # detector event even with the pump off.
-    first = FIRST_EDGE - intrinsic - (centre_code(gain, args.fraction) + 0.5 * gain) * step - EDGE / 2
+    first = FIRST_EDGE - intrinsic - 0.5 * gain * step - EDGE / 2
     rises = first + PERIOD * numpy.arange(TRIM_EDGES)
     aim_hz = TARGET_HZ * (1 + args.preset_ppm * 1e-6)
     for trim in range(PRESET_TRIMS + 1):

@@ -608,16 +608,14 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - LMS drives G to a rail at 16 + 1/1024 and 16 + 1023/1024 at every corner while LOCKED stays
        high (spur -0.0 to -7.4 dBc).
      - high
-     - Built. Confirmed: near an integer, early's mean against the residue about its mean has
+     - Partly built. Confirmed: near an integer, early's mean against the residue about its mean has
        the wrong sign at G +-8 codes (+0.034 and -0.025 at 1/1024), and the wrap step carries the
-       error. LMS steps G by early times the residue's difference across the edge, so CAL_FAIL
-       stays low at every fraction and corner. Near an integer that update sets the delay of the
-       codes in use to a VCO period, and the DTC's step is steepest at its low codes, so G settled
-       1.5 to 2.3 codes low; the modulator now centres each pattern's mean code on the chain.
-     - Model bench rows lms_error (at most 2 codes: 0.59, 0.96 and 1.54 at tt, ss and ff) and
-       frac_spur_worst (at most -40 dBc: -42.28, -40.53 and -42.65), model bench on 8f4fcd9;
-       failure notes "LMS learns the wrong sign near an integer" and "LMS settles under the steps
-       per VCO period near an integer".
+       error. LMS now steps G by early times the residue's difference across the edge, so CAL_FAIL
+       stays low at every fraction and corner, but G still misses +-2 codes and the spur -40 dBc at
+       every corner (review_67).
+     - Model bench rows lms_error (at most 2 codes: 2.259, 2.514 and 2.006 at tt, ss and ff) and
+       frac_spur_worst (at most -40 dBc: -39.14, -37.36 and -36.64), model bench on 8781290; failure
+       note "LMS learns the wrong sign near an integer".
    * - 68
      - The fractional spur row measures 16.2 only, with LMS still moving during the record, and
        reads the fref/2 bin 6.02 dB high.
@@ -632,10 +630,9 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - With the right G the DTC alone leaves about -40 dBc at in-band fractions.
      - medium
      - Partly built: the floor with G fixed at the measured steps per VCO period is printed; the
-       DTC's nonlinearity is not reduced, but the centred codes keep the steepest low codes out of
-       the patterns (review_69).
-     - Model bench figure frac_spur_floor_dbc: -42.28, -40.54 and -41.97 dBc at tt, ss and ff
-       (model bench on 8f4fcd9).
+       DTC's nonlinearity that sets it is not reduced (review_69).
+     - Model bench figure frac_spur_floor_dbc: -40.07, -36.57 and -39.96 dBc at tt, ss and ff (model
+       bench on 8207781).
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
        counting, so its modulus output can end a ratio-16 period after about 8 VCO cycles.

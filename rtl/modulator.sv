@@ -22,10 +22,7 @@ module modulator #(
     logic [FRACTION_BITS-1:0] history [DIVIDER_LATENCY+1];
     logic [FRACTION_BITS:0]   sum;
     logic                     carry;
-    logic [4:0]               shift;
-    logic [CODE_BITS-1:0]     spare;
-    logic [CODE_BITS-1:0]     extra;
-    logic [CODE_BITS-1:0]     centre;
+    logic [PRODUCT_BITS-1:0]  lateness;
     // The low bits of the product are the rounding remainder
     /* verilator lint_off UNUSEDSIGNAL */
     logic [PRODUCT_BITS-1:0]  product;
@@ -65,29 +62,11 @@ module modulator #(
 
     assign residue = history[DIVIDER_LATENCY];
 
-    // Centre the codes on the chain
-    // Offset each code so that the mean code of the residue's pattern sits mid-chain. LMS
-    // learns the step of the codes in use, and the chain's step falls from code 0 to 255, so
-    // codes from 0 up leave G under the steps per VCO period of the whole span. A word whose
-    // lowest set bit is bit b repeats every 2^(16-b) edges, with a mean lateness of
-    // 1/2 + 2^(b-17): three quarters at F = 0.5.
-    always_comb begin
-        shift = 5'(FRACTION_BITS + 1);
-        for (int bit_index = FRACTION_BITS - 1; bit_index >= 0; bit_index--)
-            if (fraction_word[bit_index]) shift = 5'(FRACTION_BITS + 1 - bit_index);
-    end
-    assign spare  = CODE_BITS'(({1'b0, {CODE_BITS{1'b1}}} - {1'b0, gain}) >> 1);
-    assign extra  = gain >> shift;
-    assign centre = spare > extra ? spare - extra : '0;
-
     // Scale the lateness by the gain
     // The lateness is one minus the residue, so a zero residue asks for a whole VCO period
-    // and the code stays continuous across the wrap. Take G(1 - r) + centre as G + centre
-    // less r G: the residue then passes one product and one subtraction, and the centre
-    // joins off its path.
-    assign product  = ((PRODUCT_BITS'(gain) + PRODUCT_BITS'(centre)) << FRACTION_BITS)
-                      + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1))
-                      - PRODUCT_BITS'(residue) * PRODUCT_BITS'(gain);
+    // and the code stays continuous across the wrap.
+    assign lateness = (PRODUCT_BITS'(1) << FRACTION_BITS) - PRODUCT_BITS'(residue);
+    assign product  = lateness * PRODUCT_BITS'(gain) + (PRODUCT_BITS'(1) << (FRACTION_BITS - 1));
 
     // Register the code after the edge leaves the DTC
     // The falling edge of ref_d comes after the DTC has passed the reference's falling

@@ -5,7 +5,6 @@
 module modulator_tb;
 
     localparam int GAIN = 127;
-    localparam int GAIN_HIGH = 200;
     localparam int FRACTION = 12345;
     localparam int EDGES = 40;
 
@@ -17,7 +16,6 @@ module modulator_tb;
     logic [4:0] div_ctrl;
     logic [7:0] dtc_code;
     logic [15:0] residue;
-    int gain = GAIN;
     int failures = 0;
     int carries = 0;
     int highest = 0;
@@ -25,28 +23,15 @@ module modulator_tb;
 
     modulator dut (
         .clk_div(clk_div), .ref_d(ref_d), .rst_n(rst_n),
-        .integer_word(integer_word), .fraction_word(fraction_word), .gain(8'(gain)),
+        .integer_word(integer_word), .fraction_word(fraction_word), .gain(8'(GAIN)),
         .div_ctrl(div_ctrl), .dtc_code(dtc_code), .residue(residue)
     );
 
-    // Expect the centre: half the spare codes less G times the pattern's mean lateness past 1/2
-    // A word repeats every 65536 / 2^b edges for its lowest set bit b, and its mean lateness
-    // over that period is 1/2 + 1/(2 x period).
-    function automatic int centre_for(input int fraction);
-        int period;
-        int centre;
-        period = 0;
-        for (int b = 15; b >= 0; b--) if (fraction % (1 << b) == 0 && fraction != 0 && period == 0)
-            period = 65536 >> b;
-        centre = (255 - gain) / 2 - (period == 0 ? 0 : int'($floor(gain / (2.0 * period))));
-        return centre < 0 ? 0 : centre;
-    endfunction
-
-    // Expect round((1 - A) x G) plus the centre, in real arithmetic
+    // Expect round((1 - A) x G) in real arithmetic
     function automatic int code_for(input int residue_value);
         real lateness;
         lateness = 1.0 - residue_value / 65536.0;
-        return int'($floor(lateness * gain + 0.5)) + centre_for(int'(fraction_word));
+        return int'($floor(lateness * GAIN + 0.5));
     endfunction
 
     task automatic fail(input string what, input int edge_index, input int seen, input int expected);
@@ -104,22 +89,8 @@ module modulator_tb;
             failures++;
         end
         run(16, 0);
-        if (carries != 0 || dtc_code != 8'(GAIN + 64)) begin
-            $display("FAIL integer word: %0d carries, code %0d, expected 0 and %0d", carries, dtc_code, GAIN + 64);
-            failures++;
-        end
-
-        // Take a quarter of G off the centre at F = 0.5, down to zero
-        run(16, 32768);
-        if (centre_for(32768) != 33 || dtc_code != 8'((GAIN + 1) / 2 + 33)) begin
-            $display("FAIL F = 0.5: centre %0d, code %0d, expected 33 and %0d", centre_for(32768), dtc_code,
-                     (GAIN + 1) / 2 + 33);
-            failures++;
-        end
-        gain = GAIN_HIGH;
-        run(16, 32768);
-        if (centre_for(32768) != 0) begin
-            $display("FAIL F = 0.5 at G %0d: centre %0d, expected 0", GAIN_HIGH, centre_for(32768));
+        if (carries != 0 || dtc_code != 8'(GAIN)) begin
+            $display("FAIL integer word: %0d carries, code %0d", carries, dtc_code);
             failures++;
         end
         $display("modulator_tb: %0d failures", failures);

@@ -377,27 +377,12 @@ def modulator_edges(count=8, falls_first=True):
     return rises.copy(), falls, rises
 
 
-def test_centre_code_of_odd_and_even_words():
-    print("centre: 62 for G 130 at an odd word and at F = 0, 30 at F = 0.5, 46 at F = 0.25, 0 for G 200 at 0.5")
-    assert loop.centre_code(G, F) == 62
-    assert loop.centre_code(G, 0) == 62
-    assert loop.centre_code(G, 32768) == 30
-    assert loop.centre_code(G, 16384) == 46
-    assert loop.centre_code(200, 32768) == 0
-    assert loop.lateness_code(0, G, 32768) == 160
-    assert loop.lateness_code(32768, G, 32768) == 95
-    with pytest.raises(BenchError):
-        loop.centre_code(0, F)
-    with pytest.raises(BenchError):
-        loop.centre_code(G, 65536)
-
-
 def test_modulator_states_of_the_reset_and_the_pattern():
-    print("codes: reset leaves G + 62 on edges 0 and 1; the steady pattern gives 88, 62, 166, 140, 114, 88, 62, 166")
+    print("codes: reset leaves G on edges 0 and 1; the steady pattern gives 26, 0, 104, 78, 52, 26, 0, 104")
     divider, falls, rises = modulator_edges()
     codes, residues, steady = loop.modulator_states(divider, falls, rises, F, G)
-    assert list(codes) == [192, 192, 166, 140, 114, 88, 62, 166]
-    assert list(steady) == [88, 62, 166, 140, 114, 88, 62, 166]
+    assert list(codes) == [130, 130, 104, 78, 52, 26, 0, 104]
+    assert list(steady) == [26, 0, 104, 78, 52, 26, 0, 104]
     assert list(residues[:3]) == [65536 - F, 65536, F]
     codes, _, _ = loop.modulator_states(divider, falls[1:], rises, F, G)
     assert codes[0] == 0

@@ -27,7 +27,7 @@ def run_testbench(rtl, folder):
     print(result.stdout)
     summary = re.search(r"^modulator_tb: (\d+) failures$", result.stdout, re.MULTILINE)
     assert summary, "the testbench printed no summary"
-    assert result.stdout.count("carries in 40 edges") == 5
+    assert result.stdout.count("carries in 40 edges") == 3
     return int(summary.group(1))
 
 

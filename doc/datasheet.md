@@ -53,11 +53,7 @@ are full swing.
 | vdd, vss | supply | 0.665 to 0.735 V |
 
 The divider takes a ratio set after clk_div edge k for the period from edge k+1 to k+2, so the
-code of a reference edge uses the residue held one divided edge earlier. The code is round((1 - r)
-G) plus a centre: half the codes that G leaves spare, less G times the residue pattern's mean
-lateness past one half (a quarter of G at F = 0.5, none for an odd word), at least 0. The pattern's
-mean code then sits mid-chain, where the DTC's step over the codes in use is nearest its mean over
-the span, which is what LMS learns and the lms_error row reads. The code is registered
+code of a reference edge uses the residue held one divided edge earlier. The code is registered
 on the falling edge of ref_d, after the reference's falling edge has left the DTC, and it must
 settle 0.6 ns before the next rising edge of ref_clk.
 
@@ -362,20 +358,18 @@ at the DTC's measured steps per VCO period (the floor, printed with no row):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frac_spur_worst (dBc), worst over the five | ≤ -40 | -42.28 (0.2) | -40.53 (1/64) | -42.65 (1/64) |
-| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 0.59 (1/64) | 0.96 (0.2) | 1.54 (0.5) |
-| frac_spur_floor (dBc), G fixed | | -42.28 | -40.54 | -41.97 |
+| frac_spur_worst (dBc), worst over the five | ≤ -40 | -39.14 (1/1024) | -37.36 (1023/1024) | -36.64 (1023/1024) |
+| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 2.259 (0.5) | 2.514 (1023/1024) | 2.006 (1023/1024) |
+| frac_spur_floor (dBc), G fixed | | -40.07 | -36.57 | -39.96 |
 | CAL_FAIL over the five | low | low | low | low |
-| fraction runs (CPU minutes) | | 0.15 | 0.15 | 0.19 |
+| fraction runs (CPU minutes) | | 0.19 | 0.16 | 0.13 |
 
-The figures are from the model bench on commit 8f4fcd9 (`signoff sim signoff/duffel_clock.toml
-model --corner tt`, and the same at ss and ff). Before the codes were centred, G settled 1.5 to
-2.3 codes under the steps per VCO period near an integer (lms_error 1.80 and 2.11 codes at tt and
-ss on 5ec56b7), since LMS learns the step of the codes it uses and the DTC's step is steepest at
-its low codes. The worst spur at tt, -42.28 dBc at 0.2 with G 130, is the rounding of an integer
-G (G times F within 0.001 of an integer; G 129 and 131 give -55.0 and -55.8 dBc), and at ss,
-1/64, G 127 and 128 give -40.5 and -42.6 dBc (the runner's `frac_floor` on the parameter files of
-those runs, model).
+The figures are from the model bench on commit 8781290 (`signoff sim signoff/duffel_clock.toml
+model --corner tt`, and the same at ss and ff). Both rows miss at every corner and are on the open
+list. At F = 0.5 G and G/2 are the only codes used, and the DTC's local step there puts the best G
+near 129.5 at tt (spur -76.5 dBc), so that error is the DTC's nonlinearity against its mean step,
+not the update. At 1023/1024 G still moves at the end of its 150,000 cycles, and at ss the floor
+itself misses -40 dBc, so no G meets the spur row there.
 
 ## Corners
 
