@@ -118,7 +118,9 @@ Cload clk_out vss {20f*cscale}
 * Start every node of the core from the settling run, so that the operating point converges.
 .include state.spice
 
-.option method=trap
+* Solve with KLU: its solution matched the default sparse solver's to the printed digits over
+* 2 ns of the ff deck, and device evaluation, not the solve, sets most of the cost.
+.option method=trap klu
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}
 .control
