@@ -58,7 +58,8 @@ GAIN_REACH = 5e-3              # least Vc range of those runs
 # repeated once at a shorter step. Against 2.5 ps, a 4 ps step moved clk_div edges by 4.9 ps
 # over 20 ns of the tt loop, a ring error of 2.8e-4 that the preset trim takes up. Start ff at
 # 2 ps: its deck stopped within 1.6 ns at 4 and 3 ps, with Gear too, and 125 ns into the run at
-# 2.5 ps.
+# 2.5 ps. Each stop is a Newton iterate on NaN that no shorter step recovers from, as ngspice
+# restarts the step from that iterate (failure note "Loop at ff stopping at a 2.5 ps step").
 STEPS = {"tt": ["4p", "2.5p"], "ss": ["4p", "2.5p"], "ff": ["2p", "1.5p"]}
 
 

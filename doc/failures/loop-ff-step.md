@@ -2,6 +2,19 @@
 
 **Seen.** With the settled start, the loop bench at ff stopped with "timestep too small" 125 ns into the 200 ns run at a 2.5 ps step, then passed on its retry at 2 ps (lock_error 8.36 ps, `make sim BENCH=loop CORNER=ff`, schematic). The failed attempt cost about 25 CPU minutes, and the two runs together 57, which brought the bench within about 12 minutes of its 90-minute time-out in a run beside the other benches.
 
-**Cause.** Not isolated. The ff corner has the fastest edges, and the kit's devices do not shorten the step at edges by themselves.
-
 **Fix.** The bench starts ff at 2 ps and retries at 1.5 ps; tt and ss keep 2.5 ps and 2 ps.
+
+**Seen again.** With the sampler in the core (commit 5ec56b7, loop bench, schematic), the 200 ns run at ff stopped 69.39 ns in at 2 ps, 37 ps after ref_d and clk_div rose 2 ps apart, while the sampler decided near balance, and ran again at 1.5 ps; and at tt the placing run stopped at 4 ps. Short decks of the first 2 ns of the ff run (the bench's own files, the pump off) stopped at 4 ps 0.170 ns in, as ref_d falls and the detector's up latch sets, with the co-simulated logic in place or replaced by fixed sources.
+
+**Cause.** A step of 3 to 4 ps across the fastest switching at ff (-40 °C) sometimes puts a Newton iterate on NaN, and ngspice cannot step back from it:
+
+| Finding | Evidence |
+|---|---|
+| The solution is NaN at every retry | `set ngdebug` prints "node ref_clk is nan", the first node of the list, at each shorter step down to 5e-24 s, hence "cause unrecorded" |
+| The retry starts from the failed iterate | the kit's OSDI devices read the last Newton solution, not a prediction from the last accepted point, so no shorter step recovers |
+| The accepted state is sound | the same nodes started with `uic` at 0.170 ns, which enters the switching at short steps, ran through |
+| No single node | 2.4 fF more on the sampler's clock1, on ref_d or on the detector's u1, up_n and ref_n moves the first stop to the divider's first cell at 0.62 ns; on the detector's latch nodes u2, u3, d2 and d3 it does not |
+| Not the tolerances or the solver | itl4 from 2 to 100, trtol 50, xmu 0.3, gmin 1e-8, rshunt 1e9 or 1e12, KLU, a breakpoint every 20 ps: the same stop or one before 1.6 ns; Gear stopped at 1.4 ns (4 ps) and 1.66 ns (3 ps) |
+| Not the device model's range | one nmos_rvt and one pmos_rvt at ff, -40 °C give finite currents over ±30 V on drain and gate, and finite charges over 3 V swings |
+
+**Fix.** None within the bench: the first stops sit in the sampler's input cell, the detector and the divider, whose sizes set the loop's figures. The deck keeps the short steps at ff and solves with KLU, the same waveforms to the printed digits over those 2 ns (1,030 points at 2 ps) for about a tenth less CPU (46.5 against 50.2 s over 6 ns, side by side). A step that could shorten locally needs ngspice to restart a failed step from the last accepted solution.
