@@ -578,9 +578,7 @@ The loop bench starts the loop as the IP does and as the model assumes:
 6. It shifts the reference edges by 40 ps through the 200 Ω source and runs 200 ns with every
    analog block on transistors and the modulator in Icarus through d_cosim, at a 4 ps maximum
    step (2 ps at ff, where larger steps stop at the first detector edges). ref_d, clk_div and
-   ref_clk carry their wire load and a kit inverter's input. The sampler's trim stays at code 0,
-   so that it decides some 15 ps from the locked skew: at code 16 its latch, regenerating from
-   near balance at each edge, stopped the deck at 4 ps at tt.
+   ref_clk carry their wire load and a kit inverter's input.
 
 The lock figure is the largest detector skew over the last 32 reference cycles; the VCO edges of
 each divided period are counted against the intended ratios, and the mean skew of the last 16
