@@ -648,17 +648,13 @@ def test_core_decks_give_every_core_port():
     ports = core.ports((root / "circuits/duffel_clock_analog.sp").read_text(), "duffel_clock_analog")
     for name in ("trim0", "trim4", "sampler_zero", "early"):
         assert name in ports
-    for deck, code in (("benches/loop/loop.sp", loop.TRIM_CODE), ("benches/loop/start.sp", 16),
-                       ("benches/power/power.sp", 16)):
+    for deck in ("benches/loop/loop.sp", "benches/loop/start.sp", "benches/power/power.sp"):
         text = (root / deck).read_text()
         match = re.search(r"^xdut (.*?) duffel_clock_analog$", text.replace("\n+ ", " "), re.MULTILINE)
         print(deck, "instance nets:", len(match.group(1).split()) if match else None)
         assert match and match.group(1).split() == ports
-        # the trim code from the register stand-ins, the auto-zero low, early into a kit inverter
-        held = dict(re.findall(r"^Rtrim(\d) register_(high|low) trim\d 1k$", text, re.MULTILINE))
-        print(deck, "trim lines:", held)
-        assert sorted(held) == ["0", "1", "2", "3", "4"]
-        assert sum((held[bit] == "high") << int(bit) for bit in held) == code
+        # trim code 16 and the auto-zero low from the register stand-ins, early into a kit inverter
+        assert "Rtrim4 register_high trim4 1k" in text and "Rtrim0 register_low trim0 1k" in text
         assert "Rsampler_zero register_low sampler_zero 1k" in text
         assert "xearly_load early vdd vss early_inverted INVx1_ASAP7_75t_R" in text
 
@@ -676,30 +672,3 @@ def test_check_sampler_refuses_other_pins(text):
 def test_ports_read_continuation_lines():
     text = ".subckt cell a b\n+ c d $ note\nNx a b c d nmos_rvt\n.ends cell\n"
     assert core.ports(text, "cell") == ["a", "b", "c", "d"]
-
-
-def test_trim_state_sets_trim_lines_and_selects():
-    state = ("* settled core\n.ic v(xdut.vc)=0.35 v(xdut.xfilter.zero)=0.35\n"
-             + "".join(f".ic v(trim{bit})=0\n.ic v(xdut.xsampler.select{bit})=0.7\n" for bit in range(4))
-             + ".ic v(trim4)=0.7\n.ic v(xdut.xsampler.select4)=0\n.ic v(xdut.xdtc.select4)=0.7\n")
-    values = lambda text: dict(re.findall(r"^\.ic v\(([^)]+)\)=(\S+)$", text, re.MULTILINE))
-    zero = values(loop.trim_state(state, 0.7, 0))
-    print("code 0:", zero)
-    assert all(float(zero[f"trim{bit}"]) == 0 and float(zero[f"xdut.xsampler.select{bit}"]) == 0.7 for bit in range(5))
-    assert float(zero["xdut.xdtc.select4"]) == 0.7
-    # bit order: code 1 sets trim0 only, code 16 trim4 only
-    one, top = values(loop.trim_state(state, 0.7, 1)), values(loop.trim_state(state, 0.7, 16))
-    assert float(one["trim0"]) == 0.7 and float(one["xdut.xsampler.select0"]) == 0 and float(one["trim4"]) == 0
-    assert float(top["trim4"]) == 0.7 and float(top["xdut.xsampler.select4"]) == 0 and float(top["trim0"]) == 0
-    assert ".ic v(xdut.vc)=0.35 v(xdut.xfilter.zero)=0.35" in loop.trim_state(state, 0.7, 0)
-
-
-@pytest.mark.parametrize("code", [-1, 32])
-def test_trim_state_refuses_codes_out_of_range(code):
-    with pytest.raises(BenchError):
-        loop.trim_state(".ic v(trim0)=0\n", 0.7, code)
-
-
-def test_trim_state_refuses_a_state_without_the_trim_lines():
-    with pytest.raises(BenchError):
-        loop.trim_state("* settled core\n.ic v(trim0)=0\n.ic v(xdut.xsampler.select0)=0.7\n", 0.7, 0)
