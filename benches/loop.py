@@ -1,7 +1,6 @@
 """Closed loop on transistors"""
 
 import argparse
-import re
 import subprocess
 from pathlib import Path
 
@@ -53,8 +52,6 @@ ROUNDING_TURNS = 12            # covers a whole code at G above 110
 PRESET_TOLERANCE = 10e-6       # half the start row's 20 ppm, for the spread between windows
 GAIN_SPAN = 25e-3              # oscillator runs within this of the lock point set the referral gain
 GAIN_REACH = 5e-3              # least Vc range of those runs
-TRIM_CODE = 0                  # sampler trim in the loop deck, its decision away from the locked skew
-TRIM_BITS = 5
 
 # Keep the step at 4 ps, 60 a VCO period: at 5 ps the whole deck stopped with "timestep too
 # small", and the kit's devices do not shorten the step at edges. A run that still stops is
@@ -125,24 +122,6 @@ def answer_cycles(edges, time, vc, expected_dip):
         if before - vc[inside].min() >= 0.5 * expected_dip:
             return cycle + 1
     return ANSWER_CYCLES + 1
-
-
-def trim_state(state, vdd, code=TRIM_CODE):
-    """A settled state with the sampler's trim lines and select drivers at a trim code.
-
-    The settling run holds the trim at code 16; the loop deck holds it at TRIM_CODE.
-    """
-    if not 0 <= code < 1 << TRIM_BITS:
-        raise BenchError(f"trim code {code} does not fit {TRIM_BITS} bits")
-    nodes = {}
-    for bit in range(TRIM_BITS):
-        high = (code >> bit) & 1
-        nodes[f"trim{bit}"] = vdd if high else 0.0
-        nodes[f"xdut.xsampler.select{bit}"] = 0.0 if high else vdd
-    found = set(re.findall(r"^\.ic v\(([^)]+)\)=\S+$", state, re.MULTILINE)) & set(nodes)
-    if found != set(nodes):
-        raise BenchError(f"the settled state lacks {', '.join(sorted(set(nodes) - found))}")
-    return core.with_nodes(state, nodes)
 
 
 def use_state(run, text, vc):
@@ -604,7 +583,7 @@ def body():
     core.write_preset(run, vc_preset, kick="ring_vco" not in behavioural, settled=settled)
     core.settled_state(run, env, parents, quiet if pumped else params, SETTLE_TIME, vc_preset, FIRST_EDGE,
                        dump_tolerance=DUMP_TOLERANCE if pumped else None)
-    states = {"quiet": trim_state((run / "state.spice").read_text(), env["vdd"])}
+    states = {"quiet": (run / "state.spice").read_text()}
 
     # Trim the preset to the deck's own ring
     # The oscillator runs hold Vc from a source with the ring alone, and the whole deck's ring

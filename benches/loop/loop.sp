@@ -43,15 +43,12 @@ Vband3 band3_register 0 {band3*vdd}
 Rband3 band3_register band3 1k
 
 * sampler trim and auto-zero
-* Hold the trim at code 0 and the auto-zero low. At code 16 the sampler decided within a few ps
-* of balance at each locked edge, and its regenerating latch stopped the deck at a 4 ps step at
-* tt; code 0 moves its decision some 15 ps away. ref_d and clk_div see only its input gates,
-* which no code changes.
+* The offset monitor's register holds trim at code 16 and the auto-zero low in this deck.
 Rtrim0 register_low trim0 1k
 Rtrim1 register_low trim1 1k
 Rtrim2 register_low trim2 1k
 Rtrim3 register_low trim3 1k
-Rtrim4 register_low trim4 1k
+Rtrim4 register_high trim4 1k
 Rsampler_zero register_low sampler_zero 1k
 
 * modulator
