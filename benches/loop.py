@@ -60,7 +60,10 @@ GAIN_REACH = 5e-3              # least Vc range of those runs
 # 2 ps: its deck stopped within 1.6 ns at 4 and 3 ps, with Gear too, and 125 ns into the run at
 # 2.5 ps. Each stop is a Newton iterate on NaN that no shorter step recovers from, as ngspice
 # restarts the step from that iterate (failure note "Loop at ff stopping at a 2.5 ps step").
-STEPS = {"tt": ["4p", "2.5p"], "ss": ["4p", "2.5p"], "ff": ["2p", "1.5p"]}
+# With the sampler in the core, start tt at 2.5 ps and ff at 1.5 ps: on commit 5ec56b7 all seven
+# 4 ps runs at tt stopped within 1.2 CPU minutes, and at ff the 2 ps runs stopped in a 32 ns trim
+# run and 69.4 ns into the 200 ns run, which ran past 111 ns at 1.5 ps.
+STEPS = {"tt": ["2.5p", "2p"], "ss": ["4p", "2.5p"], "ff": ["1.5p", "1p"]}
 
 
 def steps(env):

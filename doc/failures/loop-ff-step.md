@@ -17,6 +17,6 @@
 | Not the tolerances or the solver | itl4 from 2 to 100, trtol 50, xmu 0.3, gmin 1e-8, rshunt 1e9 or 1e12, KLU, a breakpoint every 20 ps: the same stop or one before 1.6 ns; Gear stopped at 1.4 ns (4 ps) and 1.66 ns (3 ps) |
 | Not the device model's range | one nmos_rvt and one pmos_rvt at ff, -40 °C give finite currents over ±30 V on drain and gate, and finite charges over 3 V swings |
 
-**Cause at tt.** The sampler deciding near balance. The tt deck of the same commit (pump on, 4 ps) stopped at 1.540 ns, 47 ps after ref_d and clk_div rose together; without the sampler it ran 8 ns through that edge pair and the next; with the sampler's trim at code 0 it ran the 8 ns too (2,054 points against 2,050), and at code 31 it stopped at 1.557 ns. At code 16 the sampler's balance sits within a few ps of every locked skew, so its latch regenerates from almost nothing at each edge.
+**Cause at tt.** The sampler. The tt deck of the same commit (pump on, 4 ps) stopped at 1.540 ns, 47 ps after ref_d and clk_div rose together; without the sampler it ran 8 ns through that edge pair and the next. Holding the sampler's trim at code 0, away from the locked skew, ran that 8 ns deck through too, but in the whole bench (loop bench, tt, trim at code 0) every 4 ps run still stopped within 0.2 CPU minutes, and at ff a 32 ns trim run stopped at 2 ps; at ff without the sampler the 3 ps deck ran 8 ns through (2,724 points), with it, trim at code 0, it stopped at 1.648 ns, 24 ps after ref_d rose 128 ps behind clk_div.
 
-**Fix.** The loop deck holds the sampler's trim at code 0, which moves its decision some 15 ps from the locked skew; ref_d and clk_div see only its input gates, which no code changes, and the bench sets the settled state's trim lines and select drivers to match. At ff the trim does not remove the stops at 4 and 3 ps (0.170 and 1.648 ns, the second 24 ps after ref_d rose 128 ps behind clk_div, a clear decision); without the sampler the 3 ps deck ran 8 ns through (2,724 points). The sampler's latch is fast enough at ff to need the 2 ps step whatever it decides, so ff keeps its short steps. The deck also solves with KLU: the same waveforms to the printed digits over those 2 ns (1,030 points at 2 ps), for about a tenth less CPU (46.5 against 50.2 s over 6 ns, side by side). A step that could shorten locally needs ngspice to restart a failed step from the last accepted solution.
+**Fix.** The deck keeps the trim at code 16. The bench starts tt at 2.5 ps and ff at 1.5 ps, where the runs went through, so that no run is spent on a step that stops. The deck also solves with KLU: the same waveforms to the printed digits over those 2 ns (1,030 points at 2 ps), for about a tenth less CPU (46.5 against 50.2 s over 6 ns, side by side). A step that could shorten locally needs ngspice to restart a failed step from the last accepted solution, or a sampler latch slow enough for the step.
