@@ -19,6 +19,14 @@ BLOCKS = ["pfd", "charge_pump", "cp_buffer", "loop_filter", "ring_vco", "output_
 TRANSISTOR_BLOCKS = ["sampler_input", "sampler"]
 # Pins of the sampler as the core and the dtc and divider benches wire it
 SAMPLER_PORTS = ["ref_d", "clk_div", "zero", "trim0", "trim1", "trim2", "trim3", "trim4", "early", "vdd", "vss"]
+# Inner nets of the sampler's input cell and their levels, as fractions of vdd, with ref_d,
+# clk_div and zero low. Preset them in the loop decks: started from ground, they pulled clk_div
+# up for 0.3 ns at the start of the settling run at ss, the detector reset on it, and the settled
+# instant fell before the dump node had settled.
+SAMPLER_INPUT_NETS = ["zero_n", "clock1", "clock_spare", "clock2", "data1", "data_zero", "data2"]
+SAMPLER_INPUT_LEVELS = {"zero_n": 1, "clock1": 1, "clock_spare": 1, "clock2": 0, "data1": 1, "data_zero": 1,
+                        "data2": 0}
+CORE_SOURCE = Path(__file__).resolve().parents[1] / "circuits" / "duffel_clock_analog.sp"
 REFERENCE_HZ = 250e6
 VMID = 0.35
 PORTS = {"ref_clk", "dtc_code", "div_ctrl", "icp", "band", "trim", "sampler_zero", "en", "preset",
@@ -269,14 +277,19 @@ def dtc_step(run, env, parents):
     return (delays[1] - delays[0]) / 255, delays[0]
 
 
-def write_preset(run, vc, kick=True, settled=None):
+def write_preset(run, vc, kick=True, settled=None, sampler_vdd=None):
     """Initial conditions: Vc and the filter at the lock point, and the ring held off balance.
 
     Start ring_p low when the ring is on transistors: its balanced point is a poor Newton start
     at ff, and the held node starts the ring at once. With settled nodes (pump_state), start
     the bias cell, the pump and its buffer from their operating point and the dump node at Vc.
+    With sampler_vdd, start the inner nets of the sampler's input cell (input_only_core) at their
+    levels with ref_d, clk_div and zero low.
     """
     lines = ["* preset"]
+    if sampler_vdd is not None:
+        lines.append(".ic " + " ".join(f"v(xdut.sampler_{name})={SAMPLER_INPUT_LEVELS[name] * sampler_vdd:.6g}"
+                                       for name in SAMPLER_INPUT_NETS))
     if settled:
         lines += [f".ic v({name})={value:.6g}" for name, value in sorted(settled.items())
                   if name not in ("xdut.vc", "xdut.dump")]
@@ -380,10 +393,47 @@ def gain_code(target_hz, step):
     return gain
 
 
-def core_folder(env, name, behavioural=()):
-    """A run folder with the blocks assembled; returns the folder and the parent list."""
+def core_folder(env, name, behavioural=(), sampler_input_only=False):
+    """A run folder with the blocks assembled; returns the folder and the parent list.
+
+    With sampler_input_only, the core is the run's own copy with the sampler's input cell in
+    place of the whole sampler (input_only_core).
+    """
     run = spice.folder(env["dir"], name)
-    return run, assemble(run, behavioural)
+    parents = assemble(run, behavioural)
+    if sampler_input_only:
+        parents[parents.index("duffel_clock_analog")] = input_only_core(run)
+    return run, parents
+
+
+def input_only_core(run, source=CORE_SOURCE):
+    """Write the run's copy of the analog core with the sampler's input cell in place of the
+    whole sampler, and return its path.
+
+    The input cell is the whole of the sampler's load on ref_d and clk_div. Its inner nets become
+    core nets named sampler_NET, which SAMPLER_INPUT_LEVELS presets, and early is held low
+    through 1 kOhm, as no deck that uses this copy reads a decision.
+    """
+    source = Path(source)
+    if not source.is_file():
+        raise BenchError(f"missing analog core {source}")
+    lines = source.read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["xsampler"]]
+    if len(found) != 1:
+        raise BenchError(f"the analog core has {len(found)} sampler instances, not one")
+    pins = lines[found[0]].split()[1:]
+    if len(pins) != len(SAMPLER_PORTS) + 1 or pins[-1] != "sampler":
+        raise BenchError(f"the analog core's sampler line has pins {pins}, not those of the sampler cell")
+    net = dict(zip(SAMPLER_PORTS, pins))
+    inner = " ".join(f"sampler_{name}" for name in SAMPLER_INPUT_NETS)
+    lines[found[0]:found[0] + 1] = [
+        "* sampler's input cell in place of the whole sampler, early held low (bench copy)",
+        f"xsampler {net['ref_d']} {net['clk_div']} {net['zero']} {inner} {net['vdd']} {net['vss']} sampler_input",
+        f"Rearly_low {net['early']} {net['vss']} 1k",
+    ]
+    path = run / "duffel_clock_analog_input.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def environment_stand_ins():

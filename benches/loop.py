@@ -60,10 +60,9 @@ GAIN_REACH = 5e-3              # least Vc range of those runs
 # 2 ps: its deck stopped within 1.6 ns at 4 and 3 ps, with Gear too, and 125 ns into the run at
 # 2.5 ps. Each stop is a Newton iterate on NaN that no shorter step recovers from, as ngspice
 # restarts the step from that iterate (failure note "Loop at ff stopping at a 2.5 ps step").
-# With the sampler in the core, start tt at 2.5 ps and ff at 1.5 ps: on commit 5ec56b7 all seven
-# 4 ps runs at tt stopped within 1.2 CPU minutes, and at ff the 2 ps runs stopped in a 32 ns trim
-# run and 69.4 ns into the 200 ns run, which ran past 111 ns at 1.5 ps.
-STEPS = {"tt": ["2.5p", "2p"], "ss": ["4p", "2.5p"], "ff": ["1.5p", "1p"]}
+# With the whole sampler in the core, all seven 4 ps runs at tt stopped within 1.2 CPU minutes
+# and the 2 ps runs at ff stopped (commit 5ec56b7); the decks carry its input cell instead.
+STEPS = {"tt": ["4p", "2.5p"], "ss": ["4p", "2.5p"], "ff": ["2p", "1.5p"]}
 
 
 def steps(env):
@@ -538,7 +537,10 @@ def body():
     args = options()
     env = spice.corner()
     behavioural = core.environment_stand_ins()
-    run, parents = core.core_folder(env, "loop", behavioural)
+    # Carry the sampler's input cell, not the whole sampler: its latch, deciding near balance in
+    # the locked loop, took the kit's devices to NaN at every step the deck allows (failure note
+    # "Loop at ff stopping at a 2.5 ps step"), and these decks read no decision.
+    run, parents = core.core_folder(env, "loop", behavioural, sampler_input_only=True)
     if behavioural:
         say(f"stand-ins: {', '.join(behavioural)}")
     pumped = not {"charge_pump", "cp_buffer", "bias"} & set(behavioural)
@@ -583,7 +585,7 @@ def body():
               **core.bits("band", band, 4), **core.bits("div", INTEGER_WORD, 5)}
     quiet = {**params, **core.bits("icp", 0, 6)}
     settled = core.pump_state(run, env, parents, vc_preset, 0) if pumped else None
-    core.write_preset(run, vc_preset, kick="ring_vco" not in behavioural, settled=settled)
+    core.write_preset(run, vc_preset, kick="ring_vco" not in behavioural, settled=settled, sampler_vdd=env["vdd"])
     core.settled_state(run, env, parents, quiet if pumped else params, SETTLE_TIME, vc_preset, FIRST_EDGE,
                        dump_tolerance=DUMP_TOLERANCE if pumped else None)
     states = {"quiet": (run / "state.spice").read_text()}

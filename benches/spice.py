@@ -122,7 +122,7 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
 
     The deck includes header.spice, cells.spice, parents.spice and params.spice, which are
     written here: params holds .param lines, cwire among them, and parents the parent blocks
-    from circuits/.
+    from circuits/, each named, or given as the path of a bench's own copy.
     """
     deck = Path(deck)
     if not deck.is_absolute():
@@ -136,7 +136,7 @@ def run(deck, run_folder, params=None, parents=(), timeout=3600):
     (run_folder / "params.spice").write_text("* bench parameters\n" + "\n".join(lines) + "\n")
     includes = []
     for parent in parents:
-        path = ROOT / "circuits" / f"{parent}.sp"
+        path = parent if isinstance(parent, Path) else ROOT / "circuits" / f"{parent}.sp"
         if not path.is_file():
             raise BenchError(f"missing parent block {path}")
         includes.append(f'.include "{path}"')

@@ -672,3 +672,59 @@ def test_check_sampler_refuses_other_pins(text):
 def test_ports_read_continuation_lines():
     text = ".subckt cell a b\n+ c d $ note\nNx a b c d nmos_rvt\n.ends cell\n"
     assert core.ports(text, "cell") == ["a", "b", "c", "d"]
+
+
+def test_input_only_core_swaps_the_sampler_for_its_input_cell(tmp_path):
+    print("the core copy carries sampler_input on ref_d and clk_div, early held low, and nothing else moved")
+    path = core.input_only_core(tmp_path)
+    text = path.read_text()
+    source = core.CORE_SOURCE.read_text()
+    swapped = [line for line in text.splitlines() if line.startswith("xsampler ")]
+    assert swapped == ["xsampler ref_d clk_div sampler_zero sampler_zero_n sampler_clock1 sampler_clock_spare "
+                       "sampler_clock2 sampler_data1 sampler_data_zero sampler_data2 vdd vss sampler_input"]
+    assert "Rearly_low early vss 1k" in text
+    kept = [line for line in source.splitlines() if not line.startswith("xsampler ")]
+    assert [line for line in text.splitlines() if line in kept] == kept
+    assert " sampler\n" not in text
+
+
+def test_input_only_core_refuses_a_core_without_one_sampler(tmp_path):
+    print("a core with no sampler line, two, or a sampler line of the wrong pins is refused")
+    source = core.CORE_SOURCE.read_text()
+    line = next(line for line in source.splitlines() if line.startswith("xsampler "))
+    for name, text in (("none", source.replace(line, "")), ("two", source.replace(line, line + "\n" + line)),
+                       ("pins", source.replace(line, line.replace(" early ", " "))), ):
+        path = tmp_path / f"{name}.sp"
+        path.write_text(text)
+        with pytest.raises(BenchError):
+            core.input_only_core(tmp_path, path)
+    with pytest.raises(BenchError):
+        core.input_only_core(tmp_path, tmp_path / "missing.sp")
+
+
+def test_preset_starts_the_sampler_input_nets_at_their_levels(tmp_path):
+    print("at 0.665 V: clock1, clock_spare, data1, data_zero and zero_n high, clock2 and data2 low")
+    core.write_preset(tmp_path, 0.35, sampler_vdd=0.665)
+    words = (tmp_path / "preset.spice").read_text().split()
+    for name in ("zero_n", "clock1", "clock_spare", "data1", "data_zero"):
+        assert f"v(xdut.sampler_{name})=0.665" in words
+    for name in ("clock2", "data2"):
+        assert f"v(xdut.sampler_{name})=0" in words
+    core.write_preset(tmp_path, 0.35)
+    assert "sampler_" not in (tmp_path / "preset.spice").read_text()
+
+
+def test_run_includes_a_parent_given_as_a_path(tmp_path, monkeypatch):
+    print("a named parent comes from circuits/, a path is included as it is, a missing path fails")
+    monkeypatch.setenv("DUFFEL_CWIRE", "0.15f")
+    copy = tmp_path / "core_copy.sp"
+    copy.write_text("* copy\n")
+    (tmp_path / "decks").mkdir()
+    deck = tmp_path / "decks" / "deck.sp"
+    deck.write_text("* deck\nR1 a 0 1k\nV1 a 0 1\n.op\n.end\n")
+    spice.run(deck, tmp_path, parents=["divider", copy])
+    text = (tmp_path / "parents.spice").read_text()
+    assert f'.include "{spice.ROOT / "circuits" / "divider.sp"}"' in text
+    assert f'.include "{copy}"' in text
+    with pytest.raises(BenchError):
+        spice.run(deck, tmp_path, parents=[tmp_path / "missing.sp"])
