@@ -982,9 +982,11 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
   sequencer holds clk_gate closed at start, and the clock_gate bench runs Vc = 0.35 V only.
 - FMON holds TOL, the half-width of the monitor's band around 2^W edges, and VALID beside the
   planned COUNT, W, LOW and HIGH, and the monitor is the module `frequency_monitor`.
-- The sampling flop is built and characterised on its own, but the analog core has no trim,
-  zero or early pins yet, so it is not instantiated there, and the loop and power benches do not
-  carry its load on ref_d and clk_div (16 fins of NAND2 gate each) or its 6 to 11 µW.
+- The sampling flop is in the analog core, and the dtc, divider and power benches carry it; the
+  loop bench's decks carry only its input cell (its whole load on ref_d and clk_div), since the
+  latch, deciding near balance in the locked loop, stopped every run at the deck's steps (failure
+  note "Loop at ff stopping at a 2.5 ps step"). With it the divider's delay in the loop rose from
+  21.25 to 23.66 ps at tt (loop bench, schematic, hand runs on 5ec56b7 without and with it).
 - The model's pump lands each detector pulse's charge on C2 at the end of the pulse and has no
   rail, so a divider stop (`stop 1` in a scenario) of 16 reference cycles or more with the pump
   enabled takes Vc past the rails and stops the run at the filter's assertion (synthetic block
