@@ -227,17 +227,21 @@ later than ref_d. You convert it to picoseconds with the sampler's trim step at 
 | Sampler's own offset | (16 - ZERO / 2) × step | within half a step |
 
 Each code's step is within 0.06 ps of the case's mean step at every corner and crossing (0.80 to
-1.12 ps over all of them), so a large reading carries that error as well. The auto-zero is taken once a start, so the sampler's drift
-with temperature after it is not followed. Row offset_error plants detector offsets of -10, -5, 0,
+1.12 ps over all of them), so a large reading carries that error as well. The auto-zero is taken
+once a start, so the sampler's drift with temperature after it is not followed. Row offset_error plants detector offsets of -10, -5, 0,
 +5 and +10 ps in the model's pump tables at each corner, with the sampler's offset and step that the
 model bench measured there (model; `signoff sim signoff/duffel_clock.toml model --corner tt` on
-commit 8781290, and the same at ss and ff):
+commit 09d4fdd, run by hand, and the same at ss and ff):
 
 | Corner | -10 ps | -5 ps | 0 ps | +5 ps | +10 ps | Worst (steps) | Worst (ps) | Step (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.329 | +0.336 | 0.000 | -0.336 | +0.329 | 0.336 | 0.314 | 0.937 |
-| ss | +0.406 | +0.203 | 0.000 | +0.797 | +0.594 | 0.797 | 0.766 | 0.961 |
-| ff | +0.218 | +0.109 | 0.000 | -0.109 | -0.218 | 0.218 | 0.213 | 0.979 |
+| tt | -0.346 | -0.673 | -1.000 | -0.327 | -0.654 | 1.000 | 0.939 | 0.939 |
+| ss | +0.232 | +0.116 | 0.000 | -0.116 | -0.232 | 0.232 | 0.227 | 0.977 |
+| ff | +0.123 | +0.061 | 0.000 | -0.061 | -0.123 | 0.123 | 0.121 | 0.988 |
+
+At tt the row is met at its limit: the sampler's own offset there is -0.03 ps, so in the model,
+which has no noise, both the auto-zero and the loop's trim sit on a threshold tie, and every error
+at tt is negative (-1 step at 0 ps).
 
 The limit is one step. The model's auto-zero and loop have no noise, so each mean can sit up to
 half a step from its threshold; on the sampler before af542ab ff read 1.000 step at 0 ps.
@@ -366,18 +370,20 @@ at the DTC's measured steps per VCO period (the floor, printed with no row):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frac_spur_worst (dBc), worst over the five | ≤ -40 | -39.14 (1/1024) | -37.36 (1023/1024) | -36.64 (1023/1024) |
-| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 2.259 (0.5) | 2.514 (1023/1024) | 2.006 (1023/1024) |
-| frac_spur_floor (dBc), G fixed | | -40.07 | -36.57 | -39.96 |
+| frac_spur_worst (dBc), worst over the five | ≤ -40 | -40.16 (1023/1024) | -40.30 (1/1024) | -38.11 (1023/1024) |
+| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 1.80 (1023/1024) | 2.60 (1/1024) | 1.86 (1023/1024) |
+| frac_spur_floor (dBc), G fixed | | -38.74 (1/1024) | -36.00 (1/1024) | -39.52 (1023/1024) |
 | CAL_FAIL over the five | low | low | low | low |
-| fraction runs (CPU minutes) | | 0.19 | 0.16 | 0.13 |
+| fraction runs (CPU minutes) | | 0.22 | 0.22 | 0.19 |
 
-The figures are from the model bench on commit 8781290 (`signoff sim signoff/duffel_clock.toml
-model --corner tt`, and the same at ss and ff). Both rows miss at every corner and are on the open
-list. At F = 0.5 G and G/2 are the only codes used, and the DTC's local step there puts the best G
-near 129.5 at tt (spur -76.5 dBc), so that error is the DTC's nonlinearity against its mean step,
-not the update. At 1023/1024 G still moves at the end of its 150,000 cycles, and at ss the floor
-itself misses -40 dBc, so no G meets the spur row there.
+The figures are from the model bench on commit 09d4fdd, run by hand (`signoff sim
+signoff/duffel_clock.toml model --corner tt`, and the same at ss and ff), with the DTC loaded by
+the sampler. lms_error misses at ss and frac_spur_worst at ff; both are on the open list. Near an
+integer G settles where the delay of codes 0 to G spans one VCO period, and the DTC's step falls
+along the chain (2.03 ps a code at codes 0 to 8 and 1.87 ps at 247 to 255 at tt), so G lands a code
+or two under the mean step over all 255 codes that the row takes, and about one code under the G
+of the least spur (failure note "LMS settles under the steps per VCO period near an integer"). At
+ss the floor with G fixed at the mean step misses -40 dBc, so the mean step is not the best G there.
 
 ## Corners
 
