@@ -19,22 +19,31 @@ BITS = 8
 EDGE = 20e-12           # code and reference edges
 COPIES = 8              # DTC copies a sweep run, one code each; 32 cost a fifth more a code
 # Start each sweep run from the known levels (uic) and let the unset inner nodes settle for
-# 200 ps before the edge: with the samplers on ref_d the operating point failed for codes 40 to
-# 47 at tt after 2 CPU minutes. Codes 0 to 7 read within 0.01 ps of the operating-point start.
-SWEEP_START = 200e-12   # reference edge after the uic start
-SWEEP_SETTLE = 150e-12  # crossings before this are the uic start's, not the edge's
+# 600 ps before the edge: the operating point failed for codes 40 to 47 at tt with whole
+# samplers on ref_d and for codes 0 to 7 at ff with their input cells, and after 200 ps the
+# bank's inner nodes had not settled (codes 184 to 191 read 1.45 ps late at ss, and the timing
+# run departed 1.47 ps from the sweep). After 600 ps those codes read within 0.01 ps of the
+# operating-point start.
+SWEEP_START = 600e-12   # reference edge after the uic start
+SWEEP_SETTLE = 550e-12  # crossings before this are the uic start's, not the edge's
 # Load each sweep copy with the sampler's input cell, not the whole sampler: with eight whole
 # samplers deciding at once, 3 ps stopped the run of codes 248 to 255 at tt with a step too
 # small, and 2 ps tripled the bench's CPU. The input cell reads within 0.003 ps of the whole
 # sampler there, and 3 ps runs through at tt, ss and ff, within 0.07 ps of 2 ps.
+# Retry a run at 2.5 ps: 3 ps stopped the falling sweep at ff 115 ps after the edge, at both
+# lead-ins, and 2.5 ps ran through.
 SWEEP_STEP = 3e-12      # the step sets the accuracy; longer steps can stop ASAP7
+SWEEP_STEPS = ["3p", "2.5p"]
 RISE_RECORD = (150e-12, 2.3e-12)  # record after a rising edge before the line is known
 RECORD_MARGIN = 40e-12  # record past the delay that the line through the end codes predicts
 FALL_RECORD = 250e-12   # ref_d falls within 190 ps of ref_clk at ss
 START = 1e-9            # first reference edge of the timing run, after the uic start settles
 CLOCK_TO_OUTPUT = 50e-12
 REFERENCE_PERIOD = 4e-9
-TIMING_STEP = 2.5e-12   # 3 ps stopped an update 50 ps after ref_clk fell at ff
+# Run the timing run at 2.5 ps (3 ps stopped an update 50 ps after ref_clk fell at ff), and once
+# more at 1.5 ps: with the whole sampler on ref_d, 2.5 ps stopped it at ff 21.4 ns in and 2 ps
+# at 1.1 ns, and 1.5 ps ran through (1.6 CPU minutes).
+TIMING_STEPS = ["2.5p", "1.5p"]
 LEVELS = (0.3, 0.5, 0.7)  # fractions of vdd at which ref_d edges are counted
 SEED = 20261
 HISTORY_TOLERANCE = 1e-12  # timing run against sweep, same code
@@ -386,9 +395,9 @@ def run_copies(base, name, codes, vdd, edge, temperature=None, line=None):
         header.write_text(at_temperature(header.read_text(), temperature))
     (folder / "copies.spice").write_text(copies_text(codes, vdd, edge))
     level_before, level_after = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    spice.run(DECKS / "sweep.sp", folder, params={
-        "start": SWEEP_START, "stop": record_length(codes, edge, line), "max_step": SWEEP_STEP,
-        "level_before": level_before, "level_after": level_after})
+    spice.run_with_retry(DECKS / "sweep.sp", folder, {
+        "start": SWEEP_START, "stop": record_length(codes, edge, line),
+        "level_before": level_before, "level_after": level_after}, SWEEP_STEPS)
     delays = copy_delays(spice.waveforms(folder / "sweep.txt"), len(codes), vdd, edge, after=SWEEP_SETTLE)
     say(f"{name}: codes {codes[0]} to {codes[-1]}, {edge} delays "
         f"{delays.min() * 1e12:.2f} to {delays.max() * 1e12:.2f} ps")
@@ -447,8 +456,8 @@ def run_timing(base, name, codes, fall_delay, vdd):
     (folder / "sampler.spice").write_text(trim_sources(vdd) + core.kit_load()
                                           + sampler_load("ref_d", "clk_div"))
     stop = START + (len(codes) + 0.5) * REFERENCE_PERIOD
-    spice.run(DECKS / "timing.sp", folder, params={
-        "start": START, "period": REFERENCE_PERIOD, "stop": stop, "max_step": TIMING_STEP})
+    spice.run_with_retry(DECKS / "timing.sp", folder, {
+        "start": START, "period": REFERENCE_PERIOD, "stop": stop}, TIMING_STEPS)
     wave = spice.waveforms(folder / "timing.txt")
     time, ref_clk, ref_d = wave["time"], wave["v(ref_clk)"], wave["v(ref_d)"]
     extras = extra_edges(time, ref_clk, ref_d, vdd)

@@ -123,8 +123,8 @@ def test_copies_text_refuses_bad_input(codes, edge):
 def test_record_length_covers_the_slowest_code():
     assert dtc.record_length([0, 255], "rise") > 255 * 2.2e-12 + 100e-12
     fitted = dtc.record_length([248, 255], "rise", line=(90e-12, 1.9e-12))
-    assert fitted == pytest.approx(200e-12 + 20e-12 + 90e-12 + 255 * 1.9e-12 + 40e-12)
-    assert dtc.record_length([0, 255], "fall") < 0.7e-9
+    assert fitted == pytest.approx(600e-12 + 20e-12 + 90e-12 + 255 * 1.9e-12 + 40e-12)
+    assert dtc.record_length([0, 255], "fall") < 1.1e-9
     with pytest.raises(BenchError):
         dtc.record_length([255], "rise", line=(90e-12, -1.9e-12))
 
