@@ -29,7 +29,8 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
-4ec88f7. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+4ec88f7, except the rows whose source names 2a51a67: those come from the clean-clone run on that
+commit, which has the sampler in the analog core. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -52,11 +53,18 @@ at twice the wire load and at the crossings of the ranges as well.
 | hop_settling (µs) | at most 4 | 2.47 | 2.82 | 2.25 | model |
 | hop_locked, HOP write to LOCKED (µs) | at most 4 | 3.13 | 2.87 | 3.13 | model, project row |
 | thermal_phase_error (ps) | at most 20 | 2.91 | 4.16 | 4.94 | model, pump and vmid over the ramp |
-| power (mW) | at most 32 | 2.74 | | | power, schematic |
-| sampler offset, seeds and nominal (ps) | ±3 | +1.67 / −1.53 | +2.29 / −0.91 | −0.21 / −2.86 | sampler, schematic |
-| lock (ps) | at most 20 | 6.92 | 8.53 | 6.80 | loop, schematic |
-| model_agreement (% of the step) | at most 20 | 2.7 | 3.1 | 5.4 | loop, model against schematic |
+| power (mW) | at most 32 | 2.74 | | | power, schematic, 2a51a67 |
+| sampler offset, seeds and nominal (ps) | ±3 | +1.39 / −1.93 | +2.27 / −2.30 | +0.70 / −1.62 | sampler, schematic, 2a51a67 |
+| lock (ps) | at most 20 | 7.00 | 8.63 | 6.80 (4ec88f7) | loop, schematic, 2a51a67 at tt and ss |
+| model_agreement (% of the step) | at most 20 | 2.4 | 2.7 | 5.4 (4ec88f7) | loop, model against schematic, 2a51a67 at tt and ss |
 | logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.035 / 0.054 slow, 0.515 / 0.018 fast | | | flow, extracted layout, 0 route violations |
+
+The clean-clone run on 2a51a67 failed three bench runs: the dtc bench at ss and ff (its sweep
+started 200 ps before the edge, too soon for the bank's inner nodes; failure note "DTC: the sweep
+read mid codes late after a 200 ps lead-in") and the noise bench at ss (its cell list lacked the
+sampler). Commit f6031fb mends both. By hand, the dtc bench met its rows at ff on f6031fb and at
+tt and ss on that tree before its timing run's retry at 1.5 ps, which they did not reach, and the
+noise bench met its rows at ss; a clean-clone run of f6031fb has not been made yet.
 
 The sign-off on 4ec88f7 ended SIGNOFF OPEN (the one miss, loop_start_hold, on the open list, 10
 of 10 faults caught) in 184.6 CPU minutes over 59 bench runs, faults and the logic's flow
