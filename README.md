@@ -55,8 +55,8 @@ at twice the wire load and at the crossings of the ranges as well.
 | thermal_phase_error (ps) | at most 20 | 2.91 | 4.16 | 4.94 | model, pump and vmid over the ramp |
 | power (mW) | at most 32 | 2.74 | | | power, schematic, 2a51a67 |
 | sampler offset, seeds and nominal (ps) | ±3 | +1.39 / −1.93 | +2.27 / −2.30 | +0.70 / −1.62 | sampler, schematic, 2a51a67 |
-| lock (ps) | at most 20 | 7.00 | 8.63 | 6.80 (4ec88f7) | loop, schematic, 2a51a67 at tt and ss |
-| model_agreement (% of the step) | at most 20 | 2.4 | 2.7 | 5.4 (4ec88f7) | loop, model against schematic, 2a51a67 at tt and ss |
+| lock (ps) | at most 20 | 7.00 | 8.63 | 6.81 | loop, schematic, 2a51a67 |
+| model_agreement (% of the step) | at most 20 | 2.4 | 2.7 | 5.1 | loop, model against schematic, 2a51a67 |
 | logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.035 / 0.054 slow, 0.515 / 0.018 fast | | | flow, extracted layout, 0 route violations |
 
 The clean-clone run on 2a51a67 failed three bench runs: the dtc bench at ss and ff (its sweep
