@@ -378,7 +378,7 @@ at the DTC's measured steps per VCO period (the floor, printed with no row):
 
 The figures are from the model bench on commit 09d4fdd, run by hand (`signoff sim
 signoff/duffel_clock.toml model --corner tt`, and the same at ss and ff), with the DTC loaded by
-the sampler. lms_error misses at ss and frac_spur_worst at ff; both are on the open list. Near an
+the sampler. lms_error misses at ss (at 1/1024) and frac_spur_worst at ff (at 1023/1024); both are on the open list. Near an
 integer G settles where the delay of codes 0 to G spans one VCO period, and the DTC's step falls
 along the chain (2.03 ps a code at codes 0 to 8 and 1.87 ps at 247 to 255 at tt), so G lands a code
 or two under the mean step over all 255 codes that the row takes, and about one code under the G
