@@ -154,10 +154,11 @@ def input_levels(suffix, ref_d_high):
     return levels
 
 
-def copies_text(codes, vdd, edge):
+def copies_text(codes, vdd, edge, state=".ic"):
     """Include text of one sweep run: a DTC copy for each code, each with its own 200 ohm
-    source, code drivers, detector input stand-in and sampler input gates, initial levels for
-    the state before the edge, and a .save of each copy's ref_clk and ref_d.
+    source, code drivers, detector input stand-in and sampler input gates, its levels for
+    the state before the edge (initial levels, or node sets for decks that solve an operating
+    point), and a .save of each copy's ref_clk and ref_d.
 
     The stand-in is the pfd cell's ref_d input: an inverter of 6 fins into a nand2 gate of 6
     and 9 fins, which keeps each copy at half the devices of the whole detector. The timing run
@@ -199,8 +200,10 @@ def copies_text(codes, vdd, edge):
             if bit >= 5:
                 levels[f"xdtc{s}.code{bit}_inverted"] = not high
                 levels[f"xdtc{s}.code{bit}_slow"] = high
-        lines.append(".ic " + " ".join(f"v({node})={vdd if high else 0:g}"
-                                        for node, high in levels.items()))
+        if state not in (".ic", ".nodeset"):
+            raise BenchError(f"copies_text: state must be .ic or .nodeset, not {state}")
+        lines.append(f"{state} " + " ".join(f"v({node})={vdd if high else 0:g}"
+                                             for node, high in levels.items()))
         saves += [f"v(ref_clk{s})", f"v(ref_d{s})"]
     lines.append(".save " + " ".join(saves))
     return "\n".join(lines) + "\n"

@@ -527,3 +527,14 @@ def test_copy_delays_skip_the_start_before_after():
     assert abs(delay[0] - 100e-12) < 1e-12
     with pytest.raises(BenchError):
         dtc.copy_delays(waves, 1, VDD, "rise", after=1e-9)
+
+
+def test_copies_text_gives_node_sets_when_asked():
+    print("the same levels as node sets for an operating point; any other state word fails")
+    initial = [line for line in dtc.copies_text([3], VDD, "rise").splitlines() if line.startswith(".ic ")]
+    sets = [line for line in dtc.copies_text([3], VDD, "rise", ".nodeset").splitlines()
+            if line.startswith(".nodeset ")]
+    assert len(initial) == len(sets) == 1
+    assert sets[0].split()[1:] == initial[0].split()[1:]
+    with pytest.raises(BenchError):
+        dtc.copies_text([3], VDD, "rise", ".ics")
