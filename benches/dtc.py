@@ -154,7 +154,7 @@ def input_levels(suffix, ref_d_high):
     return levels
 
 
-def copies_text(codes, vdd, edge, state=".ic"):
+def copies_text(codes, vdd, edge, state=".ic", sampler=True):
     """Include text of one sweep run: a DTC copy for each code, each with its own 200 ohm
     source, code drivers, detector input stand-in and sampler input gates, its levels for
     the state before the edge (initial levels, or node sets for decks that solve an operating
@@ -187,10 +187,12 @@ def copies_text(codes, vdd, edge, state=".ic"):
                   f"Nnand_n{s} nand{s} ref_n{s} 0 0 nmos_rvt nfin=9 l=20n $ as the pfd nand2 gate",
                   f"Cw_ref_n{s} ref_n{s} 0 {{cwire*cscale}}",
                   f"Cnand{s} nand{s} 0 {{1f*cscale}}"]
-        lines.append(input_load(f"ref_d{s}", suffix=s).rstrip("\n"))
+        if sampler:
+            lines.append(input_load(f"ref_d{s}", suffix=s).rstrip("\n"))
         lines.append(code_sources([(0.0, code)], vdd, suffix=s).rstrip("\n"))
         levels = {f"ref_clk{s}": not low, f"ref_d{s}": not low, f"ref_n{s}": low, f"nand{s}": not low}
-        levels.update(input_levels(s, not low))
+        if sampler:
+            levels.update(input_levels(s, not low))
         for stage in range(1, 8):
             levels[f"xdtc{s}.stage{stage}"] = low == (stage % 2 == 1)
         for bit in range(BITS):

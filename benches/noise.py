@@ -653,9 +653,9 @@ def dtc_jitter(env):
 
     # Edge of one free copy
     folder = spice.folder(env["dir"], "dtc_edge")
-    # Give the copies node sets: as initial levels, the switching-point sweep's operating point
-    # failed at ff.
-    (folder / "copies.spice").write_text(dtc.copies_text([DTC_CODE], vdd, "rise", ".nodeset"))
+    # Give the copies node sets and leave out the sampler's input cells: with the cells, the
+    # switching-point sweep's operating point failed at ff, as initial levels and as node sets.
+    (folder / "copies.spice").write_text(dtc.copies_text([DTC_CODE], vdd, "rise", ".nodeset", sampler=False))
     (folder / "holds.spice").write_text("* no holds\n")
     stop = dtc.record_length([DTC_CODE], "rise", (rows[0][1], step))
     nodes = " ".join(["v(ref_clk_0)"] + [f"v(xdtc_0.stage{stage})" for stage in range(1, DTC_STAGES)]
@@ -670,7 +670,7 @@ def dtc_jitter(env):
 
     # Switching points
     outputs = " ".join(f"v({dtc_nodes(copy)[1]})" for copy in range(DTC_STAGES))
-    copies = dtc.copies_text([DTC_CODE] * DTC_STAGES, vdd, "rise", ".nodeset")
+    copies = dtc.copies_text([DTC_CODE] * DTC_STAGES, vdd, "rise", ".nodeset", sampler=False)
     folder = spice.folder(env["dir"], "dtc_trip")
     (folder / "copies.spice").write_text(copies)
     (folder / "holds.spice").write_text(dtc_holds(None, vdd))

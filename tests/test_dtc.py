@@ -538,3 +538,12 @@ def test_copies_text_gives_node_sets_when_asked():
     assert sets[0].split()[1:] == initial[0].split()[1:]
     with pytest.raises(BenchError):
         dtc.copies_text([3], VDD, "rise", ".ics")
+
+
+def test_copies_text_leaves_the_sampler_cells_out_when_asked():
+    print("without the sampler: no input cell and no level of its nets; with it, both")
+    with_cells = dtc.copies_text([3], VDD, "rise")
+    without = dtc.copies_text([3], VDD, "rise", ".nodeset", sampler=False)
+    assert "sampler_input" in with_cells and "sampler_input" not in without
+    assert "xinput_0." in with_cells and "xinput_0." not in without
+    assert "Xdtc_0 ref_clk_0" in without

@@ -62,9 +62,14 @@ at twice the wire load and at the crossings of the ranges as well.
 The clean-clone run on 2a51a67 failed three bench runs: the dtc bench at ss and ff (its sweep
 started 200 ps before the edge, too soon for the bank's inner nodes; failure note "DTC: the sweep
 read mid codes late after a 200 ps lead-in") and the noise bench at ss (its cell list lacked the
-sampler). Commit f6031fb mends both. By hand, the dtc bench met its rows at ff on f6031fb and at
-tt and ss on that tree before its timing run's retry at 1.5 ps, which they did not reach, and the
-noise bench met its rows at ss; a clean-clone run of f6031fb has not been made yet.
+sampler; with it, its DTC switching-point sweep then failed its operating point at ff, so its DTC
+copies leave the sampler's input cells out, an open item). The commits after it mend both. By
+hand, the dtc bench met its rows at ff on f6031fb and at tt and ss on that tree before its timing
+run's retry at 1.5 ps, which they did not reach, and the noise bench met its rows at tt and ff with
+the last mend (2.597 and 2.305 ps); a clean-clone run of the mended tree has not been made yet.
+That run took 252.1 bench CPU minutes over 54 bench runs (five printed no figure: the failed
+ones) against the budget of 200, and 124 minutes on the clock, with hand runs beside it; 10 of 10
+faults were caught.
 
 The sign-off on 4ec88f7 ended SIGNOFF OPEN (the one miss, loop_start_hold, on the open list, 10
 of 10 faults caught) in 184.6 CPU minutes over 59 bench runs, faults and the logic's flow
