@@ -59,9 +59,9 @@ at twice the wire load and at the crossings of the ranges as well.
 | model_agreement (% of the step) | at most 20 | 2.4 | 2.7 | 5.1 | loop, model against schematic, 2a51a67 |
 | logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.035 / 0.054 slow, 0.515 / 0.018 fast | | | flow, extracted layout, 0 route violations |
 
-The clean-clone run on 2a51a67 failed three bench runs: the dtc bench at ss and ff (its sweep
+The clean-clone run on 2a51a67 failed five bench runs: the dtc bench at ss and ff (its sweep
 started 200 ps before the edge, too soon for the bank's inner nodes; failure note "DTC: the sweep
-read mid codes late after a 200 ps lead-in") and the noise bench at ss (its cell list lacked the
+read mid codes late after a 200 ps lead-in") and the noise bench at tt, ss and ff (its cell list lacked the
 sampler; with it, its DTC switching-point sweep then failed its operating point at ff, so its DTC
 copies leave the sampler's input cells out, an open item). The commits after it mend both. By
 hand, the dtc bench met its rows at ff on f6031fb and at tt and ss on that tree before its timing
