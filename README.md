@@ -65,8 +65,8 @@ read mid codes late after a 200 ps lead-in") and the noise bench at tt, ss and f
 sampler; with it, its DTC switching-point sweep then failed its operating point at ff, so its DTC
 copies leave the sampler's input cells out, an open item). The commits after it mend both. By
 hand, the dtc bench met its rows at ff on f6031fb and at tt and ss on that tree before its timing
-run's retry at 1.5 ps, which they did not reach, and the noise bench met its rows at tt and ff with
-the last mend (2.597 and 2.305 ps); a clean-clone run of the mended tree has not been made yet.
+run's retry at 1.5 ps, which they did not reach, and the noise bench met its rows at tt, ss and ff
+with the last mend (2.597, 3.193 and 2.305 ps); a clean-clone run of the mended tree has not been made yet.
 That run took 252.1 bench CPU minutes over 54 bench runs (five printed no figure: the failed
 ones) against the budget of 200, and 124 minutes on the clock, with hand runs beside it; 10 of 10
 faults were caught.
