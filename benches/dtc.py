@@ -31,7 +31,7 @@ SWEEP_SETTLE = 550e-12  # crossings before this are the uic start's, not the edg
 # small, and 2 ps tripled the bench's CPU. The input cell reads within 0.003 ps of the whole
 # sampler there, and 3 ps runs through at tt, ss and ff, within 0.07 ps of 2 ps.
 # Retry a run at 2.5 ps: 3 ps stopped the falling sweep at ff 115 ps after the edge, at both
-# lead-ins, and 2.5 ps ran through.
+# settles, and 2.5 ps ran through.
 SWEEP_STEP = 3e-12      # the step sets the accuracy; longer steps can stop ASAP7
 SWEEP_STEPS = ["3p", "2.5p"]
 RISE_RECORD = (150e-12, 2.3e-12)  # record after a rising edge before the line is known
@@ -482,7 +482,7 @@ def run_timing(base, name, codes, fall_delay, vdd):
 
 
 def update_codes():
-    """Lead-in at code 0, the named large changes, then two random pairs from a fixed seed."""
+    """Start at code 0, the named large changes, then two random pairs from a fixed seed."""
     rng = numpy.random.default_rng(SEED)
     pairs = rng.integers(0, CODES, size=(2, 2))
     return [0, 255, 0, 127, 128, 127] + [int(code) for code in pairs.ravel()]

@@ -61,7 +61,7 @@ at twice the wire load and at the crossings of the ranges as well.
 
 The clean-clone run on 2a51a67 failed five bench runs: the dtc bench at ss and ff (its sweep
 started 200 ps before the edge, too soon for the bank's inner nodes; failure note "DTC: the sweep
-read mid codes late after a 200 ps lead-in") and the noise bench at tt, ss and ff (its cell list lacked the
+read mid codes late after a 200 ps settle") and the noise bench at tt, ss and ff (its cell list lacked the
 sampler; with it, its DTC switching-point sweep then failed its operating point at ff, so its DTC
 copies leave the sampler's input cells out, an open item). The commits after it mend both. By
 hand, the dtc bench met its rows at ff on f6031fb and at tt and ss on that tree before its timing
