@@ -47,10 +47,12 @@ unit: venv
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
 
-# Run two benches at a time, as on a two-core machine
+# Run a bench for every two cores, two at least
 # A bench's CPU time grows with the benches beside it (eight at once took two to three times its
-# time alone, four at once a quarter to a half more), and the budget is a two-core machine's.
-JOBS ?= 2
+# time alone, four at once a quarter to a half more), so a run on eight cores prints CPU minutes
+# above a two-core machine's. Two at a time on eight cores took 110 minutes of wall time for the
+# benches alone, too close to CI's two hours.
+JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 4 ? 2 : cores / 2 > 4 ? 4 : cores / 2 )))
 signoff: venv
 	@echo "== sign-off: $(JOBS) benches at a time on $(shell nproc) cores"
 	signoff run -j $(JOBS) $(CONFIG)

@@ -113,6 +113,14 @@ def check_sampler(cells_text):
         raise BenchError(f"the sampler cell's ports are {found}, the decks wire {SAMPLER_PORTS}")
 
 
+def check_sampler_input(cells_text):
+    """Refuse a sampler input cell whose pins differ from those that the decks wire."""
+    found = ports(cells_text, "sampler_input")
+    wanted = ["ref_d", "clk_div", "zero"] + SAMPLER_INPUT_NETS + ["vdd", "vss"]
+    if found != wanted:
+        raise BenchError(f"the sampler_input cell's ports are {found}, the decks wire {wanted}")
+
+
 def kit_load():
     """The kit's inverter that stands for a logic input, as subcircuit text."""
     if not KIT_CELLS.is_file():

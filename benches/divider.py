@@ -29,7 +29,6 @@ CTRL_DELAY = 200e-12
 MAX_STEPS = (4e-12, 3e-12, 2e-12)
 TAIL_CYCLES = 8         # clk_vco cycles past the last period, beyond one more of the longest
 PFD_PORTS = ["ref_d", "clk_div", "up", "upb", "dn", "dnb", "vdd", "vss"]
-TRIM_CODE = 16          # the offset monitor's centre code
 
 # ratio sequences, one entry per clk_div period
 START = [10] * START_PERIODS
@@ -94,33 +93,34 @@ def pfd_cell(cells_text):
     raise BenchError("the netlist has no pfd cell to load clk_div")
 
 
-def sampler_text(code=TRIM_CODE):
-    """The sampler on clk_div as the analog core places it, its ref_d input held low, the
-    auto-zero low and the trim at a code through 1 kOhm from the register, and early into the
-    logic's input (a kit inverter)."""
-    if not 0 <= code < 32:
-        raise BenchError(f"trim code {code} outside 0 to 31")
-    lines = ["* load: the sampler, reference input held low, auto-zero low, trim at code " + str(code),
-             "Rsampler_zero 0 sampler_zero 1k"]
-    for bit in range(5):
-        lines.append(f"Rtrim{bit} {'vdd_aux' if code >> bit & 1 else '0'} trim{bit} 1k")
-    lines += ["xsampler 0 clk_div sampler_zero trim0 trim1 trim2 trim3 trim4 early vdd_aux 0 sampler",
-              "Cw_early early 0 {cwire*cscale}",
-              f"xearly_load early vdd_aux 0 early_inverted {core.CLOCK_INVERTER}",
-              "Cw_early_inverted early_inverted 0 {cwire*cscale}"]
-    return core.kit_load() + "\n".join(lines) + "\n"
+# Load clk_div with the sampler's input cell, not the whole sampler: every figure of the bench at
+# tt was the same with either (commit 9531cc0 against the clean-clone run on 2a51a67), and the
+# bench took 5.67 CPU minutes against 8.29.
+def sampler_text():
+    """The sampler's input cell on clk_div as the analog core places it, its ref_d input and
+    the auto-zero held low. The deck's rails rise from zero, so its inner nets start there.
+
+    The input cell is the whole of the sampler's load on clk_div: the trimmed stages, the sense
+    amplifier and the latch lie beyond it and draw from the sampler's own supply.
+    """
+    inner = " ".join(f"sampler_{name}" for name in core.SAMPLER_INPUT_NETS)
+    lines = ["* load: the sampler's input cell, reference input and auto-zero held low",
+             "Rsampler_zero 0 sampler_zero 1k",
+             f"xsampler 0 clk_div sampler_zero {inner} vdd_aux 0 sampler_input"]
+    return "\n".join(lines) + "\n"
 
 
 def load_text(cells_text, whole):
     """The clk_div load: the detector itself with its reference input held low, or a copy of its
     clk_div input, the devices that clk_div drives and as inverters those that they drive; and
-    in both cases the sampler itself (sampler_text).
+    in both cases the sampler's input cell (sampler_text).
 
     The copy keeps the long runs at four fifths of the devices. It is read from the pfd cell
     itself, so it follows any change of the detector's input.
     """
     devices = pfd_cell(cells_text)
     core.check_sampler(cells_text)
+    core.check_sampler_input(cells_text)
     if whole:
         return ("* load: the detector, reference input held low\n"
                 "xload 0 clk_div load_up load_upb load_dn load_dnb vdd_aux 0 pfd\n" + sampler_text())

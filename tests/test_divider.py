@@ -72,6 +72,8 @@ Ndiv_n div_n clk_div vss vss nmos_rvt nfin=5 l=20n
 Nd1_pa d1 div_n vdd vdd pmos_rvt nfin=7 l=20n
 Nd1_na d1 div_n d1_s vss nmos_rvt nfin=9 l=20n
 .ends pfd
+.subckt sampler_input ref_d clk_div zero zero_n clock1 clock_spare clock2 data1 data_zero data2 vdd vss
+.ends sampler_input
 .subckt sampler ref_d clk_div zero trim0 trim1 trim2 trim3 trim4 early vdd vss
 Ndata1_pa data1 clk_div vdd vdd pmos_rvt nfin=2 l=20n
 .ends sampler
@@ -291,28 +293,20 @@ def test_sequences_refuse_an_unknown_corner():
         divider.sequences("nokit")
 
 
-def test_load_text_adds_the_sampler_in_both_modes():
+def test_load_text_adds_the_sampler_input_cell_in_both_modes():
     for whole in (False, True):
         lines = divider.load_text(PFD, whole).splitlines()
         print(f"whole {whole}:", [line for line in lines if "sampler" in line])
-        assert "xsampler 0 clk_div sampler_zero trim0 trim1 trim2 trim3 trim4 early vdd_aux 0 sampler" in lines
-        assert "xearly_load early vdd_aux 0 early_inverted INVx1_ASAP7_75t_R" in lines
+        assert ("xsampler 0 clk_div sampler_zero sampler_zero_n sampler_clock1 sampler_clock_spare "
+                "sampler_clock2 sampler_data1 sampler_data_zero sampler_data2 vdd_aux 0 sampler_input") in lines
         assert "Rsampler_zero 0 sampler_zero 1k" in lines
-
-
-def test_sampler_text_drives_the_trim_code():
-    lines = divider.sampler_text(16).splitlines()
-    assert "Rtrim4 vdd_aux trim4 1k" in lines
-    assert all(f"Rtrim{bit} 0 trim{bit} 1k" in lines for bit in range(4))
-    lines = divider.sampler_text(1).splitlines()
-    assert "Rtrim0 vdd_aux trim0 1k" in lines and "Rtrim4 0 trim4 1k" in lines
-    for code in (-1, 32):
-        with pytest.raises(BenchError):
-            divider.sampler_text(code)
+        assert not any(line.split()[-1:] == ["sampler"] for line in lines)
 
 
 @pytest.mark.parametrize("cells", [
     PFD.split(".subckt sampler")[0],                                   # no sampler
+    PFD.split(".subckt sampler_input")[0] + PFD.split(".ends sampler_input")[1],  # no input cell
+    PFD.replace("clk_div zero zero_n", "zero clk_div zero_n"),         # input cell's pins reordered
     PFD.replace("clk_div zero trim0", "zero clk_div trim0"),           # pins reordered
     PFD.replace("clk_div zero trim0", "clk_div trim0"),                # no auto-zero pin
 ])
