@@ -74,8 +74,9 @@ faults were caught.
 The sign-off on 4ec88f7 ended SIGNOFF OPEN (the one miss, loop_start_hold, on the open list, 10
 of 10 faults caught) in 184.6 CPU minutes over 59 bench runs, faults and the logic's flow
 included, against a budget of 200, and the whole CI run took 79 minutes on the clock. `make
-signoff` runs two benches at a time whatever the core count, as on a two-core machine, because a
-bench's CPU time grows with the benches beside it. The rows still open are listed with their
+signoff` runs a bench for every two cores, at least two and at most four at a time (`make signoff
+JOBS=2` to choose). A bench's CPU time grows with the benches beside it, so a run of four at a
+time prints CPU minutes a quarter to a half above those of a two-core machine. The rows still open are listed with their
 reasons in `signoff/pending`, which CI prints.
 
 ## Tools

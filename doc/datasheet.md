@@ -1000,8 +1000,8 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
 - The loop bench takes 27.5 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
   (15.6 at tt and 14.6 at ss), in the clean-clone run on commit 4ec88f7. The whole sign-off took
   184.6 CPU minutes over 59 bench runs in that run, faults and the logic's flow included, within
-  the budget of 200, with two benches at a time on eight cores (`make signoff` runs two at a time
-  whatever the core count, as on a two-core machine); the CI run took 79 minutes on the clock on
+  the budget of 200, with two benches at a time on eight cores (`make signoff` then ran two at a time
+  whatever the core count); the CI run took 79 minutes on the clock on
   eight cores. On two cores it would take about the CPU sum over two, some 95 minutes, within the
   120 allowed; that has not been run.
 - The logic maps to 7,568 cells after synthesis against the 6,000 planned (see Layout).
