@@ -821,27 +821,27 @@ minutes over its bench runs.
 
 ### Crossings
 
-The block benches and the model's gain mode were run once at the crossings of the
+The block benches, the sampler and the model's gain mode were run once at the crossings of the
 specification's ranges, outside CI, with `make crossings`: ss at -40 °C, ff at 125 °C and 0.665 V,
 and the passives against the transistors (ss with every resistor and capacitor at -20%, ff at
-+20%). The figures are schematic, from that target's runs on this release's circuits: the bias,
-ring, ring start, DTC, divider and clock gate benches on 2ffc1ac, the bias bench on 8ce1575, which
-has the same circuits, and the pump, pfd_cp, spur and model gain benches on 4701f51, which has the
-self-cascode pump (`make crossings CROSSING_BENCHES="pump pfd_cp spur model_gain"`), and the sampler
-bench on 8781290, which has the auto-zero select (`make crossings CROSSING_BENCHES=sampler`). A missed row is marked, and each
-miss stands in `signoff/pending` with its cause.
++20%). The figures are schematic, from that target's runs on commit 42a4400, with the sampler in
+the analog core and its input cell loading the DTC and divider benches. The sampler's nominal
+offset (no mismatch) was 0.279, -0.281, -0.090 and -0.030 ps at the four crossings, in that order.
+A missed row is marked, and each miss stands in `signoff/pending` with its cause.
 
 | Row | Limit | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% | Least margin |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | ≤ 2.5 | 1.806 | 1.822 | 2.405 | 1.505 | 0.095 |
 | range_high (GHz) | ≥ 4.5 | 4.926 | 5.453 | 5.76 | 5.06 | 0.426 |
 | band_overlap (%) | ≥ 10 | 43.44 | 34.54 | 22.94 | 42.16 | 12.94 |
-| dtc_range (ps) | ≥ 440 | 445.7 | 543.2 | 496.9 | 504.6 | 5.7 |
+| dtc_range (ps) | ≥ 440 | 445.8 | 545.5 | 498.9 | 505 | 5.8 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | static_offset_max (ps) | ≤ 10 | 7.307 | 4.105 | 3.301 | **11.02** (missed) | -1.02 |
 | static_offset_min (ps) | ≥ -10 | -8.158 | -4.273 | -6.844 | -2.5 | 1.842 |
 | pump_gain_linearity (%) | ≤ 10 | 5.039 | 6.888 | 6.123 | 6.681 | 3.112 |
 | reference_spur (dBc) | ≤ -35 | -103.6 | -99.48 | -103.7 | -99.99 | 64.48 |
+| sampler_offset_max (ps) | ≤ 3 | 2.187 | 1.402 | 1.832 | 0.8906 | 0.813 |
+| sampler_offset_min (ps) | ≥ -3 | -2.348 | -2.457 | -2.75 | -1.431 | 0.25 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_disable (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
@@ -867,8 +867,6 @@ miss stands in `signoff/pending` with its cause.
 | bandwidth_min_spread (MHz) | ≥ 2 | 4.619 | 5.624 | 5.073 | 4.462 | 2.462 |
 | bandwidth_max_spread (MHz) | ≤ 12 | 7.514 | 8.748 | 7.712 | 7.048 | 3.252 |
 | phase_margin_spread (deg) | ≥ 45 | 56.04 | 55.96 | 54.89 | 56.83 | 9.89 |
-| sampler_offset_max (ps) | ≤ 3 | 2.636 | 0.6337 | 1.636 | 1.137 | 0.364 |
-| sampler_offset_min (ps) | ≥ -3 | -0.3497 | -2.371 | -1.858 | -0.6034 | 0.629 |
 | sampler_undecided (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 
 Every block works at every crossing. The pump reference follows its temperature law over a
@@ -938,8 +936,8 @@ The figures are from the schematic in ngspice, with the case's models, temperatu
 passive scale and a 0.15 fF load on every local net, on the tree of commit cb84bdb (`signoff sim
 signoff/duffel_clock.toml sampler --corner ss --at temp=-40`, and so on; `make crossings
 CROSSING_BENCHES=sampler` runs the four crossing cases), each case run once by hand beside other
-benches, so the CPU minutes are high. The clean-clone sign-off run gives tt, ss and ff again (see
-Results). The offset rows are the thresholds after an early decision; after a late one the
+benches, so the CPU minutes are high. `make crossings` on 42a4400 gave the same offsets at the four
+crossings (see Crossings), and the clean-clone sign-off run gives tt, ss and ff again (see Results). The offset rows are the thresholds after an early decision; after a late one the
 threshold is lower by the hysteresis. The rows are met at every case, code 16 is the centre at
 every case, and the nominal offset is within ±0.35 ps. The trim step is within 0.80 to 1.12 ps at
 every case, as each bank select's driver has one fin a bank fin and holds its rail through the
