@@ -39,9 +39,23 @@ export SETUP_SLACK_MARGIN = 20
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 
+# Route on M2 to M5, with tracks up to M5 alone
+# Every routing layer's tracks are lines in the grid of each detailed-routing window, routed or
+# not, so the kit's tracks on M6 to M9 and Pad added nodes to every search on M2 and M3. Routed
+# to M5 with tracks to M5, detailed routing took 14.35 CPU minutes against 21.01 to M7 with the
+# kit's tracks (9531cc0, flow/run.sh, two threads, one run after the other on a loaded machine),
+# and 12.21 with M4 and M5 at twice the kit's pitch and M3's cross lines on M2 tracks, as
+# flow/make_tracks.tcl has them. M6 and M7 had carried 39 um of the 25,100 um of wire. The slack
+# after extraction moved by +6.6 and +0.4 ps (setup and hold, slow) and +1.5 and -0.2 ps (fast).
+# Override the kit's MAKE_TRACKS, which its own settings set after this file.
+export MAX_ROUTING_LAYER = M5
+override export MAKE_TRACKS = $(DUFFEL_ROOT)/flow/make_tracks.tcl
+
 # Pad each cell by a site on both sides
 # With abutted cells pin access took 2.3 CPU minutes in global routing and again in detailed
-# routing, and 0.3 with the padding.
+# routing, and 0.3 with the padding. Two sites in detailed placement routed no cheaper, 11.73
+# CPU minutes against 12.21, and cost 6.8 ps of setup slack at the slow corner and 0.9 ps of hold
+# at the fast one after extraction (9531cc0 with these tracks, flow/run.sh, two threads).
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
