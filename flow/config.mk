@@ -47,6 +47,10 @@ export PLACE_DENSITY    = 0.60
 # and 12.21 with M4 and M5 at twice the kit's pitch and M3's cross lines on M2 tracks, as
 # flow/make_tracks.tcl has them. M6 and M7 had carried 39 um of the 25,100 um of wire. The slack
 # after extraction moved by +6.6 and +0.4 ps (setup and hold, slow) and +1.5 and -0.2 ps (fast).
+# On 0c87600 (bench flow, corner tt) the flow took 17.03 CPU minutes, 11.52 of them in detailed
+# routing, against 26.94 and 20.76 on 2a51a67 (the same bench in a clean-clone run).
+# The stock detailed routing's -output_maze wrote no maze log in these runs, so arguments without
+# it would save nothing.
 # Override the kit's MAKE_TRACKS, which its own settings set after this file.
 export MAX_ROUTING_LAYER = M5
 override export MAKE_TRACKS = $(DUFFEL_ROOT)/flow/make_tracks.tcl

@@ -12,7 +12,9 @@ target=${2:-finish}
 # wall time; detailed routing ran at 3.5 times its wall time in CPU on four. Fewer threads in
 # detailed routing save no CPU: on 5ec56b7 (bench flow, corner tt, a loaded machine) its first
 # pass took 7.3 CPU minutes on one thread and on two, and the whole step 23.3 and 21.2, with the
-# same violations at every pass and the same slack.
+# same violations at every pass and the same slack. nproc counts the threads that OMP_NUM_THREADS
+# allows, and signoff runs its benches with it at 1, so under the bench detailed routing runs on
+# one thread: the same CPU, in twice the wall time.
 threads=${FLOW_THREADS:-2}
 cores=$(nproc)
 route_threads=${FLOW_ROUTE_THREADS:-$(( cores < 4 ? cores : 4 ))}

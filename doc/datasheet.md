@@ -286,7 +286,8 @@ from it (`make layout FLOW_WORK=FOLDER` from a bench's folder).
 | Derate | 0.95 early and 1.05 late on cells and nets; each bench fails unless every delay carries it |
 | Margins in repair | 20 ps of hold, 20 ps of setup |
 | Floorplan | 45% core utilisation, placement density 0.60, one site of padding each side of every cell |
-| Threads | two up to global route and in the finish, four in detailed routing (no more than the cores present) |
+| Routing | M2 to M5 (clocks M4 to M5); tracks on M1 to M5 alone, M4 and M5 at twice the kit's pitch |
+| Threads | two up to global route and in the finish; in detailed routing four, or fewer where `nproc` gives fewer: one under `signoff`, which runs the benches with OMP_NUM_THREADS=1 |
 | ref_clk | 4.0 ns; the DTC code register, `early`, LMS, the offset monitor and the slip sampler on its falling edge |
 | ref_d | 4.0 ns, timed at no delay from ref_clk |
 | clk_div | 4.0 ns; its own register paths held to 1.0 ns, its highest rate in band search (10 GHz / 10 at ff) |
