@@ -32,7 +32,10 @@ RESET_RELEASE = 0.05e-9
 FIRST_FALL = 0.1e-9
 FIRST_EDGE = 1.5e-9           # from the settled state to the first clk_div edge
 EDGE = 20e-12
-SETTLE_TIME = "10n"
+# Settle 8.5 ns, past the clk_div edge after the settled instant: that edge came at 3.97, 7.94
+# and 3.67 ns at tt, ss and ff, and the 10 ns runs found no instant after it (commit 2a51a67,
+# loop bench, schematic).
+SETTLE_TIME = "8.5n"
 PRESET_TRIMS = 3               # after a short run and up to two long ones; the last long run must meet the aim
 DUMP_TOLERANCE = 2e-3
 COARSE_STOP = 12e-9            # first pump-off run, for the first trim and the edges' skews
@@ -220,6 +223,12 @@ def dtc_table(rows):
     if table[0, 0] != 0 or table[-1, 0] != 255 or numpy.any(numpy.diff(table[:, 0]) <= 0):
         raise BenchError("DTC table: codes must rise from 0 to 255 without repeats")
     return table[:, 0], table[:, 1]
+
+
+def table_step(rows):
+    """Mean DTC step from a table's delays at codes 0 and 255, and the delay at code 0."""
+    _, delays = dtc_table(rows)
+    return (delays[-1] - delays[0]) / 255, float(delays[0])
 
 
 def dtc_residuals(residues, codes, rows, period):
@@ -564,16 +573,19 @@ def body():
     kvco = local_gain(searched, vc_lock)
 
     # Measure the pump and the DTC
+    # Take the DTC step from the model's table where there is one, which holds codes 0 and 255
     icp = core.pump_current(run, env, parents, vc_lock, code)
-    step, intrinsic = core.dtc_step(run, env, parents)
-    gain = core.gain_code(TARGET_HZ, step)
-    say(f"band {band}, Kvco {kvco / 1e9:.2f} GHz/V at Vc {vc_lock:.4f} V, Icp {icp * 1e6:.2f} uA at code {code}, "
-        f"DTC step {step * 1e12:.3f} ps, G {gain}")
-    compile_logic(run, gain, args.fraction)
     tables = None
     if not behavioural:
         tables = (model_bench.pump_points(env, model_bench.PUMP_VC[0], model_bench.PUMP_SKEWS),
                   model_bench.dtc_rows(env, None))
+        step, intrinsic = table_step(tables[1])
+    else:
+        step, intrinsic = core.dtc_step(run, env, parents)
+    gain = core.gain_code(TARGET_HZ, step)
+    say(f"band {band}, Kvco {kvco / 1e9:.2f} GHz/V at Vc {vc_lock:.4f} V, Icp {icp * 1e6:.2f} uA at code {code}, "
+        f"DTC step {step * 1e12:.3f} ps, G {gain}")
+    compile_logic(run, gain, args.fraction)
 
     # Settle the core at the preset with the pump off
     # Start the bias cell, the pump and its buffer from their operating point with the dump node
