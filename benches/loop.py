@@ -64,7 +64,8 @@ GAIN_REACH = 5e-3              # least Vc range of those runs
 # 2.5 ps. Each stop is a Newton iterate on NaN that no shorter step recovers from, as ngspice
 # restarts the step from that iterate (failure note "Loop at ff stopping at a 2.5 ps step").
 # With the whole sampler in the core, all seven 4 ps runs at tt stopped within 1.2 CPU minutes
-# and the 2 ps runs at ff stopped (commit 5ec56b7); the decks carry its input cell instead.
+# and the 2 ps runs at ff stopped (commit 5ec56b7); the decks carry its input cell instead. With
+# that cell the ff deck still stopped 1.1 ns in at 4 ps and 6.0 ns in at 3 ps (commit 2a51a67).
 STEPS = {"tt": ["4p", "2.5p"], "ss": ["4p", "2.5p"], "ff": ["2p", "1.5p"]}
 
 

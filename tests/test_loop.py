@@ -433,6 +433,24 @@ def test_dtc_residuals_refuse_codes_out_of_range():
         loop.dtc_residuals([F, F], [104], linear_dtc(), TV)
 
 
+def test_table_step_from_the_ends_of_the_table_in_any_order():
+    rows = linear_dtc(step=2e-12, bend=99)
+    step, intrinsic = loop.table_step(rows)
+    print(f"step {step * 1e12:.3f} ps, code 0 at {intrinsic * 1e12:.1f} ps")
+    assert step == pytest.approx(2e-12, rel=1e-9)
+    assert intrinsic == pytest.approx(90e-12, rel=1e-9)
+    assert loop.table_step(list(reversed(rows))) == pytest.approx((step, intrinsic), rel=1e-12)
+    print("a line falling with code gives a step below zero")
+    falling = [(code, 600e-12 - 2e-12 * code) for code, _ in rows]
+    assert loop.table_step(falling)[0] == pytest.approx(-2e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("rows", [linear_dtc()[1:], linear_dtc()[:-1], [(0, 1e-10), (255, "x")], [], None])
+def test_table_step_refuses_a_table_without_both_ends(rows):
+    with pytest.raises(BenchError):
+        loop.table_step(rows)
+
+
 def pump_table(balance=0.65e-12, slope=-23e-6):
     """A pump charge table at the skews of the model bench, linear through a balance point."""
     skews = [step * 1e-12 for step in range(-20, 21, 5)] + [-100e-12, -60e-12, 60e-12, 100e-12]

@@ -578,8 +578,9 @@ The loop bench starts the loop as the IP does and as the model assumes:
 1. It measures vmid, runs the band search on the ring alone at vmid and takes the pump code from
    the pump law with the constants of `rtl/regs.sv`.
 2. It finds the Vc for 4.05 GHz (N.F = 16.2) in that band from runs of the ring alone, measures
-   the pump current and the DTC step, and sets G from them.
-3. It settles the whole core for 10 ns with the pump off, the pump and its buffer starting from
+   the pump current, takes the DTC step from the ends of the DTC table that the model also
+   reads, and sets G from them.
+3. It settles the whole core for 8.5 ns with the pump off, the pump and its buffer starting from
    their operating point with the dump node at Vc, and takes every node at an instant when the
    detector is idle; it refuses an instant with the dump node more than 2 mV from Vc.
 4. Runs of the whole deck with the pump off (12 ns, then 32 ns measured from 15 ns) trim the

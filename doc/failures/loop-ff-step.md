@@ -20,3 +20,5 @@
 **Cause at tt.** The sampler. The tt deck of the same commit (pump on, 4 ps) stopped at 1.540 ns, 47 ps after ref_d and clk_div rose together; without the sampler it ran 8 ns through that edge pair and the next. Holding the sampler's trim at code 0, away from the locked skew, ran that 8 ns deck through too, but in the whole bench (loop bench, tt, trim at code 0) every 4 ps run still stopped within 0.2 CPU minutes, and at ff a 32 ns trim run stopped at 2 ps; at ff without the sampler the 3 ps deck ran 8 ns through (2,724 points), with it, trim at code 0, it stopped at 1.648 ns, 24 ps after ref_d rose 128 ps behind clk_div.
 
 **Fix.** The loop decks carry the sampler's input cell (`sampler_input`) in place of the whole sampler: it is the whole of the sampler's load on ref_d and clk_div, the DTC bench's sweep copies carry the same cell (within 0.003 ps of the whole sampler), and these decks read no decision, so early is held low. The steps go back to 4 ps at tt and ss and 2 ps at ff, where the decks without the sampler ran through. The deck also solves with KLU: the same waveforms to the printed digits over 2 ns of the ff deck (1,030 points at 2 ps), for about a tenth less CPU (46.5 against 50.2 s over 6 ns, side by side). The whole sampler in a loop deck stays open: it needs ngspice to restart a failed step from the last accepted solution, or a sampler latch slow enough for the step. The power bench carries the whole sampler.
+
+**Seen with the input cell.** The 200 ns deck at ff with the sampler's input cell in the core (its state, reference and code from the loop bench at ff on commit 2a51a67, the first 24 ns, schematic) stopped with "timestep too small" 1.117 ns in at 4 ps (0.20 CPU minutes) and 5.957 ns in at 3 ps (0.55 CPU minutes), so ff stays at 2 ps and the loop bench at ff stays above 30 CPU minutes: its 200 ns run alone took 24 of them.
