@@ -625,10 +625,11 @@ for none) and the test or run that covers it. A run named as pending is listed i
        stays low at every fraction and corner. Near an integer G settles where codes 0 to G span
        one VCO period, a code or two under the mean step over all 255 codes, as the DTC's step
        falls along the chain (review_67).
-     - Model bench rows lms_error (at most 2 codes: 1.803, 2.603 and 1.864 at tt, ss and ff) and
-       frac_spur_worst (at most -40 dBc: -40.16, -40.30 and -38.11), model bench on 09d4fdd; failure
-       notes "LMS learns the wrong sign near an integer" and "LMS settles under the steps per VCO
-       period near an integer".
+     - Model bench rows lms_error (at most 2 codes: 0.80, 1.09 and 1.54 at tt, ss and ff, met) and
+       frac_spur_worst (at most -40 dBc: -42.08, -42.90 and -38.98, missed at ff), model bench on
+       42a4400 by hand (1.803, 2.603 and 1.864 codes and -40.16, -40.30 and -38.11 dBc on 09d4fdd,
+       before the DTC sweep settled); failure notes "LMS learns the wrong sign near an integer" and
+       "LMS settles under the steps per VCO period near an integer".
    * - 68
      - The fractional spur row measures 16.2 only, with LMS still moving during the record, and
        reads the fref/2 bin 6.02 dB high.
@@ -644,8 +645,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - medium
      - Partly built: the floor with G fixed at the measured steps per VCO period is printed; the
        DTC's nonlinearity that sets it is not reduced (review_69).
-     - Model bench figure frac_spur_floor_dbc: -38.74, -36.00 and -39.52 dBc at tt, ss and ff (model
-       bench on 09d4fdd; -40.07, -36.57 and -39.96 on 8207781, before the sampler loaded the DTC).
+     - Model bench figure frac_spur_floor_dbc: -39.56, -38.23 and -39.61 dBc at tt, ss and ff (model
+       bench on 42a4400 by hand; -38.74, -36.00 and -39.52 on 09d4fdd; -40.07, -36.57 and -39.96 on 8207781, before the sampler loaded the DTC).
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
        counting, so its modulus output can end a ratio-16 period after about 8 VCO cycles.
