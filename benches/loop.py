@@ -386,15 +386,16 @@ def ring_points(run, env, parents, band, record):
     return sorted(points.items())
 
 
-def model_parameters(run, env, band, points, delay, pump, dtc_rows, mid):
-    """The model's parameter file of step scope: the band's ring, the pump, the DTC, the filter,
-    vmid and the divider delay, all at the corner temperature."""
+def model_parameters(run, env, band, points, delay, pump, currents, dtc_rows, mid):
+    """The model's parameter file of step scope: the band's ring, the pump's charge and current, the
+    DTC, the filter, vmid and the divider delay, all at the corner temperature."""
     params = model_bench.model_module("params")
     netlist = Path(env["netlist"]).read_text()
     records = {
         "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
         "ring": [(env["temp"], band, vc, frequency) for vc, frequency in points],
         "pump": [(env["temp"], model_bench.PUMP_VC[0], skew, charge) for skew, charge in pump],
+        "pump_current": [(env["temp"], vc, source, sink) for vc, source, sink in currents],
         "icp_step": [(model_bench.pump_step(pump),)],
         "dtc": [(env["temp"], code, delay) for code, delay in dtc_rows],
         "filter": [model_bench.filter_values(netlist, env["rscale"], env["cscale"])],
@@ -715,7 +716,7 @@ def body():
     if compared and not behavioural:
         pump, dtc_rows = tables
         path = model_parameters(run, env, band, ring_points(run, env, parents, band, searched), delay,
-                                pump, dtc_rows, mid)
+                                pump, model_bench.pump_currents(env), dtc_rows, mid)
         codes = codes_at(wave, rises[:reference.size], env["vdd"])
         model_error_pct, response = model_error(run, path, band, code, gain, skew, codes)
         agreement = model_bench.model_module("agreement")

@@ -38,6 +38,9 @@ DRIFT_BANDS = (0, 5, 10, 15)
 CURRENT_SKEWS = (-100e-12, -60e-12, 0.0, 60e-12, 100e-12)
 PUMP_SKEWS = tuple(step * 1e-12 for step in range(-20, 21, 5)) + (-100e-12, -60e-12, 60e-12, 100e-12)
 PUMP_VC = (0.35,)
+# Pump current from 0 V to VDD in 14 equal steps, 50 mV at tt: a pulse longer than the charge
+# table runs on it, and Vc approaches a rail along its last step
+CURRENT_POINTS = 15
 DTC_CODES = tuple(round(index * 255 / 31) for index in range(32))
 # Measure the DTC at 40 and 105 C on eight of its codes, one sweep run, and scale the corner's
 # table between them likewise, codes 0 and 8 both measured since the ratio bends there at ff:
@@ -414,6 +417,46 @@ def pump_tables(env):
     return tables
 
 
+def pump_currents(env, temperature=None):
+    """(Vc, source, sink) at code 18 at CURRENT_POINTS levels from 0 V to VDD, source into Vc and sink
+    out of it in A, one DC sweep with Vc held by the deck, at one temperature (None for the
+    corner's)."""
+    pump = bench_module("pump")
+    run = spice.folder(env["dir"], "pump_current" + ("" if temperature is None else f"_t{temperature:g}"))
+    if temperature is not None:
+        spice.header_at(run, temperature)
+    step = env["vdd"] / (CURRENT_POINTS - 1)
+    values = spice.run(DECKS / "pump_current.sp", run, params={"vc_step": step, **pump.code_bits(PUMP_CODE, "icp")})
+    return current_rows(values, step, temperature)
+
+
+def current_rows(values, step, temperature=None):
+    """(Vc, source, sink) rows of the pump current deck's printed values at levels a step apart."""
+    if spice.need(values, "points") != CURRENT_POINTS:
+        raise BenchError(f"pump current: the sweep gave {values['points']:g} points, not {CURRENT_POINTS}")
+    rows = []
+    for index in range(CURRENT_POINTS):
+        sink, source, level = spice.need(values, f"sink_current_{index}", f"source_current_{index}",
+                                         f"vc_level_{index}")
+        if abs(level - index * step) > 1e-6:
+            raise BenchError(f"pump current: Vc held at {level:.6f} V, not {index * step:.6f} V")
+        rows.append((level, source, sink))
+    middle = rows[CURRENT_POINTS // 2]
+    say(f"pump current at code {PUMP_CODE}, {temperature_label(temperature)}: source {middle[1] * 1e6:.2f} uA, "
+        f"sink {middle[2] * 1e6:.2f} uA at {middle[0]:.3f} V; source {rows[-1][1] * 1e9:+.2f} nA at VDD, "
+        f"sink {rows[0][2] * 1e9:+.2f} nA at 0 V")
+    return rows
+
+
+def current_tables(env):
+    """Pump current tables {temperature: rows} at the corner's temperature and at 40 and 105 C."""
+    tables = {env["temp"]: pump_currents(env)}
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature not in tables:
+            tables[temperature] = pump_currents(env, temperature)
+    return tables
+
+
 def pump_step(points, temperature=None):
     """Pump current per code step from the slopes beyond 40 ps of skew at code 18."""
     pfd_cp = bench_module("pfd_cp")
@@ -527,9 +570,9 @@ def offset_row(path, folder):
 
 # model
 
-def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay, sampling):
-    """The model's parameter file; pump and mids keyed by temperature like the ring and DTC tables,
-    sampling the sampler's (offset, trim step)."""
+def write_parameters(path, env, tables, pump, currents, step, dtc_tables, filter_rc, mids, delay, sampling):
+    """The model's parameter file; pump, currents and mids keyed by temperature like the ring and DTC
+    tables, sampling the sampler's (offset, trim step)."""
     params = model_module("params")
     records = {
         "vdd": [(env["vdd"],)], "temp": [(env["temp"],)], "fref": [(REFERENCE_HZ,)],
@@ -537,6 +580,8 @@ def write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids,
                  for band, vc, f_ghz in table],
         "pump": [(temperature, vc, skew, charge) for temperature, table in pump.items()
                  for vc, points in table.items() for skew, charge in points],
+        "pump_current": [(temperature, vc, source, sink) for temperature, rows in currents.items()
+                         for vc, source, sink in rows],
         "icp_step": [(step,)],
         "dtc": [(temperature, code, delay) for temperature, rows in dtc_tables.items() for code, delay in rows],
         "filter": [filter_rc], "vmid": [(temperature, value) for temperature, value in mids.items()],
@@ -737,6 +782,7 @@ def full(env, base):
         say(f"at {temperature:g} C: pump {each * PUMP_CODE * 1e6:.2f} uA at code {PUMP_CODE}, offset "
             f"{balance(pump[temperature][PUMP_VC[0]]) * 1e12:+.2f} ps at Vc {PUMP_VC[0]} V, vmid {mids[temperature]:.4f} V")
     step = steps[env["temp"]]
+    currents = current_tables(env)
     delay = divider_delay(env)
     sampling = sampler_figures(env)
     dtc_tables = {env["temp"]: dtc_rows(env, None)}
@@ -754,7 +800,7 @@ def full(env, base):
 
     # Write the parameters
     path = base / "parameters.txt"
-    write_parameters(path, env, tables, pump, step, dtc_tables, filter_rc, mids, delay, sampling)
+    write_parameters(path, env, tables, pump, currents, step, dtc_tables, filter_rc, mids, delay, sampling)
     say(f"parameters written to {path}")
 
     # Run the model

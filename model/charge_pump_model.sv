@@ -17,7 +17,11 @@ module charge_pump_model
     output int         kicks,
     output int         beyond_table,
     output real        charge,
-    output real        skew
+    output real        skew,
+    output int         pulse_side,
+    output real        pulse_start,
+    output real        pulse_span,
+    output real        pulse_scale
 );
 
     typedef enum {IDLE, UP, DOWN} detector_state;
@@ -26,7 +30,6 @@ module charge_pump_model
     real first_edge;
 
     // Interpolate the charge table in skew and Vc at one temperature of the table
-    // Past the table's ends the charge grows along its outer segments, as a pump held on does.
     function automatic real vc_charge(int t, real vc, real delay);
         int low = 0, high = 0;
         real weight;
@@ -56,15 +59,42 @@ module charge_pump_model
         return 1;
     endfunction
 
+    // Find the end of every table on one side
+    function automatic real table_end(real delay);
+        real nearest = delay;
+        foreach (pump_temperatures[t]) foreach (pump_vc[v]) begin
+            if (delay > 0.0 && pump_skew[t][v][$] < nearest) nearest = pump_skew[t][v][$];
+            if (delay < 0.0 && pump_skew[t][v][0] > nearest) nearest = pump_skew[t][v][0];
+        end
+        return nearest;
+    endfunction
+
+    function automatic real vc_at(real time_s);
+        return filter_mean_vc + (filter_start_vc - filter_mean_vc) * $exp(-(time_s - filter_start_time) / filter_tau);
+    endfunction
+
     // Release the pulse's charge at reset
+    // A pulse longer than the charge table takes the table's charge at its end from Vc at the
+    // pulse's start, and the filter carries the rest of it through the pump's current.
     function automatic void reset_detector(real delay);
-        real now_s = now();
-        real vc = filter_mean_vc + (filter_start_vc - filter_mean_vc) * $exp(-(now_s - filter_start_time) / filter_tau);
+        real scale = real'(icp) / real'(PUMP_TABLE_CODE);
         state = IDLE;
         if (!en) return;
         skew = delay;
-        charge = table_charge(vc, delay) * real'(icp) / real'(PUMP_TABLE_CODE);
-        if (!covered(delay)) beyond_table++;
+        if (covered(delay)) begin
+            pulse_side = 0;
+            charge = table_charge(vc_at(now()), delay) * scale;
+        end
+        else begin
+            real start = first_edge > filter_start_time ? first_edge : filter_start_time;
+            real span = table_end(delay);
+            pulse_side = delay > 0.0 ? -1 : 1;
+            pulse_start = start;
+            pulse_span = span < 0.0 ? -span : span;
+            pulse_scale = scale;
+            charge = table_charge(vc_at(start), span) * scale;
+            beyond_table++;
+        end
         assert (charge == charge && charge < 1e-9 && charge > -1e-9)
             else $fatal(1, "pump charge %g C at skew %g s", charge, delay);
         kicks++;
@@ -92,6 +122,10 @@ module charge_pump_model
         beyond_table = 0;
         charge = 0.0;
         skew = 0.0;
+        pulse_side = 0;
+        pulse_start = 0.0;
+        pulse_span = 0.0;
+        pulse_scale = 0.0;
     end
 
 endmodule

@@ -21,8 +21,9 @@ module duffel_clock_model
     output logic       early
 );
 
-    int  filter_revision, kicks, beyond_table, vco_revision;
+    int  filter_revision, kicks, beyond_table, vco_revision, pulse_side;
     real filter_start_time, filter_start_vc, filter_mean_vc, filter_tau, charge, skew;
+    real pulse_start, pulse_span, pulse_scale;
     real vco_start_time, vco_start_phase, vco_final_frequency, vco_frequency_swing, vco_tau;
 
     dtc_model dtc (
@@ -33,11 +34,13 @@ module duffel_clock_model
         .ref_d(ref_d), .clk_div(clk_div), .en(en), .icp(icp), .temperature(temperature),
         .filter_start_time(filter_start_time), .filter_start_vc(filter_start_vc),
         .filter_mean_vc(filter_mean_vc), .filter_tau(filter_tau),
-        .kicks(kicks), .beyond_table(beyond_table), .charge(charge), .skew(skew)
+        .kicks(kicks), .beyond_table(beyond_table), .charge(charge), .skew(skew),
+        .pulse_side(pulse_side), .pulse_start(pulse_start), .pulse_span(pulse_span), .pulse_scale(pulse_scale)
     );
 
     loop_filter_model filter (
-        .preset(preset), .kicks(kicks), .charge(charge), .temperature(temperature),
+        .preset(preset), .kicks(kicks), .charge(charge), .pulse_side(pulse_side), .pulse_start(pulse_start),
+        .pulse_span(pulse_span), .pulse_scale(pulse_scale), .temperature(temperature),
         .revision(filter_revision), .start_time(filter_start_time), .start_vc(filter_start_vc),
         .mean_vc(filter_mean_vc), .tau(filter_tau)
     );

@@ -19,6 +19,12 @@ package model_parameters;
     real pump_skew[int][int][$];
     real pump_charge[int][int][$];
 
+    // Pump current at code 18 against Vc, indexed by temperature and point: source into Vc, sink out of it
+    real current_temperatures[$];
+    real current_vc[int][$];
+    real current_source[int][$];
+    real current_sink[int][$];
+
     // Bias midpoint, indexed by temperature
     real vmid_temperatures[$];
     real vmid_value[$];
@@ -31,6 +37,8 @@ package model_parameters;
     localparam real WINDOW_LOW = 0.25;
     localparam real WINDOW_HIGH = 0.45;
     localparam int PUMP_TABLE_CODE = 18;
+    localparam int LEAST_CURRENT_POINTS = 5;
+    localparam real RAIL_TOLERANCE = 1e-3;
 
     // Scope of the file: a step-scope file holds one band at the corner temperature
     bit step_scope = 0;
@@ -87,6 +95,24 @@ package model_parameters;
                * (skew - pump_skew[t][v][i]) / (pump_skew[t][v][i+1] - pump_skew[t][v][i]);
     endfunction
 
+    // Interpolate a pump current table in Vc, held at its ends
+    // Take a pump's current at its own rail as at most zero: a source cannot lift Vc past the
+    // supply, nor a sink pull it below ground, and the measured residue there is a few nA of
+    // either sign.
+    function automatic real current_point(int t, real vc, bit source);
+        int last = current_vc[t].size() - 1;
+        int i = 0;
+        real low, high;
+        if (vc < current_vc[t][0]) vc = current_vc[t][0];
+        if (vc > current_vc[t][last]) vc = current_vc[t][last];
+        while (i < last - 1 && vc > current_vc[t][i+1]) i++;
+        low = source ? current_source[t][i] : current_sink[t][i];
+        high = source ? current_source[t][i+1] : current_sink[t][i+1];
+        if (source && i + 1 == last && high > 0.0) high = 0.0;
+        if (!source && i == 0 && low > 0.0) low = 0.0;
+        return low + (high - low) * (vc - current_vc[t][i]) / (current_vc[t][i+1] - current_vc[t][i]);
+    endfunction
+
     // Halve the search, since a measured DTC table may hold all 256 codes
     function automatic real dtc_point(int t, real code);
         int i = 0, j = dtc_code[t].size() - 1;
@@ -129,6 +155,38 @@ package model_parameters;
         return (1.0 - weight) * vmid_value[low] + weight * vmid_value[high];
     endfunction
 
+    // Clamp Vc to the charge table's span of Vc
+    function automatic real table_vc(real vc);
+        real lowest = pump_vc[0], highest = pump_vc[0];
+        foreach (pump_vc[v]) begin
+            if (pump_vc[v] < lowest) lowest = pump_vc[v];
+            if (pump_vc[v] > highest) highest = pump_vc[v];
+        end
+        return vc < lowest ? lowest : (vc > highest ? highest : vc);
+    endfunction
+
+    // Interpolate the pump current in temperature
+    function automatic real pump_current_at(real temperature, real vc, bit source);
+        int low, high;
+        real weight;
+        need_temperature(temperature);
+        bracket(current_temperatures, temperature, low, high, weight, "pump current");
+        return (1.0 - weight) * current_point(low, vc, source) + weight * current_point(high, vc, source);
+    endfunction
+
+    // Find the steepest slope of the current tables in A/V
+    function automatic real current_slope();
+        real steepest = 0.0;
+        foreach (current_vc[t]) for (int i = 0; i + 1 < current_vc[t].size(); i++)
+            for (int side = 0; side < 2; side++) begin
+                real slope = (current_point(t, current_vc[t][i+1], side == 1) - current_point(t, current_vc[t][i], side == 1))
+                             / (current_vc[t][i+1] - current_vc[t][i]);
+                if (slope < 0.0) slope = -slope;
+                if (slope > steepest) steepest = slope;
+            end
+        return steepest;
+    endfunction
+
     // Count the fields of a line
     function automatic int field_count(string line);
         int count = 0;
@@ -166,6 +224,9 @@ package model_parameters;
         if (pump_temperatures.size() != 1 || pump_temperatures[0] != corner_temperature)
             fail($sformatf("a step-scope file holds the pump table at the corner temperature %g C only",
                            corner_temperature));
+        if (current_temperatures.size() != 1 || current_temperatures[0] != corner_temperature)
+            fail($sformatf("a step-scope file holds the pump current at the corner temperature %g C only",
+                           corner_temperature));
         if (vmid_temperatures.size() != 1 || vmid_temperatures[0] != corner_temperature)
             fail($sformatf("a step-scope file holds vmid at the corner temperature %g C only",
                            corner_temperature));
@@ -187,7 +248,8 @@ package model_parameters;
 
     function automatic void check_tables();
         string required[] = '{"vdd", "temp", "fref", "icp_step", "filter", "vmid",
-                              "sampler_offset", "sampler_trim_step", "divider_delay", "ring", "pump", "dtc"};
+                              "sampler_offset", "sampler_trim_step", "divider_delay", "ring", "pump",
+                              "pump_current", "dtc"};
         foreach (required[i]) if (!seen.exists(required[i])) fail($sformatf("record %s missing", required[i]));
 
         // Check the tuning table
@@ -236,6 +298,34 @@ package model_parameters;
         if (!step_scope && (!has_temperature(pump_temperatures, 40.0) || !has_temperature(pump_temperatures, 105.0)
                             || !has_temperature(pump_temperatures, corner_temperature)))
             fail("pump table needs 40 C, 105 C and the corner temperature");
+
+        // Check the current tables
+        // Compare each with the current step at the charge table's Vc, which catches a wrong unit or
+        // a sink given with the source's sign.
+        if (!step_scope && (!has_temperature(current_temperatures, 40.0) || !has_temperature(current_temperatures, 105.0)
+                            || !has_temperature(current_temperatures, corner_temperature)))
+            fail("pump current table needs 40 C, 105 C and the corner temperature");
+        foreach (current_temperatures[t]) begin
+            int last = current_vc[t].size() - 1;
+            if (last + 1 < LEAST_CURRENT_POINTS)
+                fail($sformatf("pump current table at %g C has fewer than %0d points", current_temperatures[t],
+                               LEAST_CURRENT_POINTS));
+            if (current_vc[t][0] < -RAIL_TOLERANCE || current_vc[t][0] > RAIL_TOLERANCE
+                || current_vc[t][last] < vdd - RAIL_TOLERANCE || current_vc[t][last] > vdd + RAIL_TOLERANCE)
+                fail($sformatf("pump current table at %g C does not run from 0 V to vdd", current_temperatures[t]));
+            foreach (current_vc[t][i])
+                if (!(current_source[t][i] == current_source[t][i] && current_sink[t][i] == current_sink[t][i]
+                      && current_source[t][i] < 1e-3 && current_source[t][i] > -1e-3
+                      && current_sink[t][i] < 1e-3 && current_sink[t][i] > -1e-3))
+                    fail($sformatf("pump current table at %g C holds a current that is not a few uA",
+                                   current_temperatures[t]));
+            foreach (pump_vc[v]) for (int side = 0; side < 2; side++) begin
+                real gain = current_point(t, pump_vc[v], side == 1) / (PUMP_TABLE_CODE * icp_step);
+                if (!(gain > 0.5 && gain < 2.0))
+                    fail($sformatf("pump current table at %g C has %g times the current of icp_step in its %s at Vc %g V",
+                                   current_temperatures[t], gain, side == 1 ? "source" : "sink", pump_vc[v]));
+            end
+        end
         if (!step_scope && (!has_temperature(vmid_temperatures, 40.0) || !has_temperature(vmid_temperatures, 105.0)
                             || !has_temperature(vmid_temperatures, corner_temperature)))
             fail("vmid needs 40 C, 105 C and the corner temperature");
@@ -322,6 +412,18 @@ package model_parameters;
                     place = position(pump_skew[t][v], c, $sformatf("pump at %g C, %g V", a, b));
                     pump_skew[t][v].insert(place, c);
                     pump_charge[t][v].insert(place, d);
+                end
+                "pump_current": begin
+                    int t;
+                    count = $sscanf(line, "%s %f %f %f %f", name, a, b, c, d);
+                    if (count != 5 || fields != 5)
+                        fail($sformatf("line %0d: pump_current needs temperature vc source sink", number));
+                    seen[name] = 1;
+                    t = key_index(current_temperatures, a);
+                    place = position(current_vc[t], b, $sformatf("pump current at %g C", a));
+                    current_vc[t].insert(place, b);
+                    current_source[t].insert(place, c);
+                    current_sink[t].insert(place, d);
                 end
                 "dtc": begin
                     int t;

@@ -5,7 +5,7 @@ from pathlib import Path
 
 # record name and its field count
 FIELDS = {
-    "vdd": 1, "temp": 1, "fref": 1, "ring": 4, "pump": 4, "icp_step": 1, "dtc": 3,
+    "vdd": 1, "temp": 1, "fref": 1, "ring": 4, "pump": 4, "pump_current": 4, "icp_step": 1, "dtc": 3,
     "filter": 3, "vmid": 2, "sampler_offset": 1, "sampler_trim_step": 1, "divider_delay": 1,
 }
 SINGLE = ("vdd", "temp", "fref", "icp_step", "filter", "sampler_offset", "sampler_trim_step",
@@ -15,6 +15,9 @@ LEAST_VC_POINTS = 5
 DRIFT_TEMPERATURES = (40.0, 105.0)
 CLOSE_SKEWS = 9
 FAR_SKEWS = (-100e-12, -60e-12, 60e-12, 100e-12)
+# A pump current table runs from 0 V to VDD, each end within 1 mV
+LEAST_CURRENT_POINTS = 5
+RAIL_TOLERANCE = 1e-3
 
 # A step-scope file holds one band and the corner temperature, and says so in one line
 SCOPES = ("full", "step")
@@ -76,7 +79,8 @@ def check(records, scope="full"):
 
 
 def coverage(records):
-    """Raise when the ring, DTC, pump or vmid tables leave out a temperature, band or skew."""
+    """Raise when the ring, DTC, pump, pump current or vmid tables leave out a temperature, band,
+    skew or Vc."""
     temperatures = sorted(set(DRIFT_TEMPERATURES) | {records["temp"][0][0]})
     for temperature in temperatures:
         rows = [row for row in records["ring"] if abs(row[0] - temperature) < 1e-6]
@@ -84,10 +88,11 @@ def coverage(records):
             points = {row[2] for row in rows if row[1] == band}
             if len(points) < LEAST_VC_POINTS:
                 raise ParameterError(f"ring at {temperature:g} C, band {band}: {len(points)} Vc points")
-        for name in ("dtc", "pump", "vmid"):
+        for name in ("dtc", "pump", "pump_current", "vmid"):
             if not any(abs(row[0] - temperature) < 1e-6 for row in records[name]):
                 raise ParameterError(f"no {name} table at {temperature:g} C")
     pump_coverage(records)
+    current_coverage(records)
 
 
 def pump_coverage(records):
@@ -112,11 +117,26 @@ def pump_coverage(records):
         raise ParameterError("vmid given twice at one temperature")
 
 
+def current_coverage(records):
+    """Raise when a pump current table holds fewer than 5 points, a Vc twice, or does not run from
+    0 V to VDD."""
+    vdd = records["vdd"][0][0]
+    for temperature in sorted({row[0] for row in records["pump_current"]}):
+        points = [row[1] for row in records["pump_current"] if row[0] == temperature]
+        if len(set(points)) != len(points):
+            raise ParameterError(f"pump_current at {temperature:g} C gives a Vc twice")
+        if len(points) < LEAST_CURRENT_POINTS:
+            raise ParameterError(f"pump_current at {temperature:g} C: {len(points)} Vc points")
+        if abs(min(points)) > RAIL_TOLERANCE or abs(max(points) - vdd) > RAIL_TOLERANCE:
+            raise ParameterError(f"pump_current at {temperature:g} C runs from {min(points):g} to "
+                                 f"{max(points):g} V, not from 0 to {vdd:g} V")
+
+
 def step_coverage(records):
-    """Raise unless the ring, DTC, pump and vmid tables hold the file's temperature alone and the
-    ring one band."""
+    """Raise unless the ring, DTC, pump, pump current and vmid tables hold the file's temperature
+    alone and the ring one band."""
     temperature = records["temp"][0][0]
-    for name in ("ring", "dtc", "pump", "vmid"):
+    for name in ("ring", "dtc", "pump", "pump_current", "vmid"):
         others = sorted({row[0] for row in records[name] if abs(row[0] - temperature) >= 1e-6})
         if others:
             raise ParameterError(f"{name} rows at {', '.join(f'{value:g}' for value in others)} C: "
@@ -126,6 +146,7 @@ def step_coverage(records):
     if len(points) < LEAST_VC_POINTS:
         raise ParameterError(f"ring at {temperature:g} C, band {band}: {len(points)} Vc points")
     pump_coverage(records)
+    current_coverage(records)
 
 
 def band_of(records):
@@ -140,14 +161,14 @@ def band_of(records):
 
 
 def cut(records, band):
-    """A step-scope copy of full records: one band of the ring, and the DTC, pump and vmid tables,
-    at the file's temperature."""
+    """A step-scope copy of full records: one band of the ring, and the DTC, pump, pump current and
+    vmid tables, at the file's temperature."""
     check(records)
     temperature = records["temp"][0][0]
     out = {name: list(rows) for name, rows in records.items()}
     out["scope"] = [SCOPE_LINE]
     out["ring"] = [row for row in records["ring"] if abs(row[0] - temperature) < 1e-6 and row[1] == band]
-    for name in ("dtc", "pump", "vmid"):
+    for name in ("dtc", "pump", "pump_current", "vmid"):
         out[name] = [row for row in records[name] if abs(row[0] - temperature) < 1e-6]
     check(out, "step")
     return out

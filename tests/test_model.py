@@ -186,12 +186,7 @@ def test_unknown_command_fails(folder):
         runner.simulate(folder, SYNTHETIC, ["jump 3"], "command")
 
 
-@pytest.mark.parametrize("stop_cycles", [
-    1, 10,
-    pytest.param(300, marks=pytest.mark.xfail(
-        strict=True, raises=runner.ModelError,
-        reason="the pump's charge of a pulse lands at its end with no rail, so a stop of 16 cycles or more "
-               "with the pump on takes Vc past the rails"))])
+@pytest.mark.parametrize("stop_cycles", [1, 10, 300])
 def test_locked_loop_restarts_after_a_stop(folder, stop_cycles):
     print(f"stop of {stop_cycles} cycles in lock: locked falls, and rises again after the restart")
     script = runner.start(16, 13107) + ["run 2000", "stop 1", f"run {stop_cycles}", "stop 0", "until locked 0 2000",

@@ -193,6 +193,7 @@ def records(temperature=25.0):
     skews = [step * 1e-12 for step in range(-20, 21, 5)] + [-100e-12, -60e-12, 60e-12, 100e-12]
     return {"vdd": [(0.7,)], "temp": [(temperature,)], "fref": [(250e6,)], "ring": ring,
             "pump": [(t, 0.35, skew, -skew * 22.5e-6) for t in (40.0, 105.0, temperature) for skew in skews],
+            "pump_current": [(t, vc / 10, 22.5e-6, 22.5e-6) for t in (40.0, 105.0, temperature) for vc in range(8)],
             "icp_step": [(1.25e-6,)],
             "dtc": [(t, code, 2e-10 + code * 1.9e-12) for t in (40.0, 105.0, temperature) for code in (0, 128, 255)],
             "filter": [(2700.0, 60e-12, 4e-12)], "vmid": [(t, 0.35) for t in (40.0, 105.0, temperature)],
@@ -216,7 +217,7 @@ def test_parameter_file_round_trip(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["vmid 25 0.35 0.36", "vmid 25 abc", "vmid 25 nan", "vmid 0.35", "vcm 25 0.35",
-                                  "filter 2700 6e-11", "pump 25 0.35 1e-10"])
+                                  "filter 2700 6e-11", "pump 25 0.35 1e-10", "pump_current 25 0.35 2.25e-5"])
 def test_parameter_file_garbled(tmp_path, line):
     print(f"garbled parameter line {line!r}")
     path = tmp_path / "parameters.txt"
@@ -531,12 +532,16 @@ def test_write_parameters_keeps_each_temperature(tmp_path):
     pump = {temperature: {0.35: [(skew, charge * temperature / 100) for at, _, skew, charge in data["pump"]
                                  if at == temperature]} for temperature in (40.0, 105.0, 125.0)}
     mids = {40.0: 0.34, 105.0: 0.35, 125.0: 0.36}
+    currents = {temperature: [(vc * 0.665 / 14, temperature * 1e-7, 2e-5) for vc in range(15)]
+                for temperature in (40.0, 105.0, 125.0)}
     env = {"vdd": 0.665, "temp": 125.0, "corner": "ss"}
     path = tmp_path / "parameters.txt"
-    model.write_parameters(path, env, tables, pump, 1.25e-6, dtc, (3240.0, 72e-12, 4.8e-12), mids, 5e-11,
+    model.write_parameters(path, env, tables, pump, currents, 1.25e-6, dtc, (3240.0, 72e-12, 4.8e-12), mids, 5e-11,
                            (1.5e-12, 0.9e-12))
     back = params.read(path)
     assert sorted(back["vmid"]) == [(40.0, 0.34), (105.0, 0.35), (125.0, 0.36)]
+    at_40 = sorted(row[1:] for row in back["pump_current"] if row[0] == 40.0)
+    assert len(at_40) == 15 and at_40[-1] == pytest.approx((0.665, 4e-6, 2e-5))
     at_105 = sorted(row[2:] for row in back["pump"] if row[0] == 105.0)
     assert at_105[0] == pytest.approx((-100e-12, 100e-12 * 22.5e-6 * 1.05))
     assert back["sampler_offset"] == [(1.5e-12,)]
@@ -596,8 +601,55 @@ def test_loop_bench_step_file_holds_the_corner_temperature(tmp_path):
     pump = [(skew, -skew * 22.5e-6) for skew in skews]
     points = [(vc, 4e9 - vc * 1e9) for vc in (0.25, 0.30, 0.35, 0.40, 0.45)]
     dtc = [(code, 2e-10 + code * 1.9e-12) for code in (0, 128, 255)]
-    path = loop.model_parameters(tmp_path, env, 3, points, 5e-11, pump, dtc, 0.3297)
+    currents = [(vc * 0.665 / 14, 2e-5, 2e-5) for vc in range(15)]
+    path = loop.model_parameters(tmp_path, env, 3, points, 5e-11, pump, currents, dtc, 0.3297)
     back = params.read(path, scope="step")
     assert back["vmid"] == [(125.0, 0.3297)]
     assert {row[:2] for row in back["pump"]} == {(125.0, 0.35)}
+    assert {row[0] for row in back["pump_current"]} == {125.0} and len(back["pump_current"]) == 15
     assert params.band_of(back) == 3
+
+
+def current_values(step=0.05, points=15, off=None):
+    """Printed values of the pump current deck: 20 uA each way, the source falling to zero at VDD
+    and the sink at 0 V over the last step."""
+    values = {"points": float(points)}
+    for index in range(points):
+        level = index * step + (1e-3 if index == off else 0.0)
+        values.update({f"sink_current_{index}": 2e-5 * min(1.0, index), f"vc_level_{index}": level,
+                       f"source_current_{index}": 2e-5 * min(1.0, points - 1 - index)})
+    return values
+
+
+def test_current_rows_known_answer():
+    print("pump current rows: Vc, source and sink from 0 V to VDD, in order")
+    rows = model.current_rows(current_values(), 0.05)
+    assert len(rows) == 15
+    assert rows[0] == pytest.approx((0.0, 2e-5, 0.0))
+    assert rows[-1] == pytest.approx((0.7, 0.0, 2e-5))
+    assert rows[7] == pytest.approx((0.35, 2e-5, 2e-5))
+
+
+@pytest.mark.parametrize("values, message", [(current_values(points=14), "14 points"),
+                                             (current_values(off=3), "held at"),
+                                             ({"points": 15.0}, "sink_current_0 missing")])
+def test_current_rows_refuse_a_short_or_garbled_sweep(values, message):
+    print(f"pump current rows from a garbled sweep: {message}")
+    with pytest.raises(BenchError, match=message):
+        model.current_rows(values, 0.05)
+
+
+@pytest.mark.parametrize("corner, expected", [(25.0, [None, 40.0, 105.0]), (40.0, [None, 105.0])])
+def test_current_tables_at_every_temperature(monkeypatch, corner, expected):
+    print(f"pump current tables at corner {corner:g} C, keyed by temperature")
+    calls = []
+
+    def fake_currents(env, temperature=None):
+        calls.append(temperature)
+        return [(0.0, 1.0, 1.0 if temperature is None else temperature)]
+
+    monkeypatch.setattr(model, "pump_currents", fake_currents)
+    tables = model.current_tables({"temp": corner})
+    assert calls == expected
+    assert sorted(tables) == sorted({corner, 40.0, 105.0})
+    assert tables[corner] == [(0.0, 1.0, 1.0)]
