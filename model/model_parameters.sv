@@ -321,9 +321,12 @@ package model_parameters;
                                    current_temperatures[t]));
             foreach (pump_vc[v]) for (int side = 0; side < 2; side++) begin
                 real gain = current_point(t, pump_vc[v], side == 1) / (PUMP_TABLE_CODE * icp_step);
+                string name;
+                if (side == 1) name = "source";
+                else name = "sink";
                 if (!(gain > 0.5 && gain < 2.0))
                     fail($sformatf("pump current table at %g C has %g times the current of icp_step in its %s at Vc %g V",
-                                   current_temperatures[t], gain, side == 1 ? "source" : "sink", pump_vc[v]));
+                                   current_temperatures[t], gain, name, pump_vc[v]));
             end
         end
         if (!step_scope && (!has_temperature(vmid_temperatures, 40.0) || !has_temperature(vmid_temperatures, 105.0)

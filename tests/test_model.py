@@ -444,3 +444,114 @@ def test_temperature_tables_checked(folder, tmp_path, case, message):
     path.write_text("\n".join(changed) + "\n")
     with pytest.raises(runner.ModelError, match=message):
         runner.simulate(folder, path, ["finish"], "changed")
+
+
+# A long pulse from 0.35 V on the synthetic filter: the charge table's -2.25 fC at 100 ps lands at
+# the pulse's start, then the sink's flat 22.5 uA runs for the rest of it.
+SINK = -22.5e-6
+TABLE_END = (100e-12, -2.25e-15)
+
+
+def held_vc(skew, after):
+    """Vc a time after the end of a sink pulse of a given skew that starts from 0.35 V at rest."""
+    r1, c1, c2 = 2.7e3, 60e-12, 4e-12
+    tau = r1 * c1 * c2 / (c1 + c2)
+    span, charge = TABLE_END
+    rest = skew - span
+    mean = 0.35 + (charge + SINK * rest) / (c1 + c2)
+    difference = charge / c2 * math.exp(-skew / tau) + SINK * tau / c2 * (1 - math.exp(-rest / tau))
+    return mean + c1 / (c1 + c2) * difference * math.exp(-after / tau)
+
+
+def long_pulse(folder, path, cycles, name):
+    """Lock on band 5 at code 18, hold Vc at 0.35 V, stop the divider for some cycles and let it go."""
+    script = runner.start(16, 0, band=5, icp=18, gain=130, lms=False) + [
+        "run 100", "hold 0.35", "stop 1", f"run {cycles}", "statistics on", "stop 0", "rises 1 20", "probe",
+        "statistics off", "finish"]
+    return runner.simulate(folder, path, script, name)
+
+
+def test_long_pulse_known_answer(folder):
+    print("a divider stopped 20 cycles from 0.35 V at rest: 22.5 uA for the pulse, Vc within 1% of its change")
+    run = long_pulse(folder, SYNTHETIC, 20, "long_pulse")
+    skew = run.statistics[0]["largest_skew"]
+    probe = run.probes[0]
+    expected = held_vc(skew, probe["time"] - run.rises[0])
+    print(f"pulse {skew * 1e9:.3f} ns: Vc {probe['vc']:.6f} V against {expected:.6f} V by hand")
+    assert 75e-9 < skew < 85e-9
+    assert expected < 0.30
+    assert probe["vc"] - 0.35 == pytest.approx(expected - 0.35, rel=0.01)
+
+
+def falling_source(tmp_path, zero):
+    """The synthetic set with the source current falling straight to zero over the 0.15 V below a voltage."""
+    lines = []
+    for line in SYNTHETIC.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["pump_current"]:
+            words[3] = f"{22.5e-6 * min(1.0, max(0.0, (zero - float(words[2])) / 0.15)):.6e}"
+        lines.append(" ".join(words))
+    path = tmp_path / "falling_source.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("zero", [0.5, 0.7])
+def test_long_pulse_stays_below_where_the_current_ends(folder, tmp_path, zero):
+    print(f"a reference 3 us late with the source falling to zero at {zero} V: Vc nears it and stays below")
+    script = runner.start(16, 0, band=5, icp=18, gain=130, lms=False) + [
+        "run 100", "statistics on", "shift 3e-6", "run 3", "statistics off", "finish"]
+    run = runner.simulate(folder, falling_source(tmp_path, zero), script, f"falling_source_{zero}")
+    statistics = run.statistics[0]
+    print(f"largest skew {statistics['largest_skew'] * 1e6:.3f} us, Vc up to {statistics['vc_high']:.6f} V")
+    assert statistics["largest_skew"] > 2.9e-6
+    assert zero - 2e-3 < statistics["vc_high"] < zero
+
+
+def test_stop_holds_vc_within_the_rails(folder):
+    # The sink's flat 22.5 uA takes Vc down to 0.15 V in about 0.6 us, then its last 0.15 V slows it
+    print("a divider stopped 300 cycles in lock: Vc nears ground and stays above it, then the loop relocks")
+    script = runner.start(16, 13107) + ["run 2000", "statistics on", "stop 1", "run 300", "stop 0", "run 3",
+                                        "statistics off", f"until locked 1 {runner.LOCK_LIMIT}", "finish"]
+    run = runner.simulate(folder, SYNTHETIC, script, "stop_rails")
+    statistics = run.statistics[0]
+    print(f"Vc from {statistics['vc_low']:.6f} to {statistics['vc_high']:.6f} V")
+    assert 0.0 < statistics["vc_low"] < 0.15
+    assert run.waits[-1][0] == "until"
+
+
+@pytest.mark.parametrize("case, message", [
+    ("without the current", "record pump_current missing"),
+    ("a current record without its sink", "pump_current needs temperature vc source sink"),
+    ("a current table short of VDD", "pump current table at 40 C does not run from 0 V to vdd"),
+    ("a current table without 105 C", "pump current table needs 40 C, 105 C"),
+    ("the sink in mA", "pump current table at 25 C holds a current that is not a few uA"),
+    ("the sink ten times too large", "has 10 times the current of icp_step in its sink"),
+    ("the sink with the source's sign", "times the current of icp_step in its sink"),
+])
+def test_current_tables_checked(folder, tmp_path, case, message):
+    print(f"a parameter file with {case}")
+    lines = SYNTHETIC.read_text().splitlines()
+
+    def sink(scale):
+        out = []
+        for line in lines:
+            words = line.split()
+            if words[:1] == ["pump_current"]:
+                words[4] = f"{float(words[4]) * scale:.6e}"
+            out.append(" ".join(words))
+        return out
+
+    changed = {
+        "without the current": [line for line in lines if not line.startswith("pump_current ")],
+        "a current record without its sink": lines + ["pump_current 25 0.36 2.25e-05"],
+        "a current table short of VDD": [line for line in lines if not line.startswith("pump_current 40 0.7 ")],
+        "a current table without 105 C": [line for line in lines if not line.startswith("pump_current 105 ")],
+        "the sink in mA": sink(1e3),
+        "the sink ten times too large": sink(10.0),
+        "the sink with the source's sign": sink(-1.0),
+    }[case]
+    path = tmp_path / "changed.txt"
+    path.write_text("\n".join(changed) + "\n")
+    with pytest.raises(runner.ModelError, match=message):
+        runner.simulate(folder, path, ["finish"], "changed")
