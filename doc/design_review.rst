@@ -495,9 +495,21 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The model's pump has no compliance limit: with the divider stopped 300 cycles Vc reaches
        -6.76 V.
      - high
-     - Not built yet (review_48, model_pump_rail).
-     - The 300-cycle stop holds Vc within the rails and relocks; the strict expected failure
-       passes. Pending.
+     - The model bench measures the pump's source and sink current at code 18 against Vc from 0 V
+       to VDD (DC, 15 points, at 40 °C, 105 °C and the corner's temperature) into the parameter
+       file. A pulse longer than the charge table's ±100 ps takes the table's charge at its end at
+       the pulse's start, and the filter carries Vc and the C1 node through those currents to the
+       pulse's end, so that Vc approaches a rail and stays within it. At a pump's own rail the
+       model takes its current as zero or less. A pulse within the table keeps its charge.
+     - Model tests ``test_locked_loop_restarts_after_a_stop`` (the 300-cycle stop relocks, no
+       longer an expected failure), ``test_stop_holds_vc_within_the_rails`` (Vc down to 0.040 V,
+       above ground), ``test_long_pulse_known_answer`` (an 80 ns pulse of 22.5 µA within 1% of
+       the exact filter), ``test_long_pulse_stays_below_where_the_current_ends`` and
+       ``test_current_tables_checked`` (synthetic block set, Verilator on 1fd72c1). Model bench
+       at tt on 5767322 against 2683b58 (schematic against model): every printed figure equal but
+       those that long pulses reach, hop_settle_us 2.448 against 2.472 and hop_locked_ppm 0.1793
+       against 0.2282, and the lock_window lines of 3.325, 3.825 (search at 105 °C) and 4.225 GHz
+       (search at 40 °C); vc_margin_mv 77.08 in both.
    * - 49
      - The phase-noise plot and the figure of merit do not name one run.
      - medium

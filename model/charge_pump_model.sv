@@ -59,7 +59,7 @@ module charge_pump_model
         return 1;
     endfunction
 
-    // Find the end of every table on one side
+    // Find the nearest table end on the pulse's side
     function automatic real table_end(real delay);
         real nearest = delay;
         foreach (pump_temperatures[t]) foreach (pump_vc[v]) begin

@@ -97,8 +97,7 @@ package model_parameters;
 
     // Interpolate a pump current table in Vc, held at its ends
     // Take a pump's current at its own rail as at most zero: a source cannot lift Vc past the
-    // supply, nor a sink pull it below ground, and the measured residue there is a few nA of
-    // either sign.
+    // supply, nor a sink pull it below ground, and the measured residue there is a few nA.
     function automatic real current_point(int t, real vc, bit source);
         int last = current_vc[t].size() - 1;
         int i = 0;

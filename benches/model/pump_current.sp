@@ -1,4 +1,4 @@
-Pump current at code 18 from rail to rail
+Pump current from rail to rail
 .include header.spice
 .include cells.spice
 .include parents.spice
@@ -74,7 +74,7 @@ Cw_vc_source vc_source vss {cwire*cscale}
 Cw_vc vc vss {cwire*cscale}
 Cw_dump dump vss {cwire*cscale}
 
-* Sweep Vc from rail to rail in RAIL_POINTS - 1 equal steps, the stop half a step past the
+* Sweep Vc from rail to rail in equal steps, the stop half a step past the
 * supply so that rounding neither drops nor adds the last point. Each point starts from the last
 * one's solution, which spares the gmin stepping.
 .dc Vhold 0 {vdd + 0.5 * vc_step} {vc_step}

@@ -330,18 +330,34 @@ edge of ref_d) fails flow_early_setup_slow at -1.259 ns in the same run.
 
 The model in `model/` wraps real-number SystemVerilog block models around the logic: the ring
 from its tuning table (band, Vc and temperature, interpolated), the divider with its latency, the
-pump from its charge against detector skew, the filter by its exact solution between edges with
-preset holding it at vmid, the DTC from its delay table, and a behavioural sampler with the offset
+pump from its charge against detector skew and, for a longer pulse, its current against Vc, the
+filter by its exact solution between edges with preset holding it at vmid, the DTC from its delay table, and a behavioural sampler with the offset
 and trim step that the model bench measures on the transistor sampler at its corner (nominal
 netlist, codes 0, 16 and 31). The loop bench's step comparison runs with LMS off and keeps an
-ideal sampler. The ring, pump, DTC and vmid tables hold the corner's temperature and 40 and
-105 °C, and the model interpolates each at the present temperature, so that the thermal ramp moves
+ideal sampler. The ring, pump charge, pump current, DTC and vmid tables hold the corner's
+temperature and 40 and 105 °C, and the model interpolates each at the present temperature, so that the thermal ramp moves
 the pump's current and offset and vmid with the ring and the DTC. At 40 and 105 °C the model bench
 runs the ring on bands 0, 5, 10 and 15 and the DTC on 8 of its 32 codes, and scales the corner's
 table for the others by the ratio between the two temperatures, interpolated in band or code: the
 scaled bands came within 0.13% rms of their own runs and the scaled codes within 0.25 ps (model
 bench on 5ec56b7 at tt, ss and ff, schematic), about the scatter between two runs of one table.
-The ring_drift and ring_gain_spread rows take the measured bands alone. It is event-driven at the reference and divider edges, and the VCO phase is integrated in
+The ring_drift and ring_gain_spread rows take the measured bands alone.
+
+A detector pulse within the charge table's ±100 ps puts the table's charge on the filter at the
+pulse's end. A longer pulse (a stopped divider, or the acquisition after a search or a hop) puts the
+table's charge at 100 ps on the filter at the pulse's start, scaled by the pump's current at Vc over
+its current at the table's Vc. The filter then carries Vc and the C1 node through the pump's current
+for the rest of the pulse, in fourth-order Runge-Kutta steps (20 or more to the shortest time
+constant of the filter with the pump's steepest slope), so that Vc approaches a rail and stays
+within it. The model bench measures the source and sink current at code 18 from 0 V to VDD in 15
+points (DC, Vc held by the deck) at 40 °C, 105 °C and the corner's temperature, and the model scales
+the current by the code. At a pump's own rail the model takes the current as zero or less; the
+measured residue there is a few nA against the rail: at tt, −6.24 nA for the source at VDD and −0.55
+nA for the sink at 0 V at 25 °C, and −13.28 and −9.08 nA at 105 °C (model bench on 5767322, tt,
+schematic). With the divider stopped for 300 reference cycles in lock, Vc falls to 0.040 V on the
+synthetic block set, and the loop locks again (model tests on 1fd72c1).
+
+The model is event-driven at the reference and divider edges, and the VCO phase is integrated in
 closed form between them. Assertions stop the run on a broken invariant, and a missing or unknown
 record in the parameter file stops it too. `model/runner.py` builds it with Verilator
 (`--timing`); the logic also compiles in Icarus.
@@ -605,7 +621,7 @@ open).
 The same run's step response is compared with the model's, cycle for cycle over the whole run
 (row model_agreement). The bench writes a parameter file of step scope at the corner: the band's
 ring at every Vc that it ran plus 0.25 and 0.45 V, the pump charge against skew at Vc = 0.35 V,
-the DTC table at 32 codes, the filter, vmid and the divider delay taken from the loop run itself.
+the pump current from 0 V to VDD, the DTC table at 32 codes, the filter, vmid and the divider delay taken from the loop run itself.
 The model settles for 5000 to 5004 cycles before its step, and the bench keeps the start whose
 DTC codes follow the transistors' codes, so that the fractional pattern falls on the same cycles.
 

@@ -9,4 +9,6 @@
 - the locked restart test for stops of 1 and 10 cycles;
 - the logic bench (`signoff sim signoff/duffel_clock.toml logic --out build/signoff/logic`, commit aaac451), whose `disable` case now starts the block again after the disable from LOST. It locked 5.71 µs after the new start, as it did from LOCKED.
 
-**Still open.** A stop of 16 reference cycles or more with the pump enabled takes Vc past the rails: -0.010 V after 16 cycles, -6.76 V after 300 (Verilator runs on commit 2beed37, the synthetic block set). The model lands the charge of each detector pulse on C2 at the end of the pulse. The table's 22.5 µA held on for 64 ns gives 1.44 pC, which moves Vc by 0.36 V at once. On silicon the pump is on for the whole pulse while R1 and C1 take part of the charge, and the pump stops at a rail. The filter's rail assertion now names the fault, and the locked restart test lists the 300-cycle stop as an expected failure. A stop of any length works when en is low at the restart, as it is after a disable. The fix is to give a long pulse the filter's exact response to a current step, with the pump stopping at its compliance.
+**Rails.** A stop of 16 reference cycles or more with the pump enabled then took Vc past the rails: -0.010 V after 16 cycles, -6.76 V after 300 (Verilator runs on commit 2beed37, the synthetic block set). The model landed the charge of each detector pulse on C2 at the end of the pulse, and past the charge table's ±100 ps it grew the charge along the table's outer segments with no limit. The table's 22.5 µA held on for 64 ns gives 1.44 pC, which moves Vc by 0.36 V at once. On silicon the pump is on for the whole pulse while R1 and C1 take part of the charge, and the pump stops at a rail.
+
+**Fix of the rails.** The model bench now measures the pump's source and sink current at code 18 against Vc from 0 V to VDD (DC, 15 points, at 40 °C, 105 °C and the corner's temperature) into the parameter file. A pulse longer than the charge table takes the table's charge at its end at the pulse's start, and the filter then carries Vc and the C1 node through the current table to the pulse's end, so Vc approaches a rail and stays within it; a pulse within the table keeps its charge. On the synthetic block set (model tests on commit 1fd72c1, Verilator) the 300-cycle stop takes Vc down to 0.040 V, and the loop locks again; the locked restart test passes for stops of 1, 10 and 300 cycles.
