@@ -29,8 +29,7 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
-4ec88f7, except the rows whose source names 2a51a67: those come from the clean-clone run on that
-commit, which has the sampler in the analog core. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+2c5148b. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -49,35 +48,28 @@ at twice the wire load and at the crossings of the ranges as well.
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.31 | noise, estimate |
 | bandwidth (MHz) | 2 to 12 | 5.94 to 6.85 | 5.20 to 6.09 | 6.49 to 7.61 | model |
 | phase_margin (°) | at least 45 | 58.9 | 58.3 | 57.0 | model |
-| lock_window, least Vc margin (mV) | at least 0 | 77.2 | 29.3 | 56.4 | model |
-| hop_settling (µs) | at most 4 | 2.47 | 2.82 | 2.25 | model |
+| lock_window, least Vc margin (mV) | at least 0 | 77.1 | 29.3 | 56.9 | model |
+| hop_settling (µs) | at most 4 | 2.45 | 2.76 | 2.24 | model |
 | hop_locked, HOP write to LOCKED (µs) | at most 4 | 3.13 | 2.87 | 3.13 | model, project row |
-| thermal_phase_error (ps) | at most 20 | 2.91 | 4.16 | 4.94 | model, pump and vmid over the ramp |
-| power (mW) | at most 32 | 2.74 | | | power, schematic, 2a51a67 |
-| sampler offset, seeds and nominal (ps) | ±3 | +1.39 / −1.93 | +2.27 / −2.30 | +0.70 / −1.62 | sampler, schematic, 2a51a67 |
-| lock (ps) | at most 20 | 7.00 | 8.63 | 6.81 | loop, schematic, 2a51a67 |
-| model_agreement (% of the step) | at most 20 | 2.4 | 2.7 | 5.1 | loop, model against schematic, 2a51a67 |
-| logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.035 / 0.054 slow, 0.515 / 0.018 fast | | | flow, extracted layout, 0 route violations |
+| thermal_phase_error (ps) | at most 20 | 3.84 | 4.36 | 5.19 | model, pump and vmid over the ramp |
+| frac_spur_worst, F = 1/1024, 1/64, 0.2, 0.5, 1023/1024 (dBc) | at most -40 (project row) | -42.08 | -42.90 | **-38.98** (missed, open) | model |
+| lms_error (codes) | at most 2 (project row) | 0.80 | 1.09 | 1.54 | model |
+| offset_error (trim steps) | at most 1 (project row) | 1.00 | 0.23 | 0.12 | model |
+| power (mW) | at most 32 | 2.74 | | | power, schematic |
+| sampler offset, seeds (ps) | ±3 | +1.39 / −1.93 | +2.27 / −2.30 | +0.70 / −1.62 | sampler, schematic |
+| lock (ps) | at most 20 | 6.99 | 8.69 | 6.87 | loop, schematic |
+| model_agreement (% of the step) | at most 20 | 2.7 | 2.5 | 5.2 | loop, model against schematic |
+| logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.044 / 0.055 slow, 0.473 / 0.019 fast | | | flow, extracted layout, 0 route violations |
 
-The clean-clone run on 2a51a67 failed five bench runs: the dtc bench at ss and ff (its sweep
-started 200 ps before the edge, too soon for the bank's inner nodes; failure note "DTC: the sweep
-read mid codes late after a 200 ps settle") and the noise bench at tt, ss and ff (its cell list lacked the
-sampler; with it, its DTC switching-point sweep then failed its operating point at ff, so its DTC
-copies leave the sampler's input cells out, an open item). The commits after it mend both. By
-hand, the dtc bench met its rows at ff on f6031fb and at tt and ss on that tree before its timing
-run's retry at 1.5 ps, which they did not reach, and the noise bench met its rows at tt, ss and ff
-with the last mend (2.597, 3.193 and 2.305 ps); a clean-clone run of the mended tree has not been made yet.
-That run took 252.1 bench CPU minutes over 54 bench runs (five printed no figure: the failed
-ones) against the budget of 200, and 124 minutes on the clock, with hand runs beside it; 10 of 10
-faults were caught.
-
-The sign-off on 4ec88f7 ended SIGNOFF OPEN (the one miss, loop_start_hold, on the open list, 10
-of 10 faults caught) in 184.6 CPU minutes over 59 bench runs, faults and the logic's flow
-included, against a budget of 200, and the whole CI run took 79 minutes on the clock. `make
+The sign-off on 2c5148b ended SIGNOFF OPEN: two rows miss and stand on the open list
+(frac_spur_worst at ff and loop_start_hold at every corner), and 10 of 10 planted faults were
+caught. It took 188.5 bench CPU minutes over 59 bench runs, faults and the logic's flow included,
+against a budget of 200, with four benches at a time on eight cores, and the whole CI run took 49
+minutes on the clock. `make
 signoff` runs a bench for every two cores, at least two and at most four at a time (`make signoff
 JOBS=2` to choose). A bench's CPU time grows with the benches beside it, so a run of four at a
-time prints CPU minutes a quarter to a half above those of a two-core machine. The rows still open are listed with their
-reasons in `signoff/pending`, which CI prints.
+time prints CPU minutes a quarter to a half above those of a two-core machine. The rows still open
+are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools
 

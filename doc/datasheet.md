@@ -300,30 +300,30 @@ from it (`make layout FLOW_WORK=FOLDER` from a bench's folder).
 | Analog controls | settled 2 ns after the rising edge |
 
 The figures below come from the `signoff run` of the clean-clone run of `.ci/run` on commit
-4ec88f7. The `flow` column is the extracted layout (OpenRCX parasitics of the routed database),
+2c5148b. The `flow` column is the extracted layout (OpenRCX parasitics of the routed database),
 the `flow_early` column the placed design after global route, on global-route parasitics.
 
 | Figure | flow | flow_early |
 |---|---|---|
-| Worst setup slack, slow (ns) | 0.0351 | 0.0119 |
-| Worst hold slack, slow (ns) | 0.0539 | 0.0287 |
-| Worst setup slack, fast (ns) | 0.5152 | 0.4808 |
-| Worst hold slack, fast (ns) | 0.0182 | 0.0201 |
+| Worst setup slack, slow (ns) | 0.0439 | 0.0157 |
+| Worst hold slack, slow (ns) | 0.0554 | 0.0327 |
+| Worst setup slack, fast (ns) | 0.4728 | 0.4283 |
+| Worst hold slack, fast (ns) | 0.0185 | 0.0207 |
 | Detailed-route violations | 0 | |
-| Cells after synthesis | 7,568 | 7,568 |
-| Cells after routing (after global route for flow_early) | 8,532 | 8,532 |
-| CPU minutes: synthesis, floorplan, place, CTS, global route | 0.33, 0.39, 1.40, 0.54, 0.98 | 0.33, 0.41, 1.47, 0.62, 1.10 |
-| CPU minutes: detailed route, finish | 16.16, 0.64 | |
-| CPU minutes in all | 20.78 | 4.15 |
-| Wall minutes | 8.3 | 3.1 |
+| Cells after synthesis | 7,315 | 7,315 |
+| Cells after routing (after global route for flow_early) | 8,336 | 8,336 |
+| CPU minutes: synthesis, floorplan, place, CTS, global route | 0.36, 0.40, 1.47, 0.55, 1.00 | 0.33, 0.38, 1.57, 0.70, 1.05 |
+| CPU minutes: detailed route, finish | 10.87, 0.79 | |
+| CPU minutes in all | 15.82 | 4.25 |
+| Wall minutes | 14.75 | 3.23 |
 
 The rescale's product of the DTC gain calibration is built by shift-add over the cycles of its
 division, and datapath registers that are loaded before use have no reset, which took the logic
-from 10,571 cells after synthesis to about 7,570. That is more than the 6,000 planned, but the
-whole flow stays within the 25 CPU minutes planned for it (20.78 in that run).
+from 10,571 cells after synthesis to 7,315. That is more than the 6,000 planned, but the
+whole flow stays within the 25 CPU minutes planned for it (15.82 in that run, routed to M5).
 
 The layout fault `dtc_code_rising_budget` (the DTC code's output delay counted from the rising
-edge of ref_d) fails flow_early_setup_slow at -1.259 ns in the same run.
+edge of ref_d) fails flow_early_setup_slow at -1.261 ns in the same run.
 
 ![Routed logic, M2 to M7](plots/logic_layout.png)
 
@@ -387,20 +387,20 @@ at the DTC's measured steps per VCO period (the floor, printed with no row):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frac_spur_worst (dBc), worst over the five | ≤ -40 | -40.16 (1023/1024) | -40.30 (1/1024) | -38.11 (1023/1024) |
-| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 1.80 (1023/1024) | 2.60 (1/1024) | 1.86 (1023/1024) |
-| frac_spur_floor (dBc), G fixed | | -38.74 (1/1024) | -36.00 (1/1024) | -39.52 (1023/1024) |
+| frac_spur_worst (dBc), worst over the five | ≤ -40 | -42.08 (0.2) | -42.90 (1/64) | -38.98 (1/64) |
+| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 0.80 (1023/1024) | 1.09 (1023/1024) | 1.54 (0.5) |
+| frac_spur_floor (dBc), G fixed | | -39.56 (1/1024) | -38.23 (1/1024) | -39.61 (1023/1024) |
 | CAL_FAIL over the five | low | low | low | low |
-| fraction runs (CPU minutes) | | 0.22 | 0.22 | 0.19 |
+| fraction runs (CPU minutes) | | 0.11 | 0.11 | 0.11 |
 
-The figures are from the model bench on commit 09d4fdd, run by hand (`signoff sim
-signoff/duffel_clock.toml model --corner tt`, and the same at ss and ff), with the DTC loaded by
-the sampler. lms_error misses at ss (at 1/1024) and frac_spur_worst at ff (at 1023/1024); both are on the open list. Near an
-integer G settles where the delay of codes 0 to G spans one VCO period, and the DTC's step falls
-along the chain (2.03 ps a code at codes 0 to 8 and 1.87 ps at 247 to 255 at tt), so G lands a code
-or two under the mean step over all 255 codes that the row takes, and about one code under the G
-of the least spur (failure note "LMS settles under the steps per VCO period near an integer"). At
-ss the floor with G fixed at the mean step misses -40 dBc, so the mean step is not the best G there.
+The figures are from the model bench in the clean-clone sign-off run on commit 2c5148b (model,
+with the DTC loaded by the sampler; `make sim BENCH=model CORNER=ff` gives one corner).
+frac_spur_worst misses at ff, at F = 1/64, where G settles at 125 against 126.16 steps per VCO
+period; it is on the open list. Near an integer G settles where the delay of codes 0 to G spans
+one VCO period, and the DTC's step falls along the chain, so G lands about a code under the mean
+step over all 255 codes that the row takes (failure note "LMS settles under the steps per VCO
+period near an integer"). With G fixed at the mean step the floor misses -40 dBc at every corner,
+so the mean step is not the best G near an integer either.
 
 ## Corners
 
@@ -417,7 +417,7 @@ figure is reported.
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit 4ec88f7. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit 2c5148b. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
@@ -427,8 +427,9 @@ sensitivities and device noise, never a simulated random jitter. The flow rows a
 extracted layout of the logic (OpenRCX), and the flow_early rows from its global-route parasitics;
 no analog block has an extracted view. The least margin is the distance of the worst corner inside
 its limit, negative where the row is missed. `scripts/results_table.py` wrote the table from that
-run's `values.csv` (run it after `make test` to renew it). The one row that is missed
-(loop_start_hold) is in `signoff/pending`. hop_locked misses its aim of 3 µs at tt and ff by one
+run's `values.csv` (run it after `make test` to renew it). The two rows that are missed
+(frac_spur_worst at ff and loop_start_hold) are in `signoff/pending`. offset_error meets its limit
+at tt with no margin (1 step against 1). hop_locked misses its aim of 3 µs at tt and ff by one
 lock window (0.128 µs), while meeting its limit of 4.
 
 | Row | Limit | tt | ss | ff | Least margin |
@@ -436,7 +437,7 @@ lock window (0.128 µs), while meeting its limit of 4.
 | range_low (GHz) | ≤ 2.5 | 1.907 | 1.831 | 2.011 | 0.489 |
 | range_high (GHz) | ≥ 4.5 | 5.448 | 4.679 | 6.42 | 0.179 |
 | band_overlap (%) | ≥ 10 | 36.05 | 30.49 | 37.05 | 20.49 |
-| dtc_range (ps) | ≥ 440 | 484 | 498 | 504.4 | 44 |
+| dtc_range (ps) | ≥ 440 | 484.8 | 499.8 | 504.9 | 44.8 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | static_offset_max (ps) | ≤ 10 | 5.756 | 4.659 | 6.448 | 3.552 |
 | static_offset_min (ps) | ≥ -10 | -5.068 | -7.079 | -2.984 | 2.921 |
@@ -445,31 +446,31 @@ lock window (0.128 µs), while meeting its limit of 4.
 | bandwidth_min (MHz) | ≥ 2 | 5.943 | 5.203 | 6.487 | 3.203 |
 | bandwidth_max (MHz) | ≤ 12 | 6.851 | 6.086 | 7.606 | 4.394 |
 | phase_margin (deg) | ≥ 45 | 58.88 | 58.29 | 57.04 | 12.04 |
-| lock_window (mV) | ≥ 0 | 77.22 | 29.33 | 56.39 | 29.33 |
-| hop_settling (us) | ≤ 4 | 2.472 | 2.816 | 2.248 | 1.184 |
-| thermal_phase_error (ps) | ≤ 20 | 2.913 | 4.162 | 4.941 | 15.06 |
+| lock_window (mV) | ≥ 0 | 77.08 | 29.33 | 56.94 | 29.33 |
+| hop_settling (us) | ≤ 4 | 2.448 | 2.76 | 2.24 | 1.24 |
+| thermal_phase_error (ps) | ≤ 20 | 3.839 | 4.361 | 5.185 | 14.82 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | jitter (ps) | ≤ 5 |  | 3.193 |  | 1.807 |
 | jitter_stretch (ps), stretch | ≤ 4 |  | 3.193 |  | 0.807 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -43.56 | -44.14 | -45.1 | 3.56 |
-| power (mW) | ≤ 32 | 2.736 |  |  | 29.26 |
-| lock_typical (ps) | ≤ 20 | 6.923 |  |  | 13.08 |
-| lock (ps) | ≤ 20 | 6.923 | 8.526 | 6.804 | 11.47 |
-| model_agreement (%) | ≤ 20 | 2.709 | 3.067 | 5.354 | 14.65 |
-| sampler_offset_max (ps) | ≤ 3 | 1.667 | 2.293 | -0.205 | 0.707 |
-| sampler_offset_min (ps) | ≥ -3 | -1.531 | -0.9093 | -2.859 | 0.141 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -42.08 | -53.79 | -47.42 | 2.08 |
+| power (mW) | ≤ 32 | 2.744 |  |  | 29.26 |
+| lock_typical (ps) | ≤ 20 | 6.992 |  |  | 13.01 |
+| lock (ps) | ≤ 20 | 6.992 | 8.692 | 6.865 | 11.31 |
+| model_agreement (%) | ≤ 20 | 2.737 | 2.501 | 5.236 | 14.76 |
+| sampler_offset_max (ps) | ≤ 3 | 1.392 | 2.27 | 0.703 | 0.73 |
+| sampler_offset_min (ps) | ≥ -3 | -1.933 | -2.302 | -1.622 | 0.698 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
 | logic_reset (count) | ≤ 0 | 0 |  |  | 0 |
-| flow_setup_slow (ns) | ≥ 0 | 0.03512 |  |  | 0.03512 |
-| flow_hold_slow (ns) | ≥ 0 | 0.0539 |  |  | 0.0539 |
-| flow_setup_fast (ns) | ≥ 0 | 0.5152 |  |  | 0.5152 |
-| flow_hold_fast (ns) | ≥ 0 | 0.01824 |  |  | 0.01824 |
+| flow_setup_slow (ns) | ≥ 0 | 0.04392 |  |  | 0.04392 |
+| flow_hold_slow (ns) | ≥ 0 | 0.05535 |  |  | 0.05535 |
+| flow_setup_fast (ns) | ≥ 0 | 0.4728 |  |  | 0.4728 |
+| flow_hold_fast (ns) | ≥ 0 | 0.0185 |  |  | 0.0185 |
 | flow_route (count) | ≤ 0 | 0 |  |  | 0 |
-| flow_early_setup_slow (ns) | ≥ 0 | 0.01193 |  |  | 0.01193 |
-| flow_early_hold_slow (ns) | ≥ 0 | 0.02866 |  |  | 0.02866 |
-| flow_early_setup_fast (ns) | ≥ 0 | 0.4808 |  |  | 0.4808 |
-| flow_early_hold_fast (ns) | ≥ 0 | 0.0201 |  |  | 0.0201 |
+| flow_early_setup_slow (ns) | ≥ 0 | 0.01565 |  |  | 0.01565 |
+| flow_early_hold_slow (ns) | ≥ 0 | 0.03265 |  |  | 0.03265 |
+| flow_early_setup_fast (ns) | ≥ 0 | 0.4283 |  |  | 0.4283 |
+| flow_early_hold_fast (ns) | ≥ 0 | 0.02071 |  |  | 0.02071 |
 | jitter_typical (ps) | ≤ 5 | 2.597 |  |  | 2.403 |
 | jitter_fast (ps) | ≤ 5 |  |  | 2.305 | 2.695 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
@@ -497,17 +498,28 @@ lock window (0.128 µs), while meeting its limit of 4.
 | bandwidth_min_spread (MHz) | ≥ 2 | 5.043 | 4.408 | 5.57 | 2.408 |
 | bandwidth_max_spread (MHz) | ≤ 12 | 7.918 | 6.989 | 8.772 | 3.228 |
 | phase_margin_spread (deg) | ≥ 45 | 58.12 | 56.93 | 55.87 | 10.87 |
+| frac_spur_worst (dBc) | ≤ -40 | -42.08 | -42.9 | -38.98 | -1.02 |
+| lms_error (codes) | ≤ 2 | 0.7958 | 1.094 | 1.544 | 0.456 |
 | hop_locked (us) | ≤ 4 | 3.128 | 2.872 | 3.128 | 0.872 |
-| hop_locked_frequency (ppm) | ≤ 100 | 0.2287 | 72.9 | 0.01133 | 27.1 |
-| ring_drift (%/C) | ≤ 0.1 | 0.03178 | 0.0403 | 0.03381 | 0.0597 |
+| hop_locked_frequency (ppm) | ≤ 100 | 0.1793 | 51.54 | 0.01133 | 48.46 |
+| offset_error (steps) | ≤ 1 | 1 | 0.2322 | 0.1228 | 0 |
+| ring_drift (%/C) | ≤ 0.1 | 0.02747 | 0.0403 | 0.03274 | 0.0597 |
 | ring_gain_spread (%) | ≤ 30 | 9.34 | 5.847 | 10.68 | 19.32 |
 | lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_drift (ps) | ≤ 4 | 0.07331 | 2.199 | 1.806 | 1.801 |
-| loop_step_start (ps) | ≤ 3 | 0.0211 | 0.009568 | 0.002877 | 2.979 |
+| lock_drift (ps) | ≤ 4 | 0.2542 | 2.299 | 1.762 | 1.701 |
+| loop_step_start (ps) | ≤ 3 | 0.02248 | 0.005783 | 0.01142 | 2.978 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
-| loop_start_frequency (ppm) | ≤ 20 | 8.936 | 6.621 | 8.589 | 11.06 |
-| loop_start_hold (uV) | ≤ 5 | 59.91 | 62.87 | 81.03 | -76.03 |
-| loop_start_skew (ps) | ≤ 0.5 | 0.1521 | 0.1425 | 0.2743 | 0.2257 |
+| loop_start_frequency (ppm) | ≤ 20 | 12.95 | 6.686 | 11.32 | 7.05 |
+| loop_start_hold (uV) | ≤ 5 | 67.56 | 63.29 | 81.49 | -76.49 |
+| loop_start_skew (ps) | ≤ 0.5 | 0.147 | 0.135 | 0.2802 | 0.2198 |
+| sampler_undecided (count) | ≤ 0 | 0 | 0 | 0 | 0 |
+
+Figure of merit (estimate, from the jitter estimate and the power bench's figure at tt, which the
+specification sets at tt alone):
+
+- figure of merit at tt: -227.3 dB from the jitter estimate at tt, 2.597 ps, and the power at tt, 2.744 mW
+- figure of merit at ss: -225.5 dB from the jitter estimate at ss, 3.193 ps, and the power at tt, 2.744 mW
+- figure of merit at ff: -228.4 dB from the jitter estimate at ff, 2.305 ps, and the power at tt, 2.744 mW
 
 ### Reference spur
 
@@ -1013,14 +1025,13 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
   rail, so a divider stop (`stop 1` in a scenario) of 16 reference cycles or more with the pump
   enabled takes Vc past the rails and stops the run at the filter's assertion (synthetic block
   set, Verilator). A stop of any length works when en is low at the restart, as after CTRL = 0.
-- The loop bench takes 27.5 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
-  (15.6 at tt and 14.6 at ss), in the clean-clone run on commit 4ec88f7. The whole sign-off took
-  184.6 CPU minutes over 59 bench runs in that run, faults and the logic's flow included, within
-  the budget of 200, with two benches at a time on eight cores (`make signoff` then ran two at a time
-  whatever the core count); the CI run took 79 minutes on the clock on
-  eight cores. On two cores it would take about the CPU sum over two, some 95 minutes, within the
-  120 allowed; that has not been run.
-- The logic maps to 7,568 cells after synthesis against the 6,000 planned (see Layout).
+- The loop bench takes 28.8 CPU minutes at ff, at its 2 ps step, against the aim of 20 a corner
+  (16.0 at tt and 15.1 at ss), in the clean-clone run on commit 2c5148b. The whole sign-off took
+  188.5 CPU minutes over 59 bench runs in that run, faults and the logic's flow included, within
+  the budget of 200, with four benches at a time on eight cores; the CI run took 49 minutes on the
+  clock. On two cores, at two at a time, it would take about the CPU sum over two, some 95
+  minutes, within the 120 allowed; that has not been run.
+- The logic maps to 7,315 cells after synthesis against the 6,000 planned (see Layout).
 - At the crossings the pump current, its settling, its ratio to its own reference and one static
   offset miss their rows (see Crossings).
 - The crossings run the block benches and the model's gain mode only: the ring's drift and the
