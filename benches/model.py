@@ -448,13 +448,19 @@ def current_rows(values, step, temperature=None):
     return rows
 
 
+def at_temperatures(env, measure):
+    """measure(env, temperature) keyed by temperature: at the corner's own (no temperature given)
+    and at 40 and 105 C."""
+    out = {env["temp"]: measure(env)}
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature not in out:
+            out[temperature] = measure(env, temperature)
+    return out
+
+
 def current_tables(env):
     """Pump current tables {temperature: rows} at the corner's temperature and at 40 and 105 C."""
-    tables = {env["temp"]: pump_currents(env)}
-    for temperature in DRIFT_TEMPERATURES:
-        if temperature not in tables:
-            tables[temperature] = pump_currents(env, temperature)
-    return tables
+    return at_temperatures(env, pump_currents)
 
 
 def pump_step(points, temperature=None):
@@ -490,11 +496,7 @@ def vmid(env, temperature=None):
 
 def vmids(env):
     """vmid at the corner's temperature and at 40 and 105 C, keyed by temperature."""
-    out = {env["temp"]: vmid(env)}
-    for temperature in DRIFT_TEMPERATURES:
-        if temperature not in out:
-            out[temperature] = vmid(env, temperature)
-    return out
+    return at_temperatures(env, vmid)
 
 
 def divider_delay(env):
