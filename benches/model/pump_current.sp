@@ -29,15 +29,15 @@ Ricp4 icp4_register icp4 {1k*rscale}
 Vicp5 icp5_register 0 {icp5*vdd}
 Ricp5 icp5_register icp5 {1k*rscale}
 
-* detector outputs, through kit inverters
+* detector outputs, held by inverters
 * One pump sinks from vc and sources into dump, the other sinks from dump and
 * sources into vc, so that the dump carries no net current.
 Vhigh level_high 0 {vdd}
 Vlow level_low 0 0
-Non_p drive_on level_low vdd vdd pmos_rvt nfin=4 l=20n
-Non_n drive_on level_low vss vss nmos_rvt nfin=4 l=20n
-Noff_p drive_off level_high vdd vdd pmos_rvt nfin=4 l=20n
-Noff_n drive_off level_high vss vss nmos_rvt nfin=4 l=20n
+Non_p drive_on level_low vdd vdd pmos_rvt nfin=4 l=20n $ holds two switch gates at a rail, as a detector output
+Non_n drive_on level_low vss vss nmos_rvt nfin=4 l=20n $ holds two switch gates at a rail, as a detector output
+Noff_p drive_off level_high vdd vdd pmos_rvt nfin=4 l=20n $ holds two switch gates at a rail, as a detector output
+Noff_n drive_off level_high vss vss nmos_rvt nfin=4 l=20n $ holds two switch gates at a rail, as a detector output
 
 * sink pump and source pump, each with its own bias cell
 xbias_sink en iref_bias vbias_ring_sink vmid_sink vbias_buf vdd vss bias
