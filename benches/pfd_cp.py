@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import core  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 from spice import BenchError, figure, say  # noqa: E402
@@ -34,12 +35,29 @@ FOLLOW_LIMIT = 2e-12
 GAIN_OFFSETS = tuple(step * 1e-12 for step in range(-20, 21, 5))
 CURRENT_OFFSETS = (-100e-12, -60e-12, 60e-12, 100e-12)
 CODE = 18
+CODE_BITS = 6
 WORKERS = 2
 SEARCH_RELTOL = 3e-3
 GAIN_RELTOL = 1e-3
 SEARCH_STEP = "100p"
 GAIN_STEP = "50p"
 RETRIES = ((1.5e-3, "100p"), (1e-3, "100p"), (1e-3, "50p"), (5e-4, "30p"))
+# Fixed mismatch case: ss process and supply at -40 C, where the source pairs' weak inversion
+# turns their threshold offsets into the largest current mismatch
+CASE_CORNER = "ss"
+CASE_TEMPERATURE = -40.0
+# Lowest code that the pump law gives from 2.5 to 4.5 GHz at ss, -40 C
+CASE_CODE = 15
+# Cell k of MISMATCH_CELLS draws from numpy.random.default_rng(CASE_SEED + k)
+CASE_SEED = 1000
+# Hold each trial skew four cycles and solve on the mean of the last three
+# The first cycle after the warm-up edge or a skew change carries about 0.1 ps more.
+CASE_HOLD = 4
+CASE_TAIL = 3
+# Solve the case at the gain sweep's tolerance: at 3e-3 a held skew's charge scatters by
+# 5 aC from cycle to cycle, 0.4 ps at code 15, against 0.4 aC at 1e-3.
+CASE_RELTOL = GAIN_RELTOL
+CASE_STEP = GAIN_STEP
 STALL = re.compile(r"timestep too small|gmin stepping failed|source stepping failed|singular matrix", re.IGNORECASE)
 
 NODESETS = {}
@@ -55,8 +73,12 @@ def sigma_vth(nfin, length):
     return PELGROM / math.sqrt(nfin * FIN_WIDTH * length)
 
 
-def mismatch_netlist(text, seed, cells=MISMATCH_CELLS):
-    """The cell netlist with a delvtrand offset on every device of the named cells."""
+def mismatch_netlist(text, seed, cells=MISMATCH_CELLS, per_cell=False):
+    """The cell netlist with a delvtrand offset on every device of the named cells.
+
+    One generator seeded with seed draws for every device in netlist order; with per_cell, the
+    k-th of the named cells draws from its own generator, seeded with seed + k.
+    """
     generator = numpy.random.default_rng(seed)
     lines = []
     for line in text.splitlines():
@@ -73,6 +95,8 @@ def mismatch_netlist(text, seed, cells=MISMATCH_CELLS):
             current = words[1].lower() if len(words) > 1 else None
             if current in cells:
                 found.add(current)
+                if per_cell:
+                    generator = numpy.random.default_rng(seed + list(cells).index(current))
         elif words and words[0].lower() == ".ends":
             current = None
         elif current in cells and words and words[0][0] in "Nn":
@@ -89,6 +113,28 @@ def mismatch_netlist(text, seed, cells=MISMATCH_CELLS):
     if missing:
         raise BenchError("netlist lacks cell " + ", ".join(missing))
     return "\n".join(out) + "\n"
+
+
+def held(skews, hold):
+    """Cycle skews with each trial skew held for a number of cycles."""
+    if hold < 1 or int(hold) != hold:
+        raise BenchError(f"hold {hold} is not a whole number of cycles")
+    return [skew for skew in skews for _ in range(hold)]
+
+
+def settled(points, hold, tail):
+    """One (skew, charge) point a trial: the mean of the last tail cycles of each hold cycles."""
+    if not 1 <= tail <= hold:
+        raise BenchError(f"tail {tail} is not 1 to the hold of {hold} cycles")
+    if not points or len(points) % hold:
+        raise BenchError(f"{len(points)} cycles are not whole holds of {hold}")
+    out = []
+    for start in range(0, len(points), hold):
+        skews, charges = zip(*points[start + hold - tail:start + hold])
+        if max(skews) - min(skews) > 0.1e-12:
+            raise BenchError(f"held skews differ: {[skew * 1e12 for skew in skews]} ps")
+        out.append((float(numpy.mean(skews)), float(numpy.mean(charges))))
+    return out
 
 
 def operating_deck(text):
@@ -258,12 +304,22 @@ def reset_width(wave, edge):
 
 class Bench:
     """Runs of the charge deck at one corner, at its own temperature or at another with its
-    process and supply kept."""
+    process and supply kept.
 
-    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK, temperature=None):
+    Each run holds a trial skew for hold cycles and takes the mean charge of the last tail of
+    them; draws names extra mismatch netlists beside the seeds'.
+    """
+
+    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK, temperature=None, code=CODE,
+                 hold=1, tail=1, reltol=SEARCH_RELTOL, step=SEARCH_STEP, draws=None):
         self.env = env
         self.deck = deck
         self.temperature = temperature
+        self.code = code
+        self.hold = hold
+        self.tail = tail
+        self.reltol = reltol
+        self.step = step
         self.base = self.env["dir"] / name
         self.netlists = {}
         self.names = itertools.count(1)
@@ -272,6 +328,7 @@ class Bench:
         self.netlists[0] = None
         for seed in seeds:
             self.netlists[seed] = mismatch_netlist(source, seed)
+        self.netlists.update(draws or {})
 
     def folder(self, name):
         """A fresh run folder, its header at the bench's temperature."""
@@ -286,7 +343,7 @@ class Bench:
         Every run starts its operating point from them, which spares the gmin stepping that
         took most of a second a run.
         """
-        key = (self.env["header"], self.env["netlist"], str(self.deck), self.temperature)
+        key = (self.env["header"], self.env["netlist"], str(self.deck), self.temperature, self.code)
         with NODESETS_LOCK:
             if key not in NODESETS:
                 folder = self.folder("operating")
@@ -301,7 +358,7 @@ class Bench:
 
     def params(self, vc, skews, tolerance, step):
         """Deck parameters of one run."""
-        params = {"vc_test": vc, "twarm": spice.spice_number(WARM_EDGE),
+        params = {"vc_test": vc, **core.bits("icp", self.code, CODE_BITS), "twarm": spice.spice_number(WARM_EDGE),
                   "tfirst": spice.spice_number(FIRST_EDGE), "tstep": "1p", "tmax": step,
                   "reltol": spice.spice_number(tolerance),
                   "tstop": spice.spice_number(FIRST_EDGE + (max(len(skews), 1) - 1) * PERIOD + WINDOW[1] + 0.1e-9)}
@@ -309,14 +366,19 @@ class Bench:
             params[f"s{cycle}"] = spice.spice_number(skews[cycle] if cycle < len(skews) else 0.0)
         return params
 
-    def run(self, seed, vc, skews, reltol=SEARCH_RELTOL, step=SEARCH_STEP):
-        """Charges of one transient whose cycles take the given skews.
+    def run(self, seed, vc, skews, reltol=None, step=None):
+        """Charges of one transient whose trials take the given skews, each held for the bench's
+        hold cycles, at the bench's own tolerance and step unless given.
 
         A run that stalls on a time step or an operating point is retried with the next solver
         setting in RETRIES; the last failure stands.
         """
+        reltol = self.reltol if reltol is None else reltol
+        step = self.step if step is None else step
+        trials = len(skews)
+        skews = held(skews, self.hold)
         if len(skews) > CYCLES:
-            raise BenchError(f"{len(skews)} skews exceed the deck's {CYCLES} cycles")
+            raise BenchError(f"{len(skews)} cycles exceed the deck's {CYCLES}")
         settings = [(reltol, step)]
         settings += [setting for setting in RETRIES if setting[0] <= reltol and setting not in settings]
         for attempt, (tolerance, step) in enumerate(settings):
@@ -339,7 +401,10 @@ class Bench:
             if spice.need(values, "charge_points") < 10 * len(skews):
                 raise BenchError(f"{name}: transient stopped early")
             wave = spice.waveforms(folder / "charge.dat")
-            return wave, cycle_charges(wave, self.env["vdd"], range(len(skews)))
+            points = settled(cycle_charges(wave, self.env["vdd"], range(len(skews))), self.hold, self.tail)
+            if len(points) != trials:
+                raise BenchError(f"{name}: {len(points)} trials read, {trials} run")
+            return wave, points
         raise BenchError("no solver setting left")
 
     def offset(self, seed, vc, centre):
@@ -402,14 +467,30 @@ class Bench:
         return error, current, width
 
 
+def case_bench(env):
+    """The fixed mismatch case: the corner's process, supply and passives at CASE_TEMPERATURE,
+    pump code CASE_CODE, one draw of every cell, solved on settled cycles."""
+    draw = mismatch_netlist(Path(env["netlist"]).read_text(), CASE_SEED, per_cell=True)
+    return Bench(env, name="pfd_cp_case", seeds=(), temperature=CASE_TEMPERATURE, code=CASE_CODE,
+                 hold=CASE_HOLD, tail=CASE_TAIL, reltol=CASE_RELTOL, step=CASE_STEP, draws={"case": draw})
+
+
 def body():
-    """Offsets over Vc and seeds, then gain, current and reset about the nominal lock point."""
-    bench = Bench(spice.corner())
+    """Offsets over Vc and seeds, then gain, current and reset about the nominal lock point; at
+    the ss corner, the fixed mismatch case as well."""
+    env = spice.corner()
+    bench = Bench(env)
     say(f"corner {bench.env['corner']}: code {CODE}, Vc {VC_POINTS[0]} to {VC_POINTS[-1]} V, "
         f"{len(SEEDS)} seeds")
+    case = case_bench(env) if env["corner"] == CASE_CORNER else None
+    if case:
+        say(f"fixed case: {CASE_TEMPERATURE:g} C, code {CASE_CODE}, draws from seed {CASE_SEED} a cell, "
+            f"skews held {CASE_HOLD} cycles")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        case_sweep = pool.submit(case.sweep, "case") if case else None
         sweeps = dict(zip((0,) + SEEDS, pool.map(bench.sweep, (0,) + SEEDS)))
         gains = list(pool.map(lambda vc: bench.gain(vc, sweeps[0][vc]), GAIN_VC_POINTS))
+        case_offsets = list(case_sweep.result().values()) if case_sweep else []
     offsets = [offset for sweep in sweeps.values() for offset in sweep.values()]
     middle = GAIN_VC_POINTS.index(0.35)
     figure("offset_max_ps", measure.worst(offsets, "max") * 1e12)
@@ -417,6 +498,10 @@ def body():
     figure("gain_error_pct", measure.worst([gain[0] for gain in gains], "max"))
     figure("icp_ua", gains[middle][1] * 1e6)
     figure("reset_ps", gains[middle][2] * 1e12)
+    if case:
+        figure("case_offset_max_ps", measure.worst(case_offsets, "max") * 1e12)
+        figure("case_offset_min_ps", measure.worst(case_offsets, "min") * 1e12)
+        say(f"fixed case: {next(case.names) - 1} runs")
     say(f"{next(bench.names) - 1} runs")
     figure("cpu_minutes", spice.cpu_minutes())
 

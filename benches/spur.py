@@ -48,49 +48,21 @@ def spur_dbc(kvco, amplitude, reference=REFERENCE_HZ):
     return 20 * math.log10(kvco * amplitude / (2 * reference))
 
 
-def code_sources(text):
-    """The charge deck with its fixed code sources reading the code bits instead."""
-    lines = text.splitlines()
-    found = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) == 4 and words[0].lower() == f"vicp{found}" and words[1].lower() == f"icp{found}":
-            lines[index] = f"{words[0]} {words[1]} {words[2]} {{icp{found}*vdd}}"
-            found += 1
-    if found != CODE_SOURCES:
-        raise BenchError(f"charge deck: {found} code sources found, not {CODE_SOURCES}")
-    return "\n".join(lines) + "\n"
-
-
 class CodeBench(pfd_cp.Bench):
-    """Runs of the detector and pump bench at a pump code of its own, nominal seed."""
+    """Runs of the detector and pump bench at a pump code of its own, nominal seed.
+
+    Run at the gain sweep's tolerance: the ripple moves about 1.3 uV a ps of skew, so the
+    search's 0.2 ps scatter would be as large as the ripple itself.
+    """
 
     def __init__(self, env, code, deck=pfd_cp.DECK):
-        super().__init__(env, name="offset", seeds=(), deck=deck)
-        self.code = code
-
-    def params(self, vc, skews, tolerance, step):
-        return {**super().params(vc, skews, tolerance, step), **core.bits("icp", self.code, CODE_SOURCES)}
-
-    def run(self, seed, vc, skews, reltol=pfd_cp.GAIN_RELTOL, step=pfd_cp.GAIN_STEP):
-        """A run at the gain sweep's tolerance: the ripple moves about 1.3 uV a ps of skew, so
-        the search's 0.2 ps scatter would be as large as the ripple itself."""
-        return super().run(seed, vc, skews, reltol, step)
-
-    def nodeset(self):
-        """The bench's nominal operating point less the code nodes, which this code sets."""
-        lines = [line for line in super().nodeset().splitlines() if "icp" not in line.lower()]
-        return "\n".join(lines) + "\n"
+        super().__init__(env, name="offset", seeds=(), deck=deck, code=code, reltol=pfd_cp.GAIN_RELTOL,
+                         step=pfd_cp.GAIN_STEP)
 
 
 def offset(env, vc, code):
-    """Static offset at one Vc and pump code, from the detector and pump bench run on a copy of
-    its deck with code sources (its own deck fixes code 18)."""
-    base = env["dir"] / "offset"
-    base.mkdir(parents=True, exist_ok=True)
-    deck = base / Path(pfd_cp.DECK).name
-    deck.write_text(code_sources((spice.ROOT / pfd_cp.DECK).read_text()))
-    bench = CodeBench(env, code, deck)
+    """Static offset at one Vc and pump code, from the detector and pump bench at that code."""
+    bench = CodeBench(env, code)
 
     # Refine the bracket's secant zero with one cycle there and a step along its slope
     return bench.offset(0, vc, bench.offset(0, vc, 0.0))

@@ -114,6 +114,84 @@ def test_mismatch_rejects_a_missing_cell_or_size():
         pfd_cp.mismatch_netlist(CELLS.replace("nfin=2 l=20n", "nfin=2"), 1)
 
 
+def test_per_cell_draw_gives_each_cell_its_own_generator():
+    text = pfd_cp.mismatch_netlist(CELLS, 1000, per_cell=True)
+    firsts = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            current = line.split()[1]
+        elif "delvtrand=" in line and current not in firsts:
+            firsts[current] = float(line.split("delvtrand=")[1].split()[0])
+    sizes = {"pfd": (2, 20e-9), "charge_pump": (4, 40e-9), "cp_buffer": (8, 40e-9), "bias": (512, 80e-9)}
+    for k, cell in enumerate(pfd_cp.MISMATCH_CELLS):
+        expected = numpy.random.default_rng(1000 + k).normal() * pfd_cp.sigma_vth(*sizes[cell])
+        assert firsts[cell] == pytest.approx(expected, rel=1e-6)
+
+
+def test_per_cell_draw_keeps_a_cell_s_draw_when_another_cell_grows():
+    grown = CELLS.replace("Nn y a vss vss nmos_rvt nfin=32 l=40n",
+                          "Nn y a vss vss nmos_rvt nfin=32 l=40n\nNn2 y a vss vss nmos_rvt nfin=32 l=40n")
+    first = offsets(pfd_cp.mismatch_netlist(CELLS, 1000, per_cell=True))
+    second = offsets(pfd_cp.mismatch_netlist(grown, 1000, per_cell=True))
+    assert second[3:] == first[2:]
+    assert offsets(pfd_cp.mismatch_netlist(grown, 1000))[3:] != first[2:]
+
+
+# held skews
+def test_held_repeats_each_trial_skew():
+    assert pfd_cp.held([-6e-12, 6e-12], 3) == [-6e-12] * 3 + [6e-12] * 3
+    assert pfd_cp.held([1e-12], 1) == [1e-12]
+    with pytest.raises(BenchError):
+        pfd_cp.held([1e-12], 0)
+
+
+def test_settled_takes_the_mean_of_the_last_cycles_of_each_trial():
+    points = [(-6e-12, 9e-17), (-6e-12, 3e-17), (-6e-12, 2e-17), (-6e-12, 4e-17),
+              (6e-12, -1e-17), (6e-12, -5e-17), (6e-12, -6e-17), (6e-12, -4e-17)]
+    out = pfd_cp.settled(points, 4, 3)
+    assert out[0] == pytest.approx((-6e-12, 3e-17))
+    assert out[1] == pytest.approx((6e-12, -5e-17))
+    last = pfd_cp.settled(points, 4, 1)
+    assert last[0] == pytest.approx((-6e-12, 4e-17)) and last[1] == pytest.approx((6e-12, -4e-17))
+
+
+def test_settled_rejects_broken_holds():
+    points = [(0.0, 1e-17)] * 4
+    with pytest.raises(BenchError):
+        pfd_cp.settled(points[:3], 2, 1)
+    with pytest.raises(BenchError):
+        pfd_cp.settled(points, 2, 3)
+    with pytest.raises(BenchError):
+        pfd_cp.settled([], 2, 1)
+    with pytest.raises(BenchError):
+        pfd_cp.settled([(0.0, 1e-17), (1e-12, 1e-17)], 2, 2)
+
+
+# pump code and fixed case
+def test_params_carry_the_bench_s_code(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* none\n")
+    default = pfd_cp.Bench({"netlist": netlist, "dir": tmp_path}, seeds=()).params(0.35, [0.0], 3e-3, "100p")
+    case = pfd_cp.Bench({"netlist": netlist, "dir": tmp_path}, seeds=(), code=15).params(0.35, [0.0], 3e-3, "100p")
+    assert [default[f"icp{bit}"] for bit in range(6)] == [0, 1, 0, 0, 1, 0]
+    assert [case[f"icp{bit}"] for bit in range(6)] == [1, 1, 1, 1, 0, 0]
+
+
+def test_charge_deck_reads_every_code_bit():
+    lines = [line for line in (spice.ROOT / pfd_cp.DECK).read_text().splitlines() if line.lower().startswith("vicp")]
+    assert lines == [f"Vicp{bit} icp{bit} 0 {{icp{bit}*vdd}}" for bit in range(6)]
+
+
+def test_case_bench_draws_its_own_cells_at_its_case(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    bench = pfd_cp.case_bench({"netlist": netlist, "dir": tmp_path})
+    assert (bench.temperature, bench.code, bench.hold, bench.tail) == (-40.0, 15, 4, 3)
+    assert bench.netlists["case"] == pfd_cp.mismatch_netlist(CELLS, 1000, per_cell=True)
+    assert bench.reltol == pfd_cp.GAIN_RELTOL
+
+
 # charge per cycle
 def test_cycle_charges_reads_skew_and_charge_of_each_cycle():
     wave = cycles_wave([-5e-12, 7e-12], [0.3e-15, -0.2e-15])

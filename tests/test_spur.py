@@ -166,18 +166,6 @@ def test_steepest_rejects_no_rows_or_no_gain():
 
 
 # offset at the lock code
-def test_code_sources_read_the_code_bits():
-    text = spur.code_sources((spur.spice.ROOT / pfd_cp.DECK).read_text())
-    lines = [line for line in text.splitlines() if line.lower().startswith("vicp")]
-    assert lines == [f"Vicp{bit} icp{bit} 0 {{icp{bit}*vdd}}" for bit in range(6)]
-
-
-def test_code_sources_reject_a_deck_without_them():
-    text = (spur.spice.ROOT / pfd_cp.DECK).read_text()
-    with pytest.raises(BenchError):
-        spur.code_sources(text.replace("Vicp3 icp3", "Vother icp3"))
-
-
 def test_code_bench_passes_its_code(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* none\n")
@@ -187,7 +175,7 @@ def test_code_bench_passes_its_code(tmp_path):
     assert params["vc_test"] == 0.35
 
 
-def test_offset_runs_the_code_deck_twice_and_leaves_the_bench_s_own(tmp_path, monkeypatch):
+def test_offset_runs_the_bench_s_deck_twice_at_the_code(tmp_path, monkeypatch):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* none\n")
     original = pfd_cp.DECK
@@ -202,8 +190,7 @@ def test_offset_runs_the_code_deck_twice_and_leaves_the_bench_s_own(tmp_path, mo
     monkeypatch.setattr(spur.CodeBench, "offset", fake_offset)
     with pytest.raises(BenchError):
         spur.offset({"netlist": netlist, "dir": tmp_path}, 0.348, 15)
-    assert pfd_cp.DECK == original
-    assert "Vicp4 icp4 0 {icp4*vdd}" in Path(calls[0][0]).read_text()
+    assert pfd_cp.DECK == original and calls[0][0] == original
     assert [call[1:] for call in calls] == [(15, 0, 0.348, 0.0), (15, 0, 0.348, -0.5e-12)]
 
 

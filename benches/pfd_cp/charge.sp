@@ -22,16 +22,16 @@ PFD and pump charge per reference cycle
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* register outputs, code 18
+* register outputs, the bench's pump code in icp0 to icp5
 * Static levels drive the pins directly: a resistor into bare gates is a
 * femtosecond-scale node that makes the trapezoidal rule ring.
 Ven en 0 {vdd}
-Vicp0 icp0 0 0
-Vicp1 icp1 0 {vdd}
-Vicp2 icp2 0 0
-Vicp3 icp3 0 0
-Vicp4 icp4 0 {vdd}
-Vicp5 icp5 0 0
+Vicp0 icp0 0 {icp0*vdd}
+Vicp1 icp1 0 {icp1*vdd}
+Vicp2 icp2 0 {icp2*vdd}
+Vicp3 icp3 0 {icp3*vdd}
+Vicp4 icp4 0 {icp4*vdd}
+Vicp5 icp5 0 {icp5*vdd}
 Vpreset preset 0 {vdd}
 
 * Both inputs step together at twarm, which resets the detector from whatever
