@@ -42,7 +42,7 @@ at twice the wire load and at the crossings of the ranges as well.
 | range_low (GHz) | at most 2.5 | 1.907 | 1.831 | 2.011 | ring, schematic |
 | range_high (GHz) | at least 4.5 | 5.448 | 4.679 | 6.420 | ring, schematic |
 | band_overlap (%) | at least 10 | 36.1 | 30.5 | 37.1 | ring, schematic |
-| static offset, seeds and nominal (ps) | ±10 | +5.76 / −5.07 | +4.66 / −7.08 | +6.45 / −2.98 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
+| static offset, seeds and nominal, over Vc = 0.25 to 0.45 V (ps) | ±10 | +5.76 / −5.07 | +4.66 / −7.08 | +6.45 / −2.98 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
 | pump_current (%) | at most 15 | 0.59 | 9.66 | 13.62 | pump, schematic |
 | reference_spur (dBc) | at most -35 at ss | | -105.6 | | spur, schematic with the ring's measured gain |
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.31 | noise, estimate |

@@ -430,7 +430,9 @@ its limit, negative where the row is missed. `scripts/results_table.py` wrote th
 run's `values.csv` (run it after `make test` to renew it). The two rows that are missed
 (frac_spur_worst at ff and loop_start_hold) are in `signoff/pending`. offset_error meets its limit
 at tt with no margin (1 step against 1). hop_locked misses its aim of 3 µs at tt and ff by one
-lock window (0.128 µs), while meeting its limit of 4.
+lock window (0.128 µs), while meeting its limit of 4. The range, band overlap and static offset
+rows hold over the control window Vc = 0.25 to 0.45 V, inside which band search places the locked
+Vc at every corner (row lock_window).
 
 | Row | Limit | tt | ss | ff | Least margin |
 |---|---|---|---|---|---|
