@@ -529,7 +529,8 @@ for none) and the test or run that covers it. A run named as pending is listed i
      - The offset margin is thin (9.19 ps at ff with R and C +20%, seed 2), and no attempt has
        been aimed at it.
      - high
-     - Not built yet (review_52).
+     - Partly built (review_52): the dump buffer's offset cut from σ 8.7 to 3.1 mV; the source
+       pairs are not changed.
      - pfd_cp bench at every corner and make crossings, aim ±7 ps. Pending.
    * - 53
      - pump_settling judges the enable 4 ns after en, where the IP never uses the pump.
@@ -659,6 +660,11 @@ for none) and the test or run that covers it. A run named as pending is listed i
        DTC's nonlinearity that sets it is not reduced (review_69).
      - Model bench figure frac_spur_floor_dbc: -39.56, -38.23 and -39.61 dBc at tt, ss and ff (model
        bench on 42a4400 by hand; -38.74, -36.00 and -39.52 on 09d4fdd; -40.07, -36.57 and -39.96 on 8207781, before the sampler loaded the DTC).
+   * - 70
+     - One draw at ss, -40 °C, 0.665 V, code 15 read -11.20 ps (replica source pair, dump buffer).
+     - medium
+     - Dump buffer's first stage eight times wider.
+     - pfd_cp fixed case, static_offset_case_min: -8.99 ps.
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps
        counting, so its modulus output can end a ratio-16 period after about 8 VCO cycles.

@@ -412,7 +412,7 @@ so the mean step is not the best G near an integer either.
 
 Every local net carries a 0.15 fF wire load. Mismatch is a threshold offset on each device drawn
 with σ = 1.2 mV·µm / sqrt(nfin × 0.0705 µm × L), ten fixed seeds and the nominal run, and the worst
-figure is reported.
+figure is reported. The PFD and pump bench adds one fixed draw at ss, -40 °C (see Static offset).
 
 ## Results
 
@@ -522,6 +522,32 @@ specification sets at tt alone):
 - figure of merit at tt: -227.3 dB from the jitter estimate at tt, 2.597 ps, and the power at tt, 2.744 mW
 - figure of merit at ss: -225.5 dB from the jitter estimate at ss, 3.193 ps, and the power at tt, 2.744 mW
 - figure of merit at ff: -228.4 dB from the jitter estimate at ff, 2.305 ps, and the power at tt, 2.744 mW
+
+### Static offset
+
+The PFD and pump bench finds the static offset as the skew of clk_div after ref_d at which the
+filter takes no net charge in a reference cycle. It runs the detector, pump, dump buffer and bias
+cell with ref_d and clk_div through 4-fin inverters, over Vc = 0.25 to 0.45 V at pump code 18,
+for the nominal run and ten seeds whose threshold offsets reach every device of those four cells.
+Each of their trial skews takes one cycle after a warm-up edge, which leaves about ±1.5 ps of
+error (open item review_51).
+
+At the ss corner it also runs one fixed draw at -40 °C, keeping the corner's process, supply and
+passives, at pump code 15, the lowest that the pump law gives from 2.5 to 4.5 GHz there. The k-th
+of pfd, charge_pump, cp_buffer and bias draws one normal a device, in netlist order, from
+`numpy.random.default_rng(1000 + k)`. Each trial skew is held four reference cycles and the
+offset is solved on the mean charge of the last three (rows static_offset_case_max and
+static_offset_case_min).
+
+| Vc (V) | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 |
+|---|---|---|---|---|---|
+| Fixed case at ss, -40 °C, code 15 (ps) | -4.03 | -5.10 | -6.40 | -7.80 | -8.99 |
+
+Bench at ss on commit 0fee07e, schematic (`make sim BENCH=pfd_cp CORNER=ss`). Most of the spread
+comes from the pump's source pairs, which run in weak inversion for headroom: at ss, -40 °C, Vc =
+0.45 V and code 15, σ of (source - sink) / Icp is 11.8%, 3.9 ps over the 33 ps reset overlap,
+while σ of dump less vc is 3.1 mV, about 0.5 ps (dc runs of the pump and the dump buffer, one
+device at a time). The fixed case keeps 1.0 ps of margin.
 
 ### Reference spur
 
@@ -856,10 +882,13 @@ minutes over its bench runs.
 The block benches, the sampler and the model's gain mode were run once at the crossings of the
 specification's ranges, outside CI, with `make crossings`: ss at -40 °C, ff at 125 °C and 0.665 V,
 and the passives against the transistors (ss with every resistor and capacitor at -20%, ff at
-+20%). The figures are schematic, from that target's runs on commit 42a4400, with the sampler in
-the analog core and its input cell loading the DTC and divider benches. The sampler's nominal
-offset (no mismatch) was 0.279, -0.281, -0.090 and -0.030 ps at the four crossings, in that order.
-A missed row is marked, and each miss stands in `signoff/pending` with its cause.
++20%). The figures are schematic. The rows of the pfd_cp, pump, spur and model_gain benches come
+from that target's four cases of those benches on commit 0fee07e, with the dump buffer scaled by
+eight; the others from its runs on commit 42a4400, with the sampler in the analog core and its
+input cell loading the DTC and divider benches. The fixed mismatch case runs wherever the process
+is ss, at -40 °C and with that case's passives, so its rows fill the two ss columns. The sampler's
+nominal offset (no mismatch) was 0.279, -0.281, -0.090 and -0.030 ps at the four crossings, in
+that order. A missed row is marked, and each miss stands in `signoff/pending` with its cause.
 
 | Row | Limit | ss, -40 °C | ff, 125 °C, 0.665 V | ss, R and C -20% | ff, R and C +20% | Least margin |
 |---|---|---|---|---|---|---|
@@ -868,10 +897,12 @@ A missed row is marked, and each miss stands in `signoff/pending` with its cause
 | band_overlap (%) | ≥ 10 | 43.44 | 34.54 | 22.94 | 42.16 | 12.94 |
 | dtc_range (ps) | ≥ 440 | 445.8 | 545.5 | 498.9 | 505 | 5.8 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 7.307 | 4.105 | 3.301 | **11.02** (missed) | -1.02 |
-| static_offset_min (ps) | ≥ -10 | -8.158 | -4.273 | -6.844 | -2.5 | 1.842 |
-| pump_gain_linearity (%) | ≤ 10 | 5.039 | 6.888 | 6.123 | 6.681 | 3.112 |
-| reference_spur (dBc) | ≤ -35 | -103.6 | -99.48 | -103.7 | -99.99 | 64.48 |
+| static_offset_max (ps) | ≤ 10 | 6.861 | 3.682 | 3.009 | 8.867 | 1.133 |
+| static_offset_min (ps) | ≥ -10 | -7.712 | -3.635 | -6.639 | -2.526 | 2.288 |
+| static_offset_case_max (ps) | ≤ 10 | -4.032 |  | -4.462 |  | 14.03 |
+| static_offset_case_min (ps) | ≥ -10 | -8.993 |  | -7.404 |  | 1.007 |
+| pump_gain_linearity (%) | ≤ 10 | 4.958 | 7.111 | 6.222 | 6.922 | 2.889 |
+| reference_spur (dBc) | ≤ -35 | -104.1 | -99.55 | -103.5 | -103.1 | 64.55 |
 | sampler_offset_max (ps) | ≤ 3 | 2.187 | 1.402 | 1.832 | 0.8906 | 0.813 |
 | sampler_offset_min (ps) | ≥ -3 | -2.348 | -2.457 | -2.75 | -1.431 | 0.25 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
@@ -881,9 +912,9 @@ A missed row is marked, and each miss stands in `signoff/pending` with its cause
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 | clock_gate_start (ns) | ≤ 3 | 0.8295 | 0.4755 | 0.479 | 0.7599 | 2.171 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | **25.85** (missed) | 0.3333 | 0.3274 | **11.99** (missed) | -24.85 |
+| pump_settling (%) | ≤ 1 | **26.16** (missed) | 0.1064 | 0.1562 | **12.17** (missed) | -25.16 |
 | pump_current (%) | ≤ 15 | **24.2** (missed) | **43.24** (missed) | **46.18** (missed) | **26.21** (missed) | -31.18 |
-| pump_gain_window (%) | ≤ 10 | 4.83 | 6.576 | 5.757 | 6.236 | 3.424 |
+| pump_gain_window (%) | ≤ 10 | 5.252 | 6.556 | 5.83 | 7.404 | 2.596 |
 | pump_reference_ratio (%) | ≤ 5 | 0.5616 | 3.759 | **10.96** (missed) | 0.4062 | -5.96 |
 | pump_temperature_law (%) | ≤ 10 | 0.4546 | 1.798 | 0.724 | 2.577 | 7.423 |
 | bias_sigma (%) | ≤ 5 | 1.68 | 1.172 | 0.957 | 2.013 | 2.987 |
@@ -893,12 +924,12 @@ A missed row is marked, and each miss stands in `signoff/pending` with its cause
 | ring_enable_hold (mV) | ≤ 30 | 18.61 | 13.65 | 18.07 | 17.08 | 11.39 |
 | ring_gain_flatness (%) | ≤ 30 | 5.186 | 3.612 | 6.671 | 9.08 | 20.92 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
-| model_gain_phase_margin (deg) | ≥ 45 | 57.6 | 57.1 | 56.34 | 58.22 | 11.34 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 | 5.453 | 6.551 | 5.876 | 5.269 | 3.269 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 | 6.564 | 7.583 | 6.714 | 6.142 | 4.417 |
-| bandwidth_min_spread (MHz) | ≥ 2 | 4.619 | 5.624 | 5.073 | 4.462 | 2.462 |
-| bandwidth_max_spread (MHz) | ≤ 12 | 7.514 | 8.748 | 7.712 | 7.048 | 3.252 |
-| phase_margin_spread (deg) | ≥ 45 | 56.04 | 55.96 | 54.89 | 56.83 | 9.89 |
+| model_gain_phase_margin (deg) | ≥ 45 | 57.62 | 57.1 | 56.34 | 58.24 | 11.34 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 | 5.443 | 6.555 | 5.877 | 5.256 | 3.256 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 | 6.553 | 7.589 | 6.716 | 6.127 | 4.411 |
+| bandwidth_min_spread (MHz) | ≥ 2 | 4.61 | 5.627 | 5.074 | 4.451 | 2.451 |
+| bandwidth_max_spread (MHz) | ≤ 12 | 7.501 | 8.755 | 7.713 | 7.032 | 3.245 |
+| phase_margin_spread (deg) | ≥ 45 | 56.07 | 55.96 | 54.89 | 56.86 | 9.89 |
 | sampler_undecided (count) | ≤ 0 | 0 | 0 | 0 | 0 | 0 |
 
 Every block works at every crossing. The pump reference follows its temperature law over a
@@ -908,13 +939,10 @@ as the loop needs, and misses by 24% to 46% (pump_current). The pump's self-casc
 its own reference within 3.8% at ff, 125 °C and 0.665 V (9.4% before), and within 10.96% at ss
 with R and C -20% (24.3% before), where iref is 14.2 µA and code 30 asks 53 µA with Vc = 0.45 V.
 Where the bias cell starts slowest (ss at -40 °C, and ff with R and C +20%) iref arrives about
-2 ns after en and the sink is still 25.9% and 12.0% off its final current 4 ns after en
-(pump_settling; 21.4% and 9.9% before). The static offset at ff with the passives at +20%
-reaches 11.02 ps, one seed of ten, where the pump current at code 18 is 17 µA: drawing that
-seed's mismatch on one cell at a time at Vc = 0.30 V (hand runs of the bench's charge deck, no
-make target) gives +2.6 ps with none, +4.9 ps from the
-pump (+2.1 ps from its source pair) and +1.7 ps from the dump buffer (10.6 ps before the pump
-change, 13.84 ps before the reference followed its law).
+2 ns after en and the sink is still 26.2% and 12.2% off its final current 4 ns after en
+(pump_settling). The static offset stays within +8.87 and -7.71 ps at every crossing; its largest
+figure, at ff with the passives at +20%, is one seed of ten where the pump current at code 18 is
+17 µA, and the pump's source pairs carry most of it (see Static offset).
 
 ## Sampler
 
@@ -981,7 +1009,7 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
 |---|---|---|
 | pfd | 78 | Tri-state NAND PFD, devices three times the logic minimum for matching, two-inverter reset delay |
 | charge_pump | 86 | Current steering; each source a self-cascode pair (128-fin rvt at the supply, 128-fin slvt below it); binary DAC with slvt cascodes and NMOS bit switches; replica leg and 5 µA error amplifier with a pre-biased output, its midpoint held at Vc while disabled |
-| cp_buffer | 10 | Unity-gain buffer holding dump at Vc |
+| cp_buffer | 10 | Unity-gain buffer holding dump at Vc: 512-fin slvt input pair and 128-fin load mirror at 40 µA, 30 µA class-A output, Miller compensation |
 | loop_filter | 8 | R1 = 2.7 kΩ, C1 = 60 pF, C2 = 4 pF, transmission-gate preset switches |
 | ring_vco | 83, 200 kΩ, 32 pF | Three slvt inverters on a virtual rail, temperature-compensated fixed header with a filtered gate and a preset bypass, V-to-I tuned header at eight times the first cut's current, 4-bit MOS band bank (1, 2, 4 and 9 Cu), tapered footer driver |
 | output_buffer | 45 | AC-coupled, self-biased restoring buffer with an enable, and a clk_out gate sampled on the falling clock edge |
@@ -1034,7 +1062,7 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
   clock. On two cores, at two at a time, it would take about the CPU sum over two, some 95
   minutes, within the 120 allowed; that has not been run.
 - The logic maps to 7,315 cells after synthesis against the 6,000 planned (see Layout).
-- At the crossings the pump current, its settling, its ratio to its own reference and one static
-  offset miss their rows (see Crossings).
+- At the crossings the pump current, its settling and its ratio to its own reference miss their
+  rows (see Crossings).
 - The crossings run the block benches and the model's gain mode only: the ring's drift and the
   thermal rows, which the model bench gives, are not yet run with the passives at the other end.
