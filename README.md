@@ -29,7 +29,7 @@ sequence, the model and every result with its margin at each corner.
 ## Results
 
 Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
-2c5148b. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+b47f667. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -42,30 +42,34 @@ at twice the wire load and at the crossings of the ranges as well.
 | range_low (GHz) | at most 2.5 | 1.907 | 1.831 | 2.011 | ring, schematic |
 | range_high (GHz) | at least 4.5 | 5.448 | 4.679 | 6.420 | ring, schematic |
 | band_overlap (%) | at least 10 | 36.1 | 30.5 | 37.1 | ring, schematic |
-| static offset, seeds and nominal, over Vc = 0.25 to 0.45 V (ps) | ±10 | +5.76 / −5.07 | +4.66 / −7.08 | +6.45 / −2.98 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
+| static offset, seeds and nominal, over Vc = 0.25 to 0.45 V (ps) | ±10 | +5.24 / −4.64 | +4.23 / −6.63 | +6.03 / −2.65 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
+| static offset, one fixed draw at ss, -40 °C, code 15, over Vc = 0.25 to 0.45 V (ps) | ±10 (project row) | | −4.03 to −8.99 | | pfd_cp, settled cycles, schematic |
 | pump_current (%) | at most 15 | 0.59 | 9.66 | 13.62 | pump, schematic |
-| reference_spur (dBc) | at most -35 at ss | | -105.6 | | spur, schematic with the ring's measured gain |
-| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.31 | noise, estimate |
-| bandwidth (MHz) | 2 to 12 | 5.94 to 6.85 | 5.20 to 6.09 | 6.49 to 7.61 | model |
+| reference_spur (dBc) | at most -35 at ss | | -105.5 | | spur, schematic with the ring's measured gain |
+| jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.30 | noise, estimate |
+| bandwidth (MHz) | 2 to 12 | 5.95 to 6.86 | 5.21 to 6.09 | 6.49 to 7.61 | model |
 | phase_margin (°) | at least 45 | 58.9 | 58.3 | 57.0 | model |
 | lock_window, least Vc margin (mV) | at least 0 | 77.1 | 29.3 | 56.9 | model |
 | hop_settling (µs) | at most 4 | 2.45 | 2.76 | 2.24 | model |
 | hop_locked, HOP write to LOCKED (µs) | at most 4 | 3.13 | 2.87 | 3.13 | model, project row |
-| thermal_phase_error (ps) | at most 20 | 3.84 | 4.36 | 5.19 | model, pump and vmid over the ramp |
-| frac_spur_worst, F = 1/1024, 1/64, 0.2, 0.5, 1023/1024 (dBc) | at most -40 (project row) | -42.08 | -42.90 | **-38.98** (missed, open) | model |
-| lms_error (codes) | at most 2 (project row) | 0.80 | 1.09 | 1.54 | model |
+| thermal_phase_error (ps) | at most 20 | 3.84 | 4.36 | 5.40 | model, pump and vmid over the ramp |
+| frac_spur_worst, F = 1/1024, 1/64, 0.2, 0.5, 1023/1024 (dBc) | at most -40 (project row) | -40.55 | -42.90 | **-38.98** (missed, open) | model |
+| lms_error (codes) | at most 2 (project row) | 1.40 | 1.09 | 1.55 | model |
 | offset_error (trim steps) | at most 1 (project row) | 1.00 | 0.23 | 0.12 | model |
-| power (mW) | at most 32 | 2.74 | | | power, schematic |
+| power (mW) | at most 32 | 2.77 | | | power, schematic |
 | sampler offset, seeds (ps) | ±3 | +1.39 / −1.93 | +2.27 / −2.30 | +0.70 / −1.62 | sampler, schematic |
-| lock (ps) | at most 20 | 6.99 | 8.69 | 6.87 | loop, schematic |
-| model_agreement (% of the step) | at most 20 | 2.7 | 2.5 | 5.2 | loop, model against schematic |
+| lock (ps) | at most 20 | 7.18 | 8.78 | 6.88 | loop, schematic |
+| model_agreement (% of the step) | at most 20 | 2.4 | 2.4 | 5.1 | loop, model against schematic |
 | logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.044 / 0.055 slow, 0.473 / 0.019 fast | | | flow, extracted layout, 0 route violations |
 
-The sign-off on 2c5148b ended SIGNOFF OPEN: two rows miss and stand on the open list
+The sign-off on b47f667 ended SIGNOFF OPEN: two rows miss and stand on the open list
 (frac_spur_worst at ff and loop_start_hold at every corner), and 10 of 10 planted faults were
-caught. It took 188.5 bench CPU minutes over 59 bench runs, faults and the logic's flow included,
-against a budget of 200, with four benches at a time on eight cores, and the whole CI run took 49
-minutes on the clock. `make
+caught. It took 451.8 bench CPU minutes over 59 bench runs, faults and the logic's flow included,
+with four benches at a time on eight cores, and the whole CI run took 116 minutes on the clock,
+on a host where benches that b47f667 does not change ran 2.4 times their CPU of the run on
+2c5148b (flow 38.59 against 15.82; divider 12.28 against 4.00 at tt, and 9.78 alone). On the
+host of that run the sign-off took 188.5 CPU minutes against a budget of 200, and 49 minutes on
+the clock. `make
 signoff` runs a bench for every two cores, at least two and at most four at a time (`make signoff
 JOBS=2` to choose). A bench's CPU time grows with the benches beside it, so a run of four at a
 time prints CPU minutes a quarter to a half above those of a two-core machine. The rows still open

@@ -387,13 +387,13 @@ at the DTC's measured steps per VCO period (the floor, printed with no row):
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| frac_spur_worst (dBc), worst over the five | ≤ -40 | -42.08 (0.2) | -42.90 (1/64) | -38.98 (1/64) |
-| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 0.80 (1023/1024) | 1.09 (1023/1024) | 1.54 (0.5) |
+| frac_spur_worst (dBc), worst over the five | ≤ -40 | -40.55 (1/64) | -42.90 (1/64) | -38.98 (1/64) |
+| lms_error (codes), worst \|G - steps per period\| | ≤ 2 | 1.40 (1/64) | 1.09 (1023/1024) | 1.55 (0.5) |
 | frac_spur_floor (dBc), G fixed | | -39.56 (1/1024) | -38.23 (1/1024) | -39.61 (1023/1024) |
 | CAL_FAIL over the five | low | low | low | low |
-| fraction runs (CPU minutes) | | 0.11 | 0.11 | 0.11 |
+| fraction runs (CPU minutes) | | 0.26 | 0.26 | 0.31 |
 
-The figures are from the model bench in the clean-clone sign-off run on commit 2c5148b (model,
+The figures are from the model bench in the clean-clone sign-off run on commit b47f667 (model,
 with the DTC loaded by the sampler; `make sim BENCH=model CORNER=ff` gives one corner).
 frac_spur_worst misses at ff, at F = 1/64, where G settles at 125 against 126.16 steps per VCO
 period; it is on the open list. Near an integer G settles where the delay of codes 0 to G spans
@@ -417,7 +417,7 @@ figure is reported. The PFD and pump bench adds one fixed draw at ss, -40 °C (s
 ## Results
 
 Every figure in the table below comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit 2c5148b. The block and loop rows are from the schematic in ngspice with the
+`.ci/run` on commit b47f667. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
@@ -441,25 +441,25 @@ Vc at every corner (row lock_window).
 | band_overlap (%) | ≥ 10 | 36.05 | 30.49 | 37.05 | 20.49 |
 | dtc_range (ps) | ≥ 440 | 484.8 | 499.8 | 504.9 | 44.8 |
 | divider_ratios (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| static_offset_max (ps) | ≤ 10 | 5.756 | 4.659 | 6.448 | 3.552 |
-| static_offset_min (ps) | ≥ -10 | -5.068 | -7.079 | -2.984 | 2.921 |
-| pump_gain_linearity (%) | ≤ 10 | 6.36 | 5.235 | 6.953 | 3.047 |
-| reference_spur (dBc) | ≤ -35 |  | -105.6 |  | 70.6 |
-| bandwidth_min (MHz) | ≥ 2 | 5.943 | 5.203 | 6.487 | 3.203 |
-| bandwidth_max (MHz) | ≤ 12 | 6.851 | 6.086 | 7.606 | 4.394 |
+| static_offset_max (ps) | ≤ 10 | 5.238 | 4.227 | 6.028 | 3.972 |
+| static_offset_min (ps) | ≥ -10 | -4.644 | -6.625 | -2.647 | 3.375 |
+| pump_gain_linearity (%) | ≤ 10 | 5.491 | 5.282 | 6.687 | 3.313 |
+| reference_spur (dBc) | ≤ -35 |  | -105.5 |  | 70.5 |
+| bandwidth_min (MHz) | ≥ 2 | 5.947 | 5.206 | 6.487 | 3.206 |
+| bandwidth_max (MHz) | ≤ 12 | 6.855 | 6.089 | 7.606 | 4.394 |
 | phase_margin (deg) | ≥ 45 | 58.88 | 58.29 | 57.04 | 12.04 |
 | lock_window (mV) | ≥ 0 | 77.08 | 29.33 | 56.94 | 29.33 |
 | hop_settling (us) | ≤ 4 | 2.448 | 2.76 | 2.24 | 1.24 |
-| thermal_phase_error (ps) | ≤ 20 | 3.839 | 4.361 | 5.185 | 14.82 |
+| thermal_phase_error (ps) | ≤ 20 | 3.837 | 4.363 | 5.402 | 14.6 |
 | thermal_cycle_slips (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | thermal_band_changes (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | jitter (ps) | ≤ 5 |  | 3.193 |  | 1.807 |
 | jitter_stretch (ps), stretch | ≤ 4 |  | 3.193 |  | 0.807 |
-| fractional_spur_stretch (dBc), stretch | ≤ -40 | -42.08 | -53.79 | -47.42 | 2.08 |
-| power (mW) | ≤ 32 | 2.744 |  |  | 29.26 |
-| lock_typical (ps) | ≤ 20 | 6.992 |  |  | 13.01 |
-| lock (ps) | ≤ 20 | 6.992 | 8.692 | 6.865 | 11.31 |
-| model_agreement (%) | ≤ 20 | 2.737 | 2.501 | 5.236 | 14.76 |
+| fractional_spur_stretch (dBc), stretch | ≤ -40 | -42.08 | -53.8 | -47.44 | 2.08 |
+| power (mW) | ≤ 32 | 2.767 |  |  | 29.23 |
+| lock_typical (ps) | ≤ 20 | 7.177 |  |  | 12.82 |
+| lock (ps) | ≤ 20 | 7.177 | 8.777 | 6.883 | 11.22 |
+| model_agreement (%) | ≤ 20 | 2.444 | 2.383 | 5.077 | 14.92 |
 | sampler_offset_max (ps) | ≤ 3 | 1.392 | 2.27 | 0.703 | 0.73 |
 | sampler_offset_min (ps) | ≥ -3 | -1.933 | -2.302 | -1.622 | 0.698 |
 | logic_bench (count) | ≤ 0 | 0 |  |  | 0 |
@@ -469,12 +469,14 @@ Vc at every corner (row lock_window).
 | flow_setup_fast (ns) | ≥ 0 | 0.4728 |  |  | 0.4728 |
 | flow_hold_fast (ns) | ≥ 0 | 0.0185 |  |  | 0.0185 |
 | flow_route (count) | ≤ 0 | 0 |  |  | 0 |
+| static_offset_case_max (ps) | ≤ 10 |  | -4.032 |  | 14.03 |
+| static_offset_case_min (ps) | ≥ -10 |  | -8.993 |  | 1.007 |
 | flow_early_setup_slow (ns) | ≥ 0 | 0.01565 |  |  | 0.01565 |
 | flow_early_hold_slow (ns) | ≥ 0 | 0.03265 |  |  | 0.03265 |
 | flow_early_setup_fast (ns) | ≥ 0 | 0.4283 |  |  | 0.4283 |
 | flow_early_hold_fast (ns) | ≥ 0 | 0.02071 |  |  | 0.02071 |
-| jitter_typical (ps) | ≤ 5 | 2.597 |  |  | 2.403 |
-| jitter_fast (ps) | ≤ 5 |  |  | 2.305 | 2.695 |
+| jitter_typical (ps) | ≤ 5 | 2.596 |  |  | 2.404 |
+| jitter_fast (ps) | ≤ 5 |  |  | 2.303 | 2.697 |
 | dtc_update_edges (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_runts (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_disable (count) | ≤ 0 | 0 | 0 | 0 | 0 |
@@ -482,9 +484,9 @@ Vc at every corner (row lock_window).
 | clock_gate_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | clock_gate_start (ns) | ≤ 3 | 0.5215 | 0.8345 | 0.4107 | 2.165 |
 | clock_gate_action (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| pump_settling (%) | ≤ 1 | 0.2602 | 0.3335 | 0.1051 | 0.6665 |
+| pump_settling (%) | ≤ 1 | 0.1227 | 0.1708 | 0.1038 | 0.8292 |
 | pump_current (%) | ≤ 15 | 0.5869 | 9.661 | 13.62 | 1.38 |
-| pump_gain_window (%) | ≤ 10 | 5.756 | 5.245 | 5.735 | 4.244 |
+| pump_gain_window (%) | ≤ 10 | 5.88 | 5.054 | 6.152 | 3.848 |
 | pump_reference_ratio (%) | ≤ 5 | 0.5181 | 4.157 | 0.3056 | 0.843 |
 | pump_temperature_law (%) | ≤ 10 | 0.009911 | 0.2549 | 0.365 | 9.635 |
 | bias_sigma (%) | ≤ 5 | 1.435 | 1.095 | 1.792 | 3.208 |
@@ -495,33 +497,33 @@ Vc at every corner (row lock_window).
 | ring_gain_flatness (%) | ≤ 30 | 9.34 | 5.847 | 10.68 | 19.32 |
 | divider_top (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 | model_gain_phase_margin (deg) | ≥ 45 |  | 58.29 |  | 13.29 |
-| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.205 |  | 3.205 |
-| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.089 |  | 5.911 |
-| bandwidth_min_spread (MHz) | ≥ 2 | 5.043 | 4.408 | 5.57 | 2.408 |
-| bandwidth_max_spread (MHz) | ≤ 12 | 7.918 | 6.989 | 8.772 | 3.228 |
-| phase_margin_spread (deg) | ≥ 45 | 58.12 | 56.93 | 55.87 | 10.87 |
-| frac_spur_worst (dBc) | ≤ -40 | -42.08 | -42.9 | -38.98 | -1.02 |
-| lms_error (codes) | ≤ 2 | 0.7958 | 1.094 | 1.544 | 0.456 |
+| model_gain_bandwidth_min (MHz) | ≥ 2 |  | 5.207 |  | 3.207 |
+| model_gain_bandwidth_max (MHz) | ≤ 12 |  | 6.091 |  | 5.909 |
+| bandwidth_min_spread (MHz) | ≥ 2 | 5.046 | 4.41 | 5.578 | 2.41 |
+| bandwidth_max_spread (MHz) | ≤ 12 | 7.922 | 6.991 | 8.787 | 3.213 |
+| phase_margin_spread (deg) | ≥ 45 | 58.12 | 56.93 | 55.88 | 10.88 |
+| frac_spur_worst (dBc) | ≤ -40 | -40.55 | -42.9 | -38.98 | -1.02 |
+| lms_error (codes) | ≤ 2 | 1.395 | 1.094 | 1.545 | 0.455 |
 | hop_locked (us) | ≤ 4 | 3.128 | 2.872 | 3.128 | 0.872 |
-| hop_locked_frequency (ppm) | ≤ 100 | 0.1793 | 51.54 | 0.01133 | 48.46 |
+| hop_locked_frequency (ppm) | ≤ 100 | 0.1831 | 51.54 | 0.012 | 48.46 |
 | offset_error (steps) | ≤ 1 | 1 | 0.2322 | 0.1228 | 0 |
 | ring_drift (%/C) | ≤ 0.1 | 0.02747 | 0.0403 | 0.03274 | 0.0597 |
 | ring_gain_spread (%) | ≤ 30 | 9.34 | 5.847 | 10.68 | 19.32 |
 | lock_count (count) | ≤ 0 | 0 | 0 | 0 | 0 |
-| lock_drift (ps) | ≤ 4 | 0.2542 | 2.299 | 1.762 | 1.701 |
-| loop_step_start (ps) | ≤ 3 | 0.02248 | 0.005783 | 0.01142 | 2.978 |
+| lock_drift (ps) | ≤ 4 | 0.3741 | 2.271 | 1.769 | 1.729 |
+| loop_step_start (ps) | ≤ 3 | 0.01046 | 0.006213 | 0.02351 | 2.976 |
 | loop_pump_answer (cycles) | ≤ 2 | 1 | 1 | 1 | 1 |
-| loop_start_frequency (ppm) | ≤ 20 | 12.95 | 6.686 | 11.32 | 7.05 |
-| loop_start_hold (uV) | ≤ 5 | 67.56 | 63.29 | 81.49 | -76.49 |
-| loop_start_skew (ps) | ≤ 0.5 | 0.147 | 0.135 | 0.2802 | 0.2198 |
+| loop_start_frequency (ppm) | ≤ 20 | 12.12 | 8.016 | 12.31 | 7.69 |
+| loop_start_hold (uV) | ≤ 5 | 68.03 | 63.02 | 80.83 | -75.83 |
+| loop_start_skew (ps) | ≤ 0.5 | 0.138 | 0.1359 | 0.2718 | 0.2282 |
 | sampler_undecided (count) | ≤ 0 | 0 | 0 | 0 | 0 |
 
 Figure of merit (estimate, from the jitter estimate and the power bench's figure at tt, which the
 specification sets at tt alone):
 
-- figure of merit at tt: -227.3 dB from the jitter estimate at tt, 2.597 ps, and the power at tt, 2.744 mW
-- figure of merit at ss: -225.5 dB from the jitter estimate at ss, 3.193 ps, and the power at tt, 2.744 mW
-- figure of merit at ff: -228.4 dB from the jitter estimate at ff, 2.305 ps, and the power at tt, 2.744 mW
+- figure of merit at tt: -227.3 dB from the jitter estimate at tt, 2.596 ps, and the power at tt, 2.767 mW
+- figure of merit at ss: -225.5 dB from the jitter estimate at ss, 3.193 ps, and the power at tt, 2.767 mW
+- figure of merit at ff: -228.3 dB from the jitter estimate at ff, 2.303 ps, and the power at tt, 2.767 mW
 
 ### Static offset
 
@@ -597,15 +599,15 @@ band 0, Vc 0.346 V, Kvco 6.81 GHz/V, pump code 15 at 17.80 µA, bandwidth 5.82 M
 
 | Source (ps rms, estimate) | tt | ss | ff | Plan's budget |
 |---|---|---|---|---|
-| Ring, with its references and tuning path | 2.244 | 2.806 | 2.023 | 1.0 |
-| R1 | 1.272 | 1.483 | 1.070 | 1.4 |
+| Ring, with its references and tuning path | 2.244 | 2.806 | 2.022 | 1.0 |
+| R1 | 1.272 | 1.482 | 1.069 | 1.4 |
 | Pump, with its bias, drivers and preset switches | 0.215 | 0.257 | 0.178 | 0.6 |
-| Dump buffer | 0.001 | 0.001 | 0.001 | |
+| Dump buffer | 0.004 | 0.004 | 0.003 | |
 | DTC device noise | 0.138 | 0.189 | 0.118 | 0.5 |
 | DTC quantization | 0.148 | 0.139 | 0.165 | 0.2 |
-| Total (rows jitter_typical, jitter, jitter_fast; at most 5) | 2.597 | 3.193 | 2.305 | 2.0 |
+| Total (rows jitter_typical, jitter, jitter_fast; at most 5) | 2.596 | 3.193 | 2.303 | 2.0 |
 
-The figures come from the sign-off run of the clean-clone run on commit d8d7b0e (schematic
+The figures come from the sign-off run of the clean-clone run on commit b47f667 (schematic
 sensitivities and device noise, model loop); you get one corner with `make sim BENCH=noise
 CORNER=ss`. The specification sets the jitter row at ss only; tt and ff are project rows. At ss
 the estimate fell from 10.32 ps to 3.091 ps, and the ring's part from 10.22 to 2.723 ps
@@ -669,12 +671,14 @@ DTC codes follow the transistors' codes, so that the fractional pattern falls on
 
 | Corner | Band | Code | Vc at the lock point (V) | Kvco (GHz/V) | Icp (µA) | G | Start (ppm) | Vc hold (µV) | Cycle-1 skew (ps) | Lock (ps) | Miscounts | Drift (ps) | Model error (% of step) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | 17 | 0.3589 | -7.88 | 21.25 | 130 | 8.94 | 59.9 | 0.152 | 6.92 | 0 | 0.07 | 2.71 | 17.46 |
-| ss | 0 | 15 | 0.3464 | -6.87 | 17.87 | 126 | 6.62 | 62.9 | 0.143 | 8.53 | 0 | 2.20 | 3.07 | 17.18 |
-| ff | 4 | 18 | 0.3698 | -8.61 | 25.51 | 125 | 8.59 | 81.0 | 0.274 | 6.80 | 0 | 1.81 | 5.35 | 32.48 |
+| tt | 2 | 17 | 0.3589 | -7.88 | 21.25 | 130 | 12.12 | 68.0 | 0.138 | 7.18 | 0 | 0.37 | 2.44 | 40.92 |
+| ss | 0 | 15 | 0.3464 | -6.87 | 17.87 | 126 | 8.02 | 63.0 | 0.136 | 8.78 | 0 | 2.27 | 2.38 | 39.10 |
+| ff | 4 | 18 | 0.3698 | -8.61 | 25.51 | 125 | 12.31 | 80.8 | 0.272 | 6.88 | 0 | 1.77 | 5.08 | 71.95 |
 
-The figures are those of the clean-clone run on commit d8d7b0e (schematic against model), with
-four benches at a time on eight cores. Before the settled start, the IP's own band and code and the clock loads,
+The figures are those of the clean-clone run on commit b47f667 (schematic against model), with
+four benches at a time on eight cores, on a host where the benches that this commit did not change
+ran 2.4 times their CPU minutes of the run on commit 2c5148b (15.96, 15.10 and 28.82 for this
+bench there). Before the settled start, the IP's own band and code and the clock loads,
 the clean-clone run on commit c264586 gave a model error of 9.9, 7.6 and 9.1% of the step at tt,
 ss and ff.
 
@@ -1060,7 +1064,11 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
   188.5 CPU minutes over 59 bench runs in that run, faults and the logic's flow included, within
   the budget of 200, with four benches at a time on eight cores; the CI run took 49 minutes on the
   clock. On two cores, at two at a time, it would take about the CPU sum over two, some 95
-  minutes, within the 120 allowed; that has not been run.
+  minutes, within the 120 allowed; that has not been run. The clean-clone run on commit b47f667
+  took 451.8 CPU minutes and 116 minutes on the clock, on a host where the benches that the commit
+  did not change ran 2.4 times their CPU minutes of the run on 2c5148b (flow 38.59 against 15.82,
+  divider at tt 12.28 against 4.00); its only added bench work is the fixed offset case, five runs
+  of the pfd_cp bench at ss.
 - The logic maps to 7,315 cells after synthesis against the 6,000 planned (see Layout).
 - At the crossings the pump current, its settling and its ratio to its own reference miss their
   rows (see Crossings).
