@@ -535,7 +535,8 @@ Each of their trial skews takes one cycle after a warm-up edge, which leaves abo
 error (open item review_51).
 
 At the ss corner it also runs one fixed draw at -40 °C, keeping the corner's process, supply and
-passives, at pump code 15, the lowest that the pump law gives from 2.5 to 4.5 GHz there. The k-th
+passives, at pump code 15, the lowest that the pump law gives from 2.5 to 4.5 GHz there (model_gain
+bench at ss, -40 °C, on commit be4781b). The k-th
 of pfd, charge_pump, cp_buffer and bias draws one normal a device, in netlist order, from
 `numpy.random.default_rng(1000 + k)`. Each trial skew is held four reference cycles and the
 offset is solved on the mean charge of the last three (rows static_offset_case_max and
@@ -545,7 +546,8 @@ static_offset_case_min).
 |---|---|---|---|---|---|
 | Fixed case at ss, -40 °C, code 15 (ps) | -4.03 | -5.10 | -6.40 | -7.80 | -8.99 |
 
-Bench at ss on commit 0fee07e, schematic (`make sim BENCH=pfd_cp CORNER=ss`). Most of the spread
+Bench at ss on commit 0fee07e and in the clean-clone run on b47f667, schematic (`make sim
+BENCH=pfd_cp CORNER=ss`). Most of the spread
 comes from the pump's source pairs, which run in weak inversion for headroom: at ss, -40 °C, Vc =
 0.45 V and code 15, σ of (source - sink) / Icp is 11.8%, 3.9 ps over the 33 ps reset overlap,
 while σ of dump less vc is 3.1 mV, about 0.5 ps (dc runs of the pump and the dump buffer, one
