@@ -10,7 +10,7 @@ Ntail tail pbias vdd vdd pmos_rvt nfin=64 l=40n $ 40 uA tail, eight times the di
 * input stage
 * Scale the input pair, load mirror and tail together by eight: each device keeps its current
 * density, and so its headroom from Vc = 0.25 V at 125 C to 0.45 V at -40 C, while dump's offset
-* from vc falls with the area, sigma 3.1 mV against 8.7 mV unscaled (dc runs at ss, -40 C).
+* from vc falls with the area, sigma 3.1 mV against 8.7 mV unscaled (hand dc runs at ss, -40 C).
 * A long load mirror in strong inversion took the input pair out of saturation at 125 C.
 Nin_dump first_load dump tail vdd pmos_slvt nfin=512 l=40n $ PMOS input, tail fits above 0.45 V, sigma Vth 1.0 mV
 Nin_vc first vc tail vdd pmos_slvt nfin=512 l=40n $ PMOS input, tail fits above 0.45 V, sigma Vth 1.0 mV

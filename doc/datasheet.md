@@ -550,8 +550,9 @@ Bench at ss on commit 0fee07e and in the clean-clone run on b47f667, schematic (
 BENCH=pfd_cp CORNER=ss`). Most of the spread
 comes from the pump's source pairs, which run in weak inversion for headroom: at ss, -40 °C, Vc =
 0.45 V and code 15, σ of (source - sink) / Icp is 11.8%, 3.9 ps over the 33 ps reset overlap,
-while σ of dump less vc is 3.1 mV, about 0.5 ps (dc runs of the pump and the dump buffer, one
-device at a time). The fixed case keeps 1.0 ps of margin.
+while σ of dump less vc is 3.1 mV, about 0.5 ps (hand dc runs of the pump on commit 3d0658e and of
+the dump buffer on 0fee07e, one device at a time, schematic; no make target). The fixed case keeps
+1.0 ps of margin.
 
 ### Reference spur
 
