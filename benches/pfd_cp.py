@@ -42,14 +42,18 @@ GAIN_RELTOL = 1e-3
 SEARCH_STEP = "100p"
 GAIN_STEP = "50p"
 RETRIES = ((1.5e-3, "100p"), (1e-3, "100p"), (1e-3, "50p"), (5e-4, "30p"))
-# Fixed mismatch case: ss process and supply at -40 C, where the source pairs' weak inversion
-# turns their threshold offsets into the largest current mismatch
-CASE_CORNER = "ss"
-CASE_TEMPERATURE = -40.0
-# Lowest code that the pump law gives from 2.5 to 4.5 GHz at ss, -40 C
-CASE_CODE = 15
-# Cell k of MISMATCH_CELLS draws from numpy.random.default_rng(CASE_SEED + k)
-CASE_SEED = 1000
+# Fixed mismatch cases, one at the ss and one at the ff corner
+# At ss the corner's process, supply and passives at -40 C, where the source pairs' weak
+# inversion turns their threshold offsets into the largest current mismatch; at ff the corner's
+# process, supply and -40 C with every resistor and capacitor at +20%, where the reference and
+# so the pump's current are lowest. Each runs at the lowest code that the pump law gives from
+# 2.5 to 4.5 GHz there (model_gain bench at the case).
+CASES = {
+    "ss": {"label": "ss at -40 C", "temperature": -40.0, "params": {}, "code": 15, "seed": 1000,
+           "per_cell": True, "figure": "case_offset"},
+    "ff": {"label": "ff with R and C +20%", "temperature": None, "params": {"rscale": 1.2, "cscale": 1.2},
+           "code": 13, "seed": 2, "per_cell": False, "figure": "passives_offset"},
+}
 # Hold each trial skew four cycles and solve on the mean of the last three
 # The first cycle after the warm-up edge or a skew change carries about 0.1 ps more.
 CASE_HOLD = 4
@@ -303,18 +307,19 @@ def reset_width(wave, edge):
 
 
 class Bench:
-    """Runs of the charge deck at one corner, at its own temperature or at another with its
-    process and supply kept.
+    """Runs of the charge deck at one corner, at its own temperature and passives or at others
+    with its process and supply kept.
 
     Each run holds a trial skew for hold cycles and takes the mean charge of the last tail of
     them; draws names extra mismatch netlists beside the seeds'.
     """
 
-    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK, temperature=None, code=CODE,
+    def __init__(self, env, name="pfd_cp", seeds=SEEDS, deck=DECK, temperature=None, passives=None, code=CODE,
                  hold=1, tail=1, reltol=SEARCH_RELTOL, step=SEARCH_STEP, draws=None):
         self.env = env
         self.deck = deck
         self.temperature = temperature
+        self.passives = dict(passives or {})
         self.code = code
         self.hold = hold
         self.tail = tail
@@ -331,10 +336,12 @@ class Bench:
         self.netlists.update(draws or {})
 
     def folder(self, name):
-        """A fresh run folder, its header at the bench's temperature."""
+        """A fresh run folder, its header at the bench's temperature and passives."""
         folder = spice.folder(self.base, name)
         if self.temperature is not None:
             spice.header_at(folder, self.temperature)
+        if self.passives:
+            spice.header_with(folder, self.passives)
         return folder
 
     def nodeset(self):
@@ -343,7 +350,8 @@ class Bench:
         Every run starts its operating point from them, which spares the gmin stepping that
         took most of a second a run.
         """
-        key = (self.env["header"], self.env["netlist"], str(self.deck), self.temperature, self.code)
+        key = (self.env["header"], self.env["netlist"], str(self.deck), self.temperature,
+               tuple(sorted(self.passives.items())), self.code)
         with NODESETS_LOCK:
             if key not in NODESETS:
                 folder = self.folder("operating")
@@ -467,24 +475,28 @@ class Bench:
         return error, current, width
 
 
-def case_bench(env):
-    """The fixed mismatch case: the corner's process, supply and passives at CASE_TEMPERATURE,
-    pump code CASE_CODE, one draw of every cell, solved on settled cycles."""
-    draw = mismatch_netlist(Path(env["netlist"]).read_text(), CASE_SEED, per_cell=True)
-    return Bench(env, name="pfd_cp_case", seeds=(), temperature=CASE_TEMPERATURE, code=CASE_CODE,
-                 hold=CASE_HOLD, tail=CASE_TAIL, reltol=CASE_RELTOL, step=CASE_STEP, draws={"case": draw})
+def case_bench(env, case):
+    """A fixed mismatch case: the corner's process and supply at the case's temperature and
+    passives, the case's pump code and draw, solved on settled cycles."""
+    text = Path(env["netlist"]).read_text()
+    draw = mismatch_netlist(text, case["seed"], per_cell=case["per_cell"])
+    return Bench(env, name="pfd_cp_case", seeds=(), temperature=case["temperature"], passives=case["params"],
+                 code=case["code"], hold=CASE_HOLD, tail=CASE_TAIL, reltol=CASE_RELTOL, step=CASE_STEP,
+                 draws={"case": draw})
 
 
 def body():
     """Offsets over Vc and seeds, then gain, current and reset about the nominal lock point; at
-    the ss corner, the fixed mismatch case as well."""
+    a corner with a fixed mismatch case, that case as well."""
     env = spice.corner()
     bench = Bench(env)
     say(f"corner {bench.env['corner']}: code {CODE}, Vc {VC_POINTS[0]} to {VC_POINTS[-1]} V, "
         f"{len(SEEDS)} seeds")
-    case = case_bench(env) if env["corner"] == CASE_CORNER else None
+    fixed = CASES.get(env["corner"])
+    case = case_bench(env, fixed) if fixed else None
     if case:
-        say(f"fixed case: {CASE_TEMPERATURE:g} C, code {CASE_CODE}, draws from seed {CASE_SEED} a cell, "
+        draw = "a cell" if fixed["per_cell"] else "over every cell, as the bench's seed"
+        say(f"fixed case: {fixed['label']}, code {fixed['code']}, draws from seed {fixed['seed']} {draw}, "
             f"skews held {CASE_HOLD} cycles")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         case_sweep = pool.submit(case.sweep, "case") if case else None
@@ -499,8 +511,8 @@ def body():
     figure("icp_ua", gains[middle][1] * 1e6)
     figure("reset_ps", gains[middle][2] * 1e12)
     if case:
-        figure("case_offset_max_ps", measure.worst(case_offsets, "max") * 1e12)
-        figure("case_offset_min_ps", measure.worst(case_offsets, "min") * 1e12)
+        figure(f"{fixed['figure']}_max_ps", measure.worst(case_offsets, "max") * 1e12)
+        figure(f"{fixed['figure']}_min_ps", measure.worst(case_offsets, "min") * 1e12)
         say(f"fixed case: {next(case.names) - 1} runs")
     say(f"{next(bench.names) - 1} runs")
     figure("cpu_minutes", spice.cpu_minutes())

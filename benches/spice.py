@@ -83,6 +83,19 @@ def header_at(run_folder, temperature):
     path.write_text("\n".join(lines) + "\n")
 
 
+def header_with(run_folder, params):
+    """Rewrite a run folder's corner header with other values of some of its parameters."""
+    path = Path(run_folder) / "header.spice"
+    lines = path.read_text().splitlines()
+    for name, value in params.items():
+        pattern = re.compile(rf"\s*\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
+        found = [index for index, line in enumerate(lines) if pattern.match(line)]
+        if len(found) != 1:
+            raise BenchError(f"{path}: expected one .param {name} line, found {len(found)}")
+        lines[found[0]] = f".param {name}={value:g}"
+    path.write_text("\n".join(lines) + "\n")
+
+
 def subcircuits(text):
     """Subcircuit definitions of a netlist, keyed by lower-case name."""
     found = {}

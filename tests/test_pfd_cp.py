@@ -186,10 +186,52 @@ def test_charge_deck_reads_every_code_bit():
 def test_case_bench_draws_its_own_cells_at_its_case(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS)
-    bench = pfd_cp.case_bench({"netlist": netlist, "dir": tmp_path})
-    assert (bench.temperature, bench.code, bench.hold, bench.tail) == (-40.0, 15, 4, 3)
+    bench = pfd_cp.case_bench({"netlist": netlist, "dir": tmp_path}, pfd_cp.CASES["ss"])
+    assert (bench.temperature, bench.passives, bench.code, bench.hold, bench.tail) == (-40.0, {}, 15, 4, 3)
     assert bench.netlists["case"] == pfd_cp.mismatch_netlist(CELLS, 1000, per_cell=True)
     assert bench.reltol == pfd_cp.GAIN_RELTOL
+
+
+def test_passives_case_takes_the_bench_s_seed_2_at_its_passives(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    bench = pfd_cp.case_bench({"netlist": netlist, "dir": tmp_path}, pfd_cp.CASES["ff"])
+    assert (bench.temperature, bench.passives, bench.code, bench.hold, bench.tail) == (
+        None, {"rscale": 1.2, "cscale": 1.2}, 13, 4, 3)
+    assert bench.netlists["case"] == pfd_cp.mismatch_netlist(CELLS, 2)
+    assert bench.netlists["case"] != pfd_cp.mismatch_netlist(CELLS, 2, per_cell=True)
+
+
+def test_case_folder_header_carries_the_case_s_temperature_and_passives(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff\n.include models\n.temp -40\n.param vdd=0.735\n.param rscale=0.8\n.param cscale=0.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setattr(spice, "OSDI", header)
+    env = {"netlist": netlist, "dir": tmp_path / "runs"}
+    folder = pfd_cp.case_bench(env, pfd_cp.CASES["ff"]).folder("run")
+    lines = (folder / "header.spice").read_text().splitlines()
+    assert lines[2:] == [".temp -40", ".param vdd=0.735", ".param rscale=1.2", ".param cscale=1.2"]
+    folder = pfd_cp.case_bench(env, pfd_cp.CASES["ss"]).folder("run")
+    lines = (folder / "header.spice").read_text().splitlines()
+    assert lines[2:] == [".temp -40", ".param vdd=0.735", ".param rscale=0.8", ".param cscale=0.8"]
+
+
+def test_header_with_rewrites_only_the_named_parameters(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 25\n.param vdd=0.7\n.PARAM rscale = 1.0\n.param cscale=1.0\n")
+    spice.header_with(tmp_path, {"rscale": 1.2})
+    assert (tmp_path / "header.spice").read_text().splitlines() == [
+        ".temp 25", ".param vdd=0.7", ".param rscale=1.2", ".param cscale=1.0"]
+
+
+def test_header_with_rejects_a_missing_or_repeated_parameter(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 25\n.param rscale=1.0\n.param rscale=1.0\n")
+    with pytest.raises(BenchError):
+        spice.header_with(tmp_path, {"cscale": 1.2})
+    with pytest.raises(BenchError):
+        spice.header_with(tmp_path, {"rscale": 1.2})
 
 
 # charge per cycle
