@@ -28,8 +28,9 @@ sequence, the model and every result with its margin at each corner.
 
 ## Results
 
-Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
-b47f667. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+Every figure below but the ff case's static offset (the PFD and pump bench at ff on 7fd96b7,
+which keeps b47f667's circuits) comes from the `signoff run` of the clean-clone run of `.ci/run`
+on commit b47f667. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -44,6 +45,7 @@ at twice the wire load and at the crossings of the ranges as well.
 | band_overlap (%) | at least 10 | 36.1 | 30.5 | 37.1 | ring, schematic |
 | static offset, seeds and nominal, over Vc = 0.25 to 0.45 V (ps) | ±10 | +5.24 / −4.64 | +4.23 / −6.63 | +6.03 / −2.65 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
 | static offset, one fixed draw at ss, -40 °C, code 15, over Vc = 0.25 to 0.45 V (ps) | ±10 (project row) | | −4.03 to −8.99 | | pfd_cp, settled cycles, schematic |
+| static offset, the bench's seed 2 at ff with R and C +20%, code 13, over Vc = 0.25 to 0.45 V (ps) | ±10 (project row) | | | **+11.01** to +10.01 (missed, open) | pfd_cp at ff on 7fd96b7, settled cycles, schematic |
 | pump_current (%) | at most 15 | 0.59 | 9.66 | 13.62 | pump, schematic |
 | reference_spur (dBc) | at most -35 at ss | | -105.5 | | spur, schematic with the ring's measured gain |
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.30 | noise, estimate |

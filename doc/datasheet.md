@@ -412,11 +412,12 @@ so the mean step is not the best G near an integer either.
 
 Every local net carries a 0.15 fF wire load. Mismatch is a threshold offset on each device drawn
 with σ = 1.2 mV·µm / sqrt(nfin × 0.0705 µm × L), ten fixed seeds and the nominal run, and the worst
-figure is reported. The PFD and pump bench adds one fixed draw at ss, -40 °C (see Static offset).
+figure is reported. The PFD and pump bench adds two fixed draws, at ss, -40 °C and at ff with R and C
++20% (see Static offset).
 
 ## Results
 
-Every figure in the table below comes from the `signoff run` in a clean-clone run of
+Every figure in the table below but two comes from the `signoff run` in a clean-clone run of
 `.ci/run` on commit b47f667. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
@@ -427,8 +428,9 @@ sensitivities and device noise, never a simulated random jitter. The flow rows a
 extracted layout of the logic (OpenRCX), and the flow_early rows from its global-route parasitics;
 no analog block has an extracted view. The least margin is the distance of the worst corner inside
 its limit, negative where the row is missed. `scripts/results_table.py` wrote the table from that
-run's `values.csv` (run it after `make test` to renew it). The two rows that are missed
-(frac_spur_worst at ff and loop_start_hold) are in `signoff/pending`. offset_error meets its limit
+run's `values.csv` (run it after `make test` to renew it). The two static_offset_passives rows
+are the PFD and pump bench's at ff on commit 7fd96b7, whose circuits are those of b47f667. The three rows that are missed (frac_spur_worst at ff, loop_start_hold and
+static_offset_passives_max) are in `signoff/pending`. offset_error meets its limit
 at tt with no margin (1 step against 1). hop_locked misses its aim of 3 µs at tt and ff by one
 lock window (0.128 µs), while meeting its limit of 4. The range, band overlap and static offset
 rows hold over the control window Vc = 0.25 to 0.45 V, inside which band search places the locked
@@ -471,6 +473,8 @@ Vc at every corner (row lock_window).
 | flow_route (count) | ≤ 0 | 0 |  |  | 0 |
 | static_offset_case_max (ps) | ≤ 10 |  | -4.032 |  | 14.03 |
 | static_offset_case_min (ps) | ≥ -10 |  | -8.993 |  | 1.007 |
+| static_offset_passives_max (ps) | ≤ 10 |  |  | 11.01 | -1.01 |
+| static_offset_passives_min (ps) | ≥ -10 |  |  | 10.01 | 20.01 |
 | flow_early_setup_slow (ns) | ≥ 0 | 0.01565 |  |  | 0.01565 |
 | flow_early_hold_slow (ns) | ≥ 0 | 0.03265 |  |  | 0.03265 |
 | flow_early_setup_fast (ns) | ≥ 0 | 0.4283 |  |  | 0.4283 |
@@ -547,11 +551,30 @@ static_offset_case_min).
 | Fixed case at ss, -40 °C, code 15 (ps) | -4.03 | -5.10 | -6.40 | -7.80 | -8.99 |
 
 Bench at ss on commit 0fee07e and in the clean-clone run on b47f667, schematic (`make sim
-BENCH=pfd_cp CORNER=ss`). Most of the spread
-comes from the pump's source pairs, which run in weak inversion for headroom: at ss, -40 °C, Vc =
+BENCH=pfd_cp CORNER=ss`).
+
+At the ff corner it also runs the bench's own seed 2, one generator over the four cells, at the
+corner's process, supply and -40 °C with every resistor and capacitor at +20%, at pump code 13, the
+lowest that the pump law gives from 2.5 to 4.5 GHz there (model_gain bench at that crossing on
+commit 9ac1535), held and solved as the ss case is (rows static_offset_passives_max and
+static_offset_passives_min). It misses by up to 1.01 ps and stands in `signoff/pending`.
+
+| Vc (V) | 0.25 | 0.30 | 0.35 | 0.40 | 0.45 |
+|---|---|---|---|---|---|
+| Fixed case at ff, R and C +20%, code 13 (ps) | **+11.01** | **+10.64** | **+10.55** | **+10.45** | **+10.01** |
+
+Bench at ff on commit 7fd96b7, schematic (`make sim BENCH=pfd_cp CORNER=ff`). With no mismatch this
+case reads +4.8 ps at Vc = 0.25 V: the steering switches leave a fixed charge of about 82 aC a
+cycle, which the low current of code 13 turns into picoseconds, and seed 2 adds +6.2 ps. Three
+changes to the pump were run at this case and none was kept; the best, smaller low-threshold sink
+switches, read +8.31 to +8.98 ps but moved LMS a code low at tt, where frac_spur_worst then missed
+(failure note "Static offset over +10 ps at ff with R and C +20% at code 13").
+
+The pump's source pairs, which run in weak inversion for headroom, carry the largest share of
+both draws (2.8 of the +6.2 ps at ff, hand runs on 7fd96b7): at ss, -40 °C, Vc =
 0.45 V and code 15, σ of (source - sink) / Icp is 11.8%, 3.9 ps over the 33 ps reset overlap,
 while σ of dump less vc is 3.1 mV, about 0.5 ps (hand dc runs of the pump on commit 3d0658e and of
-the dump buffer on 0fee07e, one device at a time, schematic; no make target). The fixed case keeps
+the dump buffer on 0fee07e, one device at a time, schematic; no make target). The ss case keeps
 1.0 ps of margin.
 
 ### Reference spur
@@ -893,7 +916,9 @@ and the passives against the transistors (ss with every resistor and capacitor a
 from that target's four cases of those benches on commit 0fee07e, with the dump buffer scaled by
 eight; the others from its runs on commit 42a4400, with the sampler in the analog core and its
 input cell loading the DTC and divider benches. The fixed mismatch case runs wherever the process
-is ss, at -40 °C and with that case's passives, so its rows fill the two ss columns. The sampler's
+is ss, at -40 °C and with that case's passives, so its rows fill the two ss columns. The passives
+case of the ff corner is the crossing of ff with R and C +20% itself; its rows are the PFD and pump
+bench's at ff on commit 7fd96b7, and it was not run at ff, 125 °C, 0.665 V. The sampler's
 nominal offset (no mismatch) was 0.279, -0.281, -0.090 and -0.030 ps at the four crossings, in
 that order. A missed row is marked, and each miss stands in `signoff/pending` with its cause.
 
@@ -908,6 +933,8 @@ that order. A missed row is marked, and each miss stands in `signoff/pending` wi
 | static_offset_min (ps) | ≥ -10 | -7.712 | -3.635 | -6.639 | -2.526 | 2.288 |
 | static_offset_case_max (ps) | ≤ 10 | -4.032 |  | -4.462 |  | 14.03 |
 | static_offset_case_min (ps) | ≥ -10 | -8.993 |  | -7.404 |  | 1.007 |
+| static_offset_passives_max (ps) | ≤ 10 |  |  |  | **11.01** (missed) | -1.01 |
+| static_offset_passives_min (ps) | ≥ -10 |  |  |  | 10.01 | 20.01 |
 | pump_gain_linearity (%) | ≤ 10 | 4.958 | 7.111 | 6.222 | 6.922 | 2.889 |
 | reference_spur (dBc) | ≤ -35 | -104.1 | -99.55 | -103.5 | -103.1 | 64.55 |
 | sampler_offset_max (ps) | ≤ 3 | 2.187 | 1.402 | 1.832 | 0.8906 | 0.813 |
@@ -947,9 +974,10 @@ its own reference within 3.8% at ff, 125 °C and 0.665 V (9.4% before), and with
 with R and C -20% (24.3% before), where iref is 14.2 µA and code 30 asks 53 µA with Vc = 0.45 V.
 Where the bias cell starts slowest (ss at -40 °C, and ff with R and C +20%) iref arrives about
 2 ns after en and the sink is still 26.2% and 12.2% off its final current 4 ns after en
-(pump_settling). The static offset stays within +8.87 and -7.71 ps at every crossing; its largest
-figure, at ff with the passives at +20%, is one seed of ten where the pump current at code 18 is
-17 µA, and the pump's source pairs carry most of it (see Static offset).
+(pump_settling). At pump code 18 the static offset stays within +8.87 and -7.71 ps at every
+crossing; its largest figure, at ff with the passives at +20%, is one seed of ten, where the pump
+current at code 18 is 17 µA. There the bench's seed 2 at code 13, the lowest code that the pump law
+gives at that crossing, reads +11.01 ps (static_offset_passives_max, missed; see Static offset).
 
 ## Sampler
 
