@@ -28,9 +28,8 @@ sequence, the model and every result with its margin at each corner.
 
 ## Results
 
-Every figure below but the ff case's static offset (the PFD and pump bench at ff on 7fd96b7,
-which keeps b47f667's circuits) comes from the `signoff run` of the clean-clone run of `.ci/run`
-on commit b47f667. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
+Every figure below comes from the `signoff run` of the clean-clone run of `.ci/run` on commit
+6d1a5b9, which gave the same figures as the run on b47f667 and adds the ff case's static offset. The block rows come from the schematic in ngspice with the corner's models, a 0.15 fF
 load on every local net and ±20% on the ideal resistors and capacitors; the model rows from the
 real-number model with the block tables that the model bench measured on the schematic at the same
 corner; the jitter from the noise bench's estimate, since ngspice's devices are silent in
@@ -45,7 +44,7 @@ at twice the wire load and at the crossings of the ranges as well.
 | band_overlap (%) | at least 10 | 36.1 | 30.5 | 37.1 | ring, schematic |
 | static offset, seeds and nominal, over Vc = 0.25 to 0.45 V (ps) | ±10 | +5.24 / −4.64 | +4.23 / −6.63 | +6.03 / −2.65 | pfd_cp with the mismatch of detector, pump, buffer and bias cell, schematic |
 | static offset, one fixed draw at ss, -40 °C, code 15, over Vc = 0.25 to 0.45 V (ps) | ±10 (project row) | | −4.03 to −8.99 | | pfd_cp, settled cycles, schematic |
-| static offset, the bench's seed 2 at ff with R and C +20%, code 13, over Vc = 0.25 to 0.45 V (ps) | ±10 (project row) | | | **+11.01** to +10.01 (missed, open) | pfd_cp at ff on 7fd96b7, settled cycles, schematic |
+| static offset, the bench's seed 2 at ff with R and C +20%, code 13, over Vc = 0.25 to 0.45 V (ps) | ±10 (project row) | | | **+11.01** to +10.01 (missed, open) | pfd_cp, settled cycles, schematic |
 | pump_current (%) | at most 15 | 0.59 | 9.66 | 13.62 | pump, schematic |
 | reference_spur (dBc) | at most -35 at ss | | -105.5 | | spur, schematic with the ring's measured gain |
 | jitter, 10 kHz to 100 MHz (ps rms) | at most 5 (ss; tt and ff project rows) | 2.60 | 3.19 | 2.30 | noise, estimate |
@@ -64,14 +63,14 @@ at twice the wire load and at the crossings of the ranges as well.
 | model_agreement (% of the step) | at most 20 | 2.4 | 2.4 | 5.1 | loop, model against schematic |
 | logic slack, setup and hold, slow and fast (ns) | at least 0 | 0.044 / 0.055 slow, 0.473 / 0.019 fast | | | flow, extracted layout, 0 route violations |
 
-The sign-off on b47f667 ended SIGNOFF OPEN: two rows miss and stand on the open list
-(frac_spur_worst at ff and loop_start_hold at every corner), and 10 of 10 planted faults were
-caught. It took 451.8 bench CPU minutes over 59 bench runs, faults and the logic's flow included,
-with four benches at a time on eight cores, and the whole CI run took 116 minutes on the clock,
-on a host where benches that b47f667 does not change ran 2.4 times their CPU of the run on
-2c5148b (flow 38.59 against 15.82; divider 12.28 against 4.00 at tt, and 9.78 alone). On the
-host of that run the sign-off took 188.5 CPU minutes against a budget of 200, and 49 minutes on
-the clock. `make
+The sign-off on 6d1a5b9 ended SIGNOFF OPEN: three rows miss and stand on the open list
+(frac_spur_worst at ff, loop_start_hold at every corner and static_offset_passives_max), and 10 of
+10 planted faults were caught. It took 175.7 bench CPU minutes over 59 bench runs, faults and the
+logic's flow included, against a budget of 200, with four benches at a time on eight cores, and
+the whole CI run took 46 minutes on the clock. The run on b47f667 took 451.8 CPU minutes and 116
+minutes, on a host where benches that b47f667 does not change ran 2.4 times their CPU of
+the run on 2c5148b. A two-core run has not been made; at two at a time it would take about the CPU
+sum over two, some 90 minutes on the clock. `make
 signoff` runs a bench for every two cores, at least two and at most four at a time (`make signoff
 JOBS=2` to choose). A bench's CPU time grows with the benches beside it, so a run of four at a
 time prints CPU minutes a quarter to a half above those of a two-core machine. The rows still open

@@ -417,8 +417,9 @@ figure is reported. The PFD and pump bench adds two fixed draws, at ss, -40 °C 
 
 ## Results
 
-Every figure in the table below but two comes from the `signoff run` in a clean-clone run of
-`.ci/run` on commit b47f667. The block and loop rows are from the schematic in ngspice with the
+Every figure in the table below comes from the `signoff run` in a clean-clone run of `.ci/run`
+on commit 6d1a5b9, which gave the same figures as the run on b47f667 and adds the two
+static_offset_passives rows. The block and loop rows are from the schematic in ngspice with the
 corner's models, a 0.15 fF load on every local net and ±20% on the ideal resistors and
 capacitors; the model rows (bandwidth, phase margin, lock window, hop, thermal, fractional spur,
 ring drift and gain spread) are from the real-number model, with the tables that the model bench
@@ -428,8 +429,7 @@ sensitivities and device noise, never a simulated random jitter. The flow rows a
 extracted layout of the logic (OpenRCX), and the flow_early rows from its global-route parasitics;
 no analog block has an extracted view. The least margin is the distance of the worst corner inside
 its limit, negative where the row is missed. `scripts/results_table.py` wrote the table from that
-run's `values.csv` (run it after `make test` to renew it). The two static_offset_passives rows
-are the PFD and pump bench's at ff on commit 7fd96b7, whose circuits are those of b47f667. The three rows that are missed (frac_spur_worst at ff, loop_start_hold and
+run's `values.csv` (run it after `make test` to renew it). The three rows that are missed (frac_spur_worst at ff, loop_start_hold and
 static_offset_passives_max) are in `signoff/pending`. offset_error meets its limit
 at tt with no margin (1 step against 1). hop_locked misses its aim of 3 µs at tt and ff by one
 lock window (0.128 µs), while meeting its limit of 4. The range, band overlap and static offset
@@ -563,7 +563,8 @@ static_offset_passives_min). It misses by up to 1.01 ps and stands in `signoff/p
 |---|---|---|---|---|---|
 | Fixed case at ff, R and C +20%, code 13 (ps) | **+11.01** | **+10.64** | **+10.55** | **+10.45** | **+10.01** |
 
-Bench at ff on commit 7fd96b7, schematic (`make sim BENCH=pfd_cp CORNER=ff`). With no mismatch this
+Bench at ff on commit 7fd96b7 and in the clean-clone run on 6d1a5b9, schematic (`make sim
+BENCH=pfd_cp CORNER=ff`). With no mismatch this
 case reads +4.8 ps at Vc = 0.25 V, from a fixed charge of about 82 aC a cycle that grows with the
 steering switches' size and that the low current of code 13 turns into picoseconds, and seed 2
 adds +6.2 ps. Three changes to the detector and pump were run at this case and none was kept; the
@@ -1095,12 +1096,13 @@ edge; the span at ss, -40 °C stays short of 31 ps (26.7 ps), as the bank is the
   (16.0 at tt and 15.1 at ss), in the clean-clone run on commit 2c5148b. The whole sign-off took
   188.5 CPU minutes over 59 bench runs in that run, faults and the logic's flow included, within
   the budget of 200, with four benches at a time on eight cores; the CI run took 49 minutes on the
-  clock. On two cores, at two at a time, it would take about the CPU sum over two, some 95
-  minutes, within the 120 allowed; that has not been run. The clean-clone run on commit b47f667
-  took 451.8 CPU minutes and 116 minutes on the clock, on a host where the benches that the commit
-  did not change ran 2.4 times their CPU minutes of the run on 2c5148b (flow 38.59 against 15.82,
-  divider at tt 12.28 against 4.00); its only added bench work is the fixed offset case, five runs
-  of the pfd_cp bench at ss.
+  clock. The clean-clone run on commit b47f667 took 451.8 CPU minutes and 116 minutes on the
+  clock, on a host where the benches that the commit did not change ran 2.4 times their CPU minutes
+  of the run on 2c5148b (flow 38.59 against 15.82, divider at tt 12.28 against 4.00). The
+  clean-clone run on commit 6d1a5b9, with both fixed offset cases of the pfd_cp bench,
+  took 175.7 CPU minutes and 46 minutes on the clock, the loop bench 16.20, 15.64 and 28.21 at tt,
+  ss and ff. On two cores, at two at a time, it would take about the CPU sum over two, some 90
+  minutes, within the 120 allowed; that has not been run.
 - The logic maps to 7,315 cells after synthesis against the 6,000 planned (see Layout).
 - At the crossings the pump current, its settling and its ratio to its own reference miss their
   rows (see Crossings).
