@@ -668,7 +668,7 @@ for none) and the test or run that covers it. A run named as pending is listed i
    * - 71
      - Seed 2 at ff, -40 °C, R and C +20%, code 13 read +11.01 ps (switch charge, pump mismatch).
      - medium
-     - Open: three pump changes left out (failure note).
+     - Open: three detector and pump changes left out (failure note).
      - pfd_cp passives case, static_offset_passives_max: +11.01 ps, missed.
    * - 4.1
      - With the ratio alternating 15 and 16 (N.F = 15.2) the bypassed fourth divider cell keeps

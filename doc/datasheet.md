@@ -564,13 +564,14 @@ static_offset_passives_min). It misses by up to 1.01 ps and stands in `signoff/p
 | Fixed case at ff, R and C +20%, code 13 (ps) | **+11.01** | **+10.64** | **+10.55** | **+10.45** | **+10.01** |
 
 Bench at ff on commit 7fd96b7 and in the clean-clone run on 6d1a5b9, schematic (`make sim
-BENCH=pfd_cp CORNER=ff`). With no mismatch this
-case reads +4.8 ps at Vc = 0.25 V, from a fixed charge of about 82 aC a cycle that grows with the
+BENCH=pfd_cp CORNER=ff`). In hand runs of the charge deck at the case on 7fd96b7 (schematic), with
+no mismatch the case reads +4.8 ps at Vc = 0.25 V, from a fixed charge of about 82 aC a cycle that grows with the
 steering switches' size and that the low current of code 13 turns into picoseconds, and seed 2
 adds +6.2 ps. Three changes to the detector and pump were run at this case and none was kept; the
-best, smaller low-threshold sink switches, read +8.31 to +8.98 ps but made LMS settle a code low at
-tt, where frac_spur_worst then missed
-(failure note "Static offset over +10 ps at ff with R and C +20% at code 13").
+best, smaller low-threshold sink switches, read +8.31 to +8.98 ps (the bench at ff on a copy of
+7fd96b7 with the change, schematic) but made LMS settle a code low at tt, where frac_spur_worst then
+read -38.57 dBc (model bench at tt on that copy: the real-number model on tables measured on the
+schematic) (failure note "Static offset over +10 ps at ff with R and C +20% at code 13").
 
 The pump's source pairs, which run in weak inversion for headroom, carry the largest share of
 both draws (2.8 of the +6.2 ps at ff, hand runs on 7fd96b7): at ss, -40 °C, Vc =
