@@ -568,8 +568,8 @@ BENCH=pfd_cp CORNER=ff`). In hand runs of the charge deck at the case on 7fd96b7
 no mismatch the case reads +4.8 ps at Vc = 0.25 V, from a fixed charge of about 82 aC a cycle that grows with the
 steering switches' size and that the low current of code 13 turns into picoseconds, and seed 2
 adds +6.2 ps. Three changes to the detector and pump were run at this case and none was kept; the
-best, smaller low-threshold sink switches, read +8.31 to +8.98 ps (the bench at ff on a copy of
-7fd96b7 with the change, schematic) but made LMS settle a code low at tt, where frac_spur_worst then
+best, smaller low-threshold sink switches, read +8.31 to +8.98 ps (7fd96b7's bench at ff on a copy
+of 9ac1535 with the change, schematic) but made LMS settle a code low at tt, where frac_spur_worst then
 read -38.57 dBc (model bench at tt on that copy: the real-number model on tables measured on the
 schematic) (failure note "Static offset over +10 ps at ff with R and C +20% at code 13").
 

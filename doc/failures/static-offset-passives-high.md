@@ -7,7 +7,7 @@
 - With no mismatch the offset is +4.49, +2.65, +1.09 and -0.12 ps at codes 13, 18, 26 and 40 (Vc = 0.35 V). That fits -2.3 ps plus 88 ps divided by the code: a fixed charge of about 82 aC a cycle that does not follow the pump current. The 88 ps grows with the steering switches: 48 with the sink switches at 4 fins, 70 with the source switches at 4 fins, 221 with all four at 16 fins. In the ss case the same fit gives 40 to 52 ps, so with no mismatch this case reads +4.8 ps at code 13 and the ss case +0.4 to -0.9 ps at code 15.
 - Seed 2 adds +6.2 ps at Vc = 0.25 V. Drawn one device group at a time: the main source pair +1.95 ps (its rvt device alone +2.07 ps, from 2.64 mV), the replica source pair +0.81, the sink stack +0.65, the replica sink stack +1.00, the steering switches +1.32, the replica amplifier +0.06, the rest -0.39.
 
-**Attempts, none kept.** Each was run at this case (seed 2, code 13, Vc = 0.25 V by hand, or the bench at ff) and at the fixed case at ss, -40 °C (Vc = 0.45 V), and then with the pump bench at the three corners and four crossings. Every run is on a copy of 7fd96b7 with the change, schematic; frac_spur_worst and lms_error come from the model bench, the real-number model on tables that it measured on the schematic:
+**Attempts, none kept.** Each was run at this case (seed 2, code 13, Vc = 0.25 V by hand, or the bench at ff) and at the fixed case at ss, -40 °C (Vc = 0.45 V), and then with the pump bench at the three corners and four crossings. Every run is on a copy of 9ac1535 with the change, whose circuits and pump and model benches 7fd96b7 keeps (the pfd_cp bench runs with 7fd96b7's bench), schematic; frac_spur_worst and lms_error come from the model bench, the real-number model on tables that it measured on the schematic:
 
 | Attempt | This case (ps) | ss case (ps) | Why it was left out |
 |---|---|---|---|
